@@ -1,0 +1,336 @@
+{{ title }}
+* Constraint search deck
+
+.option {{ options }}
+.temp {{ temp }}
+{{ models }}
+
+* Cell under test
+{{ subckt }}
+
+* Stimulus settings
+.param vsupply = {{ vdd }}
+.param lead = {{ lead }}
+.param tail = {{ tail }}
+.param cramp = {{ clock_ramp }}
+.param dramp = {{ data_ramp }}
+.param width = {{ clock_width }}
+.param xsign = {% if sense == "setup" %}1{% elif sense == "hold" %}-1{% endif %}
+
+* Separation under test
+* The control block passes the separation as a rounded head and a remainder
+* because its string conversion keeps only six significant digits.
+.param xhead = {% if check == "transition" %}{{ x_ref }}{% else %}{{ x_pass }}{% endif %}
+.param xtail = 0
+.param xsep = {xhead + xtail}
+
+* Edge times
+.param tclk = {lead + max(cramp/2, xsign*xsep + dramp/2)}
+.param tdat = {tclk - xsign*xsep}
+{%- if clock_back|int == 1 %}
+.param tback = {tclk + width}
+.param tstop = {max(max(tclk, tdat), tback) + tail}
+{%- else %}
+.param tstop = {max(tclk, tdat) + tail}
+{%- endif %}
+{%- if keep_until == "back" %}
+.param tkeep = {tback - cramp/2}
+{%- elif keep_until == "end" %}
+.param tkeep = {tstop}
+{%- endif %}
+
+* Export times to the control block
+.csparam vsupply = {vsupply}
+.csparam lead = {lead}
+.csparam tclk = {tclk}
+.csparam tdat = {tdat}
+.csparam tkeep = {tkeep}
+
+* Supplies and loads
+vvdd VDD 0 {vsupply}
+vvss VSS 0 0
+{{ loads }}
+
+* Related and constrained pins
+{%- if clock_back|int == 1 %}
+vclock {{ clock_pin }} 0 pwl(0 {{ clock_v0 }} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }}
++ {tback - cramp/2} {{ clock_v1 }} {tback + cramp/2} {{ clock_v0 }})
+{%- else %}
+vclock {{ clock_pin }} 0 pwl(0 {{ clock_v0 }} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }})
+{%- endif %}
+vdata {{ data_pin }} 0 pwl(0 {{ data_v0 }} {tdat - dramp/2} {{ data_v0 }} {tdat + dramp/2} {{ data_v1 }})
+{{ statics }}
+
+{{ instance }}
+
+.tran {{ tstep }} {tstop}
+
+.control
+set num_threads=1
+set noinit
+
+* Search state
+* Every vector of the search lives in the const plot. Vectors made in a
+* transient plot are lost once the next run makes a new plot current.
+setplot const
+let target = {{ out_target }}
+let half = vsupply / 2
+let dir = 2 * (target gt half) - 1
+let resolution = {{ resolution }}
+let max_probes = {{ max_probes }}
+let max_widen = {{ max_widen }}
+let xpass = {{ x_pass }}
+let xfail = {{ x_fail }}
+let mpass = 0
+let mfail = 0
+let dref = 0
+let probe = 0
+let steps = 0
+let widen = 0
+let anchor = 0
+let spare = 0
+let mspare = 0
+let kept = 0
+let bisect = 0
+let code = 0
+let running = 1
+{%- if check == "transition" %}
+let phase = 0
+let xprobe = {{ x_ref }}
+{%- elif check == "steady" %}
+let phase = 1
+let xprobe = {{ x_pass }}
+{%- endif %}
+
+while running gt 0
+  * Load the separation and simulate
+  set xhead = "$&xprobe"
+  let xrest = xprobe - ($xhead)
+  set xtail = "$&xrest"
+  alterparam xhead = $xhead
+  alterparam xtail = $xtail
+  reset
+  run
+  set simplot = $curplot
+
+  * Measure the reference delay
+  let crossed = 1
+{%- if check == "transition" %}
+{%- if ref_edge == "clock" %}
+  let tref = tclk
+{%- elif ref_edge == "data" %}
+  let tref = tdat
+{%- endif %}
+  if phase eq 0
+    meas tran span_lo min v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
+    meas tran span_hi max v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
+    let crossed = (dir gt 0) * (span_hi gt half) + (dir lt 0) * (span_lo lt half)
+    if crossed gt 0
+      if dir gt 0
+        meas tran tcross when v({{ out_node }})=$&half rise=1 from=$&tref > /dev/null
+      else
+        meas tran tcross when v({{ out_node }})=$&half fall=1 from=$&tref > /dev/null
+      end
+      let dref = tcross - tref
+    end
+  end
+{%- endif %}
+
+  * Score the run
+  let margin = -1
+  if crossed gt 0
+{%- if keep_until == "end" %}
+    * Take the last sample because meas at the stop time is out of interval.
+    let vkeep = v({{ out_node }})[length(time) - 1]
+{%- elif keep_until == "back" %}
+    meas tran vkeep find v({{ out_node }}) at=$&tkeep > /dev/null
+{%- endif %}
+{%- if check == "transition" %}
+    let tcheck = min(tref + 1.1 * dref, tkeep - {{ tstep }})
+    meas tran win_lo min v({{ out_node }}) from=$&tcheck to=$&tkeep > /dev/null
+    meas tran win_hi max v({{ out_node }}) from=$&tcheck to=$&tkeep > /dev/null
+    let level = ((dir gt 0) * (win_lo - half) + (dir lt 0) * (half - win_hi)) / vsupply
+    let settle = 0.4 - abs(vkeep - target) / vsupply
+    let margin = min(level, settle)
+{%- elif check == "steady" %}
+    meas tran win_lo min v({{ out_node }}) from=$&lead to=$&tkeep > /dev/null
+    meas tran win_hi max v({{ out_node }}) from=$&lead to=$&tkeep > /dev/null
+    let margin = 0.1 - max(win_hi - target, target - win_lo) / vsupply
+{%- endif %}
+  end
+
+  * Bring the result into the const plot
+  setplot const
+  let stage = phase
+  let crossed = {$simplot}.crossed
+  let mprobe = {$simplot}.margin
+  if stage eq 0 and crossed gt 0
+    let dref = {$simplot}.dref
+  end
+  destroy $simplot
+
+  * Report a bracket or search probe
+  if stage gt 0
+    let probe = probe + 1
+    set index = "$&probe"
+    echo "probe_{$index}_x = $&xprobe"
+    echo "probe_{$index}_margin = $&mprobe"
+  end
+
+  * Check the reference run
+  if stage eq 0
+    if crossed gt 0
+      echo "ref_delay = $&dref"
+      echo "ref_margin = $&mprobe"
+    end
+    if mprobe gt 0
+      let xprobe = xpass
+      let phase = 1
+    else
+      let code = 1
+    end
+  end
+
+  * Check the pass end
+  if stage eq 1
+    let mpass = mprobe
+    let xprobe = xfail
+    let phase = 2
+  end
+
+  * Check the fail end
+  * A failing pass end or a passing fail end is kept as the spare, the
+  * tightest known point on its side while the other end moves outward.
+  if stage eq 2
+    let mfail = mprobe
+    if mpass gt 0 and mfail le 0
+      let phase = 5
+    end
+    if mpass le 0 and mfail le 0
+      let anchor = xfail
+      let spare = xpass
+      let mspare = mpass
+      let phase = 3
+    end
+    if mpass gt 0 and mfail gt 0
+      let anchor = xpass
+      let spare = xfail
+      let mspare = mfail
+      let phase = 4
+    end
+    if mpass le 0 and mfail gt 0
+      let code = 2
+    end
+  end
+
+  * Widen the pass end
+  if stage eq 3
+    if mprobe gt 0
+      let xpass = xprobe
+      let mpass = mprobe
+      let xfail = spare
+      let mfail = mspare
+      let phase = 5
+    else
+      let spare = xprobe
+      let mspare = mprobe
+    end
+  end
+
+  * Widen the fail end
+  if stage eq 4
+    if mprobe gt 0
+      let spare = xprobe
+      let mspare = mprobe
+    else
+      let xfail = xprobe
+      let mfail = mprobe
+      let xpass = spare
+      let mpass = mspare
+      let phase = 5
+    end
+  end
+
+  * Narrow the bracket
+  * Illinois rule: an end kept twice in a row has its stored margin halved.
+  if stage eq 5
+    let before = xpass - xfail
+    if mprobe gt 0
+      let xpass = xprobe
+      let mpass = mprobe
+      if kept eq -1
+        let mfail = mfail / 2
+      end
+      let kept = -1
+    else
+      let xfail = xprobe
+      let mfail = mprobe
+      if kept eq 1
+        let mpass = mpass / 2
+      end
+      let kept = 1
+    end
+    * Allow for rounding so that a midpoint step counts as a halving.
+    let bisect = (xpass - xfail) gt (0.500001 * before)
+  end
+
+  * Move the spare outward
+  if (phase eq 3 or phase eq 4) and code eq 0
+    if widen ge max_widen
+      let code = phase - 1
+    else
+      let xprobe = anchor + 2 * (spare - anchor)
+      let widen = widen + 1
+    end
+  end
+
+  * Pick the next search probe
+  if phase eq 5 and code eq 0
+    if stage lt 5
+      let kept = 0
+      let bisect = 0
+    end
+    if xpass - xfail lt resolution
+      let running = 0
+    else
+      if steps ge max_probes
+        let code = 4
+      else
+        let xprobe = (xpass + xfail) / 2
+        if bisect eq 0
+          let xsecant = xpass - mpass * (xpass - xfail) / (mpass - mfail)
+          if xsecant gt xfail and xsecant lt xpass
+            * Keep half the resolution from either end. Once one end sits on
+            * the root, the next probe then closes the bracket.
+            let xsecant = max(xsecant, xfail + resolution / 2)
+            let xprobe = min(xsecant, xpass - resolution / 2)
+          end
+        end
+        let steps = steps + 1
+      end
+    end
+  end
+
+  if code gt 0
+    let running = 0
+  end
+end
+
+* Report the result
+echo "widen_count = $&widen"
+echo "probes = $&probe"
+if phase eq 5
+  echo "bracket_pass = $&xpass"
+  echo "bracket_fail = $&xfail"
+end
+if code eq 0
+  echo "constraint = $&xpass"
+  echo "search_ok = 1"
+else
+  echo "search_ok = 0"
+  echo "search_error = $&code"
+end
+quit
+.endc
+
+.end

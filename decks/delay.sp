@@ -1,0 +1,26 @@
+{{ title }}
+* one point of one delay arc: rising and falling output in one transient
+
+{{ models }}
+.temp {{ temp }}
+.option {{ options }}
+
+{{ subckt }}
+vsupply {{ supply }} 0 {{ vdd }}
+vground {{ ground }} 0 0
+{{ instance }}
+
+* stimulus
+{{ sources }}
+
+* loads
+{{ loads }}
+
+.control
+set num_threads=1
+tran {{ tstep }} {{ tstop }}
+{{ measures }}
+{{ prints }}
+quit
+.endc
+.end

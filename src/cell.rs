@@ -1,0 +1,416 @@
+// Cell descriptions
+
+use crate::liberty::ShippedCell;
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// The six sequential cells of the specification and the chain stage.
+pub const SPECIFICATION_CELLS: [&str; 7] = [
+    "sg13g2_lgcp_1",
+    "sg13g2_slgcp_1",
+    "sg13g2_dlhq_1",
+    "sg13g2_dllrq_1",
+    "sg13g2_sdfbbp_1",
+    "sg13g2_dfrbp_2",
+    "sg13g2_buf_2",
+];
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellDescription {
+    pub cell: String,
+    #[serde(default)]
+    pub attributes: Vec<(String, String)>,
+    #[serde(rename = "pin")]
+    pub pins: Vec<PinDescription>,
+    #[serde(default, rename = "group")]
+    pub groups: Vec<GroupDescription>,
+    #[serde(default, rename = "delay")]
+    pub delays: Vec<DelayArc>,
+    #[serde(default, rename = "constraint")]
+    pub constraints: Vec<ConstraintArc>,
+    #[serde(default)]
+    pub not_built: Vec<NotBuilt>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinDescription {
+    pub name: String,
+    pub direction: String,
+    #[serde(default)]
+    pub function: Option<String>,
+    #[serde(default)]
+    pub state_function: Option<String>,
+    #[serde(default)]
+    pub attributes: Vec<(String, String)>,
+    /// levels of the other inputs while this input's capacitance is measured
+    #[serde(default)]
+    pub capacitance_state: Option<String>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct GroupDescription {
+    pub kind: String,
+    pub args: Vec<String>,
+    #[serde(default)]
+    pub attributes: Vec<(String, String)>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct DelayArc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    #[serde(default)]
+    pub when: Option<String>,
+    #[serde(default)]
+    pub sdf_cond: Option<String>,
+    #[serde(rename = "state")]
+    pub states: Vec<DelayState>,
+}
+
+/// One legal side state: initial levels and the edge sequence that the deck applies.
+/// An event is `PIN=LEVEL`, and `rise` or `fall` after it marks the output edge measured.
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct DelayState {
+    pub name: String,
+    pub init: String,
+    pub events: Vec<String>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintArc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    /// the clock returns with a second edge, as a clock gate's pulse must
+    #[serde(default)]
+    pub clock_back: bool,
+    #[serde(rename = "edge")]
+    pub edges: Vec<ConstraintEdge>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintEdge {
+    /// rise or fall of the constrained pin
+    pub data: String,
+    /// levels of other inputs, such as "SCE=1"; several edges of one sense are written from the larger value
+    #[serde(default)]
+    pub state: String,
+    pub output: String,
+    /// transition or steady
+    pub check: String,
+    /// 0 or 1
+    pub target: u8,
+    #[serde(default)]
+    pub ref_edge: Option<String>,
+    /// back or end
+    pub keep_until: String,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct NotBuilt {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub reason: String,
+}
+
+/// A parsed event such as `CLK=1 rise`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Event {
+    pub pin: String,
+    pub level: u8,
+    pub measure: Option<String>,
+}
+
+/// Parse `A=0 B=1` into pin levels.
+pub fn parse_levels(text: &str) -> Result<BTreeMap<String, u8>> {
+    let mut levels = BTreeMap::new();
+    for word in text.split_whitespace() {
+        let (pin, level) = word.split_once('=').ok_or_else(|| anyhow!("level `{word}` is not PIN=0 or PIN=1"))?;
+        let level = match level {
+            "0" => 0,
+            "1" => 1,
+            _ => bail!("level `{word}` is not PIN=0 or PIN=1"),
+        };
+        if pin.is_empty() || levels.insert(pin.to_string(), level).is_some() {
+            bail!("pin in `{text}` is empty or given twice");
+        }
+    }
+    Ok(levels)
+}
+
+pub fn parse_event(text: &str) -> Result<Event> {
+    let mut words = text.split_whitespace();
+    let first = words.next().ok_or_else(|| anyhow!("empty event"))?;
+    let levels = parse_levels(first)?;
+    let (pin, level) = levels.into_iter().next().unwrap();
+    let measure = match words.next() {
+        None => None,
+        Some(edge @ ("rise" | "fall")) => Some(edge.to_string()),
+        Some(other) => bail!("event `{text}`: `{other}` is not rise or fall"),
+    };
+    if words.next().is_some() {
+        bail!("event `{text}` has trailing words");
+    }
+    Ok(Event { pin, level, measure })
+}
+
+impl CellDescription {
+    pub fn load(path: &Path) -> Result<Self> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cell description {}", path.display()))?;
+        let description: CellDescription =
+            toml::from_str(&text).with_context(|| format!("cell description {} is garbled", path.display()))?;
+        description.validate().with_context(|| format!("cell description {}", path.display()))?;
+        Ok(description)
+    }
+
+    pub fn pin(&self, name: &str) -> Option<&PinDescription> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn inputs(&self) -> impl Iterator<Item = &PinDescription> {
+        self.pins.iter().filter(|pin| pin.direction == "input")
+    }
+
+    pub fn outputs(&self) -> impl Iterator<Item = &PinDescription> {
+        self.pins.iter().filter(|pin| pin.direction == "output")
+    }
+
+    fn validate(&self) -> Result<()> {
+        // pins
+        for pin in &self.pins {
+            if !matches!(pin.direction.as_str(), "input" | "output" | "internal") {
+                bail!("pin {}: direction `{}`", pin.name, pin.direction);
+            }
+            if let Some(state) = &pin.capacitance_state {
+                self.check_inputs(&parse_levels(state)?)?;
+            }
+        }
+        let is_input = |name: &str| self.pin(name).map(|pin| pin.direction == "input").unwrap_or(false);
+        let is_output = |name: &str| self.pin(name).map(|pin| pin.direction == "output").unwrap_or(false);
+
+        // delay arcs
+        for arc in &self.delays {
+            if !is_output(&arc.pin) || !is_input(&arc.related_pin) {
+                bail!("delay {} from {}: unknown output or input", arc.pin, arc.related_pin);
+            }
+            if arc.states.is_empty() {
+                bail!("delay {} from {} lists no side state", arc.pin, arc.related_pin);
+            }
+            for state in &arc.states {
+                let init = parse_levels(&state.init)?;
+                self.check_inputs(&init)?;
+                if self.inputs().any(|pin| !init.contains_key(&pin.name)) {
+                    bail!("delay {} from {} state `{}`: init must set every input", arc.pin, arc.related_pin, state.name);
+                }
+                let mut marks = Vec::new();
+                for text in &state.events {
+                    let event = parse_event(text)?;
+                    if !is_input(&event.pin) {
+                        bail!("event `{text}` drives no input");
+                    }
+                    if let Some(edge) = &event.measure {
+                        if event.pin != arc.related_pin {
+                            bail!("event `{text}` measures an edge of {}, not of {}", event.pin, arc.related_pin);
+                        }
+                        marks.push(edge.clone());
+                    }
+                }
+                marks.sort();
+                if marks != ["fall", "rise"] {
+                    bail!("delay {} from {} state `{}` must mark one rise and one fall", arc.pin, arc.related_pin, state.name);
+                }
+            }
+        }
+
+        // constraint arcs
+        for arc in &self.constraints {
+            if !is_input(&arc.pin) || !is_input(&arc.related_pin) {
+                bail!("constraint {} to {}: unknown input", arc.pin, arc.related_pin);
+            }
+            sense_of(&arc.timing_type)?;
+            clock_edge_of(&arc.timing_type)?;
+            for edge in &arc.edges {
+                if !matches!(edge.data.as_str(), "rise" | "fall") {
+                    bail!("constraint {} edge data `{}`", arc.pin, edge.data);
+                }
+                if !is_output(&edge.output) || edge.target > 1 {
+                    bail!("constraint {} edge observes {} at level {}", arc.pin, edge.output, edge.target);
+                }
+                match (edge.check.as_str(), edge.ref_edge.as_deref()) {
+                    ("transition", Some("clock" | "data")) | ("steady", None) => {}
+                    _ => bail!("constraint {} edge: check `{}` with ref_edge {:?}", arc.pin, edge.check, edge.ref_edge),
+                }
+                match edge.keep_until.as_str() {
+                    "end" => {}
+                    "back" if arc.clock_back => {}
+                    other => bail!("constraint {} edge: keep_until `{other}`", arc.pin),
+                }
+                self.check_inputs(&parse_levels(&edge.state)?)?;
+            }
+            for data in ["rise", "fall"] {
+                if !arc.edges.iter().any(|edge| edge.data == data) {
+                    bail!("constraint {} {} has no {data} edge", arc.pin, arc.timing_type);
+                }
+            }
+        }
+        Ok(())
+    }
+
+    fn check_inputs(&self, levels: &BTreeMap<String, u8>) -> Result<()> {
+        for pin in levels.keys() {
+            if self.pin(pin).map(|p| p.direction.as_str()) != Some("input") {
+                bail!("{pin} is not an input of {}", self.cell);
+            }
+        }
+        Ok(())
+    }
+
+    /// Compare the described arcs with the shipped cell: each shipped arc must be
+    /// described or listed as not built, and nothing may be described that the kit lacks.
+    pub fn check_against(&self, shipped: &ShippedCell) -> Result<()> {
+        let mut described: Vec<(String, String, String)> = Vec::new();
+        for arc in &self.delays {
+            described.push((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone()));
+        }
+        for arc in &self.constraints {
+            described.push((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone()));
+        }
+        let listed: Vec<(String, String, String)> =
+            self.not_built.iter().map(|arc| (arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone())).collect();
+        let kit: Vec<(String, String, String)> =
+            shipped.arcs.iter().map(|arc| (arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone())).collect();
+
+        let mut missing = Vec::new();
+        for arc in &kit {
+            if !described.contains(arc) && !listed.contains(arc) {
+                missing.push(format!("{} from {} ({})", arc.0, arc.1, arc.2));
+            }
+        }
+        let mut extra = Vec::new();
+        for arc in described.iter().chain(listed.iter()) {
+            if !kit.contains(arc) {
+                extra.push(format!("{} from {} ({})", arc.0, arc.1, arc.2));
+            }
+        }
+        if !missing.is_empty() || !extra.is_empty() {
+            bail!(
+                "{} disagrees with the shipped arcs: missing [{}], extra [{}]",
+                self.cell,
+                missing.join(", "),
+                extra.join(", ")
+            );
+        }
+        for pin in &shipped.pins {
+            if pin.direction != "internal" && self.pin(&pin.name).is_none() {
+                bail!("{}: shipped pin {} is not described", self.cell, pin.name);
+            }
+        }
+        Ok(())
+    }
+}
+
+/// setup or hold side of a constraint timing_type
+pub fn sense_of(timing_type: &str) -> Result<&'static str> {
+    if timing_type.starts_with("setup_") || timing_type.starts_with("recovery_") {
+        Ok("setup")
+    } else if timing_type.starts_with("hold_") || timing_type.starts_with("removal_") {
+        Ok("hold")
+    } else {
+        bail!("`{timing_type}` is not a setup, hold, recovery or removal type")
+    }
+}
+
+/// the clock edge a constraint timing_type refers to
+pub fn clock_edge_of(timing_type: &str) -> Result<&'static str> {
+    if timing_type.ends_with("_rising") {
+        Ok("rise")
+    } else if timing_type.ends_with("_falling") {
+        Ok("fall")
+    } else {
+        bail!("`{timing_type}` names no clock edge")
+    }
+}
+
+/// Load the description of each named cell from `folder`.
+pub fn load_cells(folder: &Path, names: &[String]) -> Result<Vec<CellDescription>> {
+    let mut cells = Vec::new();
+    for name in names {
+        let path = folder.join(format!("{name}.toml"));
+        if !path.exists() {
+            if SPECIFICATION_CELLS.contains(&name.as_str()) {
+                bail!("cell {name} has no description yet ({} is missing)", path.display());
+            }
+            bail!("unknown cell {name}: no description {}", path.display());
+        }
+        let cell = CellDescription::load(&path)?;
+        if &cell.cell != name {
+            bail!("{} describes {}, not {name}", path.display(), cell.cell);
+        }
+        cells.push(cell);
+    }
+    Ok(cells)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn levels_and_events_parse() {
+        let levels = parse_levels("CLK=0 GATE=1").unwrap();
+        assert_eq!(levels["GATE"], 1);
+        assert_eq!(parse_event("CLK=1 rise").unwrap().measure.as_deref(), Some("rise"));
+        assert!(parse_levels("CLK=2").is_err());
+        assert!(parse_levels("CLK").is_err());
+        assert!(parse_levels("CLK=0 CLK=1").is_err());
+        assert!(parse_event("CLK=1 up").is_err());
+        assert!(parse_event("").is_err());
+    }
+
+    #[test]
+    fn repository_cells_load() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        assert_eq!(cells.len(), 2);
+        assert_eq!(cells[0].constraints.len(), 2);
+    }
+
+    #[test]
+    fn garbled_description_fails() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let error = CellDescription::load(&root.join("tests/cases/cells/garbled.toml")).unwrap_err();
+        assert!(format!("{error:#}").contains("garbled"), "{error:#}");
+        let error = CellDescription::load(&root.join("tests/cases/cells/one_marked_edge.toml")).unwrap_err();
+        assert!(format!("{error:#}").contains("one rise and one fall"), "{error:#}");
+    }
+
+    #[test]
+    fn unknown_and_unbuilt_cells_fail() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let error = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap_err();
+        assert!(error.to_string().contains("no description yet"));
+        let error = load_cells(&root.join("cells"), &["nokit_cell".into()]).unwrap_err();
+        assert!(error.to_string().contains("unknown cell"));
+    }
+
+    #[test]
+    fn types_map_to_senses() {
+        assert_eq!(sense_of("setup_rising").unwrap(), "setup");
+        assert_eq!(sense_of("removal_rising").unwrap(), "hold");
+        assert!(sense_of("combinational").is_err());
+        assert_eq!(clock_edge_of("hold_falling").unwrap(), "fall");
+    }
+}

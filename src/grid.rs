@@ -1,0 +1,222 @@
+// Grid points and refinement
+
+use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+
+/// A grid coordinate as an exact key: index values in units of 1e-9 (ns or pF).
+pub type Key = (i64, i64);
+
+pub fn key(x1: f64, x2: f64) -> Key {
+    ((x1 * 1e9).round() as i64, (x2 * 1e9).round() as i64)
+}
+
+/// Values of every table of one arc at each measured point.
+pub type Values = BTreeMap<Key, Vec<f64>>;
+
+/// Half the bound between points: 2.5 percent or 1 ps (0.001 ns), whichever is larger.
+pub const REFINE_PCT: f64 = 2.5;
+pub const REFINE_ABS: f64 = 0.001;
+
+pub fn misses(measured: f64, interpolated: f64, pct: f64, absolute: f64) -> bool {
+    (measured - interpolated).abs() > (pct / 100.0 * measured.abs()).max(absolute)
+}
+
+/// Grid of one arc with the intervals already judged.
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    judged_1: Vec<(Key, Key)>,
+    judged_2: Vec<(Key, Key)>,
+}
+
+/// Midpoints to measure in one refinement pass.
+#[derive(Clone, Debug, Default)]
+pub struct Candidates {
+    pub axis_1: Vec<f64>,
+    pub axis_2: Vec<f64>,
+}
+
+impl Candidates {
+    pub fn points(&self, grid: &Grid) -> Vec<(f64, f64)> {
+        let mut points = Vec::new();
+        for m in &self.axis_1 {
+            for y in &grid.index_2 {
+                points.push((*m, *y));
+            }
+        }
+        for m in &self.axis_2 {
+            for x in &grid.index_1 {
+                points.push((*x, *m));
+            }
+        }
+        points
+    }
+}
+
+fn interval_key(a: f64, b: f64) -> (Key, Key) {
+    (key(a, 0.0), key(b, 0.0))
+}
+
+impl Grid {
+    pub fn new(index_1: Vec<f64>, index_2: Vec<f64>) -> Result<Grid> {
+        for axis in [&index_1, &index_2] {
+            if axis.len() < 2 || axis.windows(2).any(|p| !(p[1] > p[0])) {
+                bail!("grid axis {axis:?} must hold two or more increasing values");
+            }
+        }
+        Ok(Grid { index_1, index_2, judged_1: Vec::new(), judged_2: Vec::new() })
+    }
+
+    pub fn points(&self) -> Vec<(f64, f64)> {
+        let mut points = Vec::new();
+        for x in &self.index_1 {
+            for y in &self.index_2 {
+                points.push((*x, *y));
+            }
+        }
+        points
+    }
+
+    /// Midpoints of every interval not judged yet.
+    pub fn candidates(&self) -> Candidates {
+        let mut candidates = Candidates::default();
+        for pair in self.index_1.windows(2) {
+            if !self.judged_1.contains(&interval_key(pair[0], pair[1])) {
+                candidates.axis_1.push(0.5 * (pair[0] + pair[1]));
+            }
+        }
+        for pair in self.index_2.windows(2) {
+            if !self.judged_2.contains(&interval_key(pair[0], pair[1])) {
+                candidates.axis_2.push(0.5 * (pair[0] + pair[1]));
+            }
+        }
+        candidates
+    }
+
+    /// Keep each midpoint where straight-line interpolation along its axis misses a
+    /// measured value of any table; mark the other intervals judged. Returns the kept values.
+    pub fn judge(&mut self, candidates: &Candidates, values: &Values) -> Result<(Vec<f64>, Vec<f64>)> {
+        let get = |x: f64, y: f64| -> Result<&Vec<f64>> {
+            values.get(&key(x, y)).ok_or_else(|| anyhow::anyhow!("no value measured at ({x}, {y})"))
+        };
+        let mut kept_1 = Vec::new();
+        for m in &candidates.axis_1 {
+            let (a, b) = neighbours(&self.index_1, *m)?;
+            let mut miss = false;
+            for y in &self.index_2 {
+                let (va, vb, vm) = (get(a, *y)?, get(b, *y)?, get(*m, *y)?);
+                for k in 0..vm.len() {
+                    miss |= misses(vm[k], 0.5 * (va[k] + vb[k]), REFINE_PCT, REFINE_ABS);
+                }
+            }
+            if miss {
+                kept_1.push(*m);
+            } else {
+                self.judged_1.push(interval_key(a, b));
+            }
+        }
+        let mut kept_2 = Vec::new();
+        for m in &candidates.axis_2 {
+            let (a, b) = neighbours(&self.index_2, *m)?;
+            let mut miss = false;
+            for x in &self.index_1 {
+                let (va, vb, vm) = (get(*x, a)?, get(*x, b)?, get(*x, *m)?);
+                for k in 0..vm.len() {
+                    miss |= misses(vm[k], 0.5 * (va[k] + vb[k]), REFINE_PCT, REFINE_ABS);
+                }
+            }
+            if miss {
+                kept_2.push(*m);
+            } else {
+                self.judged_2.push(interval_key(a, b));
+            }
+        }
+        Ok((kept_1, kept_2))
+    }
+
+    /// Insert kept midpoints; returns the crossing points that still need measuring.
+    pub fn insert(&mut self, kept_1: &[f64], kept_2: &[f64]) -> Vec<(f64, f64)> {
+        let crossings = kept_1.iter().flat_map(|x| kept_2.iter().map(move |y| (*x, *y))).collect();
+        self.index_1.extend_from_slice(kept_1);
+        self.index_2.extend_from_slice(kept_2);
+        self.index_1.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        self.index_2.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        crossings
+    }
+}
+
+fn neighbours(axis: &[f64], m: f64) -> Result<(f64, f64)> {
+    for pair in axis.windows(2) {
+        if pair[0] < m && m < pair[1] {
+            return Ok((pair[0], pair[1]));
+        }
+    }
+    bail!("{m} lies in no interval of {axis:?}")
+}
+
+/// Table rows for `index_1` x `index_2` from a value list position.
+pub fn rows(grid: &Grid, values: &Values, position: usize) -> Result<Vec<Vec<f64>>> {
+    let mut rows = Vec::new();
+    for x in &grid.index_1 {
+        let mut row = Vec::new();
+        for y in &grid.index_2 {
+            let point = values.get(&key(*x, *y)).ok_or_else(|| anyhow::anyhow!("no value at ({x}, {y})"))?;
+            row.push(point[position]);
+        }
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn measure(grid_points: &[(f64, f64)], values: &mut Values, f: impl Fn(f64, f64) -> f64) {
+        for (x, y) in grid_points {
+            values.insert(key(*x, *y), vec![f(*x, *y)]);
+        }
+    }
+
+    #[test]
+    fn miss_limit_is_the_larger_of_the_two() {
+        // 2.5 percent of 100 ps is 2.5 ps
+        assert!(!misses(0.100, 0.1025, 2.5, 0.001));
+        assert!(misses(0.100, 0.10251, 2.5, 0.001));
+        // 1 ps floor near zero
+        assert!(!misses(0.010, 0.011, 2.5, 0.001));
+        assert!(misses(0.010, 0.01101, 2.5, 0.001));
+        assert!(misses(0.010, 0.00899, 2.5, 0.001));
+    }
+
+    #[test]
+    fn curved_axis_gains_a_point_and_straight_axis_none() {
+        let mut grid = Grid::new(vec![0.0, 1.0, 2.0], vec![0.0, 1.0]).unwrap();
+        let f = |x: f64, y: f64| 0.1 + 0.2 * x * x + 0.05 * y;
+        let mut values = Values::new();
+        measure(&grid.points(), &mut values, f);
+        let candidates = grid.candidates();
+        measure(&candidates.points(&grid), &mut values, f);
+        let (kept_1, kept_2) = grid.judge(&candidates, &values).unwrap();
+        assert_eq!(kept_1, vec![0.5, 1.5]);
+        assert!(kept_2.is_empty());
+        assert!(grid.insert(&kept_1, &kept_2).is_empty());
+        assert_eq!(grid.index_1, vec![0.0, 0.5, 1.0, 1.5, 2.0]);
+
+        // the straight axis is not offered again
+        let next = grid.candidates();
+        assert!(next.axis_2.is_empty());
+        assert_eq!(next.axis_1.len(), 4);
+    }
+
+    #[test]
+    fn unmeasured_midpoint_fails() {
+        let mut grid = Grid::new(vec![0.0, 1.0], vec![0.0, 1.0]).unwrap();
+        let mut values = Values::new();
+        measure(&grid.points(), &mut values, |x, y| x + y);
+        let candidates = grid.candidates();
+        assert!(grid.judge(&candidates, &values).is_err());
+        assert!(Grid::new(vec![1.0, 1.0], vec![0.0, 1.0]).is_err());
+    }
+}

@@ -1,0 +1,13 @@
+// codrift library
+
+pub mod cache;
+pub mod cell;
+pub mod deck;
+pub mod grid;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod ngspice;
+pub mod pool;
+pub mod report;
+pub mod run;

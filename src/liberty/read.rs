@@ -1,0 +1,798 @@
+// Shipped Liberty reader
+
+use std::collections::{HashMap, HashSet};
+use std::str::FromStr;
+
+use anyhow::{anyhow, bail, Context, Result};
+use liberty_db::ast::Attributes;
+use liberty_db::expression::BooleanExpression;
+use liberty_db::timing::TimingTableLookUp;
+use liberty_db::units::CapacitiveLoadUnit;
+use liberty_db::{Cell, DefaultCtx, Library, Pin, Timing};
+
+use super::{Header, ShippedArc, ShippedCell, ShippedPin, Table, Template};
+
+type Lib = Library<DefaultCtx>;
+
+/// Reads the library header and the named cells from Liberty text.
+pub fn read_library(text: &str, cells: &[&str]) -> Result<(Header, Vec<ShippedCell>)> {
+    let library =
+        Lib::parse_lib(text, None).map_err(|error| anyhow!("Liberty does not parse: {error}"))?;
+    let outline = Outline::scan(text, cells)?;
+
+    let header = read_header(&library, &outline)?;
+    let shipped = cells
+        .iter()
+        .map(|name| read_cell(&library, &header.templates, &outline, name))
+        .collect::<Result<Vec<_>>>()?;
+    Ok((header, shipped))
+}
+
+const HEADER_ATTRIBUTES: [&str; 18] = [
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_process",
+    "nom_temperature",
+    "nom_voltage",
+];
+
+fn read_header(library: &Lib, outline: &Outline) -> Result<Header> {
+    // Take presence from the text, because liberty-db fills defaults for several of these.
+    for name in HEADER_ATTRIBUTES {
+        if !outline.header_attributes.contains(name) {
+            bail!("Liberty header does not state {name}");
+        }
+    }
+    unread(&library.attributes, &HEADER_ATTRIBUTES, "library header")?;
+
+    let stated = |name: &str, value: Option<String>| {
+        value.ok_or_else(|| anyhow!("Liberty header value of {name} cannot be read"))
+    };
+    let number = |name: &str, value: Option<f64>| {
+        value.ok_or_else(|| anyhow!("Liberty header value of {name} cannot be read"))
+    };
+    let capacitive_load_unit = match library.capacitive_load_unit {
+        Some(CapacitiveLoadUnit::PF(value)) => (value, "pf".to_string()),
+        Some(CapacitiveLoadUnit::FF(value)) => (value, "ff".to_string()),
+        None => bail!("Liberty header value of capacitive_load_unit cannot be read"),
+    };
+
+    Ok(Header {
+        library_name: library.name.join(" "),
+        time_unit: library.time_unit.to_string(),
+        voltage_unit: library.voltage_unit.to_string(),
+        current_unit: stated(
+            "current_unit",
+            library.current_unit.map(|unit| unit.to_string()),
+        )?,
+        pulling_resistance_unit: stated(
+            "pulling_resistance_unit",
+            library.pulling_resistance_unit.map(|unit| unit.to_string()),
+        )?,
+        leakage_power_unit: stated(
+            "leakage_power_unit",
+            library.leakage_power_unit.map(|unit| unit.to_string()),
+        )?,
+        capacitive_load_unit,
+        input_threshold_pct_rise: library.input_threshold_pct_rise,
+        input_threshold_pct_fall: library.input_threshold_pct_fall,
+        output_threshold_pct_rise: library.output_threshold_pct_rise,
+        output_threshold_pct_fall: library.output_threshold_pct_fall,
+        slew_lower_threshold_pct_rise: library.slew_lower_threshold_pct_rise,
+        slew_lower_threshold_pct_fall: library.slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_rise: library.slew_upper_threshold_pct_rise,
+        slew_upper_threshold_pct_fall: library.slew_upper_threshold_pct_fall,
+        slew_derate_from_library: library.slew_derate_from_library,
+        nom_process: number("nom_process", library.nom_process)?,
+        nom_temperature: number("nom_temperature", library.nom_temperature)?,
+        nom_voltage: number("nom_voltage", library.nom_voltage)?,
+        default_max_transition: library.default_max_transition,
+        default_max_capacitance: library.default_max_capacitance,
+        templates: read_templates(library)?,
+    })
+}
+
+fn read_templates(library: &Lib) -> Result<Vec<Template>> {
+    let groups = library
+        .lu_table_template
+        .iter()
+        .map(|template| ("lu_table_template", template))
+        .chain(
+            library
+                .power_lut_template
+                .iter()
+                .map(|template| ("power_lut_template", template)),
+        );
+
+    groups
+        .map(|(group, template)| {
+            let variable_1 = template
+                .variable_1
+                .as_ref()
+                .with_context(|| format!("{group} {} has no variable_1", template.name))?;
+            Ok(Template {
+                group: group.to_string(),
+                name: template.name.clone(),
+                variable_1: variable_1.to_string(),
+                variable_2: template
+                    .variable_2
+                    .as_ref()
+                    .map(|variable| variable.to_string()),
+                index_1: template.index_1.clone().unwrap_or_default(),
+                index_2: template.index_2.clone().unwrap_or_default(),
+            })
+        })
+        .collect()
+}
+
+fn read_cell(
+    library: &Lib,
+    templates: &[Template],
+    outline: &Outline,
+    name: &str,
+) -> Result<ShippedCell> {
+    let cell = library
+        .cell
+        .iter()
+        .find(|cell| cell.name == name)
+        .with_context(|| format!("cell {name} is not in the Liberty file"))?;
+    unread(&cell.attributes, &["area"], &format!("cell {name}"))?;
+    if !cell.bus.is_empty() || !cell.bundle.is_empty() {
+        bail!("cell {name} has bus or bundle pins, which this reader does not cover");
+    }
+    let area = cell
+        .area
+        .with_context(|| format!("cell {name} has no area"))?;
+
+    let mut pins = Vec::new();
+    let mut arcs = Vec::new();
+    for pin in &cell.pin {
+        let place = format!("cell {name} pin {}", pin.name);
+        unread(
+            &pin.attributes,
+            &[
+                "direction",
+                "capacitance",
+                "rise_capacitance",
+                "fall_capacitance",
+            ],
+            &place,
+        )?;
+        let direction = pin
+            .direction
+            .with_context(|| format!("{place} has no direction"))?;
+        pins.push(ShippedPin {
+            name: pin.name.clone(),
+            direction: direction.to_string(),
+            capacitance: pin.capacitance,
+            rise_capacitance: pin.rise_capacitance,
+            fall_capacitance: pin.fall_capacitance,
+        });
+        arcs.extend(read_arcs(cell, pin, templates, outline, &place)?);
+    }
+
+    Ok(ShippedCell {
+        name: name.to_string(),
+        area,
+        pins,
+        arcs,
+    })
+}
+
+fn read_arcs(
+    cell: &Cell<DefaultCtx>,
+    pin: &Pin<DefaultCtx>,
+    templates: &[Template],
+    outline: &Outline,
+    place: &str,
+) -> Result<Vec<ShippedArc>> {
+    let written = outline.timings(&cell.name, &pin.name);
+
+    // Count timing groups against the text, because liberty-db keeps them in a set and merges
+    // groups that share related_pin, timing_type, timing_sense and when.
+    if written.len() != pin.timing.len() {
+        bail!(
+            "{place} has {} timing groups in the file but liberty-db kept {}",
+            written.len(),
+            pin.timing.len()
+        );
+    }
+
+    let mut arcs = Vec::new();
+    for timing in &pin.timing {
+        unread(
+            &timing.attributes,
+            &["related_pin", "timing_type", "timing_sense", "when"],
+            &format!("{place} timing"),
+        )?;
+        let timing_type = timing
+            .timing_type
+            .map_or_else(|| "combinational".to_string(), |kind| kind.to_string());
+        let related_pins: Vec<&String> = timing.related_pin.inner.iter().collect();
+        if related_pins.is_empty() {
+            bail!("{place} has a timing group without related_pin");
+        }
+        let when = written_when(timing, &timing_type, written, place)?;
+        let tables = read_tables(timing, templates, place)?;
+
+        for related_pin in related_pins {
+            arcs.push(ShippedArc {
+                pin: pin.name.clone(),
+                related_pin: related_pin.clone(),
+                timing_type: timing_type.clone(),
+                timing_sense: timing.timing_sense.map(|sense| sense.to_string()),
+                when: when.clone(),
+                tables: tables.clone(),
+            });
+        }
+    }
+    Ok(arcs)
+}
+
+/// Returns the `when` string as the file writes it.
+///
+/// Liberty-db keeps only a parsed expression and prints it in its own form ("(A1 * !A2)"
+/// comes back as "A1*!A2"), so the string is taken from the text. Candidates are matched on
+/// that printed form because Cell::parse_logic_boolexpr fails for some kit cells
+/// (sg13g2_sdfbbp_1).
+fn written_when(
+    timing: &Timing<DefaultCtx>,
+    timing_type: &str,
+    written: &[WrittenTiming],
+    place: &str,
+) -> Result<Option<String>> {
+    let Some(parsed) = &timing.when else {
+        return Ok(None);
+    };
+    let printed = parsed.to_string();
+    let related_pins: Vec<&str> = timing
+        .related_pin
+        .inner
+        .iter()
+        .map(String::as_str)
+        .collect();
+
+    written
+        .iter()
+        .filter(|candidate| {
+            candidate.related_pins == related_pins
+                && candidate.timing_type.as_deref().unwrap_or("combinational") == timing_type
+        })
+        .filter_map(|candidate| candidate.when.as_ref())
+        .find(|text| {
+            BooleanExpression::from_str(text)
+                .is_ok_and(|candidate| candidate.to_string() == printed)
+        })
+        .map(|text| Some(text.clone()))
+        .with_context(|| format!("{place} has a when condition ({printed}) not found in the text"))
+}
+
+const TABLE_KINDS: [&str; 10] = [
+    "cell_rise",
+    "rise_transition",
+    "cell_fall",
+    "fall_transition",
+    "rise_constraint",
+    "fall_constraint",
+    "retaining_rise",
+    "retaining_fall",
+    "retain_rise_slew",
+    "retain_fall_slew",
+];
+
+fn read_tables(
+    timing: &Timing<DefaultCtx>,
+    templates: &[Template],
+    place: &str,
+) -> Result<Vec<Table>> {
+    let lookups = [
+        &timing.cell_rise,
+        &timing.rise_transition,
+        &timing.cell_fall,
+        &timing.fall_transition,
+        &timing.rise_constraint,
+        &timing.fall_constraint,
+        &timing.retaining_rise,
+        &timing.retaining_fall,
+        &timing.retain_rise_slew,
+        &timing.retain_fall_slew,
+    ];
+
+    TABLE_KINDS
+        .iter()
+        .zip(lookups)
+        .filter_map(|(kind, lookup)| lookup.as_ref().map(|lookup| (kind, lookup)))
+        .map(|(kind, lookup)| read_table(kind, lookup, templates, &format!("{place} {kind}")))
+        .collect()
+}
+
+fn read_table(
+    kind: &str,
+    lookup: &TimingTableLookUp<DefaultCtx>,
+    templates: &[Template],
+    place: &str,
+) -> Result<Table> {
+    // Fill omitted axes from the template
+    let mut index_1 = lookup.index_1.clone();
+    let mut index_2 = lookup.index_2.clone();
+    if index_1.is_empty() || index_2.is_empty() {
+        let template = templates
+            .iter()
+            .find(|template| template.group == "lu_table_template" && template.name == lookup.name);
+        match template {
+            Some(template) => {
+                if index_1.is_empty() {
+                    index_1 = template.index_1.clone();
+                }
+                if index_2.is_empty() {
+                    index_2 = template.index_2.clone();
+                }
+            }
+            None if lookup.name == "scalar" => {}
+            None => bail!(
+                "{place} names template {}, which the file lacks",
+                lookup.name
+            ),
+        }
+    }
+
+    // Split values into rows
+    let values = &lookup.values;
+    let rows = if index_2.is_empty() {
+        if values.len() != index_1.len().max(1) {
+            bail!(
+                "{place} has {} values for {} index_1 points",
+                values.len(),
+                index_1.len()
+            );
+        }
+        vec![values.clone()]
+    } else {
+        if values.len() != index_1.len() * index_2.len() {
+            bail!(
+                "{place} has {} values for a {}x{} grid",
+                values.len(),
+                index_1.len(),
+                index_2.len()
+            );
+        }
+        values.chunks(index_2.len()).map(<[f64]>::to_vec).collect()
+    };
+
+    Ok(Table {
+        kind: kind.to_string(),
+        template: lookup.name.clone(),
+        index_1,
+        index_2,
+        values: rows,
+    })
+}
+
+/// Fails when liberty-db set aside one of the named attributes because it could not read it.
+fn unread(attributes: &Attributes, names: &[&str], place: &str) -> Result<()> {
+    match names.iter().find(|name| attributes.contains_key(**name)) {
+        Some(name) => bail!("{place} has a value of {name} that liberty-db cannot read"),
+        None => Ok(()),
+    }
+}
+
+/// One timing group as the text writes it.
+#[derive(Debug, Default)]
+struct WrittenTiming {
+    related_pins: Vec<String>,
+    timing_type: Option<String>,
+    when: Option<String>,
+}
+
+/// What the reader takes from the text itself rather than from liberty-db.
+#[derive(Debug, Default)]
+struct Outline {
+    header_attributes: HashSet<String>,
+    timings: HashMap<(String, String), Vec<WrittenTiming>>,
+}
+
+#[derive(Debug)]
+enum Token<'a> {
+    Word(&'a str),
+    Quoted(&'a str),
+    Mark(u8),
+}
+
+#[derive(Debug)]
+struct Lexeme<'a> {
+    token: Token<'a>,
+    line: usize,
+    starts_line: bool,
+}
+
+struct Frame {
+    kind: String,
+    arguments: Vec<String>,
+}
+
+impl Outline {
+    fn timings(&self, cell: &str, pin: &str) -> &[WrittenTiming] {
+        self.timings
+            .get(&(cell.to_string(), pin.to_string()))
+            .map_or(&[], Vec::as_slice)
+    }
+
+    fn scan(text: &str, cells: &[&str]) -> Result<Outline> {
+        let lexemes = lex(text)?;
+        let mut outline = Outline::default();
+        let mut stack: Vec<Frame> = Vec::new();
+        let mut timing = WrittenTiming::default();
+        let mut position = 0;
+
+        while position < lexemes.len() {
+            let lexeme = &lexemes[position];
+            position += 1;
+            let name = match lexeme.token {
+                Token::Mark(b'}') => {
+                    let frame = stack.pop().with_context(|| {
+                        format!("Liberty line {} closes a group never opened", lexeme.line)
+                    })?;
+                    if frame.kind == "timing" && in_cell_pin(&stack, cells) {
+                        for pin in &stack[2].arguments {
+                            let key = (stack[1].arguments[0].clone(), pin.clone());
+                            outline.timings.entry(key).or_default().push(WrittenTiming {
+                                related_pins: timing.related_pins.clone(),
+                                timing_type: timing.timing_type.clone(),
+                                when: timing.when.clone(),
+                            });
+                        }
+                    }
+                    continue;
+                }
+                Token::Mark(b';') => continue,
+                Token::Word(name) => name,
+                _ => bail!("Liberty line {} has unexpected text", lexeme.line),
+            };
+
+            match lexemes.get(position).map(|next| &next.token) {
+                // Collect a simple attribute
+                Some(Token::Mark(b':')) => {
+                    position += 1;
+                    let mut value = Vec::new();
+                    while let Some(next) = lexemes.get(position) {
+                        if next.starts_line && !value.is_empty() {
+                            break;
+                        }
+                        match next.token {
+                            Token::Mark(b';') => {
+                                position += 1;
+                                break;
+                            }
+                            Token::Mark(b'}') => break,
+                            Token::Word(word) | Token::Quoted(word) => value.push(word),
+                            Token::Mark(_) => {}
+                        }
+                        position += 1;
+                    }
+                    let value = value.join(" ");
+                    if stack.len() == 1 {
+                        outline.header_attributes.insert(name.to_string());
+                    }
+                    if stack.len() == 4
+                        && stack[3].kind == "timing"
+                        && in_cell_pin(&stack[..3], cells)
+                    {
+                        match name {
+                            "related_pin" => {
+                                timing.related_pins =
+                                    value.split_whitespace().map(str::to_string).collect();
+                            }
+                            "timing_type" => timing.timing_type = Some(value),
+                            "when" => timing.when = Some(value),
+                            _ => {}
+                        }
+                    }
+                }
+
+                // Open a group or pass a complex attribute
+                Some(Token::Mark(b'(')) => {
+                    position += 1;
+                    let mut arguments = Vec::new();
+                    loop {
+                        let next = lexemes.get(position).with_context(|| {
+                            format!("Liberty line {} leaves a parenthesis open", lexeme.line)
+                        })?;
+                        position += 1;
+                        match next.token {
+                            Token::Mark(b')') => break,
+                            Token::Word(word) | Token::Quoted(word) => {
+                                arguments.push(word.trim().to_string())
+                            }
+                            Token::Mark(b',') => {}
+                            _ => bail!(
+                                "Liberty line {} has unexpected text in parentheses",
+                                next.line
+                            ),
+                        }
+                    }
+                    if let Some(Lexeme {
+                        token: Token::Mark(b'{'),
+                        ..
+                    }) = lexemes.get(position)
+                    {
+                        position += 1;
+                        if name == "timing" {
+                            timing = WrittenTiming::default();
+                        }
+                        stack.push(Frame {
+                            kind: name.to_string(),
+                            arguments,
+                        });
+                    } else if stack.len() == 1 {
+                        outline.header_attributes.insert(name.to_string());
+                    }
+                }
+
+                _ => bail!(
+                    "Liberty line {} has unexpected text after {name}",
+                    lexeme.line
+                ),
+            }
+        }
+
+        if !stack.is_empty() {
+            bail!(
+                "Liberty text ends inside group {}",
+                stack[stack.len() - 1].kind
+            );
+        }
+        Ok(outline)
+    }
+}
+
+/// Tells whether the stack is exactly library, requested cell, pin.
+fn in_cell_pin(stack: &[Frame], cells: &[&str]) -> bool {
+    stack.len() == 3
+        && stack[1].kind == "cell"
+        && stack[2].kind == "pin"
+        && stack[1].arguments.len() == 1
+        && cells.contains(&stack[1].arguments[0].as_str())
+}
+
+/// Splits Liberty text into words, quoted strings and marks, dropping comments.
+fn lex(text: &str) -> Result<Vec<Lexeme<'_>>> {
+    let bytes = text.as_bytes();
+    let mut lexemes = Vec::new();
+    let mut line = 1;
+    let mut starts_line = true;
+    let mut position = 0;
+
+    while position < bytes.len() {
+        let byte = bytes[position];
+        match byte {
+            b'\n' => {
+                line += 1;
+                starts_line = true;
+                position += 1;
+            }
+
+            // Skip a line continuation
+            b'\\' => {
+                position += 1;
+                while position < bytes.len() && matches!(bytes[position], b' ' | b'\t' | b'\r') {
+                    position += 1;
+                }
+                if position < bytes.len() && bytes[position] == b'\n' {
+                    line += 1;
+                    position += 1;
+                }
+            }
+
+            b'/' if bytes.get(position + 1) == Some(&b'*') => {
+                let end = text[position + 2..]
+                    .find("*/")
+                    .with_context(|| format!("Liberty line {line} opens a comment never closed"))?;
+                line += text[position..position + 2 + end].matches('\n').count();
+                position += end + 4;
+            }
+            b'/' if bytes.get(position + 1) == Some(&b'/') => {
+                while position < bytes.len() && bytes[position] != b'\n' {
+                    position += 1;
+                }
+            }
+
+            b'"' => {
+                let start = position + 1;
+                let mut end = start;
+                while end < bytes.len() && bytes[end] != b'"' {
+                    if bytes[end] == b'\\' {
+                        end += 1;
+                    }
+                    end += 1;
+                }
+                if end >= bytes.len() {
+                    bail!("Liberty line {line} opens a string never closed");
+                }
+                lexemes.push(Lexeme {
+                    token: Token::Quoted(&text[start..end]),
+                    line,
+                    starts_line,
+                });
+                line += text[start..end].matches('\n').count();
+                starts_line = false;
+                position = end + 1;
+            }
+
+            b':' | b';' | b'(' | b')' | b'{' | b'}' | b',' => {
+                lexemes.push(Lexeme {
+                    token: Token::Mark(byte),
+                    line,
+                    starts_line,
+                });
+                starts_line = false;
+                position += 1;
+            }
+
+            _ if byte.is_ascii_whitespace() => position += 1,
+
+            _ => {
+                let start = position;
+                while position < bytes.len()
+                    && !bytes[position].is_ascii_whitespace()
+                    && !b":;(){},\"\\".contains(&bytes[position])
+                {
+                    position += 1;
+                }
+                lexemes.push(Lexeme {
+                    token: Token::Word(&text[start..position]),
+                    line,
+                    starts_line,
+                });
+                starts_line = false;
+            }
+        }
+    }
+    Ok(lexemes)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> String {
+        let path = format!("{}/tests/cases/liberty/{name}", env!("CARGO_MANIFEST_DIR"));
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {path}: {error}"))
+    }
+
+    fn kit_typical() -> String {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK folder");
+        let path = format!(
+            "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+        );
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {path}: {error}"))
+    }
+
+    fn arc<'a>(cell: &'a ShippedCell, pin: &str, related: &str, kind: &str) -> &'a ShippedArc {
+        cell.arcs
+            .iter()
+            .find(|arc| arc.pin == pin && arc.related_pin == related && arc.timing_type == kind)
+            .unwrap_or_else(|| panic!("{} has no {kind} arc {related} to {pin}", cell.name))
+    }
+
+    fn table<'a>(arc: &'a ShippedArc, kind: &str) -> &'a Table {
+        arc.tables
+            .iter()
+            .find(|table| table.kind == kind)
+            .unwrap_or_else(|| panic!("arc {} to {} has no {kind}", arc.related_pin, arc.pin))
+    }
+
+    #[test]
+    fn kit_typical_gate_and_latch() {
+        let (header, cells) =
+            read_library(&kit_typical(), &["sg13g2_lgcp_1", "sg13g2_dlhq_1"]).unwrap();
+
+        // Check the header
+        assert_eq!(header.time_unit, "1ns");
+        assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
+        assert_eq!(header.input_threshold_pct_rise, 50.0);
+        assert_eq!(header.output_threshold_pct_fall, 50.0);
+        assert_eq!(header.slew_lower_threshold_pct_rise, 20.0);
+        assert_eq!(header.slew_upper_threshold_pct_fall, 80.0);
+        let constraint = header
+            .templates
+            .iter()
+            .find(|template| template.name == "CONSTRAINT_4x4")
+            .expect("CONSTRAINT_4x4 template");
+        assert_eq!(constraint.index_1.len(), 4);
+        assert_eq!(constraint.index_2.len(), 4);
+
+        // Check gate setup and hold
+        let gate = &cells[0];
+        assert_eq!(gate.name, "sg13g2_lgcp_1");
+        for kind in ["setup_rising", "hold_rising"] {
+            let check = arc(gate, "GATE", "CLK", kind);
+            for edge in ["rise_constraint", "fall_constraint"] {
+                let grid = table(check, edge);
+                assert_eq!(grid.template, "CONSTRAINT_4x4");
+                assert_eq!(grid.values.len(), 4);
+                assert!(grid.values.iter().all(|row| row.len() == 4));
+            }
+        }
+        arc(gate, "GCLK", "CLK", "combinational");
+
+        // Check the latch
+        let latch = &cells[1];
+        assert_eq!(latch.name, "sg13g2_dlhq_1");
+        arc(latch, "D", "GATE", "setup_falling");
+        assert!(latch
+            .pins
+            .iter()
+            .any(|pin| pin.name == "Q" && pin.direction == "output"));
+    }
+
+    #[test]
+    fn small_library_reads() {
+        let (header, cells) = read_library(&case("header_ok.lib"), &["tiny_latch"]).unwrap();
+        assert_eq!(header.library_name, "tiny_typ");
+        assert_eq!(header.time_unit, "1ps");
+        assert_eq!(header.current_unit, "1mA");
+        assert_eq!(header.capacitive_load_unit, (1.0, "ff".to_string()));
+        assert_eq!(header.slew_upper_threshold_pct_rise, 90.0);
+        assert_eq!(header.slew_derate_from_library, 0.5);
+        assert_eq!(header.nom_temperature, 40.0);
+        assert_eq!(header.default_max_transition, None);
+        assert_eq!(header.templates.len(), 2);
+
+        let cell = &cells[0];
+        assert_eq!(cell.area, 7.5);
+        let data = cell.pins.iter().find(|pin| pin.name == "D").unwrap();
+        assert_eq!(data.rise_capacitance, Some(0.0021));
+
+        // Check axes taken from the template
+        let setup = arc(cell, "D", "EN", "setup_falling");
+        let rise = table(setup, "rise_constraint");
+        assert_eq!(rise.index_1, vec![0.1, 0.4]);
+        assert_eq!(rise.index_2, vec![0.1, 0.3, 0.9]);
+        assert_eq!(rise.values[1], vec![0.21, 0.22, 0.23]);
+        assert_eq!(table(setup, "fall_constraint").index_2, vec![0.2, 0.6, 1.1]);
+
+        // Check two related pins, one axis and the when string as written
+        for related in ["D", "EN"] {
+            let through = arc(cell, "Q", related, "combinational");
+            assert_eq!(through.when.as_deref(), Some("(EN * RB)"));
+            assert_eq!(through.timing_sense.as_deref(), Some("positive_unate"));
+            let delay = table(through, "cell_rise");
+            assert!(delay.index_2.is_empty());
+            assert_eq!(delay.values, vec![vec![0.5, 0.6, 0.9]]);
+        }
+    }
+
+    #[test]
+    fn missing_slew_upper_fails() {
+        let error = read_library(&case("header_no_slew_upper.lib"), &[]).unwrap_err();
+        assert!(
+            error.to_string().contains("slew_upper_threshold_pct_rise"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn garbled_text_fails() {
+        let error = read_library(&case("garbled.lib"), &[]).unwrap_err();
+        assert!(error.to_string().contains("does not parse"), "{error}");
+    }
+
+    #[test]
+    fn missing_cell_fails() {
+        let error = read_library(&case("header_ok.lib"), &["tiny_absent"]).unwrap_err();
+        assert!(error.to_string().contains("tiny_absent"), "{error}");
+    }
+}

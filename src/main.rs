@@ -1,0 +1,80 @@
+// codrift command line
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "codrift", version, about = "Characterises sequential cells with ngspice, keyed by deck")]
+struct Cli {
+    /// project folder holding kits/, cells/ and decks/
+    #[arg(long, global = true, default_value = ".")]
+    project: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise cells at one corner and write one Liberty file per cell
+    Run {
+        #[arg(long, default_value = "mos_tt")]
+        corner: String,
+        #[arg(long, default_value_t = 27.0)]
+        temp: f64,
+        /// comma-separated cell names
+        #[arg(long, value_delimiter = ',', required = true)]
+        cells: Vec<String>,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// run folder name under runs/ (default: CORNER_TEMP)
+        #[arg(long)]
+        name: Option<String>,
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+        /// netlist to characterise in place of the kit's
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        #[arg(long, default_value_t = 1e-3)]
+        reltol: f64,
+        #[arg(long, default_value = "trap")]
+        method: String,
+        /// keep the kit's grids
+        #[arg(long)]
+        no_refine: bool,
+    },
+}
+
+fn main() {
+    if let Err(error) = real_main() {
+        eprintln!("codrift: error: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn real_main() -> Result<()> {
+    let cli = Cli::parse();
+    let command_line = std::env::args().map(|a| if a.contains(' ') { format!("'{a}'") } else { a }).collect::<Vec<_>>().join(" ");
+    let project = cli.project.canonicalize().map_err(|e| anyhow::anyhow!("project folder {}: {e}", cli.project.display()))?;
+    match cli.command {
+        Command::Run { corner, temp, cells, jobs, name, kit, netlist, reltol, method, no_refine } => {
+            let name = name.unwrap_or_else(|| format!("{corner}_{temp}"));
+            let options = codrift::run::RunOptions {
+                project,
+                kit,
+                corner,
+                temp,
+                cells,
+                jobs,
+                name,
+                netlist,
+                reltol,
+                method,
+                refine: !no_refine,
+                command_line,
+            };
+            codrift::run::run(&options)?;
+        }
+    }
+    Ok(())
+}

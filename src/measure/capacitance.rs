@@ -1,0 +1,75 @@
+// Input capacitance decks
+
+use super::{print_step, Bench, NS, PF};
+use crate::cell::{parse_levels, PinDescription};
+use crate::deck::number;
+use crate::pool::Job;
+use anyhow::{bail, Result};
+use serde_json::json;
+use std::collections::BTreeMap;
+
+pub const FIGURES: [&str; 2] = ["charge_rise", "charge_fall"];
+
+/// Rise and fall capacitance of one input (pF).
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl PinCapacitance {
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
+    }
+}
+
+pub fn job(bench: &Bench, pin: &PinDescription, label: &str) -> Result<Job> {
+    // other inputs held, low unless the description says otherwise
+    let given = parse_levels(pin.capacitance_state.as_deref().unwrap_or(""))?;
+    let mut levels = BTreeMap::new();
+    for other in bench.cell.inputs().filter(|p| p.name != pin.name) {
+        levels.insert(other.name.clone(), *given.get(&other.name).unwrap_or(&0));
+    }
+
+    // one rising and one falling ramp, each followed by 1 ns to settle
+    let ramp = bench.ramp(bench.fast_slew, true);
+    let settle = 1.0 * NS;
+    let rise_start = 0.5 * NS;
+    let rise_end = rise_start + ramp;
+    let rise_stop = rise_end + settle;
+    let fall_start = rise_stop;
+    let fall_end = fall_start + ramp;
+    let fall_stop = fall_end + settle;
+    let title = format!("codrift capacitance {} pin {}", bench.cell.cell, pin.name);
+    let deck = bench.render(
+        "capacitance.sp",
+        &title,
+        json!({
+            "statics": bench.statics(&levels),
+            "pin": pin.name,
+            "rise_start": number(rise_start),
+            "rise_end": number(rise_end),
+            "rise_stop": number(rise_stop),
+            "fall_start": number(fall_start),
+            "fall_end": number(fall_end),
+            "fall_stop": number(fall_stop),
+            "loads": bench.loads(None),
+            "tstep": number(print_step(ramp)),
+            "tstop": number(fall_stop + 0.05 * NS),
+        }),
+    )?;
+    Ok(Job { label: label.to_string(), deck, required: FIGURES.iter().map(|s| s.to_string()).collect() })
+}
+
+/// Charge over swing. The source delivers charge on the rising ramp, so its
+/// current reads negative there.
+pub fn capacitance(vdd: f64, figures: &BTreeMap<String, f64>) -> Result<PinCapacitance> {
+    let rise = -figures["charge_rise"] / vdd / PF;
+    let fall = figures["charge_fall"] / vdd / PF;
+    for (name, value) in [("rise", rise), ("fall", fall)] {
+        if !(value > 0.0 && value < 1.0) {
+            bail!("{name} capacitance {value:e} pF is not a plausible input load");
+        }
+    }
+    Ok(PinCapacitance { rise, fall })
+}

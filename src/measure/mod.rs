@@ -1,0 +1,129 @@
+// Measurement decks
+
+pub mod capacitance;
+pub mod constraint;
+pub mod delay;
+
+use crate::cell::CellDescription;
+use crate::deck::{number, Templates};
+use crate::liberty::Header;
+use anyhow::{bail, Result};
+use serde::Serialize;
+use std::collections::BTreeMap;
+
+/// Liberty units here: ns and pF. Decks work in seconds and farads.
+pub const NS: f64 = 1e-9;
+pub const PF: f64 = 1e-12;
+
+/// Everything a deck of one cell needs beyond the point itself.
+pub struct Bench<'a> {
+    pub templates: &'a Templates,
+    pub cell: &'a CellDescription,
+    pub subckt: String,
+    pub ports: Vec<String>,
+    pub models: String,
+    pub temp: f64,
+    pub vdd: f64,
+    pub options: String,
+    pub supply: String,
+    pub ground: String,
+    pub header: &'a Header,
+    /// sharpest slew of the grid (ns), used for edges that are not measured
+    pub fast_slew: f64,
+    /// load on outputs that are not observed (pF)
+    pub small_load: f64,
+}
+
+#[derive(Serialize)]
+pub struct Common {
+    pub title: String,
+    pub models: String,
+    pub temp: String,
+    pub vdd: String,
+    pub options: String,
+    pub subckt: String,
+    pub supply: String,
+    pub ground: String,
+    pub instance: String,
+}
+
+impl<'a> Bench<'a> {
+    pub fn common(&self, title: &str) -> Common {
+        Common {
+            title: title.to_string(),
+            models: self.models.clone(),
+            temp: format!("{}", self.temp),
+            vdd: format!("{}", self.vdd),
+            options: self.options.clone(),
+            subckt: self.subckt.trim_end().to_string(),
+            supply: self.supply.clone(),
+            ground: self.ground.clone(),
+            instance: format!("x1 {} {}", self.ports.join(" "), self.cell.cell),
+        }
+    }
+
+    /// Full-swing time of a straight ramp whose lower-to-upper threshold time is `slew` (ns).
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
+        let header = self.header;
+        let (lower, upper) = if rising {
+            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+        } else {
+            (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+        };
+        slew * NS * header.slew_derate_from_library / ((upper - lower) / 100.0)
+    }
+
+    /// Constant sources for the listed input levels.
+    pub fn statics(&self, levels: &BTreeMap<String, u8>) -> String {
+        levels
+            .iter()
+            .map(|(pin, level)| format!("vstatic_{pin} {pin} 0 {}", if *level == 1 { self.vdd } else { 0.0 }))
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+
+    /// Load capacitors: `observed` gets `load` (pF), every other output the small load.
+    pub fn loads(&self, observed: Option<(&str, f64)>) -> String {
+        self.cell
+            .outputs()
+            .map(|pin| {
+                let load = match observed {
+                    Some((name, load)) if name == pin.name => load,
+                    _ => self.small_load,
+                };
+                format!("cload_{0} {0} 0 {1}", pin.name, number(load * PF))
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+
+    /// Expand a template with the common values and `extra`.
+    pub fn render(&self, template: &str, title: &str, extra: serde_json::Value) -> Result<String> {
+        let mut values = serde_json::to_value(self.common(title))?;
+        if let (Some(map), serde_json::Value::Object(more)) = (values.as_object_mut(), extra) {
+            map.extend(more);
+        }
+        self.templates.render(template, values)
+    }
+
+    pub fn level(&self, level: u8) -> f64 {
+        if level == 1 {
+            self.vdd
+        } else {
+            0.0
+        }
+    }
+}
+
+/// Print step: fine for sharp edges, coarser for slow ones; the solver's own
+/// step control sets the accuracy.
+pub fn print_step(shortest_ramp: f64) -> f64 {
+    (shortest_ramp / 10.0).clamp(1e-12, 1e-11)
+}
+
+pub fn require_between(name: &str, value: f64, low: f64, high: f64) -> Result<()> {
+    if !(value >= low && value <= high) {
+        bail!("{name} = {value:e} lies outside [{low:e}, {high:e}]");
+    }
+    Ok(())
+}

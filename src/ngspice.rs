@@ -1,0 +1,165 @@
+// One ngspice process
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::{Duration, Instant};
+
+/// What every job needs to start ngspice the same way.
+#[derive(Clone, Debug)]
+pub struct Environment {
+    pub executable: PathBuf,
+    pub pdk_root: PathBuf,
+    pub pdk: String,
+    pub spiceinit: String,
+    pub watchdog: Duration,
+}
+
+#[derive(Clone, Debug)]
+pub struct Outcome {
+    pub figures: BTreeMap<String, f64>,
+    pub seconds: f64,
+}
+
+/// Parse `name = value` lines. Lines of any other shape are ignored, but a line of
+/// that shape whose value is no finite number, or a name printed twice, is an error.
+pub fn parse_figures(log: &str) -> Result<BTreeMap<String, f64>> {
+    let mut figures = BTreeMap::new();
+    for line in log.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let name_ok = !name.is_empty()
+            && name.chars().next().map(|c| c.is_ascii_alphabetic() || c == '_').unwrap_or(false)
+            && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !name_ok || value.trim() != value || value.contains(' ') {
+            continue;
+        }
+        let number: f64 = value.parse().map_err(|_| anyhow!("figure `{name}` has no number: `{line}`"))?;
+        if !number.is_finite() {
+            bail!("figure `{name}` is not finite: `{line}`");
+        }
+        if figures.insert(name.to_string(), number).is_some() {
+            bail!("figure `{name}` is printed twice");
+        }
+    }
+    Ok(figures)
+}
+
+/// Lines of the log that mean the run must not yield a number.
+pub fn log_errors(log: &str) -> Vec<String> {
+    log.lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            lower.contains("error")
+                || lower.contains("failed")
+                || lower.contains("timestep too small")
+                || lower.contains("singular matrix")
+                || lower.contains("no such vector")
+                || lower.contains("can't find")
+        })
+        .map(|line| line.to_string())
+        .collect()
+}
+
+fn tail(log: &str, lines: usize) -> String {
+    let all: Vec<&str> = log.lines().collect();
+    all[all.len().saturating_sub(lines)..].join("\n")
+}
+
+impl Environment {
+    pub fn new(pdk_root: &Path, pdk: &str, spiceinit: String, watchdog: Duration) -> Result<Self> {
+        let executable = crate::kit::which("ngspice").ok_or_else(|| anyhow!("ngspice is not on PATH"))?;
+        Ok(Environment { executable, pdk_root: pdk_root.to_path_buf(), pdk: pdk.to_string(), spiceinit, watchdog })
+    }
+
+    /// Run `deck` in `folder` and return its figures. Every figure named in `required`
+    /// must be printed.
+    pub fn run(&self, folder: &Path, deck: &str, required: &[String]) -> Result<Outcome> {
+        std::fs::create_dir_all(folder)?;
+        let deck_path = folder.join("deck.sp");
+        let log_path = folder.join("deck.log");
+        std::fs::write(&deck_path, deck)?;
+        std::fs::write(folder.join(".spiceinit"), &self.spiceinit)?;
+        let log_file = std::fs::File::create(&log_path)?;
+
+        // start in a clean environment of its own
+        let start = Instant::now();
+        let mut child = Command::new(&self.executable)
+            .arg("-b")
+            .arg("deck.sp")
+            .current_dir(folder)
+            .env("PDK_ROOT", &self.pdk_root)
+            .env("PDK", &self.pdk)
+            .env("HOME", folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(log_file.try_clone()?)
+            .stderr(log_file)
+            .spawn()
+            .with_context(|| format!("starting {}", self.executable.display()))?;
+
+        // wait, ending a hung run at the watchdog
+        let status = loop {
+            if let Some(status) = child.try_wait()? {
+                break status;
+            }
+            if start.elapsed() > self.watchdog {
+                let _ = child.kill();
+                let _ = child.wait();
+                bail!("{}: ngspice hung past the {} s watchdog and was ended", deck_path.display(), self.watchdog.as_secs());
+            }
+            std::thread::sleep(Duration::from_millis(20));
+        };
+        let seconds = start.elapsed().as_secs_f64();
+        let log = std::fs::read_to_string(&log_path).unwrap_or_default();
+
+        // judge the run
+        if !status.success() {
+            bail!("{}: ngspice exited with {status}\n{}", deck_path.display(), tail(&log, 15));
+        }
+        let errors = log_errors(&log);
+        if !errors.is_empty() {
+            bail!("{}: ngspice reported errors\n{}\n--- end of log ---\n{}", deck_path.display(), errors.join("\n"), tail(&log, 10));
+        }
+        let figures = parse_figures(&log).with_context(|| format!("{}", log_path.display()))?;
+        let missing: Vec<&String> = required.iter().filter(|name| !figures.contains_key(*name)).collect();
+        if !missing.is_empty() {
+            bail!(
+                "{}: figures {:?} are missing\n{}",
+                deck_path.display(),
+                missing,
+                tail(&log, 10)
+            );
+        }
+        Ok(Outcome { figures, seconds })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn figures_parse() {
+        let log = "Circuit: x\ndelay_rise = 1.68021E-10\ndr                  =  1.680205e-10 targ=  1.2e-09\nnote = text words\nslew = -2.5e-12\n";
+        let figures = parse_figures(log).unwrap();
+        assert_eq!(figures.len(), 2);
+        assert!((figures["delay_rise"] - 1.68021e-10).abs() < 1e-20);
+        assert!((figures["slew"] + 2.5e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn garbled_figures_fail() {
+        assert!(parse_figures("delay = 1.2e-1x\n").is_err());
+        assert!(parse_figures("delay = nan\n").is_err());
+        assert!(parse_figures("delay = 1\ndelay = 2\n").is_err());
+        assert!(parse_figures("").unwrap().is_empty());
+    }
+
+    #[test]
+    fn error_lines_are_found() {
+        let log = "ok\nError: measure  delay_rise  :  failed\nmeas failed!\nplain\n";
+        assert_eq!(log_errors(log).len(), 2);
+        assert!(log_errors("Note: all fine\n").is_empty());
+    }
+}

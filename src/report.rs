@@ -1,0 +1,168 @@
+// Run report
+
+use crate::liberty::{lookup::lookup, ShippedCell};
+use crate::pool::Tally;
+use crate::run::{arc_id, CellResult, RunOptions};
+use anyhow::Result;
+use std::fmt::Write as _;
+use std::path::Path;
+
+pub fn median(values: &mut [f64]) -> Option<f64> {
+    if values.is_empty() {
+        return None;
+    }
+    values.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    let n = values.len();
+    Some(if n % 2 == 1 { values[n / 2] } else { 0.5 * (values[n / 2 - 1] + values[n / 2]) })
+}
+
+/// CPU seconds of this process itself, its children left out.
+pub fn own_cpu_seconds() -> Option<f64> {
+    let stat = std::fs::read_to_string("/proc/self/stat").ok()?;
+    let after = stat.rsplit_once(')')?.1;
+    let fields: Vec<&str> = after.split_whitespace().collect();
+    let user: f64 = fields.get(11)?.parse().ok()?;
+    let system: f64 = fields.get(12)?.parse().ok()?;
+    let ticks = std::process::Command::new("getconf")
+        .arg("CLK_TCK")
+        .output()
+        .ok()
+        .and_then(|o| String::from_utf8_lossy(&o.stdout).trim().parse::<f64>().ok())
+        .unwrap_or(100.0);
+    Some((user + system) / ticks)
+}
+
+/// Relative errors of the kit points of every delay and slew table against the kit's own.
+pub fn kit_errors(result: &CellResult, shipped: &ShippedCell) -> Vec<(String, f64)> {
+    let mut errors = Vec::new();
+    for arc in result.arcs.iter().filter(|a| !a.delays.is_empty()) {
+        let Some(kit_arc) = shipped.arcs.iter().find(|k| k.pin == arc.pin && k.related_pin == arc.related_pin && k.timing_type == arc.timing_type) else {
+            continue;
+        };
+        for record in &arc.delays {
+            let on_kit_grid = arc.kit_index_1.iter().any(|x| (x - record.slew).abs() < 1e-12)
+                && arc.kit_index_2.iter().any(|y| (y - record.load).abs() < 1e-12);
+            if !on_kit_grid {
+                continue;
+            }
+            for (kind, value) in [
+                ("cell_rise", record.cell_rise),
+                ("cell_fall", record.cell_fall),
+                ("rise_transition", record.rise_transition),
+                ("fall_transition", record.fall_transition),
+            ] {
+                if let Some(table) = kit_arc.tables.iter().find(|t| t.kind == kind) {
+                    if let Ok(kit_value) = lookup(table, record.slew, record.load) {
+                        errors.push((format!("{} {kind}", arc_id(&result.cell, arc)), (value - kit_value) / kit_value));
+                    }
+                }
+            }
+        }
+    }
+    errors
+}
+
+pub fn write(folder: &Path, options: &RunOptions, cells: &[(CellResult, ShippedCell)], tally: &Tally, wall_seconds: f64, leave_out: &[String]) -> Result<()> {
+    let mut text = String::new();
+    writeln!(text, "# codrift run {}\n", options.name)?;
+    writeln!(text, "Command: `{}`\n", options.command_line)?;
+    writeln!(text, "Corner {} at {} °C, reltol {}, method {}.\n", options.corner, options.temp, options.reltol, options.method)?;
+
+    // arcs and grids
+    writeln!(text, "## Arcs\n")?;
+    writeln!(text, "| arc | grid | kit grid | written |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for (result, _) in cells {
+        for arc in &result.arcs {
+            let id = arc_id(&result.cell, arc);
+            let written = if leave_out.contains(&id) { "left out (signoff/pending)" } else { "yes" };
+            writeln!(
+                text,
+                "| {id} | {}x{} | {}x{} | {written} |",
+                arc.index_1.len(),
+                arc.index_2.len(),
+                arc.kit_index_1.len(),
+                arc.kit_index_2.len()
+            )?;
+        }
+    }
+
+    // kit comparison
+    writeln!(text, "\n## Delay and slew against the kit's tables\n")?;
+    writeln!(text, "The kit's values are read for this comparison only. Errors are (codrift - kit) / kit at the kit's own grid points.\n")?;
+    writeln!(text, "| cell | points | median abs error | worst error | worst point |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    for (result, shipped) in cells {
+        let errors = kit_errors(result, shipped);
+        let mut absolute: Vec<f64> = errors.iter().map(|(_, e)| e.abs()).collect();
+        let worst = errors.iter().max_by(|a, b| a.1.abs().partial_cmp(&b.1.abs()).unwrap());
+        if let (Some(med), Some(worst)) = (median(&mut absolute), worst) {
+            writeln!(text, "| {} | {} | {:.1}% | {:+.1}% | {} |", result.cell, errors.len(), 100.0 * med, 100.0 * worst.1, worst.0)?;
+        }
+    }
+
+    // searches
+    writeln!(text, "\n## Constraint searches\n")?;
+    writeln!(text, "| arc | points | searches | mean probes | max probes | widened |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    let mut all_probes = Vec::new();
+    for (result, _) in cells {
+        for arc in result.arcs.iter().filter(|a| !a.constraints.is_empty()) {
+            let probes: Vec<usize> = arc.constraints.iter().flat_map(|c| c.searches.iter().map(|s| s.search.probes)).collect();
+            let widened: usize = arc.constraints.iter().flat_map(|c| c.searches.iter().map(|s| s.search.widened)).sum();
+            all_probes.extend(probes.iter().copied());
+            let mean = probes.iter().sum::<usize>() as f64 / probes.len().max(1) as f64;
+            writeln!(
+                text,
+                "| {} | {} | {} | {mean:.1} | {} | {widened} |",
+                arc_id(&result.cell, arc),
+                arc.constraints.len(),
+                probes.len(),
+                probes.iter().max().unwrap_or(&0)
+            )?;
+        }
+    }
+    let mean_probes = all_probes.iter().sum::<usize>() as f64 / all_probes.len().max(1) as f64;
+
+    // effort
+    let own = own_cpu_seconds();
+    writeln!(text, "\n## Effort\n")?;
+    writeln!(text, "| figure | value |")?;
+    writeln!(text, "|---|---|")?;
+    writeln!(text, "| decks | {} |", tally.decks)?;
+    writeln!(text, "| simulated | {} |", tally.simulated)?;
+    writeln!(text, "| from the cache | {} |", tally.cached)?;
+    writeln!(text, "| failed | {} |", tally.failed)?;
+    writeln!(text, "| workers | {} |", options.jobs)?;
+    writeln!(text, "| wall time | {:.1} s |", wall_seconds)?;
+    writeln!(text, "| summed ngspice time | {:.1} s |", tally.ngspice_seconds)?;
+    if let Some(own) = own {
+        let share = if tally.ngspice_seconds > 0.0 { format!("{:.2}%", 100.0 * own / tally.ngspice_seconds) } else { "no simulation".into() };
+        writeln!(text, "| codrift CPU time | {own:.2} s ({share} of ngspice time) |")?;
+    }
+    writeln!(text, "| probes per constraint search | mean {mean_probes:.1}, max {} |", all_probes.iter().max().unwrap_or(&0))?;
+    std::fs::write(folder.join("report.md"), &text)?;
+    eprintln!(
+        "run {}: {} decks, {} simulated, {} from the cache, {:.1} s wall, {:.1} s ngspice{}",
+        options.name,
+        tally.decks,
+        tally.simulated,
+        tally.cached,
+        wall_seconds,
+        tally.ngspice_seconds,
+        own.map(|o| format!(", {o:.2} s codrift CPU")).unwrap_or_default()
+    );
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn median_of_odd_and_even() {
+        assert_eq!(median(&mut [3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(&mut [4.0, 1.0, 3.0, 2.0]), Some(2.5));
+        assert_eq!(median(&mut []), None);
+    }
+}
