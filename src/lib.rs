@@ -2,6 +2,7 @@
 
 pub mod cache;
 pub mod cell;
+pub mod check;
 pub mod deck;
 pub mod grid;
 pub mod kit;

@@ -43,6 +43,13 @@ enum Command {
         #[arg(long)]
         no_refine: bool,
     },
+    /// Hold a run's written constraint tables against direct ngspice runs
+    Check {
+        /// run folder, such as runs/ci
+        run: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+    },
 }
 
 fn main() {
@@ -74,6 +81,12 @@ fn real_main() -> Result<()> {
                 command_line,
             };
             codrift::run::run(&options)?;
+        }
+        Command::Check { run, jobs } => {
+            let options = codrift::check::CheckOptions { project, run, jobs };
+            if !codrift::check::check(&options)? {
+                anyhow::bail!("constraint tables miss direct runs; see {}", options.run.join("check.md").display());
+            }
         }
     }
     Ok(())

@@ -682,6 +682,8 @@ struct Manifest<'a> {
     temperature: f64,
     vdd: f64,
     netlist: String,
+    reltol: f64,
+    method: &'a str,
     model_files: &'a BTreeMap<String, String>,
     cells: &'a [String],
 }
@@ -708,14 +710,15 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     }
     let templates = Templates::load(&options.project.join("decks"))?;
 
+    let ngspice = crate::kit::ngspice_version()?;
+    let models = kit.model_closure(&kit.corner.section)?;
+    let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(900))?;
+
     // run folder
     let folder = options.project.join("runs").join(&options.name);
     for sub in ["results", "liberty", "work"] {
         std::fs::create_dir_all(folder.join(sub)).with_context(|| format!("run folder {}", folder.display()))?;
     }
-    let ngspice = crate::kit::ngspice_version()?;
-    let models = kit.model_closure(&kit.corner.section)?;
-    let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(900))?;
     let pool = Pool {
         environment,
         cache: Cache::open(&options.project)?,
@@ -735,6 +738,8 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         temperature: options.temp,
         vdd: kit.corner.vdd,
         netlist: netlist.display().to_string(),
+        reltol: options.reltol,
+        method: &options.method,
         model_files: &models,
         cells: &options.cells,
     };

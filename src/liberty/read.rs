@@ -1,4 +1,4 @@
-// Shipped Liberty reader
+// Liberty reader
 
 use std::collections::{HashMap, HashSet};
 use std::str::FromStr;
@@ -57,6 +57,11 @@ fn read_header(library: &Lib, outline: &Outline) -> Result<Header> {
         }
     }
     unread(&library.attributes, &HEADER_ATTRIBUTES, "library header")?;
+    unread(
+        &library.attributes,
+        &["default_max_transition", "default_max_capacitance"],
+        "library header",
+    )?;
 
     let stated = |name: &str, value: Option<String>| {
         value.ok_or_else(|| anyhow!("Liberty header value of {name} cannot be read"))
@@ -101,31 +106,53 @@ fn read_header(library: &Lib, outline: &Outline) -> Result<Header> {
         nom_voltage: number("nom_voltage", library.nom_voltage)?,
         default_max_transition: library.default_max_transition,
         default_max_capacitance: library.default_max_capacitance,
-        templates: read_templates(library)?,
+        templates: read_templates(library, outline)?,
     })
 }
 
-fn read_templates(library: &Lib) -> Result<Vec<Template>> {
-    let groups = library
-        .lu_table_template
-        .iter()
-        .map(|template| ("lu_table_template", template))
-        .chain(
-            library
-                .power_lut_template
-                .iter()
-                .map(|template| ("power_lut_template", template)),
-        );
+fn read_templates(library: &Lib, outline: &Outline) -> Result<Vec<Template>> {
+    // Count templates against the text, because liberty-db keeps one group per name
+    for (group, kept) in [
+        ("lu_table_template", library.lu_table_template.len()),
+        ("power_lut_template", library.power_lut_template.len()),
+    ] {
+        let written = outline
+            .templates
+            .iter()
+            .filter(|(kind, _)| kind == group)
+            .count();
+        if written != kept {
+            bail!("the file has {written} {group} groups but liberty-db kept {kept}");
+        }
+    }
 
-    groups
-        .map(|(group, template)| {
+    // Keep the order of the file
+    outline
+        .templates
+        .iter()
+        .map(|(group, name)| {
+            let set = if group == "lu_table_template" {
+                &library.lu_table_template
+            } else {
+                &library.power_lut_template
+            };
+            let template = set
+                .iter()
+                .find(|template| template.name == *name)
+                .with_context(|| format!("{group} {name} is missing after parsing"))?;
+            let place = format!("{group} {name}");
+            unread(
+                &template.attributes,
+                &["variable_1", "variable_2", "index_1", "index_2"],
+                &place,
+            )?;
             let variable_1 = template
                 .variable_1
                 .as_ref()
-                .with_context(|| format!("{group} {} has no variable_1", template.name))?;
+                .with_context(|| format!("{place} has no variable_1"))?;
             Ok(Template {
-                group: group.to_string(),
-                name: template.name.clone(),
+                group: group.clone(),
+                name: name.clone(),
                 variable_1: variable_1.to_string(),
                 variable_2: template
                     .variable_2
@@ -349,7 +376,7 @@ fn read_table(
         }
     }
 
-    // Split values into rows
+    // Split values into rows, one value per row on a single axis
     let values = &lookup.values;
     let rows = if index_2.is_empty() {
         if values.len() != index_1.len().max(1) {
@@ -359,7 +386,7 @@ fn read_table(
                 index_1.len()
             );
         }
-        vec![values.clone()]
+        values.iter().map(|value| vec![*value]).collect()
     } else {
         if values.len() != index_1.len() * index_2.len() {
             bail!(
@@ -401,6 +428,8 @@ struct WrittenTiming {
 #[derive(Debug, Default)]
 struct Outline {
     header_attributes: HashSet<String>,
+    /// (group, name) of every lu_table_template and power_lut_template, in file order
+    templates: Vec<(String, String)>,
     timings: HashMap<(String, String), Vec<WrittenTiming>>,
 }
 
@@ -531,6 +560,12 @@ impl Outline {
                         position += 1;
                         if name == "timing" {
                             timing = WrittenTiming::default();
+                        }
+                        if stack.len() == 1
+                            && matches!(name, "lu_table_template" | "power_lut_template")
+                        {
+                            let template = arguments.first().cloned().unwrap_or_default();
+                            outline.templates.push((name.to_string(), template));
                         }
                         stack.push(Frame {
                             kind: name.to_string(),
@@ -694,27 +729,50 @@ mod tests {
             .unwrap_or_else(|| panic!("arc {} to {} has no {kind}", arc.related_pin, arc.pin))
     }
 
+    fn assert_grid(table: &Table, rows: usize, columns: usize) {
+        assert_eq!(table.index_1.len(), rows, "{} index_1", table.kind);
+        assert_eq!(table.index_2.len(), columns, "{} index_2", table.kind);
+        assert_eq!(table.values.len(), rows, "{} rows", table.kind);
+        assert!(
+            table.values.iter().all(|row| row.len() == columns),
+            "{} row length",
+            table.kind
+        );
+    }
+
     #[test]
     fn kit_typical_gate_and_latch() {
+        eprintln!("read sg13g2_lgcp_1 and sg13g2_dlhq_1 from the kit typical Liberty");
         let (header, cells) =
             read_library(&kit_typical(), &["sg13g2_lgcp_1", "sg13g2_dlhq_1"]).unwrap();
 
-        // Check the header
+        eprintln!("check units and thresholds");
         assert_eq!(header.time_unit, "1ns");
         assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
-        assert_eq!(header.input_threshold_pct_rise, 50.0);
-        assert_eq!(header.output_threshold_pct_fall, 50.0);
-        assert_eq!(header.slew_lower_threshold_pct_rise, 20.0);
-        assert_eq!(header.slew_upper_threshold_pct_fall, 80.0);
+        for (name, value, expected) in [
+            ("input_threshold_pct_rise", header.input_threshold_pct_rise, 50.0),
+            ("input_threshold_pct_fall", header.input_threshold_pct_fall, 50.0),
+            ("output_threshold_pct_rise", header.output_threshold_pct_rise, 50.0),
+            ("output_threshold_pct_fall", header.output_threshold_pct_fall, 50.0),
+            ("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise, 20.0),
+            ("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall, 20.0),
+            ("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise, 80.0),
+            ("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall, 80.0),
+        ] {
+            assert_eq!(value, expected, "{name}");
+        }
+
+        eprintln!("check the CONSTRAINT_4x4 template");
         let constraint = header
             .templates
             .iter()
             .find(|template| template.name == "CONSTRAINT_4x4")
             .expect("CONSTRAINT_4x4 template");
+        assert_eq!(constraint.group, "lu_table_template");
         assert_eq!(constraint.index_1.len(), 4);
         assert_eq!(constraint.index_2.len(), 4);
 
-        // Check gate setup and hold
+        eprintln!("check GATE setup and hold on sg13g2_lgcp_1");
         let gate = &cells[0];
         assert_eq!(gate.name, "sg13g2_lgcp_1");
         for kind in ["setup_rising", "hold_rising"] {
@@ -722,16 +780,27 @@ mod tests {
             for edge in ["rise_constraint", "fall_constraint"] {
                 let grid = table(check, edge);
                 assert_eq!(grid.template, "CONSTRAINT_4x4");
-                assert_eq!(grid.values.len(), 4);
-                assert!(grid.values.iter().all(|row| row.len() == 4));
+                assert_grid(grid, 4, 4);
             }
         }
-        arc(gate, "GCLK", "CLK", "combinational");
 
-        // Check the latch
+        eprintln!("check the CLK to GCLK delay");
+        let clock_out = arc(gate, "GCLK", "CLK", "combinational");
+        assert_eq!(clock_out.timing_sense.as_deref(), Some("positive_unate"));
+        assert_grid(table(clock_out, "cell_rise"), 7, 7);
+
+        eprintln!("check the one-axis CLK pulse width table");
+        let pulse = table(arc(gate, "CLK", "CLK", "min_pulse_width"), "rise_constraint");
+        assert_eq!(pulse.index_1.len(), 4);
+        assert!(pulse.index_2.is_empty());
+        assert_eq!(pulse.values.len(), 4);
+        assert!(pulse.values.iter().all(|row| row.len() == 1));
+
+        eprintln!("check the sg13g2_dlhq_1 latch");
         let latch = &cells[1];
         assert_eq!(latch.name, "sg13g2_dlhq_1");
-        arc(latch, "D", "GATE", "setup_falling");
+        assert_grid(table(arc(latch, "D", "GATE", "setup_falling"), "rise_constraint"), 4, 4);
+        assert_grid(table(arc(latch, "Q", "GATE", "rising_edge"), "cell_fall"), 7, 7);
         assert!(latch
             .pins
             .iter()
@@ -740,6 +809,7 @@ mod tests {
 
     #[test]
     fn small_library_reads() {
+        eprintln!("read tiny_latch from header_ok.lib");
         let (header, cells) = read_library(&case("header_ok.lib"), &["tiny_latch"]).unwrap();
         assert_eq!(header.library_name, "tiny_typ");
         assert_eq!(header.time_unit, "1ps");
@@ -749,14 +819,15 @@ mod tests {
         assert_eq!(header.slew_derate_from_library, 0.5);
         assert_eq!(header.nom_temperature, 40.0);
         assert_eq!(header.default_max_transition, None);
-        assert_eq!(header.templates.len(), 2);
+        let names: Vec<&str> = header.templates.iter().map(|template| template.name.as_str()).collect();
+        assert_eq!(names, ["check_2x3", "delay_3"]);
 
         let cell = &cells[0];
         assert_eq!(cell.area, 7.5);
         let data = cell.pins.iter().find(|pin| pin.name == "D").unwrap();
         assert_eq!(data.rise_capacitance, Some(0.0021));
 
-        // Check axes taken from the template
+        eprintln!("check axes taken from the template");
         let setup = arc(cell, "D", "EN", "setup_falling");
         let rise = table(setup, "rise_constraint");
         assert_eq!(rise.index_1, vec![0.1, 0.4]);
@@ -764,19 +835,20 @@ mod tests {
         assert_eq!(rise.values[1], vec![0.21, 0.22, 0.23]);
         assert_eq!(table(setup, "fall_constraint").index_2, vec![0.2, 0.6, 1.1]);
 
-        // Check two related pins, one axis and the when string as written
+        eprintln!("check two related pins, one axis and the when string as written");
         for related in ["D", "EN"] {
             let through = arc(cell, "Q", related, "combinational");
             assert_eq!(through.when.as_deref(), Some("(EN * RB)"));
             assert_eq!(through.timing_sense.as_deref(), Some("positive_unate"));
             let delay = table(through, "cell_rise");
             assert!(delay.index_2.is_empty());
-            assert_eq!(delay.values, vec![vec![0.5, 0.6, 0.9]]);
+            assert_eq!(delay.values, vec![vec![0.5], vec![0.6], vec![0.9]]);
         }
     }
 
     #[test]
     fn missing_slew_upper_fails() {
+        eprintln!("read header_no_slew_upper.lib");
         let error = read_library(&case("header_no_slew_upper.lib"), &[]).unwrap_err();
         assert!(
             error.to_string().contains("slew_upper_threshold_pct_rise"),
@@ -786,13 +858,26 @@ mod tests {
 
     #[test]
     fn garbled_text_fails() {
+        eprintln!("read garbled.lib");
         let error = read_library(&case("garbled.lib"), &[]).unwrap_err();
         assert!(error.to_string().contains("does not parse"), "{error}");
     }
 
     #[test]
     fn missing_cell_fails() {
+        eprintln!("ask header_ok.lib for tiny_absent");
         let error = read_library(&case("header_ok.lib"), &["tiny_absent"]).unwrap_err();
         assert!(error.to_string().contains("tiny_absent"), "{error}");
+    }
+
+    #[test]
+    fn unreadable_threshold_fails() {
+        eprintln!("read header_ok.lib with a threshold liberty-db cannot read");
+        let text = case("header_ok.lib").replace(
+            "input_threshold_pct_fall : 50;",
+            "input_threshold_pct_fall : half;",
+        );
+        let error = read_library(&text, &[]).unwrap_err();
+        assert!(error.to_string().contains("input_threshold_pct_fall"), "{error}");
     }
 }

@@ -1,0 +1,371 @@
+// Constraint tables against direct runs
+
+use crate::cache::Cache;
+use crate::cell::{load_cells, CellDescription, ConstraintArc};
+use crate::deck::Templates;
+use crate::kit::Kit;
+use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, Table};
+use crate::measure::{constraint, Bench};
+use crate::ngspice::Environment;
+use crate::pool::{Job, Pool, Tally};
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Duration;
+
+/// A written point must pass 2 ps above its value and fail 2 ps below it.
+pub const STEP_NS: f64 = 0.002;
+/// Between points: 5 percent or 2 ps, whichever is larger.
+pub const UNSEEN_PCT: f64 = 5.0;
+pub const UNSEEN_NS: f64 = 0.002;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct GridResult {
+    pub arc: String,
+    pub table: String,
+    pub data_slew: f64,
+    pub clock_slew: f64,
+    pub value: f64,
+    pub passes_above: bool,
+    pub fails_below: bool,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct UnseenResult {
+    pub arc: String,
+    pub table: String,
+    pub data_slew: f64,
+    pub clock_slew: f64,
+    pub table_value: f64,
+    pub direct_value: f64,
+    pub error: f64,
+    pub limit: f64,
+}
+
+impl UnseenResult {
+    pub fn passes(&self) -> bool {
+        self.error.abs() <= self.limit
+    }
+}
+
+/// The limit between points at a directly measured value (ns).
+pub fn unseen_limit(direct: f64) -> f64 {
+    (UNSEEN_PCT / 100.0 * direct.abs()).max(UNSEEN_NS)
+}
+
+/// One-third points of every grid cell, in both axes.
+pub fn third_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    let mut points = Vec::new();
+    for a in index_1.windows(2) {
+        for b in index_2.windows(2) {
+            points.push((a[0] + (a[1] - a[0]) / 3.0, b[0] + (b[1] - b[0]) / 3.0));
+        }
+    }
+    points
+}
+
+/// The written value must pass in every state above it, and fail in some state below it.
+pub fn judge_pair(states: &[(bool, bool)]) -> (bool, bool) {
+    (states.iter().all(|s| s.0), states.iter().any(|s| s.1))
+}
+
+/// Largest of the states' direct values, as the written table takes it.
+pub fn largest(values: &[f64]) -> Result<f64> {
+    values.iter().copied().fold(None, |best: Option<f64>, v| Some(best.map_or(v, |b| b.max(v)))).ok_or_else(|| anyhow!("no state was measured"))
+}
+
+#[derive(Deserialize)]
+struct Manifest {
+    kit: String,
+    corner: String,
+    temperature: f64,
+    netlist: String,
+    reltol: f64,
+    method: String,
+    cells: Vec<String>,
+}
+
+fn description_arc<'a>(cell: &'a CellDescription, arc: &ShippedArc) -> Result<&'a ConstraintArc> {
+    cell.constraints
+        .iter()
+        .find(|c| c.pin == arc.pin && c.related_pin == arc.related_pin && c.timing_type == arc.timing_type)
+        .ok_or_else(|| anyhow!("{}: written arc {} to {} ({}) has no description", cell.cell, arc.pin, arc.related_pin, arc.timing_type))
+}
+
+pub struct CheckOptions {
+    pub project: PathBuf,
+    pub run: PathBuf,
+    pub jobs: usize,
+}
+
+pub fn check(options: &CheckOptions) -> Result<bool> {
+    let manifest: Manifest = serde_json::from_str(
+        &std::fs::read_to_string(options.run.join("manifest.json")).with_context(|| format!("run {}", options.run.display()))?,
+    )
+    .context("manifest.json is garbled")?;
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let kit = Kit::load(&options.project.join("kits"), &manifest.kit, &manifest.corner, pdk_root.as_deref())?;
+    let cells = load_cells(&options.project.join("cells"), &manifest.cells)?;
+    let templates = Templates::load(&options.project.join("decks"))?;
+    let netlist = PathBuf::from(&manifest.netlist);
+    let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(900))?;
+    let pool = Pool {
+        environment,
+        cache: Cache::open(&options.project)?,
+        models: kit.model_closure(&kit.corner.section)?,
+        ngspice: crate::kit::ngspice_version()?,
+        workers: options.jobs.max(1),
+        work: options.run.join("work"),
+        tally: Mutex::new(Tally::default()),
+    };
+    let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
+    let (_, kit_cells) = kit.shipped(&names)?;
+
+    let mut grid_results = Vec::new();
+    let mut unseen_results = Vec::new();
+    for (cell, kit_cell) in cells.iter().zip(&kit_cells) {
+        let path = options.run.join("liberty").join(format!("{}__{}.lib", cell.cell, manifest.corner));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("written Liberty {}", path.display()))?;
+        let (header, written) = read_library(&text, &[&cell.cell]).with_context(|| format!("written Liberty {}", path.display()))?;
+        let written = &written[0];
+        let delay_table = kit_cell
+            .arcs
+            .iter()
+            .flat_map(|a| a.tables.iter())
+            .find(|t| t.kind == "cell_rise" && !t.index_2.is_empty())
+            .ok_or_else(|| anyhow!("{}: the shipped cell has no cell_rise table", cell.cell))?;
+        let subckt = Kit::subckt(&netlist, &cell.cell)?;
+        let bench = Bench {
+            templates: &templates,
+            cell,
+            ports: crate::kit::subckt_ports(&subckt),
+            subckt,
+            models: kit.model_line(&kit.corner.section),
+            temp: manifest.temperature,
+            vdd: kit.corner.vdd,
+            options: format!("reltol={} method={}", manifest.reltol, manifest.method),
+            supply: kit.supply_pin.clone(),
+            ground: kit.ground_pin.clone(),
+            header: &header,
+            fast_slew: delay_table.index_1[0],
+            small_load: delay_table.index_2[0],
+        };
+
+        let constraint_arcs: Vec<&ShippedArc> = written.arcs.iter().filter(|a| crate::cell::sense_of(&a.timing_type).is_ok()).collect();
+        if constraint_arcs.is_empty() && !cell.constraints.is_empty() {
+            eprintln!("{}: the written library holds no constraint arc", cell.cell);
+        }
+        for arc in constraint_arcs {
+            let described = description_arc(cell, arc)?;
+            let id = format!("{}/{}/{}/{}", cell.cell, arc.pin, arc.related_pin, arc.timing_type);
+            for table in &arc.tables {
+                let data = match table.kind.as_str() {
+                    "rise_constraint" => "rise",
+                    "fall_constraint" => "fall",
+                    other => bail!("{id}: unexpected table {other}"),
+                };
+                let edges: Vec<_> = described.edges.iter().filter(|e| e.data == data).collect();
+                grid_results.extend(on_grid(&pool, &bench, described, &edges, &id, table)?);
+                unseen_results.extend(between(&pool, &bench, described, &edges, &id, table)?);
+            }
+        }
+    }
+
+    // report
+    let mut text = String::new();
+    writeln!(text, "# Constraint tables against direct runs\n")?;
+    writeln!(text, "Run: {}\n", options.run.display())?;
+    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every grid cell a direct search must agree with the table within 5 percent or 2 ps, whichever is larger.\n")?;
+    let grid_misses: Vec<&GridResult> = grid_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
+    let unseen_misses: Vec<&UnseenResult> = unseen_results.iter().filter(|u| !u.passes()).collect();
+    writeln!(text, "| check | points | misses |")?;
+    writeln!(text, "|---|---|---|")?;
+    writeln!(text, "| written points, value ± 2 ps | {} | {} |", grid_results.len(), grid_misses.len())?;
+    writeln!(text, "| one-third points | {} | {} |", unseen_results.len(), unseen_misses.len())?;
+    let worst = unseen_results.iter().max_by(|a, b| (a.error.abs() / a.limit).partial_cmp(&(b.error.abs() / b.limit)).unwrap());
+    if let Some(w) = worst {
+        writeln!(
+            text,
+            "\nWorst one-third point: {} {} at ({}, {}) ns, table {:.2} ps, direct {:.2} ps, error {:+.2} ps against a limit of {:.2} ps.",
+            w.arc,
+            w.table,
+            w.data_slew,
+            w.clock_slew,
+            w.table_value * 1e3,
+            w.direct_value * 1e3,
+            w.error * 1e3,
+            w.limit * 1e3
+        )?;
+    }
+    if !grid_misses.is_empty() || !unseen_misses.is_empty() {
+        writeln!(text, "\n## Misses\n")?;
+        writeln!(text, "| arc | table | data slew (ns) | clock slew (ns) | miss |")?;
+        writeln!(text, "|---|---|---|---|---|")?;
+        for g in &grid_misses {
+            writeln!(
+                text,
+                "| {} | {} | {} | {} | value {:.2} ps: {} |",
+                g.arc,
+                g.table,
+                g.data_slew,
+                g.clock_slew,
+                g.value * 1e3,
+                if !g.passes_above { "fails 2 ps above" } else { "passes 2 ps below" }
+            )?;
+        }
+        for u in &unseen_misses {
+            writeln!(
+                text,
+                "| {} | {} | {:.4} | {:.4} | table {:.2} ps, direct {:.2} ps, error {:+.2} ps, limit {:.2} ps |",
+                u.arc,
+                u.table,
+                u.data_slew,
+                u.clock_slew,
+                u.table_value * 1e3,
+                u.direct_value * 1e3,
+                u.error * 1e3,
+                u.limit * 1e3
+            )?;
+        }
+    }
+    std::fs::write(options.run.join("check.md"), &text)?;
+    std::fs::write(
+        options.run.join("check.json"),
+        serde_json::to_string_pretty(&serde_json::json!({"grid": grid_results, "unseen": unseen_results}))?,
+    )?;
+    print!("{text}");
+    let tally = pool.tally.lock().unwrap().clone();
+    eprintln!("check: {} decks, {} simulated, {} from the cache, {:.1} s ngspice", tally.decks, tally.simulated, tally.cached, tally.ngspice_seconds);
+    Ok(grid_misses.is_empty() && unseen_misses.is_empty())
+}
+
+fn on_grid(pool: &Pool, bench: &Bench, arc: &ConstraintArc, edges: &[&crate::cell::ConstraintEdge], id: &str, table: &Table) -> Result<Vec<GridResult>> {
+    let mut jobs: Vec<Job> = Vec::new();
+    let mut owners = Vec::new();
+    for (i, x) in table.index_1.iter().enumerate() {
+        for (j, y) in table.index_2.iter().enumerate() {
+            let value = table.values[i][j];
+            for edge in edges {
+                let label = format!("{id} {} at ({x}, {y}) value {value}", table.kind);
+                jobs.push(constraint::job(bench, arc, edge, *x, *y, constraint::Start::Direct(value + STEP_NS, value - STEP_NS), &label)?);
+                owners.push((i, j));
+            }
+        }
+    }
+    let done = pool.run(&format!("{id} {} direct", table.kind), jobs);
+    let mut results = Vec::new();
+    for (i, x) in table.index_1.iter().enumerate() {
+        for (j, y) in table.index_2.iter().enumerate() {
+            let mut states = Vec::new();
+            for ((oi, oj), result) in owners.iter().zip(done.iter()) {
+                if (*oi, *oj) != (i, j) {
+                    continue;
+                }
+                let done = result.as_ref().map_err(|e| anyhow!("{e:#}"))?;
+                states.push(constraint::parse_direct(&done.figures)?);
+            }
+            let (passes_above, fails_below) = judge_pair(&states);
+            results.push(GridResult {
+                arc: id.to_string(),
+                table: table.kind.clone(),
+                data_slew: *x,
+                clock_slew: *y,
+                value: table.values[i][j],
+                passes_above,
+                fails_below,
+            });
+        }
+    }
+    Ok(results)
+}
+
+fn between(pool: &Pool, bench: &Bench, arc: &ConstraintArc, edges: &[&crate::cell::ConstraintEdge], id: &str, table: &Table) -> Result<Vec<UnseenResult>> {
+    let points = third_points(&table.index_1, &table.index_2);
+    let mut jobs = Vec::new();
+    for (x, y) in &points {
+        let estimate = lookup(table, *x, *y)?;
+        for edge in edges {
+            let label = format!("{id} {} one-third point ({x:.5}, {y:.5})", table.kind);
+            jobs.push(constraint::job(bench, arc, edge, *x, *y, constraint::Start::Around(estimate + 0.02, estimate - 0.02), &label)?);
+        }
+    }
+    let done = pool.run(&format!("{id} {} between points", table.kind), jobs);
+    let mut results = Vec::new();
+    for (p, (x, y)) in points.iter().enumerate() {
+        let mut values = Vec::new();
+        for e in 0..edges.len() {
+            let done = done[p * edges.len() + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
+            values.push(constraint::parse(&done.figures)?.value);
+        }
+        let direct = largest(&values)?;
+        let table_value = lookup(table, *x, *y)?;
+        results.push(UnseenResult {
+            arc: id.to_string(),
+            table: table.kind.clone(),
+            data_slew: *x,
+            clock_slew: *y,
+            table_value,
+            direct_value: direct,
+            error: table_value - direct,
+            limit: unseen_limit(direct),
+        });
+    }
+    Ok(results)
+}
+
+/// Keys of signoff/pending.
+pub fn pending_keys(project: &Path) -> Result<Vec<String>> {
+    let path = project.join("signoff/pending");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("{}", path.display()))?;
+    Ok(text.lines().filter(|l| !l.trim().is_empty() && !l.trim_start().starts_with('#')).filter_map(|l| l.split_whitespace().next()).map(|s| s.to_string()).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unseen_limit_just_past_each_bound() {
+        // 5 percent of 100 ps is 5 ps
+        let at = |table: f64, direct: f64| UnseenResult {
+            arc: "a".into(),
+            table: "t".into(),
+            data_slew: 0.0,
+            clock_slew: 0.0,
+            table_value: table,
+            direct_value: direct,
+            error: table - direct,
+            limit: unseen_limit(direct),
+        };
+        assert!(at(0.1049, 0.100).passes());
+        assert!(!at(0.1051, 0.100).passes());
+        assert!(!at(0.0949, 0.100).passes());
+        // 2 ps floor near zero and for negative values
+        assert!(at(-0.0119, -0.010).passes());
+        assert!(!at(-0.01201, -0.010).passes());
+        assert!(!at(0.00201, 0.0).passes());
+    }
+
+    #[test]
+    fn one_third_points_sit_inside_every_cell() {
+        let points = third_points(&[0.0, 3.0, 6.0], &[1.0, 4.0]);
+        assert_eq!(points, vec![(1.0, 2.0), (4.0, 2.0)]);
+    }
+
+    #[test]
+    fn pair_judgement_in_both_orders() {
+        assert_eq!(judge_pair(&[(true, true), (true, false)]), (true, true));
+        assert_eq!(judge_pair(&[(true, false), (true, true)]), (true, true));
+        assert_eq!(judge_pair(&[(true, false), (false, false)]), (false, false));
+        assert_eq!(judge_pair(&[(false, true), (true, true)]), (false, true));
+    }
+
+    #[test]
+    fn largest_in_both_orders() {
+        assert_eq!(largest(&[0.01, -0.02]).unwrap(), 0.01);
+        assert_eq!(largest(&[-0.02, 0.01]).unwrap(), 0.01);
+        assert!(largest(&[]).is_err());
+    }
+}

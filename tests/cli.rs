@@ -1,0 +1,45 @@
+// Command-line errors
+
+use std::path::Path;
+use std::process::Command;
+
+fn codrift(args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_codrift"));
+    command.args(["--project", env!("CARGO_MANIFEST_DIR")]).args(args);
+    command
+}
+
+fn fails_with(command: &mut Command, words: &str, run_name: &str) {
+    let output = command.output().expect("codrift starts");
+    let text = String::from_utf8_lossy(&output.stderr);
+    eprintln!("{run_name}: {}", text.trim());
+    assert!(!output.status.success(), "{run_name} must fail");
+    assert!(text.contains(words), "{run_name}: `{words}` not in: {text}");
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs").join(run_name);
+    assert!(!folder.exists(), "{run_name} wrote {}", folder.display());
+}
+
+#[test]
+fn bad_input_names_itself_and_writes_nothing() {
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_nand9_1", "--name", "test_unknown_cell"]), "unknown cell sg13g2_nand9_1", "test_unknown_cell");
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_dfrbp_2", "--name", "test_unbuilt_cell"]), "no description yet", "test_unbuilt_cell");
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--corner", "mos_xx", "--name", "test_corner"]), "unknown corner mos_xx", "test_corner");
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--kit", "nokit", "--name", "test_kit"]), "unknown kit nokit", "test_kit");
+}
+
+#[test]
+fn missing_pdk_root_fails() {
+    fails_with(codrift(&["run", "--cells", "sg13g2_lgcp_1", "--name", "test_no_root"]).env_remove("PDK_ROOT"), "PDK_ROOT is not set", "test_no_root");
+}
+
+#[test]
+fn missing_ngspice_fails() {
+    fails_with(codrift(&["run", "--cells", "sg13g2_lgcp_1", "--name", "test_no_ngspice"]).env("PATH", "/nonexistent"), "ngspice is not on PATH", "test_no_ngspice");
+}
+
+#[test]
+fn missing_run_folder_fails_the_check() {
+    let output = codrift(&["check", "runs/test_never_made"]).output().unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("test_never_made"));
+}
