@@ -5,10 +5,10 @@
 .temp {{ temp }}
 {{ models }}
 
-* Cell under test
+* Define the cell
 {{ subckt }}
 
-* Stimulus settings
+* Set the stimulus
 .param vsupply = {{ vdd }}
 .param lead = {{ lead }}
 .param tail = {{ tail }}
@@ -17,14 +17,15 @@
 .param width = {{ clock_width }}
 .param xsign = {% if sense == "setup" %}1{% elif sense == "hold" %}-1{% endif %}
 
-* Separation under test
+* Split the separation
 * The control block passes the separation as a rounded head and a remainder
 * because its string conversion keeps only six significant digits.
 .param xhead = {% if check == "transition" %}{{ x_ref }}{% else %}{{ x_pass }}{% endif %}
 .param xtail = 0
 .param xsep = {xhead + xtail}
+.param tprint = {{ tstep }}
 
-* Edge times
+* Derive the edge times
 .param tclk = {lead + max(cramp/2, xsign*xsep + dramp/2)}
 .param tdat = {tclk - xsign*xsep}
 {%- if clock_back|int == 1 %}
@@ -45,13 +46,14 @@
 .csparam tclk = {tclk}
 .csparam tdat = {tdat}
 .csparam tkeep = {tkeep}
+.csparam tstop = {tstop}
 
-* Supplies and loads
+* Drive supplies and loads
 vvdd VDD 0 {vsupply}
 vvss VSS 0 0
 {{ loads }}
 
-* Related and constrained pins
+* Drive the related and constrained pins
 {%- if clock_back|int == 1 %}
 vclock {{ clock_pin }} 0 pwl(0 {{ clock_v0 }} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }}
 + {tback - cramp/2} {{ clock_v1 }} {tback + cramp/2} {{ clock_v0 }})
@@ -63,13 +65,13 @@ vdata {{ data_pin }} 0 pwl(0 {{ data_v0 }} {tdat - dramp/2} {{ data_v0 }} {tdat 
 
 {{ instance }}
 
-.tran {{ tstep }} {tstop}
+.tran {tprint} {tstop}
 
 .control
 set num_threads=1
 set noinit
 
-* Search state
+* Set up the search
 * Every vector of the search lives in the const plot. Vectors made in a
 * transient plot are lost once the next run makes a new plot current.
 setplot const
@@ -94,6 +96,13 @@ let kept = 0
 let bisect = 0
 let code = 0
 let running = 1
+let retries = 0
+let retry_step = 0.9 * {{ tstep }}
+set retrystep = "$&retry_step"
+
+* The phase is 0 for the reference run, 1 and 2 for the bracket ends, 3 and 4
+* while the pass or fail end is widened, and 5 for the search. Each result is
+* handled under the phase that requested it (stage).
 {%- if check == "transition" %}
 let phase = 0
 let xprobe = {{ x_ref }}
@@ -109,19 +118,36 @@ while running gt 0
   set xtail = "$&xrest"
   alterparam xhead = $xhead
   alterparam xtail = $xtail
+  alterparam tprint = {{ tstep }}
   reset
   run
   set simplot = $curplot
 
-  * Measure the reference delay
-  let crossed = 1
+  * Retry a run that stopped early
+  * ngspice can stop with a too small timestep at a slow PWL corner for one
+  * step size and pass with another, so the run is repeated once with a
+  * shorter step.
+  if time[length(time) - 1] lt 0.999999999 * tstop
+    destroy $simplot
+    alterparam tprint = $retrystep
+    reset
+    run
+    set simplot = $curplot
+    setplot const
+    let retries = retries + 1
+    setplot $simplot
+  end
+  let complete = time[length(time) - 1] ge 0.999999999 * tstop
+  let crossed = complete
 {%- if check == "transition" %}
+
+  * Measure the reference delay
 {%- if ref_edge == "clock" %}
   let tref = tclk
 {%- elif ref_edge == "data" %}
   let tref = tdat
 {%- endif %}
-  if phase eq 0
+  if phase eq 0 and complete gt 0
     meas tran span_lo min v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
     meas tran span_hi max v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
     let crossed = (dir gt 0) * (span_hi gt half) + (dir lt 0) * (span_lo lt half)
@@ -146,12 +172,29 @@ while running gt 0
     meas tran vkeep find v({{ out_node }}) at=$&tkeep > /dev/null
 {%- endif %}
 {%- if check == "transition" %}
+    * Score the crossing time, which moves smoothly with the separation where
+    * the output voltage at a fixed time would only jump between rails.
     let tcheck = min(tref + 1.1 * dref, tkeep - {{ tstep }})
-    meas tran win_lo min v({{ out_node }}) from=$&tcheck to=$&tkeep > /dev/null
-    meas tran win_hi max v({{ out_node }}) from=$&tcheck to=$&tkeep > /dev/null
-    let level = ((dir gt 0) * (win_lo - half) + (dir lt 0) * (half - win_hi)) / vsupply
-    let settle = 0.4 - abs(vkeep - target) / vsupply
-    let margin = min(level, settle)
+    meas tran cross_lo min v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
+    meas tran cross_hi max v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
+    let arrived = (dir gt 0) * (cross_hi gt half) + (dir lt 0) * (cross_lo lt half)
+    let margin = -1
+    if arrived gt 0
+      if dir gt 0
+        meas tran tarrive when v({{ out_node }})=$&half rise=1 from=$&tref > /dev/null
+      else
+        meas tran tarrive when v({{ out_node }})=$&half fall=1 from=$&tref > /dev/null
+      end
+      let timing = (tcheck - tarrive) / dref
+
+      * The output must then stay past 50% and settle by tkeep.
+      let tstay = min(max(tcheck, tarrive) + {{ tstep }}, tkeep - {{ tstep }})
+      meas tran win_lo min v({{ out_node }}) from=$&tstay to=$&tkeep > /dev/null
+      meas tran win_hi max v({{ out_node }}) from=$&tstay to=$&tkeep > /dev/null
+      let level = ((dir gt 0) * (win_lo - half) + (dir lt 0) * (half - win_hi)) / vsupply
+      let settle = 0.4 - abs(vkeep - target) / vsupply
+      let margin = min(timing, min(level, settle) - 1 + (level ge 0) * (settle ge 0) * 2)
+    end
 {%- elif check == "steady" %}
     meas tran win_lo min v({{ out_node }}) from=$&lead to=$&tkeep > /dev/null
     meas tran win_hi max v({{ out_node }}) from=$&lead to=$&tkeep > /dev/null
@@ -162,12 +205,17 @@ while running gt 0
   * Bring the result into the const plot
   setplot const
   let stage = phase
+  let complete = {$simplot}.complete
   let crossed = {$simplot}.crossed
   let mprobe = {$simplot}.margin
   if stage eq 0 and crossed gt 0
     let dref = {$simplot}.dref
   end
   destroy $simplot
+  if complete eq 0
+    let code = 5
+    let stage = -1
+  end
 
   * Report a bracket or search probe
   if stage gt 0
@@ -318,13 +366,20 @@ end
 
 * Report the result
 echo "widen_count = $&widen"
+echo "retries = $&retries"
 echo "probes = $&probe"
+* Print the bracket through print, which honours numdgt, because an echo of
+* $& keeps only six digits and a 0.1 ps bracket needs more.
+set numdgt = 12
 if phase eq 5
-  echo "bracket_pass = $&xpass"
-  echo "bracket_fail = $&xfail"
+  let bracket_pass = xpass
+  let bracket_fail = xfail
+  print bracket_pass
+  print bracket_fail
 end
 if code eq 0
-  echo "constraint = $&xpass"
+  let constraint = xpass
+  print constraint
   echo "search_ok = 1"
 else
   echo "search_ok = 0"

@@ -97,6 +97,12 @@ impl Grid {
     /// Keep each midpoint where straight-line interpolation along its axis misses a
     /// measured value of any table; mark the other intervals judged. Returns the kept values.
     pub fn judge(&mut self, candidates: &Candidates, values: &Values) -> Result<(Vec<f64>, Vec<f64>)> {
+        let mut notes = Vec::new();
+        self.judge_noted(candidates, values, &mut notes)
+    }
+
+    /// As `judge`, adding a line for each midpoint with its worst miss.
+    pub fn judge_noted(&mut self, candidates: &Candidates, values: &Values, notes: &mut Vec<String>) -> Result<(Vec<f64>, Vec<f64>)> {
         let get = |x: f64, y: f64| -> Result<&Vec<f64>> {
             values.get(&key(x, y)).ok_or_else(|| anyhow::anyhow!("no value measured at ({x}, {y})"))
         };
@@ -104,12 +110,22 @@ impl Grid {
         for m in &candidates.axis_1 {
             let (a, b) = neighbours(&self.index_1, *m)?;
             let mut miss = false;
+            let mut worst = (f64::MIN, 0.0, 0, 0.0, 0.0);
             for y in &self.index_2 {
                 let (va, vb, vm) = (get(a, *y)?, get(b, *y)?, get(*m, *y)?);
                 for k in 0..vm.len() {
-                    miss |= misses(vm[k], 0.5 * (va[k] + vb[k]), REFINE_PCT, REFINE_ABS);
+                    let chord = 0.5 * (va[k] + vb[k]);
+                    miss |= misses(vm[k], chord, REFINE_PCT, REFINE_ABS);
+                    let excess = (vm[k] - chord).abs() / (REFINE_PCT / 100.0 * vm[k].abs()).max(REFINE_ABS);
+                    if excess > worst.0 {
+                        worst = (excess, *y, k, vm[k], chord);
+                    }
                 }
             }
+            notes.push(format!(
+                "axis 1 midpoint {m:.5}: worst at y = {:.5} table {}: measured {:.5}, chord {:.5}, {:.2} of the limit, {}",
+                worst.1, worst.2, worst.3, worst.4, worst.0, if miss { "kept" } else { "not kept" }
+            ));
             if miss {
                 kept_1.push(*m);
             } else {
@@ -120,12 +136,22 @@ impl Grid {
         for m in &candidates.axis_2 {
             let (a, b) = neighbours(&self.index_2, *m)?;
             let mut miss = false;
+            let mut worst = (f64::MIN, 0.0, 0, 0.0, 0.0);
             for x in &self.index_1 {
                 let (va, vb, vm) = (get(*x, a)?, get(*x, b)?, get(*x, *m)?);
                 for k in 0..vm.len() {
-                    miss |= misses(vm[k], 0.5 * (va[k] + vb[k]), REFINE_PCT, REFINE_ABS);
+                    let chord = 0.5 * (va[k] + vb[k]);
+                    miss |= misses(vm[k], chord, REFINE_PCT, REFINE_ABS);
+                    let excess = (vm[k] - chord).abs() / (REFINE_PCT / 100.0 * vm[k].abs()).max(REFINE_ABS);
+                    if excess > worst.0 {
+                        worst = (excess, *x, k, vm[k], chord);
+                    }
                 }
             }
+            notes.push(format!(
+                "axis 2 midpoint {m:.5}: worst at x = {:.5} table {}: measured {:.5}, chord {:.5}, {:.2} of the limit, {}",
+                worst.1, worst.2, worst.3, worst.4, worst.0, if miss { "kept" } else { "not kept" }
+            ));
             if miss {
                 kept_2.push(*m);
             } else {

@@ -42,6 +42,9 @@ enum Command {
         /// keep the kit's grids
         #[arg(long)]
         no_refine: bool,
+        /// refinement passes at most
+        #[arg(long, default_value_t = codrift::run::REFINE_PASSES)]
+        refine_passes: usize,
     },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
@@ -64,7 +67,7 @@ fn real_main() -> Result<()> {
     let command_line = std::env::args().map(|a| if a.contains(' ') { format!("'{a}'") } else { a }).collect::<Vec<_>>().join(" ");
     let project = cli.project.canonicalize().map_err(|e| anyhow::anyhow!("project folder {}: {e}", cli.project.display()))?;
     match cli.command {
-        Command::Run { corner, temp, cells, jobs, name, kit, netlist, reltol, method, no_refine } => {
+        Command::Run { corner, temp, cells, jobs, name, kit, netlist, reltol, method, no_refine, refine_passes } => {
             let name = name.unwrap_or_else(|| format!("{corner}_{temp}"));
             let options = codrift::run::RunOptions {
                 project,
@@ -78,6 +81,7 @@ fn real_main() -> Result<()> {
                 reltol,
                 method,
                 refine: !no_refine,
+                refine_passes,
                 command_line,
             };
             codrift::run::run(&options)?;

@@ -117,7 +117,14 @@ impl Environment {
         if !status.success() {
             bail!("{}: ngspice exited with {status}\n{}", deck_path.display(), tail(&log, 15));
         }
-        let errors = log_errors(&log);
+        // A deck that repeats a run which stopped on a too small timestep prints
+        // `retries`, and each such stop it accounts for is not an error.
+        let mut errors = log_errors(&log);
+        let stops = errors.iter().filter(|line| line.to_ascii_lowercase().contains("timestep too small")).count();
+        let retries = parse_figures(&log).ok().and_then(|f| f.get("retries").copied()).unwrap_or(0.0);
+        if stops > 0 && retries >= stops as f64 {
+            errors.retain(|line| !line.to_ascii_lowercase().contains("timestep too small"));
+        }
         if !errors.is_empty() {
             bail!("{}: ngspice reported errors\n{}\n--- end of log ---\n{}", deck_path.display(), errors.join("\n"), tail(&log, 10));
         }
@@ -154,6 +161,24 @@ mod tests {
         assert!(parse_figures("delay = nan\n").is_err());
         assert!(parse_figures("delay = 1\ndelay = 2\n").is_err());
         assert!(parse_figures("").unwrap().is_empty());
+    }
+
+    #[test]
+    fn retried_stops_are_accounted_for() {
+        let folder = std::env::temp_dir().join(format!("codrift-retry-{}", std::process::id()));
+        let environment = Environment::new(Path::new("/nonexistent"), "none", String::new(), Duration::from_secs(30)).unwrap();
+        // one early stop and one retry passes, two stops and one retry fail
+        let deck = |stops: usize| {
+            let mut text = String::from("retry test\nr1 a 0 1k\nv1 a 0 1\n.control\n");
+            for _ in 0..stops {
+                text.push_str("echo \"doAnalyses: TRAN:  Timestep too small; time = 1e-09\"\n");
+            }
+            text.push_str("echo \"retries = 1\"\nquit\n.endc\n.end\n");
+            text
+        };
+        assert!(environment.run(&folder, &deck(1), &["retries".into()]).is_ok());
+        assert!(environment.run(&folder, &deck(2), &["retries".into()]).is_err());
+        let _ = std::fs::remove_dir_all(&folder);
     }
 
     #[test]

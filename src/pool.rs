@@ -101,10 +101,14 @@ impl Pool {
                         let next = queue.lock().unwrap().pop_front();
                         let Some((index, key, components)) = next else { break };
                         let job = &jobs[index];
-                        let outcome = self
-                            .environment
-                            .run(&folder, &job.deck, &job.required)
-                            .map_err(|error| anyhow!("{}: {error:#}", job.label));
+                        let outcome = self.environment.run(&folder, &job.deck, &job.required).map_err(|error| {
+                            // keep the failed deck and log, since the worker folder is reused
+                            let kept = self.work.join("failed").join(&key[..16]);
+                            let _ = std::fs::create_dir_all(&kept);
+                            let _ = std::fs::copy(folder.join("deck.sp"), kept.join("deck.sp"));
+                            let _ = std::fs::copy(folder.join("deck.log"), kept.join("deck.log"));
+                            anyhow!("{} (kept in {}): {error:#}", job.label, kept.display())
+                        });
                         let result = outcome.and_then(|outcome| {
                             let entry = Entry { key: key.clone(), components, figures: outcome.figures.clone(), seconds: outcome.seconds };
                             self.cache.put(&entry)?;

@@ -32,6 +32,7 @@ pub struct RunOptions {
     pub reltol: f64,
     pub method: String,
     pub refine: bool,
+    pub refine_passes: usize,
     pub command_line: String,
 }
 
@@ -108,9 +109,16 @@ struct Stage<'a> {
     kit: &'a Kit,
     options: &'a RunOptions,
     netlist: PathBuf,
+    notes: Mutex<Vec<String>>,
 }
 
 impl<'a> Stage<'a> {
+    fn note(&self, heading: &str, lines: Vec<String>) {
+        let mut notes = self.notes.lock().unwrap();
+        notes.push(format!("\n## {heading}\n"));
+        notes.extend(lines.into_iter().map(|line| format!("- {line}")));
+    }
+
     fn bench(&self, cell: &'a CellDescription, shipped: &ShippedCell) -> Result<Bench<'a>> {
         let subckt = Kit::subckt(&self.netlist, &cell.cell)?;
         let ports = crate::kit::subckt_ports(&subckt);
@@ -233,7 +241,7 @@ fn delay_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failures: &
     let points: Vec<Vec<(f64, f64)>> = grids.iter().map(|g| g.points()).collect();
     measure(&points, &mut values, &mut records, &format!("{} delay", cell.cell))?;
     if context.options.refine {
-        for pass in 1..=REFINE_PASSES {
+        for pass in 1..=context.options.refine_passes {
             let candidates: Vec<_> = grids.iter().map(|g| g.candidates()).collect();
             let points: Vec<Vec<(f64, f64)>> = grids.iter().zip(&candidates).map(|(g, c)| c.points(g)).collect();
             if points.iter().all(|p| p.is_empty()) {
@@ -242,7 +250,9 @@ fn delay_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failures: &
             measure(&points, &mut values, &mut records, &format!("{} delay refinement {pass}", cell.cell))?;
             let mut crossings = Vec::new();
             for (a, grid) in grids.iter_mut().enumerate() {
-                let (kept_1, kept_2) = grid.judge(&candidates[a], &values[a])?;
+                let mut notes = Vec::new();
+                let (kept_1, kept_2) = grid.judge_noted(&candidates[a], &values[a], &mut notes)?;
+                context.note(&format!("{} {} from {} delay pass {pass}", cell.cell, cell.delays[a].pin, cell.delays[a].related_pin), notes);
                 crossings.push(grid.insert(&kept_1, &kept_2));
             }
             if crossings.iter().any(|c| !c.is_empty()) {
@@ -380,13 +390,7 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
                     if i + j != wave {
                         continue;
                     }
-                    let estimate = if wave == 0 {
-                        None
-                    } else {
-                        let neighbour = if i > 0 { key(grid.index_1[i - 1], *y) } else { key(*x, grid.index_2[j - 1]) };
-                        let v = values[a].get(&neighbour).ok_or_else(|| anyhow!("neighbour of ({x}, {y}) is not measured"))?;
-                        Some((v[0], v[1]))
-                    };
+                    let estimate = if wave == 0 { None } else { Some(estimate(&values[a], grid, i, j)?) };
                     list.push(((*x, *y), estimate));
                 }
             }
@@ -397,7 +401,7 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
 
     // refinement, midpoints bracketed from the mean of their two ends
     if context.options.refine {
-        for pass in 1..=REFINE_PASSES {
+        for pass in 1..=context.options.refine_passes {
             let candidates: Vec<_> = grids.iter().map(|g| g.candidates()).collect();
             let mut batch = Vec::new();
             for (a, grid) in grids.iter().enumerate() {
@@ -422,7 +426,9 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
             measure(&batch, &mut values, &mut records, &format!("{} constraint refinement {pass}", cell.cell))?;
             let mut crossings = Vec::new();
             for (a, grid) in grids.iter_mut().enumerate() {
-                let (kept_1, kept_2) = grid.judge(&candidates[a], &values[a])?;
+                let mut notes = Vec::new();
+                let (kept_1, kept_2) = grid.judge_noted(&candidates[a], &values[a], &mut notes)?;
+                context.note(&format!("{} {} {} constraint pass {pass}", cell.cell, arcs[a].pin, arcs[a].timing_type), notes);
                 let points = grid.insert(&kept_1, &kept_2);
                 let mut list = Vec::new();
                 for (x, y) in points {
@@ -458,6 +464,27 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
         });
     }
     Ok(results)
+}
+
+/// A kit point's value from measured neighbours: the plane through three of them
+/// inside the table, a straight line along an edge, or the one neighbour there is.
+fn estimate(values: &Values, grid: &Grid, i: usize, j: usize) -> Result<(f64, f64)> {
+    let at = |i: usize, j: usize| -> Result<&Vec<f64>> {
+        values.get(&key(grid.index_1[i], grid.index_2[j])).ok_or_else(|| anyhow!("neighbour ({i}, {j}) is not measured"))
+    };
+    let line = |near: &Vec<f64>, far: &Vec<f64>, ratio: f64| (near[0] + (near[0] - far[0]) * ratio, near[1] + (near[1] - far[1]) * ratio);
+    if i > 0 && j > 0 {
+        let (a, b, c) = (at(i - 1, j)?, at(i, j - 1)?, at(i - 1, j - 1)?);
+        return Ok((a[0] + b[0] - c[0], a[1] + b[1] - c[1]));
+    }
+    let (axis, k) = if i > 0 { (&grid.index_1, i) } else { (&grid.index_2, j) };
+    let point = |k: usize| if i > 0 { at(k, j) } else { at(i, k) };
+    if k >= 2 {
+        let ratio = (axis[k] - axis[k - 1]) / (axis[k - 1] - axis[k - 2]);
+        return Ok(line(point(k - 1)?, point(k - 2)?, ratio));
+    }
+    let v = point(k - 1)?;
+    Ok((v[0], v[1]))
 }
 
 /// The neighbours of `m` on an axis, which need not contain it yet.
@@ -745,7 +772,7 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     };
     std::fs::write(folder.join("manifest.json"), serde_json::to_string_pretty(&manifest)?)?;
 
-    let context = Stage { pool: &pool, templates: &templates, header: &header, kit: &kit, options, netlist };
+    let context = Stage { pool: &pool, templates: &templates, header: &header, kit: &kit, options, netlist, notes: Mutex::new(Vec::new()) };
     let failures = Mutex::new(Vec::new());
     let leave_out = left_out(&options.project)?;
     let mut written = Vec::new();
@@ -775,8 +802,68 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         written.push((result, kit_cell.clone()));
         eprintln!("{}: wrote {}", cell.cell, path.display());
     }
+    let notes = context.notes.lock().unwrap().join("\n");
+    std::fs::write(folder.join("refinement.md"), format!("# Grid refinement of run {}\n\nEach midpoint is kept where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger.\n{notes}\n", options.name))?;
     let tally = pool.tally.lock().unwrap().clone();
     let wall_seconds = started.elapsed().as_secs_f64();
     crate::report::write(&folder, options, &written, &tally, wall_seconds, &leave_out)?;
     Ok(Summary { tally, wall_seconds, folder })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::constraint::Search;
+
+    fn search(data: &str, state: &str, value: f64) -> SearchRecord {
+        SearchRecord {
+            data: data.into(),
+            state: state.into(),
+            key: String::new(),
+            search: Search { value, bracket_pass: value, bracket_fail: value - 1e-4, probes: 8, widened: 0, ref_delay: None },
+        }
+    }
+
+    #[test]
+    fn larger_state_sets_each_edge_in_both_orders() {
+        let list = [search("rise", "SCE=0", 0.050), search("rise", "SCE=1", 0.081), search("fall", "SCE=0", -0.010), search("fall", "SCE=1", -0.020)];
+        let record = larger(0.1, 0.2, &list);
+        assert_eq!((record.rise, record.rise_state.as_str()), (0.081, "SCE=1"));
+        assert_eq!((record.fall, record.fall_state.as_str()), (-0.010, "SCE=0"));
+        let reversed: Vec<SearchRecord> = list.iter().rev().cloned().collect();
+        let record = larger(0.1, 0.2, &reversed);
+        assert_eq!((record.rise, record.fall), (0.081, -0.010));
+    }
+
+    #[test]
+    fn slowest_state_sets_each_edge_in_both_orders() {
+        let arc: DelayArc = toml::from_str(
+            "pin = \"Q\"\nrelated_pin = \"RESET_B\"\ntiming_type = \"clear\"\ntiming_sense = \"positive_unate\"\n[[state]]\nname = \"CLK=0\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"CLK=1\"\ninit = \"CLK=1\"\nevents = []\n",
+        )
+        .unwrap();
+        let point = |rise: f64, fall: f64| delay::DelayPoint { cell_rise: rise, cell_fall: fall, rise_transition: rise / 2.0, fall_transition: fall / 2.0 };
+        let list = vec![(0, point(0.3544, 0.20), "a".to_string()), (1, point(0.3258, 0.25), "b".to_string())];
+        let record = slowest(&arc, 0.0966, 0.0234, &list);
+        assert_eq!((record.cell_rise, record.rise_state.as_str()), (0.3544, "CLK=0"));
+        assert_eq!((record.cell_fall, record.fall_state.as_str()), (0.25, "CLK=1"));
+        assert_eq!(record.rise_transition, 0.3544 / 2.0);
+        let reversed: Vec<_> = list.into_iter().rev().collect();
+        let record = slowest(&arc, 0.0966, 0.0234, &reversed);
+        assert_eq!((record.cell_rise, record.rise_state.as_str()), (0.3544, "CLK=0"));
+    }
+
+    #[test]
+    fn estimates_follow_the_plane_and_the_edges() {
+        let grid = Grid::new(vec![0.0, 1.0, 3.0], vec![0.0, 2.0]).unwrap();
+        let plane = |x: f64, y: f64| 0.01 + 0.02 * x + 0.005 * y;
+        let mut values = Values::new();
+        for (x, y) in [(0.0, 0.0), (1.0, 0.0), (0.0, 2.0)] {
+            values.insert(key(x, y), vec![plane(x, y), -plane(x, y)]);
+        }
+        let (rise, fall) = estimate(&values, &grid, 1, 1).unwrap();
+        assert!((rise - plane(1.0, 2.0)).abs() < 1e-12 && (fall + plane(1.0, 2.0)).abs() < 1e-12);
+        let (rise, _) = estimate(&values, &grid, 2, 0).unwrap();
+        assert!((rise - plane(3.0, 0.0)).abs() < 1e-12);
+        assert!(estimate(&values, &grid, 2, 1).is_err());
+    }
 }

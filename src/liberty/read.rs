@@ -229,7 +229,7 @@ fn read_arcs(
     let written = outline.timings(&cell.name, &pin.name);
 
     // Count timing groups against the text, because liberty-db keeps them in a set and merges
-    // groups that share related_pin, timing_type, timing_sense and when.
+    // groups that share related_pin, timing_type, timing_sense and the logic of when.
     if written.len() != pin.timing.len() {
         bail!(
             "{place} has {} timing groups in the file but liberty-db kept {}",
@@ -749,18 +749,17 @@ mod tests {
         eprintln!("check units and thresholds");
         assert_eq!(header.time_unit, "1ns");
         assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
-        for (name, value, expected) in [
-            ("input_threshold_pct_rise", header.input_threshold_pct_rise, 50.0),
-            ("input_threshold_pct_fall", header.input_threshold_pct_fall, 50.0),
-            ("output_threshold_pct_rise", header.output_threshold_pct_rise, 50.0),
-            ("output_threshold_pct_fall", header.output_threshold_pct_fall, 50.0),
-            ("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise, 20.0),
-            ("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall, 20.0),
-            ("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise, 80.0),
-            ("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall, 80.0),
-        ] {
-            assert_eq!(value, expected, "{name}");
-        }
+        let thresholds = [
+            header.input_threshold_pct_rise,
+            header.input_threshold_pct_fall,
+            header.output_threshold_pct_rise,
+            header.output_threshold_pct_fall,
+            header.slew_lower_threshold_pct_rise,
+            header.slew_lower_threshold_pct_fall,
+            header.slew_upper_threshold_pct_rise,
+            header.slew_upper_threshold_pct_fall,
+        ];
+        assert_eq!(thresholds, [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0]);
 
         eprintln!("check the CONSTRAINT_4x4 template");
         let constraint = header
@@ -790,7 +789,8 @@ mod tests {
         assert_grid(table(clock_out, "cell_rise"), 7, 7);
 
         eprintln!("check the one-axis CLK pulse width table");
-        let pulse = table(arc(gate, "CLK", "CLK", "min_pulse_width"), "rise_constraint");
+        let width = arc(gate, "CLK", "CLK", "min_pulse_width");
+        let pulse = table(width, "rise_constraint");
         assert_eq!(pulse.index_1.len(), 4);
         assert!(pulse.index_2.is_empty());
         assert_eq!(pulse.values.len(), 4);
@@ -799,8 +799,10 @@ mod tests {
         eprintln!("check the sg13g2_dlhq_1 latch");
         let latch = &cells[1];
         assert_eq!(latch.name, "sg13g2_dlhq_1");
-        assert_grid(table(arc(latch, "D", "GATE", "setup_falling"), "rise_constraint"), 4, 4);
-        assert_grid(table(arc(latch, "Q", "GATE", "rising_edge"), "cell_fall"), 7, 7);
+        let setup = arc(latch, "D", "GATE", "setup_falling");
+        assert_grid(table(setup, "rise_constraint"), 4, 4);
+        let enable = arc(latch, "Q", "GATE", "rising_edge");
+        assert_grid(table(enable, "cell_fall"), 7, 7);
         assert!(latch
             .pins
             .iter()
@@ -819,7 +821,11 @@ mod tests {
         assert_eq!(header.slew_derate_from_library, 0.5);
         assert_eq!(header.nom_temperature, 40.0);
         assert_eq!(header.default_max_transition, None);
-        let names: Vec<&str> = header.templates.iter().map(|template| template.name.as_str()).collect();
+        let names: Vec<&str> = header
+            .templates
+            .iter()
+            .map(|template| template.name.as_str())
+            .collect();
         assert_eq!(names, ["check_2x3", "delay_3"]);
 
         let cell = &cells[0];
@@ -878,6 +884,7 @@ mod tests {
             "input_threshold_pct_fall : half;",
         );
         let error = read_library(&text, &[]).unwrap_err();
-        assert!(error.to_string().contains("input_threshold_pct_fall"), "{error}");
+        let message = error.to_string();
+        assert!(message.contains("input_threshold_pct_fall"), "{message}");
     }
 }

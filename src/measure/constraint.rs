@@ -1,6 +1,13 @@
 // Constraint decks and their searches
 
-use super::{print_step, Bench, NS};
+use super::{Bench, NS};
+
+/// Print step of a search: 2 ps for sharp edges, up to 5 ps for slow ones. The
+/// step bounds the solver's own step, and at 10 ps a latch's decision moved a
+/// setup by 2 ps where 5 ps moved it by 0.3 ps.
+pub fn print_step(shortest_ramp: f64) -> f64 {
+    (shortest_ramp / 200.0).clamp(2e-12, 5e-12)
+}
 use crate::cell::{clock_edge_of, parse_levels, sense_of, ConstraintArc, ConstraintEdge};
 use crate::deck::number;
 use crate::pool::Job;
@@ -69,7 +76,7 @@ pub fn job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, data_slew:
     if !(x_pass > x_fail) {
         bail!("{label}: bracket pass end {x_pass:e} is not above fail end {x_fail:e}");
     }
-    let x_ref = (2.0 * NS + 2.0 * (clock_ramp + data_ramp)).max(x_pass + 1.0 * NS);
+    let x_ref = (1.0 * NS + clock_ramp + data_ramp).max(x_pass + 0.3 * NS);
 
     let level = |value: u8| bench.level(value);
     let title = format!(
@@ -87,14 +94,14 @@ pub fn job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, data_slew:
             "clock_v1": level(if clock_rises { 1 } else { 0 }),
             "clock_ramp": number(clock_ramp),
             "clock_back": if arc.clock_back { 1 } else { 0 },
-            "clock_width": number(2.0 * NS + clock_ramp),
+            "clock_width": number(0.5 * NS + clock_ramp),
             "data_pin": arc.pin,
             "data_v0": level(if data_rises { 0 } else { 1 }),
             "data_v1": level(if data_rises { 1 } else { 0 }),
             "data_ramp": number(data_ramp),
             "sense": sense,
             "lead": number(0.2 * NS),
-            "tail": number(2.0 * NS),
+            "tail": number(if arc.clock_back { 0.05 * NS } else { 0.8 * NS + 0.5 * clock_ramp.max(data_ramp) }),
             "out_node": edge.output,
             "check": edge.check,
             "out_target": level(edge.target),
@@ -167,15 +174,16 @@ pub fn parse(figures: &BTreeMap<String, f64>) -> Result<Search> {
     }
 
     // the ends were simulated and judged as claimed, and no probe contradicts them
-    let tolerance = 1e-18;
-    let pass_probe = list.iter().find(|(x, _)| (x - pass).abs() < tolerance);
-    let fail_probe = list.iter().find(|(x, _)| (x - fail).abs() < tolerance);
+    // probe lines carry six digits, the bracket lines twelve
+    let same = |a: f64, b: f64| (a - b).abs() <= 6e-6 * b.abs() + 1e-18;
+    let pass_probe = list.iter().rev().find(|(x, m)| same(*x, pass) && *m > 0.0);
+    let fail_probe = list.iter().rev().find(|(x, m)| same(*x, fail) && *m <= 0.0);
     match (pass_probe, fail_probe) {
         (Some((_, m_pass)), Some((_, m_fail))) if *m_pass > 0.0 && *m_fail <= 0.0 => {}
         _ => bail!("bracket ends [{fail:e}, {pass:e}] are not a simulated passing and failing probe"),
     }
     for (x, margin) in &list {
-        if (*margin > 0.0 && *x < fail) || (*margin <= 0.0 && *x > pass) {
+        if (*margin > 0.0 && *x < fail && !same(*x, fail)) || (*margin <= 0.0 && *x > pass && !same(*x, pass)) {
             bail!("probe at {x:e} (margin {margin}) contradicts the bracket [{fail:e}, {pass:e}]: the check is not monotone");
         }
     }

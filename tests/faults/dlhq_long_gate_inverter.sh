@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Deliberate test bug: characterises sg13g2_dlhq_1 from a copy of the kit netlist in which
+# XN0, the NMOS of the GATE inverter, is drawn at double length (260 nm instead of 130 nm).
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+# copy the netlist with the longer device
+mkdir -p build/faults
+netlist=build/faults/sg13g2_stdcell_dlhq_xn0_long.spice
+awk '
+    $1 == ".subckt" && $2 == "sg13g2_dlhq_1" { inside = 1 }
+    inside && $1 == "XN0" { if (sub(/ l=130\.00n /, " l=260.00n ")) changed++ }
+    $1 == ".ends" { inside = 0 }
+    { print }
+    END { if (changed != 1) { print "XN0 of sg13g2_dlhq_1 was not found once" > "/dev/stderr"; exit 1 } }
+' "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > "$netlist"
+grep -n "^XN0 GATE_B GATE" "$netlist" | head -n 3
+
+# characterise the CI sample again from it
+[ -x target/release/codrift ] || cargo build --release --locked
+target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 \
+    --netlist "$netlist" --name ci --jobs "$(nproc)" --no-refine

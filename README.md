@@ -1,0 +1,73 @@
+# codrift
+
+codrift characterises the sequential cells of the IHP sg13g2_stdcell library with ngspice and writes one Liberty file per cell and corner. Every figure is stored under the key of the deck that produced it, so a rerun after a change of models, options, .spiceinit or ngspice simulates only the decks whose key moved.
+
+The measured arcs are the clock-gate enable setup and hold against the clock, latch D to Q while transparent and enable to Q, and clock to output. Thresholds, units and index grids are read from the kit's shipped Liberty header. The kit's tables are read for comparison only and never copied.
+
+## Commands
+
+| command | use |
+|---|---|
+| `cargo build --release && target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci` | the main job: characterise the cells and write runs/ci/ |
+| `cargo test --release` | the tests |
+| `bash .ci/run` | the whole CI flow, sign-off included |
+
+## Tools you need
+
+| tool | why |
+|---|---|
+| Rust 1.95 and cargo | build |
+| ngspice 45 with OSDI | every simulation |
+| the IHP open PDK in `$PDK_ROOT/ihp-sg13g2` | models, netlists, LEF and the shipped Liberty header |
+| OpenSTA (`sta`) and Yosys | the writer's read-back tests |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off tool that this project needs. `.ci/run` runs `signoff run signoff/codrift.toml` whole on the libraries it has just written. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not met yet and every part of the specification not built yet.
+
+## Running codrift
+
+You run codrift from the project folder with `PDK_ROOT` set. The kit environment of each ngspice job is set by codrift (PDK_ROOT, PDK=ihp-sg13g2 and HOME pointing at the worker folder), whatever your shell holds, and an unchanged copy of the kit's .spiceinit is placed beside every deck.
+
+```
+target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --jobs 2 --name ci
+```
+
+| option | meaning | default |
+|---|---|---|
+| `--corner` | a section of cornerMOSlv.lib (mos_tt, mos_ss, mos_ff) | mos_tt |
+| `--temp` | temperature in °C | 27 |
+| `--cells` | comma-separated cell names, each with a description in cells/ | required |
+| `--jobs` | ngspice processes at once, one thread each | 2 |
+| `--name` | run folder under runs/ | CORNER_TEMP |
+| `--netlist` | a netlist to characterise in place of the kit's | the kit's |
+| `--reltol`, `--method` | simulator options written into every deck | 1e-3, trap |
+| `--no-refine` | keep the kit's grids | refine |
+
+A run writes the following files.
+
+| file | contents |
+|---|---|
+| runs/NAME/manifest.json | command line, codrift and ngspice versions, kit version, corner, temperature, model file digests |
+| runs/NAME/results/CELL.json | every arc and point with its value, the side state that set it, the deck key and the search's convergence data |
+| runs/NAME/liberty/CELL__CORNER.lib | the Liberty file |
+| runs/NAME/report.md | grids, errors against the kit's tables, probe counts and effort |
+
+The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. A cache entry that cannot be read is reported, moved to build/cache/garbled and simulated again.
+
+A cell without a description in cells/ is refused with its name, and so are an unknown corner and an unknown kit. Nothing is written in that case.
+
+## Checking constraints
+
+```
+target/release/codrift check runs/ci --jobs 2
+```
+
+The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every grid cell a direct search must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. The result goes to runs/NAME/check.md, and the command fails on any miss.
+
+## Arcs left out
+
+An arc that misses its bound is left out of the written library. It is listed in signoff/pending under the key `arc:CELL/PIN/RELATED_PIN/TIMING_TYPE` with its measured error, and `codrift run` skips every arc listed there.
+
+## Liberty writer
+
+liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file with a line that OpenSTA rejects and leaves a two-word driver_type unquoted, so the files are written by a small formatter of codrift's own (src/liberty/write.rs). The writer's tests read the result back with OpenSTA and Yosys and fail on any warning.
