@@ -65,7 +65,9 @@ vdata {{ data_pin }} 0 pwl(0 {{ data_v0 }} {tdat - dramp/2} {{ data_v0 }} {tdat 
 
 {{ instance }}
 
-.tran {tprint} {tstop}
+* Run half a print step past tstop, because a run that ended exactly there
+* was reported as stopping on a too small timestep in its last step.
+.tran {tprint} {tstop + tprint/2}
 
 .control
 set num_threads=1
@@ -97,6 +99,8 @@ let bisect = 0
 let code = 0
 let running = 1
 let retries = 0
+let runs = 0
+let complete_runs = 0
 let retry_step = 0.9 * {{ tstep }}
 set retrystep = "$&retry_step"
 
@@ -206,6 +210,8 @@ while running gt 0
   setplot const
   let stage = phase
   let complete = {$simplot}.complete
+  let runs = runs + 1
+  let complete_runs = complete_runs + complete
   let crossed = {$simplot}.crossed
   let mprobe = {$simplot}.margin
   if stage eq 0 and crossed gt 0
@@ -367,6 +373,8 @@ end
 * Report the result
 echo "widen_count = $&widen"
 echo "retries = $&retries"
+echo "runs = $&runs"
+echo "complete_runs = $&complete_runs"
 echo "probes = $&probe"
 * Print the bracket through print, which honours numdgt, because an echo of
 * $& keeps only six digits and a 0.1 ps bracket needs more.

@@ -119,6 +119,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         workers: options.jobs.max(1),
         work: options.run.join("work"),
         tally: Mutex::new(Tally::default()),
+        slots: crate::pool::Slots::new(options.jobs),
     };
     let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
     let (_, kit_cells) = kit.shipped(&names)?;
@@ -145,7 +146,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
             models: kit.model_line(&kit.corner.section),
             temp: manifest.temperature,
             vdd: kit.corner.vdd,
-            options: format!("reltol={} method={}", manifest.reltol, manifest.method),
+            options: crate::run::deck_options(manifest.reltol, &manifest.method),
             supply: kit.supply_pin.clone(),
             ground: kit.ground_pin.clone(),
             header: &header,
@@ -157,6 +158,8 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         if constraint_arcs.is_empty() && !cell.constraints.is_empty() {
             eprintln!("{}: the written library holds no constraint arc", cell.cell);
         }
+        // every table of the cell at once
+        let mut tasks = Vec::new();
         for arc in constraint_arcs {
             let described = description_arc(cell, arc)?;
             let id = format!("{}/{}/{}/{}", cell.cell, arc.pin, arc.related_pin, arc.timing_type);
@@ -167,9 +170,24 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
                     other => bail!("{id}: unexpected table {other}"),
                 };
                 let edges: Vec<_> = described.edges.iter().filter(|e| e.data == data).collect();
-                grid_results.extend(on_grid(&pool, &bench, described, &edges, &id, table)?);
-                unseen_results.extend(between(&pool, &bench, described, &edges, &id, table)?);
+                tasks.push((described, edges, id.clone(), table));
             }
+        }
+        let outcomes: Vec<(Result<Vec<GridResult>>, Result<Vec<UnseenResult>>)> = std::thread::scope(|scope| {
+            let handles: Vec<_> = tasks
+                .iter()
+                .map(|(described, edges, id, table)| {
+                    let (pool, bench) = (&pool, &bench);
+                    let grid = scope.spawn(move || on_grid(pool, bench, described, edges, id, table));
+                    let unseen = scope.spawn(move || between(pool, bench, described, edges, id, table));
+                    (grid, unseen)
+                })
+                .collect();
+            handles.into_iter().map(|(g, u)| (g.join().unwrap(), u.join().unwrap())).collect()
+        });
+        for (grid, unseen) in outcomes {
+            grid_results.extend(grid?);
+            unseen_results.extend(unseen?);
         }
     }
 

@@ -117,12 +117,16 @@ impl Environment {
         if !status.success() {
             bail!("{}: ngspice exited with {status}\n{}", deck_path.display(), tail(&log, 15));
         }
-        // A deck that repeats a run which stopped on a too small timestep prints
-        // `retries`, and each such stop it accounts for is not an error.
+        // ngspice reports a too small timestep in the very last step of some runs
+        // that reached their stop time. A deck that counts its runs and the runs
+        // that reached the stop time may pass such a line when every run did.
         let mut errors = log_errors(&log);
-        let stops = errors.iter().filter(|line| line.to_ascii_lowercase().contains("timestep too small")).count();
-        let retries = parse_figures(&log).ok().and_then(|f| f.get("retries").copied()).unwrap_or(0.0);
-        if stops > 0 && retries >= stops as f64 {
+        let printed = parse_figures(&log).unwrap_or_default();
+        let reached = match (printed.get("runs"), printed.get("complete_runs")) {
+            (Some(runs), Some(complete)) => *runs >= 1.0 && runs == complete,
+            _ => false,
+        };
+        if reached {
             errors.retain(|line| !line.to_ascii_lowercase().contains("timestep too small"));
         }
         if !errors.is_empty() {
@@ -164,20 +168,17 @@ mod tests {
     }
 
     #[test]
-    fn retried_stops_are_accounted_for() {
-        let folder = std::env::temp_dir().join(format!("codrift-retry-{}", std::process::id()));
+    fn stops_pass_only_when_every_run_reached_its_end() {
+        let folder = std::env::temp_dir().join(format!("codrift-stop-{}", std::process::id()));
         let environment = Environment::new(Path::new("/nonexistent"), "none", String::new(), Duration::from_secs(30)).unwrap();
-        // one early stop and one retry passes, two stops and one retry fail
-        let deck = |stops: usize| {
-            let mut text = String::from("retry test\nr1 a 0 1k\nv1 a 0 1\n.control\n");
-            for _ in 0..stops {
-                text.push_str("echo \"doAnalyses: TRAN:  Timestep too small; time = 1e-09\"\n");
-            }
-            text.push_str("echo \"retries = 1\"\nquit\n.endc\n.end\n");
-            text
+        let deck = |runs: usize, complete: usize| {
+            format!(
+                "stop test\nr1 a 0 1k\nv1 a 0 1\n.control\necho \"doAnalyses: TRAN:  Timestep too small; time = 1e-09\"\necho \"runs = {runs}\"\necho \"complete_runs = {complete}\"\nquit\n.endc\n.end\n"
+            )
         };
-        assert!(environment.run(&folder, &deck(1), &["retries".into()]).is_ok());
-        assert!(environment.run(&folder, &deck(2), &["retries".into()]).is_err());
+        assert!(environment.run(&folder, &deck(3, 3), &[]).is_ok());
+        assert!(environment.run(&folder, &deck(3, 2), &[]).is_err());
+        assert!(environment.run(&folder, &deck(0, 0), &[]).is_err());
         let _ = std::fs::remove_dir_all(&folder);
     }
 

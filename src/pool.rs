@@ -42,6 +42,37 @@ pub struct Pool {
     pub workers: usize,
     pub work: PathBuf,
     pub tally: Mutex<Tally>,
+    pub slots: Slots,
+}
+
+/// Worker folders. Several stages may run batches at once, and each ngspice
+/// process still takes one of `workers` folders, so the core count is never exceeded.
+#[derive(Default)]
+pub struct Slots {
+    free: Mutex<Vec<bool>>,
+    changed: std::sync::Condvar,
+}
+
+impl Slots {
+    pub fn new(count: usize) -> Slots {
+        Slots { free: Mutex::new(vec![true; count.max(1)]), changed: std::sync::Condvar::new() }
+    }
+
+    fn take(&self) -> usize {
+        let mut free = self.free.lock().unwrap();
+        loop {
+            if let Some(index) = free.iter().position(|f| *f) {
+                free[index] = false;
+                return index;
+            }
+            free = self.changed.wait(free).unwrap();
+        }
+    }
+
+    fn give(&self, index: usize) {
+        self.free.lock().unwrap()[index] = true;
+        self.changed.notify_one();
+    }
 }
 
 impl Pool {
@@ -90,17 +121,18 @@ impl Pool {
             eprintln!("{stage}: {total} decks, all from the cache");
         }
         std::thread::scope(|scope| {
-            for worker in 0..self.workers.max(1) {
+            for _ in 0..self.workers.max(1).min(to_run) {
                 let queue = Arc::clone(&queue);
                 let shared = &shared;
                 let finished = &finished;
                 let jobs = &jobs;
                 scope.spawn(move || {
-                    let folder = self.work.join(format!("worker{worker}"));
                     loop {
                         let next = queue.lock().unwrap().pop_front();
                         let Some((index, key, components)) = next else { break };
                         let job = &jobs[index];
+                        let slot = self.slots.take();
+                        let folder = self.work.join(format!("worker{slot}"));
                         let outcome = self.environment.run(&folder, &job.deck, &job.required).map_err(|error| {
                             // keep the failed deck and log, since the worker folder is reused
                             let kept = self.work.join("failed").join(&key[..16]);
@@ -109,6 +141,7 @@ impl Pool {
                             let _ = std::fs::copy(folder.join("deck.log"), kept.join("deck.log"));
                             anyhow!("{} (kept in {}): {error:#}", job.label, kept.display())
                         });
+                        self.slots.give(slot);
                         let result = outcome.and_then(|outcome| {
                             let entry = Entry { key: key.clone(), components, figures: outcome.figures.clone(), seconds: outcome.seconds };
                             self.cache.put(&entry)?;

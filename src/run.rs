@@ -16,6 +16,13 @@ use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::time::{Duration, Instant};
 
+/// Simulator options of every deck. The current tolerance is 0.1 nA, not the
+/// default 1 pA, because at 1 pA the supply branch stopped some runs at a PWL
+/// corner with a too small timestep; delays moved by under 0.01 ps.
+pub fn deck_options(reltol: f64, method: &str) -> String {
+    format!("reltol={reltol} abstol=1e-10 method={method}")
+}
+
 /// Refinement stops after this many passes.
 pub const REFINE_PASSES: usize = 3;
 
@@ -143,7 +150,7 @@ impl<'a> Stage<'a> {
             models: self.kit.model_line(&self.kit.corner.section),
             temp: self.options.temp,
             vdd: self.kit.corner.vdd,
-            options: format!("reltol={} method={}", self.options.reltol, self.options.method),
+            options: deck_options(self.options.reltol, &self.options.method),
             supply: self.kit.supply_pin.clone(),
             ground: self.kit.ground_pin.clone(),
             header: self.header,
@@ -754,6 +761,7 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         workers: options.jobs.max(1),
         work: folder.join("work"),
         tally: Mutex::new(Tally::default()),
+        slots: crate::pool::Slots::new(options.jobs),
     };
     let manifest = Manifest {
         command: &options.command_line,
@@ -775,22 +783,52 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     let context = Stage { pool: &pool, templates: &templates, header: &header, kit: &kit, options, netlist, notes: Mutex::new(Vec::new()) };
     let failures = Mutex::new(Vec::new());
     let leave_out = left_out(&options.project)?;
-    let mut written = Vec::new();
-    for (cell, kit_cell) in cells.iter().zip(&shipped) {
-        let bench = context.bench(cell, kit_cell)?;
-        let outcome = (|| -> Result<CellResult> {
-            let capacitance = capacitances(&context, &bench, &failures)?;
-            let mut arcs = delay_arcs(&context, &bench, kit_cell, &failures)?;
-            arcs.extend(constraint_arcs(&context, &bench, kit_cell, &failures)?);
-            Ok(CellResult { cell: cell.cell.clone(), corner: options.corner.clone(), temp: options.temp, vdd: kit.corner.vdd, capacitance, arcs })
-        })();
-        let result = match outcome {
-            Ok(result) => result,
+    // every cell at once, and within a cell its delays, constraints and
+    // capacitances at once, all sharing the pool's worker slots
+    let outcomes: Vec<Result<CellResult>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = cells
+            .iter()
+            .zip(&shipped)
+            .map(|(cell, kit_cell)| {
+                let context = &context;
+                let failures = &failures;
+                let kit = &kit;
+                scope.spawn(move || -> Result<CellResult> {
+                    let bench = context.bench(cell, kit_cell)?;
+                    let (capacitance, delays, constraints) = std::thread::scope(|inner| {
+                        let c = inner.spawn(|| capacitances(context, &bench, failures));
+                        let d = inner.spawn(|| delay_arcs(context, &bench, kit_cell, failures));
+                        let k = inner.spawn(|| constraint_arcs(context, &bench, kit_cell, failures));
+                        (c.join().unwrap(), d.join().unwrap(), k.join().unwrap())
+                    });
+                    let mut arcs = delays?;
+                    arcs.extend(constraints?);
+                    Ok(CellResult {
+                        cell: cell.cell.clone(),
+                        corner: options.corner.clone(),
+                        temp: options.temp,
+                        vdd: kit.corner.vdd,
+                        capacitance: capacitance?,
+                        arcs,
+                    })
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+    });
+    let mut results = Vec::new();
+    for outcome in outcomes {
+        match outcome {
+            Ok(result) => results.push(result),
             Err(error) => {
                 let list = failures.lock().unwrap().clone();
                 bail!("{error:#}\n{}", list.join("\n"));
             }
-        };
+        }
+    }
+
+    let mut written = Vec::new();
+    for ((cell, kit_cell), result) in cells.iter().zip(&shipped).zip(results) {
         std::fs::write(folder.join("results").join(format!("{}.json", cell.cell)), serde_json::to_string_pretty(&result)?)?;
 
         // Liberty

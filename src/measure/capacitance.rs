@@ -8,7 +8,7 @@ use anyhow::{bail, Result};
 use serde_json::json;
 use std::collections::BTreeMap;
 
-pub const FIGURES: [&str; 2] = ["charge_rise", "charge_fall"];
+pub const FIGURES: [&str; 4] = ["charge_rise", "charge_fall", "runs", "complete_runs"];
 
 /// Rise and fall capacitance of one input (pF).
 #[derive(Clone, Debug, PartialEq)]
@@ -56,6 +56,7 @@ pub fn job(bench: &Bench, pin: &PinDescription, label: &str) -> Result<Job> {
             "loads": bench.loads(None),
             "tstep": number(print_step(ramp)),
             "tstop": number(fall_stop + 0.05 * NS),
+            "stop_check": number(fall_stop),
         }),
     )?;
     Ok(Job { label: label.to_string(), deck, required: FIGURES.iter().map(|s| s.to_string()).collect() })

@@ -116,7 +116,7 @@ pub fn job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, data_slew:
             "tstep": number(print_step(clock_ramp.min(data_ramp))),
         }),
     )?;
-    let mut required = vec!["search_ok".to_string(), "probes".to_string()];
+    let mut required = vec!["search_ok".to_string(), "probes".to_string(), "runs".to_string(), "complete_runs".to_string()];
     if edge.check == "transition" {
         required.push("ref_delay".to_string());
     }

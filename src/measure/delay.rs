@@ -9,8 +9,9 @@ use serde_json::json;
 use std::collections::BTreeMap;
 
 /// Figures one delay deck prints.
-pub const FIGURES: [&str; 8] =
-    ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "start_rise", "start_fall", "end_rise", "end_fall"];
+pub const FIGURES: [&str; 10] = [
+    "delay_rise", "delay_fall", "slew_rise", "slew_fall", "start_rise", "start_fall", "end_rise", "end_fall", "runs", "complete_runs",
+];
 
 /// One measured point of one state, in ns.
 #[derive(Clone, Debug, PartialEq)]
@@ -103,7 +104,10 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
             "sources": sources,
             "loads": bench.loads(Some((&arc.pin, load))),
             "tstep": number(print_step(shortest)),
-            "tstop": number(time),
+            // half a print step past the last edge's settling time, because a
+            // run ending exactly there stopped on a too small timestep
+            "tstop": number(time + 0.5 * print_step(shortest)),
+            "stop_check": number(time),
             "measures": measures.join("\n"),
             "prints": prints,
         }),
