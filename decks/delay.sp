@@ -21,8 +21,6 @@ set num_threads=1
 tran {{ tstep }} {{ tstop }}
 let runs = 1
 let complete_runs = time[length(time) - 1] ge {{ stop_check }}
-echo "runs = $&runs"
-echo "complete_runs = $&complete_runs"
 {{ measures }}
 {{ prints }}
 quit

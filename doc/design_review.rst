@@ -60,5 +60,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S2
      - The only proof between constraint points sat in the last interval, where slews are slowest and 5 percent is widest, so a 4 ps miss at the fast slews could ship.
      - medium
-     - ``codrift check`` runs a direct search at the one-third point of every grid cell of every written constraint table, held to 5 percent or 2 ps, whichever is larger.
-     - ``codrift check`` in CI, ``check::tests::one_third_points_sit_inside_every_cell``
+     - ``codrift check`` runs a direct search at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every refined interval of either axis, the sharpest included, is tested once, held to 5 percent or 2 ps, whichever is larger. Every cell of a refined 13x13 table would cost about 1150 searches a CI run, which the budget cannot hold.
+     - ``codrift check`` in CI, ``check::tests::one_third_points_sit_inside_every_cell``, ``check::tests::diagonal_visits_every_interval_of_both_axes``

@@ -66,6 +66,22 @@ pub fn third_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
     points
 }
 
+/// One-third points of the cells along the written grid's diagonal, stretched
+/// to the longer axis, so that every interval of either axis is tested once.
+pub fn diagonal_third_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    let (n1, n2) = (index_1.len().saturating_sub(1), index_2.len().saturating_sub(1));
+    let steps = n1.max(n2);
+    let mut points = Vec::new();
+    for k in 0..steps {
+        let i = if steps > 1 { (k * (n1 - 1) + (steps - 1) / 2) / (steps - 1) } else { 0 };
+        let j = if steps > 1 { (k * (n2 - 1) + (steps - 1) / 2) / (steps - 1) } else { 0 };
+        let x = index_1[i] + (index_1[i + 1] - index_1[i]) / 3.0;
+        let y = index_2[j] + (index_2[j + 1] - index_2[j]) / 3.0;
+        points.push((x, y));
+    }
+    points
+}
+
 /// The written value must pass in every state above it, and fail in some state below it.
 pub fn judge_pair(states: &[(bool, bool)]) -> (bool, bool) {
     (states.iter().all(|s| s.0), states.iter().any(|s| s.1))
@@ -98,6 +114,8 @@ pub struct CheckOptions {
     pub project: PathBuf,
     pub run: PathBuf,
     pub jobs: usize,
+    /// stop at the first miss, sharpest slews first
+    pub fail_fast: bool,
 }
 
 pub fn check(options: &CheckOptions) -> Result<bool> {
@@ -170,16 +188,46 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
                     other => bail!("{id}: unexpected table {other}"),
                 };
                 let edges: Vec<_> = described.edges.iter().filter(|e| e.data == data).collect();
-                tasks.push((described, edges, id.clone(), table));
+                let kit_table = kit_cell
+                    .arcs
+                    .iter()
+                    .find(|k| k.pin == arc.pin && k.related_pin == arc.related_pin && k.timing_type == arc.timing_type)
+                    .and_then(|k| k.tables.iter().find(|t| t.kind == table.kind))
+                    .ok_or_else(|| anyhow!("{id}: the kit has no {} table to take the grid cells from", table.kind))?;
+                let mut points = third_points(&kit_table.index_1, &kit_table.index_2);
+                for point in diagonal_third_points(&table.index_1, &table.index_2) {
+                    if !points.iter().any(|p| (p.0 - point.0).abs() < 1e-9 && (p.1 - point.1).abs() < 1e-9) {
+                        points.push(point);
+                    }
+                }
+                tasks.push((described, edges, id.clone(), table, points));
             }
+        }
+        // with --fail-fast, one table at a time, stopping at the first miss
+        if options.fail_fast {
+            for (described, edges, id, table, points) in &tasks {
+                grid_results.extend(on_grid(&pool, &bench, described, edges, id, table, Some(options.jobs.max(4)))?);
+                if grid_results.iter().any(|g| !(g.passes_above && g.fails_below)) {
+                    break;
+                }
+                unseen_results.extend(between(&pool, &bench, described, edges, id, table, points)?);
+                if unseen_results.iter().any(|u| !u.passes()) {
+                    break;
+                }
+            }
+            let missed = grid_results.iter().any(|g| !(g.passes_above && g.fails_below)) || unseen_results.iter().any(|u| !u.passes());
+            if missed {
+                break;
+            }
+            continue;
         }
         let outcomes: Vec<(Result<Vec<GridResult>>, Result<Vec<UnseenResult>>)> = std::thread::scope(|scope| {
             let handles: Vec<_> = tasks
                 .iter()
-                .map(|(described, edges, id, table)| {
+                .map(|(described, edges, id, table, points)| {
                     let (pool, bench) = (&pool, &bench);
-                    let grid = scope.spawn(move || on_grid(pool, bench, described, edges, id, table));
-                    let unseen = scope.spawn(move || between(pool, bench, described, edges, id, table));
+                    let grid = scope.spawn(move || on_grid(pool, bench, described, edges, id, table, None));
+                    let unseen = scope.spawn(move || between(pool, bench, described, edges, id, table, points));
                     (grid, unseen)
                 })
                 .collect();
@@ -195,7 +243,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     let mut text = String::new();
     writeln!(text, "# Constraint tables against direct runs\n")?;
     writeln!(text, "Run: {}\n", options.run.display())?;
-    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every grid cell a direct search must agree with the table within 5 percent or 2 ps, whichever is larger.\n")?;
+    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid a direct search must agree with the table within 5 percent or 2 ps, whichever is larger.\n")?;
     let grid_misses: Vec<&GridResult> = grid_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
     let unseen_misses: Vec<&UnseenResult> = unseen_results.iter().filter(|u| !u.passes()).collect();
     writeln!(text, "| check | points | misses |")?;
@@ -259,29 +307,41 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     Ok(grid_misses.is_empty() && unseen_misses.is_empty())
 }
 
-fn on_grid(pool: &Pool, bench: &Bench, arc: &ConstraintArc, edges: &[&crate::cell::ConstraintEdge], id: &str, table: &Table) -> Result<Vec<GridResult>> {
-    let mut jobs: Vec<Job> = Vec::new();
-    let mut owners = Vec::new();
+/// Direct pairs at every written point. With `chunk`, points go in chunks of that
+/// many, sharpest slews first, and the table stops at the first chunk with a miss.
+fn on_grid(
+    pool: &Pool,
+    bench: &Bench,
+    arc: &ConstraintArc,
+    edges: &[&crate::cell::ConstraintEdge],
+    id: &str,
+    table: &Table,
+    chunk: Option<usize>,
+) -> Result<Vec<GridResult>> {
+    let mut points = Vec::new();
     for (i, x) in table.index_1.iter().enumerate() {
         for (j, y) in table.index_2.iter().enumerate() {
-            let value = table.values[i][j];
+            points.push((i, j, *x, *y, table.values[i][j]));
+        }
+    }
+    if chunk.is_some() {
+        points.sort_by(|a, b| (a.2 + a.3).partial_cmp(&(b.2 + b.3)).unwrap());
+    }
+    let size = chunk.unwrap_or(points.len()).max(1);
+    let mut results = Vec::new();
+    for group in points.chunks(size) {
+        let mut jobs: Vec<Job> = Vec::new();
+        for (_, _, x, y, value) in group {
             for edge in edges {
                 let label = format!("{id} {} at ({x}, {y}) value {value}", table.kind);
                 jobs.push(constraint::job(bench, arc, edge, *x, *y, constraint::Start::Direct(value + STEP_NS, value - STEP_NS), &label)?);
-                owners.push((i, j));
             }
         }
-    }
-    let done = pool.run(&format!("{id} {} direct", table.kind), jobs);
-    let mut results = Vec::new();
-    for (i, x) in table.index_1.iter().enumerate() {
-        for (j, y) in table.index_2.iter().enumerate() {
+        let done = pool.run(&format!("{id} {} direct", table.kind), jobs);
+        for (p, (_, _, x, y, value)) in group.iter().enumerate() {
             let mut states = Vec::new();
-            for ((oi, oj), result) in owners.iter().zip(done.iter()) {
-                if (*oi, *oj) != (i, j) {
-                    continue;
-                }
-                let done = result.as_ref().map_err(|e| anyhow!("{e:#}"))?;
+            for e in 0..edges.len() {
+                let done = done[p * edges.len() + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
                 states.push(constraint::parse_direct(&done.figures)?);
             }
             let (passes_above, fails_below) = judge_pair(&states);
@@ -290,19 +350,31 @@ fn on_grid(pool: &Pool, bench: &Bench, arc: &ConstraintArc, edges: &[&crate::cel
                 table: table.kind.clone(),
                 data_slew: *x,
                 clock_slew: *y,
-                value: table.values[i][j],
+                value: *value,
                 passes_above,
                 fails_below,
             });
+        }
+        if chunk.is_some() && results.iter().any(|g| !(g.passes_above && g.fails_below)) {
+            break;
         }
     }
     Ok(results)
 }
 
-fn between(pool: &Pool, bench: &Bench, arc: &ConstraintArc, edges: &[&crate::cell::ConstraintEdge], id: &str, table: &Table) -> Result<Vec<UnseenResult>> {
-    let points = third_points(&table.index_1, &table.index_2);
+/// Direct searches at `points`, the one-third points of every cell of the kit's grid.
+/// Refinement only ever measures midpoints, so none of them was seen by the fit.
+fn between(
+    pool: &Pool,
+    bench: &Bench,
+    arc: &ConstraintArc,
+    edges: &[&crate::cell::ConstraintEdge],
+    id: &str,
+    table: &Table,
+    points: &[(f64, f64)],
+) -> Result<Vec<UnseenResult>> {
     let mut jobs = Vec::new();
-    for (x, y) in &points {
+    for (x, y) in points {
         let estimate = lookup(table, *x, *y)?;
         for edge in edges {
             let label = format!("{id} {} one-third point ({x:.5}, {y:.5})", table.kind);
@@ -370,6 +442,21 @@ mod tests {
     fn one_third_points_sit_inside_every_cell() {
         let points = third_points(&[0.0, 3.0, 6.0], &[1.0, 4.0]);
         assert_eq!(points, vec![(1.0, 2.0), (4.0, 2.0)]);
+    }
+
+    #[test]
+    fn diagonal_visits_every_interval_of_both_axes() {
+        let index_1 = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0];
+        let index_2 = [0.0, 3.0, 6.0, 9.0];
+        let points = diagonal_third_points(&index_1, &index_2);
+        assert_eq!(points.len(), 6);
+        for pair in index_1.windows(2) {
+            assert!(points.iter().any(|p| p.0 > pair[0] && p.0 < pair[1]), "interval {pair:?} of axis 1");
+        }
+        for pair in index_2.windows(2) {
+            assert!(points.iter().any(|p| p.1 > pair[0] && p.1 < pair[1]), "interval {pair:?} of axis 2");
+        }
+        assert_eq!(points[0], (1.0 / 3.0, 1.0));
     }
 
     #[test]

@@ -26,6 +26,9 @@ pub fn misses(measured: f64, interpolated: f64, pct: f64, absolute: f64) -> bool
 pub struct Grid {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
+    /// the starting axes, along which midpoints are judged
+    pub kit_1: Vec<f64>,
+    pub kit_2: Vec<f64>,
     judged_1: Vec<(Key, Key)>,
     judged_2: Vec<(Key, Key)>,
 }
@@ -38,15 +41,17 @@ pub struct Candidates {
 }
 
 impl Candidates {
+    /// Each midpoint at the starting values of the other axis. A kept midpoint
+    /// has its row filled in afterwards, so a rejected one costs only these points.
     pub fn points(&self, grid: &Grid) -> Vec<(f64, f64)> {
         let mut points = Vec::new();
         for m in &self.axis_1 {
-            for y in &grid.index_2 {
+            for y in &grid.kit_2 {
                 points.push((*m, *y));
             }
         }
         for m in &self.axis_2 {
-            for x in &grid.index_1 {
+            for x in &grid.kit_1 {
                 points.push((*x, *m));
             }
         }
@@ -65,7 +70,7 @@ impl Grid {
                 bail!("grid axis {axis:?} must hold two or more increasing values");
             }
         }
-        Ok(Grid { index_1, index_2, judged_1: Vec::new(), judged_2: Vec::new() })
+        Ok(Grid { kit_1: index_1.clone(), kit_2: index_2.clone(), index_1, index_2, judged_1: Vec::new(), judged_2: Vec::new() })
     }
 
     pub fn points(&self) -> Vec<(f64, f64)> {
@@ -111,7 +116,7 @@ impl Grid {
             let (a, b) = neighbours(&self.index_1, *m)?;
             let mut miss = false;
             let mut worst = (f64::MIN, 0.0, 0, 0.0, 0.0);
-            for y in &self.index_2 {
+            for y in &self.kit_2 {
                 let (va, vb, vm) = (get(a, *y)?, get(b, *y)?, get(*m, *y)?);
                 for k in 0..vm.len() {
                     let chord = 0.5 * (va[k] + vb[k]);
@@ -137,7 +142,7 @@ impl Grid {
             let (a, b) = neighbours(&self.index_2, *m)?;
             let mut miss = false;
             let mut worst = (f64::MIN, 0.0, 0, 0.0, 0.0);
-            for x in &self.index_1 {
+            for x in &self.kit_1 {
                 let (va, vb, vm) = (get(*x, a)?, get(*x, b)?, get(*x, *m)?);
                 for k in 0..vm.len() {
                     let chord = 0.5 * (va[k] + vb[k]);
@@ -161,14 +166,17 @@ impl Grid {
         Ok((kept_1, kept_2))
     }
 
-    /// Insert kept midpoints; returns the crossing points that still need measuring.
-    pub fn insert(&mut self, kept_1: &[f64], kept_2: &[f64]) -> Vec<(f64, f64)> {
-        let crossings = kept_1.iter().flat_map(|x| kept_2.iter().map(move |y| (*x, *y))).collect();
+    /// Insert kept midpoints.
+    pub fn insert(&mut self, kept_1: &[f64], kept_2: &[f64]) {
         self.index_1.extend_from_slice(kept_1);
         self.index_2.extend_from_slice(kept_2);
         self.index_1.sort_by(|a, b| a.partial_cmp(b).unwrap());
         self.index_2.sort_by(|a, b| a.partial_cmp(b).unwrap());
-        crossings
+    }
+
+    /// Grid points that hold no measured value yet.
+    pub fn missing(&self, values: &Values) -> Vec<(f64, f64)> {
+        self.points().into_iter().filter(|(x, y)| !values.contains_key(&key(*x, *y))).collect()
     }
 }
 
@@ -227,13 +235,30 @@ mod tests {
         let (kept_1, kept_2) = grid.judge(&candidates, &values).unwrap();
         assert_eq!(kept_1, vec![0.5, 1.5]);
         assert!(kept_2.is_empty());
-        assert!(grid.insert(&kept_1, &kept_2).is_empty());
+        grid.insert(&kept_1, &kept_2);
+        assert!(grid.missing(&values).is_empty());
         assert_eq!(grid.index_1, vec![0.0, 0.5, 1.0, 1.5, 2.0]);
 
         // the straight axis is not offered again
         let next = grid.candidates();
         assert!(next.axis_2.is_empty());
         assert_eq!(next.axis_1.len(), 4);
+    }
+
+    #[test]
+    fn kept_midpoints_leave_rows_to_fill() {
+        // judged on the starting values of the other axis only
+        let mut grid = Grid::new(vec![0.0, 2.0], vec![0.0, 1.0]).unwrap();
+        let f = |x: f64, y: f64| 0.1 + 0.2 * x * x + 0.3 * y * y;
+        let mut values = Values::new();
+        measure(&grid.points(), &mut values, f);
+        let candidates = grid.candidates();
+        assert_eq!(candidates.points(&grid).len(), 4);
+        measure(&candidates.points(&grid), &mut values, f);
+        let (kept_1, kept_2) = grid.judge(&candidates, &values).unwrap();
+        assert_eq!((kept_1.clone(), kept_2.clone()), (vec![1.0], vec![0.5]));
+        grid.insert(&kept_1, &kept_2);
+        assert_eq!(grid.missing(&values), vec![(1.0, 0.5)]);
     }
 
     #[test]

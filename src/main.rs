@@ -52,6 +52,9 @@ enum Command {
         run: PathBuf,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
+        /// stop at the first miss, sharpest slews first
+        #[arg(long)]
+        fail_fast: bool,
     },
 }
 
@@ -86,8 +89,8 @@ fn real_main() -> Result<()> {
             };
             codrift::run::run(&options)?;
         }
-        Command::Check { run, jobs } => {
-            let options = codrift::check::CheckOptions { project, run, jobs };
+        Command::Check { run, jobs, fail_fast } => {
+            let options = codrift::check::CheckOptions { project, run, jobs, fail_fast };
             if !codrift::check::check(&options)? {
                 anyhow::bail!("constraint tables miss direct runs; see {}", options.run.join("check.md").display());
             }

@@ -255,15 +255,16 @@ fn delay_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failures: &
                 break;
             }
             measure(&points, &mut values, &mut records, &format!("{} delay refinement {pass}", cell.cell))?;
-            let mut crossings = Vec::new();
+            let mut fills = Vec::new();
             for (a, grid) in grids.iter_mut().enumerate() {
                 let mut notes = Vec::new();
                 let (kept_1, kept_2) = grid.judge_noted(&candidates[a], &values[a], &mut notes)?;
                 context.note(&format!("{} {} from {} delay pass {pass}", cell.cell, cell.delays[a].pin, cell.delays[a].related_pin), notes);
-                crossings.push(grid.insert(&kept_1, &kept_2));
+                grid.insert(&kept_1, &kept_2);
+                fills.push(grid.missing(&values[a]));
             }
-            if crossings.iter().any(|c| !c.is_empty()) {
-                measure(&crossings, &mut values, &mut records, &format!("{} delay crossings {pass}", cell.cell))?;
+            if fills.iter().any(|c| !c.is_empty()) {
+                measure(&fills, &mut values, &mut records, &format!("{} delay rows {pass}", cell.cell))?;
             }
         }
     }
@@ -413,17 +414,8 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
             let mut batch = Vec::new();
             for (a, grid) in grids.iter().enumerate() {
                 let mut list = Vec::new();
-                for m in &candidates[a].axis_1 {
-                    let (lo, hi) = around(&grid.index_1, *m);
-                    for y in &grid.index_2 {
-                        list.push(((*m, *y), Some(mean(&values[a], key(lo, *y), key(hi, *y))?)));
-                    }
-                }
-                for m in &candidates[a].axis_2 {
-                    let (lo, hi) = around(&grid.index_2, *m);
-                    for x in &grid.index_1 {
-                        list.push(((*x, *m), Some(mean(&values[a], key(*x, lo), key(*x, hi))?)));
-                    }
+                for (x, y) in candidates[a].points(grid) {
+                    list.push(((x, y), Some(fill_estimate(&values[a], grid, x, y))));
                 }
                 batch.push(list);
             }
@@ -431,21 +423,29 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
                 break;
             }
             measure(&batch, &mut values, &mut records, &format!("{} constraint refinement {pass}", cell.cell))?;
-            let mut crossings = Vec::new();
             for (a, grid) in grids.iter_mut().enumerate() {
                 let mut notes = Vec::new();
                 let (kept_1, kept_2) = grid.judge_noted(&candidates[a], &values[a], &mut notes)?;
                 context.note(&format!("{} {} {} constraint pass {pass}", cell.cell, arcs[a].pin, arcs[a].timing_type), notes);
-                let points = grid.insert(&kept_1, &kept_2);
-                let mut list = Vec::new();
-                for (x, y) in points {
-                    let (lo, hi) = around(&grid.index_1, x);
-                    list.push(((x, y), Some(mean(&values[a], key(lo, y), key(hi, y))?)));
-                }
-                crossings.push(list);
+                grid.insert(&kept_1, &kept_2);
             }
-            if crossings.iter().any(|c| !c.is_empty()) {
-                measure(&crossings, &mut values, &mut records, &format!("{} constraint crossings {pass}", cell.cell))?;
+
+            // fill the kept rows, first where a neighbour pair gives an estimate
+            for round in 1..=2 {
+                let mut batch = Vec::new();
+                for (a, grid) in grids.iter().enumerate() {
+                    let list = grid
+                        .missing(&values[a])
+                        .into_iter()
+                        .filter(|(x, y)| round == 2 || pair_estimate(&values[a], grid, *x, *y).is_some())
+                        .map(|(x, y)| ((x, y), Some(fill_estimate(&values[a], grid, x, y))))
+                        .collect::<Vec<_>>();
+                    batch.push(list);
+                }
+                if batch.iter().all(|l| l.is_empty()) {
+                    break;
+                }
+                measure(&batch, &mut values, &mut records, &format!("{} constraint rows {pass}.{round}", cell.cell))?;
             }
         }
     }
@@ -501,10 +501,28 @@ fn around(axis: &[f64], m: f64) -> (f64, f64) {
     (below, above)
 }
 
-fn mean(values: &Values, a: Key, b: Key) -> Result<(f64, f64)> {
-    let va = values.get(&a).ok_or_else(|| anyhow!("bracket neighbour not measured"))?;
-    let vb = values.get(&b).ok_or_else(|| anyhow!("bracket neighbour not measured"))?;
-    Ok((0.5 * (va[0] + vb[0]), 0.5 * (va[1] + vb[1])))
+fn pair_estimate(values: &Values, grid: &Grid, x: f64, y: f64) -> Option<(f64, f64)> {
+    let pair = |a: Key, b: Key| match (values.get(&a), values.get(&b)) {
+        (Some(va), Some(vb)) => Some((0.5 * (va[0] + vb[0]), 0.5 * (va[1] + vb[1]))),
+        _ => None,
+    };
+    let (lo_1, hi_1) = around(&grid.index_1, x);
+    let (lo_2, hi_2) = around(&grid.index_2, y);
+    pair(key(lo_1, y), key(hi_1, y)).or_else(|| pair(key(x, lo_2), key(x, hi_2)))
+}
+
+/// Bracket centre for a point between measured ones: the mean of its two
+/// neighbours along either axis, else the nearest measured point.
+fn fill_estimate(values: &Values, grid: &Grid, x: f64, y: f64) -> (f64, f64) {
+    if let Some(found) = pair_estimate(values, grid, x, y) {
+        return found;
+    }
+    let target = key(x, y);
+    let nearest = values
+        .iter()
+        .min_by_key(|(k, _)| (k.0 - target.0).abs() + (k.1 - target.1).abs())
+        .map(|(_, v)| (v[0], v[1]));
+    nearest.unwrap_or((0.0, 0.0))
 }
 
 /// Where several states constrain one edge, the larger value is written.

@@ -56,13 +56,31 @@ The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. A c
 
 A cell without a description in cells/ is refused with its name, and so are an unknown corner and an unknown kit. Nothing is written in that case.
 
+## Measurement
+
+| quantity | definition |
+|---|---|
+| input edge | a straight ramp whose 20 to 80 percent time is the index slew, so the full swing takes slew / 0.6 |
+| delay, slew | 50 percent input to 50 percent output, and 20 to 80 percent output, with thresholds read from the kit's header |
+| side states | every legal state of an arc is simulated, and the slowest is written and recorded in results/CELL.json |
+| setup, recovery | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the delay seen at a long separation, and keeps it |
+| hold, removal | least clock-to-data separation at which the output never moves more than 10 percent of the supply toward the wrong value |
+| clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
+| capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew, divided by the swing, rise and fall |
+
+A constraint is found by a bracketed search inside one deck. The deck simulates both bracket ends, widens a wrong end by doubling at most 4 times, and narrows the bracket below 0.1 ps in at most 40 probes. Each step interpolates a continuous margin to zero, and a plain midpoint follows any step that failed to halve the bracket. codrift refuses a result whose printed bracket, probe lines or run counts disagree.
+
+Grids start as the kit's. A midpoint of an interval is kept as a new grid point where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger, judged at the kit's values of the other axis. At most 3 passes are made, and runs/NAME/refinement.md lists every midpoint with its miss.
+
+Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did.
+
 ## Checking constraints
 
 ```
 target/release/codrift check runs/ci --jobs 2
 ```
 
-The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every grid cell a direct search must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. The result goes to runs/NAME/check.md, and the command fails on any miss.
+The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was seen by the fit. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
 
 ## Arcs left out
 
