@@ -31,15 +31,15 @@ pub fn job(bench: &Bench, pin: &PinDescription, label: &str) -> Result<Job> {
         levels.insert(other.name.clone(), *given.get(&other.name).unwrap_or(&0));
     }
 
-    // one rising and one falling ramp 1 ns apart, charge taken over each ramp
+    // one rising and one falling ramp, each followed by 1 ns to settle
     let ramp = bench.ramp(bench.fast_slew, true);
     let settle = 1.0 * NS;
     let rise_start = 0.5 * NS;
     let rise_end = rise_start + ramp;
-    let rise_stop = rise_end;
-    let fall_start = rise_end + settle;
+    let rise_stop = rise_end + settle;
+    let fall_start = rise_stop;
     let fall_end = fall_start + ramp;
-    let fall_stop = fall_end;
+    let fall_stop = fall_end + settle;
     let title = format!("codrift capacitance {} pin {}", bench.cell.cell, pin.name);
     let deck = bench.render(
         "capacitance.sp",
@@ -55,8 +55,8 @@ pub fn job(bench: &Bench, pin: &PinDescription, label: &str) -> Result<Job> {
             "fall_stop": number(fall_stop),
             "loads": bench.loads(None),
             "tstep": number(print_step(ramp)),
-            "tstop": number(fall_stop + 0.5 * NS),
-            "stop_check": number(fall_stop + 0.5 * NS - 1e-12),
+            "tstop": number(fall_stop + 0.05 * NS),
+            "stop_check": number(fall_stop),
         }),
     )?;
     Ok(Job { label: label.to_string(), deck, required: FIGURES.iter().map(|s| s.to_string()).collect() })

@@ -66,7 +66,7 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | setup, recovery | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the delay seen at a long separation, and keeps it |
 | hold, removal | least clock-to-data separation at which the output never moves more than 10 percent of the supply toward the wrong value |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
-| capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew, divided by the swing, rise and fall |
+| capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
 
 A constraint is found by a bracketed search inside one deck. The deck simulates both bracket ends, widens a wrong end by doubling at most 4 times, and narrows the bracket below 0.1 ps in at most 40 probes. Each step interpolates a continuous margin to zero, and a plain midpoint follows any step that failed to halve the bracket. codrift refuses a result whose printed bracket, probe lines or run counts disagree.
 
