@@ -48,6 +48,7 @@ pub fn parse_figures(log: &str) -> Result<BTreeMap<String, f64>> {
 /// Lines of the log that mean the run must not yield a number.
 pub fn log_errors(log: &str) -> Vec<String> {
     log.lines()
+        .filter(|line| parse_figures(line).map(|f| f.is_empty()).unwrap_or(true))
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
             lower.contains("error")
@@ -187,5 +188,8 @@ mod tests {
         let log = "ok\nError: measure  delay_rise  :  failed\nmeas failed!\nplain\n";
         assert_eq!(log_errors(log).len(), 2);
         assert!(log_errors("Note: all fine\n").is_empty());
+        // the deck's own figures are not ngspice's errors
+        assert!(log_errors("search_error = 2\nfailed_runs = 0\n").is_empty());
+        assert_eq!(log_errors("search_error = two\n").len(), 1);
     }
 }
