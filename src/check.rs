@@ -243,7 +243,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     let mut text = String::new();
     writeln!(text, "# Constraint tables against direct runs\n")?;
     writeln!(text, "Run: {}\n", options.run.display())?;
-    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid a direct search must agree with the table within 5 percent or 2 ps, whichever is larger.\n")?;
+    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, a direct search must agree with the table within 5 percent or 2 ps, whichever is larger.\n")?;
     let grid_misses: Vec<&GridResult> = grid_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
     let unseen_misses: Vec<&UnseenResult> = unseen_results.iter().filter(|u| !u.passes()).collect();
     writeln!(text, "| check | points | misses |")?;
@@ -303,7 +303,10 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     )?;
     print!("{text}");
     let tally = pool.tally.lock().unwrap().clone();
-    eprintln!("check: {} decks, {} simulated, {} from the cache, {:.1} s ngspice", tally.decks, tally.simulated, tally.cached, tally.ngspice_seconds);
+    eprintln!(
+        "check: {} decks, {} simulated, {} from the cache, {:.1} s ngspice, {:.1} s recorded with the cached decks",
+        tally.decks, tally.simulated, tally.cached, tally.ngspice_seconds, tally.cached_seconds
+    );
     Ok(grid_misses.is_empty() && unseen_misses.is_empty())
 }
 

@@ -32,6 +32,8 @@ pub struct Tally {
     pub cached: usize,
     pub failed: usize,
     pub ngspice_seconds: f64,
+    /// ngspice time recorded with the decks taken from the cache
+    pub cached_seconds: f64,
 }
 
 pub struct Pool {
@@ -108,6 +110,7 @@ impl Pool {
             }
         }
         let hits = results.iter().filter(|r| r.is_some()).count();
+        let cached_seconds: f64 = results.iter().flatten().filter_map(|r| r.as_ref().ok()).map(|done| done.seconds).sum();
 
         // simulate the rest
         let queue = Arc::new(Mutex::new(pending.into_iter().collect::<std::collections::VecDeque<_>>()));
@@ -173,6 +176,7 @@ impl Pool {
         let mut tally = self.tally.lock().unwrap();
         tally.decks += total;
         tally.cached += hits;
+        tally.cached_seconds += cached_seconds;
         results.into_iter().map(|r| r.unwrap_or_else(|| Err(anyhow!("job was never run")))).collect()
     }
 }

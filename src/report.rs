@@ -136,6 +136,7 @@ pub fn write(folder: &Path, options: &RunOptions, cells: &[(CellResult, ShippedC
     writeln!(text, "| workers | {} |", options.jobs)?;
     writeln!(text, "| wall time | {:.1} s |", wall_seconds)?;
     writeln!(text, "| summed ngspice time | {:.1} s |", tally.ngspice_seconds)?;
+    writeln!(text, "| ngspice time recorded with the cached decks | {:.1} s |", tally.cached_seconds)?;
     if let Some(own) = own {
         let share = if tally.ngspice_seconds > 0.0 { format!("{:.2}%", 100.0 * own / tally.ngspice_seconds) } else { "no simulation".into() };
         writeln!(text, "| codrift CPU time | {own:.2} s ({share} of ngspice time) |")?;
