@@ -365,7 +365,7 @@ fn on_grid(
     Ok(results)
 }
 
-/// Direct searches at `points`, the one-third points of every cell of the kit's grid.
+/// Direct searches at `points`, one-third points of grid cells.
 /// Refinement only ever measures midpoints, so none of them was seen by the fit.
 fn between(
     pool: &Pool,

@@ -273,10 +273,7 @@ fn delay_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failures: &
     let mut results = Vec::new();
     for (a, arc) in cell.delays.iter().enumerate() {
         let grid = &grids[a];
-        let mut list = Vec::new();
-        for (x, y) in grid.points() {
-            list.push(records[a].get(&key(x, y)).cloned().ok_or_else(|| anyhow!("no record at ({x}, {y})"))?);
-        }
+        let list = final_records(grid, &records[a])?;
         results.push(ArcResult {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
@@ -291,6 +288,11 @@ fn delay_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failures: &
         });
     }
     Ok(results)
+}
+
+/// Records of every point of the final grid, in table order.
+fn final_records<T: Clone>(grid: &Grid, records: &BTreeMap<Key, T>) -> Result<Vec<T>> {
+    grid.points().into_iter().map(|(x, y)| records.get(&key(x, y)).cloned().ok_or_else(|| anyhow!("no record at ({x}, {y})"))).collect()
 }
 
 /// The slowest state sets each edge's delay, and its slew goes with it.
@@ -453,10 +455,7 @@ fn constraint_arcs(context: &Stage, bench: &Bench, shipped: &ShippedCell, failur
     let mut results = Vec::new();
     for (a, arc) in arcs.iter().enumerate() {
         let grid = &grids[a];
-        let mut list = Vec::new();
-        for (x, y) in grid.points() {
-            list.push(records[a].get(&key(x, y)).cloned().ok_or_else(|| anyhow!("no record at ({x}, {y})"))?);
-        }
+        let list = final_records(grid, &records[a])?;
         results.push(ArcResult {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
