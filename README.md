@@ -89,3 +89,7 @@ An arc that misses its bound is left out of the written library. It is listed in
 ## Liberty writer
 
 liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file with a line that OpenSTA rejects and leaves a two-word driver_type unquoted, so the files are written by a small formatter of codrift's own (src/liberty/write.rs). The writer's tests read the result back with OpenSTA and Yosys and fail on any warning.
+
+## Releases
+
+A release is cut only when signoff/pending is empty. The release job must run `signoff run --release` and every proof of the specification, sigma included, on all six cells and every arc it writes, at every corner it writes, and any failure or missing result blocks the release. CI judges only the CI sample (sg13g2_lgcp_1 and sg13g2_dlhq_1), so the release job is what stands behind the other cells. It is not built yet and stands on signoff/pending as `release:all_cells`.
