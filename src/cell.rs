@@ -407,6 +407,26 @@ mod tests {
     }
 
     #[test]
+    fn descriptions_match_the_shipped_arcs() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit tests");
+        let liberty = Path::new(&kit_root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+        let text = std::fs::read_to_string(&liberty).unwrap();
+        let (_, shipped) = crate::liberty::read::read_library(&text, &["sg13g2_lgcp_1", "sg13g2_dlhq_1"]).unwrap();
+        let mut cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        cells[0].check_against(&shipped[0]).unwrap();
+        cells[1].check_against(&shipped[1]).unwrap();
+
+        // a dropped arc and an invented one are both refused
+        cells[0].constraints.pop();
+        let error = cells[0].check_against(&shipped[0]).unwrap_err();
+        assert!(error.to_string().contains("missing [GATE from CLK (hold_rising)]"), "{error}");
+        cells[1].constraints[0].timing_type = "setup_rising".into();
+        let error = cells[1].check_against(&shipped[1]).unwrap_err();
+        assert!(error.to_string().contains("extra [D from GATE (setup_rising)]"), "{error}");
+    }
+
+    #[test]
     fn types_map_to_senses() {
         assert_eq!(sense_of("setup_rising").unwrap(), "setup");
         assert_eq!(sense_of("removal_rising").unwrap(), "hold");
