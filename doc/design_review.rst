@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases, found by reading the plan and the specification, was taken along with the first characterisation work. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
+Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases, found by reading the plan and the specification, was taken along with the first characterisation work. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
