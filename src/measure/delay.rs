@@ -104,8 +104,9 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
             "sources": sources,
             "loads": bench.loads(Some((&arc.pin, load))),
             "tstep": number(print_step(shortest)),
-            // half a print step past the last edge's settling time, because a
-            // run ending exactly there stopped on a too small timestep
+            // half a print step past the last edge's settling time; some runs still
+            // report a too small timestep in their last step, which the run counts
+            // of the deck settle
             "tstop": number(time + 0.5 * print_step(shortest)),
             "stop_check": number(time),
             "measures": measures.join("\n"),

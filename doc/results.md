@@ -8,16 +8,16 @@ The CI sample is sg13g2_lgcp_1 and sg13g2_dlhq_1 at mos_tt, 1.2 V and 27 °C. Th
 
 | figure | target | result |
 |---|---|---|
-| signoff verdict | SIGNOFF OPEN with only rows not built yet, or PASS | CI_VERDICT |
-| kit median error of delays and slews (signoff reference) | within 25 percent | CI_MEDIAN |
+| signoff verdict | SIGNOFF OPEN with only rows not built yet, or PASS | SIGNOFF OPEN: rebuilt, reference, logic, arcs and faults pass, and liberty is open only for the five cells not characterised yet (lock was not applicable in a clone without the lock beside it; in the work tree it passes) |
+| kit median error of delays and slews (signoff reference) | within 25 percent | 1.59 percent (constraints, not judged: 15.1 percent from the kit at the median, as the definitions differ) |
 | kit median error at the kit's grid points (runs/ci/report.md) | within 25 percent | 0.8 percent (lgcp_1, 196 points), 0.9 percent (dlhq_1, 392 points) |
-| signoff arcs (delay, slew, capacitance, constraints at one point) | pass | CI_ARCS |
-| faults caught | both | CI_FAULTS |
+| signoff arcs (delay, slew, capacitance, constraints at one point) | pass | 36 of 36 items |
+| faults caught | both | 2 of 2, 674 s |
 | constraint points within 2 ps of direct runs | every written point | 1326 of 1326 |
 | one-third points within 5 percent or 2 ps | every point | 152 of 152, worst -1.92 ps against a limit of 2.74 ps (lgcp_1 GATE hold_rising rise_constraint at 0.039 ns, 0.039 ns) |
-| decks simulated on an immediate rerun | 0 | CI_RERUN |
+| decks simulated on an immediate rerun | 0 | 0 of 2367 decks |
 | probes per constraint search | recorded | mean 11.7, maximum 25 (1352 searches) |
-| codrift's own CPU time against the summed ngspice time | under 5 percent | CI_SHARE |
+| codrift's own CPU time against the summed ngspice time | under 5 percent | 25.5 s against 15761 s, 0.16 percent |
 
 The two faults are caught as follows.
 
@@ -44,7 +44,20 @@ The constraint tables bend sharply between the kit's first two slews (0.0186 and
 
 ## Effort and scaling
 
-CI_EFFORT
+The clean-clone CI run was made with `HOME` empty on the development machine, so `--jobs 8`, and its cache started empty. The steps took the following times.
+
+| CI step | seconds | summed ngspice time |
+|---|---|---|
+| install | 0 | |
+| build | 92 | |
+| tests | 35 | |
+| characterise (2367 decks) | 1980 | 15761 s |
+| rerun (0 decks simulated) | 1 | 0 |
+| check (1478 decks) | 438 | 3488 s |
+| signoff, faults included | 683 | |
+| total | 3229 | |
+
+CI needs about 54 minutes on 8 cores. On 2 cores the same ngspice work takes about 160 minutes before signoff, so the specification's 60 minutes on 2 cores is not met, and it stands on signoff/pending as `budget:ci_two_cores`. The constraint tables are the cost: they refine from the kit's 4x4 to 13x13, and each of their 1352 searches and 1326 direct pairs simulates between 3 and 25 transients.
 
 | run | command | wall time | summed ngspice time |
 |---|---|---|---|
