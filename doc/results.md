@@ -61,7 +61,7 @@ CI needs about 54 minutes on 8 cores. On 2 cores the same ngspice work takes abo
 
 | run | command | wall time | summed ngspice time |
 |---|---|---|---|
-| j1 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --no-refine --jobs 1`, pinned to one core, empty cache | J1_WALL | J1_NGSPICE |
-| j2 | the same with `--jobs 2`, pinned to two other cores, empty cache | J2_WALL | J2_NGSPICE |
+| j1 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --no-refine --jobs 1`, pinned to one core, empty cache | 1110.2 s (18.5 minutes) | 1109.6 s |
+| j2 | the same with `--jobs 2`, pinned to two other cores, empty cache | 650.7 s (10.8 minutes) | 1294.4 s |
 
-J_RATIO
+The ratio is 1.71, short of the 1.8 the issue asks, and the figure stands on signoff/pending as `figure:jobs_scaling`. The two workers kept both cores busy for 99.5 percent of the wall time (1294.4 s of ngspice in 2 x 650.7 s), so the pool left nothing idle. Each ngspice run took 17 percent longer with two running at once (1294.4 s against 1109.6 s for the same 279 decks), which is where the rest of the speed-up went. The full run with refinement was not timed with `--jobs 1`, because it takes about 4 hours on one core. Both runs were made at the same time on cores 0, 2 and 3 of an otherwise idle machine.
