@@ -312,7 +312,7 @@ fn slowest(arc: &DelayArc, slew: f64, load: f64, list: &[(usize, delay::DelayPoi
     }
 }
 
-/// Neighbour bracket: the nearest measured value, plus and minus 20 ps.
+/// Half-width of the bracket around a value estimated from measured neighbours (ns).
 const BRACKET: f64 = 0.020;
 
 /// Measure every constraint arc of one cell.
