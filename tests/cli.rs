@@ -43,3 +43,30 @@ fn missing_run_folder_fails_the_check() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("test_never_made"));
 }
+
+fn map_script(run: &Path) -> std::process::Output {
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/map.sh");
+    Command::new("bash").arg(script).arg(run).output().expect("bash starts")
+}
+
+#[test]
+fn mapping_fails_without_libraries() {
+    let run = std::env::temp_dir().join(format!("codrift-map-empty-{}", std::process::id()));
+    std::fs::create_dir_all(run.join("liberty")).unwrap();
+    let output = map_script(&run);
+    eprintln!("{}", String::from_utf8_lossy(&output.stderr).trim());
+    assert!(!output.status.success());
+    let _ = std::fs::remove_dir_all(&run);
+}
+
+#[test]
+fn mapping_fails_on_a_garbled_library() {
+    let run = std::env::temp_dir().join(format!("codrift-map-garbled-{}", std::process::id()));
+    std::fs::create_dir_all(run.join("liberty")).unwrap();
+    let garbled = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/garbled.lib");
+    std::fs::copy(&garbled, run.join("liberty/sg13g2_dlhq_1__mos_tt.lib")).unwrap();
+    let output = map_script(&run);
+    eprintln!("{}", String::from_utf8_lossy(&output.stderr).trim());
+    assert!(!output.status.success());
+    let _ = std::fs::remove_dir_all(&run);
+}

@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# Yosys maps designs/map.v onto the libraries of one run
+set -euo pipefail
+cd "$(dirname "$0")/.."
+run=${1:?usage: designs/map.sh runs/NAME}
+out=$run/map
+libs=("$run"/liberty/*.lib)
+[ -f "${libs[0]}" ] || { echo "map: no Liberty files in $run/liberty" >&2; exit 1; }
+mkdir -p "$out"
+
+# read every written library, synthesise, map the latch
+script="$out/map.ys"
+: > "$script"
+for lib in "${libs[@]}"; do
+    echo "read_liberty -lib $lib" >> "$script"
+done
+latch_lib=$(ls "$run"/liberty/sg13g2_dlhq_1__*.lib | head -n 1)
+cat >> "$script" <<YOSYS
+read_slang designs/map.v
+synth -top map_latch_gate
+dfflibmap -liberty $latch_lib
+opt_clean
+stat
+write_verilog -noattr $out/map_mapped.v
+YOSYS
+echo "map: yosys on ${#libs[@]} libraries"
+TMPDIR=/tmp yosys -q -l "$out/map.log" -s "$script" > /dev/null
+
+# judge the log and the netlist
+if grep -qiE "warning:" "$out/map.log"; then
+    grep -iE "warning:" "$out/map.log" >&2
+    echo "map: yosys warned" >&2
+    exit 1
+fi
+if grep -qE '\\\$_|\$_[A-Z]' "$out/map_mapped.v"; then
+    echo "map: unmapped internal cells remain in $out/map_mapped.v" >&2
+    exit 1
+fi
+for cell in sg13g2_dlhq_1 sg13g2_lgcp_1; do
+    grep -q "^  $cell " "$out/map_mapped.v" || { echo "map: $cell is not in the mapped netlist" >&2; exit 1; }
+done
+echo "map: latch mapped onto sg13g2_dlhq_1, clock gate kept as sg13g2_lgcp_1, no warning"

@@ -82,6 +82,14 @@ target/release/codrift check runs/ci --jobs 2
 
 The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was seen by the fit. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
 
+## Mapping
+
+```
+bash designs/map.sh runs/ci
+```
+
+Yosys reads every Liberty file of the run, synthesises designs/map.v (a latch transparent while the clock is high and an instantiated sg13g2_lgcp_1), and maps the latch with dfflibmap. The script fails when Yosys warns, when an internal cell is left unmapped, or when either cell is missing from runs/NAME/map/map_mapped.v.
+
 ## Arcs left out
 
 An arc that misses its bound is left out of the written library. It is listed in signoff/pending under the key `arc:CELL/PIN/RELATED_PIN/TIMING_TYPE` with its measured error, and `codrift run` skips every arc listed there.
