@@ -15,7 +15,7 @@ The CI sample is sg13g2_lgcp_1 and sg13g2_dlhq_1 at mos_tt, 1.2 V and 27 °C. Th
 | faults caught | both | 2 of 2, 674 s |
 | constraint points within 2 ps of direct runs | every written point | 1326 of 1326 |
 | one-third points within 5 percent or 2 ps | every point | 152 of 152, worst -1.92 ps against a limit of 2.74 ps (lgcp_1 GATE hold_rising rise_constraint at 0.039 ns, 0.039 ns) |
-| Yosys mapping of designs/map.v with every written library | mapped, no warning | latch on sg13g2_dlhq_1 and the clock gate kept, no warning (`bash designs/map.sh runs/ci` on the CI sample of this session; added to CI after the timed clean-clone run) |
+| Yosys mapping of designs/map.v with every written library | mapped, no warning | latch on sg13g2_dlhq_1 and the clock gate kept, no warning (`bash designs/map.sh runs/ci` on the work tree's runs/ci; the step was added to CI after the timed clean-clone run) |
 | decks simulated on an immediate rerun | 0 | 0 of 2367 decks |
 | probes per constraint search | recorded | mean 11.7, maximum 25 (1352 searches) |
 | codrift's own CPU time against the summed ngspice time | under 5 percent | 25.5 s against 15761 s, 0.16 percent |
