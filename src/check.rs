@@ -5,7 +5,7 @@ use crate::cell::{load_cells, CellDescription, ConstraintArc};
 use crate::deck::Templates;
 use crate::kit::Kit;
 use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, Table};
-use crate::measure::{constraint, Bench};
+use crate::measure::{constraint, Bench, Conditions};
 use crate::ngspice::Environment;
 use crate::pool::{Job, Pool, Tally};
 use anyhow::{anyhow, bail, Context, Result};
@@ -149,28 +149,8 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let text = std::fs::read_to_string(&path).with_context(|| format!("written Liberty {}", path.display()))?;
         let (header, written) = read_library(&text, &[&cell.cell]).with_context(|| format!("written Liberty {}", path.display()))?;
         let written = &written[0];
-        let delay_table = kit_cell
-            .arcs
-            .iter()
-            .flat_map(|a| a.tables.iter())
-            .find(|t| t.kind == "cell_rise" && !t.index_2.is_empty())
-            .ok_or_else(|| anyhow!("{}: the shipped cell has no cell_rise table", cell.cell))?;
-        let subckt = Kit::subckt(&netlist, &cell.cell)?;
-        let bench = Bench {
-            templates: &templates,
-            cell,
-            ports: crate::kit::subckt_ports(&subckt),
-            subckt,
-            models: kit.model_line(&kit.corner.section),
-            temp: manifest.temperature,
-            vdd: kit.corner.vdd,
-            options: crate::run::deck_options(manifest.reltol, &manifest.method),
-            supply: kit.supply_pin.clone(),
-            ground: kit.ground_pin.clone(),
-            header: &header,
-            fast_slew: delay_table.index_1[0],
-            small_load: delay_table.index_2[0],
-        };
+        let conditions = Conditions { temp: manifest.temperature, reltol: manifest.reltol, method: &manifest.method };
+        let bench = Bench::new(&templates, cell, &kit, &netlist, kit_cell, &header, &conditions)?;
 
         let constraint_arcs: Vec<&ShippedArc> = written.arcs.iter().filter(|a| crate::cell::sense_of(&a.timing_type).is_ok()).collect();
         if constraint_arcs.is_empty() && !cell.constraints.is_empty() {

@@ -6,7 +6,7 @@ use crate::deck::Templates;
 use crate::grid::{key, rows, Grid, Key, Values};
 use crate::kit::Kit;
 use crate::liberty::{self, Header, ShippedCell, Table};
-use crate::measure::{capacitance, constraint, delay, Bench};
+use crate::measure::{capacitance, constraint, delay, Bench, Conditions};
 use crate::ngspice::Environment;
 use crate::pool::{Job, Pool, Tally};
 use anyhow::{anyhow, bail, Context, Result};
@@ -127,36 +127,8 @@ impl<'a> Stage<'a> {
     }
 
     fn bench(&self, cell: &'a CellDescription, shipped: &ShippedCell) -> Result<Bench<'a>> {
-        let subckt = Kit::subckt(&self.netlist, &cell.cell)?;
-        let ports = crate::kit::subckt_ports(&subckt);
-        for port in &ports {
-            if port != &self.kit.supply_pin && port != &self.kit.ground_pin && cell.pin(port).is_none() {
-                bail!("{}: subcircuit port {port} is not a described pin", cell.cell);
-            }
-        }
-
-        // sharpest slew and smallest load of the shipped delay grids
-        let delay_table = shipped
-            .arcs
-            .iter()
-            .flat_map(|arc| arc.tables.iter())
-            .find(|table| table.kind == "cell_rise" && !table.index_2.is_empty())
-            .ok_or_else(|| anyhow!("{}: the shipped cell has no two-axis cell_rise table", cell.cell))?;
-        Ok(Bench {
-            templates: self.templates,
-            cell,
-            subckt,
-            ports,
-            models: self.kit.model_line(&self.kit.corner.section),
-            temp: self.options.temp,
-            vdd: self.kit.corner.vdd,
-            options: deck_options(self.options.reltol, &self.options.method),
-            supply: self.kit.supply_pin.clone(),
-            ground: self.kit.ground_pin.clone(),
-            header: self.header,
-            fast_slew: delay_table.index_1[0],
-            small_load: delay_table.index_2[0],
-        })
+        let conditions = Conditions { temp: self.options.temp, reltol: self.options.reltol, method: &self.options.method };
+        Bench::new(self.templates, cell, self.kit, &self.netlist, shipped, self.header, &conditions)
     }
 }
 

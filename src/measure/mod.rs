@@ -47,7 +47,57 @@ pub struct Common {
     pub instance: String,
 }
 
+/// Run settings that every deck of a run states.
+pub struct Conditions<'a> {
+    pub temp: f64,
+    pub reltol: f64,
+    pub method: &'a str,
+}
+
 impl<'a> Bench<'a> {
+    /// The bench of one cell: its subcircuit from `netlist`, the kit's corner, and the
+    /// sharpest slew and smallest load of the shipped cell's delay grid.
+    pub fn new(
+        templates: &'a Templates,
+        cell: &'a CellDescription,
+        kit: &crate::kit::Kit,
+        netlist: &std::path::Path,
+        shipped: &crate::liberty::ShippedCell,
+        header: &'a Header,
+        conditions: &Conditions,
+    ) -> Result<Bench<'a>> {
+        let subckt = crate::kit::Kit::subckt(netlist, &cell.cell)?;
+        let ports = crate::kit::subckt_ports(&subckt);
+        for port in &ports {
+            if port != &kit.supply_pin && port != &kit.ground_pin && cell.pin(port).is_none() {
+                bail!("{}: subcircuit port {port} is not a described pin", cell.cell);
+            }
+        }
+
+        // sharpest slew and smallest load of the shipped delay grids
+        let delay_table = shipped
+            .arcs
+            .iter()
+            .flat_map(|arc| arc.tables.iter())
+            .find(|table| table.kind == "cell_rise" && !table.index_2.is_empty())
+            .ok_or_else(|| anyhow::anyhow!("{}: the shipped cell has no two-axis cell_rise table", cell.cell))?;
+        Ok(Bench {
+            templates,
+            cell,
+            subckt,
+            ports,
+            models: kit.model_line(&kit.corner.section),
+            temp: conditions.temp,
+            vdd: kit.corner.vdd,
+            options: crate::run::deck_options(conditions.reltol, conditions.method),
+            supply: kit.supply_pin.clone(),
+            ground: kit.ground_pin.clone(),
+            header,
+            fast_slew: delay_table.index_1[0],
+            small_load: delay_table.index_2[0],
+        })
+    }
+
     pub fn common(&self, title: &str) -> Common {
         Common {
             title: title.to_string(),
