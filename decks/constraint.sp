@@ -20,7 +20,7 @@
 * Split the separation
 * The control block passes the separation as a rounded head and a remainder
 * because its string conversion keeps only six significant digits.
-.param xhead = {% if check == "transition" %}{{ x_ref }}{% else %}{{ x_pass }}{% endif %}
+.param xhead = {{ x_pass }}
 .param xtail = 0
 .param xsep = {xhead + xtail}
 .param tprint = {{ tstep }}
@@ -49,8 +49,8 @@
 .csparam tstop = {tstop}
 
 * Drive supplies and loads
-vvdd VDD 0 {vsupply}
-vvss VSS 0 0
+vvdd {{ supply }} 0 {vsupply}
+vvss {{ ground }} 0 0
 {{ loads }}
 
 * Drive the related and constrained pins
@@ -80,14 +80,18 @@ setplot const
 let target = {{ out_target }}
 let half = vsupply / 2
 let dir = 2 * (target gt half) - 1
+{%- if check == "transition" %}
+let dref = {{ ref_delay }}
+{%- endif %}
 let resolution = {{ resolution }}
 let max_probes = {{ max_probes }}
 let max_widen = {{ max_widen }}
+let xlow = {{ x_low }}
+let xhigh = {{ x_high }}
 let xpass = {{ x_pass }}
 let xfail = {{ x_fail }}
 let mpass = 0
 let mfail = 0
-let dref = 0
 let probe = 0
 let steps = 0
 let widen = 0
@@ -104,16 +108,11 @@ let complete_runs = 0
 let retry_step = 0.9 * {{ tstep }}
 set retrystep = "$&retry_step"
 
-* The phase is 0 for the reference run, 1 and 2 for the bracket ends, 3 and 4
-* while the pass or fail end is widened, and 5 for the search. Each result is
-* handled under the phase that requested it (stage).
-{%- if check == "transition" %}
-let phase = 0
-let xprobe = {{ x_ref }}
-{%- elif check == "steady" %}
+* The phase is 1 and 2 for the bracket ends, 3 and 4 while the pass or fail
+* end is widened, and 5 for the search. Each result is handled under the
+* phase that requested it (stage).
 let phase = 1
-let xprobe = {{ x_pass }}
-{%- endif %}
+let xprobe = xpass
 
 while running gt 0
   * Load the separation and simulate
@@ -142,33 +141,10 @@ while running gt 0
     setplot $simplot
   end
   let complete = time[length(time) - 1] ge 0.999999999 * tstop
-  let crossed = complete
-{%- if check == "transition" %}
-
-  * Measure the reference delay
-{%- if ref_edge == "clock" %}
-  let tref = tclk
-{%- elif ref_edge == "data" %}
-  let tref = tdat
-{%- endif %}
-  if phase eq 0 and complete gt 0
-    meas tran span_lo min v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
-    meas tran span_hi max v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
-    let crossed = (dir gt 0) * (span_hi gt half) + (dir lt 0) * (span_lo lt half)
-    if crossed gt 0
-      if dir gt 0
-        meas tran tcross when v({{ out_node }})=$&half rise=1 from=$&tref > /dev/null
-      else
-        meas tran tcross when v({{ out_node }})=$&half fall=1 from=$&tref > /dev/null
-      end
-      let dref = tcross - tref
-    end
-  end
-{%- endif %}
 
   * Score the run
   let margin = -1
-  if crossed gt 0
+  if complete gt 0
 {%- if keep_until == "end" %}
     * Take the last sample because meas at the stop time is out of interval.
     let vkeep = v({{ out_node }})[length(time) - 1]
@@ -176,13 +152,17 @@ while running gt 0
     meas tran vkeep find v({{ out_node }}) at=$&tkeep > /dev/null
 {%- endif %}
 {%- if check == "transition" %}
+{%- if ref_edge == "clock" %}
+    let tref = tclk
+{%- elif ref_edge == "data" %}
+    let tref = tdat
+{%- endif %}
     * Score the crossing time, which moves smoothly with the separation where
     * the output voltage at a fixed time would only jump between rails.
     let tcheck = min(tref + 1.1 * dref, tkeep - {{ tstep }})
     meas tran cross_lo min v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
     meas tran cross_hi max v({{ out_node }}) from=$&tref to=$&tkeep > /dev/null
     let arrived = (dir gt 0) * (cross_hi gt half) + (dir lt 0) * (cross_lo lt half)
-    let margin = -1
     if arrived gt 0
       if dir gt 0
         meas tran tarrive when v({{ out_node }})=$&half rise=1 from=$&tref > /dev/null
@@ -212,11 +192,7 @@ while running gt 0
   let complete = {$simplot}.complete
   let runs = runs + 1
   let complete_runs = complete_runs + complete
-  let crossed = {$simplot}.crossed
   let mprobe = {$simplot}.margin
-  if stage eq 0 and crossed gt 0
-    let dref = {$simplot}.dref
-  end
   destroy $simplot
   if complete eq 0
     let code = 5
@@ -229,20 +205,6 @@ while running gt 0
     set index = "$&probe"
     echo "probe_{$index}_x = $&xprobe"
     echo "probe_{$index}_margin = $&mprobe"
-  end
-
-  * Check the reference run
-  if stage eq 0
-    if crossed gt 0
-      echo "ref_delay = $&dref"
-      echo "ref_margin = $&mprobe"
-    end
-    if mprobe gt 0
-      let xprobe = xpass
-      let phase = 1
-    else
-      let code = 1
-    end
   end
 
   * Check the pass end
@@ -306,7 +268,9 @@ while running gt 0
   end
 
   * Narrow the bracket
+{%- if step == "illinois" %}
   * Illinois rule: an end kept twice in a row has its stored margin halved.
+{%- endif %}
   if stage eq 5
     let before = xpass - xfail
     if mprobe gt 0
@@ -328,12 +292,18 @@ while running gt 0
     let bisect = (xpass - xfail) gt (0.500001 * before)
   end
 
-  * Move the spare outward
+  * Move the spare outward, at most to the window's end
   if (phase eq 3 or phase eq 4) and code eq 0
-    if widen ge max_widen
+    let outer = (phase eq 3) * xhigh + (phase eq 4) * xlow
+    if widen ge max_widen or spare eq outer
       let code = phase - 1
     else
       let xprobe = anchor + 2 * (spare - anchor)
+      if phase eq 3
+        let xprobe = min(xprobe, xhigh)
+      else
+        let xprobe = max(xprobe, xlow)
+      end
       let widen = widen + 1
     end
   end
@@ -343,14 +313,17 @@ while running gt 0
     if stage lt 5
       let kept = 0
       let bisect = 0
+      let search_width = xpass - xfail
+      print search_width
     end
-    if xpass - xfail lt resolution
+    if xpass - xfail le resolution
       let running = 0
     else
       if steps ge max_probes
         let code = 4
       else
         let xprobe = (xpass + xfail) / 2
+{%- if step == "illinois" %}
         if bisect eq 0
           let xsecant = xpass - mpass * (xpass - xfail) / (mpass - mfail)
           if xsecant gt xfail and xsecant lt xpass
@@ -360,6 +333,7 @@ while running gt 0
             let xprobe = min(xsecant, xpass - resolution / 2)
           end
         end
+{%- endif %}
         let steps = steps + 1
       end
     end
@@ -377,7 +351,7 @@ echo "runs = $&runs"
 echo "complete_runs = $&complete_runs"
 echo "probes = $&probe"
 * Print the bracket through print, which honours numdgt, because an echo of
-* $& keeps only six digits and a 0.1 ps bracket needs more.
+* $& keeps only six digits and a 0.25 ps bracket needs more.
 set numdgt = 12
 if phase eq 5
   let bracket_pass = xpass

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases, found by reading the plan and the specification, was taken along with the first characterisation work. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
+Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,33 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - medium
      - ``codrift check`` runs a direct search at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every refined interval of either axis, the sharpest included, is tested once, held to 5 percent or 2 ps, whichever is larger. Every cell of a refined 13x13 table would cost about 1150 searches a CI run, which the budget cannot hold.
      - ``codrift check`` in CI, ``check::tests::one_third_points_sit_inside_every_cell``, ``check::tests::diagonal_visits_every_interval_of_both_axes``
+   * - C1
+     - A replay of the written 13x13 tables showed that geometric midpoints with passes until no candidate is kept still measure 896 constraint points against 923, and a rule at the full bound 606 with no margin left for unseen points, so the grid cannot shrink to halve the cost.
+     - high
+     - The refinement rule stays. The cost is cut per search and per probe: brackets from neighbours, 0.25 ps resolution, midpoint steps on steady checks, reference delays in decks of their own, and a time step chosen by study.
+     - doc/results.md (summed ngspice time and probes per search of the first CI run and of this one)
+   * - C2
+     - lgcp_1 GATE setup_rising rise at data slew 0.0186 ns and clock slew 1.263 ns: the neighbours 94.4 ps and 62.3 ps extrapolate to 14.2 ps, the value is 78.8 ps, and a bracket of the bound around the extrapolation reaches only 76.2 ps after four doublings, so the arc would be left out.
+     - high
+     - Only a point between two measured neighbours on its line starts from their straight line plus and minus the bound. Every other point starts from its nearest measured neighbour plus and minus 20 ps, and a wrong end widens by doubling up to the arc's full window.
+     - ``measure::constraint::tests::starts_follow_the_bracket_rules``, ``kit_decks::edge_point_of_review_c2_is_found`` (found at 77.9 ps with the settled reference of M1)
+   * - C3
+     - In a no-refine lgcp_1 run hold searches took 14.4 probes where bisection over the same brackets takes 11.8, because the steady margin sits near -0.9 across the fail side and a secant step lands a tenth of the bracket from the pass end.
+     - medium
+     - Steady checks take plain midpoint steps and transition checks the Illinois step. Each search records the bracket width it started narrowing from, and the report holds its probes against the bisection count for that bracket.
+     - ``report::tests::probe_tally_counts_bisection_from_the_bracket``, the probe table of runs/ci/report.md, doc/results.md
+   * - C4
+     - The rule "a step that outgrows its line moves to the release job" would take the 2 ps check and the unseen-point check off every landing once the check step overran.
+     - medium
+     - The per-landing proofs (models written afresh, OpenSTA and Yosys reading, kit median, constraints against direct runs, unseen points, timed paths) stay in CI. An overrun shrinks the fresh sample, or fails CI and stands on signoff/pending.
+     - .ci/run's step list; ``budget:ci_two_cores`` in signoff/pending until the fresh sample is measured on two cores
+   * - C5
+     - A committed sample that CI never rebuilds is compared with nothing while the timed designs rely on it.
+     - medium
+     - Every sample that the release job writes carries the digests of its inputs, and CI computes them again and fails on any difference.
+     - not built yet: ``release:all_cells`` in signoff/pending
+   * - M1
+     - The lgcp_1 setup reference delay was taken at a separation of two clock pulse widths (9.36 ns) while net5 of the NAND stack was still charging through leakage (0.68 V at 0.2 ns after GATE rises, 0.82 V at 2 ns). That reference was 1.2 ps shorter than the settled CLK to GCLK delay of the cell's own table (71.93 ps at 1 fF), so setup came out about 4 ps larger at sharp clock slews.
+     - medium
+     - The reference delay of a transition check is the settled delay of the transition it expects, from a deck of its own in which the data pin is held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal).
+     - ``kit_decks::settled_reference_is_the_delay_table_condition`` (71.944 ps against 71.930 ps from the delay deck at 0.0186 ns and 1 fF)

@@ -1,17 +1,18 @@
 // Constraint tables against direct runs
 
 use crate::cache::Cache;
-use crate::cell::{load_cells, CellDescription, ConstraintArc};
-use crate::deck::Templates;
+use crate::cell::{load_cells, CellDescription};
+use crate::deck::{Templates, STEP};
 use crate::kit::Kit;
 use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, Table};
-use crate::measure::{constraint, Bench, Conditions};
+use crate::measure::constraint::{self, reference_slew, References, Start};
+use crate::measure::{Bench, Conditions, Session};
 use crate::ngspice::Environment;
 use crate::pool::{Job, Pool, Tally};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::sync::Mutex;
 use std::time::Duration;
 
@@ -103,11 +104,43 @@ struct Manifest {
     cells: Vec<String>,
 }
 
-fn description_arc<'a>(cell: &'a CellDescription, arc: &ShippedArc) -> Result<&'a ConstraintArc> {
+/// Index of the description of a written constraint arc.
+fn description_arc(cell: &CellDescription, arc: &ShippedArc) -> Result<usize> {
     cell.constraints
         .iter()
-        .find(|c| c.pin == arc.pin && c.related_pin == arc.related_pin && c.timing_type == arc.timing_type)
+        .position(|c| c.pin == arc.pin && c.related_pin == arc.related_pin && c.timing_type == arc.timing_type)
         .ok_or_else(|| anyhow!("{}: written arc {} to {} ({}) has no description", cell.cell, arc.pin, arc.related_pin, arc.timing_type))
+}
+
+/// One written table to check: its arc and edges in the description, and its one-third points.
+struct Task<'a> {
+    arc: usize,
+    edges: Vec<usize>,
+    id: String,
+    table: &'a Table,
+    points: Vec<(f64, f64)>,
+}
+
+impl Task<'_> {
+    /// Every (arc, edge, slew) whose reference delay the task needs.
+    fn references(&self, cell: &CellDescription) -> Vec<(usize, usize, f64)> {
+        let mut wanted = Vec::new();
+        let mut points = self.points.clone();
+        for x in &self.table.index_1 {
+            for y in &self.table.index_2 {
+                points.push((*x, *y));
+            }
+        }
+        for e in &self.edges {
+            let edge = &cell.constraints[self.arc].edges[*e];
+            if edge.check == "transition" {
+                for (x, y) in &points {
+                    wanted.push((self.arc, *e, reference_slew(edge, *x, *y)));
+                }
+            }
+        }
+        wanted
+    }
 }
 
 pub struct CheckOptions {
@@ -139,6 +172,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         tally: Mutex::new(Tally::default()),
         slots: crate::pool::Slots::new(options.jobs),
     };
+    let session = Session::new(&pool, 0);
     let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
     let (_, kit_cells) = kit.shipped(&names)?;
 
@@ -149,7 +183,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let text = std::fs::read_to_string(&path).with_context(|| format!("written Liberty {}", path.display()))?;
         let (header, written) = read_library(&text, &[&cell.cell]).with_context(|| format!("written Liberty {}", path.display()))?;
         let written = &written[0];
-        let conditions = Conditions { temp: manifest.temperature, reltol: manifest.reltol, method: &manifest.method };
+        let conditions = Conditions { temp: manifest.temperature, reltol: manifest.reltol, method: &manifest.method, step: STEP };
         let bench = Bench::new(&templates, cell, &kit, &netlist, kit_cell, &header, &conditions)?;
 
         let constraint_arcs: Vec<&ShippedArc> = written.arcs.iter().filter(|a| crate::cell::sense_of(&a.timing_type).is_ok()).collect();
@@ -159,7 +193,8 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         // every table of the cell at once
         let mut tasks = Vec::new();
         for arc in constraint_arcs {
-            let described = description_arc(cell, arc)?;
+            let index = description_arc(cell, arc)?;
+            let described = &cell.constraints[index];
             let id = format!("{}/{}/{}/{}", cell.cell, arc.pin, arc.related_pin, arc.timing_type);
             for table in &arc.tables {
                 let data = match table.kind.as_str() {
@@ -167,7 +202,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
                     "fall_constraint" => "fall",
                     other => bail!("{id}: unexpected table {other}"),
                 };
-                let edges: Vec<_> = described.edges.iter().filter(|e| e.data == data).collect();
+                let edges: Vec<usize> = (0..described.edges.len()).filter(|e| described.edges[*e].data == data).collect();
                 let kit_table = kit_cell
                     .arcs
                     .iter()
@@ -180,17 +215,24 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
                         points.push(point);
                     }
                 }
-                tasks.push((described, edges, id.clone(), table, points));
+                tasks.push(Task { arc: index, edges, id: id.clone(), table, points });
             }
         }
+
+        // reference delays of every table at once
+        let mut references = References::new();
+        let wanted: Vec<(usize, usize, f64)> = tasks.iter().flat_map(|t| t.references(cell)).collect();
+        references.fill(&session, &bench, &cell.constraints, &wanted, &format!("{} references", cell.cell))?;
+        let references = &references;
+
         // with --fail-fast, one table at a time, stopping at the first miss
         if options.fail_fast {
-            for (described, edges, id, table, points) in &tasks {
-                grid_results.extend(on_grid(&pool, &bench, described, edges, id, table, Some(options.jobs.max(4)))?);
+            for task in &tasks {
+                grid_results.extend(on_grid(&session, &bench, references, task, Some(options.jobs.max(4)))?);
                 if grid_results.iter().any(|g| !(g.passes_above && g.fails_below)) {
                     break;
                 }
-                unseen_results.extend(between(&pool, &bench, described, edges, id, table, points)?);
+                unseen_results.extend(between(&session, &bench, references, task)?);
                 if unseen_results.iter().any(|u| !u.passes()) {
                     break;
                 }
@@ -204,10 +246,10 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let outcomes: Vec<(Result<Vec<GridResult>>, Result<Vec<UnseenResult>>)> = std::thread::scope(|scope| {
             let handles: Vec<_> = tasks
                 .iter()
-                .map(|(described, edges, id, table, points)| {
-                    let (pool, bench) = (&pool, &bench);
-                    let grid = scope.spawn(move || on_grid(pool, bench, described, edges, id, table, None));
-                    let unseen = scope.spawn(move || between(pool, bench, described, edges, id, table, points));
+                .map(|task| {
+                    let (session, bench) = (&session, &bench);
+                    let grid = scope.spawn(move || on_grid(session, bench, references, task, None));
+                    let unseen = scope.spawn(move || between(session, bench, references, task));
                     (grid, unseen)
                 })
                 .collect();
@@ -290,17 +332,19 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     Ok(grid_misses.is_empty() && unseen_misses.is_empty())
 }
 
+/// The reference delay of one edge at a point, where its check needs one.
+fn reference_at(bench: &Bench, references: &References, arc: usize, edge: usize, x: f64, y: f64) -> Result<Option<f64>> {
+    let described = &bench.cell.constraints[arc].edges[edge];
+    if described.check != "transition" {
+        return Ok(None);
+    }
+    references.get(arc, edge, reference_slew(described, x, y)).map(Some).ok_or_else(|| anyhow!("no reference delay at ({x}, {y})"))
+}
+
 /// Direct pairs at every written point. With `chunk`, points go in chunks of that
 /// many, sharpest slews first, and the table stops at the first chunk with a miss.
-fn on_grid(
-    pool: &Pool,
-    bench: &Bench,
-    arc: &ConstraintArc,
-    edges: &[&crate::cell::ConstraintEdge],
-    id: &str,
-    table: &Table,
-    chunk: Option<usize>,
-) -> Result<Vec<GridResult>> {
+fn on_grid(session: &Session, bench: &Bench, references: &References, task: &Task, chunk: Option<usize>) -> Result<Vec<GridResult>> {
+    let (arc, table, id) = (&bench.cell.constraints[task.arc], task.table, &task.id);
     let mut points = Vec::new();
     for (i, x) in table.index_1.iter().enumerate() {
         for (j, y) in table.index_2.iter().enumerate() {
@@ -315,16 +359,18 @@ fn on_grid(
     for group in points.chunks(size) {
         let mut jobs: Vec<Job> = Vec::new();
         for (_, _, x, y, value) in group {
-            for edge in edges {
+            for e in &task.edges {
                 let label = format!("{id} {} at ({x}, {y}) value {value}", table.kind);
-                jobs.push(constraint::job(bench, arc, edge, *x, *y, constraint::Start::Direct(value + STEP_NS, value - STEP_NS), &label)?);
+                let reference = reference_at(bench, references, task.arc, *e, *x, *y)?;
+                jobs.push(constraint::job(bench, arc, &arc.edges[*e], *x, *y, Start::Direct(value + STEP_NS, value - STEP_NS), reference, &label)?);
             }
         }
-        let done = pool.run(&format!("{id} {} direct", table.kind), jobs);
+        let done = session.pool.run(&format!("{id} {} direct", table.kind), jobs);
+        let count = task.edges.len();
         for (p, (_, _, x, y, value)) in group.iter().enumerate() {
             let mut states = Vec::new();
-            for e in 0..edges.len() {
-                let done = done[p * edges.len() + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
+            for e in 0..count {
+                let done = done[p * count + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
                 states.push(constraint::parse_direct(&done.figures)?);
             }
             let (passes_above, fails_below) = judge_pair(&states);
@@ -345,31 +391,28 @@ fn on_grid(
     Ok(results)
 }
 
-/// Direct searches at `points`, one-third points of grid cells.
-/// Refinement only ever measures midpoints, so none of them was seen by the fit.
-fn between(
-    pool: &Pool,
-    bench: &Bench,
-    arc: &ConstraintArc,
-    edges: &[&crate::cell::ConstraintEdge],
-    id: &str,
-    table: &Table,
-    points: &[(f64, f64)],
-) -> Result<Vec<UnseenResult>> {
+/// Direct searches at one-third points of grid cells, each bracketed by the
+/// bound between points around the table's value. Refinement only ever
+/// measures midpoints, so none of these points was measured by the run.
+fn between(session: &Session, bench: &Bench, references: &References, task: &Task) -> Result<Vec<UnseenResult>> {
+    let (arc, table, id) = (&bench.cell.constraints[task.arc], task.table, &task.id);
     let mut jobs = Vec::new();
-    for (x, y) in points {
+    for (x, y) in &task.points {
         let estimate = lookup(table, *x, *y)?;
-        for edge in edges {
+        for e in &task.edges {
             let label = format!("{id} {} one-third point ({x:.5}, {y:.5})", table.kind);
-            jobs.push(constraint::job(bench, arc, edge, *x, *y, constraint::Start::Around(estimate + 0.02, estimate - 0.02), &label)?);
+            let reference = reference_at(bench, references, task.arc, *e, *x, *y)?;
+            let start = Start::around(estimate, constraint::bound(estimate));
+            jobs.push(constraint::job(bench, arc, &arc.edges[*e], *x, *y, start, reference, &label)?);
         }
     }
-    let done = pool.run(&format!("{id} {} between points", table.kind), jobs);
+    let done = session.pool.run(&format!("{id} {} between points", table.kind), jobs);
+    let count = task.edges.len();
     let mut results = Vec::new();
-    for (p, (x, y)) in points.iter().enumerate() {
+    for (p, (x, y)) in task.points.iter().enumerate() {
         let mut values = Vec::new();
-        for e in 0..edges.len() {
-            let done = done[p * edges.len() + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
+        for e in 0..count {
+            let done = done[p * count + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
             values.push(constraint::parse(&done.figures)?.value);
         }
         let direct = largest(&values)?;
@@ -386,13 +429,6 @@ fn between(
         });
     }
     Ok(results)
-}
-
-/// Keys of signoff/pending.
-pub fn pending_keys(project: &Path) -> Result<Vec<String>> {
-    let path = project.join("signoff/pending");
-    let text = std::fs::read_to_string(&path).with_context(|| format!("{}", path.display()))?;
-    Ok(text.lines().filter(|l| !l.trim().is_empty() && !l.trim_start().starts_with('#')).filter_map(|l| l.split_whitespace().next()).map(|s| s.to_string()).collect())
 }
 
 #[cfg(test)]

@@ -1,9 +1,42 @@
-// Deck templates
+// Deck templates and options
 
 use anyhow::{anyhow, Context, Result};
 use minijinja::Environment;
 use serde::Serialize;
 use std::path::Path;
+
+/// Simulator options of every deck. The current tolerance is 0.1 nA, not the
+/// default 1 pA, because at 1 pA the supply branch stopped some runs at a PWL
+/// corner with a too small timestep; delays moved by under 0.01 ps.
+pub fn options(reltol: f64, method: &str) -> String {
+    format!("reltol={reltol} abstol=1e-10 method={method}")
+}
+
+/// Print step of a deck from the load on its observed output (pF), which sets
+/// how fast the output edges are. The print step is also the largest time
+/// step, since ngspice takes the smaller of the two.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct StepRule {
+    /// seconds of step for each pF of load
+    pub per_pf: f64,
+    pub least: f64,
+    pub most: f64,
+}
+
+impl StepRule {
+    pub fn step(&self, load: f64) -> f64 {
+        (load * self.per_pf).clamp(self.least, self.most)
+    }
+
+    /// One step whatever the load, for the step study.
+    pub fn fixed(step: f64) -> StepRule {
+        StepRule { per_pf: 0.0, least: step, most: step }
+    }
+}
+
+/// The step rule of every deck, chosen by the step study in doc/results.md:
+/// 0.2 ps for each fF, from 2.5 ps to 5 ps.
+pub const STEP: StepRule = StepRule { per_pf: 200e-12, least: 2.5e-12, most: 5e-12 };
 
 /// Templates from decks/, loaded once.
 pub struct Templates {
@@ -15,7 +48,7 @@ impl Templates {
         let mut environment = Environment::new();
         environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
         environment.set_keep_trailing_newline(true);
-        for name in ["delay.sp", "constraint.sp", "capacitance.sp"] {
+        for name in ["delay.sp", "constraint.sp", "reference.sp", "capacitance.sp"] {
             let path = folder.join(name);
             let text = std::fs::read_to_string(&path).with_context(|| format!("deck template {}", path.display()))?;
             environment
@@ -52,5 +85,13 @@ mod tests {
     fn numbers_keep_six_digits() {
         assert_eq!(number(1.2e-10), "1.200000e-10");
         assert_eq!(number(0.0), "0.000000e0");
+    }
+
+    #[test]
+    fn step_rule_clamps_at_both_ends() {
+        assert_eq!(STEP.step(0.001), 2.5e-12);
+        assert!((STEP.step(0.0234) - 4.68e-12).abs() < 1e-20);
+        assert_eq!(STEP.step(0.3), 5e-12);
+        assert_eq!(StepRule::fixed(3e-12).step(0.3), 3e-12);
     }
 }

@@ -65,12 +65,34 @@ fn interval_key(a: f64, b: f64) -> (Key, Key) {
 
 impl Grid {
     pub fn new(index_1: Vec<f64>, index_2: Vec<f64>) -> Result<Grid> {
-        for axis in [&index_1, &index_2] {
+        Grid::with_kit(index_1.clone(), index_2.clone(), index_1, index_2)
+    }
+
+    /// A grid taken from an earlier run, whose kit axes must lie on it.
+    pub fn with_kit(index_1: Vec<f64>, index_2: Vec<f64>, kit_1: Vec<f64>, kit_2: Vec<f64>) -> Result<Grid> {
+        for axis in [&index_1, &index_2, &kit_1, &kit_2] {
             if axis.len() < 2 || axis.windows(2).any(|p| !(p[1] > p[0])) {
                 bail!("grid axis {axis:?} must hold two or more increasing values");
             }
         }
-        Ok(Grid { kit_1: index_1.clone(), kit_2: index_2.clone(), index_1, index_2, judged_1: Vec::new(), judged_2: Vec::new() })
+        for (kit, axis) in [(&kit_1, &index_1), (&kit_2, &index_2)] {
+            if let Some(lost) = kit.iter().find(|k| !axis.iter().any(|v| key(*v, 0.0) == key(**k, 0.0))) {
+                bail!("kit grid value {lost} is not on the grid {axis:?}");
+            }
+        }
+        Ok(Grid { index_1, index_2, kit_1, kit_2, judged_1: Vec::new(), judged_2: Vec::new() })
+    }
+
+    /// Points of the kit's grid in anti-diagonal waves, so that every point after
+    /// the first has a measured neighbour.
+    pub fn kit_waves(&self) -> Vec<Vec<(f64, f64)>> {
+        let mut waves = vec![Vec::new(); self.kit_1.len() + self.kit_2.len() - 1];
+        for (i, x) in self.kit_1.iter().enumerate() {
+            for (j, y) in self.kit_2.iter().enumerate() {
+                waves[i + j].push((*x, *y));
+            }
+        }
+        waves
     }
 
     pub fn points(&self) -> Vec<(f64, f64)> {
@@ -180,6 +202,41 @@ impl Grid {
     }
 }
 
+/// Value at (x, y) on the straight line through its nearest measured neighbours
+/// on either side, along the axis whose neighbours lie closer together.
+pub fn between(values: &Values, position: usize, x: f64, y: f64) -> Option<f64> {
+    let target = key(x, y);
+    let mut best: Option<(i64, f64)> = None;
+    for axis in 0..2 {
+        let along = |k: &Key| if axis == 0 { k.0 } else { k.1 };
+        let across = |k: &Key| if axis == 0 { k.1 } else { k.0 };
+        let here = along(&target);
+        let line = values.iter().filter(|(k, _)| across(k) == across(&target));
+        let below = line.clone().filter(|(k, _)| along(k) < here).max_by_key(|(k, _)| along(k));
+        let above = line.filter(|(k, _)| along(k) > here).min_by_key(|(k, _)| along(k));
+        if let (Some((kb, vb)), Some((ka, va))) = (below, above) {
+            let span = along(ka) - along(kb);
+            let fraction = (here - along(kb)) as f64 / span as f64;
+            let value = vb[position] + fraction * (va[position] - vb[position]);
+            if best.map_or(true, |(s, _)| span < s) {
+                best = Some((span, value));
+            }
+        }
+    }
+    best.map(|(_, value)| value)
+}
+
+/// Value of the measured point nearest to (x, y), the first in key order on a tie.
+pub fn nearest(values: &Values, position: usize, x: f64, y: f64) -> Option<f64> {
+    let target = key(x, y);
+    let distance = |k: &Key| ((k.0 - target.0) as f64).hypot((k.1 - target.1) as f64);
+    values
+        .iter()
+        .filter(|(k, _)| **k != target)
+        .min_by(|a, b| distance(a.0).partial_cmp(&distance(b.0)).unwrap())
+        .map(|(_, v)| v[position])
+}
+
 fn neighbours(axis: &[f64], m: f64) -> Result<(f64, f64)> {
     for pair in axis.windows(2) {
         if pair[0] < m && m < pair[1] {
@@ -259,6 +316,38 @@ mod tests {
         assert_eq!((kept_1.clone(), kept_2.clone()), (vec![1.0], vec![0.5]));
         grid.insert(&kept_1, &kept_2);
         assert_eq!(grid.missing(&values), vec![(1.0, 0.5)]);
+    }
+
+    #[test]
+    fn line_estimates_take_the_closer_pair() {
+        let mut values = Values::new();
+        for (x, y, v) in [(0.0, 0.0, 10.0), (4.0, 0.0, 30.0), (1.0, 1.0, 50.0), (1.0, -1.0, 70.0)] {
+            values.insert(key(x, y), vec![v, -v]);
+        }
+        // axis 2 pair spans 2, axis 1 pair spans 4
+        assert_eq!(between(&values, 0, 1.0, 0.0), Some(60.0));
+        assert_eq!(between(&values, 1, 1.0, 0.0), Some(-60.0));
+        // off the middle along axis 1 only
+        assert_eq!(between(&values, 0, 3.0, 0.0), Some(25.0));
+        // no pair on either line
+        assert_eq!(between(&values, 0, 5.0, 0.0), None);
+    }
+
+    #[test]
+    fn nearest_neighbour_in_both_orders() {
+        let mut values = Values::new();
+        values.insert(key(0.0, 0.0), vec![1.0]);
+        values.insert(key(0.0, 2.0), vec![2.0]);
+        assert_eq!(nearest(&values, 0, 0.0, 0.5), Some(1.0));
+        assert_eq!(nearest(&values, 0, 0.0, 1.5), Some(2.0));
+        assert_eq!(nearest(&Values::new(), 0, 0.0, 1.5), None);
+    }
+
+    #[test]
+    fn earlier_grids_keep_the_kit_points() {
+        let grid = Grid::with_kit(vec![0.0, 0.5, 1.0], vec![0.0, 1.0], vec![0.0, 1.0], vec![0.0, 1.0]).unwrap();
+        assert_eq!(grid.kit_waves(), vec![vec![(0.0, 0.0)], vec![(0.0, 1.0), (1.0, 0.0)], vec![(1.0, 1.0)]]);
+        assert!(Grid::with_kit(vec![0.0, 0.5], vec![0.0, 1.0], vec![0.0, 1.0], vec![0.0, 1.0]).is_err());
     }
 
     #[test]

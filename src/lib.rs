@@ -11,4 +11,5 @@ pub mod measure;
 pub mod ngspice;
 pub mod pool;
 pub mod report;
+pub mod results;
 pub mod run;

@@ -45,6 +45,9 @@ enum Command {
         /// refinement passes at most
         #[arg(long, default_value_t = codrift::run::REFINE_PASSES)]
         refine_passes: usize,
+        /// take every arc's grid from an earlier run folder, without refinement
+        #[arg(long)]
+        grid_from: Option<PathBuf>,
     },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
@@ -70,7 +73,7 @@ fn real_main() -> Result<()> {
     let command_line = std::env::args().map(|a| if a.contains(' ') { format!("'{a}'") } else { a }).collect::<Vec<_>>().join(" ");
     let project = cli.project.canonicalize().map_err(|e| anyhow::anyhow!("project folder {}: {e}", cli.project.display()))?;
     match cli.command {
-        Command::Run { corner, temp, cells, jobs, name, kit, netlist, reltol, method, no_refine, refine_passes } => {
+        Command::Run { corner, temp, cells, jobs, name, kit, netlist, reltol, method, no_refine, refine_passes, grid_from } => {
             let name = name.unwrap_or_else(|| format!("{corner}_{temp}"));
             let options = codrift::run::RunOptions {
                 project,
@@ -85,6 +88,7 @@ fn real_main() -> Result<()> {
                 method,
                 refine: !no_refine,
                 refine_passes,
+                grid_from,
                 command_line,
             };
             codrift::run::run(&options)?;

@@ -1,11 +1,67 @@
 // Run report
 
 use crate::liberty::{lookup::lookup, ShippedCell};
+use crate::measure::constraint::RESOLUTION;
 use crate::pool::Tally;
-use crate::run::{arc_id, CellResult, RunOptions};
+use crate::results::{arc_id, CellResult, SearchRecord};
 use anyhow::Result;
 use std::fmt::Write as _;
 use std::path::Path;
+
+/// What the report says of the run itself.
+pub struct About<'a> {
+    pub name: &'a str,
+    pub command_line: &'a str,
+    pub corner: &'a str,
+    pub temp: f64,
+    pub reltol: f64,
+    pub method: &'a str,
+    pub jobs: usize,
+}
+
+/// Probe counts of a set of searches against plain bisection from the same brackets.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct ProbeTally {
+    pub searches: usize,
+    pub probes: usize,
+    pub bisection: usize,
+    pub widened: usize,
+    pub most: usize,
+}
+
+impl ProbeTally {
+    pub fn add(&mut self, search: &SearchRecord) {
+        self.searches += 1;
+        self.probes += search.search.probes;
+        self.bisection += search.search.bisection_count(RESOLUTION * 1e9);
+        self.widened += usize::from(search.search.widened > 0);
+        self.most = self.most.max(search.search.probes);
+    }
+
+    pub fn mean(&self) -> f64 {
+        self.probes as f64 / self.searches.max(1) as f64
+    }
+
+    pub fn mean_bisection(&self) -> f64 {
+        self.bisection as f64 / self.searches.max(1) as f64
+    }
+}
+
+/// Probe tallies of every search of the cells, by check kind and by starting rule.
+pub fn probe_tallies(cells: &[&CellResult]) -> std::collections::BTreeMap<(String, String), ProbeTally> {
+    let mut tallies = std::collections::BTreeMap::new();
+    for result in cells {
+        for arc in &result.arcs {
+            for record in &arc.constraints {
+                for search in &record.searches {
+                    tallies.entry((search.check.clone(), search.start.clone())).or_insert_with(ProbeTally::default).add(search);
+                    tallies.entry((search.check.clone(), "all".to_string())).or_insert_with(ProbeTally::default).add(search);
+                }
+            }
+        }
+    }
+    tallies
+}
 
 pub fn median(values: &mut [f64]) -> Option<f64> {
     if values.is_empty() {
@@ -62,7 +118,7 @@ pub fn kit_errors(result: &CellResult, shipped: &ShippedCell) -> Vec<(String, f6
     errors
 }
 
-pub fn write(folder: &Path, options: &RunOptions, cells: &[(CellResult, ShippedCell)], tally: &Tally, wall_seconds: f64, leave_out: &[String]) -> Result<()> {
+pub fn write(folder: &Path, options: &About, cells: &[(CellResult, ShippedCell)], tally: &Tally, wall_seconds: f64, leave_out: &[String]) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# codrift run {}\n", options.name)?;
     writeln!(text, "Command: `{}`\n", options.command_line)?;
@@ -124,6 +180,16 @@ pub fn write(folder: &Path, options: &RunOptions, cells: &[(CellResult, ShippedC
     }
     let mean_probes = all_probes.iter().sum::<usize>() as f64 / all_probes.len().max(1) as f64;
 
+    // probes against bisection
+    writeln!(text, "\n## Probes by check kind\n")?;
+    writeln!(text, "Bisection counts are the probes that plain midpoint steps would take from the same starting bracket: both ends, the same widenings, and halvings down to the 0.25 ps resolution.\n")?;
+    writeln!(text, "| check | start | searches | mean probes | mean bisection count | widened | max probes |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    let results: Vec<&CellResult> = cells.iter().map(|(r, _)| r).collect();
+    for ((check, start), t) in probe_tallies(&results) {
+        writeln!(text, "| {check} | {start} | {} | {:.2} | {:.2} | {} | {} |", t.searches, t.mean(), t.mean_bisection(), t.widened, t.most)?;
+    }
+
     // effort
     let own = own_cpu_seconds();
     writeln!(text, "\n## Effort\n")?;
@@ -159,6 +225,32 @@ pub fn write(folder: &Path, options: &RunOptions, cells: &[(CellResult, ShippedC
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn probe_tally_counts_bisection_from_the_bracket() {
+        let record = |probes: usize, width: f64| SearchRecord {
+            data: "rise".into(),
+            state: String::new(),
+            check: "transition".into(),
+            start: "between".into(),
+            key: String::new(),
+            search: crate::results::Search {
+                value: 0.0,
+                bracket_pass: 0.0,
+                bracket_fail: 0.0,
+                probes,
+                widened: 0,
+                search_width: width,
+                ref_delay: None,
+            },
+        };
+        let mut tally = ProbeTally::default();
+        tally.add(&record(5, 0.004));
+        tally.add(&record(9, 0.040));
+        // 4 ps: 2 ends and 4 halvings; 40 ps: 2 ends and 8 halvings
+        assert_eq!((tally.searches, tally.probes, tally.bisection, tally.most), (2, 14, 16, 9));
+        assert_eq!(tally.mean_bisection(), 8.0);
+    }
 
     #[test]
     fn median_of_odd_and_even() {

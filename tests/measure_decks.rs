@@ -49,6 +49,7 @@ fn bench<'a>(templates: &'a Templates, cell: &'a CellDescription, header: &'a He
         temp: 27.0,
         vdd: 1.2,
         options: "reltol=1e-4".into(),
+        step: codrift::deck::STEP,
         supply: "VDD".into(),
         ground: "VSS".into(),
         header,

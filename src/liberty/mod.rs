@@ -1,5 +1,6 @@
 // Liberty model types
 
+pub mod build;
 pub mod lookup;
 pub mod read;
 pub mod write;

@@ -1,9 +1,10 @@
 // Input capacitance decks
 
-use super::{print_step, Bench, NS, PF};
+use super::{Bench, Session, NS, PF};
 use crate::cell::{parse_levels, PinDescription};
 use crate::deck::number;
 use crate::pool::Job;
+use crate::results::PinResult;
 use anyhow::{bail, Result};
 use serde_json::json;
 use std::collections::BTreeMap;
@@ -54,7 +55,8 @@ pub fn job(bench: &Bench, pin: &PinDescription, label: &str) -> Result<Job> {
             "fall_end": number(fall_end),
             "fall_stop": number(fall_stop),
             "loads": bench.loads(None),
-            "tstep": number(print_step(ramp)),
+            "tstep": number(bench.step.step(bench.small_load)),
+            "retry_step": number(0.9 * bench.step.step(bench.small_load)),
             "tstop": number(fall_stop + 0.05 * NS),
             "stop_check": number(fall_stop),
         }),
@@ -73,4 +75,31 @@ pub fn capacitance(vdd: f64, figures: &BTreeMap<String, f64>) -> Result<PinCapac
         }
     }
     Ok(PinCapacitance { rise, fall })
+}
+
+/// Measure the capacitance of every input of one cell.
+pub fn measure_pins(session: &Session, bench: &Bench) -> Result<Vec<PinResult>> {
+    let cell = bench.cell;
+    let pins: Vec<_> = cell.inputs().collect();
+    let mut jobs = Vec::new();
+    for pin in &pins {
+        jobs.push(job(bench, pin, &format!("{} capacitance {}", cell.cell, pin.name))?);
+    }
+    let done = session.run(&format!("{} capacitance", cell.cell), jobs);
+    let mut failed = done.iter().any(|d| d.is_none());
+    let mut results = Vec::new();
+    for (pin, done) in pins.iter().zip(done) {
+        let Some(done) = done else { continue };
+        match capacitance(bench.vdd, &done.figures) {
+            Ok(c) => results.push(PinResult { pin: pin.name.clone(), rise: c.rise, fall: c.fall, key: done.key }),
+            Err(error) => {
+                failed = true;
+                session.fail(format!("{} pin {}: {error:#}", cell.cell, pin.name))
+            }
+        }
+    }
+    if failed {
+        bail!("{}: capacitance decks failed", cell.cell);
+    }
+    Ok(results)
 }

@@ -1,10 +1,12 @@
 // Delay and slew decks
 
-use super::{print_step, Bench, NS};
+use super::{Bench, Session, NS};
 use crate::cell::{parse_event, parse_levels, DelayArc, DelayState};
 use crate::deck::number;
+use crate::grid::{key, Grid, Key, Values};
 use crate::pool::Job;
-use anyhow::{bail, Result};
+use crate::results::{ArcResult, DelayRecord};
+use anyhow::{anyhow, bail, Result};
 use serde_json::json;
 use std::collections::BTreeMap;
 
@@ -37,7 +39,6 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
     let lead = 0.2 * NS;
     let gap = settle(slew, load);
     let mut time = lead;
-    let mut shortest = f64::MAX;
 
     // edges in turn
     for text in &state.events {
@@ -49,7 +50,6 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
         let rising = event.level == 1;
         let edge_slew = if event.pin == arc.related_pin { slew } else { bench.fast_slew };
         let ramp = bench.ramp(edge_slew, rising);
-        shortest = shortest.min(ramp);
         let wave = waves.get_mut(&event.pin).unwrap();
         wave.push((time, bench.level(before)));
         wave.push((time + ramp, bench.level(event.level)));
@@ -103,11 +103,12 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
         json!({
             "sources": sources,
             "loads": bench.loads(Some((&arc.pin, load))),
-            "tstep": number(print_step(shortest)),
+            "tstep": number(bench.step.step(load)),
+            "retry_step": number(0.9 * bench.step.step(load)),
             // half a print step past the last edge's settling time; some runs still
             // report a too small timestep in their last step, which the run counts
             // of the deck settle
-            "tstop": number(time + 0.5 * print_step(shortest)),
+            "tstop": number(time + 0.5 * bench.step.step(load)),
             "stop_check": number(time),
             "measures": measures.join("\n"),
             "prints": prints,
@@ -145,4 +146,152 @@ pub fn point(bench: &Bench, figures: &BTreeMap<String, f64>) -> Result<DelayPoin
         rise_transition: figures["slew_rise"] / NS,
         fall_transition: figures["slew_fall"] / NS,
     })
+}
+
+/// The slowest state sets each edge's delay, and its slew goes with it.
+pub fn slowest(arc: &DelayArc, slew: f64, load: f64, list: &[(usize, DelayPoint, String)]) -> Result<DelayRecord> {
+    let rise = list.iter().max_by(|a, b| a.1.cell_rise.partial_cmp(&b.1.cell_rise).unwrap()).ok_or_else(|| anyhow!("no state measured"))?;
+    let fall = list.iter().max_by(|a, b| a.1.cell_fall.partial_cmp(&b.1.cell_fall).unwrap()).ok_or_else(|| anyhow!("no state measured"))?;
+    Ok(DelayRecord {
+        slew,
+        load,
+        cell_rise: rise.1.cell_rise,
+        rise_transition: rise.1.rise_transition,
+        cell_fall: fall.1.cell_fall,
+        fall_transition: fall.1.fall_transition,
+        rise_state: arc.states[rise.0].name.clone(),
+        fall_state: arc.states[fall.0].name.clone(),
+        keys: list.iter().map(|(_, _, k)| k.clone()).collect(),
+    })
+}
+
+/// Delay points of one cell and what they found so far.
+struct Tables<'a> {
+    session: &'a Session<'a>,
+    bench: &'a Bench<'a>,
+    values: Vec<Values>,
+    records: Vec<BTreeMap<Key, DelayRecord>>,
+}
+
+impl<'a> Tables<'a> {
+    /// Measure a list of points of every arc in one batch, every state of each.
+    fn measure(&mut self, points: &[Vec<(f64, f64)>], stage: &str) -> Result<()> {
+        let cell = self.bench.cell;
+        let mut jobs = Vec::new();
+        let mut owners = Vec::new();
+        for (a, arc) in cell.delays.iter().enumerate() {
+            for (slew, load) in &points[a] {
+                for (s, state) in arc.states.iter().enumerate() {
+                    let label = format!("{} {} from {} state {} at ({slew}, {load})", cell.cell, arc.pin, arc.related_pin, state.name);
+                    jobs.push(job(self.bench, arc, state, *slew, *load, &label)?);
+                    owners.push((a, *slew, *load, s));
+                }
+            }
+        }
+        if jobs.is_empty() {
+            return Ok(());
+        }
+        let done = self.session.run(stage, jobs);
+        let mut failed = done.iter().any(|d| d.is_none());
+        let mut by_point: BTreeMap<(usize, Key), Vec<(usize, DelayPoint, String)>> = BTreeMap::new();
+        for ((a, slew, load, s), result) in owners.into_iter().zip(done) {
+            let Some(done) = result else { continue };
+            match point(self.bench, &done.figures) {
+                Ok(found) => by_point.entry((a, key(slew, load))).or_default().push((s, found, done.key)),
+                Err(error) => {
+                    failed = true;
+                    self.session.fail(format!("{} {} from {} at ({slew}, {load}): {error:#}", cell.cell, cell.delays[a].pin, cell.delays[a].related_pin))
+                }
+            }
+        }
+        if failed {
+            bail!("{}: delay decks failed", cell.cell);
+        }
+        for (a, arc) in cell.delays.iter().enumerate() {
+            for (slew, load) in &points[a] {
+                let list = by_point.get(&(a, key(*slew, *load))).ok_or_else(|| anyhow!("{}: no states at ({slew}, {load})", cell.cell))?;
+                let record = slowest(arc, *slew, *load, list)?;
+                self.values[a].insert(
+                    key(*slew, *load),
+                    vec![record.cell_rise, record.cell_fall, record.rise_transition, record.fall_transition],
+                );
+                self.records[a].insert(key(*slew, *load), record);
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Measure every delay arc of one cell on `grids`, refining them as the session says.
+pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>) -> Result<Vec<ArcResult>> {
+    let cell = bench.cell;
+    let mut tables = Tables { session, bench, values: vec![Values::new(); cell.delays.len()], records: vec![BTreeMap::new(); cell.delays.len()] };
+
+    // every grid point, then refinement passes
+    let points: Vec<Vec<(f64, f64)>> = grids.iter().map(|g| g.points()).collect();
+    tables.measure(&points, &format!("{} delay", cell.cell))?;
+    for pass in 1..=session.refine_passes {
+        let candidates: Vec<_> = grids.iter().map(|g| g.candidates()).collect();
+        let points: Vec<Vec<(f64, f64)>> = grids.iter().zip(&candidates).map(|(g, c)| c.points(g)).collect();
+        if points.iter().all(|p| p.is_empty()) {
+            break;
+        }
+        tables.measure(&points, &format!("{} delay refinement {pass}", cell.cell))?;
+        let mut fills = Vec::new();
+        for (a, grid) in grids.iter_mut().enumerate() {
+            let mut notes = Vec::new();
+            let (kept_1, kept_2) = grid.judge_noted(&candidates[a], &tables.values[a], &mut notes)?;
+            session.note(&format!("{} {} from {} delay pass {pass}", cell.cell, cell.delays[a].pin, cell.delays[a].related_pin), notes);
+            grid.insert(&kept_1, &kept_2);
+            fills.push(grid.missing(&tables.values[a]));
+        }
+        tables.measure(&fills, &format!("{} delay rows {pass}", cell.cell))?;
+    }
+
+    // results on the final grids
+    let mut results = Vec::new();
+    for (a, arc) in cell.delays.iter().enumerate() {
+        let grid = &grids[a];
+        let list = grid
+            .points()
+            .into_iter()
+            .map(|(x, y)| tables.records[a].get(&key(x, y)).cloned().ok_or_else(|| anyhow!("no record at ({x}, {y})")))
+            .collect::<Result<Vec<_>>>()?;
+        results.push(ArcResult {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            timing_sense: Some(arc.timing_sense.clone()),
+            index_1: grid.index_1.clone(),
+            index_2: grid.index_2.clone(),
+            kit_index_1: grid.kit_1.clone(),
+            kit_index_2: grid.kit_2.clone(),
+            delays: list,
+            constraints: Vec::new(),
+        });
+    }
+    Ok(results)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn slowest_state_sets_each_edge_in_both_orders() {
+        let arc: DelayArc = toml::from_str(
+            "pin = \"Q\"\nrelated_pin = \"RESET_B\"\ntiming_type = \"clear\"\ntiming_sense = \"positive_unate\"\n[[state]]\nname = \"CLK=0\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"CLK=1\"\ninit = \"CLK=1\"\nevents = []\n",
+        )
+        .unwrap();
+        let at = |rise: f64, fall: f64| DelayPoint { cell_rise: rise, cell_fall: fall, rise_transition: rise / 2.0, fall_transition: fall / 2.0 };
+        let list = vec![(0, at(0.3544, 0.20), "a".to_string()), (1, at(0.3258, 0.25), "b".to_string())];
+        let record = slowest(&arc, 0.0966, 0.0234, &list).unwrap();
+        assert_eq!((record.cell_rise, record.rise_state.as_str()), (0.3544, "CLK=0"));
+        assert_eq!((record.cell_fall, record.fall_state.as_str()), (0.25, "CLK=1"));
+        assert_eq!(record.rise_transition, 0.3544 / 2.0);
+        let reversed: Vec<_> = list.into_iter().rev().collect();
+        let record = slowest(&arc, 0.0966, 0.0234, &reversed).unwrap();
+        assert_eq!((record.cell_rise, record.rise_state.as_str()), (0.3544, "CLK=0"));
+        assert!(slowest(&arc, 0.0966, 0.0234, &[]).is_err());
+    }
 }

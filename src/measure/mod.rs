@@ -5,11 +5,13 @@ pub mod constraint;
 pub mod delay;
 
 use crate::cell::CellDescription;
-use crate::deck::{number, Templates};
+use crate::deck::{number, StepRule, Templates};
 use crate::liberty::Header;
+use crate::pool::{Done, Job, Pool};
 use anyhow::{bail, Result};
 use serde::Serialize;
 use std::collections::BTreeMap;
+use std::sync::Mutex;
 
 /// Liberty units here: ns and pF. Decks work in seconds and farads.
 pub const NS: f64 = 1e-9;
@@ -25,6 +27,7 @@ pub struct Bench<'a> {
     pub temp: f64,
     pub vdd: f64,
     pub options: String,
+    pub step: StepRule,
     pub supply: String,
     pub ground: String,
     pub header: &'a Header,
@@ -52,6 +55,48 @@ pub struct Conditions<'a> {
     pub temp: f64,
     pub reltol: f64,
     pub method: &'a str,
+    pub step: StepRule,
+}
+
+/// The pool, refinement setting and shared logs of one run.
+pub struct Session<'a> {
+    pub pool: &'a Pool,
+    /// refinement passes; none for a run on an earlier run's grid
+    pub refine_passes: usize,
+    pub notes: Mutex<Vec<String>>,
+    pub failures: Mutex<Vec<String>>,
+}
+
+impl<'a> Session<'a> {
+    pub fn new(pool: &'a Pool, refine_passes: usize) -> Session<'a> {
+        Session { pool, refine_passes, notes: Mutex::new(Vec::new()), failures: Mutex::new(Vec::new()) }
+    }
+
+    /// Add a heading and its lines to the refinement log.
+    pub fn note(&self, heading: &str, lines: Vec<String>) {
+        let mut notes = self.notes.lock().unwrap();
+        notes.push(format!("\n## {heading}\n"));
+        notes.extend(lines.into_iter().map(|line| format!("- {line}")));
+    }
+
+    pub fn fail(&self, message: String) {
+        self.failures.lock().unwrap().push(message);
+    }
+
+    /// Run a batch, keeping each failure for the run's error message.
+    pub fn run(&self, stage: &str, jobs: Vec<Job>) -> Vec<Option<Done>> {
+        self.pool
+            .run(stage, jobs)
+            .into_iter()
+            .map(|result| match result {
+                Ok(done) => Some(done),
+                Err(error) => {
+                    self.fail(format!("{error:#}"));
+                    None
+                }
+            })
+            .collect()
+    }
 }
 
 impl<'a> Bench<'a> {
@@ -89,7 +134,8 @@ impl<'a> Bench<'a> {
             models: kit.model_line(&kit.corner.section),
             temp: conditions.temp,
             vdd: kit.corner.vdd,
-            options: crate::run::deck_options(conditions.reltol, conditions.method),
+            options: crate::deck::options(conditions.reltol, conditions.method),
+            step: conditions.step,
             supply: kit.supply_pin.clone(),
             ground: kit.ground_pin.clone(),
             header,
@@ -163,12 +209,6 @@ impl<'a> Bench<'a> {
             0.0
         }
     }
-}
-
-/// Print step: fine for sharp edges, coarser for slow ones; the solver's own
-/// step control sets the accuracy.
-pub fn print_step(shortest_ramp: f64) -> f64 {
-    (shortest_ramp / 10.0).clamp(1e-12, 1e-11)
 }
 
 pub fn require_between(name: &str, value: f64, low: f64, high: f64) -> Result<()> {

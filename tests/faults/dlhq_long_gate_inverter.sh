@@ -16,7 +16,9 @@ awk '
 ' "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > "$netlist"
 grep -n "^XN0 GATE_B GATE" "$netlist" | head -n 3
 
-# characterise the CI sample again from it
+# characterise sg13g2_dlhq_1 again from it, on the grids of runs/ci; the
+# library of sg13g2_lgcp_1 stays as runs/ci wrote it
 [ -x target/release/codrift ] || cargo build --release --locked
-target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 \
-    --netlist "$netlist" --name ci --jobs "$(nproc)" --no-refine
+[ -f runs/ci/results/sg13g2_dlhq_1.json ] || { echo "runs/ci holds no sg13g2_dlhq_1 results to take the grids from" >&2; exit 1; }
+target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_dlhq_1 \
+    --netlist "$netlist" --name ci --jobs "$(nproc)" --grid-from runs/ci

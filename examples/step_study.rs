@@ -1,0 +1,179 @@
+// Time step study of the CI cells
+
+use anyhow::{anyhow, Result};
+use codrift::cache::Cache;
+use codrift::cell::load_cells;
+use codrift::deck::{StepRule, Templates};
+use codrift::kit::Kit;
+use codrift::liberty::ShippedCell;
+use codrift::measure::constraint::{self, reference_slew, References, Start};
+use codrift::measure::{delay, Bench, Conditions, Session};
+use codrift::ngspice::Environment;
+use codrift::pool::{Pool, Slots, Tally};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::PathBuf;
+use std::sync::Mutex;
+use std::time::Duration;
+
+/// Steps of the study, coarsest first (s).
+const STEPS: [f64; 6] = [20e-12, 10e-12, 5e-12, 2.5e-12, 1.25e-12, 0.625e-12];
+/// The study's own search resolution, far below the steps' effect.
+const RESOLUTION: f64 = 0.01e-12;
+
+/// Corners of a kit grid and the point at the second index of both axes.
+fn corners(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    let (first_1, last_1, first_2, last_2) = (index_1[0], *index_1.last().unwrap(), index_2[0], *index_2.last().unwrap());
+    vec![(first_1, first_2), (first_1, last_2), (last_1, first_2), (last_1, last_2), (index_1[1], index_2[1])]
+}
+
+fn kit_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let arc = shipped
+        .arcs
+        .iter()
+        .find(|a| a.pin == pin && a.related_pin == related && a.timing_type == timing_type)
+        .ok_or_else(|| anyhow!("no shipped arc {pin} {related} {timing_type}"))?;
+    Ok((arc.tables[0].index_1.clone(), arc.tables[0].index_2.clone()))
+}
+
+fn main() -> Result<()> {
+    let project = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let jobs: usize = std::env::args().nth(1).map(|a| a.parse()).transpose()?.unwrap_or(2);
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let kit = Kit::load(&project.join("kits"), "ihp-sg13g2", "mos_tt", pdk_root.as_deref())?;
+    let names = ["sg13g2_lgcp_1", "sg13g2_dlhq_1"];
+    let cells = load_cells(&project.join("cells"), &names.map(String::from))?;
+    let (header, shipped) = kit.shipped(&names)?;
+    let templates = Templates::load(&project.join("decks"))?;
+    let work = project.join("build/study");
+    let pool = Pool {
+        environment: Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(1800))?,
+        cache: Cache::open(&project)?,
+        models: kit.model_closure(&kit.corner.section)?,
+        ngspice: codrift::kit::ngspice_version()?,
+        workers: jobs,
+        work: work.join("work"),
+        tally: Mutex::new(Tally::default()),
+        slots: Slots::new(jobs),
+    };
+    let session = Session::new(&pool, 0);
+
+    // values[item][step]
+    let mut values: BTreeMap<String, Vec<Option<f64>>> = BTreeMap::new();
+    let mut guesses: BTreeMap<String, f64> = BTreeMap::new();
+    for (s, step) in STEPS.iter().enumerate() {
+        eprintln!("step study: {:.3} ps", step * 1e12);
+        let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: StepRule::fixed(*step) };
+        for (cell, kit_cell) in cells.iter().zip(&shipped) {
+            let bench = Bench::new(&templates, cell, &kit, &kit.netlist, kit_cell, &header, &conditions)?;
+
+            // delay corners
+            let mut batch = Vec::new();
+            let mut items = Vec::new();
+            for arc in &cell.delays {
+                let (index_1, index_2) = kit_grid(kit_cell, &arc.pin, &arc.related_pin, &arc.timing_type)?;
+                for (slew, load) in corners(&index_1, &index_2) {
+                    let name = format!("{} {} from {} at ({slew}, {load})", cell.cell, arc.pin, arc.related_pin);
+                    batch.push(delay::job(&bench, arc, &arc.states[0], slew, load, &name)?);
+                    items.push(name);
+                }
+            }
+            let done = pool.run(&format!("{} delays at {:.3} ps", cell.cell, step * 1e12), batch);
+            for (name, result) in items.iter().zip(done) {
+                let point = result.and_then(|d| delay::point(&bench, &d.figures));
+                if let Err(error) = &point {
+                    eprintln!("{name}: {error:#}");
+                }
+                let point = point.ok();
+                for (figure, value) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().zip([
+                    point.as_ref().map(|p| p.cell_rise),
+                    point.as_ref().map(|p| p.cell_fall),
+                    point.as_ref().map(|p| p.rise_transition),
+                    point.as_ref().map(|p| p.fall_transition),
+                ]) {
+                    values.entry(format!("{name} {figure}")).or_insert_with(|| vec![None; STEPS.len()])[s] = value;
+                }
+            }
+
+            // constraint corners, each search starting from the coarser step's value
+            let mut wanted = Vec::new();
+            let mut searches = Vec::new();
+            for (a, arc) in cell.constraints.iter().enumerate() {
+                let (index_1, index_2) = kit_grid(kit_cell, &arc.pin, &arc.related_pin, &arc.timing_type)?;
+                for (x, y) in corners(&index_1, &index_2) {
+                    for (e, edge) in arc.edges.iter().enumerate() {
+                        if edge.check == "transition" {
+                            wanted.push((a, e, reference_slew(edge, x, y)));
+                        }
+                        searches.push((a, e, x, y));
+                    }
+                }
+            }
+            let mut references = References::new();
+            references.fill(&session, &bench, &cell.constraints, &wanted, "study references")?;
+            let mut batch = Vec::new();
+            let mut items = Vec::new();
+            for (a, e, x, y) in searches {
+                let (arc, edge) = (&cell.constraints[a], &cell.constraints[a].edges[e]);
+                let name = format!("{} {} {} data {} at ({x}, {y})", cell.cell, arc.pin, arc.timing_type, edge.data);
+                let start = guesses.get(&name).map(|g| Start::around(*g, 0.002)).unwrap_or(Start::Window);
+                let reference = if edge.check == "transition" { references.get(a, e, reference_slew(edge, x, y)) } else { None };
+                batch.push(constraint::job_to(&bench, arc, edge, (x, y), start, reference, RESOLUTION, &name)?);
+                items.push(name);
+            }
+            let done = pool.run(&format!("{} constraints at {:.3} ps", cell.cell, step * 1e12), batch);
+            for (name, result) in items.into_iter().zip(done) {
+                let value = result.and_then(|d| constraint::parse_to(&d.figures, RESOLUTION)).map(|search| search.value);
+                if let Err(error) = &value {
+                    eprintln!("{name}: {error:#}");
+                }
+                if let Ok(v) = value {
+                    guesses.insert(name.clone(), v);
+                }
+                values.entry(name).or_insert_with(|| vec![None; STEPS.len()])[s] = value.ok();
+            }
+        }
+    }
+
+    // moves against the next finer step and the finest
+    let mut text = String::new();
+    writeln!(text, "| step (ps) | items | largest move against half the step (ps) | item | largest move against the finest (ps) | item | refused |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    for (s, step) in STEPS.iter().enumerate() {
+        let mut half = (0.0, String::from("none"));
+        let mut finest = (0.0, String::from("none"));
+        let mut refused = 0;
+        for (name, list) in &values {
+            let Some(value) = list[s] else {
+                refused += 1;
+                continue;
+            };
+            if let Some(Some(next)) = list.get(s + 1) {
+                let moved = (value - next).abs() * 1e3;
+                if moved > half.0 {
+                    half = (moved, name.clone());
+                }
+            }
+            if let Some(last) = list[STEPS.len() - 1] {
+                let moved = (value - last).abs() * 1e3;
+                if moved > finest.0 {
+                    finest = (moved, name.clone());
+                }
+            }
+        }
+        let half_text = if s + 1 < STEPS.len() { format!("{:.3}", half.0) } else { "finest".into() };
+        writeln!(text, "| {:.3} | {} | {half_text} | {} | {:.3} | {} | {refused} |", step * 1e12, values.len(), half.1, finest.0, finest.1)?;
+    }
+    writeln!(text, "\n| item | {} |", STEPS.iter().map(|s| format!("{:.3} ps", s * 1e12)).collect::<Vec<_>>().join(" | "))?;
+    writeln!(text, "|---|{}", "---|".repeat(STEPS.len()))?;
+    for (name, list) in &values {
+        let cells: Vec<String> = list.iter().map(|v| v.map(|v| format!("{:.3}", v * 1e3)).unwrap_or_else(|| "refused".into())).collect();
+        writeln!(text, "| {name} | {} |", cells.join(" | "))?;
+    }
+    std::fs::create_dir_all(&work)?;
+    std::fs::write(work.join("steps.md"), &text)?;
+    print!("{text}");
+    let tally = pool.tally.lock().unwrap().clone();
+    eprintln!("step study: {} decks, {} simulated, {:.1} s of ngspice", tally.decks, tally.simulated, tally.ngspice_seconds);
+    Ok(())
+}

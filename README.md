@@ -42,6 +42,10 @@ target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g
 | `--netlist` | a netlist to characterise in place of the kit's | the kit's |
 | `--reltol`, `--method` | simulator options written into every deck | 1e-3, trap |
 | `--no-refine` | keep the kit's grids | refine |
+| `--refine-passes` | refinement passes at most | 3 |
+| `--grid-from` | an earlier run folder (such as runs/ci) whose grids are taken as they are, without refinement | the kit's grids, refined |
+| `--kit` | a kit description in kits/ | ihp-sg13g2 |
+| `--project` | the project folder holding kits/, cells/ and decks/ | . |
 
 A run writes the following files.
 
@@ -63,16 +67,23 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | input edge | a straight ramp whose 20 to 80 percent time is the index slew, so the full swing takes slew / 0.6 |
 | delay, slew | 50 percent input to 50 percent output, and 20 to 80 percent output, with thresholds read from the kit's header |
 | side states | every legal state of an arc is simulated, and the slowest is written and recorded in results/CELL.json |
-| setup, recovery | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the delay seen at a long separation, and keeps it |
-| hold, removal | least clock-to-data separation at which the output never moves more than 10 percent of the supply toward the wrong value |
+| setup, recovery | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the reference delay, and keeps it |
+| hold, removal | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay |
+| reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup, the latch is held open and the data pin moves once |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
 
-A constraint is found by a bracketed search inside one deck. The deck simulates both bracket ends, widens a wrong end by doubling at most 4 times, and narrows the bracket below 0.1 ps in at most 40 probes. Each step interpolates a continuous margin to zero, and a plain midpoint follows any step that failed to halve the bracket. codrift refuses a result whose printed bracket, probe lines or run counts disagree.
+The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
+
+A constraint is found by a bracketed search inside one deck. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. A point between two measured neighbours on its row or column starts from the straight line through them, plus and minus the bound between points (5 percent or 2 ps, whichever is larger). Every other point, which includes the kit's grid points, starts from its nearest measured neighbour plus and minus 20 ps. With `--grid-from`, every point starts from the earlier run's value plus and minus the bound.
+
+The deck simulates both ends of the bracket and moves a wrong end outward, doubling its distance from the other end, up to the edge of the window. A point fails only when the whole window holds no root. The bracket then narrows below 0.25 ps in at most 40 probes. A transition check (the output must switch within 1.1 times the reference delay) takes the Illinois step, because its margin changes smoothly on both sides of the root. A steady check (the output must keep its level) takes plain midpoint steps, because its margin sits near -0.9 across the whole fail side. codrift refuses a result whose printed bracket, probe lines or run counts disagree, and report.md gives the probes of each check kind next to the count plain bisection would take from the same brackets.
 
 Grids start as the kit's. A midpoint of an interval is kept as a new grid point where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger, judged at the kit's values of the other axis. At most 3 passes are made, and runs/NAME/refinement.md lists every midpoint with its miss.
 
 Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did.
+
+STEP_PARAGRAPH
 
 ## Checking constraints
 
@@ -80,7 +91,13 @@ Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 
 target/release/codrift check runs/ci --jobs 2
 ```
 
-The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was seen by the fit. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
+The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
+
+| option | meaning | default |
+|---|---|---|
+| `--jobs` | ngspice processes at once, one thread each | 2 |
+| `--fail-fast` | stop at the first miss, sharpest slews first | off |
+| `--project` | the project folder | . |
 
 ## Mapping
 
