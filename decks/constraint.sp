@@ -99,7 +99,6 @@ let anchor = 0
 let spare = 0
 let mspare = 0
 let kept = 0
-let bisect = 0
 let code = 0
 let running = 1
 let retries = 0
@@ -272,7 +271,6 @@ while running gt 0
   * Illinois rule: an end kept twice in a row has its stored margin halved.
 {%- endif %}
   if stage eq 5
-    let before = xpass - xfail
     if mprobe gt 0
       let xpass = xprobe
       let mpass = mprobe
@@ -288,8 +286,6 @@ while running gt 0
       end
       let kept = 1
     end
-    * Allow for rounding so that a midpoint step counts as a halving.
-    let bisect = (xpass - xfail) gt (0.500001 * before)
   end
 
   * Move the spare outward, at most to the window's end
@@ -312,7 +308,6 @@ while running gt 0
   if phase eq 5 and code eq 0
     if stage lt 5
       let kept = 0
-      let bisect = 0
       let search_width = xpass - xfail
       print search_width
     end
@@ -324,14 +319,12 @@ while running gt 0
       else
         let xprobe = (xpass + xfail) / 2
 {%- if step == "illinois" %}
-        if bisect eq 0
-          let xsecant = xpass - mpass * (xpass - xfail) / (mpass - mfail)
-          if xsecant gt xfail and xsecant lt xpass
-            * Keep half the resolution from either end. Once one end sits on
-            * the root, the next probe then closes the bracket.
-            let xsecant = max(xsecant, xfail + resolution / 2)
-            let xprobe = min(xsecant, xpass - resolution / 2)
-          end
+        let xsecant = xpass - mpass * (xpass - xfail) / (mpass - mfail)
+        if xsecant gt xfail and xsecant lt xpass
+          * Keep half the resolution from either end. Once one end sits on
+          * the root, the next probe then closes the bracket.
+          let xsecant = max(xsecant, xfail + resolution / 2)
+          let xprobe = min(xsecant, xpass - resolution / 2)
         end
 {%- endif %}
         let steps = steps + 1

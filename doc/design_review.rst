@@ -91,4 +91,4 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - The lgcp_1 setup reference delay was taken at a separation of two clock pulse widths (9.36 ns) while net5 of the NAND stack was still charging through leakage (0.68 V at 0.2 ns after GATE rises, 0.82 V at 2 ns). That reference was 1.2 ps shorter than the settled CLK to GCLK delay of the cell's own table (71.93 ps at 1 fF), so setup came out about 4 ps larger at sharp clock slews.
      - medium
      - The reference delay of a transition check is the settled delay of the transition it expects, from a deck of its own in which the data pin is held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal).
-     - ``kit_decks::settled_reference_is_the_delay_table_condition`` (71.944 ps against 71.930 ps from the delay deck at 0.0186 ns and 1 fF)
+     - ``kit_decks::settled_reference_is_the_delay_table_condition`` (71.944 ps from both decks at 0.0186 ns and 1 fF)

@@ -28,6 +28,21 @@ fn bad_input_names_itself_and_writes_nothing() {
 }
 
 #[test]
+fn missing_or_garbled_earlier_run_fails() {
+    fails_with(
+        &mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--grid-from", "runs/test_never_made", "--name", "test_grid_missing"]),
+        "--grid-from runs/test_never_made",
+        "test_grid_missing",
+    );
+    let earlier = std::env::temp_dir().join(format!("codrift-earlier-{}", std::process::id()));
+    std::fs::create_dir_all(earlier.join("results")).unwrap();
+    std::fs::write(earlier.join("results/sg13g2_lgcp_1.json"), "{\"cell\": \"sg13g2_lgcp_1\", \"arcs\": [").unwrap();
+    let path = earlier.to_string_lossy().to_string();
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--grid-from", &path, "--name", "test_grid_garbled"]), "garbled", "test_grid_garbled");
+    let _ = std::fs::remove_dir_all(&earlier);
+}
+
+#[test]
 fn missing_pdk_root_fails() {
     fails_with(codrift(&["run", "--cells", "sg13g2_lgcp_1", "--name", "test_no_root"]).env_remove("PDK_ROOT"), "PDK_ROOT is not set", "test_no_root");
 }

@@ -251,24 +251,9 @@ pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>) -> R
     // results on the final grids
     let mut results = Vec::new();
     for (a, arc) in cell.delays.iter().enumerate() {
-        let grid = &grids[a];
-        let list = grid
-            .points()
-            .into_iter()
-            .map(|(x, y)| tables.records[a].get(&key(x, y)).cloned().ok_or_else(|| anyhow!("no record at ({x}, {y})")))
-            .collect::<Result<Vec<_>>>()?;
-        results.push(ArcResult {
-            pin: arc.pin.clone(),
-            related_pin: arc.related_pin.clone(),
-            timing_type: arc.timing_type.clone(),
-            timing_sense: Some(arc.timing_sense.clone()),
-            index_1: grid.index_1.clone(),
-            index_2: grid.index_2.clone(),
-            kit_index_1: grid.kit_1.clone(),
-            kit_index_2: grid.kit_2.clone(),
-            delays: list,
-            constraints: Vec::new(),
-        });
+        let mut result = super::arc_result(&arc.pin, &arc.related_pin, &arc.timing_type, Some(&arc.timing_sense), &grids[a]);
+        result.delays = super::in_table_order(&grids[a], &tables.records[a])?;
+        results.push(result);
     }
     Ok(results)
 }

@@ -6,6 +6,8 @@ pub mod delay;
 
 use crate::cell::CellDescription;
 use crate::deck::{number, StepRule, Templates};
+use crate::grid::{key, Grid, Key};
+use crate::results::ArcResult;
 use crate::liberty::Header;
 use crate::pool::{Done, Job, Pool};
 use anyhow::{bail, Result};
@@ -208,6 +210,27 @@ impl<'a> Bench<'a> {
         } else {
             0.0
         }
+    }
+}
+
+/// Records of every point of a final grid, in table order.
+pub fn in_table_order<T: Clone>(grid: &Grid, records: &BTreeMap<Key, T>) -> Result<Vec<T>> {
+    grid.points().into_iter().map(|(x, y)| records.get(&key(x, y)).cloned().ok_or_else(|| anyhow::anyhow!("no record at ({x}, {y})"))).collect()
+}
+
+/// An arc's result on its final grid, with the kit's grid beside it.
+pub fn arc_result(pin: &str, related_pin: &str, timing_type: &str, timing_sense: Option<&str>, grid: &Grid) -> ArcResult {
+    ArcResult {
+        pin: pin.to_string(),
+        related_pin: related_pin.to_string(),
+        timing_type: timing_type.to_string(),
+        timing_sense: timing_sense.map(str::to_string),
+        index_1: grid.index_1.clone(),
+        index_2: grid.index_2.clone(),
+        kit_index_1: grid.kit_1.clone(),
+        kit_index_2: grid.kit_2.clone(),
+        delays: Vec::new(),
+        constraints: Vec::new(),
     }
 }
 
