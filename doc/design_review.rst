@@ -71,7 +71,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - lgcp_1 GATE setup_rising rise at data slew 0.0186 ns and clock slew 1.263 ns: the neighbours 94.4 ps and 62.3 ps extrapolate to 14.2 ps, the value is 78.8 ps, and a bracket of the bound around the extrapolation reaches only 76.2 ps after four doublings, so the arc would be left out.
      - high
      - Only a point between two measured neighbours on its line starts from their straight line plus and minus the bound. Every other point starts from its nearest measured neighbour plus and minus 20 ps, and a wrong end widens by doubling up to the arc's full window.
-     - ``measure::constraint::tests::starts_follow_the_bracket_rules``, ``kit_decks::edge_point_of_review_c2_is_found`` (found at 77.9 ps with the settled reference of M1)
+     - ``measure::constraint::tests::starts_follow_the_bracket_rules``, ``kit_decks::edge_point_of_review_c2_is_found`` (found at 78.0 ps in 7 probes with the settled reference of M1)
    * - C3
      - In a no-refine lgcp_1 run hold searches took 14.4 probes where bisection over the same brackets takes 11.8, because the steady margin sits near -0.9 across the fail side and a secant step lands a tenth of the bracket from the pass end.
      - medium

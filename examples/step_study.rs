@@ -17,7 +17,7 @@ use std::sync::Mutex;
 use std::time::Duration;
 
 /// Steps of the study, coarsest first (s).
-const STEPS: [f64; 6] = [20e-12, 10e-12, 5e-12, 2.5e-12, 1.25e-12, 0.625e-12];
+const STEPS: [f64; 7] = [20e-12, 10e-12, 5e-12, 2.5e-12, 1.25e-12, 0.625e-12, 0.3125e-12];
 /// The study's own search resolution, far below the steps' effect.
 const RESOLUTION: f64 = 0.01e-12;
 
@@ -135,34 +135,40 @@ fn main() -> Result<()> {
         }
     }
 
-    // moves against the next finer step and the finest
-    let mut text = String::new();
-    writeln!(text, "| step (ps) | items | largest move against half the step (ps) | item | largest move against the finest (ps) | item | refused |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|")?;
-    for (s, step) in STEPS.iter().enumerate() {
-        let mut half = (0.0, String::from("none"));
-        let mut finest = (0.0, String::from("none"));
-        let mut refused = 0;
-        for (name, list) in &values {
-            let Some(value) = list[s] else {
-                refused += 1;
-                continue;
-            };
-            if let Some(Some(next)) = list.get(s + 1) {
-                let moved = (value - next).abs() * 1e3;
-                if moved > half.0 {
-                    half = (moved, name.clone());
-                }
-            }
-            if let Some(last) = list[STEPS.len() - 1] {
-                let moved = (value - last).abs() * 1e3;
-                if moved > finest.0 {
-                    finest = (moved, name.clone());
-                }
-            }
+    // moves against the next finer step and the finest, by deck kind
+    let group = |name: &str| -> String {
+        match name.split_once(" at (").and_then(|(_, rest)| rest.split_once(')')).map(|(point, _)| point.to_string()) {
+            Some(point) if name.contains(" from ") => format!("delay, {} pF", point.split(", ").nth(1).unwrap_or("?")),
+            _ => "constraint".to_string(),
         }
-        let half_text = if s + 1 < STEPS.len() { format!("{:.3}", half.0) } else { "finest".into() };
-        writeln!(text, "| {:.3} | {} | {half_text} | {} | {:.3} | {} | {refused} |", step * 1e12, values.len(), half.1, finest.0, finest.1)?;
+    };
+    let mut groups: BTreeMap<String, Vec<&Vec<Option<f64>>>> = BTreeMap::new();
+    for (name, list) in &values {
+        groups.entry(group(name)).or_default().push(list);
+    }
+    let mut text = String::new();
+    writeln!(text, "| decks | items | step (ps) | largest move against half the step (ps) | largest move against the finest step (ps) | refused |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for (name, lists) in &groups {
+        for (s, step) in STEPS.iter().enumerate() {
+            let mut half: f64 = 0.0;
+            let mut finest: f64 = 0.0;
+            let mut refused = 0;
+            for list in lists {
+                let Some(value) = list[s] else {
+                    refused += 1;
+                    continue;
+                };
+                if let Some(Some(next)) = list.get(s + 1) {
+                    half = half.max((value - next).abs() * 1e3);
+                }
+                if let Some(last) = list[STEPS.len() - 1] {
+                    finest = finest.max((value - last).abs() * 1e3);
+                }
+            }
+            let half = if s + 1 < STEPS.len() { format!("{half:.2}") } else { "finest".into() };
+            writeln!(text, "| {name} | {} | {:.4} | {half} | {finest:.2} | {refused} |", lists.len(), step * 1e12)?;
+        }
     }
     writeln!(text, "\n| item | {} |", STEPS.iter().map(|s| format!("{:.3} ps", s * 1e12)).collect::<Vec<_>>().join(" | "))?;
     writeln!(text, "|---|{}", "---|".repeat(STEPS.len()))?;

@@ -449,6 +449,23 @@ pub fn start_for(values: &Values, x: f64, y: f64) -> (Start, &'static str) {
     (Start::around(value, NEIGHBOUR_BRACKET), "neighbour")
 }
 
+/// A point's starting bracket in a run on an earlier run's grid: the earlier
+/// value moved by the shift that the measured neighbours show against their own
+/// earlier values, plus and minus the bound between points. The earlier value
+/// carries the table's bends and the shift varies slowly, so a changed netlist
+/// or option starts close to its root.
+pub fn start_from_earlier(values: &Values, earlier: &Values, x: f64, y: f64) -> Result<(Start, &'static str)> {
+    let before = earlier.get(&key(x, y)).ok_or_else(|| anyhow!("the earlier run has no value at ({x}, {y})"))?[0];
+    let mut shifts = Values::new();
+    for (k, value) in values {
+        let old = earlier.get(k).ok_or_else(|| anyhow!("the earlier run has no value at a measured point"))?;
+        shifts.insert(*k, vec![value[0] - old[0]]);
+    }
+    let shift = grid::between(&shifts, 0, x, y).or_else(|| grid::nearest(&shifts, 0, x, y)).unwrap_or(0.0);
+    let centre = before + shift;
+    Ok((Start::around(centre, bound(centre)), "earlier run"))
+}
+
 /// Where several states constrain one edge, the larger value is written.
 pub fn larger(data_slew: f64, clock_slew: f64, list: &[SearchRecord]) -> Result<ConstraintRecord> {
     let pick = |data: &str| {
@@ -480,6 +497,8 @@ struct Tables<'a> {
     /// written (rise, fall) values, [arc]
     written: Vec<Values>,
     records: Vec<BTreeMap<Key, ConstraintRecord>>,
+    /// an earlier run's values on the same grids, [arc][edge]
+    earlier: Option<Vec<Vec<Values>>>,
 }
 
 impl<'a> Tables<'a> {
@@ -561,10 +580,20 @@ impl<'a> Tables<'a> {
     }
 
     /// Points with the bracket rules applied to what is measured so far.
-    fn points(&self, arc: usize, list: &[(f64, f64)]) -> Vec<Point> {
-        list.iter()
-            .map(|(x, y)| Point { arc, x: *x, y: *y, starts: self.edges[arc].iter().map(|values| start_for(values, *x, *y)).collect() })
-            .collect()
+    fn points(&self, arc: usize, list: &[(f64, f64)]) -> Result<Vec<Point>> {
+        let mut points = Vec::new();
+        for (x, y) in list {
+            let starts = match &self.earlier {
+                None => self.edges[arc].iter().map(|values| start_for(values, *x, *y)).collect(),
+                Some(earlier) => self.edges[arc]
+                    .iter()
+                    .zip(&earlier[arc])
+                    .map(|(values, before)| start_from_earlier(values, before, *x, *y))
+                    .collect::<Result<_>>()?,
+            };
+            points.push(Point { arc, x: *x, y: *y, starts });
+        }
+        Ok(points)
     }
 
     /// Measure every point of the grids that holds no value, those between two
@@ -575,7 +604,7 @@ impl<'a> Tables<'a> {
             for (a, grid) in grids.iter().enumerate() {
                 let missing = grid.missing(&self.written[a]);
                 let ready: Vec<(f64, f64)> = missing.iter().copied().filter(|(x, y)| grid::between(&self.written[a], 0, *x, *y).is_some()).collect();
-                points.extend(self.points(a, if ready.is_empty() { &missing } else { &ready }));
+                points.extend(self.points(a, if ready.is_empty() { &missing } else { &ready })?);
             }
             if points.is_empty() {
                 return Ok(());
@@ -589,12 +618,35 @@ impl<'a> Tables<'a> {
     }
 }
 
+/// Each edge's values in an earlier run's results, [arc][edge]: its own search
+/// where the earlier run recorded one, else the written value of its data edge.
+fn earlier_values(cell: &crate::cell::CellDescription, earlier: &[ArcResult]) -> Result<Vec<Vec<Values>>> {
+    let mut all = Vec::new();
+    for arc in &cell.constraints {
+        let before = earlier
+            .iter()
+            .find(|r| r.pin == arc.pin && r.related_pin == arc.related_pin && r.timing_type == arc.timing_type)
+            .ok_or_else(|| anyhow!("{}: the earlier run has no {} {} arc", cell.cell, arc.pin, arc.timing_type))?;
+        let mut edges = vec![Values::new(); arc.edges.len()];
+        for record in &before.constraints {
+            for (e, edge) in arc.edges.iter().enumerate() {
+                let own = record.searches.iter().find(|s| s.data == edge.data && s.state == edge.state).map(|s| s.search.value);
+                let value = own.unwrap_or(if edge.data == "rise" { record.rise } else { record.fall });
+                edges[e].insert(key(record.data_slew, record.clock_slew), vec![value]);
+            }
+        }
+        all.push(edges);
+    }
+    Ok(all)
+}
+
 /// Measure every constraint arc of one cell on `grids`. With `earlier`, the
-/// values of an earlier run on the same grids, every point is bracketed from its
-/// earlier value and nothing is refined.
+/// results of an earlier run on the same grids, every point starts from its
+/// earlier value moved by its measured neighbours' shift, and nothing is refined.
 pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>, earlier: Option<&[ArcResult]>) -> Result<Vec<ArcResult>> {
     let cell = bench.cell;
     let arcs = &cell.constraints;
+    let earlier = earlier.map(|e| earlier_values(cell, e)).transpose()?;
     let mut tables = Tables {
         session,
         bench,
@@ -603,56 +655,30 @@ pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>, earl
         edges: arcs.iter().map(|arc| vec![Values::new(); arc.edges.len()]).collect(),
         written: vec![Values::new(); arcs.len()],
         records: vec![BTreeMap::new(); arcs.len()],
+        earlier,
     };
 
-    if let Some(earlier) = earlier {
-        // every point at once, from the earlier run's values
+    // kit points in waves, each bracketed from a measured neighbour, then the rest
+    let waves: Vec<Vec<Vec<(f64, f64)>>> = grids.iter().map(|g| g.kit_waves()).collect();
+    let count = waves.iter().map(|w| w.len()).max().unwrap_or(0);
+    for wave in 0..count {
         let mut points = Vec::new();
-        for (a, arc) in arcs.iter().enumerate() {
-            let before = earlier
-                .iter()
-                .find(|r| r.pin == arc.pin && r.related_pin == arc.related_pin && r.timing_type == arc.timing_type)
-                .ok_or_else(|| anyhow!("{}: the earlier run has no {} {} arc", cell.cell, arc.pin, arc.timing_type))?;
-            for (x, y) in grids[a].points() {
-                let record = before
-                    .constraints
-                    .iter()
-                    .find(|r| key(r.data_slew, r.clock_slew) == key(x, y))
-                    .ok_or_else(|| anyhow!("{}: the earlier run has no {} {} point at ({x}, {y})", cell.cell, arc.pin, arc.timing_type))?;
-                let starts = arc
-                    .edges
-                    .iter()
-                    .map(|edge| {
-                        let own = record.searches.iter().find(|s| s.data == edge.data && s.state == edge.state).map(|s| s.search.value);
-                        let value = own.unwrap_or(if edge.data == "rise" { record.rise } else { record.fall });
-                        (Start::around(value, bound(value)), "earlier run")
-                    })
-                    .collect();
-                points.push(Point { arc: a, x, y, starts });
+        for (a, list) in waves.iter().enumerate() {
+            if let Some(list) = list.get(wave) {
+                points.extend(tables.points(a, list)?);
             }
         }
-        tables.measure(points, &format!("{} constraints on the earlier grid", cell.cell))?;
-    } else {
-        // kit points in waves, each bracketed from a measured neighbour
-        let waves: Vec<Vec<Vec<(f64, f64)>>> = grids.iter().map(|g| g.kit_waves()).collect();
-        let count = waves.iter().map(|w| w.len()).max().unwrap_or(0);
-        for wave in 0..count {
-            let mut points = Vec::new();
-            for (a, list) in waves.iter().enumerate() {
-                if let Some(list) = list.get(wave) {
-                    points.extend(tables.points(a, list));
-                }
-            }
-            tables.measure(points, &format!("{} constraints wave {}", cell.cell, wave + 1))?;
-        }
-        tables.fill(&grids, &format!("{} constraint rows", cell.cell))?;
+        tables.measure(points, &format!("{} constraints wave {}", cell.cell, wave + 1))?;
+    }
+    tables.fill(&grids, &format!("{} constraint rows", cell.cell))?;
 
+    if tables.earlier.is_none() {
         // refinement, midpoints bracketed from the line through their ends
         for pass in 1..=session.refine_passes {
             let candidates: Vec<_> = grids.iter().map(|g| g.candidates()).collect();
             let mut points = Vec::new();
             for (a, grid) in grids.iter().enumerate() {
-                points.extend(tables.points(a, &candidates[a].points(grid)));
+                points.extend(tables.points(a, &candidates[a].points(grid))?);
             }
             if points.is_empty() {
                 break;
@@ -813,6 +839,33 @@ mod tests {
         let Start::Around(pass, fail) = start else { panic!("{start:?}") };
         // 5 percent of 76 ps is above the 2 ps floor
         assert!((pass - line - 0.05 * line).abs() < 1e-9 && (line - fail - 0.05 * line).abs() < 1e-9);
+    }
+
+    #[test]
+    fn earlier_values_move_with_the_neighbours_shift() {
+        let mut earlier = Values::new();
+        for (x, v) in [(0.0, 0.050), (1.0, 0.080), (2.0, 0.150)] {
+            earlier.insert(key(x, 0.5), vec![v]);
+        }
+        // nothing measured yet: the earlier value itself
+        let (start, rule) = start_from_earlier(&Values::new(), &earlier, 1.0, 0.5).unwrap();
+        assert_eq!((start, rule), (Start::around(0.080, 0.004), "earlier run"));
+
+        // both neighbours moved up by 10 and 20 ps: the midpoint by 15 ps
+        let mut values = Values::new();
+        values.insert(key(0.0, 0.5), vec![0.060]);
+        values.insert(key(2.0, 0.5), vec![0.170]);
+        let Start::Around(pass, fail) = start_from_earlier(&values, &earlier, 1.0, 0.5).unwrap().0 else { panic!() };
+        assert!(((pass + fail) / 2.0 - 0.095).abs() < 1e-12);
+        assert!(((pass - fail) / 2.0 - 0.05 * 0.095).abs() < 1e-12);
+
+        // one neighbour only: its shift
+        values.remove(&key(2.0, 0.5));
+        let Start::Around(pass, fail) = start_from_earlier(&values, &earlier, 1.0, 0.5).unwrap().0 else { panic!() };
+        assert!(((pass + fail) / 2.0 - 0.090).abs() < 1e-12);
+
+        // a point the earlier run lacks
+        assert!(start_from_earlier(&values, &earlier, 3.0, 0.5).is_err());
     }
 
     #[test]

@@ -4,6 +4,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
+# count cores without OMP_NUM_THREADS, which signoff sets to 1 for the
+# tools it runs and which nproc would report as the core count
+jobs=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
 # copy the netlist with the longer device
 mkdir -p build/faults
 netlist=build/faults/sg13g2_stdcell_dlhq_xn0_long.spice
@@ -21,4 +25,4 @@ grep -n "^XN0 GATE_B GATE" "$netlist" | head -n 3
 [ -x target/release/codrift ] || cargo build --release --locked
 [ -f runs/ci/results/sg13g2_dlhq_1.json ] || { echo "runs/ci holds no sg13g2_dlhq_1 results to take the grids from" >&2; exit 1; }
 target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_dlhq_1 \
-    --netlist "$netlist" --name ci --jobs "$(nproc)" --grid-from runs/ci
+    --netlist "$netlist" --name ci --jobs "$jobs" --grid-from runs/ci

@@ -83,7 +83,7 @@ Grids start as the kit's. A midpoint of an interval is kept as a new grid point 
 
 Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did.
 
-The print step, which is also the largest time step, is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with the smallest load of the delay grid (1 fF), so they take 2.5 ps. A study on the CI cells chose the rule (doc/results.md, Time step): at 5 ps a value moved by up to 0.80 ps against the finest step of the study, and at 2.5 ps by at most 0.18 ps. Delay decks at 23.4 fF and 300 fF moved by at most 0.16 ps at 5 ps.
+The print step, which is also the largest time step, is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with the smallest load of the delay grid (1 fF), so they take 2.5 ps. A study on the CI cells chose the rule (doc/results.md, Time step). At 5 ps a constraint moved by up to 0.81 ps against the finest step of the study (0.3125 ps), and at 2.5 ps by at most 0.21 ps. Delays at 23.4 fF and 300 fF moved by at most 0.15 ps at 5 ps.
 
 ## Checking constraints
 
