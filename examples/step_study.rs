@@ -151,21 +151,8 @@ fn main() -> Result<()> {
     writeln!(text, "|---|---|---|---|---|---|")?;
     for (name, lists) in &groups {
         for (s, step) in STEPS.iter().enumerate() {
-            let mut half: f64 = 0.0;
-            let mut finest: f64 = 0.0;
-            let mut refused = 0;
-            for list in lists {
-                let Some(value) = list[s] else {
-                    refused += 1;
-                    continue;
-                };
-                if let Some(Some(next)) = list.get(s + 1) {
-                    half = half.max((value - next).abs() * 1e3);
-                }
-                if let Some(last) = list[STEPS.len() - 1] {
-                    finest = finest.max((value - last).abs() * 1e3);
-                }
-            }
+            let (half, finest, refused) = codrift::report::step_moves(lists, s);
+            let (half, finest) = (half * 1e3, finest * 1e3);
             let half = if s + 1 < STEPS.len() { format!("{half:.2}") } else { "finest".into() };
             writeln!(text, "| {name} | {} | {:.4} | {half} | {finest:.2} | {refused} |", lists.len(), step * 1e12)?;
         }

@@ -45,17 +45,17 @@ fn main() -> Result<()> {
         for kit_table in &kit_arc.tables {
             let pick = |arc: &codrift::liberty::ShippedArc| arc.tables.iter().find(|t| t.kind == kit_table.kind).cloned().ok_or_else(|| anyhow!("no {}", kit_table.kind));
             let (a, b) = (pick(&old_arc)?, pick(&new_arc)?);
-            let mut worst = (0.0f64, 0.0, 0.0, 0.0, 0.0);
-            let mut count = 0;
+            let mut pairs = Vec::new();
+            let mut points = Vec::new();
             for x in &kit_table.index_1 {
                 for y in &kit_table.index_2 {
-                    let (va, vb) = (at(&a, *x, *y)?, at(&b, *x, *y)?);
-                    count += 1;
-                    if (vb - va).abs() >= worst.0.abs() {
-                        worst = (vb - va, *x, *y, va, vb);
-                    }
+                    pairs.push((at(&a, *x, *y)?, at(&b, *x, *y)?));
+                    points.push((*x, *y));
                 }
             }
+            let (index, change) = codrift::report::largest_change(&pairs).ok_or_else(|| anyhow!("{} has no kit points", kit_table.kind))?;
+            let count = pairs.len();
+            let worst = (change, points[index].0, points[index].1, pairs[index].0, pairs[index].1);
             println!(
                 "| {}/{}/{} | {} | {count} | {:+.2} | ({}, {}) | {:.2} | {:.2} |",
                 kit_arc.pin,

@@ -331,6 +331,13 @@ mod tests {
         assert_eq!(between(&values, 0, 3.0, 0.0), Some(25.0));
         // no pair on either line
         assert_eq!(between(&values, 0, 5.0, 0.0), None);
+
+        // the other way round: the axis 1 pair is the closer one
+        let mut values = Values::new();
+        for (x, y, v) in [(0.5, 0.0, 10.0), (1.5, 0.0, 30.0), (1.0, 2.0, 50.0), (1.0, -2.0, 70.0)] {
+            values.insert(key(x, y), vec![v]);
+        }
+        assert_eq!(between(&values, 0, 1.0, 0.0), Some(20.0));
     }
 
     #[test]

@@ -88,6 +88,38 @@ pub fn own_cpu_seconds() -> Option<f64> {
     Some((user + system) / ticks)
 }
 
+/// The largest change (after - before) over paired values, with its index; the
+/// later of two equal changes is taken.
+pub fn largest_change(pairs: &[(f64, f64)]) -> Option<(usize, f64)> {
+    let mut worst: Option<(usize, f64)> = None;
+    for (index, (before, after)) in pairs.iter().enumerate() {
+        let change = after - before;
+        if worst.map_or(true, |(_, w)| change.abs() >= w.abs()) {
+            worst = Some((index, change));
+        }
+    }
+    worst
+}
+
+/// Largest move of a value list at step `s` against the next finer step and
+/// against the finest, with the number of steps that gave no value.
+pub fn step_moves(lists: &[&Vec<Option<f64>>], s: usize) -> (f64, f64, usize) {
+    let (mut half, mut finest, mut refused) = (0.0f64, 0.0f64, 0);
+    for list in lists {
+        let Some(value) = list[s] else {
+            refused += 1;
+            continue;
+        };
+        if let Some(Some(next)) = list.get(s + 1) {
+            half = half.max((value - next).abs());
+        }
+        if let Some(Some(last)) = list.last() {
+            finest = finest.max((value - last).abs());
+        }
+    }
+    (half, finest, refused)
+}
+
 /// Relative errors of the kit points of every delay and slew table against the kit's own.
 pub fn kit_errors(result: &CellResult, shipped: &ShippedCell) -> Vec<(String, f64)> {
     let mut errors = Vec::new();
@@ -250,6 +282,25 @@ mod tests {
         // 4 ps: 2 ends and 4 halvings; 40 ps: 2 ends and 8 halvings
         assert_eq!((tally.searches, tally.probes, tally.bisection, tally.most), (2, 14, 16, 9));
         assert_eq!(tally.mean_bisection(), 8.0);
+    }
+
+    #[test]
+    fn largest_change_in_both_orders() {
+        assert_eq!(largest_change(&[(1.0, 1.5), (2.0, 1.0)]), Some((1, -1.0)));
+        assert_eq!(largest_change(&[(2.0, 1.0), (1.0, 1.5)]), Some((0, -1.0)));
+        assert_eq!(largest_change(&[]), None);
+    }
+
+    #[test]
+    fn step_moves_in_both_orders() {
+        let a = vec![Some(10.0), Some(10.4), Some(10.5)];
+        let b = vec![Some(20.0), Some(19.1), Some(19.0)];
+        let (half, finest, refused) = step_moves(&[&a, &b], 0);
+        assert!((half - 0.9).abs() < 1e-12 && (finest - 1.0).abs() < 1e-12 && refused == 0);
+        let (half, finest, _) = step_moves(&[&b, &a], 0);
+        assert!((half - 0.9).abs() < 1e-12 && (finest - 1.0).abs() < 1e-12);
+        let gap = vec![None, Some(1.0), Some(1.0)];
+        assert_eq!(step_moves(&[&gap], 0).2, 1);
     }
 
     #[test]

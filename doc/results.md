@@ -6,9 +6,11 @@ Each figure below names the run that made it. The runs were made on the developm
 |---|---|---|---|
 | first CI run | 471bbd2 | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | empty |
 | CI run | edba07b | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | empty |
-| run B | edba07b's decks | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 8`, then `codrift check runs/ci --jobs 8`, in the work tree | empty |
+| second CI run | 26fc456 | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | the CI run's, through CODRIFT_CACHE |
+| run A | ff1e657 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 6`, then `codrift check runs/ci --jobs 6`, on cores 2 to 7 beside j1 and j2 | empty |
+| run B | the tree of edba07b, whose samples it wrote | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 8`, then `codrift check runs/ci --jobs 8`, in the work tree | empty |
 | j1, j2 | ff1e657 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --no-refine`, with `--jobs 1` pinned to core 0, then `--jobs 2` pinned to cores 0 and 1 | empty, one each |
-| step study | STUDY_COMMIT, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
+| step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
 ## CI sample
 
@@ -112,7 +114,20 @@ Values settle as the step is halved: the last halving moved no value by more tha
 
 ## Effort and scaling
 
-CI_STEPS
+The cold CI run (edba07b) and a second clean-clone run at 26fc456 took the following times on 8 cores. The second run took the unchanged characterise and check decks from the first run's cache, and counted the fault's cores without OMP_NUM_THREADS, which signoff sets to 1. The cold run's fault build of sg13g2_dlhq_1 had therefore run on one worker. The two-core column halves each step's summed ngspice time, and takes the build and tests as timed on two cores (`taskset -c 0,1`, 143 s and 65 s).
+
+| CI step | first CI run | cold CI run | second run | summed ngspice time | two cores, estimated |
+|---|---|---|---|---|---|
+| build | 92 s | 44 s | 74 s | | 143 s |
+| tests | 35 s | 20 s | 33 s | | 65 s |
+| characterise | 1980 s | 582 s | 1 s (cache) | 4643.9 s | 2322 s |
+| rerun | 1 s | 1 s | 0 s | 0 | 1 s |
+| check | 438 s | 153 s | 0 s (cache) | 1215.3 s | 608 s |
+| mapping | | 1 s | 0 s | | 1 s |
+| signoff and faults | 683 s | 2390 s (fault on one worker) | 355 s | 2649.8 s (sg13g2_dlhq_1 fault, 849 decks) | 1325 s |
+| total | 3229 s | 3191 s | 468 s | 8508.9 s | 4465 s, about 74 minutes |
+
+CI still needs about 74 minutes on 2 cores, so `budget:ci_two_cores` stays on signoff/pending. Characterising the two cells is half of it. The sg13g2_dlhq_1 fault now characterises that cell again on runs/ci's refined grids (`--grid-from`) in place of the kit's 4x4 grids, so it costs one unrefined pass over 13x13 tables: 702 searches of 7.7 probes on average, of which 34 widened. Each of its points starts from the value that runs/ci wrote, moved by the shift that its already measured neighbours show.
 
 Two ngspice runs side by side cannot finish two decks faster than the one-run time, scaled by how much each slows the other. So the pool is judged by its speed-up as a share of that ceiling, `(T1 / T2) / (2 S1 / S2)`, where T is the wall time of a run and S its summed ngspice time, from runs j1 and j2 on the same 291 decks, back to back.
 
