@@ -75,13 +75,13 @@ A cell without a description in cells/ is refused with its name, and so are an u
 
 The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
 
-A constraint is found by a bracketed search inside one deck. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. A point between two measured neighbours on its row or column starts from the straight line through them, plus and minus the bound between points (5 percent or 2 ps, whichever is larger). Every other point, which includes the kit's grid points, starts from its nearest measured neighbour plus and minus 20 ps. With `--grid-from`, every point starts from the earlier run's value plus and minus the bound.
+A constraint is found by a bracketed search inside one deck. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. A point between two measured neighbours on its row or column starts from the straight line through them, plus and minus the bound between points (5 percent or 2 ps, whichever is larger). Every other point, which includes the kit's grid points, starts from its nearest measured neighbour plus and minus 20 ps. With `--grid-from`, the kit's points are measured first and every point starts from the earlier run's value, moved by the shift that its measured neighbours show against their own earlier values, plus and minus the bound.
 
 The deck simulates both ends of the bracket and moves a wrong end outward, doubling its distance from the other end, up to the edge of the window. A point fails only when the whole window holds no root. The bracket then narrows below 0.25 ps in at most 40 probes. A transition check (the output must switch within 1.1 times the reference delay) takes the Illinois step, because its margin changes smoothly on both sides of the root. A steady check (the output must keep its level) takes plain midpoint steps, because its margin sits near -0.9 across the whole fail side. codrift refuses a result whose printed bracket, probe lines or run counts disagree, and report.md gives the probes of each check kind next to the count plain bisection would take from the same brackets.
 
 Grids start as the kit's. A midpoint of an interval is kept as a new grid point where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger, judged at the kit's values of the other axis. At most 3 passes are made, and runs/NAME/refinement.md lists every midpoint with its miss.
 
-Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did.
+Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did. A run that stops early is repeated once at 0.9 times the step, because ngspice can stop at a PWL corner for one step size and pass with another.
 
 The print step, which is also the largest time step, is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with the smallest load of the delay grid (1 fF), so they take 2.5 ps. A study on the CI cells chose the rule (doc/results.md, Time step). At 5 ps a constraint moved by up to 0.81 ps against the finest step of the study (0.3125 ps), and at 2.5 ps by at most 0.21 ps. Delays at 23.4 fF and 300 fF moved by at most 0.15 ps at 5 ps.
 
