@@ -66,7 +66,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - A replay of the written 13x13 tables showed that geometric midpoints with passes until no candidate is kept still measure 896 constraint points against 923, and a rule at the full bound 606 with no margin left for unseen points, so the grid cannot shrink to halve the cost.
      - high
      - The refinement rule stays. The cost is cut per search and per probe: brackets from neighbours, 0.25 ps resolution, midpoint steps on steady checks, reference delays in decks of their own, and a time step chosen by study.
-     - doc/results.md (summed ngspice time and probes per search of the first CI run and of this one)
+     - doc/results.md, Search cost (the old and new code side by side: 78.6 percent of the old ngspice time, short of half, and 8.5 probes a search against 11.7); ``figure:search_cost_half`` in signoff/pending
    * - C2
      - lgcp_1 GATE setup_rising rise at data slew 0.0186 ns and clock slew 1.263 ns: the neighbours 94.4 ps and 62.3 ps extrapolate to 14.2 ps, the value is 78.8 ps, and a bracket of the bound around the extrapolation reaches only 76.2 ps after four doublings, so the arc would be left out.
      - high

@@ -7,8 +7,10 @@ Each figure below names the run that made it. The runs were made on the developm
 | first CI run | 471bbd2 | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | empty |
 | CI run | edba07b | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | empty |
 | second CI run | 26fc456 | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | the CI run's, through CODRIFT_CACHE |
+| final CI run | 64c43e5 | `bash .ci/run` on a clean clone, HOME empty, `--jobs 8` | empty |
 | run A | ff1e657 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 6`, then `codrift check runs/ci --jobs 6`, on cores 2 to 7 beside j1 and j2 | empty |
 | run B | the tree of edba07b, whose samples it wrote | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 8`, then `codrift check runs/ci --jobs 8`, in the work tree | empty |
+| side by side | 5c32ef2 and 64c43e5 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together | empty, one each |
 | j1, j2 | ff1e657 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --no-refine`, with `--jobs 1` pinned to core 0, then `--jobs 2` pinned to cores 0 and 1 | empty, one each |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
@@ -39,17 +41,19 @@ The two faults are caught as follows.
 
 The constraint tables are the cost of a run. Their grids are set by the bound between points, so the cost was cut per search and per probe: brackets from measured neighbours, a 0.25 ps resolution, midpoint steps on steady checks, the Illinois step on transition checks, one reference deck for each slew in place of a reference run in every search, and a time step chosen by study.
 
-| figure | target | first CI run | CI run |
+The same decks took 4643.9 s of ngspice time to characterise in the CI run, 8277.3 s in the final CI run and 7607.6 s in the side-by-side run, so the machine's speed moved by a factor of 1.8 between runs. A ratio to the first CI run, made in another session, is therefore no measure of the change. The old code (5c32ef2) and this one were run side by side, started together with 4 workers each, so that both saw the same machine.
+
+| figure | target | old code, side by side | this code, side by side |
 |---|---|---|---|
-| summed ngspice time, characterise | | 15761 s (2367 decks) | 4643.9 s (2400 decks) |
-| summed ngspice time, check | | 3488 s (1478 decks) | 1215.3 s (1589 decks) |
-| summed ngspice time, both | at most half of 19249 s | 19249 s | 5859.2 s, 30.4 percent of the first |
+| summed ngspice time, characterise | | 9518.2 s (2367 decks) | 7607.6 s (2400 decks) |
+| summed ngspice time, check | | 2461.9 s (1478 decks) | 1813.3 s (1589 decks) |
+| summed ngspice time, both | at most half of the old code's | 11980.1 s | 9420.9 s, 78.6 percent: not met |
 | constraint searches | | 1352 | 1352 |
 | probes per search | | mean 11.7, maximum 25 | mean 8.5, maximum 23 |
 
-Run B, with the same decks on an idle machine, took 4734.2 s to characterise (2400 decks) and 1183.0 s to check (1589 decks), 5917.2 s in all.
+The target is not met, and it stands on signoff/pending as `figure:search_cost_half`. The searches take 27 percent fewer probes, and no transition search runs its own reference any more. But the step study below needs a 2.5 ps step on every constraint deck, where the old rule (the shortest ramp divided by 200, from 2 ps to 5 ps) took 4.3 ps to 5 ps once both slews were 0.516 ns or more. At 5 ps, lgcp_1's setup fall moved by 0.36 ps at (2.5074, 2.5074) and by 0.39 ps at (0.51636, 0.51636) against the finest step. Each probe of a deck whose ramps are both slow therefore costs about twice as much. In the side-by-side run the 512 written-point searches whose two slews are both 0.3 ns or more took 2349 s, and the 640 with one such slew 2436 s, against 433 s for the 200 with both slews below it.
 
-The bisection count of a search is the number of probes that plain midpoint steps would take from the same starting bracket: both ends, the same widenings, and halvings down to 0.25 ps. The table gives run B's searches by check kind and starting rule.
+The bisection count of a search is the number of probes that plain midpoint steps would take from the same starting bracket: both ends, the same widenings, and halvings down to 0.25 ps. The table gives run B's searches by check kind and starting rule. Every run of these decks gives the same searches.
 
 | check | start | searches | mean probes | mean bisection count | widened |
 |---|---|---|---|---|---|
@@ -62,7 +66,7 @@ The bisection count of a search is the number of probes that plain midpoint step
 | steady | full window | 4 | 16.00 | 16.00 | 0 |
 | steady | all | 689 | 8.81 | 8.79 | 245 |
 
-Transition searches take fewer probes than bisection from every start but the full window, which only the first point of each table uses. The first version of the deck followed any step that failed to halve the bracket with a midpoint. In run A (ff1e657, 6 workers beside j1 and j2) that gave 8.95 probes against a bisection count of 8.90, because a secant step that lands next to the root from one side never halves the bracket. A replay of run A's recorded margins took 6.48 narrowing probes with that guard, 6.44 with bisection and 5.77 without the guard, so the guard was dropped. Steady searches take midpoint steps, so their probes equal the bisection count up to the rounding of bracket widths that are whole powers of two of the resolution.
+Transition searches take fewer probes than bisection from every start but the full window, which only the first point of each table uses. The first version of the deck followed any step that failed to halve the bracket with a midpoint. In run A (ff1e657, 6 workers beside j1 and j2) that gave 8.95 probes against a bisection count of 8.90, because a secant step that lands next to the root from one side never halves the bracket. The guard was dropped, and the secant step keeps only its clamp to half the resolution from either end, which closes the bracket once one end sits on the root. Steady searches take midpoint steps, so their probes equal the bisection count up to the rounding of bracket widths that are whole powers of two of the resolution.
 
 Nearly every kit grid point needs widening, because its nearest neighbour on the kit's 4x4 grid is hundreds of ps away, and the 20 ps bracket widens once or twice before the search starts.
 
@@ -114,20 +118,20 @@ Values settle as the step is halved: the last halving moved no value by more tha
 
 ## Effort and scaling
 
-The cold CI run (edba07b) and a second clean-clone run at 26fc456 took the following times on 8 cores. The second run took the unchanged characterise and check decks from the first run's cache, and counted the fault's cores without OMP_NUM_THREADS, which signoff sets to 1. The cold run's fault build of sg13g2_dlhq_1 had therefore run on one worker. The two-core column halves each step's summed ngspice time, and takes the build and tests as timed on two cores (`taskset -c 0,1`, 143 s and 65 s).
+The CI run (edba07b, cold) and the second CI run (26fc456) took the following times on 8 cores. The second CI run took the unchanged characterise and check decks from the CI run's cache, and counted the fault's cores without OMP_NUM_THREADS, which signoff sets to 1, so the CI run's fault build of sg13g2_dlhq_1 had run on one worker. The final CI run ran cold on a machine that had become slower. The two-core column halves each step's summed ngspice time, and takes the build and tests as timed on two cores (`taskset -c 0,1`, 143 s and 65 s).
 
-| CI step | first CI run | cold CI run | second run | summed ngspice time | two cores, estimated |
-|---|---|---|---|---|---|
-| build | 92 s | 44 s | 74 s | | 143 s |
-| tests | 35 s | 20 s | 33 s | | 65 s |
-| characterise | 1980 s | 582 s | 1 s (cache) | 4643.9 s | 2322 s |
-| rerun | 1 s | 1 s | 0 s | 0 | 1 s |
-| check | 438 s | 153 s | 0 s (cache) | 1215.3 s | 608 s |
-| mapping | | 1 s | 0 s | | 1 s |
-| signoff and faults | 683 s | 2390 s (fault on one worker) | 355 s | 2649.8 s (sg13g2_dlhq_1 fault, 849 decks) | 1325 s |
-| total | 3229 s | 3191 s | 468 s | 8508.9 s | 4465 s, about 74 minutes |
+| CI step | first CI run | CI run | second CI run | final CI run | summed ngspice time (CI run, second CI run) | two cores, estimated |
+|---|---|---|---|---|---|---|
+| build | 92 s | 44 s | 74 s | 68 s | | 143 s |
+| tests | 35 s | 20 s | 33 s | 29 s | | 65 s |
+| characterise | 1980 s | 582 s | 1 s (cache) | 1039 s | 4643.9 s | 2322 s |
+| rerun | 1 s | 1 s | 0 s | 0 s | 0 | 1 s |
+| check | 438 s | 153 s | 0 s (cache) | 218 s | 1215.3 s | 608 s |
+| mapping | | 1 s | 0 s | 0 s | | 1 s |
+| signoff and faults | 683 s | 2390 s (fault on one worker) | 355 s | 372 s | 2649.8 s (sg13g2_dlhq_1 fault, 849 decks) | 1325 s |
+| total | 3229 s | 3191 s | 468 s | 1726 s | 8508.9 s | 4465 s, about 74 minutes |
 
-CI still needs about 74 minutes on 2 cores, so `budget:ci_two_cores` stays on signoff/pending. Characterising the two cells is half of it. The sg13g2_dlhq_1 fault now characterises that cell again on runs/ci's refined grids (`--grid-from`) in place of the kit's 4x4 grids, so it costs one unrefined pass over 13x13 tables: 702 searches of 7.7 probes on average, of which 34 widened. Each of its points starts from the value that runs/ci wrote, moved by the shift that its already measured neighbours show.
+CI still needs about 74 minutes on 2 cores, and about 104 minutes with the side-by-side run's ngspice times (7607.6 s and 1813.3 s, halved), which found the machine slower. `budget:ci_two_cores` stays on signoff/pending. Characterising the two cells is half of it. The sg13g2_dlhq_1 fault now characterises that cell again on runs/ci's refined grids (`--grid-from`) in place of the kit's 4x4 grids, so it costs one unrefined pass over 13x13 tables: 702 searches of 7.7 probes on average, of which 34 widened. Each of its points starts from the value that runs/ci wrote, moved by the shift that its already measured neighbours show.
 
 Two ngspice runs side by side cannot finish two decks faster than the one-run time, scaled by how much each slows the other. So the pool is judged by its speed-up as a share of that ceiling, `(T1 / T2) / (2 S1 / S2)`, where T is the wall time of a run and S its summed ngspice time, from runs j1 and j2 on the same 291 decks, back to back.
 
