@@ -41,7 +41,7 @@ The two faults are caught as follows.
 
 The constraint tables are the cost of a run. Their grids are set by the bound between points, so the cost was cut per search and per probe: brackets from measured neighbours, a 0.25 ps resolution, midpoint steps on steady checks, the Illinois step on transition checks, one reference deck for each slew in place of a reference run in every search, and a time step chosen by study.
 
-The same decks took 4643.9 s of ngspice time to characterise in the CI run, 8277.3 s in the final CI run and 7607.6 s in the side-by-side run, so the machine's speed moved by a factor of 1.8 between runs. A ratio to the first CI run, made in another session, is therefore no measure of the change. The old code (5c32ef2) and this one were run side by side, started together with 4 workers each, so that both saw the same machine.
+The same decks took 4643.9 s of ngspice time to characterise in the CI run, 8277.3 s in the final CI run and 7607.6 s in the side-by-side run, so the machine's speed moved by a factor of 1.8 between runs. A ratio to the first CI run, made at another time, is therefore no measure of the change. The old code (5c32ef2) and this one were run side by side, started together with 4 workers each, so that both saw the same machine.
 
 | figure | target | old code, side by side | this code, side by side |
 |---|---|---|---|
