@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 run=${1:?usage: designs/map.sh runs/NAME}
 out=$run/map
-libs=("$run"/liberty/*.lib)
+libs=("$run"/liberty/sg13g2_*.lib)
 [ -f "${libs[0]}" ] || { echo "map: no Liberty files in $run/liberty" >&2; exit 1; }
 mkdir -p "$out"
 

@@ -55,6 +55,7 @@ fn main() -> Result<()> {
         work: work.join("work"),
         tally: Mutex::new(Tally::default()),
         slots: Slots::new(jobs),
+        progress: codrift::pool::Progress::new(),
     };
     let session = Session::new(&pool, 0);
 

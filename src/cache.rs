@@ -6,6 +6,7 @@ use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// Digests of everything a deck's result depends on.
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -53,6 +54,32 @@ pub struct Entry {
     pub components: Components,
     pub figures: BTreeMap<String, f64>,
     pub seconds: f64,
+    /// SHA-256 of the entry's other fields, checked on every read
+    #[serde(default)]
+    pub digest: String,
+}
+
+/// The fields an entry's digest covers.
+#[derive(Serialize)]
+struct Content<'a> {
+    key: &'a str,
+    components: &'a Components,
+    figures: &'a BTreeMap<String, f64>,
+    seconds: f64,
+}
+
+impl Entry {
+    pub fn new(key: String, components: Components, figures: BTreeMap<String, f64>, seconds: f64) -> Entry {
+        let mut entry = Entry { key, components, figures, seconds, digest: String::new() };
+        entry.digest = entry.content_digest();
+        entry
+    }
+
+    pub fn content_digest(&self) -> String {
+        let content = Content { key: &self.key, components: &self.components, figures: &self.figures, seconds: self.seconds };
+        let text = serde_json::to_string(&content).expect("an entry serialises");
+        hex(&Sha256::digest(text.as_bytes()))
+    }
 }
 
 pub struct Cache {
@@ -62,9 +89,29 @@ pub struct Cache {
 pub enum Lookup {
     Hit(Entry),
     Miss,
-    /// the entry could not be read and was moved aside
+    /// the entry could not be read or failed its digest, and was moved aside
     Garbled(String),
 }
+
+/// A key that this process simulates; the lock file goes with it.
+pub struct Claim {
+    lock: PathBuf,
+}
+
+impl Drop for Claim {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_file(&self.lock);
+    }
+}
+
+pub enum Claimed {
+    Mine(Claim),
+    /// another living process holds the key
+    Busy(u32),
+}
+
+/// Writer names are unique within the process as well as across processes.
+static WRITES: AtomicUsize = AtomicUsize::new(0);
 
 impl Cache {
     /// build/cache, or the folder that CODRIFT_CACHE names
@@ -83,30 +130,71 @@ impl Cache {
 
     pub fn get(&self, key: &str) -> Result<Lookup> {
         let path = self.path(key);
-        if !path.exists() {
-            return Ok(Lookup::Miss);
-        }
-        let text = std::fs::read_to_string(&path).unwrap_or_default();
-        match serde_json::from_str::<Entry>(&text) {
-            Ok(entry) if entry.key == key && entry.components.key() == key => Ok(Lookup::Hit(entry)),
-            _ => {
-                let aside = self.folder.join("garbled");
-                std::fs::create_dir_all(&aside)?;
-                let target = aside.join(format!("{key}.json"));
-                std::fs::rename(&path, &target)?;
-                Ok(Lookup::Garbled(format!("cache entry {} is garbled; moved to {}", path.display(), target.display())))
-            }
+        let text = match std::fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(Lookup::Miss),
+            Err(_) => String::new(),
+        };
+        let problem = match serde_json::from_str::<Entry>(&text) {
+            Ok(entry) if entry.key == key && entry.components.key() == key && entry.digest == entry.content_digest() => return Ok(Lookup::Hit(entry)),
+            Ok(entry) if entry.key == key && entry.components.key() == key => "does not match its digest",
+            Ok(_) => "belongs to another key",
+            Err(_) => "is garbled",
+        };
+
+        // move it aside under a name of its own, so a second reader finds it gone
+        let aside = self.folder.join("garbled");
+        std::fs::create_dir_all(&aside)?;
+        let target = aside.join(format!("{key}.{}.json", unique()));
+        match std::fs::rename(&path, &target) {
+            Ok(()) => Ok(Lookup::Garbled(format!("cache entry {} {problem}; moved to {}", path.display(), target.display()))),
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(Lookup::Miss),
+            Err(error) => Err(error).with_context(|| format!("moving {} aside", path.display())),
         }
     }
 
+    /// Write under a name of this writer's own, then rename into place, so a reader
+    /// sees either no entry or a whole one.
     pub fn put(&self, entry: &Entry) -> Result<()> {
         let path = self.path(&entry.key);
         std::fs::create_dir_all(path.parent().unwrap())?;
-        let temporary = path.with_extension("part");
+        let temporary = path.with_extension(format!("{}.part", unique()));
         std::fs::write(&temporary, serde_json::to_string_pretty(entry)?)?;
         std::fs::rename(&temporary, &path)?;
         Ok(())
     }
+
+    /// Take the key for simulation, unless another living process has it.
+    /// A lock left by a process that has ended is removed.
+    pub fn claim(&self, key: &str) -> Result<Claimed> {
+        let lock = self.folder.join(&key[..2]).join(format!("{key}.lock"));
+        std::fs::create_dir_all(lock.parent().unwrap())?;
+
+        // link a written file to the lock name, so a lock is never seen empty
+        let written = lock.with_extension(format!("{}.lockpart", unique()));
+        std::fs::write(&written, std::process::id().to_string())?;
+        let outcome = loop {
+            match std::fs::hard_link(&written, &lock) {
+                Ok(()) => break Ok(Claimed::Mine(Claim { lock })),
+                Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => {
+                    let text = std::fs::read_to_string(&lock).unwrap_or_default();
+                    match text.trim().parse::<u32>() {
+                        Ok(pid) if Path::new("/proc").join(pid.to_string()).exists() => break Ok(Claimed::Busy(pid)),
+                        _ => {
+                            let _ = std::fs::remove_file(&lock);
+                        }
+                    }
+                }
+                Err(error) => break Err(error).with_context(|| format!("cache lock {}", lock.display())),
+            }
+        };
+        let _ = std::fs::remove_file(&written);
+        outcome
+    }
+}
+
+fn unique() -> String {
+    format!("{}-{}", std::process::id(), WRITES.fetch_add(1, Ordering::SeqCst))
 }
 
 #[cfg(test)]
@@ -143,13 +231,67 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let cache = Cache { folder: folder.clone() };
         let parts = components("deck");
-        let entry = Entry { key: parts.key(), components: parts.clone(), figures: BTreeMap::new(), seconds: 0.5 };
+        let entry = Entry::new(parts.key(), parts.clone(), BTreeMap::new(), 0.5);
         cache.put(&entry).unwrap();
         assert!(matches!(cache.get(&entry.key).unwrap(), Lookup::Hit(_)));
         std::fs::write(cache.path(&entry.key), "{ truncated").unwrap();
         assert!(matches!(cache.get(&entry.key).unwrap(), Lookup::Garbled(_)));
         assert!(matches!(cache.get(&entry.key).unwrap(), Lookup::Miss));
-        assert!(folder.join("garbled").join(format!("{}.json", entry.key)).exists());
+        assert_eq!(std::fs::read_dir(folder.join("garbled")).unwrap().count(), 1);
         let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    fn scratch(name: &str) -> Cache {
+        let folder = std::env::temp_dir().join(format!("codrift-cache-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        Cache { folder }
+    }
+
+    #[test]
+    fn altered_figure_fails_its_digest() {
+        let cache = scratch("altered");
+        let parts = components("deck");
+        let figures: BTreeMap<String, f64> = [("cap_fall".to_string(), 5.43e-15), ("cap_rise".to_string(), 5.1e-15)].into();
+        let entry = Entry::new(parts.key(), parts, figures, 1.25);
+        cache.put(&entry).unwrap();
+
+        // triple one figure and keep the file well formed
+        let path = cache.path(&entry.key);
+        let mut altered: Entry = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        altered.figures.insert("cap_fall".into(), 3.0 * 5.43e-15);
+        std::fs::write(&path, serde_json::to_string_pretty(&altered).unwrap()).unwrap();
+        match cache.get(&entry.key).unwrap() {
+            Lookup::Garbled(message) => assert!(message.contains("does not match its digest"), "{message}"),
+            _ => panic!("an altered entry was used"),
+        }
+        assert!(matches!(cache.get(&entry.key).unwrap(), Lookup::Miss));
+
+        // an entry without a digest fails the same way
+        let mut bare = entry.clone();
+        bare.digest.clear();
+        std::fs::write(&path, serde_json::to_string_pretty(&bare).unwrap()).unwrap();
+        assert!(matches!(cache.get(&entry.key).unwrap(), Lookup::Garbled(_)));
+        let _ = std::fs::remove_dir_all(&cache.folder);
+    }
+
+    #[test]
+    fn a_claim_is_held_until_dropped() {
+        let cache = scratch("claim");
+        let key = components("deck").key();
+        let first = match cache.claim(&key).unwrap() {
+            Claimed::Mine(claim) => claim,
+            Claimed::Busy(_) => panic!("a fresh key was busy"),
+        };
+        assert!(matches!(cache.claim(&key).unwrap(), Claimed::Busy(pid) if pid == std::process::id()));
+        drop(first);
+        assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
+
+        // a lock of a process that has ended is taken over
+        let lock = cache.folder.join(&key[..2]).join(format!("{key}.lock"));
+        std::fs::write(&lock, "4194305").unwrap();
+        assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
+        std::fs::write(&lock, "not a pid").unwrap();
+        assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
+        let _ = std::fs::remove_dir_all(&cache.folder);
     }
 }

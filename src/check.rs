@@ -93,17 +93,6 @@ pub fn largest(values: &[f64]) -> Result<f64> {
     values.iter().copied().fold(None, |best: Option<f64>, v| Some(best.map_or(v, |b| b.max(v)))).ok_or_else(|| anyhow!("no state was measured"))
 }
 
-#[derive(Deserialize)]
-struct Manifest {
-    kit: String,
-    corner: String,
-    temperature: f64,
-    netlist: String,
-    reltol: f64,
-    method: String,
-    cells: Vec<String>,
-}
-
 /// Index of the description of a written constraint arc.
 fn description_arc(cell: &CellDescription, arc: &ShippedArc) -> Result<usize> {
     cell.constraints
@@ -152,10 +141,7 @@ pub struct CheckOptions {
 }
 
 pub fn check(options: &CheckOptions) -> Result<bool> {
-    let manifest: Manifest = serde_json::from_str(
-        &std::fs::read_to_string(options.run.join("manifest.json")).with_context(|| format!("run {}", options.run.display()))?,
-    )
-    .context("manifest.json is garbled")?;
+    let manifest = crate::manifest::Manifest::verify(&options.run)?;
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
     let kit = Kit::load(&options.project.join("kits"), &manifest.kit, &manifest.corner, pdk_root.as_deref())?;
     let cells = load_cells(&options.project.join("cells"), &manifest.cells)?;
@@ -171,6 +157,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         work: options.run.join("work"),
         tally: Mutex::new(Tally::default()),
         slots: crate::pool::Slots::new(options.jobs),
+        progress: crate::pool::Progress::new(),
     };
     let session = Session::new(&pool, 0);
     let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();

@@ -25,7 +25,7 @@ enum Command {
         /// comma-separated cell names
         #[arg(long, value_delimiter = ',', required = true)]
         cells: Vec<String>,
-        #[arg(long, default_value_t = 2)]
+        #[arg(long, default_value_t = 2, value_parser = jobs)]
         jobs: usize,
         /// run folder name under runs/ (default: CORNER_TEMP)
         #[arg(long)]
@@ -53,7 +53,7 @@ enum Command {
     Check {
         /// run folder, such as runs/ci
         run: PathBuf,
-        #[arg(long, default_value_t = 2)]
+        #[arg(long, default_value_t = 2, value_parser = jobs)]
         jobs: usize,
         /// stop at the first miss, sharpest slews first
         #[arg(long)]
@@ -62,9 +62,30 @@ enum Command {
 }
 
 fn main() {
+    codrift::interrupt::install();
     if let Err(error) = real_main() {
+        // a signal ends the command with 128 plus its number, as a shell would
+        if let Some(signum) = codrift::interrupt::received() {
+            eprintln!("codrift: {}", codrift::interrupt::stopped_message(signum));
+            let first = format!("{error:#}");
+            eprintln!("codrift: {}", first.lines().next().unwrap_or_default());
+            std::process::exit(128 + signum);
+        }
         eprintln!("codrift: error: {error:#}");
         std::process::exit(1);
+    }
+    if let Some(signum) = codrift::interrupt::received() {
+        eprintln!("codrift: {}", codrift::interrupt::stopped_message(signum));
+        std::process::exit(128 + signum);
+    }
+}
+
+/// At least one ngspice process.
+fn jobs(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("must be at least 1".into()),
+        Ok(count) => Ok(count),
+        Err(error) => Err(error.to_string()),
     }
 }
 

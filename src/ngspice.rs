@@ -3,6 +3,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::os::unix::process::CommandExt;
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
@@ -83,9 +84,11 @@ impl Environment {
         std::fs::write(folder.join(".spiceinit"), &self.spiceinit)?;
         let log_file = std::fs::File::create(&log_path)?;
 
-        // start in a clean environment of its own
+        // start in a clean environment and a process group of its own, so a
+        // Ctrl-C at the terminal reaches codrift, which then ends the run
         let start = Instant::now();
         let mut child = Command::new(&self.executable)
+            .process_group(0)
             .arg("-b")
             .arg("deck.sp")
             .current_dir(folder)
@@ -103,6 +106,11 @@ impl Environment {
         let status = loop {
             if let Some(status) = child.try_wait()? {
                 break status;
+            }
+            if let Some(signum) = crate::interrupt::received() {
+                let _ = child.kill();
+                let _ = child.wait();
+                bail!("{}: ended on {}", deck_path.display(), crate::interrupt::name(signum));
             }
             if start.elapsed() > self.watchdog {
                 let _ = child.kill();

@@ -1,13 +1,15 @@
 // Job pool
 
-use crate::cache::{Cache, Components, Entry, Lookup};
+use crate::cache::{Cache, Claimed, Components, Entry, Lookup};
 use crate::ngspice::Environment;
 use anyhow::{anyhow, Result};
 use std::collections::BTreeMap;
 use std::io::{IsTerminal, Write};
 use std::path::PathBuf;
+use std::collections::VecDeque;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::{Arc, Mutex};
+use std::sync::Mutex;
+use std::time::{Duration, Instant};
 
 #[derive(Clone, Debug)]
 pub struct Job {
@@ -45,6 +47,7 @@ pub struct Pool {
     pub work: PathBuf,
     pub tally: Mutex<Tally>,
     pub slots: Slots,
+    pub progress: Progress,
 }
 
 /// Worker folders. Several stages may run batches at once, and each ngspice
@@ -77,82 +80,223 @@ impl Slots {
     }
 }
 
+/// One progress bar for the whole run, with stage lines printed above it.
+pub struct Progress {
+    started: Instant,
+    known: AtomicUsize,
+    done: AtomicUsize,
+    terminal: bool,
+    printing: Mutex<()>,
+}
+
+impl Default for Progress {
+    fn default() -> Self {
+        Progress::new()
+    }
+}
+
+impl Progress {
+    pub fn new() -> Progress {
+        Progress { started: Instant::now(), known: AtomicUsize::new(0), done: AtomicUsize::new(0), terminal: std::io::stderr().is_terminal(), printing: Mutex::new(()) }
+    }
+
+    /// Print a line above the bar.
+    pub fn line(&self, text: &str) {
+        let _guard = self.printing.lock().unwrap();
+        if self.terminal {
+            eprint!("\r\x1b[K{text}\n");
+            if self.known.load(Ordering::SeqCst) > 0 {
+                eprint!("{}", self.bar());
+            }
+            let _ = std::io::stderr().flush();
+        } else {
+            eprintln!("{text}");
+        }
+    }
+
+    fn add(&self, decks: usize) {
+        self.known.fetch_add(decks, Ordering::SeqCst);
+    }
+
+    fn tick(&self) {
+        let done = self.done.fetch_add(1, Ordering::SeqCst) + 1;
+        let _guard = self.printing.lock().unwrap();
+        if self.terminal {
+            eprint!("\r\x1b[K{}", self.bar());
+            let _ = std::io::stderr().flush();
+        } else if done % 20 == 0 || done == self.known.load(Ordering::SeqCst) {
+            eprintln!("{}", self.bar());
+        }
+    }
+
+    /// End the bar's line on a terminal.
+    pub fn finish(&self) {
+        let _guard = self.printing.lock().unwrap();
+        if self.terminal && self.known.load(Ordering::SeqCst) > 0 {
+            eprintln!();
+        }
+    }
+
+    pub fn bar(&self) -> String {
+        let known = self.known.load(Ordering::SeqCst);
+        let done = self.done.load(Ordering::SeqCst).min(known);
+        bar_text(done, known, self.started.elapsed().as_secs_f64())
+    }
+}
+
+/// Decks done against decks known so far, elapsed time, and the time the
+/// known decks still need at the average pace so far.
+pub fn bar_text(done: usize, known: usize, elapsed: f64) -> String {
+    let width = 30;
+    let filled = (done * width).checked_div(known).unwrap_or(0);
+    let estimate = if done == 0 { "no estimate yet".to_string() } else { format!("about {} left for the decks known", clock(elapsed / done as f64 * (known - done) as f64)) };
+    format!("[{}{}] {done}/{known} decks simulated, {} elapsed, {estimate}", "#".repeat(filled), " ".repeat(width - filled), clock(elapsed))
+}
+
+fn decks(count: usize) -> String {
+    if count == 1 {
+        "1 deck".to_string()
+    } else {
+        format!("{count} decks")
+    }
+}
+
+fn clock(seconds: f64) -> String {
+    let whole = seconds.round() as u64;
+    if whole >= 3600 {
+        format!("{}h{:02}m", whole / 3600, whole / 60 % 60)
+    } else {
+        format!("{}m{:02}s", whole / 60, whole % 60)
+    }
+}
+
 impl Pool {
     pub fn components(&self, deck: &str) -> Components {
         Components::new(deck, &self.models, &self.environment.spiceinit, &self.ngspice)
     }
 
+    /// A cached result that holds every figure the job needs.
+    fn lookup(&self, key: &str, job: &Job) -> Result<Option<Done>> {
+        match self.cache.get(key)? {
+            Lookup::Hit(entry) => {
+                if job.required.iter().all(|name| entry.figures.contains_key(name)) {
+                    return Ok(Some(Done { key: key.to_string(), figures: entry.figures, cached: true, seconds: entry.seconds }));
+                }
+                Ok(None)
+            }
+            Lookup::Garbled(message) => {
+                self.progress.line(&format!("warning: {message}"));
+                Ok(None)
+            }
+            Lookup::Miss => Ok(None),
+        }
+    }
+
+    /// Simulate one job in a free worker folder and store its result.
+    fn simulate(&self, key: &str, components: Components, job: &Job) -> Result<Done> {
+        let slot = self.slots.take();
+        let folder = self.work.join(format!("worker{slot}"));
+        let outcome = self.environment.run(&folder, &job.deck, &job.required).map_err(|error| {
+            // keep the failed deck and log, since the worker folder is reused
+            let kept = self.work.join("failed").join(&key[..16]);
+            let _ = std::fs::create_dir_all(&kept);
+            let _ = std::fs::copy(folder.join("deck.sp"), kept.join("deck.sp"));
+            let _ = std::fs::copy(folder.join("deck.log"), kept.join("deck.log"));
+            anyhow!("{} (kept in {}): {error:#}", job.label, kept.display())
+        });
+        self.slots.give(slot);
+        let outcome = outcome?;
+        let entry = Entry::new(key.to_string(), components, outcome.figures.clone(), outcome.seconds);
+        self.cache.put(&entry)?;
+        crate::interrupt::stored();
+        Ok(Done { key: key.to_string(), figures: outcome.figures, cached: false, seconds: outcome.seconds })
+    }
+
     /// Run every job, from the cache where its key is known. The result list keeps the job order.
+    /// A key that another process is simulating is waited for and then read from the cache.
     pub fn run(&self, stage: &str, jobs: Vec<Job>) -> Vec<Result<Done>> {
         let total = jobs.len();
+        if let Some(signum) = crate::interrupt::received() {
+            return jobs.iter().map(|_| Err(anyhow!("{stage}: not started after {}", crate::interrupt::name(signum)))).collect();
+        }
         let mut results: Vec<Option<Result<Done>>> = (0..total).map(|_| None).collect();
-        let mut pending = Vec::new();
+        let mut pending = VecDeque::new();
 
         // look up the cache first
         for (index, job) in jobs.iter().enumerate() {
             let components = self.components(&job.deck);
             let key = components.key();
-            match self.cache.get(&key) {
-                Ok(Lookup::Hit(entry)) => {
-                    let missing: Vec<&String> = job.required.iter().filter(|n| !entry.figures.contains_key(*n)).collect();
-                    if missing.is_empty() {
-                        results[index] = Some(Ok(Done { key, figures: entry.figures, cached: true, seconds: entry.seconds }));
-                        continue;
-                    }
-                    pending.push((index, key, components));
-                }
-                Ok(Lookup::Garbled(message)) => {
-                    eprintln!("warning: {message}");
-                    pending.push((index, key, components));
-                }
-                Ok(Lookup::Miss) => pending.push((index, key, components)),
+            match self.lookup(&key, job) {
+                Ok(Some(done)) => results[index] = Some(Ok(done)),
+                Ok(None) => pending.push_back((index, key, components)),
                 Err(error) => results[index] = Some(Err(error)),
             }
         }
         let hits = results.iter().filter(|r| r.is_some()).count();
-        let cached_seconds: f64 = results.iter().flatten().filter_map(|r| r.as_ref().ok()).map(|done| done.seconds).sum();
+        let hit_seconds: f64 = results.iter().flatten().filter_map(|r| r.as_ref().ok()).map(|done| done.seconds).sum();
+        let to_run = pending.len();
+        if to_run > 0 {
+            self.progress.line(&format!("{stage}: {}, {hits} from the cache, {to_run} to simulate", decks(total)));
+        } else {
+            self.progress.line(&format!("{stage}: {}, all from the cache", decks(total)));
+        }
+        self.progress.add(to_run);
 
         // simulate the rest
-        let queue = Arc::new(Mutex::new(pending.into_iter().collect::<std::collections::VecDeque<_>>()));
-        let finished = AtomicUsize::new(0);
-        let to_run = queue.lock().unwrap().len();
+        let queue = Mutex::new(pending);
         let shared: Mutex<Vec<(usize, Result<Done>)>> = Mutex::new(Vec::new());
-        let terminal = std::io::stderr().is_terminal();
-        if to_run > 0 {
-            eprintln!("{stage}: {total} decks, {hits} from the cache, {to_run} to simulate on {} workers", self.workers);
-        } else {
-            eprintln!("{stage}: {total} decks, all from the cache");
-        }
         std::thread::scope(|scope| {
             for _ in 0..self.workers.max(1).min(to_run) {
-                let queue = Arc::clone(&queue);
-                let shared = &shared;
-                let finished = &finished;
-                let jobs = &jobs;
+                let (queue, shared, jobs) = (&queue, &shared, &jobs);
                 scope.spawn(move || {
+                    let mut busy_in_a_row = 0;
                     loop {
                         let next = queue.lock().unwrap().pop_front();
                         let Some((index, key, components)) = next else { break };
                         let job = &jobs[index];
-                        let slot = self.slots.take();
-                        let folder = self.work.join(format!("worker{slot}"));
-                        let outcome = self.environment.run(&folder, &job.deck, &job.required).map_err(|error| {
-                            // keep the failed deck and log, since the worker folder is reused
-                            let kept = self.work.join("failed").join(&key[..16]);
-                            let _ = std::fs::create_dir_all(&kept);
-                            let _ = std::fs::copy(folder.join("deck.sp"), kept.join("deck.sp"));
-                            let _ = std::fs::copy(folder.join("deck.log"), kept.join("deck.log"));
-                            anyhow!("{} (kept in {}): {error:#}", job.label, kept.display())
-                        });
-                        self.slots.give(slot);
-                        let result = outcome.and_then(|outcome| {
-                            let entry = Entry { key: key.clone(), components, figures: outcome.figures.clone(), seconds: outcome.seconds };
-                            self.cache.put(&entry)?;
-                            Ok(Done { key, figures: outcome.figures, cached: false, seconds: outcome.seconds })
-                        });
+
+                        // stop taking decks after a signal
+                        if let Some(signum) = crate::interrupt::received() {
+                            shared.lock().unwrap().push((index, Err(anyhow!("{}: not started after {}", job.label, crate::interrupt::name(signum)))));
+                            continue;
+                        }
+
+                        // wait for a key that another process holds
+                        let claim = match self.cache.claim(&key) {
+                            Ok(Claimed::Mine(claim)) => claim,
+                            Ok(Claimed::Busy(_)) => {
+                                let mut queue = queue.lock().unwrap();
+                                queue.push_back((index, key, components));
+                                busy_in_a_row += 1;
+                                let every_one_busy = busy_in_a_row > queue.len();
+                                drop(queue);
+                                if every_one_busy {
+                                    std::thread::sleep(Duration::from_millis(200));
+                                    busy_in_a_row = 0;
+                                }
+                                continue;
+                            }
+                            Err(error) => {
+                                shared.lock().unwrap().push((index, Err(error)));
+                                continue;
+                            }
+                        };
+                        busy_in_a_row = 0;
+
+                        // read what another process finished, else simulate
+                        let result = match self.lookup(&key, job) {
+                            Ok(Some(done)) => Ok(done),
+                            Ok(None) => self.simulate(&key, components, job),
+                            Err(error) => Err(error),
+                        };
+                        drop(claim);
                         {
                             let mut tally = self.tally.lock().unwrap();
                             match &result {
+                                Ok(done) if done.cached => {
+                                    tally.cached += 1;
+                                    tally.cached_seconds += done.seconds;
+                                }
                                 Ok(done) => {
                                     tally.simulated += 1;
                                     tally.ngspice_seconds += done.seconds;
@@ -161,33 +305,33 @@ impl Pool {
                             }
                         }
                         shared.lock().unwrap().push((index, result));
-                        let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                        progress(stage, count, to_run, terminal);
+                        self.progress.tick();
                     }
                 });
             }
         });
-        if terminal && to_run > 0 {
-            eprintln!();
-        }
         for (index, result) in shared.into_inner().unwrap() {
             results[index] = Some(result);
         }
         let mut tally = self.tally.lock().unwrap();
         tally.decks += total;
         tally.cached += hits;
-        tally.cached_seconds += cached_seconds;
+        tally.cached_seconds += hit_seconds;
         results.into_iter().map(|r| r.unwrap_or_else(|| Err(anyhow!("job was never run")))).collect()
     }
 }
 
-fn progress(stage: &str, count: usize, total: usize, terminal: bool) {
-    if terminal {
-        let width = 30;
-        let filled = count * width / total.max(1);
-        eprint!("\r{stage} [{}{}] {count}/{total}", "#".repeat(filled), " ".repeat(width - filled));
-        let _ = std::io::stderr().flush();
-    } else if count % 10 == 0 || count == total {
-        eprintln!("{stage}: {count}/{total} decks simulated");
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bar_estimates_from_the_pace_so_far() {
+        let text = bar_text(20, 80, 60.0);
+        assert!(text.starts_with("[#######                       ] 20/80 decks simulated"), "{text}");
+        assert!(text.contains("1m00s elapsed") && text.contains("about 3m00s left"), "{text}");
+        assert!(bar_text(0, 12, 5.0).contains("no estimate yet"));
+        assert!(bar_text(0, 0, 0.0).contains("0/0"));
+        assert!(bar_text(3, 3, 7300.0).contains("2h01m elapsed, about 0m00s left"));
     }
 }

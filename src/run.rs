@@ -8,10 +8,10 @@ use crate::kit::Kit;
 use crate::liberty::{self, ShippedCell};
 use crate::measure::{capacitance, constraint, delay, Bench, Conditions, Session};
 use crate::ngspice::Environment;
-use crate::pool::{Pool, Tally};
+use crate::manifest::Manifest;
+use crate::pool::{Pool, Progress, Tally};
 use crate::results::{left_out, CellResult};
 use anyhow::{anyhow, bail, Context, Result};
-use serde::Serialize;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::sync::Mutex;
@@ -76,24 +76,6 @@ fn grids(cell: &CellDescription, shipped: &ShippedCell, earlier: Option<&CellRes
     Ok((delays, constraints))
 }
 
-#[derive(Serialize)]
-struct Manifest<'a> {
-    command: &'a str,
-    codrift: &'a str,
-    ngspice: &'a str,
-    kit: &'a str,
-    kit_version: String,
-    corner: &'a str,
-    temperature: f64,
-    vdd: f64,
-    netlist: String,
-    reltol: f64,
-    method: &'a str,
-    grid_from: Option<String>,
-    model_files: &'a BTreeMap<String, String>,
-    cells: &'a [String],
-}
-
 pub struct Summary {
     pub tally: Tally,
     pub wall_seconds: f64,
@@ -146,10 +128,14 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     let models = kit.model_closure(&kit.corner.section)?;
     let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(900))?;
 
-    // run folder
+    // write into NAME.incomplete until every file is in place
     let folder = options.project.join("runs").join(&options.name);
+    let building = crate::manifest::incomplete_folder(&folder)?;
+    if building.exists() {
+        std::fs::remove_dir_all(&building).with_context(|| format!("removing the unfinished run {}", building.display()))?;
+    }
     for sub in ["results", "liberty", "work"] {
-        std::fs::create_dir_all(folder.join(sub)).with_context(|| format!("run folder {}", folder.display()))?;
+        std::fs::create_dir_all(building.join(sub)).with_context(|| format!("run folder {}", building.display()))?;
     }
     let pool = Pool {
         environment,
@@ -157,27 +143,38 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         models: models.clone(),
         ngspice: ngspice.clone(),
         workers: options.jobs.max(1),
-        work: folder.join("work"),
+        work: building.join("work"),
         tally: Mutex::new(Tally::default()),
         slots: crate::pool::Slots::new(options.jobs),
+        progress: Progress::new(),
     };
-    let manifest = Manifest {
-        command: &options.command_line,
-        codrift: env!("CARGO_PKG_VERSION"),
-        ngspice: &ngspice,
-        kit: &kit.name,
+    let mut manifest = Manifest {
+        command: options.command_line.clone(),
+        codrift: env!("CARGO_PKG_VERSION").to_string(),
+        ngspice: ngspice.clone(),
+        kit: kit.name.clone(),
         kit_version: std::fs::read_to_string(kit.pdk_root.join(&kit.pdk_env).join("versions.txt")).unwrap_or_default(),
-        corner: &options.corner,
+        corner: options.corner.clone(),
         temperature: options.temp,
         vdd: kit.corner.vdd,
         netlist: netlist.display().to_string(),
         reltol: options.reltol,
-        method: &options.method,
+        method: options.method.clone(),
         grid_from: options.grid_from.as_ref().map(|f| f.display().to_string()),
-        model_files: &models,
-        cells: &options.cells,
+        model_files: models.clone(),
+        cells: options.cells.clone(),
+        complete: false,
+        files: BTreeMap::new(),
     };
-    std::fs::write(folder.join("manifest.json"), serde_json::to_string_pretty(&manifest)?)?;
+    std::fs::write(building.join("manifest.json"), serde_json::to_string_pretty(&manifest)?)?;
+    pool.progress.line(&format!(
+        "codrift: {} at {} and {} °C into {}, {} ngspice processes at once",
+        options.cells.join(", "),
+        options.corner,
+        options.temp,
+        building.display(),
+        pool.workers
+    ));
 
     // every cell at once, sharing the pool's worker slots
     let refine_passes = if options.refine && options.grid_from.is_none() { options.refine_passes } else { 0 };
@@ -198,13 +195,17 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
             .collect();
         handles.into_iter().map(|handle| handle.join().unwrap()).collect()
     });
+    pool.progress.finish();
+    if crate::interrupt::received().is_some() {
+        bail!("the unfinished run is left in {}", building.display());
+    }
     let mut results = Vec::new();
     for outcome in outcomes {
         match outcome {
             Ok(result) => results.push(result),
             Err(error) => {
                 let list = session.failures.lock().unwrap().clone();
-                bail!("{error:#}\n{}", list.join("\n"));
+                bail!("{error:#}\n{}\nthe unfinished run is left in {}", list.join("\n"), building.display());
             }
         }
     }
@@ -213,11 +214,11 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     let leave_out = left_out(&options.project)?;
     let mut written = Vec::new();
     for ((cell, kit_cell), result) in cells.iter().zip(&shipped).zip(results) {
-        std::fs::write(folder.join("results").join(format!("{}.json", cell.cell)), serde_json::to_string_pretty(&result)?)?;
+        std::fs::write(building.join("results").join(format!("{}.json", cell.cell)), serde_json::to_string_pretty(&result)?)?;
         let comment = format!("Generated by codrift {} with: {}", env!("CARGO_PKG_VERSION"), options.command_line);
         let library = liberty::build::build_library(&result, cell, &header, kit.area(&cell.cell)?, &comment, &leave_out)?;
         let text = liberty::write::format_library(&library)?;
-        let path = folder.join("liberty").join(format!("{}__{}.lib", cell.cell, options.corner));
+        let path = building.join("liberty").join(format!("{}__{}.lib", cell.cell, options.corner));
         std::fs::write(&path, text)?;
         written.push((result, kit_cell.clone()));
         eprintln!("{}: wrote {}", cell.cell, path.display());
@@ -226,7 +227,7 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     // refinement log and report
     let notes = session.notes.lock().unwrap().join("\n");
     std::fs::write(
-        folder.join("refinement.md"),
+        building.join("refinement.md"),
         format!("# Grid refinement of run {}\n\nEach midpoint is kept where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger.\n{notes}\n", options.name),
     )?;
     let tally = pool.tally.lock().unwrap().clone();
@@ -240,6 +241,11 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         method: &options.method,
         jobs: options.jobs,
     };
-    crate::report::write(&folder, &about, &written, &tally, wall_seconds, &leave_out)?;
+    crate::report::write(&building, &about, &written, &tally, wall_seconds, &leave_out)?;
+
+    // seal the run and move it into place
+    manifest.seal(&building)?;
+    crate::manifest::move_into_place(&building, &folder)?;
+    eprintln!("codrift: run complete in {}", folder.display());
     Ok(Summary { tally, wall_seconds, folder })
 }

@@ -16,9 +16,10 @@ type Lib = Library<DefaultCtx>;
 
 /// Reads the library header and the named cells from Liberty text.
 pub fn read_library(text: &str, cells: &[&str]) -> Result<(Header, Vec<ShippedCell>)> {
+    // scan first, because its errors name the line
+    let outline = Outline::scan(text, cells).map_err(|error| anyhow!("Liberty does not parse: {error}"))?;
     let library =
         Lib::parse_lib(text, None).map_err(|error| anyhow!("Liberty does not parse: {error}"))?;
-    let outline = Outline::scan(text, cells)?;
 
     let header = read_header(&library, &outline)?;
     let shipped = cells
@@ -450,6 +451,7 @@ struct Lexeme<'a> {
 struct Frame {
     kind: String,
     arguments: Vec<String>,
+    line: usize,
 }
 
 impl Outline {
@@ -570,6 +572,7 @@ impl Outline {
                         stack.push(Frame {
                             kind: name.to_string(),
                             arguments,
+                            line: lexeme.line,
                         });
                     } else if stack.len() == 1 {
                         outline.header_attributes.insert(name.to_string());
@@ -583,10 +586,12 @@ impl Outline {
             }
         }
 
-        if !stack.is_empty() {
+        if let Some(open) = stack.last() {
             bail!(
-                "Liberty text ends inside group {}",
-                stack[stack.len() - 1].kind
+                "Liberty text ends at line {} inside group {} opened at line {}",
+                text.lines().count(),
+                open.kind,
+                open.line
             );
         }
         Ok(outline)
@@ -867,6 +872,15 @@ mod tests {
         eprintln!("read garbled.lib");
         let error = read_library(&case("garbled.lib"), &[]).unwrap_err();
         assert!(error.to_string().contains("does not parse"), "{error}");
+    }
+
+    #[test]
+    fn truncated_text_names_its_line() {
+        eprintln!("read header_ok.lib cut after its first 12 lines");
+        let cut: String = case("header_ok.lib").lines().take(12).map(|line| format!("{line}\n")).collect();
+        let error = format!("{:#}", read_library(&cut, &[]).unwrap_err());
+        assert!(error.contains("does not parse") && error.contains("ends at line 12"), "{error}");
+        assert!(!error.contains("Many"), "{error}");
     }
 
     #[test]

@@ -20,9 +20,12 @@ awk '
 ' "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > "$netlist"
 grep -n "^XN0 GATE_B GATE" "$netlist" | head -n 3
 
-# characterise sg13g2_dlhq_1 again from it, on the grids of runs/ci; the
-# library of sg13g2_lgcp_1 stays as runs/ci wrote it
+# characterise sg13g2_dlhq_1 again from it, on the grids of runs/ci
 [ -x target/release/codrift ] || cargo build --release --locked
 [ -f runs/ci/results/sg13g2_dlhq_1.json ] || { echo "runs/ci holds no sg13g2_dlhq_1 results to take the grids from" >&2; exit 1; }
 target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_dlhq_1 \
-    --netlist "$netlist" --name ci --jobs "$jobs" --grid-from runs/ci
+    --netlist "$netlist" --name fault_dlhq --jobs "$jobs" --grid-from runs/ci
+
+# put its library where signoff reads the CI sample; sg13g2_lgcp_1 stays as runs/ci wrote it
+cp runs/fault_dlhq/liberty/sg13g2_dlhq_1__mos_tt.lib runs/ci/liberty/sg13g2_dlhq_1__mos_tt.lib
+echo "fault: runs/ci/liberty/sg13g2_dlhq_1__mos_tt.lib now holds the library of the longer XN0"

@@ -47,18 +47,25 @@ target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g
 | `--kit` | a kit description in kits/ | ihp-sg13g2 |
 | `--project` | the project folder holding kits/, cells/ and decks/ | . |
 
-A run writes the following files.
+A run writes into runs/NAME.incomplete and moves the folder to runs/NAME only when every file is in place, replacing an earlier run of that name. A run that fails or is stopped leaves runs/NAME.incomplete behind and never touches runs/NAME. The folder holds the following files.
 
 | file | contents |
 |---|---|
-| runs/NAME/manifest.json | command line, codrift and ngspice versions, kit version, corner, temperature, model file digests |
+| runs/NAME/manifest.json | command line, codrift and ngspice versions, kit version, corner, temperature, model file digests, and the SHA-256 of every file below |
 | runs/NAME/results/CELL.json | every arc and point with its value, the side state that set it, the deck key and the search's convergence data |
-| runs/NAME/liberty/CELL__CORNER.lib | the Liberty file |
+| runs/NAME/liberty/CELL__CORNER.lib | the Liberty file of one cell |
 | runs/NAME/report.md | grids, errors against the kit's tables, probe counts and effort |
+| runs/NAME/refinement.md | every midpoint that refinement tried, with its miss |
 
-The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. A cache entry that cannot be read is reported, moved to build/cache/garbled and simulated again.
+`codrift check` refuses a run folder whose manifest.json is missing, does not mark the run complete, or does not match the files, so tables are never checked under settings they were not made with.
 
-A cell without a description in cells/ is refused with its name, and so are an unknown corner and an unknown kit. Nothing is written in that case.
+The main job (sg13g2_lgcp_1 and sg13g2_dlhq_1) took MAINJOB on two cores from an empty cache (doc/results.md, Main job on two cores). From a full cache it takes seconds. While it runs, one progress line shows the decks simulated, the decks known so far, the elapsed time and an estimate for the known decks at the pace so far, and each stage prints a line above it. Refinement adds decks as it goes, so the estimate grows with it.
+
+The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. Each entry carries the SHA-256 of its own content, which is checked on every read. An entry that cannot be read or fails its digest is reported, moved to the cache's garbled folder and simulated again. Several runs may share one cache. A process takes a lock on a deck's key before it simulates the deck, and another process that needs the same deck waits and then reads the result, so each deck is simulated once. Entries are written under a name of the writer's own and renamed into place, so a reader never sees half an entry.
+
+Ctrl-C (SIGINT) or SIGTERM stops codrift. It ends its ngspice processes, says how many decks it simulated, and exits with 130 or 143. Every deck finished before the signal is in the cache, so the same command, run again, resumes from there.
+
+A cell without a description in cells/ is refused with its name, and so are an unknown corner, an unknown kit and `--jobs 0`. Nothing is written in that case.
 
 ## Measurement
 
