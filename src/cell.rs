@@ -1,6 +1,6 @@
 // Cell descriptions
 
-use crate::liberty::ShippedCell;
+use crate::liberty::{ShippedCell, DECISIONS};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -71,6 +71,8 @@ pub struct DelayArc {
     pub when: Option<String>,
     #[serde(default)]
     pub sdf_cond: Option<String>,
+    #[serde(default)]
+    pub sdf_edges: Option<String>,
     #[serde(rename = "state")]
     pub states: Vec<DelayState>,
 }
@@ -94,6 +96,8 @@ pub struct ConstraintArc {
     /// the clock returns with a second edge, as a clock gate's pulse must
     #[serde(default)]
     pub clock_back: bool,
+    #[serde(default)]
+    pub sdf_edges: Option<String>,
     #[serde(rename = "edge")]
     pub edges: Vec<ConstraintEdge>,
 }
@@ -200,6 +204,17 @@ impl CellDescription {
         }
         let is_input = |name: &str| self.pin(name).map(|pin| pin.direction == "input").unwrap_or(false);
         let is_output = |name: &str| self.pin(name).map(|pin| pin.direction == "output").unwrap_or(false);
+
+        // sdf_edges values
+        let sdf_edges = self.delays.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.sdf_edges));
+        let sdf_edges = sdf_edges.chain(self.constraints.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.sdf_edges)));
+        for (pin, related_pin, edges) in sdf_edges {
+            if let Some(edges) = edges {
+                if !matches!(edges.as_str(), "noedge" | "start_edge" | "end_edge" | "both_edges") {
+                    bail!("arc {pin} from {related_pin}: sdf_edges `{edges}`");
+                }
+            }
+        }
 
         // delay arcs
         for arc in &self.delays {
@@ -318,6 +333,49 @@ impl CellDescription {
                 bail!("{}: shipped pin {} is not described", self.cell, pin.name);
             }
         }
+
+        self.check_decisions(shipped)?;
+        self.check_sdf_edges(shipped)
+    }
+
+    /// Hold dont_use, dont_touch and cell_footprint against the shipped cell, which decides them.
+    fn check_decisions(&self, shipped: &ShippedCell) -> Result<()> {
+        for decision in DECISIONS {
+            let described = self.attributes.iter().find(|(key, _)| key == decision).map(|(_, value)| value.trim());
+            let kit = shipped.decisions.iter().find(|(key, _)| key == decision).map(|(_, value)| value.as_str());
+            if described != kit {
+                bail!(
+                    "{}: {decision} is {} in the description but {} in the shipped cell",
+                    self.cell,
+                    described.unwrap_or("absent"),
+                    kit.unwrap_or("absent")
+                );
+            }
+        }
+        Ok(())
+    }
+
+    /// Hold each described arc's sdf_edges against the shipped arc of the same pins and type.
+    fn check_sdf_edges(&self, shipped: &ShippedCell) -> Result<()> {
+        let delays = self.delays.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.timing_type, &arc.sdf_edges));
+        let constraints = self.constraints.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.timing_type, &arc.sdf_edges));
+        for (pin, related_pin, timing_type, described) in delays.chain(constraints) {
+            let kit = shipped
+                .arcs
+                .iter()
+                .find(|arc| &arc.pin == pin && &arc.related_pin == related_pin && &arc.timing_type == timing_type)
+                .map(|arc| &arc.sdf_edges);
+            if let Some(kit) = kit {
+                if kit != described {
+                    bail!(
+                        "{}: {pin} from {related_pin} ({timing_type}) has sdf_edges {} in the description but {} in the shipped cell",
+                        self.cell,
+                        described.as_deref().unwrap_or("absent"),
+                        kit.as_deref().unwrap_or("absent")
+                    );
+                }
+            }
+        }
         Ok(())
     }
 }
@@ -424,6 +482,96 @@ mod tests {
         cells[1].constraints[0].timing_type = "setup_rising".into();
         let error = cells[1].check_against(&shipped[1]).unwrap_err();
         assert!(error.to_string().contains("extra [D from GATE (setup_rising)]"), "{error}");
+    }
+
+    fn shipped_cells(names: &[&str]) -> Vec<ShippedCell> {
+        let kit_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit tests");
+        let liberty = Path::new(&kit_root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+        let text = std::fs::read_to_string(&liberty).unwrap();
+        crate::liberty::read::read_library(&text, names).unwrap().1
+    }
+
+    #[test]
+    fn every_description_keeps_the_shipped_decisions_and_sdf_edges() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut names: Vec<String> = std::fs::read_dir(root.join("cells"))
+            .unwrap()
+            .filter_map(|entry| entry.unwrap().file_name().to_str()?.strip_suffix(".toml").map(str::to_string))
+            .collect();
+        names.sort();
+        eprintln!("hold {} against the kit typical Liberty", names.join(", "));
+        let cells = load_cells(&root.join("cells"), &names).unwrap();
+        let shipped = shipped_cells(&names.iter().map(String::as_str).collect::<Vec<_>>());
+        for (cell, kit) in cells.iter().zip(&shipped) {
+            eprintln!("{}: {:?}", cell.cell, kit.decisions);
+            cell.check_decisions(kit).unwrap();
+            cell.check_sdf_edges(kit).unwrap();
+        }
+    }
+
+    #[test]
+    fn changed_decisions_are_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let shipped = shipped_cells(&["sg13g2_lgcp_1", "sg13g2_dlhq_1"]);
+
+        eprintln!("drop dont_use from sg13g2_lgcp_1");
+        let mut gate = cells[0].clone();
+        gate.attributes.retain(|(key, _)| key != "dont_use");
+        let error = gate.check_against(&shipped[0]).unwrap_err();
+        assert!(error.to_string().contains("dont_use is absent in the description but true"), "{error}");
+
+        eprintln!("give sg13g2_lgcp_1 another footprint");
+        let mut gate = cells[0].clone();
+        for (key, value) in gate.attributes.iter_mut() {
+            if key == "cell_footprint" {
+                *value = "\"lgcp2\"".into();
+            }
+        }
+        let error = gate.check_against(&shipped[0]).unwrap_err();
+        assert!(error.to_string().contains("cell_footprint is \"lgcp2\""), "{error}");
+
+        eprintln!("add dont_use and dont_touch to sg13g2_dlhq_1");
+        for decision in ["dont_use", "dont_touch"] {
+            let mut latch = cells[1].clone();
+            latch.attributes.push((decision.into(), "true".into()));
+            let error = latch.check_against(&shipped[1]).unwrap_err();
+            assert!(error.to_string().contains(&format!("{decision} is true in the description but absent")), "{error}");
+        }
+    }
+
+    #[test]
+    fn changed_sdf_edges_are_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let shipped = shipped_cells(&["sg13g2_lgcp_1", "sg13g2_dlhq_1"]);
+
+        eprintln!("drop sdf_edges from the setup arc of sg13g2_lgcp_1");
+        let mut gate = cells[0].clone();
+        gate.constraints[0].sdf_edges = None;
+        let error = gate.check_against(&shipped[0]).unwrap_err();
+        assert!(error.to_string().contains("GATE from CLK (setup_rising) has sdf_edges absent"), "{error}");
+
+        eprintln!("mark the GATE to Q arc of sg13g2_dlhq_1 with both edges");
+        let mut latch = cells[1].clone();
+        let arc = latch.delays.iter_mut().find(|arc| arc.related_pin == "GATE").unwrap();
+        arc.sdf_edges = Some("both_edges".into());
+        let error = latch.check_against(&shipped[1]).unwrap_err();
+        assert!(error.to_string().contains("but start_edge in the shipped cell"), "{error}");
+
+        eprintln!("mark the D to Q arc of sg13g2_dlhq_1, which the kit leaves unmarked");
+        let mut latch = cells[1].clone();
+        let arc = latch.delays.iter_mut().find(|arc| arc.related_pin == "D").unwrap();
+        arc.sdf_edges = Some("start_edge".into());
+        assert!(latch.check_against(&shipped[1]).is_err());
+
+        eprintln!("load a description with an unknown sdf_edges value");
+        let text = std::fs::read_to_string(root.join("cells/sg13g2_dlhq_1.toml")).unwrap();
+        let path = std::env::temp_dir().join(format!("codrift-sdf-edges-{}.toml", std::process::id()));
+        std::fs::write(&path, text.replace("sdf_edges = \"start_edge\"", "sdf_edges = \"every_edge\"")).unwrap();
+        let error = CellDescription::load(&path).unwrap_err();
+        std::fs::remove_file(&path).unwrap();
+        assert!(format!("{error:#}").contains("sdf_edges `every_edge`"), "{error:#}");
     }
 
     #[test]

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use codrift::liberty::read::read_library;
 use codrift::liberty::write::format_library;
 use codrift::liberty::{Cell, Group, Header, Library, PgPin, Pin, Table, Template, Timing};
 
@@ -122,9 +123,20 @@ fn constraint(related_pin: &str, timing_type: &str, base: f64, slope: f64) -> Ti
     Timing {
         related_pin: related_pin.to_string(),
         timing_type: timing_type.to_string(),
+        sdf_edges: text("both_edges"),
         tables: constraint_tables(base, slope),
         ..Default::default()
     }
+}
+
+/// The kit typical header, whose defaults and wire loads the written files carry.
+fn kit_header() -> Header {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK folder");
+    let path =
+        format!("{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let text =
+        fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {path}: {error}"));
+    read_library(&text, &[]).expect("kit header").0
 }
 
 fn clock_gate() -> Cell {
@@ -181,10 +193,11 @@ fn clock_gate() -> Cell {
     Cell {
         name: "sg13g2_lgcp_1".into(),
         area: 27.0,
-        attributes: vec![attribute(
-            "clock_gating_integrated_cell",
-            "\"latch_posedge\"",
-        )],
+        attributes: vec![
+            attribute("cell_footprint", "\"lgcp\""),
+            attribute("clock_gating_integrated_cell", "\"latch_posedge\""),
+            attribute("dont_use", "true"),
+        ],
         pg_pins: supplies(),
         pins: vec![clock, enable, gated, internal],
         groups: vec![statetable],
@@ -222,6 +235,7 @@ fn latch() -> Cell {
                 related_pin: "GATE".into(),
                 timing_type: "rising_edge".into(),
                 timing_sense: text("non_unate"),
+                sdf_edges: text("start_edge"),
                 tables: delay_tables(0.11),
                 ..Default::default()
             },
@@ -239,7 +253,7 @@ fn latch() -> Cell {
     Cell {
         name: "sg13g2_dlhq_1".into(),
         area: 30.0,
-        attributes: Vec::new(),
+        attributes: vec![attribute("cell_footprint", "\"dlhq\"")],
         pg_pins: supplies(),
         pins: vec![output, data, enable],
         groups: vec![state],
@@ -288,6 +302,7 @@ fn library() -> Library {
                     &SLEW_4,
                 ),
             ],
+            ..kit_header()
         },
         voltage: 1.2,
         temperature: 25.0,
@@ -354,6 +369,12 @@ fn clock_gate_and_latch_forms() {
         "clock_gate_enable_pin : true;",
         "latch (IQ, IQN) {\n      data_in : \"D\";\n      enable : \"GATE\";",
         "function : \"IQ\";",
+        "dont_use : true;",
+        "cell_footprint : \"dlhq\";",
+        "sdf_edges : both_edges;",
+        "sdf_edges : start_edge;",
+        "default_max_fanout : 8;",
+        "wire_load_selection (\"4_metls_routing\") {",
     ] {
         assert!(text.contains(expected), "missing {expected:?}");
     }

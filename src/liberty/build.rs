@@ -105,12 +105,20 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
                 pin.max_transition = None;
             }
             let described_delay = cell.delays.iter().find(|d| d.pin == arc.pin && d.related_pin == arc.related_pin && d.timing_type == arc.timing_type);
+            let described_constraint =
+                cell.constraints.iter().find(|c| c.pin == arc.pin && c.related_pin == arc.related_pin && c.timing_type == arc.timing_type);
+            let sdf_edges = match (described_delay, described_constraint) {
+                (Some(delay), _) => delay.sdf_edges.clone(),
+                (None, Some(constraint)) => constraint.sdf_edges.clone(),
+                (None, None) => None,
+            };
             pin.timings.push(liberty::Timing {
                 related_pin: arc.related_pin.clone(),
                 timing_type: arc.timing_type.clone(),
                 timing_sense: arc.timing_sense.clone(),
                 when: described_delay.and_then(|d| d.when.clone()),
                 sdf_cond: described_delay.and_then(|d| d.sdf_cond.clone()),
+                sdf_edges,
                 tables,
             });
         }
@@ -142,3 +150,115 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
     })
 }
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::load_cells;
+    use crate::results::{ConstraintRecord, DelayRecord, PinResult};
+    use std::path::Path;
+
+    const SLEWS: [f64; 2] = [0.02, 0.5];
+    const LOADS: [f64; 3] = [0.001, 0.02, 0.1];
+
+    fn delay_arc(index_1: &[f64], index_2: &[f64]) -> ArcResult {
+        let mut delays = Vec::new();
+        for &slew in index_1 {
+            for &load in index_2 {
+                let delay = 0.05 + 0.2 * slew + 2.0 * load;
+                delays.push(DelayRecord {
+                    slew,
+                    load,
+                    cell_rise: delay,
+                    cell_fall: delay * 0.9,
+                    rise_transition: delay * 0.5,
+                    fall_transition: delay * 0.4,
+                    rise_state: "made up".into(),
+                    fall_state: "made up".into(),
+                    keys: Vec::new(),
+                });
+            }
+        }
+        ArcResult {
+            pin: "Y".into(),
+            related_pin: "A".into(),
+            timing_type: "combinational".into(),
+            timing_sense: Some("positive_unate".into()),
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            kit_index_1: index_1.to_vec(),
+            kit_index_2: index_2.to_vec(),
+            delays,
+            constraints: Vec::new(),
+        }
+    }
+
+    /// A result with made-up values on small grids for every described arc of the cell.
+    fn made_up_result(cell: &CellDescription) -> CellResult {
+        let mut arcs = Vec::new();
+        for described in &cell.delays {
+            let mut arc = delay_arc(&SLEWS, &LOADS);
+            arc.pin = described.pin.clone();
+            arc.related_pin = described.related_pin.clone();
+            arc.timing_type = described.timing_type.clone();
+            arc.timing_sense = Some(described.timing_sense.clone());
+            arcs.push(arc);
+        }
+        for described in &cell.constraints {
+            let mut constraints = Vec::new();
+            for &data_slew in &SLEWS {
+                for &clock_slew in &SLEWS {
+                    constraints.push(ConstraintRecord {
+                        data_slew,
+                        clock_slew,
+                        rise: 0.03 + 0.1 * data_slew - 0.05 * clock_slew,
+                        fall: 0.04 + 0.1 * data_slew - 0.05 * clock_slew,
+                        rise_state: "made up".into(),
+                        fall_state: "made up".into(),
+                        searches: Vec::new(),
+                    });
+                }
+            }
+            arcs.push(ArcResult {
+                pin: described.pin.clone(),
+                related_pin: described.related_pin.clone(),
+                timing_type: described.timing_type.clone(),
+                timing_sense: None,
+                index_1: SLEWS.to_vec(),
+                index_2: SLEWS.to_vec(),
+                kit_index_1: SLEWS.to_vec(),
+                kit_index_2: SLEWS.to_vec(),
+                delays: Vec::new(),
+                constraints,
+            });
+        }
+        let capacitance = cell
+            .inputs()
+            .map(|pin| PinResult { pin: pin.name.clone(), rise: 0.002, fall: 0.0021, key: String::new() })
+            .collect();
+        CellResult { cell: cell.cell.clone(), corner: "mos_tt".into(), temp: 27.0, vdd: 1.2, capacitance, arcs }
+    }
+
+    #[test]
+    fn descriptions_set_decisions_and_sdf_edges() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let header = Header::default();
+
+        eprintln!("build sg13g2_lgcp_1 from made-up results");
+        let gate = build_library(&made_up_result(&cells[0]), &cells[0], &header, 27.0, "unit test", &[]).unwrap();
+        let attributes = &gate.cells[0].attributes;
+        assert!(attributes.contains(&("dont_use".to_string(), "true".to_string())), "{attributes:?}");
+        assert!(attributes.contains(&("cell_footprint".to_string(), "\"lgcp\"".to_string())), "{attributes:?}");
+        let enable = gate.cells[0].pins.iter().find(|pin| pin.name == "GATE").unwrap();
+        assert_eq!(enable.timings.len(), 2);
+        assert!(enable.timings.iter().all(|timing| timing.sdf_edges.as_deref() == Some("both_edges")));
+
+        eprintln!("build sg13g2_dlhq_1 from made-up results");
+        let latch = build_library(&made_up_result(&cells[1]), &cells[1], &header, 30.8, "unit test", &[]).unwrap();
+        assert!(!latch.cells[0].attributes.iter().any(|(key, _)| key == "dont_use"));
+        let output = latch.cells[0].pins.iter().find(|pin| pin.name == "Q").unwrap();
+        let edges = |related: &str| output.timings.iter().find(|timing| timing.related_pin == related).unwrap().sdf_edges.clone();
+        assert_eq!(edges("GATE").as_deref(), Some("start_edge"));
+        assert_eq!(edges("D"), None);
+    }
+}

@@ -7,6 +7,9 @@ pub mod write;
 
 use serde::{Deserialize, Serialize};
 
+/// Cell attributes that are the library's choice rather than a measurement, kept as the kit has them.
+pub const DECISIONS: [&str; 3] = ["dont_use", "dont_touch", "cell_footprint"];
+
 /// Library-level values taken from the shipped Liberty header.
 #[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
 pub struct Header {
@@ -32,7 +35,43 @@ pub struct Header {
     pub nom_voltage: f64,
     pub default_max_transition: Option<f64>,
     pub default_max_capacitance: Option<f64>,
+    pub default_max_fanout: Option<f64>,
+    pub default_fanout_load: Option<f64>,
+    pub default_input_pin_cap: Option<f64>,
+    pub default_output_pin_cap: Option<f64>,
+    pub default_inout_pin_cap: Option<f64>,
+    pub default_cell_leakage_power: Option<f64>,
+    pub default_leakage_power_density: Option<f64>,
+    pub in_place_swap_mode: Option<String>,
+    pub default_wire_load_area: Option<f64>,
+    pub default_wire_load_capacitance: Option<f64>,
+    pub default_wire_load_resistance: Option<f64>,
+    pub default_wire_load_mode: Option<String>,
+    pub default_wire_load: Option<String>,
+    pub default_wire_load_selection: Option<String>,
+    pub wire_loads: Vec<WireLoad>,
+    pub wire_load_selections: Vec<WireLoadSelection>,
     pub templates: Vec<Template>,
+}
+
+/// One wire_load group.
+#[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
+pub struct WireLoad {
+    pub name: String,
+    pub area: f64,
+    pub capacitance: f64,
+    pub resistance: f64,
+    pub slope: f64,
+    /// (fanout, length) in file order
+    pub fanout_length: Vec<(u32, f64)>,
+}
+
+/// One wire_load_selection group.
+#[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
+pub struct WireLoadSelection {
+    pub name: String,
+    /// (least area, greatest area, wire_load name) in file order
+    pub from_area: Vec<(f64, f64, String)>,
 }
 
 /// One lu_table_template or power_lut_template group.
@@ -52,6 +91,9 @@ pub struct Template {
 pub struct ShippedCell {
     pub name: String,
     pub area: f64,
+    /// dont_use, dont_touch and cell_footprint where the cell states them, in the form a
+    /// description writes them, such as ("cell_footprint", "\"lgcp\"")
+    pub decisions: Vec<(String, String)>,
     pub pins: Vec<ShippedPin>,
     pub arcs: Vec<ShippedArc>,
 }
@@ -73,6 +115,7 @@ pub struct ShippedArc {
     pub timing_type: String,
     pub timing_sense: Option<String>,
     pub when: Option<String>,
+    pub sdf_edges: Option<String>,
     pub tables: Vec<Table>,
 }
 
@@ -147,6 +190,7 @@ pub struct Timing {
     pub timing_sense: Option<String>,
     pub when: Option<String>,
     pub sdf_cond: Option<String>,
+    pub sdf_edges: Option<String>,
     pub tables: Vec<Table>,
 }
 

@@ -10,7 +10,10 @@ use liberty_db::timing::TimingTableLookUp;
 use liberty_db::units::CapacitiveLoadUnit;
 use liberty_db::{Cell, DefaultCtx, Library, Pin, Timing};
 
-use super::{Header, ShippedArc, ShippedCell, ShippedPin, Table, Template};
+use super::{
+    Header, ShippedArc, ShippedCell, ShippedPin, Table, Template, WireLoad, WireLoadSelection,
+    DECISIONS,
+};
 
 type Lib = Library<DefaultCtx>;
 
@@ -49,6 +52,25 @@ const HEADER_ATTRIBUTES: [&str; 18] = [
     "nom_voltage",
 ];
 
+const HEADER_DEFAULTS: [&str; 16] = [
+    "default_max_transition",
+    "default_max_capacitance",
+    "default_max_fanout",
+    "default_fanout_load",
+    "default_input_pin_cap",
+    "default_output_pin_cap",
+    "default_inout_pin_cap",
+    "default_cell_leakage_power",
+    "default_leakage_power_density",
+    "in_place_swap_mode",
+    "default_wire_load_area",
+    "default_wire_load_capacitance",
+    "default_wire_load_resistance",
+    "default_wire_load_mode",
+    "default_wire_load",
+    "default_wire_load_selection",
+];
+
 fn read_header(library: &Lib, outline: &Outline) -> Result<Header> {
     // Take presence from the text, because liberty-db fills defaults for several of these.
     for name in HEADER_ATTRIBUTES {
@@ -57,11 +79,7 @@ fn read_header(library: &Lib, outline: &Outline) -> Result<Header> {
         }
     }
     unread(&library.attributes, &HEADER_ATTRIBUTES, "library header")?;
-    unread(
-        &library.attributes,
-        &["default_max_transition", "default_max_capacitance"],
-        "library header",
-    )?;
+    unread(&library.attributes, &HEADER_DEFAULTS, "library header")?;
 
     let stated = |name: &str, value: Option<String>| {
         value.ok_or_else(|| anyhow!("Liberty header value of {name} cannot be read"))
@@ -106,8 +124,127 @@ fn read_header(library: &Lib, outline: &Outline) -> Result<Header> {
         nom_voltage: number("nom_voltage", library.nom_voltage)?,
         default_max_transition: library.default_max_transition,
         default_max_capacitance: library.default_max_capacitance,
+        default_max_fanout: library.default_max_fanout,
+        default_fanout_load: library.default_fanout_load,
+        default_input_pin_cap: library.default_input_pin_cap,
+        default_output_pin_cap: library.default_output_pin_cap,
+        default_inout_pin_cap: library.default_inout_pin_cap,
+        default_cell_leakage_power: library.default_cell_leakage_power,
+        default_leakage_power_density: library.default_leakage_power_density,
+        in_place_swap_mode: library.in_place_swap_mode.clone(),
+        default_wire_load_area: library.default_wire_load_area,
+        default_wire_load_capacitance: library.default_wire_load_capacitance,
+        default_wire_load_resistance: library.default_wire_load_resistance,
+        default_wire_load_mode: library.default_wire_load_mode.clone(),
+        default_wire_load: library.default_wire_load.clone(),
+        default_wire_load_selection: library.default_wire_load_selection.clone(),
+        wire_loads: read_wire_loads(library, outline)?,
+        wire_load_selections: read_wire_load_selections(library, outline)?,
         templates: read_templates(library, outline)?,
     })
+}
+
+fn read_wire_loads(library: &Lib, outline: &Outline) -> Result<Vec<WireLoad>> {
+    let groups = outline.wire_groups("wire_load");
+    if groups.len() != library.wire_load.len() {
+        bail!(
+            "the file has {} wire_load groups but liberty-db kept {}",
+            groups.len(),
+            library.wire_load.len()
+        );
+    }
+
+    groups
+        .into_iter()
+        .map(|group| {
+            let place = format!("wire_load {}", group.name);
+            let value = |name: &str| -> Result<f64> {
+                let text = group
+                    .simple
+                    .iter()
+                    .find(|(key, _)| key == name)
+                    .map(|(_, value)| value)
+                    .with_context(|| format!("{place} has no {name}"))?;
+                text.parse()
+                    .with_context(|| format!("{place} {name} {text:?} is not a number"))
+            };
+            for (name, _) in &group.simple {
+                if !matches!(
+                    name.as_str(),
+                    "area" | "capacitance" | "resistance" | "slope"
+                ) {
+                    bail!("{place} has {name}, which this reader does not cover");
+                }
+            }
+            let mut fanout_length = Vec::new();
+            for (name, arguments) in &group.complex {
+                match (name.as_str(), arguments.as_slice()) {
+                    ("fanout_length", [fanout, length]) => fanout_length.push((
+                        fanout
+                            .parse()
+                            .with_context(|| format!("{place} fanout {fanout:?}"))?,
+                        length
+                            .parse()
+                            .with_context(|| format!("{place} length {length:?}"))?,
+                    )),
+                    _ => {
+                        bail!("{place} has {name} {arguments:?}, which this reader does not cover")
+                    }
+                }
+            }
+            Ok(WireLoad {
+                name: group.name.clone(),
+                area: value("area")?,
+                capacitance: value("capacitance")?,
+                resistance: value("resistance")?,
+                slope: value("slope")?,
+                fanout_length,
+            })
+        })
+        .collect()
+}
+
+fn read_wire_load_selections(library: &Lib, outline: &Outline) -> Result<Vec<WireLoadSelection>> {
+    // Take the rows from the text, because liberty-db keeps one wire_load_from_area per group
+    let groups = outline.wire_groups("wire_load_selection");
+    if groups.len() != library.wire_load_selection.len() {
+        bail!(
+            "the file has {} wire_load_selection groups but liberty-db kept {}",
+            groups.len(),
+            library.wire_load_selection.len()
+        );
+    }
+
+    groups
+        .into_iter()
+        .map(|group| {
+            let place = format!("wire_load_selection {}", group.name);
+            if let Some((name, _)) = group.simple.first() {
+                bail!("{place} has {name}, which this reader does not cover");
+            }
+            let mut from_area = Vec::new();
+            for (name, arguments) in &group.complex {
+                match (name.as_str(), arguments.as_slice()) {
+                    ("wire_load_from_area", [least, greatest, wire_load]) => from_area.push((
+                        least
+                            .parse()
+                            .with_context(|| format!("{place} area {least:?}"))?,
+                        greatest
+                            .parse()
+                            .with_context(|| format!("{place} area {greatest:?}"))?,
+                        wire_load.clone(),
+                    )),
+                    _ => {
+                        bail!("{place} has {name} {arguments:?}, which this reader does not cover")
+                    }
+                }
+            }
+            Ok(WireLoadSelection {
+                name: group.name.clone(),
+                from_area,
+            })
+        })
+        .collect()
 }
 
 fn read_templates(library: &Lib, outline: &Outline) -> Result<Vec<Template>> {
@@ -177,12 +314,25 @@ fn read_cell(
         .find(|cell| cell.name == name)
         .with_context(|| format!("cell {name} is not in the Liberty file"))?;
     unread(&cell.attributes, &["area"], &format!("cell {name}"))?;
+    unread(&cell.attributes, &DECISIONS, &format!("cell {name}"))?;
     if !cell.bus.is_empty() || !cell.bundle.is_empty() {
         bail!("cell {name} has bus or bundle pins, which this reader does not cover");
     }
     let area = cell
         .area
         .with_context(|| format!("cell {name} has no area"))?;
+
+    // Keep the library's choices in the form a description writes them
+    let mut decisions = Vec::new();
+    if let Some(value) = cell.dont_use {
+        decisions.push(("dont_use".to_string(), value.to_string()));
+    }
+    if let Some(value) = cell.dont_touch {
+        decisions.push(("dont_touch".to_string(), value.to_string()));
+    }
+    if let Some(footprint) = &cell.cell_footprint {
+        decisions.push(("cell_footprint".to_string(), format!("\"{footprint}\"")));
+    }
 
     let mut pins = Vec::new();
     let mut arcs = Vec::new();
@@ -214,6 +364,7 @@ fn read_cell(
     Ok(ShippedCell {
         name: name.to_string(),
         area,
+        decisions,
         pins,
         arcs,
     })
@@ -242,7 +393,13 @@ fn read_arcs(
     for timing in &pin.timing {
         unread(
             &timing.attributes,
-            &["related_pin", "timing_type", "timing_sense", "when"],
+            &[
+                "related_pin",
+                "timing_type",
+                "timing_sense",
+                "when",
+                "sdf_edges",
+            ],
             &format!("{place} timing"),
         )?;
         let timing_type = timing
@@ -262,6 +419,7 @@ fn read_arcs(
                 timing_type: timing_type.clone(),
                 timing_sense: timing.timing_sense.map(|sense| sense.to_string()),
                 when: when.clone(),
+                sdf_edges: timing.sdf_edges.map(|edges| edges.to_string()),
                 tables: tables.clone(),
             });
         }
@@ -431,6 +589,21 @@ struct Outline {
     /// (group, name) of every lu_table_template and power_lut_template, in file order
     templates: Vec<(String, String)>,
     timings: HashMap<(String, String), Vec<WrittenTiming>>,
+    /// wire_load and wire_load_selection groups of the header, in file order
+    wire_groups: Vec<WrittenGroup>,
+}
+
+/// A header group whose attributes the reader takes from the text.
+#[derive(Debug, Default)]
+struct WrittenGroup {
+    kind: String,
+    name: String,
+    simple: Vec<(String, String)>,
+    complex: Vec<(String, Vec<String>)>,
+}
+
+fn is_wire_group(kind: &str) -> bool {
+    matches!(kind, "wire_load" | "wire_load_selection")
 }
 
 #[derive(Debug)]
@@ -457,6 +630,22 @@ impl Outline {
         self.timings
             .get(&(cell.to_string(), pin.to_string()))
             .map_or(&[], Vec::as_slice)
+    }
+
+    fn wire_groups(&self, kind: &str) -> Vec<&WrittenGroup> {
+        self.wire_groups
+            .iter()
+            .filter(|group| group.kind == kind)
+            .collect()
+    }
+
+    /// The wire group the attribute at this depth belongs to.
+    fn open_wire_group(&mut self, stack: &[Frame]) -> Option<&mut WrittenGroup> {
+        if stack.len() == 2 && is_wire_group(&stack[1].kind) {
+            self.wire_groups.last_mut()
+        } else {
+            None
+        }
     }
 
     fn scan(text: &str, cells: &[&str]) -> Result<Outline> {
@@ -515,6 +704,9 @@ impl Outline {
                     if stack.len() == 1 {
                         outline.header_attributes.insert(name.to_string());
                     }
+                    if let Some(group) = outline.open_wire_group(&stack) {
+                        group.simple.push((name.to_string(), value.clone()));
+                    }
                     if stack.len() == 4
                         && stack[3].kind == "timing"
                         && in_cell_pin(&stack[..3], cells)
@@ -567,12 +759,21 @@ impl Outline {
                             let template = arguments.first().cloned().unwrap_or_default();
                             outline.templates.push((name.to_string(), template));
                         }
+                        if stack.len() == 1 && is_wire_group(name) {
+                            outline.wire_groups.push(WrittenGroup {
+                                kind: name.to_string(),
+                                name: arguments.first().cloned().unwrap_or_default(),
+                                ..Default::default()
+                            });
+                        }
                         stack.push(Frame {
                             kind: name.to_string(),
                             arguments,
                         });
                     } else if stack.len() == 1 {
                         outline.header_attributes.insert(name.to_string());
+                    } else if let Some(group) = outline.open_wire_group(&stack) {
+                        group.complex.push((name.to_string(), arguments));
                     }
                 }
 
@@ -807,6 +1008,153 @@ mod tests {
             .pins
             .iter()
             .any(|pin| pin.name == "Q" && pin.direction == "output"));
+    }
+
+    #[test]
+    fn kit_typical_header_defaults() {
+        eprintln!("read the header defaults of the kit typical Liberty");
+        let (header, _) = read_library(&kit_typical(), &[]).unwrap();
+        assert_eq!(header.default_max_fanout, Some(8.0));
+        assert_eq!(header.default_fanout_load, Some(1.0));
+        assert_eq!(header.default_input_pin_cap, Some(0.006));
+        assert_eq!(header.default_output_pin_cap, Some(0.0));
+        assert_eq!(header.default_inout_pin_cap, Some(0.006));
+        assert_eq!(header.default_cell_leakage_power, Some(0.0));
+        assert_eq!(header.default_leakage_power_density, Some(0.0));
+        assert_eq!(
+            header.in_place_swap_mode.as_deref(),
+            Some("match_footprint")
+        );
+        assert_eq!(header.default_wire_load_area, Some(0.29));
+        assert_eq!(header.default_wire_load_capacitance, Some(0.0003));
+        assert_eq!(header.default_wire_load_resistance, Some(0.0057));
+        assert_eq!(header.default_wire_load_mode.as_deref(), Some("top"));
+        assert_eq!(header.default_wire_load.as_deref(), Some("1k"));
+        assert_eq!(
+            header.default_wire_load_selection.as_deref(),
+            Some("4_metls_routing")
+        );
+
+        eprintln!("check the wire_load groups in file order");
+        let names: Vec<&str> = header
+            .wire_loads
+            .iter()
+            .map(|group| group.name.as_str())
+            .collect();
+        assert_eq!(
+            names,
+            [
+                "Zero", "0_1k", "0_5k", "1k", "2k", "5k", "10k", "30k", "50k", "100k", "200k",
+                "500k"
+            ]
+        );
+        let small = &header.wire_loads[1];
+        assert_eq!(
+            (small.area, small.capacitance, small.resistance, small.slope),
+            (0.36, 0.0001, 0.0035, 7.387)
+        );
+        assert_eq!(
+            small.fanout_length,
+            vec![(1, 6.43), (5, 38.56), (20, 146.8)]
+        );
+
+        eprintln!("check every row of the wire_load_selection");
+        let [selection] = header.wire_load_selections.as_slice() else {
+            panic!(
+                "one wire_load_selection expected, found {}",
+                header.wire_load_selections.len()
+            );
+        };
+        assert_eq!(selection.name, "4_metls_routing");
+        assert_eq!(selection.from_area.len(), 11);
+        assert_eq!(selection.from_area[0], (0.0, 635.0, "0_1k".to_string()));
+        assert_eq!(
+            selection.from_area[10],
+            (1.27008e6, 3.1752e6, "500k".to_string())
+        );
+    }
+
+    #[test]
+    fn kit_typical_decisions_and_sdf_edges() {
+        let cells = [
+            "sg13g2_lgcp_1",
+            "sg13g2_slgcp_1",
+            "sg13g2_dlhq_1",
+            "sg13g2_inv_1",
+        ];
+        eprintln!(
+            "read dont_use, dont_touch and cell_footprint of {}",
+            cells.join(", ")
+        );
+        let (_, shipped) = read_library(&kit_typical(), &cells).unwrap();
+        let decisions = |index: usize| -> Vec<(&str, &str)> {
+            shipped[index]
+                .decisions
+                .iter()
+                .map(|(key, value)| (key.as_str(), value.as_str()))
+                .collect()
+        };
+        assert_eq!(
+            decisions(0),
+            [("dont_use", "true"), ("cell_footprint", "\"lgcp\"")]
+        );
+        assert_eq!(
+            decisions(1),
+            [
+                ("dont_use", "true"),
+                ("dont_touch", "true"),
+                ("cell_footprint", "\"slgcp\"")
+            ]
+        );
+        assert_eq!(decisions(2), [("cell_footprint", "\"dlhq\"")]);
+        assert_eq!(decisions(3), [("cell_footprint", "\"inv\"")]);
+
+        eprintln!("read sdf_edges of the clock gate and latch arcs");
+        for kind in ["setup_rising", "hold_rising"] {
+            assert_eq!(
+                arc(&shipped[0], "GATE", "CLK", kind).sdf_edges.as_deref(),
+                Some("both_edges")
+            );
+        }
+        assert_eq!(
+            arc(&shipped[0], "GCLK", "CLK", "combinational").sdf_edges,
+            None
+        );
+        assert_eq!(
+            arc(&shipped[2], "Q", "GATE", "rising_edge")
+                .sdf_edges
+                .as_deref(),
+            Some("start_edge")
+        );
+        assert_eq!(arc(&shipped[2], "Q", "D", "combinational").sdf_edges, None);
+        assert_eq!(
+            arc(&shipped[2], "D", "GATE", "setup_falling")
+                .sdf_edges
+                .as_deref(),
+            Some("both_edges")
+        );
+    }
+
+    #[test]
+    fn garbled_wire_load_fails() {
+        eprintln!("read header_ok.lib with a wire_load that lacks its slope");
+        let group = "  wire_load (\"small\") {\n    area : 0.1;\n    capacitance : 0.0002;\n    resistance : 0.004;\n    fanout_length (1, 5.5);\n  }\n";
+        let text = case("header_ok.lib").replace(
+            "  lu_table_template (check_2x3) {",
+            &format!("{group}  lu_table_template (check_2x3) {{"),
+        );
+        let error = read_library(&text, &[]).unwrap_err();
+        assert!(
+            error.to_string().contains("wire_load small has no slope"),
+            "{error}"
+        );
+
+        eprintln!("read it with the slope and a row of three values");
+        let text = text.replace("resistance : 0.004;", "resistance : 0.004;\n    slope : 2;");
+        let (header, _) = read_library(&text, &[]).unwrap();
+        assert_eq!(header.wire_loads[0].fanout_length, vec![(1, 5.5)]);
+        let text = text.replace("fanout_length (1, 5.5);", "fanout_length (1, 5.5, 3);");
+        assert!(read_library(&text, &[]).is_err());
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 use anyhow::{bail, ensure, Context, Result};
 
-use super::{Cell, Group, Library, PgPin, Pin, Table, Template, Timing};
+use super::{Cell, Group, Header, Library, PgPin, Pin, Table, Template, Timing};
 
 pub fn format_library(lib: &Library) -> Result<String> {
     let mut out = Writer::default();
@@ -137,18 +137,121 @@ fn write_header(out: &mut Writer, lib: &Library) -> Result<()> {
     out.complex("voltage_map", &format!("VDD, {voltage}"));
     out.complex("voltage_map", "VSS, 0");
 
-    // write design rule defaults
-    if let Some(value) = header.default_max_transition {
+    // write design rule and pin defaults
+    let defaults = [
+        ("default_max_transition", header.default_max_transition),
+        ("default_max_capacitance", header.default_max_capacitance),
+        ("default_max_fanout", header.default_max_fanout),
+        ("default_fanout_load", header.default_fanout_load),
+        ("default_input_pin_cap", header.default_input_pin_cap),
+        ("default_output_pin_cap", header.default_output_pin_cap),
+        ("default_inout_pin_cap", header.default_inout_pin_cap),
+        (
+            "default_cell_leakage_power",
+            header.default_cell_leakage_power,
+        ),
+        (
+            "default_leakage_power_density",
+            header.default_leakage_power_density,
+        ),
+        ("default_wire_load_area", header.default_wire_load_area),
+        (
+            "default_wire_load_capacitance",
+            header.default_wire_load_capacitance,
+        ),
+        (
+            "default_wire_load_resistance",
+            header.default_wire_load_resistance,
+        ),
+    ];
+    for (key, value) in defaults {
+        if let Some(value) = value {
+            out.attr(key, &number(value).with_context(|| key.to_string())?);
+        }
+    }
+    if let Some(mode) = &header.in_place_swap_mode {
+        out.attr("in_place_swap_mode", name(mode, "in_place_swap_mode")?);
+    }
+    if let Some(mode) = &header.default_wire_load_mode {
         out.attr(
-            "default_max_transition",
-            &number(value).context("default_max_transition")?,
+            "default_wire_load_mode",
+            &quoted(mode).context("default_wire_load_mode")?,
         );
     }
-    if let Some(value) = header.default_max_capacitance {
-        out.attr(
-            "default_max_capacitance",
-            &number(value).context("default_max_capacitance")?,
+
+    write_wire_loads(out, header)
+}
+
+fn write_wire_loads(out: &mut Writer, header: &Header) -> Result<()> {
+    let known = |wire_load: &str| {
+        header
+            .wire_loads
+            .iter()
+            .any(|group| group.name == wire_load)
+    };
+
+    // write wire load models
+    for wire_load in &header.wire_loads {
+        let place = format!("wire_load {}", wire_load.name);
+        out.open("wire_load", &quoted(name(&wire_load.name, "wire_load")?)?);
+        let values = [
+            ("area", wire_load.area),
+            ("capacitance", wire_load.capacitance),
+            ("resistance", wire_load.resistance),
+            ("slope", wire_load.slope),
+        ];
+        for (key, value) in values {
+            out.attr(
+                key,
+                &number(value).with_context(|| format!("{place} {key}"))?,
+            );
+        }
+        for (fanout, length) in &wire_load.fanout_length {
+            let length = number(*length).with_context(|| format!("{place} fanout_length"))?;
+            out.complex("fanout_length", &format!("{fanout}, {length}"));
+        }
+        out.close();
+    }
+
+    // write area selections
+    for selection in &header.wire_load_selections {
+        let place = format!("wire_load_selection {}", selection.name);
+        out.open(
+            "wire_load_selection",
+            &quoted(name(&selection.name, "wire_load_selection")?)?,
         );
+        for (least, greatest, wire_load) in &selection.from_area {
+            ensure!(
+                known(wire_load),
+                "{place} names wire_load {wire_load}, which the header lacks"
+            );
+            let least = number(*least).with_context(|| format!("{place} area"))?;
+            let greatest = number(*greatest).with_context(|| format!("{place} area"))?;
+            out.complex(
+                "wire_load_from_area",
+                &format!("{least}, {greatest}, {}", name(wire_load, "wire_load")?),
+            );
+        }
+        out.close();
+    }
+
+    // name the defaults after their groups
+    if let Some(wire_load) = &header.default_wire_load {
+        ensure!(
+            known(wire_load),
+            "default_wire_load {wire_load} is not a wire_load of the header"
+        );
+        out.attr("default_wire_load", &quoted(wire_load)?);
+    }
+    if let Some(selection) = &header.default_wire_load_selection {
+        ensure!(
+            header
+                .wire_load_selections
+                .iter()
+                .any(|group| &group.name == selection),
+            "default_wire_load_selection {selection} is not a wire_load_selection of the header"
+        );
+        out.attr("default_wire_load_selection", &quoted(selection)?);
     }
     Ok(())
 }
@@ -292,6 +395,9 @@ fn write_timing(out: &mut Writer, timing: &Timing, templates: &[Template]) -> Re
     }
     if let Some(sense) = &timing.timing_sense {
         out.attr("timing_sense", name(sense, "timing_sense")?);
+    }
+    if let Some(edges) = &timing.sdf_edges {
+        out.attr("sdf_edges", name(edges, "sdf_edges")?);
     }
     if let Some(when) = &timing.when {
         out.attr("when", &quoted(when).context("when")?);
@@ -603,6 +709,86 @@ mod tests {
         let mut lib = sample();
         lib.cells[0].pins[0].capacitance = Some(f64::INFINITY);
         assert!(format_library(&lib).is_err());
+    }
+
+    fn kit_header() -> Header {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK folder");
+        let path = format!(
+            "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+        );
+        let text = std::fs::read_to_string(&path)
+            .unwrap_or_else(|error| panic!("cannot read {path}: {error}"));
+        crate::liberty::read::read_library(&text, &[]).unwrap().0
+    }
+
+    #[test]
+    fn shipped_header_defaults_round_trip() {
+        eprintln!("write the sample cell under the kit typical header");
+        let mut lib = sample();
+        let kit = kit_header();
+        let templates = lib.header.templates.clone();
+        lib.header = Header {
+            templates,
+            ..kit.clone()
+        };
+        let text = format_library(&lib).unwrap();
+        for expected in [
+            "default_max_fanout : 8;",
+            "default_fanout_load : 1;",
+            "default_input_pin_cap : 0.006;",
+            "default_output_pin_cap : 0;",
+            "default_inout_pin_cap : 0.006;",
+            "default_cell_leakage_power : 0;",
+            "default_leakage_power_density : 0;",
+            "in_place_swap_mode : match_footprint;",
+            "default_wire_load_mode : \"top\";",
+            "wire_load (\"0_1k\") {\n    area : 0.36;",
+            "fanout_length (20, 146.8);",
+            "wire_load_from_area (1270080, 3175200, 500k);",
+            "default_wire_load : \"1k\";",
+            "default_wire_load_selection : \"4_metls_routing\";",
+        ] {
+            assert!(text.contains(expected), "missing {expected:?}");
+        }
+
+        eprintln!("read the written header back");
+        let (back, _) = crate::liberty::read::read_library(&text, &[]).unwrap();
+        let defaults = |header: &Header| Header {
+            library_name: String::new(),
+            nom_temperature: 0.0,
+            templates: Vec::new(),
+            ..header.clone()
+        };
+        assert_eq!(defaults(&back), defaults(&kit));
+    }
+
+    #[test]
+    fn dangling_wire_load_names_are_rejected() {
+        eprintln!("name a default_wire_load the header lacks");
+        let mut lib = sample();
+        lib.header = Header {
+            templates: lib.header.templates.clone(),
+            ..kit_header()
+        };
+        lib.header.default_wire_load = Some("3k".into());
+        let error = format_library(&lib).unwrap_err();
+        assert!(
+            format!("{error:#}").contains("default_wire_load 3k"),
+            "{error:#}"
+        );
+
+        eprintln!("select a wire_load the header lacks");
+        let mut lib = sample();
+        lib.header = Header {
+            templates: lib.header.templates.clone(),
+            ..kit_header()
+        };
+        lib.header.wire_loads.retain(|group| group.name != "500k");
+        let error = format_library(&lib).unwrap_err();
+        assert!(
+            format!("{error:#}").contains("names wire_load 500k"),
+            "{error:#}"
+        );
     }
 
     #[test]
