@@ -3,9 +3,26 @@
 use super::{Header, Table};
 use crate::cell::CellDescription;
 use crate::grid::{key, rows, Grid, Values};
+use crate::kit::hex;
 use crate::liberty;
+use crate::liberty::write::number;
 use crate::results::{arc_id, ArcResult, CellResult};
 use anyhow::{anyhow, Result};
+use sha2::{Digest, Sha256};
+
+/// Name a refined grid after its content, so that one name means one grid in every file.
+/// The digest covers the index values as the writer prints them, so a grid read back from
+/// a written file gets the name it was written under.
+pub fn template_name(base: &str, variable_1: &str, variable_2: &str, index_1: &[f64], index_2: &[f64]) -> Result<String> {
+    let mut text = format!("{variable_1}\n{variable_2}\n");
+    for axis in [index_1, index_2] {
+        let values = axis.iter().map(|value| number(*value)).collect::<Result<Vec<_>>>()?;
+        text.push_str(&values.join(","));
+        text.push('\n');
+    }
+    let digest = hex(&Sha256::digest(text.as_bytes()));
+    Ok(format!("codrift_{base}_{}x{}_{}", index_1.len(), index_2.len(), &digest[..8]))
+}
 
 /// Liberty tables of one arc result.
 pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, header: &Header) -> Result<Vec<Table>> {
@@ -25,7 +42,7 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     {
         Some(t) => t.name.clone(),
         None => {
-            let name = format!("codrift_{base}_{}x{}_{}", arc.index_1.len(), arc.index_2.len(), templates.len() + 1);
+            let name = template_name(base, variable_1, variable_2, &arc.index_1, &arc.index_2)?;
             templates.push(liberty::Template {
                 group: "lu_table_template".into(),
                 name: name.clone(),
@@ -236,6 +253,53 @@ mod tests {
             .map(|pin| PinResult { pin: pin.name.clone(), rise: 0.002, fall: 0.0021, key: String::new() })
             .collect();
         CellResult { cell: cell.cell.clone(), corner: "mos_tt".into(), temp: 27.0, vdd: 1.2, capacitance, arcs }
+    }
+
+    #[test]
+    fn template_names_follow_the_grid() {
+        eprintln!("build two 2x3 delay grids that differ in one load");
+        let header = Header::default();
+        let first = delay_arc(&SLEWS, &LOADS);
+        let second = delay_arc(&SLEWS, &[0.001, 0.03, 0.1]);
+        let mut one_file = Vec::new();
+        let mut other_file = Vec::new();
+        let first_name = arc_tables(&first, &mut one_file, &header).unwrap()[0].template.clone();
+        let second_name = arc_tables(&second, &mut other_file, &header).unwrap()[0].template.clone();
+        assert!(first_name.starts_with("codrift_delay_2x3_"), "{first_name}");
+        let digest = first_name.trim_start_matches("codrift_delay_2x3_");
+        assert!(digest.len() == 8 && digest.chars().all(|c| c.is_ascii_hexdigit()), "{first_name}");
+        assert_ne!(first_name, second_name);
+
+        eprintln!("build the first grid again in a third file");
+        let mut third_file = Vec::new();
+        let again = arc_tables(&first, &mut third_file, &header).unwrap()[0].template.clone();
+        assert_eq!(again, first_name);
+        assert_eq!(third_file, one_file);
+
+        eprintln!("name the grid as the writer prints it back");
+        let printed: Vec<f64> = LOADS.iter().map(|load| number(*load).unwrap().parse().unwrap()).collect();
+        let read_back = template_name("delay", "input_net_transition", "total_output_net_capacitance", &SLEWS, &printed).unwrap();
+        assert_eq!(read_back, first_name);
+    }
+
+    #[test]
+    fn header_grids_keep_their_names() {
+        eprintln!("build a delay arc on a grid the header already names");
+        let header = Header {
+            templates: vec![liberty::Template {
+                group: "lu_table_template".into(),
+                name: "TIMING_DELAY_2x3".into(),
+                variable_1: "input_net_transition".into(),
+                variable_2: Some("total_output_net_capacitance".into()),
+                index_1: SLEWS.to_vec(),
+                index_2: LOADS.to_vec(),
+            }],
+            ..Default::default()
+        };
+        let mut templates = Vec::new();
+        let tables = arc_tables(&delay_arc(&SLEWS, &LOADS), &mut templates, &header).unwrap();
+        assert!(tables.iter().all(|table| table.template == "TIMING_DELAY_2x3"));
+        assert!(templates.is_empty());
     }
 
     #[test]

@@ -524,7 +524,7 @@ fn write_attributes(out: &mut Writer, attributes: &[(String, String)]) -> Result
 }
 
 /// Format a number with nine significant digits and never an exponent.
-fn number(value: f64) -> Result<String> {
+pub(crate) fn number(value: f64) -> Result<String> {
     ensure!(value.is_finite(), "non-finite value {value}");
     let rounded: f64 = format!("{value:.8e}").parse()?;
     if rounded == 0.0 {
