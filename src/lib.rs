@@ -4,6 +4,7 @@ pub mod cache;
 pub mod cell;
 pub mod check;
 pub mod deck;
+pub mod dropin;
 pub mod grid;
 pub mod kit;
 pub mod liberty;

@@ -2,6 +2,7 @@
 
 pub mod build;
 pub mod lookup;
+pub mod merge;
 pub mod read;
 pub mod write;
 
