@@ -4,8 +4,15 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 run=${1:?usage: designs/map.sh runs/NAME}
 out=$run/map
-libs=("$run"/liberty/*.lib)
-[ -f "${libs[0]}" ] || { echo "map: no Liberty files in $run/liberty" >&2; exit 1; }
+# take the per-cell files, since the merged codrift__CORNER.lib holds the same cells again
+libs=()
+for lib in "$run"/liberty/*.lib; do
+    case $(basename "$lib") in
+        codrift__*) ;;
+        *) libs+=("$lib") ;;
+    esac
+done
+[ ${#libs[@]} -gt 0 ] && [ -f "${libs[0]}" ] || { echo "map: no Liberty files in $run/liberty" >&2; exit 1; }
 mkdir -p "$out"
 
 # read every written library, synthesise, map the latch
