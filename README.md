@@ -11,6 +11,7 @@ The measured arcs are the clock-gate enable setup and hold against the clock, la
 | `cargo build --release && target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci` | the main job: characterise the cells and write runs/ci/ |
 | `cargo test --release` | the tests |
 | `bash .ci/run` | the whole CI flow, sign-off included |
+| `bash tests/dropin.sh runs/ci` | OpenSTA with the merged library against the kit's library |
 
 ## Tools you need
 
@@ -54,6 +55,7 @@ A run writes the following files.
 | runs/NAME/manifest.json | command line, codrift and ngspice versions, kit version, corner, temperature, model file digests |
 | runs/NAME/results/CELL.json | every arc and point with its value, the side state that set it, the deck key and the search's convergence data |
 | runs/NAME/liberty/CELL__CORNER.lib | the Liberty file |
+| runs/NAME/liberty/codrift__CORNER.lib | every cell of the run in one library |
 | runs/NAME/report.md | grids, errors against the kit's tables, probe counts and effort |
 
 The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. A cache entry that cannot be read is reported, moved to build/cache/garbled and simulated again.
@@ -106,6 +108,18 @@ bash designs/map.sh runs/ci
 ```
 
 Yosys reads every Liberty file of the run, synthesises designs/map.v (a latch transparent while the clock is high and an instantiated sg13g2_lgcp_1), and maps the latch with dfflibmap. The script fails when Yosys warns, when an internal cell is left unmapped, or when either cell is missing from runs/NAME/map/map_mapped.v.
+
+## Using the written library
+
+A run also writes runs/NAME/liberty/codrift__CORNER.lib, one library that holds every cell of the run under the kit's header. You use it in place of the kit's models of those cells, beside a copy of the kit's library without them.
+
+```
+target/release/codrift kit-others --run runs/ci --out kit_others.lib
+```
+
+In OpenSTA you then read both files, `read_liberty runs/ci/liberty/codrift__mos_tt.lib` and `read_liberty kit_others.lib`. Do not read the written file beside the kit's full library. OpenSTA links an instance to the first library that defines its cell and takes the tables from the last one read, so such a cell would mix the two models.
+
+`bash tests/dropin.sh runs/ci` checks the swap after designs/map.sh has run. OpenSTA times the mapped map.v, designs/gated.v and designs/fanout.v once with the kit's library and once with the two files above. The script fails on any OpenSTA warning or error, when the two cases find different timing checks, and when either misses the max fanout limit of 8. Its logs go to runs/NAME/dropin. Until the pulse-width arcs are measured, it fails on the latch's pulse-width check, which only the kit's library gives.
 
 ## Arcs left out
 
