@@ -3,9 +3,26 @@
 use super::{Header, Table};
 use crate::cell::CellDescription;
 use crate::grid::{key, rows, Grid, Values};
+use crate::kit::hex;
 use crate::liberty;
+use crate::liberty::write::number;
 use crate::results::{arc_id, ArcResult, CellResult};
 use anyhow::{anyhow, Result};
+use sha2::{Digest, Sha256};
+
+/// Name a refined grid after its content, so that one name means one grid in every file.
+/// The digest covers the index values as the writer prints them, so a grid read back from
+/// a written file gets the name it was written under.
+pub fn template_name(base: &str, variable_1: &str, variable_2: &str, index_1: &[f64], index_2: &[f64]) -> Result<String> {
+    let mut text = format!("{variable_1}\n{variable_2}\n");
+    for axis in [index_1, index_2] {
+        let values = axis.iter().map(|value| number(*value)).collect::<Result<Vec<_>>>()?;
+        text.push_str(&values.join(","));
+        text.push('\n');
+    }
+    let digest = hex(&Sha256::digest(text.as_bytes()));
+    Ok(format!("codrift_{base}_{}x{}_{}", index_1.len(), index_2.len(), &digest[..8]))
+}
 
 /// Liberty tables of one arc result.
 pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, header: &Header) -> Result<Vec<Table>> {
@@ -25,7 +42,7 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     {
         Some(t) => t.name.clone(),
         None => {
-            let name = format!("codrift_{base}_{}x{}_{}", arc.index_1.len(), arc.index_2.len(), templates.len() + 1);
+            let name = template_name(base, variable_1, variable_2, &arc.index_1, &arc.index_2)?;
             templates.push(liberty::Template {
                 group: "lu_table_template".into(),
                 name: name.clone(),
@@ -105,12 +122,20 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
                 pin.max_transition = None;
             }
             let described_delay = cell.delays.iter().find(|d| d.pin == arc.pin && d.related_pin == arc.related_pin && d.timing_type == arc.timing_type);
+            let described_constraint =
+                cell.constraints.iter().find(|c| c.pin == arc.pin && c.related_pin == arc.related_pin && c.timing_type == arc.timing_type);
+            let sdf_edges = match (described_delay, described_constraint) {
+                (Some(delay), _) => delay.sdf_edges.clone(),
+                (None, Some(constraint)) => constraint.sdf_edges.clone(),
+                (None, None) => None,
+            };
             pin.timings.push(liberty::Timing {
                 related_pin: arc.related_pin.clone(),
                 timing_type: arc.timing_type.clone(),
                 timing_sense: arc.timing_sense.clone(),
                 when: described_delay.and_then(|d| d.when.clone()),
                 sdf_cond: described_delay.and_then(|d| d.sdf_cond.clone()),
+                sdf_edges,
                 tables,
             });
         }
@@ -142,3 +167,162 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
     })
 }
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::load_cells;
+    use crate::results::{ConstraintRecord, DelayRecord, PinResult};
+    use std::path::Path;
+
+    const SLEWS: [f64; 2] = [0.02, 0.5];
+    const LOADS: [f64; 3] = [0.001, 0.02, 0.1];
+
+    fn delay_arc(index_1: &[f64], index_2: &[f64]) -> ArcResult {
+        let mut delays = Vec::new();
+        for &slew in index_1 {
+            for &load in index_2 {
+                let delay = 0.05 + 0.2 * slew + 2.0 * load;
+                delays.push(DelayRecord {
+                    slew,
+                    load,
+                    cell_rise: delay,
+                    cell_fall: delay * 0.9,
+                    rise_transition: delay * 0.5,
+                    fall_transition: delay * 0.4,
+                    rise_state: "made up".into(),
+                    fall_state: "made up".into(),
+                    keys: Vec::new(),
+                });
+            }
+        }
+        ArcResult {
+            pin: "Y".into(),
+            related_pin: "A".into(),
+            timing_type: "combinational".into(),
+            timing_sense: Some("positive_unate".into()),
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            kit_index_1: index_1.to_vec(),
+            kit_index_2: index_2.to_vec(),
+            delays,
+            constraints: Vec::new(),
+        }
+    }
+
+    /// A result with made-up values on small grids for every described arc of the cell.
+    fn made_up_result(cell: &CellDescription) -> CellResult {
+        let mut arcs = Vec::new();
+        for described in &cell.delays {
+            let mut arc = delay_arc(&SLEWS, &LOADS);
+            arc.pin = described.pin.clone();
+            arc.related_pin = described.related_pin.clone();
+            arc.timing_type = described.timing_type.clone();
+            arc.timing_sense = Some(described.timing_sense.clone());
+            arcs.push(arc);
+        }
+        for described in &cell.constraints {
+            let mut constraints = Vec::new();
+            for &data_slew in &SLEWS {
+                for &clock_slew in &SLEWS {
+                    constraints.push(ConstraintRecord {
+                        data_slew,
+                        clock_slew,
+                        rise: 0.03 + 0.1 * data_slew - 0.05 * clock_slew,
+                        fall: 0.04 + 0.1 * data_slew - 0.05 * clock_slew,
+                        rise_state: "made up".into(),
+                        fall_state: "made up".into(),
+                        searches: Vec::new(),
+                    });
+                }
+            }
+            arcs.push(ArcResult {
+                pin: described.pin.clone(),
+                related_pin: described.related_pin.clone(),
+                timing_type: described.timing_type.clone(),
+                timing_sense: None,
+                index_1: SLEWS.to_vec(),
+                index_2: SLEWS.to_vec(),
+                kit_index_1: SLEWS.to_vec(),
+                kit_index_2: SLEWS.to_vec(),
+                delays: Vec::new(),
+                constraints,
+            });
+        }
+        let capacitance = cell
+            .inputs()
+            .map(|pin| PinResult { pin: pin.name.clone(), rise: 0.002, fall: 0.0021, key: String::new() })
+            .collect();
+        CellResult { cell: cell.cell.clone(), corner: "mos_tt".into(), temp: 27.0, vdd: 1.2, capacitance, arcs }
+    }
+
+    #[test]
+    fn template_names_follow_the_grid() {
+        eprintln!("build two 2x3 delay grids that differ in one load");
+        let header = Header::default();
+        let first = delay_arc(&SLEWS, &LOADS);
+        let second = delay_arc(&SLEWS, &[0.001, 0.03, 0.1]);
+        let mut one_file = Vec::new();
+        let mut other_file = Vec::new();
+        let first_name = arc_tables(&first, &mut one_file, &header).unwrap()[0].template.clone();
+        let second_name = arc_tables(&second, &mut other_file, &header).unwrap()[0].template.clone();
+        assert!(first_name.starts_with("codrift_delay_2x3_"), "{first_name}");
+        let digest = first_name.trim_start_matches("codrift_delay_2x3_");
+        assert!(digest.len() == 8 && digest.chars().all(|c| c.is_ascii_hexdigit()), "{first_name}");
+        assert_ne!(first_name, second_name);
+
+        eprintln!("build the first grid again in a third file");
+        let mut third_file = Vec::new();
+        let again = arc_tables(&first, &mut third_file, &header).unwrap()[0].template.clone();
+        assert_eq!(again, first_name);
+        assert_eq!(third_file, one_file);
+
+        eprintln!("name the grid as the writer prints it back");
+        let printed: Vec<f64> = LOADS.iter().map(|load| number(*load).unwrap().parse().unwrap()).collect();
+        let read_back = template_name("delay", "input_net_transition", "total_output_net_capacitance", &SLEWS, &printed).unwrap();
+        assert_eq!(read_back, first_name);
+    }
+
+    #[test]
+    fn header_grids_keep_their_names() {
+        eprintln!("build a delay arc on a grid the header already names");
+        let header = Header {
+            templates: vec![liberty::Template {
+                group: "lu_table_template".into(),
+                name: "TIMING_DELAY_2x3".into(),
+                variable_1: "input_net_transition".into(),
+                variable_2: Some("total_output_net_capacitance".into()),
+                index_1: SLEWS.to_vec(),
+                index_2: LOADS.to_vec(),
+            }],
+            ..Default::default()
+        };
+        let mut templates = Vec::new();
+        let tables = arc_tables(&delay_arc(&SLEWS, &LOADS), &mut templates, &header).unwrap();
+        assert!(tables.iter().all(|table| table.template == "TIMING_DELAY_2x3"));
+        assert!(templates.is_empty());
+    }
+
+    #[test]
+    fn descriptions_set_decisions_and_sdf_edges() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let header = Header::default();
+
+        eprintln!("build sg13g2_lgcp_1 from made-up results");
+        let gate = build_library(&made_up_result(&cells[0]), &cells[0], &header, 27.0, "unit test", &[]).unwrap();
+        let attributes = &gate.cells[0].attributes;
+        assert!(attributes.contains(&("dont_use".to_string(), "true".to_string())), "{attributes:?}");
+        assert!(attributes.contains(&("cell_footprint".to_string(), "\"lgcp\"".to_string())), "{attributes:?}");
+        let enable = gate.cells[0].pins.iter().find(|pin| pin.name == "GATE").unwrap();
+        assert_eq!(enable.timings.len(), 2);
+        assert!(enable.timings.iter().all(|timing| timing.sdf_edges.as_deref() == Some("both_edges")));
+
+        eprintln!("build sg13g2_dlhq_1 from made-up results");
+        let latch = build_library(&made_up_result(&cells[1]), &cells[1], &header, 30.8, "unit test", &[]).unwrap();
+        assert!(!latch.cells[0].attributes.iter().any(|(key, _)| key == "dont_use"));
+        let output = latch.cells[0].pins.iter().find(|pin| pin.name == "Q").unwrap();
+        let edges = |related: &str| output.timings.iter().find(|timing| timing.related_pin == related).unwrap().sdf_edges.clone();
+        assert_eq!(edges("GATE").as_deref(), Some("start_edge"));
+        assert_eq!(edges("D"), None);
+    }
+}
