@@ -49,6 +49,15 @@ enum Command {
         #[arg(long)]
         grid_from: Option<PathBuf>,
     },
+    /// Write the kit's library at a run's corner without the run's cells
+    KitOthers {
+        /// run folder, such as runs/ci
+        #[arg(long)]
+        run: PathBuf,
+        /// the file to write
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
         /// run folder, such as runs/ci
@@ -114,6 +123,7 @@ fn real_main() -> Result<()> {
             };
             codrift::run::run(&options)?;
         }
+        Command::KitOthers { run, out } => codrift::dropin::kit_others(&project, &run, &out)?,
         Command::Check { run, jobs, fail_fast } => {
             let options = codrift::check::CheckOptions { project, run, jobs, fail_fast };
             if !codrift::check::check(&options)? {

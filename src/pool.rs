@@ -124,7 +124,7 @@ impl Progress {
         if self.terminal {
             eprint!("\r\x1b[K{}", self.bar());
             let _ = std::io::stderr().flush();
-        } else if done % 20 == 0 || done == self.known.load(Ordering::SeqCst) {
+        } else if done % 10 == 0 || done == self.known.load(Ordering::SeqCst) {
             eprintln!("{}", self.bar());
         }
     }

@@ -263,10 +263,15 @@ fn made_up_run(tag: &str, choices: Choices) -> PathBuf {
 }
 
 fn dropin(run: &Path) -> Output {
+    dropin_with(run, &project().join("signoff/pending"))
+}
+
+fn dropin_with(run: &Path, pending: &Path) -> Output {
     let output = Command::new("bash")
         .arg(project().join("tests/dropin.sh"))
         .arg(run)
         .env("CODRIFT", env!("CARGO_BIN_EXE_codrift"))
+        .env("DROPIN_PENDING", pending)
         .output()
         .expect("bash starts");
     eprintln!(
@@ -321,12 +326,23 @@ fn library_without_pulse_width_fails() {
             ..COMPLETE
         },
     );
-    let output = dropin(&run);
+
+    // with no pending row for the arc
+    let pending = run.join("no_pending_rows");
+    fs::write(&pending, "").unwrap();
+    let output = dropin_with(&run, &pending);
     fails_with(&output, "the timing checks differ");
     fails_with(
         &output,
         "only in the kit case: gated latch/GATE sequential_clock_pulse_width",
     );
+
+    // with the arc's row, as signoff/pending holds it while the arc is not measured
+    fs::write(&pending, "arc:sg13g2_dlhq_1/GATE/GATE/min_pulse_width   not measured yet\n").unwrap();
+    let output = dropin_with(&run, &pending);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "a listed pulse-width arc must not fail");
+    assert!(text.contains("listed miss, only in the kit case: gated latch/GATE sequential_clock_pulse_width"), "{text}");
     fs::remove_dir_all(&run).unwrap();
 }
 

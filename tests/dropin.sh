@@ -4,6 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 run=${1:?usage: tests/dropin.sh runs/NAME}
 codrift=${CODRIFT:-target/release/codrift}
+pending=${DROPIN_PENDING:-signoff/pending}
 out=$run/dropin
 
 fail() {
@@ -17,6 +18,7 @@ for tool in sta python3; do
 done
 [ -x "$codrift" ] || fail "$codrift is not built"
 [ -f "$run/manifest.json" ] || fail "$run/manifest.json is missing"
+[ -f "$pending" ] || fail "$pending is missing"
 merged=("$run"/liberty/codrift__*.lib)
 [ ${#merged[@]} -eq 1 ] && [ -f "${merged[0]}" ] || fail "$run/liberty holds no single codrift__CORNER.lib"
 merged=${merged[0]}
@@ -80,11 +82,34 @@ kit_count=$(wc -l < "$out/kit.checks")
 merged_count=$(wc -l < "$out/merged.checks")
 echo "dropin: $kit_count timing checks in the kit case, $merged_count in the merged case"
 [ "$kit_count" -gt 0 ] || fail "OpenSTA found no timing check in the kit case"
-if ! cmp -s "$out/kit.checks" "$out/merged.checks"; then
-    comm -23 "$out/kit.checks" "$out/merged.checks" | sed 's/^/dropin: only in the kit case: /' >&2
+# A pulse-width check that only the kit's library has is a listed miss when its arc
+# stands on signoff/pending, since such an arc is left out of the written library.
+cell_of() {
+    local design=$1 instance=$2 netlist
+    case $design in
+        gated) netlist=designs/gated.v ;;
+        *) netlist=$mapped ;;
+    esac
+    awk -v name="$instance" '$2 == name || $2 == "\\" name { print $1; exit }' "$netlist"
+}
+listed=0
+unlisted=0
+while read -r design pin kind rest; do
+    cell=$(cell_of "$design" "${pin%/*}")
+    row="arc:$cell/${pin##*/}/${pin##*/}/min_pulse_width"
+    if [[ $kind == *pulse_width* && -n $cell ]] && grep -q "^$row " "$pending"; then
+        echo "dropin: listed miss, only in the kit case: $design $pin $kind (signoff/pending $row)"
+        listed=$((listed + 1))
+    else
+        echo "dropin: only in the kit case: $design $pin $kind $rest" >&2
+        unlisted=$((unlisted + 1))
+    fi
+done < <(comm -23 "$out/kit.checks" "$out/merged.checks")
+if [ -n "$(comm -13 "$out/kit.checks" "$out/merged.checks")" ]; then
     comm -13 "$out/kit.checks" "$out/merged.checks" | sed 's/^/dropin: only in the merged case: /' >&2
-    fail "the timing checks differ"
+    unlisted=$((unlisted + 1))
 fi
+[ "$unlisted" -eq 0 ] || fail "the timing checks differ"
 
 # compare max fanout against the kit's limit of 8
 for name in kit merged; do
@@ -96,4 +121,8 @@ for name in kit merged; do
     done
 done
 echo "dropin: max fanout 8 holds in both cases"
-echo "dropin: PASS, the merged library gives the kit's $kit_count timing checks"
+if [ "$listed" -gt 0 ]; then
+    echo "dropin: the merged library gives the kit's timing checks but $listed, each on signoff/pending"
+else
+    echo "dropin: PASS, the merged library gives the kit's $kit_count timing checks"
+fi

@@ -3,7 +3,11 @@
 # simulates the pin capacitances and the 49 points of CLK to GCLK
 
 cell = "sg13g2_lgcp_1"
-attributes = [["clock_gating_integrated_cell", '"latch_posedge"']]
+attributes = [
+    ["cell_footprint", '"lgcp"'],
+    ["clock_gating_integrated_cell", '"latch_posedge"'],
+    ["dont_use", "true"],
+]
 
 [[pin]]
 name = "CLK"

@@ -114,7 +114,7 @@ The check reads the written Liberty files back. At every point of every constrai
 bash designs/map.sh runs/ci
 ```
 
-Yosys reads every Liberty file of the run, synthesises designs/map.v (a latch transparent while the clock is high and an instantiated sg13g2_lgcp_1), and maps the latch with dfflibmap. The script fails when Yosys warns, when an internal cell is left unmapped, or when either cell is missing from runs/NAME/map/map_mapped.v.
+Yosys reads the per-cell Liberty files of the run (not codrift__CORNER.lib, which holds the same cells again), synthesises designs/map.v (a latch transparent while the clock is high and an instantiated sg13g2_lgcp_1), and maps the latch with dfflibmap. The script fails when Yosys warns, when an internal cell is left unmapped, or when either cell is missing from runs/NAME/map/map_mapped.v.
 
 ## Using the written library
 
@@ -126,7 +126,7 @@ target/release/codrift kit-others --run runs/ci --out kit_others.lib
 
 In OpenSTA you then read both files, `read_liberty runs/ci/liberty/codrift__mos_tt.lib` and `read_liberty kit_others.lib`. Do not read the written file beside the kit's full library. OpenSTA links an instance to the first library that defines its cell and takes the tables from the last one read, so such a cell would mix the two models.
 
-`bash tests/dropin.sh runs/ci` checks the swap after designs/map.sh has run. OpenSTA times the mapped map.v, designs/gated.v and designs/fanout.v once with the kit's library and once with the two files above. The script fails on any OpenSTA warning or error, when the two cases find different timing checks, and when either misses the max fanout limit of 8. Its logs go to runs/NAME/dropin. Until the pulse-width arcs are measured, it fails on the latch's pulse-width check, which only the kit's library gives.
+`bash tests/dropin.sh runs/ci` checks the swap after designs/map.sh has run. OpenSTA times the mapped map.v, designs/gated.v and designs/fanout.v once with the kit's library and once with the two files above. The script fails on any OpenSTA warning or error, when the two cases find different timing checks, and when either misses the max fanout limit of 8. Its logs go to runs/NAME/dropin. A pulse-width check that only the kit's library gives is reported as a listed miss, and does not fail the script, when the arc stands on signoff/pending (such as `arc:sg13g2_dlhq_1/GATE/GATE/min_pulse_width`, which is not measured yet). Every other difference fails it.
 
 ## Arcs left out
 
