@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, ensure, Context, Result};
 
+use super::read::{lex, Lexeme, Token};
 use super::write::format_library;
 use super::{Cell, Header, Library, Template};
 
@@ -146,27 +147,21 @@ struct CellGroup {
     end: usize,
 }
 
-#[derive(Debug)]
-enum Token<'a> {
-    Word(&'a str),
-    Quoted(&'a str),
-    Mark(u8),
-}
-
 /// Cell groups directly inside the library group, found by matching braces outside
 /// quoted strings and comments.
 fn cell_groups(text: &str) -> Result<Vec<CellGroup>> {
-    let tokens = tokens(text)?;
+    let tokens = lex(text)?;
     let mut groups = Vec::new();
     let mut depth = 0usize;
     let mut open: Option<(String, usize)> = None;
 
-    for (index, (token, offset)) in tokens.iter().enumerate() {
-        match token {
+    for (index, lexeme) in tokens.iter().enumerate() {
+        let offset = &lexeme.offset;
+        match lexeme.token {
             Token::Mark(b'{') => {
                 if depth == 1 {
                     if let Some(name) = cell_head(&tokens[..index]) {
-                        let head = tokens[index - 4].1;
+                        let head = tokens[index - 4].offset;
                         open = Some((name.to_string(), line_start(text, head)));
                     }
                 }
@@ -176,7 +171,7 @@ fn cell_groups(text: &str) -> Result<Vec<CellGroup>> {
                 ensure!(
                     depth > 0,
                     "Liberty line {} closes a group never opened",
-                    line_of(text, *offset)
+                    lexeme.line
                 );
                 depth -= 1;
                 if depth == 1 {
@@ -198,85 +193,14 @@ fn cell_groups(text: &str) -> Result<Vec<CellGroup>> {
 }
 
 /// The cell name when the tokens end in `cell ( NAME )`.
-fn cell_head<'a>(before: &[(Token<'a>, usize)]) -> Option<&'a str> {
-    let [.., (Token::Word("cell"), _), (Token::Mark(b'('), _), (name, _), (Token::Mark(b')'), _)] =
-        before
-    else {
+fn cell_head<'a>(before: &[Lexeme<'a>]) -> Option<&'a str> {
+    let [.., cell, open, name, close] = before else {
         return None;
     };
-    match name {
-        Token::Word(name) | Token::Quoted(name) => Some(name),
-        Token::Mark(_) => None,
+    match (&cell.token, &open.token, &name.token, &close.token) {
+        (Token::Word("cell"), Token::Mark(b'('), Token::Word(name) | Token::Quoted(name), Token::Mark(b')')) => Some(name.trim()),
+        _ => None,
     }
-}
-
-/// Splits Liberty text into words, quoted strings and marks with their offsets, dropping
-/// comments and line continuations.
-fn tokens(text: &str) -> Result<Vec<(Token<'_>, usize)>> {
-    let bytes = text.as_bytes();
-    let mut tokens = Vec::new();
-    let mut position = 0;
-
-    while position < bytes.len() {
-        let byte = bytes[position];
-        match byte {
-            b'/' if bytes.get(position + 1) == Some(&b'*') => {
-                let end = text[position + 2..].find("*/").with_context(|| {
-                    format!(
-                        "Liberty line {} opens a comment never closed",
-                        line_of(text, position)
-                    )
-                })?;
-                position += end + 4;
-            }
-            b'/' if bytes.get(position + 1) == Some(&b'/') => {
-                while position < bytes.len() && bytes[position] != b'\n' {
-                    position += 1;
-                }
-            }
-
-            // Step over a backslash inside a string, so an escaped quote does not end it
-            b'"' => {
-                let start = position + 1;
-                let mut end = start;
-                while end < bytes.len() && bytes[end] != b'"' {
-                    if bytes[end] == b'\\' {
-                        end += 1;
-                    }
-                    end += 1;
-                }
-                ensure!(
-                    end < bytes.len(),
-                    "Liberty line {} opens a string never closed",
-                    line_of(text, position)
-                );
-                tokens.push((Token::Quoted(text[start..end].trim()), position));
-                position = end + 1;
-            }
-
-            b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' => {
-                tokens.push((Token::Mark(byte), position));
-                position += 1;
-            }
-
-            b'\\' => position += 1,
-            _ if byte.is_ascii_whitespace() => position += 1,
-
-            _ => {
-                let start = position;
-                while position < bytes.len()
-                    && !bytes[position].is_ascii_whitespace()
-                    && !b"(){}:;,\"\\".contains(&bytes[position])
-                    && !bytes[position..].starts_with(b"/*")
-                    && !bytes[position..].starts_with(b"//")
-                {
-                    position += 1;
-                }
-                tokens.push((Token::Word(&text[start..position]), start));
-            }
-        }
-    }
-    Ok(tokens)
 }
 
 /// The start of the line holding `offset` when only blanks come before it there.
@@ -298,10 +222,6 @@ fn line_end(text: &str, offset: usize) -> usize {
         None if after.trim().is_empty() => text.len(),
         _ => offset,
     }
-}
-
-fn line_of(text: &str, offset: usize) -> usize {
-    text[..offset].matches('\n').count() + 1
 }
 
 #[cfg(test)]

@@ -608,17 +608,19 @@ fn is_wire_group(kind: &str) -> bool {
 }
 
 #[derive(Debug)]
-enum Token<'a> {
+pub(super) enum Token<'a> {
     Word(&'a str),
     Quoted(&'a str),
     Mark(u8),
 }
 
 #[derive(Debug)]
-struct Lexeme<'a> {
-    token: Token<'a>,
-    line: usize,
-    starts_line: bool,
+pub(super) struct Lexeme<'a> {
+    pub(super) token: Token<'a>,
+    pub(super) line: usize,
+    pub(super) starts_line: bool,
+    /// byte offset of the token in the text
+    pub(super) offset: usize,
 }
 
 struct Frame {
@@ -809,7 +811,7 @@ fn in_cell_pin(stack: &[Frame], cells: &[&str]) -> bool {
 }
 
 /// Splits Liberty text into words, quoted strings and marks, dropping comments.
-fn lex(text: &str) -> Result<Vec<Lexeme<'_>>> {
+pub(super) fn lex(text: &str) -> Result<Vec<Lexeme<'_>>> {
     let bytes = text.as_bytes();
     let mut lexemes = Vec::new();
     let mut line = 1;
@@ -866,6 +868,7 @@ fn lex(text: &str) -> Result<Vec<Lexeme<'_>>> {
                     token: Token::Quoted(&text[start..end]),
                     line,
                     starts_line,
+                    offset: position,
                 });
                 line += text[start..end].matches('\n').count();
                 starts_line = false;
@@ -877,6 +880,7 @@ fn lex(text: &str) -> Result<Vec<Lexeme<'_>>> {
                     token: Token::Mark(byte),
                     line,
                     starts_line,
+                    offset: position,
                 });
                 starts_line = false;
                 position += 1;
@@ -896,6 +900,7 @@ fn lex(text: &str) -> Result<Vec<Lexeme<'_>>> {
                     token: Token::Word(&text[start..position]),
                     line,
                     starts_line,
+                    offset: start,
                 });
                 starts_line = false;
             }

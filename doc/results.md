@@ -12,6 +12,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | run B | the tree of edba07b, whose samples it wrote | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 8`, then `codrift check runs/ci --jobs 8`, in the work tree | empty |
 | side by side | 5c32ef2 and 64c43e5 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together | empty, one each |
 | j1, j2 | ff1e657 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --no-refine`, with `--jobs 1` pinned to core 0, then `--jobs 2` pinned to cores 0 and 1 | empty, one each |
+| cold2 | e00fdda's binary | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name cold2 --jobs 2`, pinned to cores 6 and 7 (`taskset -c 6,7`), beside ci1 | empty |
+| ci1 | 9e2c868 | `bash .ci/run` on a clean clone, HOME empty, pinned to cores 0 to 5 (`--jobs 6`), beside cold2 | empty |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
 ## CI sample
@@ -141,6 +143,51 @@ Two ngspice runs side by side cannot finish two decks faster than the one-run ti
 | j2 | 2 | cores 0 and 1 | 354.1 s | 702.9 s |
 
 The speed-up is 2.002, the ceiling 2.016 and the share 0.993, against a target of at least 0.97. Run A used cores 2 to 7 during both runs, so neither ran on an idle machine, and each ngspice run was no slower with two side by side (S2 is 0.8 percent below S1). In the first CI run's measurement, with three runs sharing the machine, two runs side by side each took 17 percent longer than one alone (ratio 1.71, share 0.995).
+
+## Run folders, cache and the written library
+
+Each probe below was run on the commit that carries this section, with the quick description of sg13g2_lgcp_1 in tests/cases/quick (pin capacitances and CLK to GCLK on the kit's grid, 51 decks) in a project folder of its own, or by the named test. The tests run in `cargo test` on every landing.
+
+| probe | command or test | result |
+|---|---|---|
+| one figure of a well-formed cache entry tripled (charge_fall of GATE, 3.65e-15 to 1.095e-14) | `codrift run --cells sg13g2_lgcp_1 --no-refine --name q` after the edit | warning "does not match its digest", the entry moved to cache/garbled, 1 deck simulated again, GATE fall_capacitance unchanged at 0.00304 pF |
+| two runs at once on one empty cache | tests/run_folder.rs, two_runs_on_one_cache_simulate_each_deck_once | 26 and 25 decks simulated, 51 in all, identical results/CELL.json and Liberty tables, no entry failed its digest, a third run simulated none |
+| SIGINT while ngspice runs | a run with `--reltol 1e-4` into a used run name, `kill -INT` after 6 s | exit 130, "stopped on SIGINT: the ngspice processes were ended, and 8 decks simulated by this command are in the cache; run the same command again to resume from the cache", no ngspice left, runs/q untouched (reltol 0.001), rerun simulated 43 and took 8 from the cache |
+| SIGTERM while ngspice runs | tests/run_folder.rs, a_signal_ends_ngspice_and_keeps_the_earlier_run | exit 143, no ngspice left |
+| check on the stopped run | `codrift check runs/q.incomplete` | refused: "is incomplete: its manifest does not list its files" |
+| rerun with other options into a used name | the same command, not stopped | runs/q replaced whole, manifest reltol 0.0001 |
+| `--jobs 0` | `codrift run ... --jobs 0`, `codrift check ... --jobs 0` | refused: "invalid value '0' for '--jobs <JOBS>': must be at least 1", nothing written |
+| truncated Liberty (first 3000 bytes) given to the check | `codrift check runs/q` | refused: "liberty/sg13g2_lgcp_1__mos_tt.lib differs from the file the run wrote, and ...: Liberty does not parse: Liberty text ends at line 89 inside group pin opened at line 82" |
+| progress | the main job on two cores | one line every 10 decks: "[####...] 1340/1608 decks simulated, 1h01m elapsed, about 12m13s left for the decks known", with stage lines between |
+| dont_use of sg13g2_lgcp_1 | tests/dropin.rs, clock_gating_follows_the_kit | Yosys clockgate converts no flip-flop with the kit's, the written and the merged library, and one with dont_use stripped |
+| template names | src/liberty/build.rs tests | one name for one grid, two grids of one shape get two names |
+| header defaults and max fanout | tests/dropin.rs and tests/dropin.sh | 10 loads on the latch violate max fanout 8, 8 loads meet it, with the kit's and the merged library |
+| sdf_edges, dont_use, dont_touch, cell_footprint | src/cell.rs tests against the shipped cells | as shipped; a description that differs is refused |
+
+A finding of the digest work: serde_json read a float back one unit in the last place off in some entries, so the digests of 4 of 51 entries failed on their first read. The float_roundtrip feature now reads every figure back exactly.
+
+The drop-in check ran on runs/ci of this commit (`bash tests/dropin.sh runs/ci`, after designs/map.sh). OpenSTA timed the mapped designs/map.v, designs/gated.v and designs/fanout.v once with the kit's typical library and once with runs/ci/liberty/codrift__mos_tt.lib beside the kit's library without sg13g2_lgcp_1 and sg13g2_dlhq_1 (`codrift kit-others`).
+
+| figure | target | kit's library | merged library and the kit's other cells |
+|---|---|---|---|
+| OpenSTA warnings and errors | none | none | none |
+| timing checks found | the kit's | 16 | 14: the two pulse-width checks on the GATE pin of sg13g2_dlhq_1 (gated latch, map_latch_gate _0_) are missing, because the arc is not measured yet and stands on signoff/pending |
+| max fanout of the latch output | 10 loads violate 8, 8 loads meet it | as the target | as the target |
+
+The figure is not met while the pulse-width arc is missing, and stands on signoff/pending as `figure:dropin_same_checks`.
+
+## Main job on two cores
+
+The main job ran from an empty cache pinned to two cores (`taskset -c 6,7 codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name cold2 --jobs 2`, commit e00fdda's binary, the decks of this commit). The other six cores ran another characterisation of the same cells and builds at the time, so each deck took longer than on an idle machine.
+
+| figure | value |
+|---|---|
+| decks | 2400, all simulated |
+| wall time | 7037.6 s (1 h 57 min) |
+| summed ngspice time | 14063.5 s |
+| codrift CPU time | 31.6 s |
+
+The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, and that of the final CI run 8277.3 s (Effort and scaling). Halved for two workers, that is between about 40 and 70 minutes on an idle two-core machine, against the 117 minutes measured here.
 
 ## Grids
 
