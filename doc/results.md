@@ -187,7 +187,7 @@ The main job ran from an empty cache pinned to two cores (`taskset -c 6,7 codrif
 | summed ngspice time | 14063.5 s |
 | codrift CPU time | 31.6 s |
 
-The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, and that of the final CI run 8277.3 s (Effort and scaling). Halved for two workers, that is between about 40 and 70 minutes on an idle two-core machine, against the 117 minutes measured here.
+The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, and that of the final CI run 8277.3 s (Effort and scaling). Halved for two workers, that is between about 40 and 70 minutes on an idle two-core machine, against the 117 minutes measured here. Run ci1 characterised the same cells at the same time on the other six cores and took 13891.6 s of ngspice for its 2400 decks, so every deck ran about three times slower than in the CI run, whether on two workers or six. ci1 then checked its tables (1553 decks, 3609.3 s of ngspice) and ran signoff, whose two faults were caught in 802 s. Its verdict was SIGNOFF FAIL only because the committed samples were still those of the old writer (rebuilt), which this commit replaces.
 
 ## Grids
 
