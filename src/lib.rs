@@ -16,3 +16,4 @@ pub mod pool;
 pub mod report;
 pub mod results;
 pub mod run;
+pub mod stamp;

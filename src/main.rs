@@ -49,6 +49,18 @@ enum Command {
         #[arg(long)]
         grid_from: Option<PathBuf>,
     },
+    /// Write a run's Liberty files as stamped samples, or hold stamped samples against their inputs
+    Stamp {
+        /// a complete run folder whose Liberty files are written
+        #[arg(long, requires = "out", conflicts_with = "verify")]
+        run: Option<PathBuf>,
+        /// the sample folder to write, such as doc/samples
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// a sample folder whose stamps are checked
+        #[arg(long)]
+        verify: Option<PathBuf>,
+    },
     /// Write the kit's library at a run's corner without the run's cells
     KitOthers {
         /// run folder, such as runs/ci
@@ -123,6 +135,18 @@ fn real_main() -> Result<()> {
             };
             codrift::run::run(&options)?;
         }
+        Command::Stamp { run, out, verify } => match (run, out, verify) {
+            (Some(run), Some(out), None) => {
+                for path in codrift::stamp::write_samples(&project, &run, &out)? {
+                    eprintln!("stamp: wrote {}", path.display());
+                }
+            }
+            (None, None, Some(folder)) => {
+                let count = codrift::stamp::verify_samples(&project, &folder)?;
+                eprintln!("stamp: {count} samples in {} match their inputs", folder.display());
+            }
+            _ => anyhow::bail!("give either --run and --out, or --verify"),
+        },
         Command::KitOthers { run, out } => codrift::dropin::kit_others(&project, &run, &out)?,
         Command::Check { run, jobs, fail_fast } => {
             let options = codrift::check::CheckOptions { project, run, jobs, fail_fast };

@@ -12,6 +12,8 @@ The measured arcs are the clock-gate enable setup and hold against the clock, la
 | `cargo test --release` | the tests |
 | `bash .ci/run` | the whole CI flow, sign-off included |
 | `bash tests/dropin.sh runs/ci` | OpenSTA with the merged library against the kit's library |
+| `bash release/run` | the release job: every described cell, checked, signed off and written to doc/samples with its stamp |
+| `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
 
 ## Tools you need
 
@@ -138,4 +140,12 @@ liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file 
 
 ## Releases
 
-A release is cut only when signoff/pending is empty. The release job must run `signoff run --release` and every proof of the specification, sigma included, on all six cells and every arc it writes, at every corner it writes, and any failure or missing result blocks the release. CI judges only the CI sample (sg13g2_lgcp_1 and sg13g2_dlhq_1), so the release job is what stands behind the other cells. It is not built yet and stands on signoff/pending as `release:all_cells`.
+The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure.
+
+```
+bash release/run
+```
+
+Each sample begins with a stamp that lists the SHA-256 of every input it was made from: the cell descriptions, the cells' netlists, the deck templates, the codrift source of measurement and writing (src/measure, src/liberty and the files they use, and Cargo.lock), the model files, .spiceinit and the ngspice version. CI recomputes them (`codrift stamp --verify doc/samples`) and fails on any difference, naming the input. You then run the release job again and commit its samples. Unchanged decks come from the cache, so this costs only the decks that moved.
+
+A release is cut only when signoff/pending is empty. The release job must also run `signoff run --release` and every proof of the specification, sigma included, at every corner it writes. Until all cells are described and those proofs are built, `release:all_cells` stays on signoff/pending.
