@@ -14,6 +14,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | j1, j2 | ff1e657 | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --no-refine`, with `--jobs 1` pinned to core 0, then `--jobs 2` pinned to cores 0 and 1 | empty, one each |
 | cold2 | e00fdda's binary | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name cold2 --jobs 2`, pinned to cores 6 and 7 (`taskset -c 6,7`), beside ci1 | empty |
 | ci1 | 9e2c868 | `bash .ci/run` on a clean clone, HOME empty, pinned to cores 0 to 5 (`--jobs 6`), beside cold2 | empty |
+| release1 | b168c16 | `bash release/run` in the work tree, 8 workers | ci1's, through CODRIFT_CACHE |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
 ## CI sample
@@ -188,6 +189,19 @@ The main job ran from an empty cache pinned to two cores (`taskset -c 6,7 codrif
 | codrift CPU time | 31.6 s |
 
 The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, and that of the final CI run 8277.3 s (Effort and scaling). Halved for two workers, that is between about 40 and 70 minutes on an idle two-core machine, against the 117 minutes measured here. Run ci1 characterised the same cells at the same time on the other six cores and took 13891.6 s of ngspice for its 2400 decks, so every deck ran about three times slower than in the CI run, whether on two workers or six. ci1 then checked its tables (1553 decks, 3609.3 s of ngspice) and ran signoff, whose two faults were caught in 802 s. Its verdict was SIGNOFF FAIL only because the committed samples were still those of the old writer (rebuilt), which this commit replaces.
+
+## Release job
+
+The release job (release1) covers the cells that have a description, which are still only sg13g2_lgcp_1 and sg13g2_dlhq_1. Every deck came from ci1's cache, so it took 12 s.
+
+| figure | target | release1 |
+|---|---|---|
+| signoff verdict (signoff/codrift-release.toml) | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF OPEN: lock, logic, reference and arcs pass, liberty is open for the five cells not described |
+| constraint points within 2 ps of direct runs, and one-third points | every point | as in ci1: the check passed on 1589 decks, all from the cache |
+| kit median error of delays and slews at the kit's points (runs/release/report.md) | within 25 percent | 0.9 percent (sg13g2_lgcp_1, 196 points), 1.0 percent (sg13g2_dlhq_1, 392 points) |
+| probes per constraint search | recorded | mean 8.5, max 23 |
+| Yosys mapping and the drop-in check | pass | pass, with the two listed pulse-width misses |
+| samples written and stamped | every written library | sg13g2_lgcp_1, sg13g2_dlhq_1 and the merged codrift__mos_tt.lib, each with 33 to 35 input digests |
 
 ## Grids
 
