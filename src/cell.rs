@@ -31,6 +31,8 @@ pub struct CellDescription {
     pub delays: Vec<DelayArc>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<ConstraintArc>,
+    #[serde(default, rename = "pulse")]
+    pub pulses: Vec<PulseArc>,
     #[serde(default)]
     pub not_built: Vec<NotBuilt>,
 }
@@ -119,6 +121,49 @@ pub struct ConstraintEdge {
     pub ref_edge: Option<String>,
     /// back or end
     pub keep_until: String,
+}
+
+/// The Liberty timing type of a pulse-width arc.
+pub const MIN_PULSE_WIDTH: &str = "min_pulse_width";
+
+/// A pulse on one input whose least width is measured: a high pulse gives the
+/// rise_constraint table, a low pulse the fall_constraint table.
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct PulseArc {
+    pub pin: String,
+    /// high or low
+    pub level: String,
+    #[serde(rename = "state")]
+    pub states: Vec<PulseState>,
+}
+
+/// One way the pulse must work: levels at the start, edges before the pulse,
+/// and the output that shows it.
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct PulseState {
+    pub name: String,
+    pub init: String,
+    /// `PIN=LEVEL` edges at the sharpest slew, 0.4 ns apart, before the pulse
+    #[serde(default)]
+    pub events: Vec<String>,
+    pub output: String,
+    /// pulse: the output passes a full pulse toward `target` and returns;
+    /// reach: the output comes within 10 percent of `target` and stays there
+    pub observe: String,
+    pub target: u8,
+}
+
+impl PulseArc {
+    /// The table this pulse sets.
+    pub fn table_kind(&self) -> &'static str {
+        if self.level == "high" {
+            "rise_constraint"
+        } else {
+            "fall_constraint"
+        }
+    }
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -281,6 +326,52 @@ impl CellDescription {
                 }
             }
         }
+
+        // pulse arcs
+        for (index, arc) in self.pulses.iter().enumerate() {
+            self.check_pulse(arc)?;
+            if self.pulses[..index].iter().any(|other| other.pin == arc.pin && other.level == arc.level) {
+                bail!("pulse {} {} is described twice", arc.pin, arc.level);
+            }
+        }
+        Ok(())
+    }
+
+    fn check_pulse(&self, arc: &PulseArc) -> Result<()> {
+        if self.pin(&arc.pin).map(|p| p.direction.as_str()) != Some("input") {
+            bail!("pulse on {}: not an input", arc.pin);
+        }
+        let base = match arc.level.as_str() {
+            "high" => 0,
+            "low" => 1,
+            other => bail!("pulse on {}: level `{other}` is not high or low", arc.pin),
+        };
+        if arc.states.is_empty() {
+            bail!("pulse {} {} lists no state", arc.pin, arc.level);
+        }
+        for state in &arc.states {
+            let mut levels = parse_levels(&state.init)?;
+            self.check_inputs(&levels)?;
+            if self.inputs().any(|pin| !levels.contains_key(&pin.name)) {
+                bail!("pulse {} state `{}`: init must set every input", arc.pin, state.name);
+            }
+            for text in &state.events {
+                let event = parse_event(text)?;
+                if event.measure.is_some() || !levels.contains_key(&event.pin) {
+                    bail!("pulse {} state `{}`: event `{text}` is not PIN=LEVEL on an input", arc.pin, state.name);
+                }
+                levels.insert(event.pin, event.level);
+            }
+            if levels[&arc.pin] != base {
+                bail!("pulse {} {} state `{}`: {} must rest at {base} before the pulse", arc.pin, arc.level, state.name, arc.pin);
+            }
+            if self.pin(&state.output).map(|p| p.direction.as_str()) != Some("output") || state.target > 1 {
+                bail!("pulse {} state `{}` observes {} at level {}", arc.pin, state.name, state.output, state.target);
+            }
+            if !matches!(state.observe.as_str(), "pulse" | "reach") {
+                bail!("pulse {} state `{}`: observe `{}` is not pulse or reach", arc.pin, state.name, state.observe);
+            }
+        }
         Ok(())
     }
 
@@ -302,6 +393,12 @@ impl CellDescription {
         }
         for arc in &self.constraints {
             described.push((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone()));
+        }
+        for arc in &self.pulses {
+            let pulse = (arc.pin.clone(), arc.pin.clone(), MIN_PULSE_WIDTH.to_string());
+            if !described.contains(&pulse) {
+                described.push(pulse);
+            }
         }
         let listed: Vec<(String, String, String)> =
             self.not_built.iter().map(|arc| (arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone())).collect();
@@ -335,7 +432,25 @@ impl CellDescription {
         }
 
         self.check_decisions(shipped)?;
-        self.check_sdf_edges(shipped)
+        self.check_sdf_edges(shipped)?;
+        self.check_pulse_tables(shipped)
+    }
+
+    /// Hold the described pulse levels against the shipped pulse-width tables.
+    fn check_pulse_tables(&self, shipped: &ShippedCell) -> Result<()> {
+        for kit in shipped.arcs.iter().filter(|arc| arc.timing_type == MIN_PULSE_WIDTH) {
+            if !self.pulses.iter().any(|pulse| pulse.pin == kit.pin) {
+                continue;
+            }
+            let mut shipped_kinds: Vec<&str> = kit.tables.iter().map(|table| table.kind.as_str()).collect();
+            let mut described: Vec<&str> = self.pulses.iter().filter(|pulse| pulse.pin == kit.pin).map(PulseArc::table_kind).collect();
+            shipped_kinds.sort();
+            described.sort();
+            if shipped_kinds != described {
+                bail!("{}: pulse widths of {} give {described:?} but the shipped cell has {shipped_kinds:?}", self.cell, kit.pin);
+            }
+        }
+        Ok(())
     }
 
     /// Hold dont_use, dont_touch and cell_footprint against the shipped cell, which decides them.

@@ -165,6 +165,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
 
     let mut grid_results = Vec::new();
     let mut unseen_results = Vec::new();
+    let mut pulse_results = Vec::new();
     for (cell, kit_cell) in cells.iter().zip(&kit_cells) {
         let path = options.run.join("liberty").join(format!("{}__{}.lib", cell.cell, manifest.corner));
         let text = std::fs::read_to_string(&path).with_context(|| format!("written Liberty {}", path.display()))?;
@@ -172,6 +173,12 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let written = &written[0];
         let conditions = Conditions { temp: manifest.temperature, reltol: manifest.reltol, method: &manifest.method, step: STEP };
         let bench = Bench::new(&templates, cell, &kit, &netlist, kit_cell, &header, &conditions)?;
+
+        // pulse widths, value ± 2 ps
+        pulse_results.extend(crate::measure::pulse::check_written(&session, &bench, written)?);
+        if options.fail_fast && pulse_results.iter().any(|g: &GridResult| !(g.passes_above && g.fails_below)) {
+            break;
+        }
 
         let constraint_arcs: Vec<&ShippedArc> = written.arcs.iter().filter(|a| crate::cell::sense_of(&a.timing_type).is_ok()).collect();
         if constraint_arcs.is_empty() && !cell.constraints.is_empty() {
@@ -252,13 +259,15 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     let mut text = String::new();
     writeln!(text, "# Constraint tables against direct runs\n")?;
     writeln!(text, "Run: {}\n", options.run.display())?;
-    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, a direct search must agree with the table within 5 percent or 2 ps, whichever is larger.\n")?;
+    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, a direct search must agree with the table within 5 percent or 2 ps, whichever is larger. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state.\n")?;
     let grid_misses: Vec<&GridResult> = grid_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
     let unseen_misses: Vec<&UnseenResult> = unseen_results.iter().filter(|u| !u.passes()).collect();
+    let pulse_misses: Vec<&GridResult> = pulse_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
     writeln!(text, "| check | points | misses |")?;
     writeln!(text, "|---|---|---|")?;
     writeln!(text, "| written points, value ± 2 ps | {} | {} |", grid_results.len(), grid_misses.len())?;
     writeln!(text, "| one-third points | {} | {} |", unseen_results.len(), unseen_misses.len())?;
+    writeln!(text, "| pulse widths, value ± 2 ps | {} | {} |", pulse_results.len(), pulse_misses.len())?;
     let worst = unseen_results.iter().max_by(|a, b| (a.error.abs() / a.limit).partial_cmp(&(b.error.abs() / b.limit)).unwrap());
     if let Some(w) = worst {
         writeln!(
@@ -274,11 +283,11 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
             w.limit * 1e3
         )?;
     }
-    if !grid_misses.is_empty() || !unseen_misses.is_empty() {
+    if !grid_misses.is_empty() || !unseen_misses.is_empty() || !pulse_misses.is_empty() {
         writeln!(text, "\n## Misses\n")?;
         writeln!(text, "| arc | table | data slew (ns) | clock slew (ns) | miss |")?;
         writeln!(text, "|---|---|---|---|---|")?;
-        for g in &grid_misses {
+        for g in grid_misses.iter().chain(&pulse_misses) {
             writeln!(
                 text,
                 "| {} | {} | {} | {} | value {:.2} ps: {} |",
@@ -308,7 +317,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     std::fs::write(options.run.join("check.md"), &text)?;
     std::fs::write(
         options.run.join("check.json"),
-        serde_json::to_string_pretty(&serde_json::json!({"grid": grid_results, "unseen": unseen_results}))?,
+        serde_json::to_string_pretty(&serde_json::json!({"grid": grid_results, "unseen": unseen_results, "pulse": pulse_results}))?,
     )?;
     print!("{text}");
     let tally = pool.tally.lock().unwrap().clone();
@@ -316,7 +325,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         "check: {} decks, {} simulated, {} from the cache, {:.1} s ngspice, {:.1} s recorded with the cached decks",
         tally.decks, tally.simulated, tally.cached, tally.ngspice_seconds, tally.cached_seconds
     );
-    Ok(grid_misses.is_empty() && unseen_misses.is_empty())
+    Ok(grid_misses.is_empty() && unseen_misses.is_empty() && pulse_misses.is_empty())
 }
 
 /// The reference delay of one edge at a point, where its check needs one.

@@ -6,7 +6,7 @@ use crate::deck::{Templates, STEP};
 use crate::grid::Grid;
 use crate::kit::Kit;
 use crate::liberty::{self, ShippedCell};
-use crate::measure::{capacitance, constraint, delay, Bench, Conditions, Session};
+use crate::measure::{capacitance, constraint, delay, pulse, Bench, Conditions, Session};
 use crate::ngspice::Environment;
 use crate::manifest::Manifest;
 use crate::pool::{Pool, Progress, Tally};
@@ -87,14 +87,16 @@ fn characterise(session: &Session, bench: &Bench, shipped: &ShippedCell, earlier
     let cell = bench.cell;
     let (delay_grids, constraint_grids) = grids(cell, shipped, earlier)?;
     let earlier_arcs = earlier.map(|r| r.arcs.as_slice());
-    let (capacitance, delays, constraints) = std::thread::scope(|inner| {
+    let (capacitance, delays, constraints, pulses) = std::thread::scope(|inner| {
         let c = inner.spawn(|| capacitance::measure_pins(session, bench));
         let d = inner.spawn(|| delay::measure_arcs(session, bench, delay_grids));
         let k = inner.spawn(|| constraint::measure_arcs(session, bench, constraint_grids, earlier_arcs));
-        (c.join().unwrap(), d.join().unwrap(), k.join().unwrap())
+        let p = inner.spawn(|| pulse::measure_arcs(session, bench, shipped));
+        (c.join().unwrap(), d.join().unwrap(), k.join().unwrap(), p.join().unwrap())
     });
     let mut arcs = delays?;
     arcs.extend(constraints?);
+    arcs.extend(pulses?);
     Ok(CellResult { cell: cell.cell.clone(), corner: corner.to_string(), temp, vdd: bench.vdd, capacitance: capacitance?, arcs })
 }
 

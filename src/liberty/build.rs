@@ -1,7 +1,7 @@
 // Liberty library from measured results
 
 use super::{Header, Table};
-use crate::cell::CellDescription;
+use crate::cell::{CellDescription, MIN_PULSE_WIDTH};
 use crate::grid::{key, rows, Grid, Values};
 use crate::kit::hex;
 use crate::liberty;
@@ -80,6 +80,34 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     Ok(tables)
 }
 
+/// Liberty tables of a pulse-width arc: one table for each described level, on
+/// the header's one-axis constrained_pin_transition template of the same grid.
+pub fn pulse_tables(arc: &ArcResult, cell: &CellDescription, header: &Header) -> Result<Vec<Table>> {
+    let template = header
+        .templates
+        .iter()
+        .find(|t| t.variable_1 == "constrained_pin_transition" && t.variable_2.is_none() && t.index_1 == arc.index_1)
+        .ok_or_else(|| anyhow!("{}: no one-axis constrained_pin_transition template in the header fits the {} pulse grid", cell.cell, arc.pin))?;
+    let mut tables = Vec::new();
+    for pulse in cell.pulses.iter().filter(|p| p.pin == arc.pin) {
+        let mut values = Vec::new();
+        for slew in &arc.index_1 {
+            let record = arc
+                .constraints
+                .iter()
+                .find(|r| (r.data_slew - slew).abs() < 1e-12)
+                .ok_or_else(|| anyhow!("{}: no {} pulse width at slew {slew}", cell.cell, arc.pin))?;
+            if !record.searches.iter().any(|s| s.data == pulse.level) {
+                return Err(anyhow!("{}: no {} {} pulse search at slew {slew}", cell.cell, arc.pin, pulse.level));
+            }
+            values.push(vec![if pulse.level == "high" { record.rise } else { record.fall }]);
+        }
+        tables.push(Table { kind: pulse.table_kind().into(), template: template.name.clone(), index_1: arc.index_1.clone(), index_2: Vec::new(), values });
+    }
+    tables.sort_by(|a, b| b.kind.cmp(&a.kind));
+    Ok(tables)
+}
+
 /// The Liberty library of one cell and corner.
 pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Header, area: f64, comment: &str, leave_out: &[String]) -> Result<liberty::Library> {
     let name = format!("{}__{}", result.cell, result.corner);
@@ -113,7 +141,8 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
             if leave_out.contains(&id) {
                 continue;
             }
-            let tables = arc_tables(arc, &mut templates, header)?;
+            let tables =
+                if arc.timing_type == MIN_PULSE_WIDTH { pulse_tables(arc, cell, header)? } else { arc_tables(arc, &mut templates, header)? };
             if description.direction == "input" {
                 pin.max_transition = Some(*arc.index_1.last().unwrap());
             } else {

@@ -3,6 +3,7 @@
 pub mod capacitance;
 pub mod constraint;
 pub mod delay;
+pub mod pulse;
 
 use crate::cell::CellDescription;
 use crate::deck::{number, StepRule, Templates};
