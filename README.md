@@ -80,7 +80,18 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | hold, removal | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup, the latch is held open and the data pin moves once |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
+| pulse width | least width between the 50 percent crossings of the pin's two edges at which the cell still works, with both edges at the index slew (below one full ramp the two edges meet at a peak short of the rail) |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
+
+Each pulse is judged on one output, which is watched until 1 ns after the pulse's second edge has ended. Where a pulse has two states, the wider result is written.
+
+| pulse | table | the cell works when |
+|---|---|---|
+| sg13g2_lgcp_1 CLK high, GATE held high | rise_constraint | GCLK reaches 90 percent of the supply and returns to within 10 percent of ground |
+| sg13g2_lgcp_1 CLK low between two high phases, GATE changed 0.4 ns into the first | fall_constraint | GCLK comes within 10 percent of the new enable's level after the pulse starts and stays there, so neither a lost enable nor a glitch passes |
+| sg13g2_dlhq_1 GATE high, D changed 0.4 ns before the pulse | rise_constraint | Q comes within 10 percent of the new D after the pulse starts and stays there after GATE falls |
+
+A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps, and it is written on the kit's constrained_pin_transition grid without refinement, under the kit's one-axis template mpw_CONSTRAINT_4x4, with related_pin the pin itself. It takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
 
 The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
 
@@ -100,7 +111,7 @@ The print step, which is also the largest time step, is 0.2 ps for each fF of lo
 target/release/codrift check runs/ci --jobs 2
 ```
 
-The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
+The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
 
 | option | meaning | default |
 |---|---|---|
