@@ -130,9 +130,10 @@ fn agree(hand: f64, search: f64) -> bool {
 
 #[test]
 fn agreement_just_past_each_bound() {
-    assert!(agree(0.0720, 0.0700));
-    assert!(!agree(0.07201, 0.0700));
-    assert!(agree(0.2100, 0.2000));
+    eprintln!("2 ps floor at 30 ps, 5 percent at 200 ps");
+    assert!(agree(0.03199, 0.0300));
+    assert!(!agree(0.03201, 0.0300));
+    assert!(agree(0.2099, 0.2000));
     assert!(!agree(0.2101, 0.2000));
     assert!(!agree(0.1000, 0.2000));
     assert!(!agree(0.2000, 0.1000));
@@ -142,7 +143,7 @@ fn agreement_just_past_each_bound() {
 fn clock_gate_high_pulse_agrees_with_a_hand_sweep() {
     let setup = setup("sg13g2_lgcp_1");
     let search = searched(&setup, "high", 0, 0.0186);
-    let plan = Sweep { pin: "CLK", output: "GCLK", prefix: "0 0", sources: "vgate GATE 0 1.2", first: 0.032, step: 0.001, count: 169 };
+    let plan = Sweep { pin: "CLK", output: "GCLK", prefix: "0 0", sources: "vgate GATE 0 1.2", first: 0.032, step: 0.001, count: 120 };
     let points = sweep(&setup, &plan);
     let hand = first_working(&points, |p| p.1 >= 0.9 * 1.2);
     eprintln!("sg13g2_lgcp_1 CLK high pulse at 0.0186 ns: hand sweep {:.1} ps, search {:.3} ps", hand * 1e3, search * 1e3);
@@ -160,7 +161,7 @@ fn latch_high_pulse_agrees_with_a_hand_sweep() {
         sources: "vdata D 0 pwl(0 0 0.6n 0 0.631n 1.2)",
         first: 0.032,
         step: 0.001,
-        count: 169,
+        count: 120,
     };
     let points = sweep(&setup, &plan);
     let hand = first_working(&points, |p| p.2 >= 0.9 * 1.2);

@@ -137,7 +137,7 @@ target/release/codrift kit-others --run runs/ci --out kit_others.lib
 
 In OpenSTA you then read both files, `read_liberty runs/ci/liberty/codrift__mos_tt.lib` and `read_liberty kit_others.lib`. Do not read the written file beside the kit's full library. OpenSTA links an instance to the first library that defines its cell and takes the tables from the last one read, so such a cell would mix the two models.
 
-`bash tests/dropin.sh runs/ci` checks the swap after designs/map.sh has run. OpenSTA times the mapped map.v, designs/gated.v and designs/fanout.v once with the kit's library and once with the two files above. The script fails on any OpenSTA warning or error, when the two cases find different timing checks, and when either misses the max fanout limit of 8. Its logs go to runs/NAME/dropin. A pulse-width check that only the kit's library gives is reported as a listed miss, and does not fail the script, when the arc stands on signoff/pending (such as `arc:sg13g2_dlhq_1/GATE/GATE/min_pulse_width`, which is not measured yet). Every other difference fails it.
+`bash tests/dropin.sh runs/ci` checks the swap after designs/map.sh has run. OpenSTA times the mapped map.v, designs/gated.v and designs/fanout.v once with the kit's library and once with the two files above. The script fails on any OpenSTA warning or error, when the two cases find different timing checks, and when either misses the max fanout limit of 8. Its logs go to runs/NAME/dropin. A pulse-width check that only the kit's library gives is reported as a listed miss, and does not fail the script, when its arc stands on signoff/pending as `arc:CELL/PIN/PIN/min_pulse_width`. Every other difference fails it.
 
 ## Arcs left out
 
