@@ -690,6 +690,53 @@ mod tests {
     }
 
     #[test]
+    fn pulse_descriptions_follow_the_shipped_tables() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let shipped = shipped_cells(&["sg13g2_lgcp_1", "sg13g2_dlhq_1"]);
+
+        eprintln!("drop every CLK pulse from sg13g2_lgcp_1");
+        let mut gate = cells[0].clone();
+        gate.pulses.clear();
+        let error = gate.check_against(&shipped[0]).unwrap_err();
+        assert!(error.to_string().contains("missing [CLK from CLK (min_pulse_width)]"), "{error}");
+
+        eprintln!("drop the low CLK pulse, whose fall_constraint the kit has");
+        let mut gate = cells[0].clone();
+        gate.pulses.retain(|pulse| pulse.level == "high");
+        let error = gate.check_against(&shipped[0]).unwrap_err();
+        assert!(error.to_string().contains("pulse widths of CLK"), "{error}");
+
+        eprintln!("add a low GATE pulse to sg13g2_dlhq_1, which the kit lacks");
+        let mut latch = cells[1].clone();
+        let mut low = latch.pulses[0].clone();
+        low.level = "low".into();
+        latch.pulses.push(low);
+        let error = latch.check_against(&shipped[1]).unwrap_err();
+        assert!(error.to_string().contains("pulse widths of GATE"), "{error}");
+    }
+
+    #[test]
+    fn malformed_pulses_are_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join("cells/sg13g2_dlhq_1.toml")).unwrap();
+        let path = std::env::temp_dir().join(format!("codrift-pulse-{}.toml", std::process::id()));
+        for (from, to, expected) in [
+            ("events = [\"GATE=0\", \"D=1\"]", "events = [\"D=1\"]", "must rest at 0 before the pulse"),
+            ("level = \"high\"", "level = \"wide\"", "is not high or low"),
+            ("observe = \"reach\"\ntarget = 1", "observe = \"settle\"\ntarget = 1", "is not pulse or reach"),
+            ("output = \"Q\"\nobserve = \"reach\"\ntarget = 1", "output = \"D\"\nobserve = \"reach\"\ntarget = 1", "observes D"),
+        ] {
+            eprintln!("replace `{from}` with `{to}`");
+            assert!(text.contains(from), "{from}");
+            std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+            let error = CellDescription::load(&path).unwrap_err();
+            assert!(format!("{error:#}").contains(expected), "{error:#}");
+        }
+        std::fs::remove_file(&path).unwrap();
+    }
+
+    #[test]
     fn types_map_to_senses() {
         assert_eq!(sense_of("setup_rising").unwrap(), "setup");
         assert_eq!(sense_of("removal_rising").unwrap(), "hold");

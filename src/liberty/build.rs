@@ -312,6 +312,71 @@ mod tests {
     }
 
     #[test]
+    fn pulse_tables_take_the_described_levels() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let slews = vec![0.0186, 0.51636, 1.263, 2.5074];
+        let header = Header {
+            templates: vec![liberty::Template {
+                group: "lu_table_template".into(),
+                name: "mpw_CONSTRAINT_4x4".into(),
+                variable_1: "constrained_pin_transition".into(),
+                variable_2: None,
+                index_1: slews.clone(),
+                index_2: Vec::new(),
+            }],
+            ..Default::default()
+        };
+        let search = |level: &str, value: f64| crate::results::SearchRecord {
+            data: level.into(),
+            state: "made up".into(),
+            check: "pulse".into(),
+            start: "window".into(),
+            key: String::new(),
+            search: crate::results::Search { value, bracket_pass: value, bracket_fail: value, probes: 1, widened: 0, search_width: 0.0, ref_delay: None },
+        };
+        let arc = |pin: &str, levels: &[&str]| ArcResult {
+            pin: pin.into(),
+            related_pin: pin.into(),
+            timing_type: MIN_PULSE_WIDTH.into(),
+            timing_sense: None,
+            index_1: slews.clone(),
+            index_2: Vec::new(),
+            kit_index_1: slews.clone(),
+            kit_index_2: Vec::new(),
+            delays: Vec::new(),
+            constraints: slews
+                .iter()
+                .map(|slew| ConstraintRecord {
+                    data_slew: *slew,
+                    clock_slew: *slew,
+                    rise: 0.1 + slew,
+                    fall: 0.2 + slew,
+                    rise_state: "made up".into(),
+                    fall_state: "made up".into(),
+                    searches: levels.iter().map(|level| search(level, 0.0)).collect(),
+                })
+                .collect(),
+        };
+
+        eprintln!("write both CLK tables of sg13g2_lgcp_1 and the GATE table of sg13g2_dlhq_1");
+        let tables = pulse_tables(&arc("CLK", &["high", "low"]), &cells[0], &header).unwrap();
+        let kinds: Vec<&str> = tables.iter().map(|t| t.kind.as_str()).collect();
+        assert_eq!(kinds, ["rise_constraint", "fall_constraint"]);
+        assert!(tables.iter().all(|t| t.template == "mpw_CONSTRAINT_4x4" && t.index_2.is_empty()));
+        assert_eq!(tables[1].values[0], vec![0.2 + 0.0186]);
+        let tables = pulse_tables(&arc("GATE", &["high"]), &cells[1], &header).unwrap();
+        assert_eq!(tables.len(), 1);
+        assert_eq!(tables[0].values[3], vec![0.1 + 2.5074]);
+
+        eprintln!("refuse a described level without a search, and a grid the header lacks");
+        assert!(pulse_tables(&arc("CLK", &["high"]), &cells[0], &header).is_err());
+        let mut other = arc("GATE", &["high"]);
+        other.index_1[1] = 0.5;
+        assert!(pulse_tables(&other, &cells[1], &header).is_err());
+    }
+
+    #[test]
     fn header_grids_keep_their_names() {
         eprintln!("build a delay arc on a grid the header already names");
         let header = Header {
