@@ -1,7 +1,7 @@
 // Liberty library from measured results
 
 use super::{Header, Table};
-use crate::cell::CellDescription;
+use crate::cell::{CellDescription, MIN_PULSE_WIDTH};
 use crate::grid::{key, rows, Grid, Values};
 use crate::kit::hex;
 use crate::liberty;
@@ -80,6 +80,34 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     Ok(tables)
 }
 
+/// Liberty tables of a pulse-width arc: one table for each described level, on
+/// the header's one-axis constrained_pin_transition template of the same grid.
+pub fn pulse_tables(arc: &ArcResult, cell: &CellDescription, header: &Header) -> Result<Vec<Table>> {
+    let template = header
+        .templates
+        .iter()
+        .find(|t| t.variable_1 == "constrained_pin_transition" && t.variable_2.is_none() && t.index_1 == arc.index_1)
+        .ok_or_else(|| anyhow!("{}: no one-axis constrained_pin_transition template in the header fits the {} pulse grid", cell.cell, arc.pin))?;
+    let mut tables = Vec::new();
+    for pulse in cell.pulses.iter().filter(|p| p.pin == arc.pin) {
+        let mut values = Vec::new();
+        for slew in &arc.index_1 {
+            let record = arc
+                .constraints
+                .iter()
+                .find(|r| (r.data_slew - slew).abs() < 1e-12)
+                .ok_or_else(|| anyhow!("{}: no {} pulse width at slew {slew}", cell.cell, arc.pin))?;
+            if !record.searches.iter().any(|s| s.data == pulse.level) {
+                return Err(anyhow!("{}: no {} {} pulse search at slew {slew}", cell.cell, arc.pin, pulse.level));
+            }
+            values.push(vec![if pulse.level == "high" { record.rise } else { record.fall }]);
+        }
+        tables.push(Table { kind: pulse.table_kind().into(), template: template.name.clone(), index_1: arc.index_1.clone(), index_2: Vec::new(), values });
+    }
+    tables.sort_by(|a, b| b.kind.cmp(&a.kind));
+    Ok(tables)
+}
+
 /// The Liberty library of one cell and corner.
 pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Header, area: f64, comment: &str, leave_out: &[String]) -> Result<liberty::Library> {
     let name = format!("{}__{}", result.cell, result.corner);
@@ -113,7 +141,8 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
             if leave_out.contains(&id) {
                 continue;
             }
-            let tables = arc_tables(arc, &mut templates, header)?;
+            let tables =
+                if arc.timing_type == MIN_PULSE_WIDTH { pulse_tables(arc, cell, header)? } else { arc_tables(arc, &mut templates, header)? };
             if description.direction == "input" {
                 pin.max_transition = Some(*arc.index_1.last().unwrap());
             } else {
@@ -280,6 +309,71 @@ mod tests {
         let printed: Vec<f64> = LOADS.iter().map(|load| number(*load).unwrap().parse().unwrap()).collect();
         let read_back = template_name("delay", "input_net_transition", "total_output_net_capacitance", &SLEWS, &printed).unwrap();
         assert_eq!(read_back, first_name);
+    }
+
+    #[test]
+    fn pulse_tables_take_the_described_levels() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into(), "sg13g2_dlhq_1".into()]).unwrap();
+        let slews = vec![0.0186, 0.51636, 1.263, 2.5074];
+        let header = Header {
+            templates: vec![liberty::Template {
+                group: "lu_table_template".into(),
+                name: "mpw_CONSTRAINT_4x4".into(),
+                variable_1: "constrained_pin_transition".into(),
+                variable_2: None,
+                index_1: slews.clone(),
+                index_2: Vec::new(),
+            }],
+            ..Default::default()
+        };
+        let search = |level: &str, value: f64| crate::results::SearchRecord {
+            data: level.into(),
+            state: "made up".into(),
+            check: "pulse".into(),
+            start: "window".into(),
+            key: String::new(),
+            search: crate::results::Search { value, bracket_pass: value, bracket_fail: value, probes: 1, widened: 0, search_width: 0.0, ref_delay: None },
+        };
+        let arc = |pin: &str, levels: &[&str]| ArcResult {
+            pin: pin.into(),
+            related_pin: pin.into(),
+            timing_type: MIN_PULSE_WIDTH.into(),
+            timing_sense: None,
+            index_1: slews.clone(),
+            index_2: Vec::new(),
+            kit_index_1: slews.clone(),
+            kit_index_2: Vec::new(),
+            delays: Vec::new(),
+            constraints: slews
+                .iter()
+                .map(|slew| ConstraintRecord {
+                    data_slew: *slew,
+                    clock_slew: *slew,
+                    rise: 0.1 + slew,
+                    fall: 0.2 + slew,
+                    rise_state: "made up".into(),
+                    fall_state: "made up".into(),
+                    searches: levels.iter().map(|level| search(level, 0.0)).collect(),
+                })
+                .collect(),
+        };
+
+        eprintln!("write both CLK tables of sg13g2_lgcp_1 and the GATE table of sg13g2_dlhq_1");
+        let tables = pulse_tables(&arc("CLK", &["high", "low"]), &cells[0], &header).unwrap();
+        let kinds: Vec<&str> = tables.iter().map(|t| t.kind.as_str()).collect();
+        assert_eq!(kinds, ["rise_constraint", "fall_constraint"]);
+        assert!(tables.iter().all(|t| t.template == "mpw_CONSTRAINT_4x4" && t.index_2.is_empty()));
+        assert_eq!(tables[1].values[0], vec![0.2 + 0.0186]);
+        let tables = pulse_tables(&arc("GATE", &["high"]), &cells[1], &header).unwrap();
+        assert_eq!(tables.len(), 1);
+        assert_eq!(tables[0].values[3], vec![0.1 + 2.5074]);
+
+        eprintln!("refuse a described level without a search, and a grid the header lacks");
+        assert!(pulse_tables(&arc("CLK", &["high"]), &cells[0], &header).is_err());
+        let mut other = arc("GATE", &["high"]);
+        other.index_1[1] = 0.5;
+        assert!(pulse_tables(&other, &cells[1], &header).is_err());
     }
 
     #[test]
