@@ -48,23 +48,10 @@ fn searched(setup: &Setup, level: &str, state: usize, slew: f64) -> f64 {
     let bench = bench(setup);
     let arc = setup.cell.pulses.iter().find(|p| p.level == level).unwrap();
     let job = pulse::job(&bench, arc, &arc.states[state], slew, Start::Window, "search").unwrap();
-    if let Ok(path) = std::env::var("CODRIFT_PULSE_DECK") {
-        std::fs::write(path, &job.deck).unwrap();
-    }
     let outcome = environment(&setup.kit).run(&folder(&format!("search-{}", setup.cell.cell)), &job.deck, &job.required).unwrap();
     let search = pulse::parse(&outcome.figures).unwrap();
     eprintln!("{} {level} state {state} at {slew} ns: search {:.3} ps after {} probes", setup.cell.cell, search.value * 1e3, search.probes);
     search.value
-}
-
-#[test]
-#[ignore]
-fn search_deck_runs() {
-    let setup = setup(&std::env::var("CODRIFT_PULSE_CELL").unwrap_or("sg13g2_lgcp_1".into()));
-    let state = std::env::var("CODRIFT_PULSE_STATE").map(|s| s.parse().unwrap()).unwrap_or(0);
-    let slew = std::env::var("CODRIFT_PULSE_SLEW").map(|s| s.parse().unwrap()).unwrap_or(0.0186);
-    let level = std::env::var("CODRIFT_PULSE_LEVEL").unwrap_or("high".into());
-    searched(&setup, &level, state, slew);
 }
 
 /// A fixed list of widths from `first` in steps of `step` (ns).

@@ -347,14 +347,14 @@ mod tests {
     #[test]
     fn converged_search_reads() {
         eprintln!("read a converged search of the lgcp_1 CLK high pulse");
-        let search = parse(&case("converged.log")).unwrap();
+        let search = parse(&case("converged.txt")).unwrap();
         eprintln!("pulse width {:.4} ps after {} probes", search.value * 1e3, search.probes);
         assert!(search.value > 0.0 && search.bracket_pass - search.bracket_fail <= 0.00025 * 1.0001);
     }
 
     #[test]
     fn missing_or_garbled_lines_fail() {
-        for name in ["no_width.log", "garbled_width.log", "bracket_too_wide.log", "not_monotone.log", "constraint_line.log"] {
+        for name in ["no_width.txt", "garbled_width.txt", "bracket_too_wide.txt", "not_monotone.txt", "constraint_line.txt"] {
             eprintln!("refuse {name}");
             let figures = crate::ngspice::parse_figures(&std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pulse").join(name)).unwrap());
             match figures {
@@ -399,9 +399,9 @@ mod tests {
     #[test]
     fn direct_pairs_just_past_each_limit() {
         eprintln!("a point whose wider run fails, and one whose narrower run passes");
-        let pass_fail = case("direct_ok.log");
-        let wider_fails = case("direct_wider_fails.log");
-        let narrower_passes = case("direct_narrower_passes.log");
+        let pass_fail = case("direct_ok.txt");
+        let wider_fails = case("direct_wider_fails.txt");
+        let narrower_passes = case("direct_narrower_passes.txt");
         assert_eq!(constraint::parse_direct(&pass_fail).unwrap(), (true, true));
         assert_eq!(constraint::parse_direct(&wider_fails).unwrap(), (false, true));
         assert_eq!(constraint::parse_direct(&narrower_passes).unwrap(), (true, false));

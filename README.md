@@ -2,7 +2,7 @@
 
 codrift characterises the sequential cells of the IHP sg13g2_stdcell library with ngspice and writes one Liberty file per cell and corner. Every figure is stored under the key of the deck that produced it, so a rerun after a change of models, options, .spiceinit or ngspice simulates only the decks whose key moved.
 
-The measured arcs are the clock-gate enable setup and hold against the clock, latch D to Q while transparent and enable to Q, and clock to output. Thresholds, units and index grids are read from the kit's shipped Liberty header. The kit's tables are read for comparison only and never copied.
+The measured arcs are the clock-gate enable setup and hold against the clock, latch D to Q while transparent and enable to Q, clock to output, the minimum pulse widths of the clock and enable pins, and the buffer's A to X. Cells with a description today are sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2. Thresholds, units and index grids are read from the kit's shipped Liberty header. The kit's tables are read for comparison only and never copied.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The measured arcs are the clock-gate enable setup and hold against the clock, la
 |---|---|
 | `cargo build --release && target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci` | the main job: characterise the cells and write runs/ci/ |
 | `cargo test --release` | the tests |
-| `bash .ci/run` | the whole CI flow, sign-off included |
+| `bash .ci/run` | the whole CI flow, sign-off included: it characterises sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2 afresh |
 | `bash tests/dropin.sh runs/ci` | OpenSTA with the merged library against the kit's library |
 | `bash release/run` | the release job: every described cell, checked, signed off and written to doc/samples with its stamp |
 | `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
