@@ -15,6 +15,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | cold2 | e00fdda's binary | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name cold2 --jobs 2`, pinned to cores 6 and 7 (`taskset -c 6,7`), beside ci1 | empty |
 | ci1 | 9e2c868 | `bash .ci/run` on a clean clone, HOME empty, pinned to cores 0 to 5 (`--jobs 6`), beside cold2 | empty |
 | release1 | b168c16 | `bash release/run` in the work tree, 8 workers | ci1's, through CODRIFT_CACHE |
+| pw | the pulse-width work, on ebd87ec | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name pw --jobs 2`, then `codrift check runs/pw --jobs 2` | ci1's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
+| release2 | the commit that carries this row | `bash release/run` in the work tree, 8 workers, over sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2 | ci1's with pw's and the buf_2 decks added |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
 ## CI sample
@@ -202,6 +204,27 @@ The release job (release1) covers the cells that have a description, which are s
 | probes per constraint search | recorded | mean 8.5, max 23 |
 | Yosys mapping and the drop-in check | pass | pass, with the two listed pulse-width misses |
 | samples written and stamped | every written library | sg13g2_lgcp_1, sg13g2_dlhq_1 and the merged codrift__mos_tt.lib, each with 33 to 35 input digests |
+
+The second release run (release2) covers sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2, with the pulse widths of the two sequential cells. Every deck came from the cache, so it took 15 s.
+
+| figure | target | release2 |
+|---|---|---|
+| signoff verdict | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF OPEN: lock, logic, reference and arcs (47 of 47 items) pass, liberty is open for the four cells not characterised |
+| kit median error at the kit's points | within 25 percent | 0.9 percent (sg13g2_lgcp_1), 1.0 percent (sg13g2_dlhq_1), 3.0 percent (sg13g2_buf_2, 196 points, worst -21.0 percent on rise_transition) |
+| codrift check | no miss | 1609 decks from the cache, 0 misses, with 12 pulse-width points |
+| drop-in check | the kit's timing checks | 16 of 16, max fanout 8 in both cases |
+
+## Pulse widths
+
+Run pw measured the pulse widths at the kit's four slews, without refinement, in 20 decks (327.9 s of ngspice), with 15 to 18 probes a search and none widened. `codrift check` found every one of the 12 points working 2 ps wider and failing 2 ps narrower.
+
+| arc | table | codrift at 0.0186, 0.516, 1.263, 2.507 ns (ps) | kit (ps) |
+|---|---|---|---|
+| sg13g2_lgcp_1 CLK | rise_constraint (high pulse) | 67.2, 238.0, 352.5, 481.5 | 230.4, 852.1, 2085.0, 4138.2 |
+| sg13g2_lgcp_1 CLK | fall_constraint (low pulse) | 99.4, 260.3, 382.7, 514.6 | 102.2, 852.1, 2085.0, 4138.2 |
+| sg13g2_dlhq_1 GATE | rise_constraint (high pulse) | 72.7, 223.9, 310.8, 380.1 | 79.8, 852.1, 2085.0, 4138.2 |
+
+From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
 
 ## Grids
 
