@@ -55,12 +55,12 @@ vvss {{ ground }} 0 0
 
 * Drive the related and constrained pins
 {%- if clock_back|int == 1 %}
-vclock {{ clock_pin }} 0 pwl(0 {{ clock_v0 }} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }}
+vclock {{ clock_pin }} 0 pwl({% if clock_head %}{{ clock_head }}{% else %}0 {{ clock_v0 }}{% endif %} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }}
 + {tback - cramp/2} {{ clock_v1 }} {tback + cramp/2} {{ clock_v0 }})
 {%- else %}
-vclock {{ clock_pin }} 0 pwl(0 {{ clock_v0 }} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }})
+vclock {{ clock_pin }} 0 pwl({% if clock_head %}{{ clock_head }}{% else %}0 {{ clock_v0 }}{% endif %} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }})
 {%- endif %}
-vdata {{ data_pin }} 0 pwl(0 {{ data_v0 }} {tdat - dramp/2} {{ data_v0 }} {tdat + dramp/2} {{ data_v1 }})
+vdata {{ data_pin }} 0 pwl({% if data_head %}{{ data_head }}{% else %}0 {{ data_v0 }}{% endif %} {tdat - dramp/2} {{ data_v0 }} {tdat + dramp/2} {{ data_v1 }})
 {{ statics }}
 
 {{ instance }}

@@ -14,7 +14,7 @@ vground {{ ground }} 0 0
 {{ loads }}
 
 * Move the reference pin once and hold the others
-vedge {{ edge_pin }} 0 pwl(0 {{ v0 }} {{ t0 }} {{ v0 }} {{ t1 }} {{ v1 }})
+vedge {{ edge_pin }} 0 pwl({% if edge_head %}{{ edge_head }}{% else %}0 {{ v0 }}{% endif %} {{ t0 }} {{ v0 }} {{ t1 }} {{ v1 }})
 {{ statics }}
 
 {{ instance }}

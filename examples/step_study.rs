@@ -81,16 +81,16 @@ fn main() -> Result<()> {
             }
             let done = pool.run(&format!("{} delays at {:.3} ps", cell.cell, step * 1e12), batch);
             for (name, result) in items.iter().zip(done) {
-                let point = result.and_then(|d| delay::point(&bench, &d.figures));
+                let point = result.and_then(|d| delay::point(&bench, &["rise", "fall"], &d.figures));
                 if let Err(error) = &point {
                     eprintln!("{name}: {error:#}");
                 }
                 let point = point.ok();
                 for (figure, value) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().zip([
-                    point.as_ref().map(|p| p.cell_rise),
-                    point.as_ref().map(|p| p.cell_fall),
-                    point.as_ref().map(|p| p.rise_transition),
-                    point.as_ref().map(|p| p.fall_transition),
+                    point.as_ref().and_then(|p| p.cell_rise),
+                    point.as_ref().and_then(|p| p.cell_fall),
+                    point.as_ref().and_then(|p| p.rise_transition),
+                    point.as_ref().and_then(|p| p.fall_transition),
                 ]) {
                     values.entry(format!("{name} {figure}")).or_insert_with(|| vec![None; STEPS.len()])[s] = value;
                 }

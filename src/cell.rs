@@ -119,6 +119,10 @@ pub struct ConstraintEdge {
     pub ref_edge: Option<String>,
     /// back or end
     pub keep_until: String,
+    /// events applied before the search, from the search's starting levels, to set a
+    /// stored value that the starting levels leave open (a flip-flop's Q)
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub prelude: Vec<String>,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -244,8 +248,31 @@ impl CellDescription {
                     }
                 }
                 marks.sort();
-                if marks != ["fall", "rise"] {
-                    bail!("delay {} from {} state `{}` must mark one rise and one fall", arc.pin, arc.related_pin, state.name);
+                let wanted = output_edges(&arc.timing_type);
+                let mut sorted = wanted.to_vec();
+                sorted.sort();
+                if marks != sorted {
+                    bail!(
+                        "delay {} from {} state `{}` must mark {} ({})",
+                        arc.pin,
+                        arc.related_pin,
+                        state.name,
+                        if wanted.len() == 2 { "one rise and one fall".to_string() } else { format!("one {} only", wanted[0]) },
+                        arc.timing_type
+                    );
+                }
+
+                // an edge-triggered arc measures the named edge of its related pin
+                let clock_level = match arc.timing_type.as_str() {
+                    "rising_edge" => Some(1),
+                    "falling_edge" => Some(0),
+                    _ => None,
+                };
+                for text in &state.events {
+                    let event = parse_event(text)?;
+                    if event.measure.is_some() && clock_level.is_some_and(|level| level != event.level) {
+                        bail!("delay {} from {} ({}): event `{text}` measures the other edge", arc.pin, arc.related_pin, arc.timing_type);
+                    }
                 }
             }
         }
@@ -274,11 +301,20 @@ impl CellDescription {
                     other => bail!("constraint {} edge: keep_until `{other}`", arc.pin),
                 }
                 self.check_inputs(&parse_levels(&edge.state)?)?;
-            }
-            for data in ["rise", "fall"] {
-                if !arc.edges.iter().any(|edge| edge.data == data) {
-                    bail!("constraint {} {} has no {data} edge", arc.pin, arc.timing_type);
+                for text in &edge.prelude {
+                    if !is_input(&parse_event(text)?.pin) || parse_event(text)?.measure.is_some() {
+                        bail!("constraint {} prelude event `{text}` must move an input and measure nothing", arc.pin);
+                    }
                 }
+            }
+
+            // setup and hold write both tables, recovery and removal the release edge only
+            let senses: Vec<&str> = ["rise", "fall"].into_iter().filter(|data| arc.edges.iter().any(|edge| edge.data == *data)).collect();
+            let asynchronous = arc.timing_type.starts_with("recovery_") || arc.timing_type.starts_with("removal_");
+            match (asynchronous, senses.len()) {
+                (false, 2) | (true, 1) => {}
+                (false, _) => bail!("constraint {} {} needs a rise and a fall edge", arc.pin, arc.timing_type),
+                (true, _) => bail!("constraint {} {} takes the release edge only, one data sense", arc.pin, arc.timing_type),
             }
         }
         Ok(())
@@ -380,6 +416,15 @@ impl CellDescription {
     }
 }
 
+/// Output edges of a delay timing_type: a clear arc only falls, a preset arc only rises.
+pub fn output_edges(timing_type: &str) -> &'static [&'static str] {
+    match timing_type {
+        "clear" => &["fall"],
+        "preset" => &["rise"],
+        _ => &["rise", "fall"],
+    }
+}
+
 /// setup or hold side of a constraint timing_type
 pub fn sense_of(timing_type: &str) -> Result<&'static str> {
     if timing_type.starts_with("setup_") || timing_type.starts_with("recovery_") {
@@ -458,7 +503,7 @@ mod tests {
     #[test]
     fn unknown_and_unbuilt_cells_fail() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let error = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap_err();
+        let error = load_cells(&root.join("cells"), &["sg13g2_sdfbbp_1".into()]).unwrap_err();
         assert!(error.to_string().contains("no description yet"));
         let error = load_cells(&root.join("cells"), &["nokit_cell".into()]).unwrap_err();
         assert!(error.to_string().contains("unknown cell"));

@@ -133,12 +133,7 @@ pub fn kit_errors(result: &CellResult, shipped: &ShippedCell) -> Vec<(String, f6
             if !on_kit_grid {
                 continue;
             }
-            for (kind, value) in [
-                ("cell_rise", record.cell_rise),
-                ("cell_fall", record.cell_fall),
-                ("rise_transition", record.rise_transition),
-                ("fall_transition", record.fall_transition),
-            ] {
+            for (kind, value) in record.tables() {
                 if let Some(table) = kit_arc.tables.iter().find(|t| t.kind == kind) {
                     if let Ok(kit_value) = lookup(table, record.slew, record.load) {
                         errors.push((format!("{} {kind}", arc_id(&result.cell, arc)), (value - kit_value) / kit_value));

@@ -4,30 +4,64 @@ use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-/// One measured point of a delay arc, with the state that set it.
+/// One measured point of a delay arc, with the state that set it. A clear arc
+/// has no rise values and a preset arc no fall values.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct DelayRecord {
     pub slew: f64,
     pub load: f64,
-    pub cell_rise: f64,
-    pub cell_fall: f64,
-    pub rise_transition: f64,
-    pub fall_transition: f64,
-    pub rise_state: String,
-    pub fall_state: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub cell_rise: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub cell_fall: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise_transition: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall_transition: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise_state: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall_state: Option<String>,
     pub keys: Vec<String>,
 }
 
+impl DelayRecord {
+    /// Present tables in writing order, with their values.
+    pub fn tables(&self) -> Vec<(&'static str, f64)> {
+        [
+            ("cell_rise", self.cell_rise),
+            ("rise_transition", self.rise_transition),
+            ("cell_fall", self.cell_fall),
+            ("fall_transition", self.fall_transition),
+        ]
+        .into_iter()
+        .filter_map(|(kind, value)| value.map(|v| (kind, v)))
+        .collect()
+    }
+}
+
 /// One point of a constraint arc: each edge's written value and the state that set it.
+/// Recovery and removal hold the release edge only.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ConstraintRecord {
     pub data_slew: f64,
     pub clock_slew: f64,
-    pub rise: f64,
-    pub fall: f64,
-    pub rise_state: String,
-    pub fall_state: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise_state: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall_state: Option<String>,
     pub searches: Vec<SearchRecord>,
+}
+
+impl ConstraintRecord {
+    /// Present tables in writing order, with their values.
+    pub fn tables(&self) -> Vec<(&'static str, f64)> {
+        [("rise_constraint", self.rise), ("fall_constraint", self.fall)].into_iter().filter_map(|(kind, value)| value.map(|v| (kind, v))).collect()
+    }
 }
 
 /// A finished search, in ns.

@@ -71,8 +71,16 @@ fn grids(cell: &CellDescription, shipped: &ShippedCell, earlier: Option<&CellRes
             }
         }
     };
-    let delays = cell.delays.iter().map(|a| one(&a.pin, &a.related_pin, &a.timing_type, "cell_rise")).collect::<Result<_>>()?;
-    let constraints = cell.constraints.iter().map(|a| one(&a.pin, &a.related_pin, &a.timing_type, "rise_constraint")).collect::<Result<_>>()?;
+    let delays = cell
+        .delays
+        .iter()
+        .map(|a| one(&a.pin, &a.related_pin, &a.timing_type, &format!("cell_{}", crate::cell::output_edges(&a.timing_type)[0])))
+        .collect::<Result<_>>()?;
+    let constraints = cell
+        .constraints
+        .iter()
+        .map(|a| one(&a.pin, &a.related_pin, &a.timing_type, &format!("{}_constraint", crate::measure::constraint::senses(a)[0])))
+        .collect::<Result<_>>()?;
     Ok((delays, constraints))
 }
 

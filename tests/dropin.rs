@@ -72,12 +72,12 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
                 delays.push(DelayRecord {
                     slew,
                     load,
-                    cell_rise: delay,
-                    cell_fall: delay * 0.9,
-                    rise_transition: 0.02 + 0.1 * slew + 5.0 * load,
-                    fall_transition: 0.02 + 0.08 * slew + 4.0 * load,
-                    rise_state: "made up".into(),
-                    fall_state: "made up".into(),
+                    cell_rise: Some(delay),
+                    cell_fall: Some(delay * 0.9),
+                    rise_transition: Some(0.02 + 0.1 * slew + 5.0 * load),
+                    fall_transition: Some(0.02 + 0.08 * slew + 4.0 * load),
+                    rise_state: Some("made up".into()),
+                    fall_state: Some("made up".into()),
                     keys: Vec::new(),
                 });
             }
@@ -113,10 +113,10 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
                 constraints.push(ConstraintRecord {
                     data_slew,
                     clock_slew,
-                    rise: base + 0.1 * data_slew - 0.03 * clock_slew,
-                    fall: base + 0.12 * data_slew - 0.03 * clock_slew,
-                    rise_state: "made up".into(),
-                    fall_state: "made up".into(),
+                    rise: Some(base + 0.1 * data_slew - 0.03 * clock_slew),
+                    fall: Some(base + 0.12 * data_slew - 0.03 * clock_slew),
+                    rise_state: Some("made up".into()),
+                    fall_state: Some("made up".into()),
                     searches: Vec::new(),
                 });
             }

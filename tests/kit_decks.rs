@@ -68,7 +68,7 @@ fn settled_reference_is_the_delay_table_condition() {
     let arc = &setup.cell.delays[0];
     let job = delay::job(&bench, arc, &arc.states[0], slew, bench.small_load, "delay table point").unwrap();
     let outcome = environment.run(&folder("delay"), &job.deck, &job.required).unwrap();
-    let table = delay::point(&bench, &outcome.figures).unwrap().cell_rise;
+    let table = delay::point(&bench, &["rise", "fall"], &outcome.figures).unwrap().cell_rise.unwrap();
     eprintln!("reference {:.3} ps, delay table {:.3} ps at {slew} ns and {} pF", reference * 1e3, table * 1e3, bench.small_load);
     assert!((reference - table).abs() < 0.0005, "reference {reference} against table {table}");
 }

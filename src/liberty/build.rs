@@ -56,17 +56,23 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     };
     let grid = Grid::new(arc.index_1.clone(), arc.index_2.clone())?;
     let mut values = Values::new();
-    let kinds: Vec<&str> = if is_delay {
-        for r in &arc.delays {
-            values.insert(key(r.slew, r.load), vec![r.cell_rise, r.rise_transition, r.cell_fall, r.fall_transition]);
-        }
-        vec!["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    // tables the points hold, one-sided for clear, preset, recovery and removal
+    let mut kinds: Vec<&str> = Vec::new();
+    let points: Vec<((f64, f64), Vec<(&str, f64)>)> = if is_delay {
+        arc.delays.iter().map(|r| ((r.slew, r.load), r.tables())).collect()
     } else {
-        for r in &arc.constraints {
-            values.insert(key(r.data_slew, r.clock_slew), vec![r.rise, r.fall]);
-        }
-        vec!["rise_constraint", "fall_constraint"]
+        arc.constraints.iter().map(|r| ((r.data_slew, r.clock_slew), r.tables())).collect()
     };
+    for ((x, y), tables) in &points {
+        let here: Vec<&str> = tables.iter().map(|(kind, _)| *kind).collect();
+        if kinds.is_empty() {
+            kinds = here.clone();
+        }
+        if here != kinds || here.is_empty() {
+            return Err(anyhow!("{} from {} ({}): the point ({x}, {y}) holds tables {here:?}, not {kinds:?}", arc.pin, arc.related_pin, arc.timing_type));
+        }
+        values.insert(key(*x, *y), tables.iter().map(|(_, value)| *value).collect());
+    }
     let mut tables = Vec::new();
     for (position, kind) in kinds.iter().enumerate() {
         tables.push(Table {
@@ -185,12 +191,12 @@ mod tests {
                 delays.push(DelayRecord {
                     slew,
                     load,
-                    cell_rise: delay,
-                    cell_fall: delay * 0.9,
-                    rise_transition: delay * 0.5,
-                    fall_transition: delay * 0.4,
-                    rise_state: "made up".into(),
-                    fall_state: "made up".into(),
+                    cell_rise: Some(delay),
+                    cell_fall: Some(delay * 0.9),
+                    rise_transition: Some(delay * 0.5),
+                    fall_transition: Some(delay * 0.4),
+                    rise_state: Some("made up".into()),
+                    fall_state: Some("made up".into()),
                     keys: Vec::new(),
                 });
             }
@@ -227,10 +233,10 @@ mod tests {
                     constraints.push(ConstraintRecord {
                         data_slew,
                         clock_slew,
-                        rise: 0.03 + 0.1 * data_slew - 0.05 * clock_slew,
-                        fall: 0.04 + 0.1 * data_slew - 0.05 * clock_slew,
-                        rise_state: "made up".into(),
-                        fall_state: "made up".into(),
+                        rise: Some(0.03 + 0.1 * data_slew - 0.05 * clock_slew),
+                        fall: Some(0.04 + 0.1 * data_slew - 0.05 * clock_slew),
+                        rise_state: Some("made up".into()),
+                        fall_state: Some("made up".into()),
                         searches: Vec::new(),
                     });
                 }

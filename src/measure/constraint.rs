@@ -1,7 +1,7 @@
 // Constraint decks and their searches
 
 use super::{Bench, Session, NS};
-use crate::cell::{clock_edge_of, parse_levels, sense_of, ConstraintArc, ConstraintEdge};
+use crate::cell::{clock_edge_of, parse_event, parse_levels, sense_of, ConstraintArc, ConstraintEdge};
 use crate::deck::number;
 use crate::grid::{self, key, Grid, Key, Values};
 use crate::pool::Job;
@@ -60,6 +60,75 @@ fn side_levels(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge) -> Res
         }
     }
     Ok(levels)
+}
+
+/// Source heads of a prelude, in seconds and volts.
+pub struct Prelude {
+    /// each pin's points from time zero to the end of the prelude
+    pub waves: BTreeMap<String, Vec<(f64, f64)>>,
+    /// when the pins have settled after the prelude (s)
+    pub end: f64,
+}
+
+impl Prelude {
+    /// The points of one pin as PWL text, or nothing for a pin that never moves.
+    pub fn head(&self, pin: &str) -> String {
+        match self.waves.get(pin) {
+            Some(points) if points.len() > 1 => points.iter().map(|(t, v)| format!("{} {v}", number(*t))).collect::<Vec<_>>().join(" "),
+            _ => String::new(),
+        }
+    }
+
+    /// Constant sources for pins that stay put, PWL heads for pins the prelude moves.
+    pub fn statics(&self, bench: &Bench, levels: &BTreeMap<String, u8>) -> String {
+        levels
+            .iter()
+            .map(|(pin, level)| match self.head(pin).as_str() {
+                "" => bench.statics(&BTreeMap::from([(pin.clone(), *level)])),
+                head => format!("vstatic_{pin} {pin} 0 pwl({head})"),
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+}
+
+/// Apply prelude events from the `start` levels with sharp edges, each followed by
+/// the settling time of a delay deck, then move every pin to its `end` level.
+pub fn prelude(bench: &Bench, events: &[String], start: &BTreeMap<String, u8>, end: &BTreeMap<String, u8>) -> Result<Prelude> {
+    let gap = (0.8 + 12.0 * bench.small_load + 0.5 * bench.fast_slew) * NS;
+    let mut levels = start.clone();
+    let mut waves: BTreeMap<String, Vec<(f64, f64)>> = start.iter().map(|(pin, level)| (pin.clone(), vec![(0.0, bench.level(*level))])).collect();
+    let mut time = 0.2 * NS;
+    let mut step = |pin: &str, level: u8, time: &mut f64, levels: &mut BTreeMap<String, u8>| -> Result<()> {
+        let before = *levels.get(pin).ok_or_else(|| anyhow!("prelude pin {pin} has no starting level"))?;
+        if before == level {
+            bail!("prelude event {pin}={level} does not change {pin}");
+        }
+        let ramp = bench.ramp(bench.fast_slew, level == 1);
+        let wave = waves.get_mut(pin).unwrap();
+        wave.push((*time, bench.level(before)));
+        wave.push((*time + ramp, bench.level(level)));
+        levels.insert(pin.to_string(), level);
+        *time += ramp + gap;
+        Ok(())
+    };
+
+    // events in turn
+    for text in events {
+        let event = parse_event(text)?;
+        if event.measure.is_some() {
+            bail!("prelude event `{text}` measures an edge");
+        }
+        step(&event.pin, event.level, &mut time, &mut levels)?;
+    }
+
+    // every pin to its end level
+    for (pin, level) in end {
+        if levels.get(pin) != Some(level) {
+            step(pin, *level, &mut time, &mut levels)?;
+        }
+    }
+    Ok(Prelude { waves, end: time })
 }
 
 /// Separation window of an arc (s): no root lies further out.
@@ -130,6 +199,12 @@ pub fn job_to(
         }
     }
 
+    // stored value set before the search, every pin back at its starting level
+    let mut start_levels = levels.clone();
+    start_levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
+    start_levels.insert(arc.pin.clone(), if data_rises { 0 } else { 1 });
+    let prelude = if edge.prelude.is_empty() { None } else { Some(prelude(bench, &edge.prelude, &start_levels, &start_levels)?) };
+
     let level = |value: u8| bench.level(value);
     let title = format!(
         "codrift constraint {} {} {} to {} data {} slews {data_slew} {clock_slew}",
@@ -140,7 +215,12 @@ pub fn job_to(
         &title,
         json!({
             "loads": bench.loads(None),
-            "statics": bench.statics(&levels),
+            "statics": match &prelude {
+                Some(prelude) => prelude.statics(bench, &levels),
+                None => bench.statics(&levels),
+            },
+            "clock_head": prelude.as_ref().map(|p| p.head(&arc.related_pin)).unwrap_or_default(),
+            "data_head": prelude.as_ref().map(|p| p.head(&arc.pin)).unwrap_or_default(),
             "clock_pin": arc.related_pin,
             "clock_v0": level(if clock_rises { 0 } else { 1 }),
             "clock_v1": level(if clock_rises { 1 } else { 0 }),
@@ -152,7 +232,7 @@ pub fn job_to(
             "data_v1": level(if data_rises { 1 } else { 0 }),
             "data_ramp": number(data_ramp),
             "sense": sense,
-            "lead": number(0.2 * NS),
+            "lead": number(prelude.as_ref().map_or(0.2 * NS, |p| p.end)),
             "tail": number(if arc.clock_back { 0.05 * NS } else { 0.8 * NS + 0.5 * clock_ramp.max(data_ramp) }),
             "out_node": edge.output,
             "check": edge.check,
@@ -207,7 +287,18 @@ pub fn reference_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, 
         (&arc.related_pin, clock_rises)
     };
     let ramp = bench.ramp(slew, rising);
-    let lead = 0.2 * NS;
+
+    // with a prelude, the pins start where the search starts and reach the held levels after it
+    let mut prelude_run = None;
+    if !edge.prelude.is_empty() {
+        let mut start = levels.clone();
+        start.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
+        start.insert(arc.pin.clone(), if data_rises { 0 } else { 1 });
+        let mut end = levels.clone();
+        end.insert(pin.clone(), if rising { 0 } else { 1 });
+        prelude_run = Some(prelude(bench, &edge.prelude, &start, &end)?);
+    }
+    let lead = prelude_run.as_ref().map_or(0.2 * NS, |p| p.end);
     let tstep = bench.step.step(bench.small_load);
     let stop = lead + ramp + 0.8 * NS + 0.5 * ramp;
     let held: Vec<String> = levels.iter().map(|(p, l)| format!("{p}={l}")).collect();
@@ -224,7 +315,11 @@ pub fn reference_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, 
         &title,
         json!({
             "loads": bench.loads(None),
-            "statics": bench.statics(&levels),
+            "statics": match &prelude_run {
+                Some(run) => run.statics(bench, &levels),
+                None => bench.statics(&levels),
+            },
+            "edge_head": prelude_run.as_ref().map(|p| p.head(pin)).unwrap_or_default(),
             "edge_pin": pin,
             "v0": bench.level(if rising { 0 } else { 1 }),
             "v1": bench.level(if rising { 1 } else { 0 }),
@@ -466,24 +561,34 @@ pub fn start_from_earlier(values: &Values, earlier: &Values, x: f64, y: f64) -> 
     Ok((Start::around(centre, bound(centre)), "earlier run"))
 }
 
-/// Where several states constrain one edge, the larger value is written.
-pub fn larger(data_slew: f64, clock_slew: f64, list: &[SearchRecord]) -> Result<ConstraintRecord> {
-    let pick = |data: &str| {
+/// Where several states constrain one edge, the larger value is written. Each
+/// data sense of `senses` must have a search.
+pub fn larger(data_slew: f64, clock_slew: f64, senses: &[&str], list: &[SearchRecord]) -> Result<ConstraintRecord> {
+    let pick = |data: &str| -> Result<Option<&SearchRecord>> {
+        if !senses.contains(&data) {
+            return Ok(None);
+        }
         list.iter()
             .filter(|r| r.data == data)
             .max_by(|a, b| a.search.value.partial_cmp(&b.search.value).unwrap())
+            .map(Some)
             .ok_or_else(|| anyhow!("no {data} search at ({data_slew}, {clock_slew})"))
     };
     let (rise, fall) = (pick("rise")?, pick("fall")?);
     Ok(ConstraintRecord {
         data_slew,
         clock_slew,
-        rise: rise.search.value,
-        fall: fall.search.value,
-        rise_state: rise.state.clone(),
-        fall_state: fall.state.clone(),
+        rise: rise.map(|r| r.search.value),
+        fall: fall.map(|f| f.search.value),
+        rise_state: rise.map(|r| r.state.clone()),
+        fall_state: fall.map(|f| f.state.clone()),
         searches: list.to_vec(),
     })
+}
+
+/// Data senses an arc's edges cover, rise first.
+pub fn senses(arc: &ConstraintArc) -> Vec<&'static str> {
+    ["rise", "fall"].into_iter().filter(|data| arc.edges.iter().any(|edge| edge.data == *data)).collect()
 }
 
 /// Searches of one cell's constraint arcs and what they found so far.
@@ -572,8 +677,8 @@ impl<'a> Tables<'a> {
         }
         for (p, list) in by_point {
             let point = &points[p];
-            let record = larger(point.x, point.y, &list)?;
-            self.written[point.arc].insert(key(point.x, point.y), vec![record.rise, record.fall]);
+            let record = larger(point.x, point.y, &senses(&self.arcs[point.arc]), &list)?;
+            self.written[point.arc].insert(key(point.x, point.y), record.tables().into_iter().map(|(_, value)| value).collect());
             self.records[point.arc].insert(key(point.x, point.y), record);
         }
         Ok(())
@@ -631,7 +736,8 @@ fn earlier_values(cell: &crate::cell::CellDescription, earlier: &[ArcResult]) ->
         for record in &before.constraints {
             for (e, edge) in arc.edges.iter().enumerate() {
                 let own = record.searches.iter().find(|s| s.data == edge.data && s.state == edge.state).map(|s| s.search.value);
-                let value = own.unwrap_or(if edge.data == "rise" { record.rise } else { record.fall });
+                let written = if edge.data == "rise" { record.rise } else { record.fall };
+                let value = own.or(written).ok_or_else(|| anyhow!("{}: the earlier run has no {} value for {} {}", cell.cell, edge.data, arc.pin, arc.timing_type))?;
                 edges[e].insert(key(record.data_slew, record.clock_slew), vec![value]);
             }
         }
@@ -890,12 +996,27 @@ mod tests {
     #[test]
     fn larger_state_sets_each_edge_in_both_orders() {
         let list = [record("rise", "SCE=0", 0.050), record("rise", "SCE=1", 0.081), record("fall", "SCE=0", -0.010), record("fall", "SCE=1", -0.020)];
-        let written = larger(0.1, 0.2, &list).unwrap();
-        assert_eq!((written.rise, written.rise_state.as_str()), (0.081, "SCE=1"));
-        assert_eq!((written.fall, written.fall_state.as_str()), (-0.010, "SCE=0"));
+        let both = ["rise", "fall"];
+        let written = larger(0.1, 0.2, &both, &list).unwrap();
+        assert_eq!((written.rise, written.rise_state.as_deref()), (Some(0.081), Some("SCE=1")));
+        assert_eq!((written.fall, written.fall_state.as_deref()), (Some(-0.010), Some("SCE=0")));
         let reversed: Vec<SearchRecord> = list.iter().rev().cloned().collect();
-        let written = larger(0.1, 0.2, &reversed).unwrap();
-        assert_eq!((written.rise, written.fall), (0.081, -0.010));
-        assert!(larger(0.1, 0.2, &list[..2]).is_err());
+        let written = larger(0.1, 0.2, &both, &reversed).unwrap();
+        assert_eq!((written.rise, written.fall), (Some(0.081), Some(-0.010)));
+        assert!(larger(0.1, 0.2, &both, &list[..2]).is_err());
+    }
+
+    #[test]
+    fn release_only_arcs_write_one_table() {
+        let list = [record("rise", "D=1", 0.120), record("rise", "D=0", 0.135)];
+        let written = larger(0.1, 0.2, &["rise"], &list).unwrap();
+        assert_eq!((written.rise, written.rise_state.as_deref()), (Some(0.135), Some("D=0")));
+        assert_eq!((written.fall, written.fall_state.as_deref()), (None, None));
+        assert_eq!(written.tables(), vec![("rise_constraint", 0.135)]);
+        let reversed: Vec<SearchRecord> = list.iter().rev().cloned().collect();
+        assert_eq!(larger(0.1, 0.2, &["rise"], &reversed).unwrap().rise, Some(0.135));
+
+        // a release edge with no search fails
+        assert!(larger(0.1, 0.2, &["rise"], &[record("fall", "", 0.1)]).is_err());
     }
 }

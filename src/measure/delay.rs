@@ -10,18 +10,23 @@ use anyhow::{anyhow, bail, Result};
 use serde_json::json;
 use std::collections::BTreeMap;
 
-/// Figures one delay deck prints.
-pub const FIGURES: [&str; 10] = [
-    "delay_rise", "delay_fall", "slew_rise", "slew_fall", "start_rise", "start_fall", "end_rise", "end_fall", "runs", "complete_runs",
-];
+/// Figures a delay deck prints for each measured output edge.
+pub const EDGE_FIGURES: [&str; 4] = ["delay", "slew", "start", "end"];
 
-/// One measured point of one state, in ns.
+/// Figures one delay deck prints for the output edges it measures.
+pub fn figures(edges: &[&str]) -> Vec<String> {
+    let mut names: Vec<String> = EDGE_FIGURES.iter().flat_map(|name| edges.iter().map(move |edge| format!("{name}_{edge}"))).collect();
+    names.extend(["runs".to_string(), "complete_runs".to_string()]);
+    names
+}
+
+/// One measured point of one state, in ns. A one-sided arc leaves the other edge empty.
 #[derive(Clone, Debug, PartialEq)]
 pub struct DelayPoint {
-    pub cell_rise: f64,
-    pub cell_fall: f64,
-    pub rise_transition: f64,
-    pub fall_transition: f64,
+    pub cell_rise: Option<f64>,
+    pub cell_fall: Option<f64>,
+    pub rise_transition: Option<f64>,
+    pub fall_transition: Option<f64>,
 }
 
 /// Time after an edge's ramp for the output to settle: enough for the slowest
@@ -95,7 +100,8 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
         })
         .collect::<Vec<_>>()
         .join("\n");
-    let prints = FIGURES.iter().map(|name| format!("echo \"{name} = $&{name}\"")).collect::<Vec<_>>().join("\n");
+    let required = figures(crate::cell::output_edges(&arc.timing_type));
+    let prints = required.iter().map(|name| format!("echo \"{name} = $&{name}\"")).collect::<Vec<_>>().join("\n");
     let title = format!("codrift delay {} {} from {} state {} slew {slew} load {load}", bench.cell.cell, arc.pin, arc.related_pin, state.name);
     let deck = bench.render(
         "delay.sp",
@@ -114,53 +120,81 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
             "prints": prints,
         }),
     )?;
-    Ok(Job { label: label.to_string(), deck, required: FIGURES.iter().map(|s| s.to_string()).collect() })
+    Ok(Job { label: label.to_string(), deck, required })
 }
 
 /// Turn a deck's figures into table values (ns), checking that each output edge
 /// started at the other rail and settled.
-pub fn point(bench: &Bench, figures: &BTreeMap<String, f64>) -> Result<DelayPoint> {
-    let vdd = bench.vdd;
-    let near = |name: &str, target: f64| -> Result<()> {
-        let value = figures[name];
-        if (value - target).abs() > 0.1 * vdd {
-            bail!("{name} = {value:.4} V, not within 10% of the supply of {target} V");
-        }
-        Ok(())
-    };
-    near("start_rise", 0.0)?;
-    near("end_rise", vdd)?;
-    near("start_fall", vdd)?;
-    near("end_fall", 0.0)?;
-    for name in ["delay_rise", "delay_fall", "slew_rise", "slew_fall"] {
-        super::require_between(name, figures[name], -1e-9, 50e-9)?;
-    }
-    for name in ["slew_rise", "slew_fall"] {
-        if figures[name] <= 0.0 {
-            bail!("{name} = {:e} is not positive", figures[name]);
-        }
-    }
-    Ok(DelayPoint {
-        cell_rise: figures["delay_rise"] / NS,
-        cell_fall: figures["delay_fall"] / NS,
-        rise_transition: figures["slew_rise"] / NS,
-        fall_transition: figures["slew_fall"] / NS,
-    })
+pub fn point(bench: &Bench, edges: &[&str], figures: &BTreeMap<String, f64>) -> Result<DelayPoint> {
+    point_at(bench.vdd, edges, figures)
 }
 
-/// The slowest state sets each edge's delay, and its slew goes with it.
+/// As `point`, for a supply of `vdd` volts.
+pub fn point_at(vdd: f64, edges: &[&str], figures: &BTreeMap<String, f64>) -> Result<DelayPoint> {
+    let get = |name: &str| figures.get(name).copied().ok_or_else(|| anyhow!("no `{name}` line"));
+    let mut found = DelayPoint { cell_rise: None, cell_fall: None, rise_transition: None, fall_transition: None };
+    for edge in edges {
+        let (from, to) = match *edge {
+            "rise" => (0.0, vdd),
+            "fall" => (vdd, 0.0),
+            other => bail!("output edge `{other}` is not rise or fall"),
+        };
+
+        // the output left one rail and settled at the other
+        for (name, target) in [(format!("start_{edge}"), from), (format!("end_{edge}"), to)] {
+            let value = get(&name)?;
+            if (value - target).abs() > 0.1 * vdd {
+                bail!("{name} = {value:.4} V, not within 10% of the supply of {target} V");
+            }
+        }
+        let (delay, slew) = (get(&format!("delay_{edge}"))?, get(&format!("slew_{edge}"))?);
+        super::require_between(&format!("delay_{edge}"), delay, -1e-9, 50e-9)?;
+        super::require_between(&format!("slew_{edge}"), slew, -1e-9, 50e-9)?;
+        if slew <= 0.0 {
+            bail!("slew_{edge} = {slew:e} is not positive");
+        }
+        if *edge == "rise" {
+            found.cell_rise = Some(delay / NS);
+            found.rise_transition = Some(slew / NS);
+        } else {
+            found.cell_fall = Some(delay / NS);
+            found.fall_transition = Some(slew / NS);
+        }
+    }
+    Ok(found)
+}
+
+/// The slowest state sets each edge's delay, and its slew goes with it. Every
+/// state must have measured each edge the arc writes.
 pub fn slowest(arc: &DelayArc, slew: f64, load: f64, list: &[(usize, DelayPoint, String)]) -> Result<DelayRecord> {
-    let rise = list.iter().max_by(|a, b| a.1.cell_rise.partial_cmp(&b.1.cell_rise).unwrap()).ok_or_else(|| anyhow!("no state measured"))?;
-    let fall = list.iter().max_by(|a, b| a.1.cell_fall.partial_cmp(&b.1.cell_fall).unwrap()).ok_or_else(|| anyhow!("no state measured"))?;
+    if list.is_empty() {
+        bail!("no state measured");
+    }
+    let edges = crate::cell::output_edges(&arc.timing_type);
+    let pick = |delay: fn(&DelayPoint) -> Option<f64>, edge: &str| -> Result<Option<&(usize, DelayPoint, String)>> {
+        if !edges.contains(&edge) {
+            return Ok(None);
+        }
+        let mut best: Option<(&(usize, DelayPoint, String), f64)> = None;
+        for entry in list {
+            let value = delay(&entry.1).ok_or_else(|| anyhow!("state `{}` has no {edge} delay", arc.states[entry.0].name))?;
+            if best.is_none_or(|(_, b)| value > b) {
+                best = Some((entry, value));
+            }
+        }
+        Ok(best.map(|(entry, _)| entry))
+    };
+    let rise = pick(|p| p.cell_rise, "rise")?;
+    let fall = pick(|p| p.cell_fall, "fall")?;
     Ok(DelayRecord {
         slew,
         load,
-        cell_rise: rise.1.cell_rise,
-        rise_transition: rise.1.rise_transition,
-        cell_fall: fall.1.cell_fall,
-        fall_transition: fall.1.fall_transition,
-        rise_state: arc.states[rise.0].name.clone(),
-        fall_state: arc.states[fall.0].name.clone(),
+        cell_rise: rise.and_then(|r| r.1.cell_rise),
+        rise_transition: rise.and_then(|r| r.1.rise_transition),
+        cell_fall: fall.and_then(|f| f.1.cell_fall),
+        fall_transition: fall.and_then(|f| f.1.fall_transition),
+        rise_state: rise.map(|r| arc.states[r.0].name.clone()),
+        fall_state: fall.map(|f| arc.states[f.0].name.clone()),
         keys: list.iter().map(|(_, _, k)| k.clone()).collect(),
     })
 }
@@ -196,7 +230,7 @@ impl<'a> Tables<'a> {
         let mut by_point: BTreeMap<(usize, Key), Vec<(usize, DelayPoint, String)>> = BTreeMap::new();
         for ((a, slew, load, s), result) in owners.into_iter().zip(done) {
             let Some(done) = result else { continue };
-            match point(self.bench, &done.figures) {
+            match point(self.bench, crate::cell::output_edges(&cell.delays[a].timing_type), &done.figures) {
                 Ok(found) => by_point.entry((a, key(slew, load))).or_default().push((s, found, done.key)),
                 Err(error) => {
                     failed = true;
@@ -211,10 +245,7 @@ impl<'a> Tables<'a> {
             for (slew, load) in &points[a] {
                 let list = by_point.get(&(a, key(*slew, *load))).ok_or_else(|| anyhow!("{}: no states at ({slew}, {load})", cell.cell))?;
                 let record = slowest(arc, *slew, *load, list)?;
-                self.values[a].insert(
-                    key(*slew, *load),
-                    vec![record.cell_rise, record.cell_fall, record.rise_transition, record.fall_transition],
-                );
+                self.values[a].insert(key(*slew, *load), record.tables().into_iter().map(|(_, value)| value).collect());
                 self.records[a].insert(key(*slew, *load), record);
             }
         }
@@ -268,15 +299,51 @@ mod tests {
             "pin = \"Q\"\nrelated_pin = \"RESET_B\"\ntiming_type = \"clear\"\ntiming_sense = \"positive_unate\"\n[[state]]\nname = \"CLK=0\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"CLK=1\"\ninit = \"CLK=1\"\nevents = []\n",
         )
         .unwrap();
-        let at = |rise: f64, fall: f64| DelayPoint { cell_rise: rise, cell_fall: fall, rise_transition: rise / 2.0, fall_transition: fall / 2.0 };
-        let list = vec![(0, at(0.3544, 0.20), "a".to_string()), (1, at(0.3258, 0.25), "b".to_string())];
+        let fall_only = |fall: f64| DelayPoint { cell_rise: None, cell_fall: Some(fall), rise_transition: None, fall_transition: Some(fall / 2.0) };
+        let list = vec![(0, fall_only(0.3544), "a".to_string()), (1, fall_only(0.3258), "b".to_string())];
         let record = slowest(&arc, 0.0966, 0.0234, &list).unwrap();
-        assert_eq!((record.cell_rise, record.rise_state.as_str()), (0.3544, "CLK=0"));
-        assert_eq!((record.cell_fall, record.fall_state.as_str()), (0.25, "CLK=1"));
-        assert_eq!(record.rise_transition, 0.3544 / 2.0);
-        let reversed: Vec<_> = list.into_iter().rev().collect();
+        assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.3544), Some("CLK=0")));
+        assert_eq!(record.fall_transition, Some(0.3544 / 2.0));
+        assert_eq!((record.cell_rise, record.rise_state.as_deref()), (None, None));
+        let reversed: Vec<_> = list.iter().cloned().rev().collect();
         let record = slowest(&arc, 0.0966, 0.0234, &reversed).unwrap();
-        assert_eq!((record.cell_rise, record.rise_state.as_str()), (0.3544, "CLK=0"));
+        assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.3544), Some("CLK=0")));
         assert!(slowest(&arc, 0.0966, 0.0234, &[]).is_err());
+
+        // a state that lost the edge the arc writes
+        let mut broken = list.clone();
+        broken[1].1.cell_fall = None;
+        assert!(slowest(&arc, 0.0966, 0.0234, &broken).is_err());
+    }
+
+    #[test]
+    fn slowest_of_two_sided_arcs_picks_each_edge_in_both_orders() {
+        let arc: DelayArc = toml::from_str(
+            "pin = \"Q\"\nrelated_pin = \"CLK\"\ntiming_type = \"rising_edge\"\ntiming_sense = \"non_unate\"\n[[state]]\nname = \"one\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"two\"\ninit = \"CLK=0\"\nevents = []\n",
+        )
+        .unwrap();
+        let at = |rise: f64, fall: f64| DelayPoint { cell_rise: Some(rise), cell_fall: Some(fall), rise_transition: Some(rise / 2.0), fall_transition: Some(fall / 2.0) };
+        let list = vec![(0, at(0.30, 0.20), "a".to_string()), (1, at(0.29, 0.25), "b".to_string())];
+        for order in [list.clone(), list.into_iter().rev().collect()] {
+            let record = slowest(&arc, 0.1, 0.01, &order).unwrap();
+            assert_eq!((record.cell_rise, record.rise_state.as_deref()), (Some(0.30), Some("one")));
+            assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.25), Some("two")));
+        }
+    }
+
+    #[test]
+    fn one_sided_points_need_only_their_edge() {
+        let vdd = 1.2;
+        let figures: BTreeMap<String, f64> =
+            [("delay_fall", 0.35e-9), ("slew_fall", 0.2e-9), ("start_fall", vdd), ("end_fall", 0.0)].iter().map(|(n, v)| (n.to_string(), *v)).collect();
+        let found = point_at(vdd, &["fall"], &figures).unwrap();
+        assert_eq!(found.cell_rise, None);
+        assert!((found.cell_fall.unwrap() - 0.35).abs() < 1e-12);
+
+        // the missing rise lines fail a two-sided arc, and a fall that never left the supply fails
+        assert!(point_at(vdd, &["rise", "fall"], &figures).is_err());
+        let mut stuck = figures.clone();
+        stuck.insert("end_fall".into(), 0.9 * vdd);
+        assert!(point_at(vdd, &["fall"], &stuck).is_err());
     }
 }
