@@ -620,6 +620,48 @@ mod tests {
     }
 
     #[test]
+    fn one_sided_and_release_arcs_are_held_to_their_type() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for (case, expected) in [
+            ("clear_two_marks", "must mark one fall only (clear)"),
+            ("falling_edge_marks_rise", "measures the other edge"),
+            ("recovery_two_senses", "takes the release edge only"),
+            ("setup_one_sense", "needs a rise and a fall edge"),
+        ] {
+            eprintln!("load tests/cases/cells/{case}.toml");
+            let error = CellDescription::load(&root.join(format!("tests/cases/cells/{case}.toml"))).unwrap_err();
+            assert!(format!("{error:#}").contains(expected), "{case}: {error:#}");
+        }
+        assert_eq!(output_edges("clear"), ["fall"]);
+        assert_eq!(output_edges("preset"), ["rise"]);
+        assert_eq!(output_edges("falling_edge"), ["rise", "fall"]);
+    }
+
+    #[test]
+    fn every_description_matches_the_shipped_arcs() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let names = ["sg13g2_buf_2", "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1"];
+        let cells = load_cells(&root.join("cells"), &names.map(String::from)).unwrap();
+        let shipped = shipped_cells(&names);
+        for (cell, kit) in cells.iter().zip(&shipped) {
+            eprintln!("hold {} against the shipped arcs", cell.cell);
+            cell.check_against(kit).unwrap();
+        }
+
+        eprintln!("drop the removal arc of sg13g2_dfrbp_2");
+        let mut flop = cells[1].clone();
+        flop.constraints.retain(|arc| arc.timing_type != "removal_rising");
+        let error = flop.check_against(&shipped[1]).unwrap_err();
+        assert!(error.to_string().contains("missing [RESET_B from CLK (removal_rising)]"), "{error}");
+
+        eprintln!("drop the listed pulse-width arc of sg13g2_dllrq_1");
+        let mut latch = cells[2].clone();
+        latch.not_built.retain(|arc| arc.pin != "GATE_N");
+        let error = latch.check_against(&shipped[2]).unwrap_err();
+        assert!(error.to_string().contains("missing [GATE_N from GATE_N (min_pulse_width)]"), "{error}");
+    }
+
+    #[test]
     fn types_map_to_senses() {
         assert_eq!(sense_of("setup_rising").unwrap(), "setup");
         assert_eq!(sense_of("removal_rising").unwrap(), "hold");
