@@ -4,7 +4,7 @@ use crate::cache::Cache;
 use crate::cell::{load_cells, CellDescription};
 use crate::deck::{Templates, STEP};
 use crate::kit::Kit;
-use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, Table};
+use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, ShippedCell, Table};
 use crate::measure::constraint::{self, reference_slew, References, Start};
 use crate::measure::{Bench, Conditions, Session};
 use crate::ngspice::Environment;
@@ -132,6 +132,43 @@ impl Task<'_> {
     }
 }
 
+/// Every written constraint table of a cell, recovery and removal included, with
+/// its edges in the description and its one-third points.
+fn tasks<'a>(cell: &CellDescription, written: &'a ShippedCell, kit_cell: &ShippedCell) -> Result<Vec<Task<'a>>> {
+    let constraint_arcs: Vec<&ShippedArc> = written.arcs.iter().filter(|a| crate::cell::sense_of(&a.timing_type).is_ok()).collect();
+    let mut tasks = Vec::new();
+    for arc in constraint_arcs {
+        let index = description_arc(cell, arc)?;
+        let described = &cell.constraints[index];
+        let id = format!("{}/{}/{}/{}", cell.cell, arc.pin, arc.related_pin, arc.timing_type);
+        for table in &arc.tables {
+            let data = match table.kind.as_str() {
+                "rise_constraint" => "rise",
+                "fall_constraint" => "fall",
+                other => bail!("{id}: unexpected table {other}"),
+            };
+            let edges: Vec<usize> = (0..described.edges.len()).filter(|e| described.edges[*e].data == data).collect();
+            if edges.is_empty() {
+                bail!("{id}: the description has no {data} edge to check the written {} against", table.kind);
+            }
+            let kit_table = kit_cell
+                .arcs
+                .iter()
+                .find(|k| k.pin == arc.pin && k.related_pin == arc.related_pin && k.timing_type == arc.timing_type)
+                .and_then(|k| k.tables.iter().find(|t| t.kind == table.kind))
+                .ok_or_else(|| anyhow!("{id}: the kit has no {} table to take the grid cells from", table.kind))?;
+            let mut points = third_points(&kit_table.index_1, &kit_table.index_2);
+            for point in diagonal_third_points(&table.index_1, &table.index_2) {
+                if !points.iter().any(|p| (p.0 - point.0).abs() < 1e-9 && (p.1 - point.1).abs() < 1e-9) {
+                    points.push(point);
+                }
+            }
+            tasks.push(Task { arc: index, edges, id: id.clone(), table, points });
+        }
+    }
+    Ok(tasks)
+}
+
 pub struct CheckOptions {
     pub project: PathBuf,
     pub run: PathBuf,
@@ -173,38 +210,11 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let conditions = Conditions { temp: manifest.temperature, reltol: manifest.reltol, method: &manifest.method, step: STEP };
         let bench = Bench::new(&templates, cell, &kit, &netlist, kit_cell, &header, &conditions)?;
 
-        let constraint_arcs: Vec<&ShippedArc> = written.arcs.iter().filter(|a| crate::cell::sense_of(&a.timing_type).is_ok()).collect();
-        if constraint_arcs.is_empty() && !cell.constraints.is_empty() {
+        if !written.arcs.iter().any(|a| crate::cell::sense_of(&a.timing_type).is_ok()) && !cell.constraints.is_empty() {
             eprintln!("{}: the written library holds no constraint arc", cell.cell);
         }
         // every table of the cell at once
-        let mut tasks = Vec::new();
-        for arc in constraint_arcs {
-            let index = description_arc(cell, arc)?;
-            let described = &cell.constraints[index];
-            let id = format!("{}/{}/{}/{}", cell.cell, arc.pin, arc.related_pin, arc.timing_type);
-            for table in &arc.tables {
-                let data = match table.kind.as_str() {
-                    "rise_constraint" => "rise",
-                    "fall_constraint" => "fall",
-                    other => bail!("{id}: unexpected table {other}"),
-                };
-                let edges: Vec<usize> = (0..described.edges.len()).filter(|e| described.edges[*e].data == data).collect();
-                let kit_table = kit_cell
-                    .arcs
-                    .iter()
-                    .find(|k| k.pin == arc.pin && k.related_pin == arc.related_pin && k.timing_type == arc.timing_type)
-                    .and_then(|k| k.tables.iter().find(|t| t.kind == table.kind))
-                    .ok_or_else(|| anyhow!("{id}: the kit has no {} table to take the grid cells from", table.kind))?;
-                let mut points = third_points(&kit_table.index_1, &kit_table.index_2);
-                for point in diagonal_third_points(&table.index_1, &table.index_2) {
-                    if !points.iter().any(|p| (p.0 - point.0).abs() < 1e-9 && (p.1 - point.1).abs() < 1e-9) {
-                        points.push(point);
-                    }
-                }
-                tasks.push(Task { arc: index, edges, id: id.clone(), table, points });
-            }
-        }
+        let tasks = tasks(cell, written, kit_cell)?;
 
         // reference delays of every table at once
         let mut references = References::new();
@@ -478,5 +488,55 @@ mod tests {
         assert_eq!(largest(&[0.01, -0.02]).unwrap(), 0.01);
         assert_eq!(largest(&[-0.02, 0.01]).unwrap(), 0.01);
         assert!(largest(&[]).is_err());
+    }
+
+    fn flop() -> (CellDescription, ShippedCell) {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit tests");
+        let liberty = std::path::Path::new(&kit_root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+        let (_, mut shipped) = read_library(&std::fs::read_to_string(liberty).unwrap(), &["sg13g2_dfrbp_2"]).unwrap();
+        let cell = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap().remove(0);
+        (cell, shipped.remove(0))
+    }
+
+    #[test]
+    fn recovery_and_removal_tables_are_checked_at_every_point() {
+        // the kit's cell stands in for a written one: only its arcs and grids are used
+        let (cell, shipped) = flop();
+        let tasks = tasks(&cell, &shipped, &shipped).unwrap();
+        let names: Vec<String> = tasks.iter().map(|t| format!("{} {}", t.id, t.table.kind)).collect();
+        eprintln!("tables to check: {names:?}");
+        for timing_type in ["recovery_rising", "removal_rising"] {
+            let id = format!("sg13g2_dfrbp_2/RESET_B/CLK/{timing_type}");
+            let found: Vec<&Task> = tasks.iter().filter(|t| t.id == id).collect();
+            assert_eq!(found.len(), 1, "{id} has one table");
+            let task = found[0];
+            assert_eq!(task.table.kind, "rise_constraint");
+            assert_eq!(task.edges, vec![0]);
+            assert_eq!(task.table.index_1.len() * task.table.index_2.len(), 16);
+            assert_eq!(task.points.len(), 9);
+        }
+        assert_eq!(tasks.len(), 6, "setup and hold with two tables each, recovery and removal with one");
+
+        // the recovery release edge needs a reference, removal is a steady check
+        let recovery = tasks.iter().find(|t| t.id.ends_with("recovery_rising")).unwrap();
+        assert_eq!(recovery.references(&cell).len(), 16 + 9);
+        let removal = tasks.iter().find(|t| t.id.ends_with("removal_rising")).unwrap();
+        assert!(removal.references(&cell).is_empty());
+    }
+
+    #[test]
+    fn a_table_without_a_described_edge_fails() {
+        let (cell, shipped) = flop();
+        let mut written = shipped.clone();
+        let arc = written.arcs.iter_mut().find(|a| a.timing_type == "recovery_rising").unwrap();
+        arc.tables[0].kind = "fall_constraint".into();
+        let error = tasks(&cell, &written, &shipped).err().unwrap();
+        assert!(error.to_string().contains("no fall edge"), "{error}");
+
+        let mut unknown = cell.clone();
+        unknown.constraints.retain(|c| c.timing_type != "removal_rising");
+        let error = tasks(&unknown, &shipped, &shipped).err().unwrap();
+        assert!(error.to_string().contains("has no description"), "{error}");
     }
 }

@@ -220,6 +220,15 @@ mod tests {
         let mut arcs = Vec::new();
         for described in &cell.delays {
             let mut arc = delay_arc(&SLEWS, &LOADS);
+            let edges = crate::cell::output_edges(&described.timing_type);
+            for record in arc.delays.iter_mut() {
+                if !edges.contains(&"rise") {
+                    (record.cell_rise, record.rise_transition, record.rise_state) = (None, None, None);
+                }
+                if !edges.contains(&"fall") {
+                    (record.cell_fall, record.fall_transition, record.fall_state) = (None, None, None);
+                }
+            }
             arc.pin = described.pin.clone();
             arc.related_pin = described.related_pin.clone();
             arc.timing_type = described.timing_type.clone();
@@ -227,16 +236,17 @@ mod tests {
             arcs.push(arc);
         }
         for described in &cell.constraints {
+            let senses = crate::measure::constraint::senses(described);
             let mut constraints = Vec::new();
             for &data_slew in &SLEWS {
                 for &clock_slew in &SLEWS {
                     constraints.push(ConstraintRecord {
                         data_slew,
                         clock_slew,
-                        rise: Some(0.03 + 0.1 * data_slew - 0.05 * clock_slew),
-                        fall: Some(0.04 + 0.1 * data_slew - 0.05 * clock_slew),
-                        rise_state: Some("made up".into()),
-                        fall_state: Some("made up".into()),
+                        rise: senses.contains(&"rise").then_some(0.03 + 0.1 * data_slew - 0.05 * clock_slew),
+                        fall: senses.contains(&"fall").then_some(0.04 + 0.1 * data_slew - 0.05 * clock_slew),
+                        rise_state: senses.contains(&"rise").then(|| "made up".into()),
+                        fall_state: senses.contains(&"fall").then(|| "made up".into()),
                         searches: Vec::new(),
                     });
                 }
@@ -330,5 +340,67 @@ mod tests {
         let edges = |related: &str| output.timings.iter().find(|timing| timing.related_pin == related).unwrap().sdf_edges.clone();
         assert_eq!(edges("GATE").as_deref(), Some("start_edge"));
         assert_eq!(edges("D"), None);
+    }
+
+    #[test]
+    fn one_sided_arcs_write_their_own_tables_with_the_kit_templates() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pdk_root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
+        let kit = crate::kit::Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
+        let (header, _) = kit.shipped(&["sg13g2_dfrbp_2"]).unwrap();
+        let cells = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap();
+        let flop = &cells[0];
+
+        // made-up results on the kit's own grids
+        let mut result = made_up_result(flop);
+        let delay_grid = (vec![0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], vec![0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]);
+        let constraint_grid = vec![0.0186, 0.51636, 1.263, 2.5074];
+        for arc in result.arcs.iter_mut() {
+            let template = arc.clone();
+            if arc.delays.is_empty() {
+                let sample = &template.constraints[0];
+                arc.constraints = Vec::new();
+                for &data_slew in &constraint_grid {
+                    for &clock_slew in &constraint_grid {
+                        arc.constraints.push(ConstraintRecord { data_slew, clock_slew, ..sample.clone() });
+                    }
+                }
+                (arc.index_1, arc.index_2) = (constraint_grid.clone(), constraint_grid.clone());
+            } else {
+                let sample = &template.delays[0];
+                arc.delays = Vec::new();
+                for &slew in &delay_grid.0 {
+                    for &load in &delay_grid.1 {
+                        arc.delays.push(DelayRecord { slew, load, ..sample.clone() });
+                    }
+                }
+                (arc.index_1, arc.index_2) = delay_grid.clone();
+            }
+        }
+
+        eprintln!("build sg13g2_dfrbp_2 under the kit's header");
+        let library = build_library(&result, flop, &header, 54.432, "unit test", &[]).unwrap();
+        let cell = &library.cells[0];
+        let timing = |pin: &str, related: &str, timing_type: &str| {
+            let pin = cell.pins.iter().find(|p| p.name == pin).unwrap();
+            pin.timings.iter().find(|t| t.related_pin == related && t.timing_type == timing_type).unwrap().clone()
+        };
+        let kinds = |timing: &liberty::Timing| timing.tables.iter().map(|t| (t.kind.clone(), t.template.clone())).collect::<Vec<_>>();
+        let delay = |kind: &str| (kind.to_string(), "TIMING_DELAY_7x7ds1".to_string());
+        let constraint = |kind: &str| (kind.to_string(), "CONSTRAINT_4x4".to_string());
+        assert_eq!(kinds(&timing("Q", "RESET_B", "clear")), vec![delay("cell_fall"), delay("fall_transition")]);
+        assert_eq!(kinds(&timing("Q_N", "RESET_B", "preset")), vec![delay("cell_rise"), delay("rise_transition")]);
+        assert_eq!(kinds(&timing("RESET_B", "CLK", "recovery_rising")), vec![constraint("rise_constraint")]);
+        assert_eq!(kinds(&timing("RESET_B", "CLK", "removal_rising")), vec![constraint("rise_constraint")]);
+        assert_eq!(kinds(&timing("D", "CLK", "setup_rising")), vec![constraint("rise_constraint"), constraint("fall_constraint")]);
+        assert_eq!(timing("RESET_B", "CLK", "recovery_rising").sdf_edges.as_deref(), Some("both_edges"));
+        assert_eq!(timing("Q", "RESET_B", "clear").sdf_edges.as_deref(), Some("start_edge"));
+        assert!(library.header.templates.len() == header.templates.len(), "no template was added");
+
+        eprintln!("give one clear point a rise value that the others lack");
+        let clear = result.arcs.iter_mut().find(|a| a.timing_type == "clear").unwrap();
+        clear.delays[3].cell_rise = Some(0.3);
+        let error = build_library(&result, flop, &header, 54.432, "unit test", &[]).unwrap_err();
+        assert!(error.to_string().contains("holds tables"), "{error}");
     }
 }
