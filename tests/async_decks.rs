@@ -1,0 +1,320 @@
+// Asynchronous arcs against hand-swept transients
+
+use codrift::cell::{load_cells, CellDescription};
+use codrift::deck::{number, Templates, STEP};
+use codrift::kit::Kit;
+use codrift::liberty::{Header, ShippedCell};
+use codrift::measure::constraint::{self, Start};
+use codrift::measure::{delay, Bench, Conditions};
+use codrift::ngspice::{Environment, Outcome};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Duration;
+
+const NS: f64 = 1e-9;
+
+struct Setup {
+    kit: Kit,
+    cell: CellDescription,
+    header: Header,
+    shipped: ShippedCell,
+    templates: Templates,
+}
+
+fn setup(name: &str) -> Setup {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
+    let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
+    let cell = load_cells(&root.join("cells"), &[name.to_string()]).unwrap().remove(0);
+    let (header, mut shipped) = kit.shipped(&[name]).unwrap();
+    let templates = Templates::load(&root.join("decks")).unwrap();
+    Setup { kit, cell, header, shipped: shipped.remove(0), templates }
+}
+
+fn bench(setup: &Setup) -> Bench<'_> {
+    let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: STEP };
+    Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
+}
+
+fn environment(kit: &Kit) -> Environment {
+    Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(600)).unwrap()
+}
+
+/// Run decks on two ngspice processes at once, in list order.
+fn run_all(environment: &Environment, name: &str, decks: &[(String, Vec<String>)]) -> Vec<Outcome> {
+    let next = AtomicUsize::new(0);
+    let results: Vec<std::sync::Mutex<Option<Outcome>>> = decks.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    std::thread::scope(|scope| {
+        for worker in 0..2 {
+            let (next, results) = (&next, &results);
+            scope.spawn(move || loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some((deck, required)) = decks.get(index) else { break };
+                let folder = std::env::temp_dir().join(format!("codrift-{name}-{}-{worker}", std::process::id()));
+                let outcome = environment.run(&folder, deck, required).unwrap_or_else(|e| panic!("{name} deck {index}: {e:#}"));
+                *results[index].lock().unwrap() = Some(outcome);
+            });
+        }
+    });
+    results.into_iter().map(|r| r.into_inner().unwrap().unwrap()).collect()
+}
+
+/// A straight edge whose 50 percent point lies at `t50`.
+fn edge(points: &mut Vec<(f64, f64)>, t50: f64, ramp: f64, to: f64) {
+    let from = points.last().unwrap().1;
+    points.push((t50 - ramp / 2.0, from));
+    points.push((t50 + ramp / 2.0, to));
+}
+
+struct Hand {
+    clk: Vec<(f64, f64)>,
+    d: Vec<(f64, f64)>,
+    reset: Vec<(f64, f64)>,
+    load: f64,
+    from: f64,
+    end: f64,
+    /// the output crossing to time: rise or fall
+    dir: &'static str,
+}
+
+/// The hand deck of tests/cases/decks/hand_flop.sp for one set of edges.
+fn hand_deck(bench: &Bench, hand: &Hand) -> (String, Vec<String>) {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("tests/cases/decks/hand_flop.sp")).unwrap();
+    let common = bench.common("codrift hand-swept sg13g2_dfrbp_2");
+    let pwl = |points: &[(f64, f64)]| points.iter().map(|(t, v)| format!("{} {v}", number(*t))).collect::<Vec<_>>().join(" ");
+    let half = bench.vdd / 2.0;
+    let crossed = if hand.dir == "rise" { format!("q_max gt {half}") } else { format!("q_min lt {half}") };
+    let deck = text
+        .replace("@TITLE@", &common.title)
+        .replace("@OPTIONS@", &common.options)
+        .replace("@TEMP@", &common.temp)
+        .replace("@MODELS@", &common.models)
+        .replace("@SUBCKT@", &common.subckt)
+        .replace("@INSTANCE@", &common.instance)
+        .replace("@VDD@", &common.vdd)
+        .replace("@LOAD_Q@", &number(hand.load * 1e-12))
+        .replace("@CLK@", &pwl(&hand.clk))
+        .replace("@D@", &pwl(&hand.d))
+        .replace("@RESET_B@", &pwl(&hand.reset))
+        .replace("@TSTOP@", &number(hand.end + 0.01 * NS))
+        .replace("@TEND@", &number(hand.end))
+        .replace("@TFROM@", &number(hand.from))
+        .replace("@HALF@", &half.to_string())
+        .replace("@CROSSED@", &crossed)
+        .replace("@DIR@", hand.dir);
+    assert!(!deck.contains('@'), "a placeholder of the hand deck is left");
+    (deck, ["q_end", "q_max", "q_min", "t_cross"].iter().map(|s| s.to_string()).collect())
+}
+
+/// The product's search at one point, from the arc's full window.
+fn product_search(bench: &Bench, environment: &Environment, timing_type: &str, data: &str, slews: (f64, f64)) -> f64 {
+    let cell = bench.cell;
+    let arc = cell.constraints.iter().find(|a| a.timing_type == timing_type).unwrap();
+    let edge = arc.edges.iter().find(|e| e.data == data).unwrap();
+    let name = format!("{}-{timing_type}-{data}", cell.cell);
+    let reference = if edge.check == "transition" {
+        let slew = constraint::reference_slew(edge, slews.0, slews.1);
+        let job = constraint::reference_job(bench, arc, edge, slew, "reference").unwrap();
+        let outcome = &run_all(environment, &format!("{name}-reference"), &[(job.deck, job.required)])[0];
+        Some(constraint::parse_reference(bench.vdd, edge.target, &outcome.figures).unwrap())
+    } else {
+        None
+    };
+    let job = constraint::job(bench, arc, edge, slews.0, slews.1, Start::Window, reference, "search").unwrap();
+    let outcome = &run_all(environment, &name, &[(job.deck, job.required)])[0];
+    let search = constraint::parse(&outcome.figures).unwrap_or_else(|e| panic!("{name}: {e:#}"));
+    eprintln!(
+        "{} {} {timing_type} {data} at {slews:?} ns: {:.2} ps in {} probes, reference {:?} ns",
+        cell.cell, arc.pin, search.value * 1e3, search.probes, reference
+    );
+
+    // the check's pair: 2 ps past the value passes, 2 ps short fails
+    let job = constraint::job(bench, arc, edge, slews.0, slews.1, Start::Direct(search.value + 0.002, search.value - 0.002), reference, "pair").unwrap();
+    let outcome = &run_all(environment, &format!("{name}-pair"), &[(job.deck, job.required)])[0];
+    let pair = constraint::parse_direct(&outcome.figures).unwrap();
+    eprintln!("  direct pair at value ± 2 ps: passes above {}, fails below {}", pair.0, pair.1);
+    assert_eq!(pair, (true, true), "{name}: the check's direct pair disagrees with the search");
+    search.value
+}
+
+/// Sweep a fixed list of separations, then 0.5 ps steps across the first
+/// fail-to-pass step, and return the least passing separation (ns).
+fn sweep(bench: &Bench, environment: &Environment, name: &str, deck_at: &dyn Fn(f64) -> Hand, passes: &dyn Fn(f64, &Outcome) -> bool) -> f64 {
+    let run = |list: &[f64]| -> Vec<bool> {
+        let decks: Vec<_> = list.iter().map(|x| hand_deck(bench, &deck_at(*x))).collect();
+        let outcomes = run_all(environment, name, &decks);
+        list.iter().zip(&outcomes).map(|(x, o)| passes(*x, o)).collect()
+    };
+    let coarse: Vec<f64> = (-30..=30).map(|k| k as f64 * 0.020).collect();
+    eprintln!("{name}: {} separations from -600 to 600 ps in 20 ps steps", coarse.len());
+    let verdicts = run(&coarse);
+    let first = verdicts.iter().position(|v| *v).unwrap_or_else(|| panic!("{name}: no separation passes"));
+    assert!(first > 0, "{name}: the least separation of the list already passes");
+    assert!(verdicts[first..].iter().all(|v| *v), "{name}: a wider separation fails again: {verdicts:?}");
+
+    let fine: Vec<f64> = (0..=40).map(|k| coarse[first - 1] + k as f64 * 0.0005).collect();
+    eprintln!("{name}: {} separations from {:.1} to {:.1} ps in 0.5 ps steps", fine.len(), fine[0] * 1e3, fine[40] * 1e3);
+    let verdicts = run(&fine);
+    let first = verdicts.iter().position(|v| *v).unwrap();
+    assert!(first > 0 && verdicts[first..].iter().all(|v| *v), "{name}: fine steps are not monotone: {verdicts:?}");
+    fine[first]
+}
+
+fn close(hand: f64, product: f64) -> bool {
+    (hand - product).abs() <= (0.05 * hand.abs()).max(0.002)
+}
+
+#[test]
+fn recovery_and_removal_agree_with_a_hand_sweep() {
+    let setup = setup("sg13g2_dfrbp_2");
+    let bench = bench(&setup);
+    let environment = environment(&setup.kit);
+
+    // unequal slews, so that swapped edges move the value
+    let (data_slew, clock_slew) = (0.51636, 0.0186);
+    let reset_ramp = bench.ramp(data_slew, true);
+    let clock_ramp = bench.ramp(clock_slew, true);
+    let vdd = bench.vdd;
+    let t_clk = 3.0 * NS;
+    let deck_at = |release: f64| Hand {
+        clk: {
+            let mut points = vec![(0.0, 0.0)];
+            edge(&mut points, t_clk, clock_ramp, vdd);
+            points
+        },
+        d: vec![(0.0, vdd)],
+        reset: {
+            let mut points = vec![(0.0, 0.0)];
+            edge(&mut points, release, reset_ramp, vdd);
+            points
+        },
+        load: bench.small_load,
+        from: 0.1 * NS,
+        end: 5.5 * NS,
+        dir: "rise",
+    };
+
+    // recovery: release before the clock, Q must rise within 1.1 times the settled delay
+    let reference = &run_all(&environment, "hand-reference", &[hand_deck(&bench, &deck_at(t_clk - 1.5 * NS))])[0];
+    let settled = reference.figures["t_cross"] - t_clk;
+    eprintln!("hand reference: CLK to Q {:.2} ps with RESET_B released 1.5 ns before", settled / 1e-12);
+    assert!(settled > 0.0);
+    let recovery_deck = |x: f64| deck_at(t_clk - x * NS);
+    let recovery_passes = |_: f64, o: &Outcome| {
+        let t = o.figures["t_cross"];
+        t > 0.0 && t - t_clk <= 1.1 * settled && o.figures["q_end"] > 0.9 * vdd
+    };
+    let hand_recovery = sweep(&bench, &environment, "hand-recovery", &recovery_deck, &recovery_passes);
+
+    // removal: release after the clock, the cleared Q must stay below 10 percent
+    let removal_deck = |x: f64| deck_at(t_clk + x * NS);
+    let removal_passes = |_: f64, o: &Outcome| o.figures["q_max"] < 0.1 * vdd;
+    let hand_removal = sweep(&bench, &environment, "hand-removal", &removal_deck, &removal_passes);
+
+    let product_recovery = product_search(&bench, &environment, "recovery_rising", "rise", (data_slew, clock_slew));
+    let product_removal = product_search(&bench, &environment, "removal_rising", "rise", (data_slew, clock_slew));
+    eprintln!("recovery at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand_recovery * 1e3, product_recovery * 1e3);
+    eprintln!("removal at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand_removal * 1e3, product_removal * 1e3);
+    assert!(close(hand_recovery, product_recovery), "recovery: hand {hand_recovery} ns, codrift {product_recovery} ns");
+    assert!(close(hand_removal, product_removal), "removal: hand {hand_removal} ns, codrift {product_removal} ns");
+}
+
+/// The product's delay of every state of one arc at one point, in ns.
+fn product_states(bench: &Bench, environment: &Environment, pin: &str, timing_type: &str, slew: f64, load: f64) -> Vec<(String, delay::DelayPoint)> {
+    let arc = bench.cell.delays.iter().find(|a| a.pin == pin && a.timing_type == timing_type).unwrap();
+    let jobs: Vec<_> = arc.states.iter().map(|state| delay::job(bench, arc, state, slew, load, &state.name).unwrap()).collect();
+    let decks: Vec<_> = jobs.iter().map(|j| (j.deck.clone(), j.required.clone())).collect();
+    let outcomes = run_all(environment, &format!("{pin}-{timing_type}"), &decks);
+    let edges = codrift::cell::output_edges(timing_type);
+    arc.states.iter().zip(&outcomes).map(|(state, o)| (state.name.clone(), delay::point(bench, edges, &o.figures).unwrap())).collect()
+}
+
+#[test]
+fn reset_to_q_is_written_from_the_slower_clock_level() {
+    let setup = setup("sg13g2_dfrbp_2");
+    let bench = bench(&setup);
+    let environment = environment(&setup.kit);
+
+    // the point of design review R4
+    let (slew, load) = (0.0966, 0.0234);
+    let states = product_states(&bench, &environment, "Q", "clear", slew, load);
+    for (name, point) in &states {
+        eprintln!("RESET_B to Q clear, {name}: {:.2} ps", point.cell_fall.unwrap() * 1e3);
+    }
+    let fall = |name: &str| states.iter().find(|(n, _)| n == name).unwrap().1.cell_fall.unwrap();
+    let (low, high) = (fall("CLK=0 D=1"), fall("CLK=1 D=1"));
+    eprintln!("with D=1: CLK low {:.2} ps, CLK high {:.2} ps, {:+.1} percent", low * 1e3, high * 1e3, (high - low) / low * 100.0);
+    assert!((low - high).abs() > 0.02 * low.max(high), "the clock levels are not held apart");
+
+    // the slowest state is written and named
+    let arc = bench.cell.delays.iter().find(|a| a.pin == "Q" && a.timing_type == "clear").unwrap();
+    let list: Vec<_> = states.iter().enumerate().map(|(s, (_, point))| (s, point.clone(), String::new())).collect();
+    let record = delay::slowest(arc, slew, load, &list).unwrap();
+    let slowest = states.iter().map(|(_, p)| p.cell_fall.unwrap()).fold(f64::MIN, f64::max);
+    eprintln!("written: {:.2} ps from state {:?}", record.cell_fall.unwrap() * 1e3, record.fall_state);
+    assert_eq!(record.cell_fall, Some(slowest));
+    assert_eq!(record.cell_rise, None);
+    assert!(record.fall_state.as_deref().unwrap().starts_with("CLK=0"), "design review R4 has CLK low as the slower level");
+}
+
+#[test]
+fn clear_delay_agrees_with_a_plain_transient() {
+    let setup = setup("sg13g2_dfrbp_2");
+    let bench = bench(&setup);
+    let environment = environment(&setup.kit);
+    let (slew, load) = (0.0966, 0.0234);
+    let vdd = bench.vdd;
+
+    // store a 1 with one clock pulse, then clear it
+    let fast = bench.ramp(bench.fast_slew, true);
+    let t_reset = 3.0 * NS;
+    let mut clk = vec![(0.0, 0.0)];
+    edge(&mut clk, 0.5 * NS, fast, vdd);
+    edge(&mut clk, 1.5 * NS, fast, 0.0);
+    let mut reset = vec![(0.0, vdd)];
+    edge(&mut reset, t_reset, bench.ramp(slew, false), 0.0);
+    let hand = Hand { clk, d: vec![(0.0, vdd)], reset, load, from: 2.5 * NS, end: 5.0 * NS, dir: "fall" };
+    let outcome = &run_all(&environment, "hand-clear", &[hand_deck(&bench, &hand)])[0];
+    assert!(outcome.figures["q_end"] < 0.1 * vdd && outcome.figures["q_max"] > 0.9 * vdd, "{:?}", outcome.figures);
+    let hand_delay = (outcome.figures["t_cross"] - t_reset) / NS;
+
+    let states = product_states(&bench, &environment, "Q", "clear", slew, load);
+    let product = states.iter().find(|(n, _)| n == "CLK=0 D=1").unwrap().1.cell_fall.unwrap();
+    eprintln!("clear delay at ({slew} ns, {load} pF) with CLK=0 D=1: hand {:.2} ps, codrift {:.2} ps", hand_delay * 1e3, product * 1e3);
+    assert!(close(hand_delay, product), "hand {hand_delay} ns, codrift {product} ns");
+}
+
+#[test]
+fn searches_converge_at_one_point() {
+    for (name, arcs) in [
+        ("sg13g2_dfrbp_2", [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall")]),
+        ("sg13g2_dllrq_1", [("recovery_rising", "rise"), ("removal_rising", "rise"), ("setup_rising", "rise"), ("hold_rising", "fall")]),
+    ] {
+        let setup = setup(name);
+        let bench = bench(&setup);
+        let environment = environment(&setup.kit);
+        for (timing_type, data) in arcs {
+            product_search(&bench, &environment, timing_type, data, (0.0186, 0.51636));
+        }
+    }
+}
+
+#[test]
+fn delay_decks_converge_at_one_point() {
+    let mut written = BTreeMap::new();
+    for name in ["sg13g2_dfrbp_2", "sg13g2_dllrq_1"] {
+        let setup = setup(name);
+        let bench = bench(&setup);
+        let environment = environment(&setup.kit);
+        for arc in &setup.cell.delays {
+            let states = product_states(&bench, &environment, &arc.pin, &arc.timing_type, 0.0966, 0.0234);
+            for (state, point) in states {
+                eprintln!("{name} {} from {} ({}) state `{state}`: {point:?}", arc.pin, arc.related_pin, arc.timing_type);
+                written.insert(format!("{name} {} {} {state}", arc.pin, arc.timing_type), point);
+            }
+        }
+    }
+    assert!(written.values().all(|p| p.cell_rise.is_some() || p.cell_fall.is_some()));
+}
