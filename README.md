@@ -76,9 +76,13 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | input edge | a straight ramp whose 20 to 80 percent time is the index slew, so the full swing takes slew / 0.6 |
 | delay, slew | 50 percent input to 50 percent output, and 20 to 80 percent output, with thresholds read from the kit's header |
 | side states | every legal state of an arc is simulated, and the slowest is written and recorded in results/CELL.json |
-| setup, recovery | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the reference delay, and keeps it |
-| hold, removal | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay |
-| reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup, the latch is held open and the data pin moves once |
+| setup | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the reference delay, and keeps it |
+| hold | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay |
+| recovery | least separation of the asynchronous pin's release before the clock edge at which the clock edge still captures D: the output reaches the captured value no later than 1.1 times the reference delay and keeps it (a transition check). Only the release edge is constrained, so the table is a single rise_constraint |
+| removal | least separation of the release after the clock edge at which the release no longer disturbs the value that the reset held: the output never moves more than 10 percent of the supply away from it (a steady check). The table is a single rise_constraint |
+| clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written from the slowest |
+| reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
+| prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
 
