@@ -121,6 +121,10 @@ pub struct ConstraintEdge {
     pub ref_edge: Option<String>,
     /// back or end
     pub keep_until: String,
+    /// events applied before the search, from the search's starting levels, to set a
+    /// stored value that the starting levels leave open (a flip-flop's Q)
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub prelude: Vec<String>,
 }
 
 /// The Liberty timing type of a pulse-width arc.
@@ -289,8 +293,31 @@ impl CellDescription {
                     }
                 }
                 marks.sort();
-                if marks != ["fall", "rise"] {
-                    bail!("delay {} from {} state `{}` must mark one rise and one fall", arc.pin, arc.related_pin, state.name);
+                let wanted = output_edges(&arc.timing_type);
+                let mut sorted = wanted.to_vec();
+                sorted.sort();
+                if marks != sorted {
+                    bail!(
+                        "delay {} from {} state `{}` must mark {} ({})",
+                        arc.pin,
+                        arc.related_pin,
+                        state.name,
+                        if wanted.len() == 2 { "one rise and one fall".to_string() } else { format!("one {} only", wanted[0]) },
+                        arc.timing_type
+                    );
+                }
+
+                // an edge-triggered arc measures the named edge of its related pin
+                let clock_level = match arc.timing_type.as_str() {
+                    "rising_edge" => Some(1),
+                    "falling_edge" => Some(0),
+                    _ => None,
+                };
+                for text in &state.events {
+                    let event = parse_event(text)?;
+                    if event.measure.is_some() && clock_level.is_some_and(|level| level != event.level) {
+                        bail!("delay {} from {} ({}): event `{text}` measures the other edge", arc.pin, arc.related_pin, arc.timing_type);
+                    }
                 }
             }
         }
@@ -319,11 +346,20 @@ impl CellDescription {
                     other => bail!("constraint {} edge: keep_until `{other}`", arc.pin),
                 }
                 self.check_inputs(&parse_levels(&edge.state)?)?;
-            }
-            for data in ["rise", "fall"] {
-                if !arc.edges.iter().any(|edge| edge.data == data) {
-                    bail!("constraint {} {} has no {data} edge", arc.pin, arc.timing_type);
+                for text in &edge.prelude {
+                    if !is_input(&parse_event(text)?.pin) || parse_event(text)?.measure.is_some() {
+                        bail!("constraint {} prelude event `{text}` must move an input and measure nothing", arc.pin);
+                    }
                 }
+            }
+
+            // setup and hold write both tables, recovery and removal the release edge only
+            let senses: Vec<&str> = ["rise", "fall"].into_iter().filter(|data| arc.edges.iter().any(|edge| edge.data == *data)).collect();
+            let asynchronous = arc.timing_type.starts_with("recovery_") || arc.timing_type.starts_with("removal_");
+            match (asynchronous, senses.len()) {
+                (false, 2) | (true, 1) => {}
+                (false, _) => bail!("constraint {} {} needs a rise and a fall edge", arc.pin, arc.timing_type),
+                (true, _) => bail!("constraint {} {} takes the release edge only, one data sense", arc.pin, arc.timing_type),
             }
         }
 
@@ -495,6 +531,15 @@ impl CellDescription {
     }
 }
 
+/// Output edges of a delay timing_type: a clear arc only falls, a preset arc only rises.
+pub fn output_edges(timing_type: &str) -> &'static [&'static str] {
+    match timing_type {
+        "clear" => &["fall"],
+        "preset" => &["rise"],
+        _ => &["rise", "fall"],
+    }
+}
+
 /// setup or hold side of a constraint timing_type
 pub fn sense_of(timing_type: &str) -> Result<&'static str> {
     if timing_type.starts_with("setup_") || timing_type.starts_with("recovery_") {
@@ -573,7 +618,7 @@ mod tests {
     #[test]
     fn unknown_and_unbuilt_cells_fail() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let error = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap_err();
+        let error = load_cells(&root.join("cells"), &["sg13g2_sdfbbp_1".into()]).unwrap_err();
         assert!(error.to_string().contains("no description yet"));
         let error = load_cells(&root.join("cells"), &["nokit_cell".into()]).unwrap_err();
         assert!(error.to_string().contains("unknown cell"));
@@ -734,6 +779,50 @@ mod tests {
             assert!(format!("{error:#}").contains(expected), "{error:#}");
         }
         std::fs::remove_file(&path).unwrap();
+    }
+
+    #[test]
+    fn one_sided_and_release_arcs_are_held_to_their_type() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for (case, expected) in [
+            ("clear_two_marks", "must mark one fall only (clear)"),
+            ("falling_edge_marks_rise", "measures the other edge"),
+            ("recovery_two_senses", "takes the release edge only"),
+            ("setup_one_sense", "needs a rise and a fall edge"),
+        ] {
+            eprintln!("load tests/cases/cells/{case}.toml");
+            let error = CellDescription::load(&root.join(format!("tests/cases/cells/{case}.toml"))).unwrap_err();
+            assert!(format!("{error:#}").contains(expected), "{case}: {error:#}");
+        }
+        assert_eq!(output_edges("clear"), ["fall"]);
+        assert_eq!(output_edges("preset"), ["rise"]);
+        assert_eq!(output_edges("falling_edge"), ["rise", "fall"]);
+    }
+
+    #[test]
+    fn every_description_matches_the_shipped_arcs() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let names = ["sg13g2_buf_2", "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1"];
+        let mut cells = load_cells(&root.join("cells"), &["sg13g2_buf_2".into()]).unwrap();
+        cells.extend(load_cells(&root.join("tests/cases/cells"), &["sg13g2_dfrbp_2".into(), "sg13g2_dllrq_1".into()]).unwrap());
+        cells.extend(load_cells(&root.join("cells"), &["sg13g2_dlhq_1".into(), "sg13g2_lgcp_1".into()]).unwrap());
+        let shipped = shipped_cells(&names);
+        for (cell, kit) in cells.iter().zip(&shipped) {
+            eprintln!("hold {} against the shipped arcs", cell.cell);
+            cell.check_against(kit).unwrap();
+        }
+
+        eprintln!("drop the removal arc of sg13g2_dfrbp_2");
+        let mut flop = cells[1].clone();
+        flop.constraints.retain(|arc| arc.timing_type != "removal_rising");
+        let error = flop.check_against(&shipped[1]).unwrap_err();
+        assert!(error.to_string().contains("missing [RESET_B from CLK (removal_rising)]"), "{error}");
+
+        eprintln!("drop the listed pulse-width arc of sg13g2_dllrq_1");
+        let mut latch = cells[2].clone();
+        latch.not_built.retain(|arc| arc.pin != "GATE_N");
+        let error = latch.check_against(&shipped[2]).unwrap_err();
+        assert!(error.to_string().contains("missing [GATE_N from GATE_N (min_pulse_width)]"), "{error}");
     }
 
     #[test]

@@ -56,17 +56,23 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     };
     let grid = Grid::new(arc.index_1.clone(), arc.index_2.clone())?;
     let mut values = Values::new();
-    let kinds: Vec<&str> = if is_delay {
-        for r in &arc.delays {
-            values.insert(key(r.slew, r.load), vec![r.cell_rise, r.rise_transition, r.cell_fall, r.fall_transition]);
-        }
-        vec!["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    // tables the points hold, one-sided for clear, preset, recovery and removal
+    let mut kinds: Vec<&str> = Vec::new();
+    let points: Vec<((f64, f64), Vec<(&str, f64)>)> = if is_delay {
+        arc.delays.iter().map(|r| ((r.slew, r.load), r.tables())).collect()
     } else {
-        for r in &arc.constraints {
-            values.insert(key(r.data_slew, r.clock_slew), vec![r.rise, r.fall]);
-        }
-        vec!["rise_constraint", "fall_constraint"]
+        arc.constraints.iter().map(|r| ((r.data_slew, r.clock_slew), r.tables())).collect()
     };
+    for ((x, y), tables) in &points {
+        let here: Vec<&str> = tables.iter().map(|(kind, _)| *kind).collect();
+        if kinds.is_empty() {
+            kinds = here.clone();
+        }
+        if here != kinds || here.is_empty() {
+            return Err(anyhow!("{} from {} ({}): the point ({x}, {y}) holds tables {here:?}, not {kinds:?}", arc.pin, arc.related_pin, arc.timing_type));
+        }
+        values.insert(key(*x, *y), tables.iter().map(|(_, value)| *value).collect());
+    }
     let mut tables = Vec::new();
     for (position, kind) in kinds.iter().enumerate() {
         tables.push(Table {
@@ -100,7 +106,8 @@ pub fn pulse_tables(arc: &ArcResult, cell: &CellDescription, header: &Header) ->
             if !record.searches.iter().any(|s| s.data == pulse.level) {
                 return Err(anyhow!("{}: no {} {} pulse search at slew {slew}", cell.cell, arc.pin, pulse.level));
             }
-            values.push(vec![if pulse.level == "high" { record.rise } else { record.fall }]);
+            let value = if pulse.level == "high" { record.rise } else { record.fall };
+            values.push(vec![value.ok_or_else(|| anyhow!("{}: no {} {} pulse width at slew {slew}", cell.cell, arc.pin, pulse.level))?]);
         }
         tables.push(Table { kind: pulse.table_kind().into(), template: template.name.clone(), index_1: arc.index_1.clone(), index_2: Vec::new(), values });
     }
@@ -214,12 +221,12 @@ mod tests {
                 delays.push(DelayRecord {
                     slew,
                     load,
-                    cell_rise: delay,
-                    cell_fall: delay * 0.9,
-                    rise_transition: delay * 0.5,
-                    fall_transition: delay * 0.4,
-                    rise_state: "made up".into(),
-                    fall_state: "made up".into(),
+                    cell_rise: Some(delay),
+                    cell_fall: Some(delay * 0.9),
+                    rise_transition: Some(delay * 0.5),
+                    fall_transition: Some(delay * 0.4),
+                    rise_state: Some("made up".into()),
+                    fall_state: Some("made up".into()),
                     keys: Vec::new(),
                 });
             }
@@ -243,6 +250,15 @@ mod tests {
         let mut arcs = Vec::new();
         for described in &cell.delays {
             let mut arc = delay_arc(&SLEWS, &LOADS);
+            let edges = crate::cell::output_edges(&described.timing_type);
+            for record in arc.delays.iter_mut() {
+                if !edges.contains(&"rise") {
+                    (record.cell_rise, record.rise_transition, record.rise_state) = (None, None, None);
+                }
+                if !edges.contains(&"fall") {
+                    (record.cell_fall, record.fall_transition, record.fall_state) = (None, None, None);
+                }
+            }
             arc.pin = described.pin.clone();
             arc.related_pin = described.related_pin.clone();
             arc.timing_type = described.timing_type.clone();
@@ -250,16 +266,17 @@ mod tests {
             arcs.push(arc);
         }
         for described in &cell.constraints {
+            let senses = crate::measure::constraint::senses(described);
             let mut constraints = Vec::new();
             for &data_slew in &SLEWS {
                 for &clock_slew in &SLEWS {
                     constraints.push(ConstraintRecord {
                         data_slew,
                         clock_slew,
-                        rise: 0.03 + 0.1 * data_slew - 0.05 * clock_slew,
-                        fall: 0.04 + 0.1 * data_slew - 0.05 * clock_slew,
-                        rise_state: "made up".into(),
-                        fall_state: "made up".into(),
+                        rise: senses.contains(&"rise").then_some(0.03 + 0.1 * data_slew - 0.05 * clock_slew),
+                        fall: senses.contains(&"fall").then_some(0.04 + 0.1 * data_slew - 0.05 * clock_slew),
+                        rise_state: senses.contains(&"rise").then(|| "made up".into()),
+                        fall_state: senses.contains(&"fall").then(|| "made up".into()),
                         searches: Vec::new(),
                     });
                 }
@@ -350,10 +367,10 @@ mod tests {
                 .map(|slew| ConstraintRecord {
                     data_slew: *slew,
                     clock_slew: *slew,
-                    rise: 0.1 + slew,
-                    fall: 0.2 + slew,
-                    rise_state: "made up".into(),
-                    fall_state: "made up".into(),
+                    rise: Some(0.1 + slew),
+                    fall: Some(0.2 + slew),
+                    rise_state: Some("made up".into()),
+                    fall_state: Some("made up".into()),
                     searches: levels.iter().map(|level| search(level, 0.0)).collect(),
                 })
                 .collect(),
@@ -418,5 +435,67 @@ mod tests {
         let edges = |related: &str| output.timings.iter().find(|timing| timing.related_pin == related).unwrap().sdf_edges.clone();
         assert_eq!(edges("GATE").as_deref(), Some("start_edge"));
         assert_eq!(edges("D"), None);
+    }
+
+    #[test]
+    fn one_sided_arcs_write_their_own_tables_with_the_kit_templates() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pdk_root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
+        let kit = crate::kit::Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
+        let (header, _) = kit.shipped(&["sg13g2_dfrbp_2"]).unwrap();
+        let cells = load_cells(&root.join("tests/cases/cells"), &["sg13g2_dfrbp_2".into()]).unwrap();
+        let flop = &cells[0];
+
+        // made-up results on the kit's own grids
+        let mut result = made_up_result(flop);
+        let delay_grid = (vec![0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], vec![0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]);
+        let constraint_grid = vec![0.0186, 0.51636, 1.263, 2.5074];
+        for arc in result.arcs.iter_mut() {
+            let template = arc.clone();
+            if arc.delays.is_empty() {
+                let sample = &template.constraints[0];
+                arc.constraints = Vec::new();
+                for &data_slew in &constraint_grid {
+                    for &clock_slew in &constraint_grid {
+                        arc.constraints.push(ConstraintRecord { data_slew, clock_slew, ..sample.clone() });
+                    }
+                }
+                (arc.index_1, arc.index_2) = (constraint_grid.clone(), constraint_grid.clone());
+            } else {
+                let sample = &template.delays[0];
+                arc.delays = Vec::new();
+                for &slew in &delay_grid.0 {
+                    for &load in &delay_grid.1 {
+                        arc.delays.push(DelayRecord { slew, load, ..sample.clone() });
+                    }
+                }
+                (arc.index_1, arc.index_2) = delay_grid.clone();
+            }
+        }
+
+        eprintln!("build sg13g2_dfrbp_2 under the kit's header");
+        let library = build_library(&result, flop, &header, 54.432, "unit test", &[]).unwrap();
+        let cell = &library.cells[0];
+        let timing = |pin: &str, related: &str, timing_type: &str| {
+            let pin = cell.pins.iter().find(|p| p.name == pin).unwrap();
+            pin.timings.iter().find(|t| t.related_pin == related && t.timing_type == timing_type).unwrap().clone()
+        };
+        let kinds = |timing: &liberty::Timing| timing.tables.iter().map(|t| (t.kind.clone(), t.template.clone())).collect::<Vec<_>>();
+        let delay = |kind: &str| (kind.to_string(), "TIMING_DELAY_7x7ds1".to_string());
+        let constraint = |kind: &str| (kind.to_string(), "CONSTRAINT_4x4".to_string());
+        assert_eq!(kinds(&timing("Q", "RESET_B", "clear")), vec![delay("cell_fall"), delay("fall_transition")]);
+        assert_eq!(kinds(&timing("Q_N", "RESET_B", "preset")), vec![delay("cell_rise"), delay("rise_transition")]);
+        assert_eq!(kinds(&timing("RESET_B", "CLK", "recovery_rising")), vec![constraint("rise_constraint")]);
+        assert_eq!(kinds(&timing("RESET_B", "CLK", "removal_rising")), vec![constraint("rise_constraint")]);
+        assert_eq!(kinds(&timing("D", "CLK", "setup_rising")), vec![constraint("rise_constraint"), constraint("fall_constraint")]);
+        assert_eq!(timing("RESET_B", "CLK", "recovery_rising").sdf_edges.as_deref(), Some("both_edges"));
+        assert_eq!(timing("Q", "RESET_B", "clear").sdf_edges.as_deref(), Some("start_edge"));
+        assert!(library.header.templates.len() == header.templates.len(), "no template was added");
+
+        eprintln!("give one clear point a rise value that the others lack");
+        let clear = result.arcs.iter_mut().find(|a| a.timing_type == "clear").unwrap();
+        clear.delays[3].cell_rise = Some(0.3);
+        let error = build_library(&result, flop, &header, 54.432, "unit test", &[]).unwrap_err();
+        assert!(error.to_string().contains("holds tables"), "{error}");
     }
 }

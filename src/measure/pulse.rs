@@ -58,7 +58,11 @@ pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: 
     let (ramp_1, ramp_2) = ramps(bench, arc, slew);
     let window = window(bench, arc, slew);
 
-    // bracket in seconds, inside [0, window]
+    // bracket in seconds, inside [low, window]
+    // Widths below zero give a pulse that peaks short of 50 percent. A cell that
+    // still works at width zero then has its root there, and at `low` the peak
+    // is 5 percent of the swing, which no cell follows.
+    let low = -0.9 * ramp_1.min(ramp_2);
     let (mut x_pass, mut x_fail, resolution, max_probes, max_widen) = match start {
         Start::Window => (window, 0.0, RESOLUTION, MAX_PROBES, MAX_WIDEN),
         Start::Around(pass, fail) => (pass * NS, fail * NS, RESOLUTION, MAX_PROBES, MAX_WIDEN),
@@ -67,12 +71,12 @@ pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: 
     if !(x_pass > x_fail) {
         bail!("{label}: bracket pass end {x_pass:e} is not above fail end {x_fail:e}");
     }
-    if x_fail < 0.0 && matches!(start, Start::Direct(..)) {
+    if x_fail < low && matches!(start, Start::Direct(..)) {
         bail!("{label}: a pulse of width {x_fail:e} s cannot be simulated");
     }
     if !matches!(start, Start::Direct(..)) {
-        x_pass = x_pass.clamp(0.0, window);
-        x_fail = x_fail.clamp(0.0, window);
+        x_pass = x_pass.clamp(low, window);
+        x_fail = x_fail.clamp(low, window);
         if !(x_pass > x_fail) {
             x_pass = window;
             x_fail = 0.0;
@@ -114,7 +118,7 @@ pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: 
             "observe": state.observe,
             "x_pass": number(x_pass),
             "x_fail": number(x_fail),
-            "x_low": number(0.0),
+            "x_low": number(low),
             "x_high": number(window),
             "resolution": number(resolution),
             "max_probes": max_probes,
@@ -137,11 +141,7 @@ pub fn parse(figures: &BTreeMap<String, f64>) -> Result<Search> {
         let width = figures.get("pulse_width").copied().ok_or_else(|| anyhow!("no `pulse_width` line"))?;
         lines.insert("constraint".into(), width);
     }
-    let search = constraint::parse(&lines)?;
-    if search.bracket_fail < 0.0 {
-        bail!("bracket [{:e}, {:e}] ns reaches below zero width", search.bracket_fail, search.bracket_pass);
-    }
-    Ok(search)
+    constraint::parse(&lines)
 }
 
 /// The widest search of one level at one point, which the table takes.
@@ -150,15 +150,15 @@ pub fn widest<'a>(list: &'a [SearchRecord], level: &str) -> Option<&'a SearchRec
 }
 
 /// One point of a pulse-width table: the widest state of each described level.
-/// A level the cell does not describe is written as 0 with no state and no search.
+/// A level the cell does not describe has no value, state or search.
 pub fn record(slew: f64, list: &[SearchRecord]) -> Result<ConstraintRecord> {
     let high = widest(list, "high");
     let low = widest(list, "low");
     if high.is_none() && low.is_none() {
         bail!("no pulse search at slew {slew}");
     }
-    let value = |r: Option<&SearchRecord>| r.map(|r| r.search.value).unwrap_or(0.0);
-    let state = |r: Option<&SearchRecord>| r.map(|r| r.state.clone()).unwrap_or_default();
+    let value = |r: Option<&SearchRecord>| r.map(|r| r.search.value);
+    let state = |r: Option<&SearchRecord>| r.map(|r| r.state.clone());
     Ok(ConstraintRecord {
         data_slew: slew,
         clock_slew: slew,
@@ -381,19 +381,19 @@ mod tests {
     fn widest_state_is_written_in_both_orders() {
         let list = [search_record("low", "GATE rises", 0.0712), search_record("low", "GATE falls", 0.0951), search_record("high", "GATE=1", 0.1803)];
         let written = record(0.0186, &list).unwrap();
-        assert_eq!((written.fall, written.fall_state.as_str()), (0.0951, "GATE falls"));
-        assert_eq!((written.rise, written.rise_state.as_str()), (0.1803, "GATE=1"));
+        assert_eq!((written.fall, written.fall_state.as_deref()), (Some(0.0951), Some("GATE falls")));
+        assert_eq!((written.rise, written.rise_state.as_deref()), (Some(0.1803), Some("GATE=1")));
         let reversed: Vec<SearchRecord> = list.iter().rev().cloned().collect();
         let written = record(0.0186, &reversed).unwrap();
-        assert_eq!((written.fall, written.fall_state.as_str()), (0.0951, "GATE falls"));
+        assert_eq!((written.fall, written.fall_state.as_deref()), (Some(0.0951), Some("GATE falls")));
         assert!(record(0.0186, &[]).is_err());
     }
 
     #[test]
     fn a_level_without_a_pulse_has_no_state() {
         let written = record(0.5, &[search_record("high", "D rises", 0.3), search_record("high", "D falls", 0.31)]).unwrap();
-        assert_eq!((written.rise, written.rise_state.as_str()), (0.31, "D falls"));
-        assert_eq!((written.fall, written.fall_state.as_str()), (0.0, ""));
+        assert_eq!((written.rise, written.rise_state.as_deref()), (Some(0.31), Some("D falls")));
+        assert_eq!((written.fall, written.fall_state.as_deref()), (None, None));
     }
 
     #[test]
