@@ -40,6 +40,7 @@
 
 * Export times to the control block
 .csparam vsupply = {vsupply}
+.csparam tstart = {tstart}
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam tstop = {tstop}
@@ -131,8 +132,8 @@ while running gt 0
   * Score the run
   let margin = -1
   if complete gt 0
-    meas tran out_lo min v({{ out_node }}) from=$&t1 to=$&tstop > /dev/null
-    meas tran out_hi max v({{ out_node }}) from=$&t1 to=$&tstop > /dev/null
+    meas tran out_lo min v({{ out_node }}) from=$&tstart to=$&tstop > /dev/null
+    meas tran out_hi max v({{ out_node }}) from=$&tstart to=$&tstop > /dev/null
 {%- if observe == "pulse" %}
     * Score the peak toward the target and the return to the other rail,
     * taking the last sample because meas at the stop time is out of interval.
@@ -145,11 +146,17 @@ while running gt 0
     let closest = ((dir gt 0) * (target - out_hi) + (dir lt 0) * (out_lo - target)) / vsupply
     let margin = 0.1 - closest
     if closest le 0.1
+      * An output already within 10% when the pulse starts has no crossing to
+      * find, so it is taken as reached then.
       let vreach = target - dir * 0.1 * vsupply
-      if dir gt 0
-        meas tran treach when v({{ out_node }})=$&vreach rise=1 from=$&t1 > /dev/null
-      else
-        meas tran treach when v({{ out_node }})=$&vreach fall=1 from=$&t1 > /dev/null
+      meas tran vstart find v({{ out_node }}) at=$&tstart > /dev/null
+      let treach = tstart
+      if (dir gt 0) * (vstart lt vreach) + (dir lt 0) * (vstart gt vreach) gt 0
+        if dir gt 0
+          meas tran treach when v({{ out_node }})=$&vreach rise=1 from=$&tstart > /dev/null
+        else
+          meas tran treach when v({{ out_node }})=$&vreach fall=1 from=$&tstart > /dev/null
+        end
       end
       let tkeep = min(treach + {{ tstep }}, tstop - {{ tstep }})
       meas tran keep_lo min v({{ out_node }}) from=$&tkeep to=$&tstop > /dev/null

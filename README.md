@@ -97,7 +97,7 @@ Each pulse is judged on one output, which is watched until 1 ns after the pulse'
 | sg13g2_lgcp_1 CLK low between two high phases, GATE changed 0.4 ns into the first | fall_constraint | GCLK comes within 10 percent of the new enable's level after the pulse starts and stays there, so neither a lost enable nor a glitch passes |
 | sg13g2_dlhq_1 GATE high, D changed 0.4 ns before the pulse | rise_constraint | Q comes within 10 percent of the new D after the pulse starts and stays there after GATE falls |
 
-A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps, and it is written on the kit's constrained_pin_transition grid without refinement, under the kit's one-axis template mpw_CONSTRAINT_4x4, with related_pin the pin itself. It takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
+A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps. A cell that still works at width zero is searched below it, down to a pulse that peaks at 5 percent of the swing, and the output is watched from the start of the pulse's first edge. The value is written on the kit's constrained_pin_transition grid without refinement, under the kit's one-axis template mpw_CONSTRAINT_4x4, with related_pin the pin itself. It takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
 
 The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
 
