@@ -16,7 +16,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci1 | 9e2c868 | `bash .ci/run` on a clean clone, HOME empty, pinned to cores 0 to 5 (`--jobs 6`), beside cold2 | empty |
 | release1 | b168c16 | `bash release/run` in the work tree, 8 workers | ci1's, through CODRIFT_CACHE |
 | pw | the pulse-width work, on ebd87ec | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name pw --jobs 2`, then `codrift check runs/pw --jobs 2` | ci1's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
-| release2 | the commit that carries this row | `bash release/run` in the work tree, 8 workers, over sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2 | ci1's with pw's and the buf_2 decks added |
+| release2 | a7a4c28 | `bash release/run` in the work tree, 8 workers, over sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2 | ci1's with pw's and the buf_2 decks added |
+| release3 | the commit that carries this row | as release2, after the pulse deck change below | release2's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
 ## CI sample
@@ -205,6 +206,8 @@ The release job (release1) covers the cells that have a description, which are s
 | Yosys mapping and the drop-in check | pass | pass, with the two listed pulse-width misses |
 | samples written and stamped | every written library | sg13g2_lgcp_1, sg13g2_dlhq_1 and the merged codrift__mos_tt.lib, each with 33 to 35 input digests |
 
+The third release run (release3) simulated the 20 pulse-width decks again after the deck change below, wrote the same pulse-width values as release2, and passed the same checks (signoff arcs 47 of 47, check with no miss, drop-in 16 of 16).
+
 The second release run (release2) covers sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2, with the pulse widths of the two sequential cells. Every deck came from the cache, so it took 15 s.
 
 | figure | target | release2 |
@@ -225,6 +228,8 @@ Run pw measured the pulse widths at the kit's four slews, without refinement, in
 | sg13g2_dlhq_1 GATE | rise_constraint (high pulse) | 72.7, 223.9, 310.8, 380.1 | 79.8, 852.1, 2085.0, 4138.2 |
 
 From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
+
+A first CI run of the pulse widths on a clean clone (a7a4c28) failed in signoff's faults: the dlhq_1 fault build stopped, because the GATE high pulse with D falling at 2.5074 ns found no failing width down to zero in the copy with the longer XN0, and the deck then stopped on a `meas ... when` with no crossing (the output had already reached its target when the measurement window began). The pulse deck now watches the output from the start of the pulse's first edge, takes an output already within 10 percent of its target as reached, and searches below zero width down to a pulse that peaks at 5 percent of the swing. On the faulty copy the search then converged at 47.1 ps, the fault build completed, and the kit netlist's values did not move.
 
 ## Grids
 
