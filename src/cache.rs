@@ -171,16 +171,17 @@ impl Cache {
         std::fs::create_dir_all(lock.parent().unwrap())?;
 
         // link a written file to the lock name, so a lock is never seen empty
+        let pid = std::process::id();
         let written = lock.with_extension(format!("{}.lockpart", unique()));
-        std::fs::write(&written, std::process::id().to_string())?;
+        std::fs::write(&written, format!("{pid} {}", start_time(pid).unwrap_or_default()))?;
         let outcome = loop {
             match std::fs::hard_link(&written, &lock) {
                 Ok(()) => break Ok(Claimed::Mine(Claim { lock })),
                 Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => {
                     let text = std::fs::read_to_string(&lock).unwrap_or_default();
-                    match text.trim().parse::<u32>() {
-                        Ok(pid) if Path::new("/proc").join(pid.to_string()).exists() => break Ok(Claimed::Busy(pid)),
-                        _ => {
+                    match holder(&text) {
+                        Some(holder) => break Ok(Claimed::Busy(holder)),
+                        None => {
                             let _ = std::fs::remove_file(&lock);
                         }
                     }
@@ -191,6 +192,23 @@ impl Cache {
         let _ = std::fs::remove_file(&written);
         outcome
     }
+}
+
+/// Start time of a process in clock ticks since boot, from /proc/PID/stat.
+fn start_time(pid: u32) -> Option<u64> {
+    let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).ok()?;
+    // the command name may hold spaces, so count fields after its closing parenthesis
+    let after = &stat[stat.rfind(')')? + 1..];
+    after.split_whitespace().nth(19)?.parse().ok()
+}
+
+/// The living process that holds a lock, if any. The start time is kept with the
+/// pid because a cache outlives its processes and a pid can be reused after a reboot.
+fn holder(text: &str) -> Option<u32> {
+    let mut words = text.split_whitespace();
+    let pid: u32 = words.next()?.parse().ok()?;
+    let started: u64 = words.next()?.parse().ok()?;
+    (start_time(pid)? == started).then_some(pid)
 }
 
 fn unique() -> String {
@@ -291,6 +309,14 @@ mod tests {
         std::fs::write(&lock, "4194305").unwrap();
         assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
         std::fs::write(&lock, "not a pid").unwrap();
+        assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
+
+        // a living pid with another start time is a reused pid
+        let pid = std::process::id();
+        let started = start_time(pid).unwrap();
+        std::fs::write(&lock, format!("{pid} {}", started + 1)).unwrap();
+        assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
+        std::fs::write(&lock, format!("{pid}")).unwrap();
         assert!(matches!(cache.claim(&key).unwrap(), Claimed::Mine(_)));
         let _ = std::fs::remove_dir_all(&cache.folder);
     }

@@ -65,7 +65,7 @@ A run writes into runs/NAME.incomplete and moves the folder to runs/NAME only wh
 
 The main job (sg13g2_lgcp_1 and sg13g2_dlhq_1) took 1 h 57 min on two cores from an empty cache, 2400 decks (doc/results.md, Main job on two cores). From a full cache it takes seconds. While it runs, one progress line shows the decks simulated, the decks known so far, the elapsed time and an estimate for the known decks at the pace so far, and each stage prints a line above it. Refinement adds decks as it goes, so the estimate grows with it.
 
-The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. Each entry carries the SHA-256 of its own content, which is checked on every read. An entry that cannot be read or fails its digest is reported, moved to the cache's garbled folder and simulated again. Several runs may share one cache. A process takes a lock on a deck's key before it simulates the deck, and another process that needs the same deck waits and then reads the result, so each deck is simulated once. Entries are written under a name of the writer's own and renamed into place, so a reader never sees half an entry.
+The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. Each entry carries the SHA-256 of its own content, which is checked on every read. An entry that cannot be read or fails its digest is reported, moved to the cache's garbled folder and simulated again. Several runs may share one cache. A process takes a lock on a deck's key before it simulates the deck (the lock holds its pid and start time, so a lock left by a process that ended, even one whose pid was reused, is taken over), and another process that needs the same deck waits and then reads the result, so each deck is simulated once. Entries are written under a name of the writer's own and renamed into place, so a reader never sees half an entry.
 
 Ctrl-C (SIGINT) or SIGTERM stops codrift. It ends its ngspice processes, says how many decks it simulated, and exits with 130 or 143. Every deck finished before the signal is in the cache, so the same command, run again, resumes from there.
 

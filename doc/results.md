@@ -17,7 +17,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | release1 | b168c16 | `bash release/run` in the work tree, 8 workers | ci1's, through CODRIFT_CACHE |
 | pw | the pulse-width work, on ebd87ec | `codrift run --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name pw --jobs 2`, then `codrift check runs/pw --jobs 2` | ci1's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
 | release2 | a7a4c28 | `bash release/run` in the work tree, 8 workers, over sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2 | ci1's with pw's and the buf_2 decks added |
-| release3 | the commit that carries this row | as release2, after the pulse deck change below | release2's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
+| async | 7926c3a with the lock fix | `cargo test --release --test async_decks -- --nocapture` in the work tree, 2 ngspice processes a test | none, the tests simulate directly |
+| release3 | 0c381ea | as release2, after the pulse deck change below | release2's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
 
 ## CI sample
@@ -230,6 +231,18 @@ Run pw measured the pulse widths at the kit's four slews, without refinement, in
 From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
 
 A first CI run of the pulse widths on a clean clone (a7a4c28) failed in signoff's faults: the dlhq_1 fault build stopped, because the GATE high pulse with D falling at 2.5074 ns found no failing width down to zero in the copy with the longer XN0, and the deck then stopped on a `meas ... when` with no crossing (the output had already reached its target when the measurement window began). The pulse deck now watches the output from the start of the pulse's first edge, takes an output already within 10 percent of its target as reached, and searches below zero width down to a pulse that peaks at 5 percent of the swing. On the faulty copy the search then converged at 47.1 ps, the fault build completed, and the kit netlist's values did not move.
+
+## Flop and latch with reset, at one point
+
+The descriptions of sg13g2_dfrbp_2 and sg13g2_dllrq_1 (tests/cases/cells) are not characterised yet. Run async measured them at one point, against a plain deck of its own (tests/cases/decks/hand_flop.sp) swept over fixed separations in 50, 5 and 0.5 ps steps, or run once for the clear delay.
+
+| figure | point | hand deck | codrift | target |
+|---|---|---|---|---|
+| dfrbp_2 RESET_B recovery_rising | 0.516 ns data slew, 0.0186 ns clock slew | 279.00 ps | 279.43 ps | within 2 ps or 5 percent |
+| dfrbp_2 RESET_B removal_rising | the same | -251.00 ps | -251.24 ps | within 2 ps or 5 percent |
+| dfrbp_2 RESET_B to Q clear, CLK=0 D=1 | 0.0966 ns, 23.4 fF | 352.81 ps | 352.79 ps | within 2 ps or 5 percent |
+
+Design review R4 holds at the same point: RESET_B to Q takes 352.79 ps with CLK low and 324.62 ps with CLK high (D=1, 8.0 percent apart), and the written value is the slowest of the four states, 352.92 ps with CLK=0 D=0. Every search of the run passed its direct pair 2 ps either side.
 
 ## Grids
 
