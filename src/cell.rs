@@ -802,10 +802,8 @@ mod tests {
     #[test]
     fn every_description_matches_the_shipped_arcs() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let names = ["sg13g2_buf_2", "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1"];
-        let mut cells = load_cells(&root.join("cells"), &["sg13g2_buf_2".into()]).unwrap();
-        cells.extend(load_cells(&root.join("tests/cases/cells"), &["sg13g2_dfrbp_2".into(), "sg13g2_dllrq_1".into()]).unwrap());
-        cells.extend(load_cells(&root.join("cells"), &["sg13g2_dlhq_1".into(), "sg13g2_lgcp_1".into()]).unwrap());
+        let names = ["sg13g2_buf_2", "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1"];
+        let cells = load_cells(&root.join("cells"), &names.map(String::from)).unwrap();
         let shipped = shipped_cells(&names);
         for (cell, kit) in cells.iter().zip(&shipped) {
             eprintln!("hold {} against the shipped arcs", cell.cell);
@@ -818,9 +816,9 @@ mod tests {
         let error = flop.check_against(&shipped[1]).unwrap_err();
         assert!(error.to_string().contains("missing [RESET_B from CLK (removal_rising)]"), "{error}");
 
-        eprintln!("drop the listed pulse-width arc of sg13g2_dllrq_1");
+        eprintln!("drop the pulse-width arc of sg13g2_dllrq_1");
         let mut latch = cells[2].clone();
-        latch.not_built.retain(|arc| arc.pin != "GATE_N");
+        latch.pulses.retain(|arc| arc.pin != "GATE_N");
         let error = latch.check_against(&shipped[2]).unwrap_err();
         assert!(error.to_string().contains("missing [GATE_N from GATE_N (min_pulse_width)]"), "{error}");
     }

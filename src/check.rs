@@ -504,7 +504,7 @@ mod tests {
         let kit_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit tests");
         let liberty = std::path::Path::new(&kit_root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
         let (_, mut shipped) = read_library(&std::fs::read_to_string(liberty).unwrap(), &["sg13g2_dfrbp_2"]).unwrap();
-        let cell = load_cells(&root.join("tests/cases/cells"), &["sg13g2_dfrbp_2".into()]).unwrap().remove(0);
+        let cell = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap().remove(0);
         (cell, shipped.remove(0))
     }
 

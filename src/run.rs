@@ -10,10 +10,10 @@ use crate::measure::{capacitance, constraint, delay, pulse, Bench, Conditions, S
 use crate::ngspice::Environment;
 use crate::manifest::Manifest;
 use crate::pool::{Pool, Progress, Tally};
-use crate::results::{left_out, CellResult};
+use crate::results::{left_out, ArcResult, CellResult, ConstraintRecord};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::time::{Duration, Instant};
 
@@ -34,7 +34,8 @@ pub struct RunOptions {
     pub method: String,
     pub refine: bool,
     pub refine_passes: usize,
-    /// an earlier run folder whose grids are taken, without refinement
+    /// an earlier run folder, or a folder of stamped samples, whose grids are
+    /// taken, without refinement
     pub grid_from: Option<PathBuf>,
     pub command_line: String,
 }
@@ -84,6 +85,70 @@ fn grids(cell: &CellDescription, shipped: &ShippedCell, earlier: Option<&CellRes
     Ok((delays, constraints))
 }
 
+/// An earlier result of one cell: a run folder's results/CELL.json, or else
+/// the stamped sample CELL__CORNER.lib in the folder.
+pub fn earlier_result(folder: &Path, cell: &str, corner: &str) -> Result<CellResult> {
+    let results = folder.join("results").join(format!("{cell}.json"));
+    let sample = folder.join(format!("{cell}__{corner}.lib"));
+    if results.is_file() {
+        return CellResult::load(&results);
+    }
+    if !sample.is_file() {
+        bail!("{} holds neither {} nor {}", folder.display(), results.display(), sample.display());
+    }
+    let text = std::fs::read_to_string(&sample).with_context(|| format!("sample {}", sample.display()))?;
+    from_liberty(&text, cell, corner).with_context(|| format!("sample {}", sample.display()))
+}
+
+/// A cell's grids and written constraint values as a Liberty file states
+/// them, without searches or delays.
+pub fn from_liberty(text: &str, cell: &str, corner: &str) -> Result<CellResult> {
+    let (header, mut cells) = liberty::read::read_library(text, &[cell])?;
+    let written = cells.pop().ok_or_else(|| anyhow!("no cell {cell}"))?;
+    let mut arcs = Vec::new();
+    for arc in written.arcs.iter().filter(|a| a.timing_type != "min_pulse_width") {
+        let first = arc.tables.first().ok_or_else(|| anyhow!("{cell}: {} from {} ({}) has no table", arc.pin, arc.related_pin, arc.timing_type))?;
+        let mut constraints = Vec::new();
+        if first.kind.ends_with("_constraint") {
+            let value = |kind: &str, i: usize, j: usize| -> Result<Option<f64>> {
+                match arc.tables.iter().find(|t| t.kind == kind) {
+                    None => Ok(None),
+                    Some(t) if t.index_1 != first.index_1 || t.index_2 != first.index_2 => {
+                        bail!("{cell}: the {kind} table of {} from {} ({}) has another grid", arc.pin, arc.related_pin, arc.timing_type)
+                    }
+                    Some(t) => t.values.get(i).and_then(|row| row.get(j)).copied().map(Some).ok_or_else(|| anyhow!("{cell}: {kind} of {} is short", arc.pin)),
+                }
+            };
+            for (i, &data_slew) in first.index_1.iter().enumerate() {
+                for (j, &clock_slew) in first.index_2.iter().enumerate() {
+                    constraints.push(ConstraintRecord {
+                        data_slew,
+                        clock_slew,
+                        rise: value("rise_constraint", i, j)?,
+                        fall: value("fall_constraint", i, j)?,
+                        rise_state: None,
+                        fall_state: None,
+                        searches: Vec::new(),
+                    });
+                }
+            }
+        }
+        arcs.push(ArcResult {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            timing_sense: arc.timing_sense.clone(),
+            index_1: first.index_1.clone(),
+            index_2: first.index_2.clone(),
+            kit_index_1: Vec::new(),
+            kit_index_2: Vec::new(),
+            delays: Vec::new(),
+            constraints,
+        });
+    }
+    Ok(CellResult { cell: cell.to_string(), corner: corner.to_string(), temp: header.nom_temperature, vdd: header.nom_voltage, capacitance: Vec::new(), arcs })
+}
+
 pub struct Summary {
     pub tally: Tally,
     pub wall_seconds: f64,
@@ -129,7 +194,7 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         None => cells.iter().map(|_| None).collect(),
         Some(folder) => cells
             .iter()
-            .map(|cell| CellResult::load(&folder.join("results").join(format!("{}.json", cell.cell))).map(Some))
+            .map(|cell| earlier_result(folder, &cell.cell, &options.corner).map(Some))
             .collect::<Result<_>>()
             .with_context(|| format!("--grid-from {}", folder.display()))?,
     };
@@ -262,4 +327,50 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     crate::manifest::move_into_place(&building, &folder)?;
     eprintln!("codrift: run complete in {}", folder.display());
     Ok(Summary { tally, wall_seconds, folder })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn samples() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/samples")
+    }
+
+    #[test]
+    fn sample_gives_grids_and_constraint_values() {
+        let result = earlier_result(&samples(), "sg13g2_dlhq_1", "mos_tt").unwrap();
+        let hold = result.arcs.iter().find(|a| a.timing_type == "hold_falling").unwrap();
+        assert_eq!((hold.index_1.len(), hold.index_2.len()), (13, 14));
+        assert_eq!(hold.constraints.len(), 13 * 14);
+        // first row of the written table: data slew 0.0186 ns, clock slews across
+        let first = &hold.constraints[0];
+        assert_eq!((first.data_slew, first.clock_slew), (0.0186, 0.0186));
+        assert_eq!(first.rise, Some(-0.0904194336));
+        let second = &hold.constraints[1];
+        assert_eq!((second.data_slew, second.clock_slew), (0.0186, 0.08082));
+        assert_eq!(second.rise, Some(-0.0775468956));
+        // the next data slew starts the next row
+        assert_eq!(hold.constraints[14].data_slew, 0.08082);
+        assert_eq!(hold.constraints[14].rise, Some(-0.116151541));
+        assert!(result.arcs.iter().any(|a| a.timing_type == "combinational" && !a.index_2.is_empty()));
+        assert!(result.arcs.iter().all(|a| a.timing_type != "min_pulse_width"));
+    }
+
+    #[test]
+    fn missing_or_garbled_sample_fails() {
+        let folder = std::env::temp_dir().join(format!("codrift-grid-sample-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let Err(error) = earlier_result(&folder, "sg13g2_dlhq_1", "mos_tt") else { panic!("an empty folder was read") };
+        assert!(format!("{error:#}").contains("holds neither"), "{error:#}");
+
+        let text = std::fs::read_to_string(samples().join("sg13g2_dlhq_1__mos_tt.lib")).unwrap();
+        // cut inside a values table
+        let cut = text.find("hold_falling").unwrap() + 600;
+        std::fs::write(folder.join("sg13g2_dlhq_1__mos_tt.lib"), &text[..cut]).unwrap();
+        let Err(error) = earlier_result(&folder, "sg13g2_dlhq_1", "mos_tt") else { panic!("a cut sample was read") };
+        assert!(format!("{error:#}").contains("does not parse"), "{error:#}");
+        let _ = std::fs::remove_dir_all(&folder);
+    }
 }

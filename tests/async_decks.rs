@@ -26,9 +26,7 @@ fn setup(name: &str) -> Setup {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
     let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
-    // the flop and the latch with reset wait in tests/cases/cells for the release job
-    let folder = if root.join("cells").join(format!("{name}.toml")).is_file() { root.join("cells") } else { root.join("tests/cases/cells") };
-    let cell = load_cells(&folder, &[name.to_string()]).unwrap().remove(0);
+    let cell = load_cells(&root.join("cells"), &[name.to_string()]).unwrap().remove(0);
     let (header, mut shipped) = kit.shipped(&[name]).unwrap();
     let templates = Templates::load(&root.join("decks")).unwrap();
     Setup { kit, cell, header, shipped: shipped.remove(0), templates }

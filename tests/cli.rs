@@ -22,7 +22,7 @@ fn fails_with(command: &mut Command, words: &str, run_name: &str) {
 #[test]
 fn bad_input_names_itself_and_writes_nothing() {
     fails_with(&mut codrift(&["run", "--cells", "sg13g2_nand9_1", "--name", "test_unknown_cell"]), "unknown cell sg13g2_nand9_1", "test_unknown_cell");
-    fails_with(&mut codrift(&["run", "--cells", "sg13g2_dfrbp_2", "--name", "test_unbuilt_cell"]), "no description yet", "test_unbuilt_cell");
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_sdfbbp_1", "--name", "test_unbuilt_cell"]), "no description yet", "test_unbuilt_cell");
     fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--corner", "mos_xx", "--name", "test_corner"]), "unknown corner mos_xx", "test_corner");
     fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--kit", "nokit", "--name", "test_kit"]), "unknown kit nokit", "test_kit");
 }

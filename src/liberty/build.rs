@@ -443,7 +443,7 @@ mod tests {
         let pdk_root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
         let kit = crate::kit::Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
         let (header, _) = kit.shipped(&["sg13g2_dfrbp_2"]).unwrap();
-        let cells = load_cells(&root.join("tests/cases/cells"), &["sg13g2_dfrbp_2".into()]).unwrap();
+        let cells = load_cells(&root.join("cells"), &["sg13g2_dfrbp_2".into()]).unwrap();
         let flop = &cells[0];
 
         // made-up results on the kit's own grids

@@ -20,12 +20,13 @@ awk '
 ' "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > "$netlist"
 grep -n "^XN0 GATE_B GATE" "$netlist" | head -n 3
 
-# characterise sg13g2_dlhq_1 again from it, on the grids of runs/ci
+# characterise sg13g2_dlhq_1 again from it, on the grids of its stamped sample
 [ -x target/release/codrift ] || cargo build --release --locked
-[ -f runs/ci/results/sg13g2_dlhq_1.json ] || { echo "runs/ci holds no sg13g2_dlhq_1 results to take the grids from" >&2; exit 1; }
+sample=doc/samples/sg13g2_dlhq_1__mos_tt.lib
+[ -f "$sample" ] || { echo "$sample is missing, so there are no grids to take" >&2; exit 1; }
 target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_dlhq_1 \
-    --netlist "$netlist" --name fault_dlhq --jobs "$jobs" --grid-from runs/ci
+    --netlist "$netlist" --name fault_dlhq --jobs "$jobs" --grid-from doc/samples
 
-# put its library where signoff reads the CI sample; sg13g2_lgcp_1 stays as runs/ci wrote it
-cp runs/fault_dlhq/liberty/sg13g2_dlhq_1__mos_tt.lib runs/ci/liberty/sg13g2_dlhq_1__mos_tt.lib
-echo "fault: runs/ci/liberty/sg13g2_dlhq_1__mos_tt.lib now holds the library of the longer XN0"
+# put its library where signoff reads the sample, in signoff's copy of the project
+cp runs/fault_dlhq/liberty/sg13g2_dlhq_1__mos_tt.lib "$sample"
+echo "fault: $sample now holds the library of the longer XN0"
