@@ -169,29 +169,34 @@ impl Cache {
     pub fn claim(&self, key: &str) -> Result<Claimed> {
         let lock = self.folder.join(&key[..2]).join(format!("{key}.lock"));
         std::fs::create_dir_all(lock.parent().unwrap())?;
+        take_lock(lock)
+    }
+}
 
-        // link a written file to the lock name, so a lock is never seen empty
-        let pid = std::process::id();
-        let written = lock.with_extension(format!("{}.lockpart", unique()));
-        std::fs::write(&written, format!("{pid} {}", start_time(pid).unwrap_or_default()))?;
-        let outcome = loop {
-            match std::fs::hard_link(&written, &lock) {
-                Ok(()) => break Ok(Claimed::Mine(Claim { lock })),
-                Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => {
-                    let text = std::fs::read_to_string(&lock).unwrap_or_default();
-                    match holder(&text) {
-                        Some(holder) => break Ok(Claimed::Busy(holder)),
-                        None => {
-                            let _ = std::fs::remove_file(&lock);
-                        }
+/// Take a lock file, unless another living process holds it. A lock left by a
+/// process that has ended is removed.
+pub fn take_lock(lock: PathBuf) -> Result<Claimed> {
+    // link a written file to the lock name, so a lock is never seen empty
+    let pid = std::process::id();
+    let written = lock.with_extension(format!("{}.lockpart", unique()));
+    std::fs::write(&written, format!("{pid} {}", start_time(pid).unwrap_or_default()))?;
+    let outcome = loop {
+        match std::fs::hard_link(&written, &lock) {
+            Ok(()) => break Ok(Claimed::Mine(Claim { lock })),
+            Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => {
+                let text = std::fs::read_to_string(&lock).unwrap_or_default();
+                match holder(&text) {
+                    Some(holder) => break Ok(Claimed::Busy(holder)),
+                    None => {
+                        let _ = std::fs::remove_file(&lock);
                     }
                 }
-                Err(error) => break Err(error).with_context(|| format!("cache lock {}", lock.display())),
             }
-        };
-        let _ = std::fs::remove_file(&written);
-        outcome
-    }
+            Err(error) => break Err(error).with_context(|| format!("lock {}", lock.display())),
+        }
+    };
+    let _ = std::fs::remove_file(&written);
+    outcome
 }
 
 /// Start time of a process in clock ticks since boot, from /proc/PID/stat.

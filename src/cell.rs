@@ -60,6 +60,9 @@ pub struct GroupDescription {
     pub args: Vec<String>,
     #[serde(default)]
     pub attributes: Vec<(String, String)>,
+    /// groups inside, such as the pins and ff of a test_cell
+    #[serde(default, rename = "group")]
+    pub groups: Vec<GroupDescription>,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -125,6 +128,17 @@ pub struct ConstraintEdge {
     /// stored value that the starting levels leave open (a flip-flop's Q)
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub prelude: Vec<String>,
+    /// the edge's name in results where its state alone does not tell it apart,
+    /// such as the stored value that a prelude sets
+    #[serde(default)]
+    pub name: Option<String>,
+}
+
+impl ConstraintEdge {
+    /// The state or name that results record for this edge.
+    pub fn label(&self) -> &str {
+        self.name.as_deref().unwrap_or(&self.state)
+    }
 }
 
 /// The Liberty timing type of a pulse-width arc.
@@ -353,9 +367,16 @@ impl CellDescription {
                 }
             }
 
-            // setup and hold write both tables, recovery and removal the release edge only
+            // edges of one sense are told apart in results by their labels
+            for (index, edge) in arc.edges.iter().enumerate() {
+                if arc.edges[..index].iter().any(|other| other.data == edge.data && other.label() == edge.label()) {
+                    bail!("constraint {} {} has two {} edges labelled `{}`; name one", arc.pin, arc.timing_type, edge.data, edge.label());
+                }
+            }
+
+            // setup and hold write both tables; recovery, removal and the non-sequential checks the release edge only
             let senses: Vec<&str> = ["rise", "fall"].into_iter().filter(|data| arc.edges.iter().any(|edge| edge.data == *data)).collect();
-            let asynchronous = arc.timing_type.starts_with("recovery_") || arc.timing_type.starts_with("removal_");
+            let asynchronous = ["recovery_", "removal_", "non_seq_"].iter().any(|prefix| arc.timing_type.starts_with(prefix));
             match (asynchronous, senses.len()) {
                 (false, 2) | (true, 1) => {}
                 (false, _) => bail!("constraint {} {} needs a rise and a fall edge", arc.pin, arc.timing_type),
@@ -423,34 +444,40 @@ impl CellDescription {
     /// Compare the described arcs with the shipped cell: each shipped arc must be
     /// described or listed as not built, and nothing may be described that the kit lacks.
     pub fn check_against(&self, shipped: &ShippedCell) -> Result<()> {
-        let mut described: Vec<(String, String, String)> = Vec::new();
+        type Key = (String, String, String, Option<String>);
+        let key = |pin: &str, related: &str, timing_type: &str, when: &Option<String>| -> Key {
+            (pin.to_string(), related.to_string(), timing_type.to_string(), when.clone())
+        };
+        let name = |arc: &Key| match &arc.3 {
+            Some(when) => format!("{} from {} ({} when {when})", arc.0, arc.1, arc.2),
+            None => format!("{} from {} ({})", arc.0, arc.1, arc.2),
+        };
+        let mut described: Vec<Key> = Vec::new();
         for arc in &self.delays {
-            described.push((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone()));
+            described.push(key(&arc.pin, &arc.related_pin, &arc.timing_type, &arc.when));
         }
         for arc in &self.constraints {
-            described.push((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone()));
+            described.push(key(&arc.pin, &arc.related_pin, &arc.timing_type, &None));
         }
         for arc in &self.pulses {
-            let pulse = (arc.pin.clone(), arc.pin.clone(), MIN_PULSE_WIDTH.to_string());
+            let pulse = key(&arc.pin, &arc.pin, MIN_PULSE_WIDTH, &None);
             if !described.contains(&pulse) {
                 described.push(pulse);
             }
         }
-        let listed: Vec<(String, String, String)> =
-            self.not_built.iter().map(|arc| (arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone())).collect();
-        let kit: Vec<(String, String, String)> =
-            shipped.arcs.iter().map(|arc| (arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone())).collect();
+        let listed: Vec<Key> = self.not_built.iter().map(|arc| key(&arc.pin, &arc.related_pin, &arc.timing_type, &None)).collect();
+        let kit: Vec<Key> = shipped.arcs.iter().map(|arc| key(&arc.pin, &arc.related_pin, &arc.timing_type, &arc.when)).collect();
 
         let mut missing = Vec::new();
         for arc in &kit {
             if !described.contains(arc) && !listed.contains(arc) {
-                missing.push(format!("{} from {} ({})", arc.0, arc.1, arc.2));
+                missing.push(name(arc));
             }
         }
         let mut extra = Vec::new();
         for arc in described.iter().chain(listed.iter()) {
             if !kit.contains(arc) {
-                extra.push(format!("{} from {} ({})", arc.0, arc.1, arc.2));
+                extra.push(name(arc));
             }
         }
         if !missing.is_empty() || !extra.is_empty() {
@@ -506,23 +533,30 @@ impl CellDescription {
         Ok(())
     }
 
-    /// Hold each described arc's sdf_edges against the shipped arc of the same pins and type.
+    /// Hold each described arc's sdf_edges and sdf_cond against the shipped arc of the same pins, type and condition.
     fn check_sdf_edges(&self, shipped: &ShippedCell) -> Result<()> {
-        let delays = self.delays.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.timing_type, &arc.sdf_edges));
-        let constraints = self.constraints.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.timing_type, &arc.sdf_edges));
-        for (pin, related_pin, timing_type, described) in delays.chain(constraints) {
+        let delays = self.delays.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.timing_type, &arc.when, &arc.sdf_edges, &arc.sdf_cond));
+        let constraints = self.constraints.iter().map(|arc| (&arc.pin, &arc.related_pin, &arc.timing_type, &None, &arc.sdf_edges, &None));
+        for (pin, related_pin, timing_type, when, described, condition) in delays.chain(constraints) {
             let kit = shipped
                 .arcs
                 .iter()
-                .find(|arc| &arc.pin == pin && &arc.related_pin == related_pin && &arc.timing_type == timing_type)
-                .map(|arc| &arc.sdf_edges);
+                .find(|arc| &arc.pin == pin && &arc.related_pin == related_pin && &arc.timing_type == timing_type && &arc.when == when);
             if let Some(kit) = kit {
-                if kit != described {
+                if &kit.sdf_edges != described {
                     bail!(
                         "{}: {pin} from {related_pin} ({timing_type}) has sdf_edges {} in the description but {} in the shipped cell",
                         self.cell,
                         described.as_deref().unwrap_or("absent"),
-                        kit.as_deref().unwrap_or("absent")
+                        kit.sdf_edges.as_deref().unwrap_or("absent")
+                    );
+                }
+                if &kit.sdf_cond != condition {
+                    bail!(
+                        "{}: {pin} from {related_pin} ({timing_type}) has sdf_cond {} in the description but {} in the shipped cell",
+                        self.cell,
+                        condition.as_deref().unwrap_or("absent"),
+                        kit.sdf_cond.as_deref().unwrap_or("absent")
                     );
                 }
             }
@@ -542,12 +576,12 @@ pub fn output_edges(timing_type: &str) -> &'static [&'static str] {
 
 /// setup or hold side of a constraint timing_type
 pub fn sense_of(timing_type: &str) -> Result<&'static str> {
-    if timing_type.starts_with("setup_") || timing_type.starts_with("recovery_") {
+    if ["setup_", "recovery_", "non_seq_setup_"].iter().any(|prefix| timing_type.starts_with(prefix)) {
         Ok("setup")
-    } else if timing_type.starts_with("hold_") || timing_type.starts_with("removal_") {
+    } else if ["hold_", "removal_", "non_seq_hold_"].iter().any(|prefix| timing_type.starts_with(prefix)) {
         Ok("hold")
     } else {
-        bail!("`{timing_type}` is not a setup, hold, recovery or removal type")
+        bail!("`{timing_type}` is not a setup, hold, recovery, removal or non-sequential type")
     }
 }
 
@@ -618,7 +652,8 @@ mod tests {
     #[test]
     fn unknown_and_unbuilt_cells_fail() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let error = load_cells(&root.join("cells"), &["sg13g2_sdfbbp_1".into()]).unwrap_err();
+        // every cell of the specification is described, so take a folder without it
+        let error = load_cells(&root.join("tests/cases/cells"), &["sg13g2_sdfbbp_1".into()]).unwrap_err();
         assert!(error.to_string().contains("no description yet"));
         let error = load_cells(&root.join("cells"), &["nokit_cell".into()]).unwrap_err();
         assert!(error.to_string().contains("unknown cell"));
@@ -802,7 +837,7 @@ mod tests {
     #[test]
     fn every_description_matches_the_shipped_arcs() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let names = ["sg13g2_buf_2", "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1"];
+        let names = ["sg13g2_buf_2", "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1", "sg13g2_sdfbbp_1"];
         let cells = load_cells(&root.join("cells"), &names.map(String::from)).unwrap();
         let shipped = shipped_cells(&names);
         for (cell, kit) in cells.iter().zip(&shipped) {
@@ -827,6 +862,9 @@ mod tests {
     fn types_map_to_senses() {
         assert_eq!(sense_of("setup_rising").unwrap(), "setup");
         assert_eq!(sense_of("removal_rising").unwrap(), "hold");
+        assert_eq!(sense_of("non_seq_setup_rising").unwrap(), "setup");
+        assert_eq!(sense_of("non_seq_hold_rising").unwrap(), "hold");
+        assert!(sense_of("non_seq_rising").is_err());
         assert!(sense_of("combinational").is_err());
         assert_eq!(clock_edge_of("hold_falling").unwrap(), "fall");
     }

@@ -36,6 +36,35 @@ pub struct Tally {
     pub ngspice_seconds: f64,
     /// ngspice time recorded with the decks taken from the cache
     pub cached_seconds: f64,
+    /// decks and ngspice time of each cell, by the first word of the stage
+    pub cells: std::collections::BTreeMap<String, CellEffort>,
+}
+
+/// Decks and ngspice time of one cell's stages.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CellEffort {
+    pub decks: usize,
+    pub simulated: usize,
+    pub ngspice_seconds: f64,
+    /// ngspice time recorded with the decks taken from the cache
+    pub cached_seconds: f64,
+}
+
+impl Tally {
+    /// Count one stage's finished decks under its cell.
+    pub fn add_cell(&mut self, stage: &str, results: &[Option<Result<Done>>]) {
+        let cell = stage.split_whitespace().next().unwrap_or_default().to_string();
+        let effort = self.cells.entry(cell).or_default();
+        for done in results.iter().flatten().flatten() {
+            effort.decks += 1;
+            if done.cached {
+                effort.cached_seconds += done.seconds;
+            } else {
+                effort.simulated += 1;
+                effort.ngspice_seconds += done.seconds;
+            }
+        }
+    }
 }
 
 pub struct Pool {
@@ -317,6 +346,7 @@ impl Pool {
         tally.decks += total;
         tally.cached += hits;
         tally.cached_seconds += hit_seconds;
+        tally.add_cell(stage, &results);
         results.into_iter().map(|r| r.unwrap_or_else(|| Err(anyhow!("job was never run")))).collect()
     }
 }
@@ -324,6 +354,19 @@ impl Pool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn effort_is_counted_under_each_stage_cell() {
+        let done = |cached: bool, seconds: f64| Some(Ok(Done { key: String::new(), figures: BTreeMap::new(), cached, seconds }));
+        let mut tally = Tally::default();
+        tally.add_cell("sg13g2_dfrbp_2 delay", &[done(false, 2.0), done(true, 5.0), Some(Err(anyhow!("failed"))), None]);
+        tally.add_cell("sg13g2_dllrq_1 constraints wave 1", &[done(false, 3.0)]);
+        tally.add_cell("sg13g2_dfrbp_2 pulse widths", &[done(false, 1.5)]);
+        let flop = &tally.cells["sg13g2_dfrbp_2"];
+        assert_eq!((flop.decks, flop.simulated, flop.ngspice_seconds, flop.cached_seconds), (3, 2, 3.5, 5.0));
+        let latch = &tally.cells["sg13g2_dllrq_1"];
+        assert_eq!((latch.decks, latch.simulated, latch.ngspice_seconds), (1, 1, 3.0));
+    }
 
     #[test]
     fn bar_estimates_from_the_pace_so_far() {

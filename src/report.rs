@@ -120,11 +120,83 @@ pub fn step_moves(lists: &[&Vec<Option<f64>>], s: usize) -> (f64, f64, usize) {
     (half, finest, refused)
 }
 
+/// One table whose points were measured in more than one side state.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SideStates {
+    pub arc: String,
+    pub table: &'static str,
+    pub states: usize,
+    /// largest spread between the states at one point (ns), and that point
+    pub spread: f64,
+    pub at: (f64, f64),
+    /// points each written state set, most first
+    pub written: Vec<(String, usize)>,
+}
+
+/// Side-state spread of every table of a cell that has more than one state.
+pub fn side_states(result: &CellResult) -> Vec<SideStates> {
+    let mut rows = Vec::new();
+    let mut add = |arc: String, table: &'static str, points: Vec<((f64, f64), Vec<(String, f64)>, String)>| {
+        let states: std::collections::BTreeSet<&String> = points.iter().flat_map(|(_, list, _)| list.iter().map(|(s, _)| s)).collect();
+        if states.len() < 2 {
+            return;
+        }
+        let mut row = SideStates { arc, table, states: states.len(), spread: -1.0, at: (0.0, 0.0), written: Vec::new() };
+        let mut counts: std::collections::BTreeMap<String, usize> = std::collections::BTreeMap::new();
+        for (at, list, written) in &points {
+            let high = list.iter().map(|(_, v)| *v).fold(f64::MIN, f64::max);
+            let low = list.iter().map(|(_, v)| *v).fold(f64::MAX, f64::min);
+            if high - low > row.spread {
+                row.spread = high - low;
+                row.at = *at;
+            }
+            *counts.entry(written.clone()).or_default() += 1;
+        }
+        row.written = counts.into_iter().collect();
+        row.written.sort_by(|a, b| b.1.cmp(&a.1).then(a.0.cmp(&b.0)));
+        rows.push(row);
+    };
+    for arc in &result.arcs {
+        let id = arc_id(&result.cell, arc);
+        for (table, pick, state) in [
+            ("cell_rise", (|s: &crate::results::StateDelay| s.cell_rise) as fn(&crate::results::StateDelay) -> Option<f64>, true),
+            ("cell_fall", |s: &crate::results::StateDelay| s.cell_fall, false),
+        ] {
+            let points: Vec<_> = arc
+                .delays
+                .iter()
+                .filter(|r| !r.by_state.is_empty())
+                .filter_map(|r| {
+                    let list: Vec<(String, f64)> = r.by_state.iter().filter_map(|s| pick(s).map(|v| (s.state.clone(), v))).collect();
+                    let written = if state { r.rise_state.clone() } else { r.fall_state.clone() }?;
+                    (!list.is_empty()).then_some(((r.slew, r.load), list, written))
+                })
+                .collect();
+            add(id.clone(), table, points);
+        }
+        for (table, data) in [("rise_constraint", "rise"), ("fall_constraint", "fall")] {
+            let points: Vec<_> = arc
+                .constraints
+                .iter()
+                .filter_map(|r| {
+                    let list: Vec<(String, f64)> = r.searches.iter().filter(|s| s.data == data).map(|s| (s.state.clone(), s.search.value)).collect();
+                    let written = if data == "rise" { r.rise_state.clone() } else { r.fall_state.clone() }?;
+                    (!list.is_empty()).then_some(((r.data_slew, r.clock_slew), list, written))
+                })
+                .collect();
+            add(id.clone(), table, points);
+        }
+    }
+    rows
+}
+
 /// Relative errors of the kit points of every delay and slew table against the kit's own.
 pub fn kit_errors(result: &CellResult, shipped: &ShippedCell) -> Vec<(String, f64)> {
     let mut errors = Vec::new();
     for arc in result.arcs.iter().filter(|a| !a.delays.is_empty()) {
-        let Some(kit_arc) = shipped.arcs.iter().find(|k| k.pin == arc.pin && k.related_pin == arc.related_pin && k.timing_type == arc.timing_type) else {
+        let Some(kit_arc) =
+            shipped.arcs.iter().find(|k| k.pin == arc.pin && k.related_pin == arc.related_pin && k.timing_type == arc.timing_type && k.when == arc.when)
+        else {
             continue;
         };
         for record in &arc.delays {
@@ -184,6 +256,18 @@ pub fn write(folder: &Path, options: &About, cells: &[(CellResult, ShippedCell)]
         }
     }
 
+    // side states
+    writeln!(text, "\n## Side states\n")?;
+    writeln!(text, "Tables measured in more than one side state: the largest spread between the states at one point, and how many points each written state set.\n")?;
+    writeln!(text, "| arc | table | states | largest spread | at | written from |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for (result, _) in cells {
+        for row in side_states(result) {
+            let written: Vec<String> = row.written.iter().map(|(state, count)| format!("`{state}` {count}")).collect();
+            writeln!(text, "| {} | {} | {} | {:.2} ps | ({}, {}) | {} |", row.arc, row.table, row.states, row.spread * 1e3, row.at.0, row.at.1, written.join(", "))?;
+        }
+    }
+
     // searches
     writeln!(text, "\n## Constraint searches\n")?;
     writeln!(text, "| arc | points | searches | mean probes | max probes | widened |")?;
@@ -235,6 +319,14 @@ pub fn write(folder: &Path, options: &About, cells: &[(CellResult, ShippedCell)]
         writeln!(text, "| codrift CPU time | {own:.2} s ({share} of ngspice time) |")?;
     }
     writeln!(text, "| probes per constraint search | mean {mean_probes:.1}, max {} |", all_probes.iter().max().unwrap_or(&0))?;
+
+    // effort by cell
+    writeln!(text, "\n## Effort by cell\n")?;
+    writeln!(text, "| cell | decks | simulated | ngspice time | ngspice time recorded with the cached decks |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    for (cell, effort) in &tally.cells {
+        writeln!(text, "| {cell} | {} | {} | {:.1} s | {:.1} s |", effort.decks, effort.simulated, effort.ngspice_seconds, effort.cached_seconds)?;
+    }
     std::fs::write(folder.join("report.md"), &text)?;
     eprintln!(
         "run {}: {} decks, {} simulated, {} from the cache, {:.1} s wall, {:.1} s ngspice{}",
@@ -277,6 +369,54 @@ mod tests {
         // 4 ps: 2 ends and 4 halvings; 40 ps: 2 ends and 8 halvings
         assert_eq!((tally.searches, tally.probes, tally.bisection, tally.most), (2, 14, 16, 9));
         assert_eq!(tally.mean_bisection(), 8.0);
+    }
+
+    #[test]
+    fn side_state_spread_takes_the_widest_point_in_both_orders() {
+        use crate::results::{ArcResult, DelayRecord, StateDelay};
+        let record = |slew: f64, low: f64, high: f64, reversed: bool| {
+            let mut by_state = vec![
+                StateDelay { state: "CLK=0".into(), cell_rise: None, cell_fall: Some(high) },
+                StateDelay { state: "CLK=1".into(), cell_rise: None, cell_fall: Some(low) },
+            ];
+            if reversed {
+                by_state.reverse();
+            }
+            DelayRecord {
+                slew,
+                load: 0.01,
+                cell_rise: None,
+                cell_fall: Some(high),
+                rise_transition: None,
+                fall_transition: Some(0.05),
+                rise_state: None,
+                fall_state: Some("CLK=0".into()),
+                keys: Vec::new(),
+                by_state,
+            }
+        };
+        for reversed in [false, true] {
+            let arc = ArcResult {
+                pin: "Q".into(),
+                related_pin: "RESET_B".into(),
+                timing_type: "clear".into(),
+                timing_sense: Some("positive_unate".into()),
+                when: None,
+                index_1: vec![0.1, 0.5],
+                index_2: vec![0.01],
+                kit_index_1: vec![0.1, 0.5],
+                kit_index_2: vec![0.01],
+                delays: vec![record(0.1, 0.30, 0.33, reversed), record(0.5, 0.40, 0.41, reversed)],
+                constraints: Vec::new(),
+            };
+            let result = CellResult { cell: "sg13g2_dfrbp_2".into(), corner: "mos_tt".into(), temp: 27.0, vdd: 1.2, capacitance: Vec::new(), arcs: vec![arc] };
+            let rows = side_states(&result);
+            assert_eq!(rows.len(), 1, "one cell_fall table, and no cell_rise");
+            assert_eq!(rows[0].table, "cell_fall");
+            assert!((rows[0].spread - 0.03).abs() < 1e-12);
+            assert_eq!(rows[0].at, (0.1, 0.01));
+            assert_eq!(rows[0].written, vec![("CLK=0".to_string(), 2)]);
+        }
     }
 
     #[test]

@@ -23,6 +23,19 @@ pub struct DelayRecord {
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub fall_state: Option<String>,
     pub keys: Vec<String>,
+    /// every state's delays, where the arc has more than one
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub by_state: Vec<StateDelay>,
+}
+
+/// One side state's delays at one point (ns).
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct StateDelay {
+    pub state: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub cell_rise: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub cell_fall: Option<f64>,
 }
 
 impl DelayRecord {
@@ -105,6 +118,9 @@ pub struct ArcResult {
     pub related_pin: String,
     pub timing_type: String,
     pub timing_sense: Option<String>,
+    /// the condition of one of two arcs that share pins and type
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub when: Option<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub kit_index_1: Vec<f64>,
@@ -140,7 +156,10 @@ impl CellResult {
 
 /// The name an arc goes by in signoff/pending: CELL/PIN/RELATED/TIMING_TYPE.
 pub fn arc_id(cell: &str, arc: &ArcResult) -> String {
-    format!("{cell}/{}/{}/{}", arc.pin, arc.related_pin, arc.timing_type)
+    match &arc.when {
+        Some(when) => format!("{cell}/{}/{}/{}/{when}", arc.pin, arc.related_pin, arc.timing_type),
+        None => format!("{cell}/{}/{}/{}", arc.pin, arc.related_pin, arc.timing_type),
+    }
 }
 
 /// Arcs that signoff/pending lists as left out of the written library

@@ -40,11 +40,11 @@ pub struct RunOptions {
     pub command_line: String,
 }
 
-fn shipped_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &str, kind: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+fn shipped_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &str, when: Option<&String>, kind: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let arc = shipped
         .arcs
         .iter()
-        .find(|a| a.pin == pin && a.related_pin == related && a.timing_type == timing_type)
+        .find(|a| a.pin == pin && a.related_pin == related && a.timing_type == timing_type && a.when.as_ref() == when)
         .ok_or_else(|| anyhow!("{}: no shipped arc {pin} from {related} ({timing_type})", shipped.name))?;
     let table = arc
         .tables
@@ -57,15 +57,15 @@ fn shipped_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &s
 /// Grids of one cell's delay and constraint arcs: the kit's, or an earlier run's
 /// with the kit's points on them.
 fn grids(cell: &CellDescription, shipped: &ShippedCell, earlier: Option<&CellResult>) -> Result<(Vec<Grid>, Vec<Grid>)> {
-    let one = |pin: &str, related: &str, timing_type: &str, kind: &str| -> Result<Grid> {
-        let (kit_1, kit_2) = shipped_grid(shipped, pin, related, timing_type, kind)?;
+    let one = |pin: &str, related: &str, timing_type: &str, when: Option<&String>, kind: &str| -> Result<Grid> {
+        let (kit_1, kit_2) = shipped_grid(shipped, pin, related, timing_type, when, kind)?;
         match earlier {
             None => Grid::new(kit_1, kit_2),
             Some(result) => {
                 let arc = result
                     .arcs
                     .iter()
-                    .find(|a| a.pin == pin && a.related_pin == related && a.timing_type == timing_type)
+                    .find(|a| a.pin == pin && a.related_pin == related && a.timing_type == timing_type && a.when.as_ref() == when)
                     .ok_or_else(|| anyhow!("{}: the earlier run has no arc {pin} from {related} ({timing_type})", cell.cell))?;
                 Grid::with_kit(arc.index_1.clone(), arc.index_2.clone(), kit_1, kit_2)
                     .with_context(|| format!("{}: earlier grid of {pin} from {related} ({timing_type})", cell.cell))
@@ -75,12 +75,12 @@ fn grids(cell: &CellDescription, shipped: &ShippedCell, earlier: Option<&CellRes
     let delays = cell
         .delays
         .iter()
-        .map(|a| one(&a.pin, &a.related_pin, &a.timing_type, &format!("cell_{}", crate::cell::output_edges(&a.timing_type)[0])))
+        .map(|a| one(&a.pin, &a.related_pin, &a.timing_type, a.when.as_ref(), &format!("cell_{}", crate::cell::output_edges(&a.timing_type)[0])))
         .collect::<Result<_>>()?;
     let constraints = cell
         .constraints
         .iter()
-        .map(|a| one(&a.pin, &a.related_pin, &a.timing_type, &format!("{}_constraint", crate::measure::constraint::senses(a)[0])))
+        .map(|a| one(&a.pin, &a.related_pin, &a.timing_type, None, &format!("{}_constraint", crate::measure::constraint::senses(a)[0])))
         .collect::<Result<_>>()?;
     Ok((delays, constraints))
 }
@@ -138,6 +138,7 @@ pub fn from_liberty(text: &str, cell: &str, corner: &str) -> Result<CellResult> 
             related_pin: arc.related_pin.clone(),
             timing_type: arc.timing_type.clone(),
             timing_sense: arc.timing_sense.clone(),
+            when: arc.when.clone(),
             index_1: first.index_1.clone(),
             index_2: first.index_2.clone(),
             kit_index_1: Vec::new(),
@@ -206,6 +207,11 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     // write into NAME.incomplete until every file is in place
     let folder = options.project.join("runs").join(&options.name);
     let building = crate::manifest::incomplete_folder(&folder)?;
+    std::fs::create_dir_all(options.project.join("runs"))?;
+    let _run_lock = match crate::cache::take_lock(folder.with_file_name(format!("{}.lock", options.name)))? {
+        crate::cache::Claimed::Mine(claim) => claim,
+        crate::cache::Claimed::Busy(pid) => bail!("run {} is being written by process {pid}", options.name),
+    };
     if building.exists() {
         std::fs::remove_dir_all(&building).with_context(|| format!("removing the unfinished run {}", building.display()))?;
     }

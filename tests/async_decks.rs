@@ -78,22 +78,31 @@ struct Hand {
     dir: &'static str,
 }
 
-/// The hand deck of tests/cases/decks/hand_flop.sp for one set of edges.
-fn hand_deck(bench: &Bench, hand: &Hand) -> (String, Vec<String>) {
+/// A hand deck of tests/cases/decks with the bench's models, supply and cell filled in.
+fn hand_text(bench: &Bench, file: &str, title: &str) -> String {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let text = std::fs::read_to_string(root.join("tests/cases/decks/hand_flop.sp")).unwrap();
-    let common = bench.common("codrift hand-swept sg13g2_dfrbp_2");
-    let pwl = |points: &[(f64, f64)]| points.iter().map(|(t, v)| format!("{} {v}", number(*t))).collect::<Vec<_>>().join(" ");
-    let half = bench.vdd / 2.0;
-    let crossed = if hand.dir == "rise" { format!("q_max gt {half}") } else { format!("q_min lt {half}") };
-    let deck = text
-        .replace("@TITLE@", &common.title)
+    let text = std::fs::read_to_string(root.join("tests/cases/decks").join(file)).unwrap();
+    let common = bench.common(title);
+    text.replace("@TITLE@", &common.title)
         .replace("@OPTIONS@", &common.options)
         .replace("@TEMP@", &common.temp)
         .replace("@MODELS@", &common.models)
         .replace("@SUBCKT@", &common.subckt)
         .replace("@INSTANCE@", &common.instance)
         .replace("@VDD@", &common.vdd)
+}
+
+/// Points of a PWL source.
+fn pwl(points: &[(f64, f64)]) -> String {
+    points.iter().map(|(t, v)| format!("{} {v}", number(*t))).collect::<Vec<_>>().join(" ")
+}
+
+/// The hand deck of tests/cases/decks/hand_flop.sp for one set of edges.
+fn hand_deck(bench: &Bench, hand: &Hand) -> (String, Vec<String>) {
+    let text = hand_text(bench, "hand_flop.sp", "codrift hand-swept sg13g2_dfrbp_2");
+    let half = bench.vdd / 2.0;
+    let crossed = if hand.dir == "rise" { format!("q_max gt {half}") } else { format!("q_min lt {half}") };
+    let deck = text
         .replace("@LOAD_Q@", &number(hand.load * 1e-12))
         .replace("@CLK@", &pwl(&hand.clk))
         .replace("@D@", &pwl(&hand.d))
@@ -110,10 +119,18 @@ fn hand_deck(bench: &Bench, hand: &Hand) -> (String, Vec<String>) {
 
 /// The product's search at one point, from the arc's full window.
 fn product_search(bench: &Bench, environment: &Environment, timing_type: &str, data: &str, slews: (f64, f64)) -> f64 {
+    let arc = bench.cell.constraints.iter().find(|a| a.timing_type == timing_type).unwrap();
+    let edge = arc.edges.iter().position(|e| e.data == data).unwrap();
+    product_search_edge(bench, environment, &arc.pin, timing_type, edge, slews)
+}
+
+/// As `product_search`, for one edge of one pin's arc.
+fn product_search_edge(bench: &Bench, environment: &Environment, pin: &str, timing_type: &str, edge: usize, slews: (f64, f64)) -> f64 {
     let cell = bench.cell;
-    let arc = cell.constraints.iter().find(|a| a.timing_type == timing_type).unwrap();
-    let edge = arc.edges.iter().find(|e| e.data == data).unwrap();
-    let name = format!("{}-{timing_type}-{data}", cell.cell);
+    let arc = cell.constraints.iter().find(|a| a.pin == pin && a.timing_type == timing_type).unwrap();
+    let edge = &arc.edges[edge];
+    let data = &edge.data;
+    let name = format!("{}-{pin}-{timing_type}-{data}-{}", cell.cell, edge.state.replace([' ', '='], "_"));
     let reference = if edge.check == "transition" {
         let slew = constraint::reference_slew(edge, slews.0, slews.1);
         let job = constraint::reference_job(bench, arc, edge, slew, "reference").unwrap();
@@ -126,8 +143,8 @@ fn product_search(bench: &Bench, environment: &Environment, timing_type: &str, d
     let outcome = &run_all(environment, &name, &[(job.deck, job.required)])[0];
     let search = constraint::parse(&outcome.figures).unwrap_or_else(|e| panic!("{name}: {e:#}"));
     eprintln!(
-        "{} {} {timing_type} {data} at {slews:?} ns: {:.2} ps in {} probes, reference {:?} ns",
-        cell.cell, arc.pin, search.value * 1e3, search.probes, reference
+        "{} {} {timing_type} {data} `{}` at {slews:?} ns: {:.2} ps in {} probes, reference {:?} ns",
+        cell.cell, arc.pin, edge.state, search.value * 1e3, search.probes, reference
     );
 
     // the check's pair: 2 ps past the value passes, 2 ps short fails
@@ -320,4 +337,106 @@ fn delay_decks_converge_at_one_point() {
         }
     }
     assert!(written.values().all(|p| p.cell_rise.is_some() || p.cell_fall.is_some()));
+}
+
+/// The hand deck of tests/cases/decks/hand_scan_flop.sp: CLK, D, SCD and SCE held low.
+fn hand_scan_deck(bench: &Bench, reset: &[(f64, f64)], set: &[(f64, f64)], from: f64, end: f64) -> (String, Vec<String>) {
+    let text = hand_text(bench, "hand_scan_flop.sp", "codrift hand-swept sg13g2_sdfbbp_1");
+    let deck = text
+        .replace("@LOAD_Q@", &number(bench.small_load * 1e-12))
+        .replace("@RESET_B@", &pwl(reset))
+        .replace("@SET_B@", &pwl(set))
+        .replace("@TSTOP@", &number(end + 0.01 * NS))
+        .replace("@TEND@", &number(end))
+        .replace("@TFROM@", &number(from));
+    assert!(!deck.contains('@'), "a placeholder of the hand deck is left");
+    (deck, ["q_end", "q_max", "q_min"].iter().map(|s| s.to_string()).collect())
+}
+
+#[test]
+fn non_seq_hold_agrees_with_a_hand_sweep() {
+    let setup = setup("sg13g2_sdfbbp_1");
+    let bench = bench(&setup);
+    let environment = environment(&setup.kit);
+    let vdd = bench.vdd;
+
+    // unequal slews, so that swapped edges move the value
+    let (data_slew, clock_slew) = (0.51636, 0.0186);
+    let set_ramp = bench.ramp(data_slew, true);
+    let reset_ramp = bench.ramp(clock_slew, true);
+    let t_reset = 2.0 * NS;
+    let deck_at = |x: f64| {
+        let mut reset = vec![(0.0, 0.0)];
+        edge(&mut reset, t_reset, reset_ramp, vdd);
+        let mut set = vec![(0.0, 0.0)];
+        edge(&mut set, t_reset + x * NS, set_ramp, vdd);
+        hand_scan_deck(&bench, &reset, &set, 0.5 * NS, t_reset + 2.5 * NS)
+    };
+
+    // SET_B released x after RESET_B: Q must stay above 90 percent
+    let mut list: Vec<f64> = (-12..=12).map(|k| k as f64 * 0.050).collect();
+    let mut hand = f64::NAN;
+    for step in [0.005, 0.0005, 0.0] {
+        eprintln!("hand non_seq_hold: {} separations from {:.1} to {:.1} ps", list.len(), list[0] * 1e3, list[list.len() - 1] * 1e3);
+        let decks: Vec<_> = list.iter().map(|x| deck_at(*x)).collect();
+        let outcomes = run_all(&environment, "hand-non-seq", &decks);
+        let verdicts: Vec<bool> = outcomes.iter().map(|o| o.figures["q_min"] > 0.9 * vdd).collect();
+        let first = verdicts.iter().position(|v| *v).expect("no separation keeps Q set");
+        assert!(first > 0, "the least separation of the list already passes");
+        assert!(verdicts[first..].iter().all(|v| *v), "a wider separation fails again: {verdicts:?}");
+        hand = list[first];
+        if step == 0.0 {
+            break;
+        }
+        let from = list[first - 1];
+        let count = ((list[first] - from) / step).round() as i32;
+        list = (0..=count).map(|k| from + k as f64 * step).collect();
+    }
+
+    let product = product_search(&bench, &environment, "non_seq_hold_rising", "rise", (data_slew, clock_slew));
+    eprintln!("non_seq_hold at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
+    assert!(close(hand, product), "non_seq_hold: hand {hand} ns, codrift {product} ns");
+}
+
+#[test]
+fn scan_levels_are_held_apart_and_the_larger_is_written() {
+    let setup = setup("sg13g2_sdfbbp_1");
+    let bench = bench(&setup);
+    let environment = environment(&setup.kit);
+    let slews = (0.0186, 0.0186);
+
+    // SCE rising stores SCD: 1 with D=0 SCD=1, 0 with D=1 SCD=0
+    let arc = setup.cell.constraints.iter().find(|a| a.pin == "SCE" && a.timing_type == "setup_rising").unwrap();
+    let rising: Vec<usize> = (0..arc.edges.len()).filter(|e| arc.edges[*e].data == "rise").collect();
+    assert_eq!(rising.len(), 2, "SCE setup rise is measured storing either level");
+    let values: Vec<f64> = rising.iter().map(|e| product_search_edge(&bench, &environment, "SCE", "setup_rising", *e, slews)).collect();
+    for (e, value) in rising.iter().zip(&values) {
+        eprintln!("SCE setup rise, state `{}`: {:.2} ps", arc.edges[*e].state, value * 1e3);
+    }
+    assert!((values[0] - values[1]).abs() > 0.002, "the two stored levels are not held apart: {values:?}");
+
+    // the larger value is written and its state named
+    let record = |e: usize, value: f64| codrift::results::SearchRecord {
+        data: "rise".into(),
+        state: arc.edges[e].state.clone(),
+        check: arc.edges[e].check.clone(),
+        start: "window".into(),
+        key: String::new(),
+        search: codrift::results::Search { value, bracket_pass: value, bracket_fail: value - 0.0002, probes: 1, widened: 0, search_width: 0.0, ref_delay: None },
+    };
+    let list = vec![record(rising[0], values[0]), record(rising[1], values[1])];
+    for order in [list.clone(), list.iter().rev().cloned().collect()] {
+        let written = constraint::larger(slews.0, slews.1, &["rise"], &order).unwrap();
+        let larger = values[0].max(values[1]);
+        let state = &arc.edges[rising[if values[0] > values[1] { 0 } else { 1 }]].state;
+        assert_eq!(written.rise, Some(larger));
+        assert_eq!(written.rise_state.as_deref(), Some(state.as_str()));
+        eprintln!("written: {:.2} ps from `{state}`", larger * 1e3);
+    }
+
+    // D setup storing 1 and storing 0
+    let d_rise = product_search(&bench, &environment, "setup_rising", "rise", slews);
+    let d_fall = product_search(&bench, &environment, "setup_rising", "fall", slews);
+    eprintln!("D setup at {slews:?} ns: storing 1 {:.2} ps, storing 0 {:.2} ps", d_rise * 1e3, d_fall * 1e3);
+    assert!((d_rise - d_fall).abs() > 0.002, "D setup does not tell the stored levels apart");
 }

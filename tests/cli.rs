@@ -22,7 +22,6 @@ fn fails_with(command: &mut Command, words: &str, run_name: &str) {
 #[test]
 fn bad_input_names_itself_and_writes_nothing() {
     fails_with(&mut codrift(&["run", "--cells", "sg13g2_nand9_1", "--name", "test_unknown_cell"]), "unknown cell sg13g2_nand9_1", "test_unknown_cell");
-    fails_with(&mut codrift(&["run", "--cells", "sg13g2_sdfbbp_1", "--name", "test_unbuilt_cell"]), "no description yet", "test_unbuilt_cell");
     fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--corner", "mos_xx", "--name", "test_corner"]), "unknown corner mos_xx", "test_corner");
     fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--kit", "nokit", "--name", "test_kit"]), "unknown kit nokit", "test_kit");
 }
@@ -84,4 +83,18 @@ fn mapping_fails_on_a_garbled_library() {
     eprintln!("{}", String::from_utf8_lossy(&output.stderr).trim());
     assert!(!output.status.success());
     let _ = std::fs::remove_dir_all(&run);
+}
+
+#[test]
+fn run_of_a_name_in_use_fails() {
+    // a lock held by this living test process, as a second codrift would see it
+    let stat = std::fs::read_to_string("/proc/self/stat").unwrap();
+    let started = stat[stat.rfind(')').unwrap() + 1..].split_whitespace().nth(19).unwrap().to_string();
+    let runs = Path::new(env!("CARGO_MANIFEST_DIR")).join("runs");
+    std::fs::create_dir_all(&runs).unwrap();
+    let lock = runs.join("test_locked.lock");
+    std::fs::write(&lock, format!("{} {started}", std::process::id())).unwrap();
+    fails_with(&mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--name", "test_locked"]), "run test_locked is being written by process", "test_locked");
+    assert!(lock.is_file(), "the holder's lock was removed");
+    let _ = std::fs::remove_file(&lock);
 }

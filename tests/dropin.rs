@@ -12,7 +12,7 @@ use codrift::liberty::write::format_library;
 use codrift::liberty::{Library, ShippedCell, Table, Timing};
 use codrift::results::{ArcResult, CellResult, ConstraintRecord, DelayRecord, PinResult};
 
-const CELLS: [&str; 2] = ["sg13g2_lgcp_1", "sg13g2_dlhq_1"];
+const CELLS: [&str; 7] = ["sg13g2_lgcp_1", "sg13g2_slgcp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_dfrbp_2", "sg13g2_buf_2"];
 
 fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -79,6 +79,7 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
                     rise_state: Some("made up".into()),
                     fall_state: Some("made up".into()),
                     keys: Vec::new(),
+                    by_state: Vec::new(),
                 });
             }
         }
@@ -87,6 +88,7 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
             related_pin: described.related_pin.clone(),
             timing_type: described.timing_type.clone(),
             timing_sense: Some(described.timing_sense.clone()),
+            when: described.when.clone(),
             kit_index_1: kit_slews,
             kit_index_2: loads.clone(),
             index_1: slews,
@@ -126,6 +128,7 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
             related_pin: described.related_pin.clone(),
             timing_type: described.timing_type.clone(),
             timing_sense: None,
+            when: None,
             kit_index_1: data_slews.clone(),
             kit_index_2: clock_slews.clone(),
             index_1: data_slews,
@@ -338,7 +341,11 @@ fn library_without_pulse_width_fails() {
     );
 
     // with the arc's row, as signoff/pending holds it while the arc is not measured
-    fs::write(&pending, "arc:sg13g2_dlhq_1/GATE/GATE/min_pulse_width   not measured yet\n").unwrap();
+    fs::write(
+        &pending,
+        "arc:sg13g2_dlhq_1/GATE/GATE/min_pulse_width   not measured yet\narc:sg13g2_dfrbp_2/CLK/CLK/min_pulse_width   not measured yet\n",
+    )
+    .unwrap();
     let output = dropin_with(&run, &pending);
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "a listed pulse-width arc must not fail");

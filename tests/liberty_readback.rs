@@ -189,6 +189,7 @@ fn clock_gate() -> Cell {
             "table",
             "\"L L : - : L ,\\\n               L H : - : H ,\\\n               H - : - : N \"",
         )],
+        groups: Vec::new(),
     };
     Cell {
         name: "sg13g2_lgcp_1".into(),
@@ -249,6 +250,7 @@ fn latch() -> Cell {
             attribute("data_in", "\"D\""),
             attribute("enable", "\"GATE\""),
         ],
+        groups: Vec::new(),
     };
     Cell {
         name: "sg13g2_dlhq_1".into(),

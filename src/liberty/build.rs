@@ -157,7 +157,8 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
                 pin.min_capacitance = Some(arc.index_2[0]);
                 pin.max_transition = None;
             }
-            let described_delay = cell.delays.iter().find(|d| d.pin == arc.pin && d.related_pin == arc.related_pin && d.timing_type == arc.timing_type);
+            let described_delay =
+                cell.delays.iter().find(|d| d.pin == arc.pin && d.related_pin == arc.related_pin && d.timing_type == arc.timing_type && d.when == arc.when);
             let described_constraint =
                 cell.constraints.iter().find(|c| c.pin == arc.pin && c.related_pin == arc.related_pin && c.timing_type == arc.timing_type);
             let sdf_edges = match (described_delay, described_constraint) {
@@ -194,13 +195,14 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
                 liberty::PgPin { name: "VSS".into(), pg_type: "primary_ground".into(), voltage_name: "VSS".into() },
             ],
             pins,
-            groups: cell
-                .groups
-                .iter()
-                .map(|g| liberty::Group { kind: g.kind.clone(), args: g.args.clone(), attributes: g.attributes.clone() })
-                .collect(),
+            groups: cell.groups.iter().map(logic_group).collect(),
         }],
     })
+}
+
+/// A described logic group with the groups inside it.
+fn logic_group(group: &crate::cell::GroupDescription) -> liberty::Group {
+    liberty::Group { kind: group.kind.clone(), args: group.args.clone(), attributes: group.attributes.clone(), groups: group.groups.iter().map(logic_group).collect() }
 }
 
 #[cfg(test)]
@@ -228,6 +230,7 @@ mod tests {
                     rise_state: Some("made up".into()),
                     fall_state: Some("made up".into()),
                     keys: Vec::new(),
+                    by_state: Vec::new(),
                 });
             }
         }
@@ -236,6 +239,7 @@ mod tests {
             related_pin: "A".into(),
             timing_type: "combinational".into(),
             timing_sense: Some("positive_unate".into()),
+            when: None,
             index_1: index_1.to_vec(),
             index_2: index_2.to_vec(),
             kit_index_1: index_1.to_vec(),
@@ -286,6 +290,7 @@ mod tests {
                 related_pin: described.related_pin.clone(),
                 timing_type: described.timing_type.clone(),
                 timing_sense: None,
+                when: None,
                 index_1: SLEWS.to_vec(),
                 index_2: SLEWS.to_vec(),
                 kit_index_1: SLEWS.to_vec(),
@@ -357,6 +362,7 @@ mod tests {
             related_pin: pin.into(),
             timing_type: MIN_PULSE_WIDTH.into(),
             timing_sense: None,
+            when: None,
             index_1: slews.clone(),
             index_2: Vec::new(),
             kit_index_1: slews.clone(),

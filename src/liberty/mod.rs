@@ -116,6 +116,8 @@ pub struct ShippedArc {
     pub timing_type: String,
     pub timing_sense: Option<String>,
     pub when: Option<String>,
+    #[serde(default)]
+    pub sdf_cond: Option<String>,
     pub sdf_edges: Option<String>,
     pub tables: Vec<Table>,
 }
@@ -202,4 +204,7 @@ pub struct Group {
     /// arguments as written between the parentheses, quotes included
     pub args: Vec<String>,
     pub attributes: Vec<(String, String)>,
+    /// groups inside, such as the pins and ff of a test_cell
+    #[serde(default)]
+    pub groups: Vec<Group>,
 }

@@ -420,6 +420,7 @@ fn read_arcs(
                 timing_type: timing_type.clone(),
                 timing_sense: timing.timing_sense.map(|sense| sense.to_string()),
                 when: when.clone(),
+                sdf_cond: timing.sdf_cond.as_ref().map(|condition| condition.to_string().trim_matches('"').to_string()),
                 sdf_edges: timing.sdf_edges.map(|edges| edges.to_string()),
                 tables: tables.clone(),
             });

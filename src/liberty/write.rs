@@ -316,6 +316,9 @@ fn write_group(out: &mut Writer, group: &Group) -> Result<()> {
     }
     out.open(name(&group.kind, "group kind")?, &args.join(", "));
     write_attributes(out, &group.attributes)?;
+    for inner in &group.groups {
+        write_group(out, inner).with_context(|| format!("{} group", inner.kind))?;
+    }
     out.close();
     Ok(())
 }

@@ -640,7 +640,7 @@ impl<'a> Tables<'a> {
                 };
                 let label = format!(
                     "{cell} {} {} data {} state `{}` at ({}, {})",
-                    arc.pin, arc.timing_type, edge.data, edge.state, point.x, point.y
+                    arc.pin, arc.timing_type, edge.data, edge.label(), point.x, point.y
                 );
                 jobs.push(job(self.bench, arc, edge, point.x, point.y, point.starts[e].0, reference, &label)?);
                 owners.push((p, e, label, reference));
@@ -659,7 +659,7 @@ impl<'a> Tables<'a> {
                     self.edges[point.arc][e].insert(key(point.x, point.y), vec![search.value]);
                     by_point.entry(p).or_default().push(SearchRecord {
                         data: edge.data.clone(),
-                        state: edge.state.clone(),
+                        state: edge.label().to_string(),
                         check: edge.check.clone(),
                         start: point.starts[e].1.to_string(),
                         key: done.key,
@@ -735,7 +735,7 @@ fn earlier_values(cell: &crate::cell::CellDescription, earlier: &[ArcResult]) ->
         let mut edges = vec![Values::new(); arc.edges.len()];
         for record in &before.constraints {
             for (e, edge) in arc.edges.iter().enumerate() {
-                let own = record.searches.iter().find(|s| s.data == edge.data && s.state == edge.state).map(|s| s.search.value);
+                let own = record.searches.iter().find(|s| s.data == edge.data && s.state == edge.label()).map(|s| s.search.value);
                 let written = if edge.data == "rise" { record.rise } else { record.fall };
                 let value = own.or(written).ok_or_else(|| anyhow!("{}: the earlier run has no {} value for {} {}", cell.cell, edge.data, arc.pin, arc.timing_type))?;
                 edges[e].insert(key(record.data_slew, record.clock_slew), vec![value]);

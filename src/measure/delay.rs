@@ -196,6 +196,13 @@ pub fn slowest(arc: &DelayArc, slew: f64, load: f64, list: &[(usize, DelayPoint,
         rise_state: rise.map(|r| arc.states[r.0].name.clone()),
         fall_state: fall.map(|f| arc.states[f.0].name.clone()),
         keys: list.iter().map(|(_, _, k)| k.clone()).collect(),
+        by_state: if list.len() > 1 {
+            list.iter()
+                .map(|(s, point, _)| crate::results::StateDelay { state: arc.states[*s].name.clone(), cell_rise: point.cell_rise, cell_fall: point.cell_fall })
+                .collect()
+        } else {
+            Vec::new()
+        },
     })
 }
 
@@ -283,6 +290,7 @@ pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>) -> R
     let mut results = Vec::new();
     for (a, arc) in cell.delays.iter().enumerate() {
         let mut result = super::arc_result(&arc.pin, &arc.related_pin, &arc.timing_type, Some(&arc.timing_sense), &grids[a]);
+        result.when = arc.when.clone();
         result.delays = super::in_table_order(&grids[a], &tables.records[a])?;
         results.push(result);
     }

@@ -226,6 +226,7 @@ pub fn arc_result(pin: &str, related_pin: &str, timing_type: &str, timing_sense:
         related_pin: related_pin.to_string(),
         timing_type: timing_type.to_string(),
         timing_sense: timing_sense.map(str::to_string),
+        when: None,
         index_1: grid.index_1.clone(),
         index_2: grid.index_2.clone(),
         kit_index_1: grid.kit_1.clone(),

@@ -256,6 +256,7 @@ pub fn measure_arcs(session: &Session, bench: &Bench, shipped: &ShippedCell) -> 
             related_pin: pin.clone(),
             timing_type: MIN_PULSE_WIDTH.into(),
             timing_sense: None,
+            when: None,
             index_1: slews.clone(),
             index_2: Vec::new(),
             kit_index_1: slews.clone(),

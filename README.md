@@ -2,15 +2,15 @@
 
 codrift characterises the sequential cells of the IHP sg13g2_stdcell library with ngspice and writes one Liberty file per cell and corner. Every figure is stored under the key of the deck that produced it, so a rerun after a change of models, options, .spiceinit or ngspice simulates only the decks whose key moved.
 
-The measured arcs are the clock-gate enable setup and hold against the clock, latch D to Q while transparent and enable to Q, clock to output, the minimum pulse widths of the clock and enable pins, and the buffer's A to X. Cells with a description today are sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2. Thresholds, units and index grids are read from the kit's shipped Liberty header. The kit's tables are read for comparison only and never copied.
+The measured arcs are clock to output (with and without a when condition), setup and hold of data, scan and enable pins, latch D to Q while transparent, clear and preset, recovery and removal, the non-sequential setup and hold of a set pin against a reset pin, the minimum pulse widths of clock, enable, reset and set pins, and the buffer's A to X. Every cell of the specification has a description in cells/: sg13g2_lgcp_1, sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_dfrbp_2 and sg13g2_buf_2. Thresholds, units and index grids are read from the kit's shipped Liberty header. The kit's tables are read for comparison only and never copied.
 
 ## Commands
 
 | command | use |
 |---|---|
-| `cargo build --release && target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci` | the main job: characterise the cells and write runs/ci/ |
+| `cargo build --release && target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_slgcp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_sdfbbp_1,sg13g2_dfrbp_2 --name main` | the main job: characterise the cells and write runs/main/ |
 | `cargo test --release` | the tests |
-| `bash .ci/run` | the whole CI flow, sign-off included: it characterises sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_buf_2 afresh |
+| `bash .ci/run` | the whole CI flow, sign-off included: it characterises sg13g2_lgcp_1 and sg13g2_buf_2 afresh and takes the other cells from their stamped samples |
 | `bash tests/dropin.sh runs/ci` | OpenSTA with the merged library against the kit's library |
 | `bash release/run` | the release job: every described cell, checked, signed off and written to doc/samples with its stamp |
 | `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
@@ -46,7 +46,7 @@ target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g
 | `--reltol`, `--method` | simulator options written into every deck | 1e-3, trap |
 | `--no-refine` | keep the kit's grids | refine |
 | `--refine-passes` | refinement passes at most | 3 |
-| `--grid-from` | an earlier run folder (such as runs/ci) whose grids are taken as they are, without refinement | the kit's grids, refined |
+| `--grid-from` | an earlier run folder (such as runs/ci), or a folder of stamped samples (doc/samples), whose grids are taken as they are, without refinement | the kit's grids, refined |
 | `--kit` | a kit description in kits/ | ihp-sg13g2 |
 | `--project` | the project folder holding kits/, cells/ and decks/ | . |
 
@@ -79,9 +79,12 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | delay, slew | 50 percent input to 50 percent output, and 20 to 80 percent output, with thresholds read from the kit's header |
 | side states | every legal state of an arc is simulated, and the slowest is written and recorded in results/CELL.json |
 | setup | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the reference delay, and keeps it |
-| hold | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay |
+| hold | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay. A flip-flop's hold is measured with Q before the edge at either level, steady where Q already holds the captured value and switching where it holds the other, and the larger is written |
 | recovery | least separation of the asynchronous pin's release before the clock edge at which the clock edge still captures D: the output reaches the captured value no later than 1.1 times the reference delay and keeps it (a transition check). Only the release edge is constrained, so the table is a single rise_constraint |
 | removal | least separation of the release after the clock edge at which the release no longer disturbs the value that the reset held: the output never moves more than 10 percent of the supply away from it (a steady check). The table is a single rise_constraint |
+| non_seq_setup | least separation of SET_B's release before RESET_B's release, both starting low (Q high), at which Q still falls to the cleared level no later than 1.1 times the reference delay and stays there. The reference delay is Q's fall after SET_B's release with RESET_B held low. The table is a single rise_constraint |
+| non_seq_hold | least separation of SET_B's release after RESET_B's release, both starting low, at which Q stays set: it never moves more than 10 percent of the supply toward ground (a steady check). The table is a single rise_constraint |
+| select pin | a pin that chooses between two data inputs (SCE). Each of its edges is searched twice, storing 1 and storing 0, and the larger value is written. results/CELL.json names the state that set each point |
 | clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written from the slowest |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
 | prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges |
@@ -96,6 +99,14 @@ Each pulse is judged on one output, which is watched until 1 ns after the pulse'
 | sg13g2_lgcp_1 CLK high, GATE held high | rise_constraint | GCLK reaches 90 percent of the supply and returns to within 10 percent of ground |
 | sg13g2_lgcp_1 CLK low between two high phases, GATE changed 0.4 ns into the first | fall_constraint | GCLK comes within 10 percent of the new enable's level after the pulse starts and stays there, so neither a lost enable nor a glitch passes |
 | sg13g2_dlhq_1 GATE high, D changed 0.4 ns before the pulse | rise_constraint | Q comes within 10 percent of the new D after the pulse starts and stays there after GATE falls |
+| sg13g2_slgcp_1 CLK high and low | as sg13g2_lgcp_1, with the enable held or changed on GATE (SCE low) and on SCE (GATE low) | as sg13g2_lgcp_1 |
+| sg13g2_dllrq_1 GATE_N low, D changed 0.4 ns before the pulse | fall_constraint | Q comes within 10 percent of the new D and stays there |
+| sg13g2_dllrq_1 RESET_B low, a stored 1 with GATE_N high and D at either level | fall_constraint | Q comes within 10 percent of ground and stays there |
+| sg13g2_dfrbp_2 CLK high, D changed 0.4 ns after the clock fell | rise_constraint | Q comes within 10 percent of the new D and stays there |
+| sg13g2_dfrbp_2 CLK low, D changed 0.4 ns after the clock rose | fall_constraint | Q comes within 10 percent of the new D after the rising edge that ends the pulse, and stays there |
+| sg13g2_dfrbp_2 RESET_B low, a stored 1, CLK low or high | fall_constraint | Q comes within 10 percent of ground and stays there |
+| sg13g2_sdfbbp_1 CLK high and low | as sg13g2_dfrbp_2, with the new level on D (SCE low) and on SCD (SCE high) | as sg13g2_dfrbp_2 |
+| sg13g2_sdfbbp_1 RESET_B low and SET_B low, a stored 1 or 0, CLK low or high | fall_constraint | Q comes within 10 percent of the forced level and stays there |
 
 A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps. A cell that still works at width zero is searched below it, down to a pulse that peaks at 5 percent of the swing, and the output is watched from the start of the pulse's first edge. The value is written on the kit's constrained_pin_transition grid without refinement, under the kit's one-axis template mpw_CONSTRAINT_4x4, with related_pin the pin itself. It takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
 
@@ -128,10 +139,10 @@ The check reads the written Liberty files back. At every point of every constrai
 ## Mapping
 
 ```
-bash designs/map.sh runs/ci
+bash designs/map.sh runs/ci doc/samples
 ```
 
-Yosys reads the per-cell Liberty files of the run (not codrift__CORNER.lib, which holds the same cells again), synthesises designs/map.v (a latch transparent while the clock is high and an instantiated sg13g2_lgcp_1), and maps the latch with dfflibmap. The script fails when Yosys warns, when an internal cell is left unmapped, or when either cell is missing from runs/NAME/map/map_mapped.v.
+Yosys reads the per-cell Liberty files of the run (not codrift__CORNER.lib, which holds the same cells again), and the samples of the second folder for cells that the run did not write. It synthesises designs/map.v (a latch transparent while the clock is high, a flop with an active-low asynchronous reset and an instantiated sg13g2_lgcp_1), and maps the latch and the flop with dfflibmap. The script fails when Yosys warns, when an internal cell is left unmapped, or when sg13g2_dlhq_1, sg13g2_dfrbp_2 or sg13g2_lgcp_1 is missing from runs/NAME/map/map_mapped.v.
 
 ## Using the written library
 
@@ -160,6 +171,8 @@ The release job characterises every cell that has a description in cells/ at mos
 ```
 bash release/run
 ```
+
+With a comma-separated list of cells as its argument (`bash release/run sg13g2_lgcp_1,sg13g2_buf_2`), it characterises only those. The samples of a cell left out keep their stamps, and CI holds each sample to its own inputs. The merged library then holds only the cells of the run.
 
 Each sample begins with a stamp that lists the SHA-256 of every input it was made from: the cell descriptions, the cells' netlists, the deck templates, the codrift source of measurement and writing (src/measure, src/liberty and the files they use, and Cargo.lock), the model files, .spiceinit and the ngspice version. CI recomputes them (`codrift stamp --verify doc/samples`) and fails on any difference, naming the input. You then run the release job again and commit its samples. Unchanged decks come from the cache, so this costs only the decks that moved.
 

@@ -23,7 +23,7 @@ Each figure below names the run that made it. The runs were made on the developm
 
 ## CI sample
 
-The CI sample is sg13g2_lgcp_1 and sg13g2_dlhq_1 at mos_tt, 1.2 V and 27 °C.
+CI characterises sg13g2_lgcp_1 and sg13g2_buf_2 afresh at mos_tt, 1.2 V and 27 °C on every landing, with every per-landing proof (kit median, constraints against direct runs, one-third points, OpenSTA and Yosys reading, mapping). The other five cells are read from their stamped samples in doc/samples, and signoff judges the fresh libraries and the samples together. Until the samples of the release run below, the sample was sg13g2_lgcp_1 and sg13g2_dlhq_1 (and later sg13g2_buf_2), all characterised afresh, and the tables below are those runs'.
 
 | figure | target | first CI run | CI run |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The two faults are caught as follows.
 | fault | planted as | caught by |
 |---|---|---|
 | rise and fall exchanged on the GATE setup arc of sg13g2_lgcp_1 | tests/faults/lgcp_setup_rise_fall_swap.patch on the Liberty writer (src/liberty/build.rs) | `codrift check --fail-fast`: the rise table fails 2 ps above its written values |
-| XN0 of sg13g2_dlhq_1 at 260 nm | tests/faults/dlhq_long_gate_inverter.sh characterises sg13g2_dlhq_1 again from a copy of the netlist, on the grids of runs/ci (`--grid-from`) | signoff arcs against the kit netlist |
+| XN0 of sg13g2_dlhq_1 at 260 nm | tests/faults/dlhq_long_gate_inverter.sh characterises sg13g2_dlhq_1 again from a copy of the netlist, on the grids of its stamped sample (`--grid-from doc/samples`; before the fresh sample shrank, on those of runs/ci), and puts the library in place of the sample in signoff's copy of the project | signoff arcs against the kit netlist |
 
 ## Search cost
 
@@ -234,7 +234,7 @@ A first CI run of the pulse widths on a clean clone (a7a4c28) failed in signoff'
 
 ## Flop and latch with reset, at one point
 
-The descriptions of sg13g2_dfrbp_2 and sg13g2_dllrq_1 (tests/cases/cells) are not characterised yet. Run async measured them at one point, against a plain deck of its own (tests/cases/decks/hand_flop.sp) swept over fixed separations in 50, 5 and 0.5 ps steps, or run once for the clear delay.
+Run async measured sg13g2_dfrbp_2 at one point, against a plain deck of its own (tests/cases/decks/hand_flop.sp) swept over fixed separations in 50, 5 and 0.5 ps steps, or run once for the clear delay.
 
 | figure | point | hand deck | codrift | target |
 |---|---|---|---|---|
@@ -243,6 +243,25 @@ The descriptions of sg13g2_dfrbp_2 and sg13g2_dllrq_1 (tests/cases/cells) are no
 | dfrbp_2 RESET_B to Q clear, CLK=0 D=1 | 0.0966 ns, 23.4 fF | 352.81 ps | 352.79 ps | within 2 ps or 5 percent |
 
 Design review R4 holds at the same point: RESET_B to Q takes 352.79 ps with CLK low and 324.62 ps with CLK high (D=1, 8.0 percent apart), and the written value is the slowest of the four states, 352.92 ps with CLK=0 D=0. Every search of the run passed its direct pair 2 ps either side.
+
+## Scan flop at one point
+
+Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and then SET_B at fixed separations, in 50, 5 and 0.5 ps steps.
+
+| figure | point | hand deck | codrift | target |
+|---|---|---|---|---|
+| SET_B non_seq_hold_rising against RESET_B | 0.516 ns SET_B slew, 0.0186 ns RESET_B slew | -215.00 ps | -214.89 ps | within 2 ps or 5 percent |
+
+The stored levels of design review R4, at 0.0186 ns on both pins:
+
+| arc | storing 1 | storing 0 | written |
+|---|---|---|---|
+| SCE setup_rising, rise (SCE selects SCD) | 141.30 ps (D=0, SCD=1) | 214.17 ps (D=1, SCD=0) | 214.17 ps, with its state named |
+| D setup_rising (rise and fall tables) | 131.85 ps | 175.22 ps | each in its own table |
+
+The kit writes 132.0 ps for SCE setup rise at this point, near the storing-1 value, and 124.7 ps and 166.3 ps for D. Every search of the run passed its direct pair 2 ps either side. The written SCE value is the larger level's, as signoff checks a select pin for either stored level.
+
+A probe of the delay decks at two corner points (0.0186 ns into 1 fF, 2.5074 ns into 300 fF) found that the level of the mux input not selected moves CLK to Q by at most 0.02 ps, and that RESET_B to Q through SCD gives the same delays as through D to 1 fs. The description therefore measures CLK to Q through D and through SCD, and the clear and preset arcs in both clock phases with D at either level.
 
 ## Grids
 
