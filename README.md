@@ -158,7 +158,7 @@ In OpenSTA you then read both files, `read_liberty runs/ci/liberty/codrift__mos_
 
 ## Arcs left out
 
-An arc that misses its bound is left out of the written library. It is listed in signoff/pending under the key `arc:CELL/PIN/RELATED_PIN/TIMING_TYPE` with its measured error, and `codrift run` skips every arc listed there.
+An arc that misses its bound is left out of the written library. It is listed in signoff/pending under the key `arc:CELL/PIN/RELATED_PIN/TIMING_TYPE` (with `/WHEN` after it for an arc that has a when condition, such as `arc:sg13g2_sdfbbp_1/Q/CLK/rising_edge/SCE`) with its measured error, and `codrift run` skips every arc listed there.
 
 ## Liberty writer
 

@@ -20,6 +20,10 @@ Each figure below names the run that made it. The runs were made on the developm
 | async | 7926c3a with the lock fix | `cargo test --release --test async_decks -- --nocapture` in the work tree, 2 ngspice processes a test | none, the tests simulate directly |
 | release3 | 0c381ea | as release2, after the pulse deck change below | release2's, so only the 20 pulse-width decks and their 20 direct runs were simulated |
 | step study | 26fc456, with edba07b's decks | `cargo run --release --example step_study 6`, 6 workers, beside the CI run's fault build on one core | empty for its decks |
+| release7 | the tree of 85778e5 before its hold change | `bash release/run sg13g2_buf_2,sg13g2_dfrbp_2,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1` in the work tree, 8 workers, beside a run of sg13g2_sdfbbp_1 on 5 workers | release3's with the decks of earlier tries of the new cells |
+| release8 | 85778e5 | as release7, after the hold change below | release7's |
+| scan | 85778e5 | `cargo test --release --test async_decks -- non_seq_hold scan_levels`, 2 ngspice processes a test | none, the tests simulate directly |
+| ci8 | 85778e5 | `bash .ci/run` on a clean clone, HOME empty, 8 workers | a copy of release8's, through CODRIFT_CACHE |
 
 ## CI sample
 
@@ -36,6 +40,17 @@ CI characterises sg13g2_lgcp_1 and sg13g2_buf_2 afresh at mos_tt, 1.2 V and 27 Â
 | one-third points within 5 percent or 2 ps | every point | 152 of 152, worst -1.92 ps against 2.74 ps | 158 of 158, worst -1.95 ps against 2.74 ps (lgcp_1 GATE hold_rising rise_constraint at 0.0393 ns, 0.0393 ns) |
 | Yosys mapping of designs/map.v with every written library | mapped, no warning | mapped, no warning | mapped, no warning |
 | decks simulated on an immediate rerun | 0 | 0 of 2367 | 0 of 2400 |
+
+Run ci8 is the first CI run with this sample. It took its decks from a copy of release8's cache, so it times the flow and not the simulations.
+
+| step | ci8 |
+|---|---|
+| build | 105 s |
+| tests | 332 s |
+| samples (stamps of 7 samples) | 1 s |
+| characterise, rerun, check, mapping, drop-in | 4 s together |
+| signoff | 90 s: rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 pass, and liberty is open only for sg13g2_sdfbbp_1 (SIGNOFF OPEN) |
+| total | 531 s |
 
 The two faults are caught as follows.
 
@@ -196,6 +211,57 @@ The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, a
 
 ## Release job
 
+Run release8 covers the six cells whose release run has finished: sg13g2_lgcp_1, sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_dfrbp_2 and sg13g2_buf_2. sg13g2_sdfbbp_1 is described, but its run did not finish within this change, so it has no sample and stands on signoff/pending.
+
+| figure | target | release8 |
+|---|---|---|
+| signoff verdict (signoff/codrift-release.toml) | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF OPEN: lock, reference, logic and arcs (144 of 144 items) pass, liberty is open only for sg13g2_sdfbbp_1 |
+| constraint points within 2 ps of direct runs | every written point | 3830 of 3830 |
+| pulse-width points within 2 ps of direct runs | every written point | 40 of 40 |
+| one-third points within 5 percent or 2 ps | every point | 540 of 540, worst -1.95 ps against 2.74 ps (sg13g2_lgcp_1 GATE hold_rising rise_constraint at 0.0393 ns, 0.0393 ns) |
+| Yosys mapping and the drop-in check | pass | pass: the latch onto sg13g2_dlhq_1, the flop onto sg13g2_dfrbp_2, 23 of 23 timing checks |
+| samples written and stamped | every written library | six cells and the merged codrift__mos_tt.lib |
+| wall time on 8 cores | recorded | 1459 s for the whole job, of which characterisation 968 s, nearly all from release7's cache |
+
+Kit median error of delays and slews at the kit's points (runs/release/report.md), and the ngspice time of each cell's decks, simulated in release8 or recorded with the decks it took from the cache:
+
+| cell | kit points | median error | worst error | decks | ngspice time |
+|---|---|---|---|---|---|
+| sg13g2_lgcp_1 | 196 | 0.9 percent | -10.3 percent (GCLK fall_transition) | 1094 | 7438.4 s |
+| sg13g2_slgcp_1 | 196 | 1.0 percent | -10.1 percent (GCLK fall_transition) | 1968 | 17791.9 s |
+| sg13g2_dlhq_1 | 392 | 1.0 percent | -10.0 percent (D to Q fall_transition) | 1326 | 6786.7 s |
+| sg13g2_dllrq_1 | 588 | 1.4 percent | -13.4 percent (RESET_B to Q clear fall_transition) | 2335 | 13867.2 s |
+| sg13g2_dfrbp_2 | 588 | 2.4 percent | +35.8 percent (RESET_B to Q_N preset rise_transition) | 3524 | 38427.1 s |
+| sg13g2_buf_2 | 196 | 3.0 percent | -21.0 percent (A to X rise_transition) | 162 | 101.6 s |
+
+The check step took 3267.6 s of ngspice for the 636 decks it simulated and had 13585.4 s recorded with the 4433 it took from the cache. Probes per constraint search were 8.6 on average and 25 at most.
+
+Points per table, against the kit's 4x4 constraint grids and 7x7 delay grids:
+
+| cell | tables and grids |
+|---|---|
+| sg13g2_slgcp_1 | CLK to GCLK 7x9, GATE setup 11x10 and hold 11x11, SCE setup 11x10 and hold 11x11 |
+| sg13g2_dllrq_1 | D to Q 7x7, GATE_N to Q 7x7, RESET_B clear 10x10 and preset 7x9, D setup 12x13 and hold 12x14, RESET_B recovery and removal 9x13 |
+| sg13g2_dfrbp_2 | CLK to Q 7x9, CLK to Q_N 7x10, RESET_B clear 10x7 and preset 13x12, D setup 11x12 and hold 12x11, RESET_B recovery and removal 8x9 |
+
+The first run of the same job (release7) ended in SIGNOFF FAIL on two items of signoff's arcs check. With sg13g2_dfrbp_2 D hold measured only with Q already at the captured level, the tables gave -366.5 ps (fall, CLK 205.3 ps, D 1263 ps) and -169.9 ps (rise, CLK 1263 ps, D 703 ps), while signoff found the cell still failing at -348.1 ps and -161.4 ps with Q at the other level before the edge. The hold of a flip-flop is now also searched with Q at the other level, as a transition check, and the larger value is written. That state set all 132 points of both tables, by up to 255.5 ps at a 2.5074 ns data slew. signoff then passed both hold items at its own points.
+
+### Side states and stored levels
+
+From runs/release/report.md (release8), the largest spread between the states of one table at any point, and the state that set the written points:
+
+| arc | table | states | largest spread | written from |
+|---|---|---|---|---|
+| sg13g2_dfrbp_2 RESET_B to Q clear | cell_fall | 4 | 120.95 ps at 2.5074 ns, 1 fF | CLK=1 D=0 at 36 points, CLK=0 D=0 at 34 |
+| sg13g2_dfrbp_2 RESET_B to Q_N preset | cell_rise | 4 | 139.23 ps at 2.5074 ns, 1 fF | CLK=0 D=0 at 84 points, CLK=1 D=0 at 72 |
+| sg13g2_dfrbp_2 D hold_rising | rise_constraint | 2 | 230.08 ps at 2.5074 ns, 0.0186 ns | Q=1 before at every point |
+| sg13g2_dfrbp_2 D hold_rising | fall_constraint | 2 | 255.47 ps at 2.5074 ns, 0.0186 ns | Q=0 before at every point |
+| sg13g2_dllrq_1 RESET_B to Q clear | cell_fall | 3 | 11.21 ps at 2.5074 ns, 23.4 fF | GATE_N=1 D=0 at 91 points, GATE_N=0 D=1 at 9 |
+| sg13g2_slgcp_1 CLK to GCLK | cell_rise | 3 | 0.01 ps | every state at some points |
+| sg13g2_slgcp_1 CLK to GCLK | cell_fall | 3 | 0.02 ps | every state at some points |
+
+The SCE states of sg13g2_sdfbbp_1 were measured at one point only (Scan flop at one point, below).
+
 The release job (release1) covers the cells that have a description, which are still only sg13g2_lgcp_1 and sg13g2_dlhq_1. Every deck came from ci1's cache, so it took 12 s.
 
 | figure | target | release1 |
@@ -220,13 +286,20 @@ The second release run (release2) covers sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2
 
 ## Pulse widths
 
-Run pw measured the pulse widths at the kit's four slews, without refinement, in 20 decks (327.9 s of ngspice), with 15 to 18 probes a search and none widened. `codrift check` found every one of the 12 points working 2 ps wider and failing 2 ps narrower.
+Run pw measured the pulse widths of sg13g2_lgcp_1 and sg13g2_dlhq_1 at the kit's four slews, without refinement, in 20 decks (327.9 s of ngspice), with 15 to 18 probes a search and none widened. `codrift check` found every one of the 12 points working 2 ps wider and failing 2 ps narrower.
 
 | arc | table | codrift at 0.0186, 0.516, 1.263, 2.507 ns (ps) | kit (ps) |
 |---|---|---|---|
 | sg13g2_lgcp_1 CLK | rise_constraint (high pulse) | 67.2, 238.0, 352.5, 481.5 | 230.4, 852.1, 2085.0, 4138.2 |
 | sg13g2_lgcp_1 CLK | fall_constraint (low pulse) | 99.4, 260.3, 382.7, 514.6 | 102.2, 852.1, 2085.0, 4138.2 |
 | sg13g2_dlhq_1 GATE | rise_constraint (high pulse) | 72.7, 223.9, 310.8, 380.1 | 79.8, 852.1, 2085.0, 4138.2 |
+| sg13g2_slgcp_1 CLK (release8) | rise_constraint (high pulse) | 67.2, 238.0, 352.5, 481.5 | 230.4, 852.1, 2085.0, 4138.2 |
+| sg13g2_slgcp_1 CLK (release8) | fall_constraint (low pulse) | 102.4, 253.5, 373.8, 504.6 | 102.2, 852.1, 2085.0, 4138.2 |
+| sg13g2_dllrq_1 GATE_N (release8) | fall_constraint (low pulse) | 94.6, 261.4, 384.3, 516.3 | 108.6, 852.1, 2085.0, 4138.2 |
+| sg13g2_dllrq_1 RESET_B (release8) | fall_constraint (low pulse) | 77.0, 266.4, 375.2, 466.9 | 179.1, 852.1, 2085.0, 4138.2 |
+| sg13g2_dfrbp_2 CLK (release8) | rise_constraint (high pulse) | 126.0, 278.9, 407.3, 543.5 | 137.5, 852.1, 2085.0, 4138.2 |
+| sg13g2_dfrbp_2 CLK (release8) | fall_constraint (low pulse) | 128.7, 255.9, 353.4, 441.7 | 131.1, 852.1, 2085.0, 4138.2 |
+| sg13g2_dfrbp_2 RESET_B (release8) | fall_constraint (low pulse) | 99.6, 368.4, 551.7, 748.9 | 115.1, 852.1, 2085.0, 4138.2 |
 
 From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
 
