@@ -56,7 +56,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - CI judges only the CI sample, so slgcp_1, dllrq_1 and sdfbbp_1 and most sigmas could be released without a check.
      - high
      - A release job must run signoff and every proof, sigma included, on all cells and arcs it writes, and any failure or missing result blocks the release.
-     - not built yet: ``release:all_cells`` in signoff/pending
+     - ``stamp::a_changed_description_makes_the_sample_stale`` (a description changed by one character fails with that file's name) and CI's samples step, built; ``release:all_cells`` stays in signoff/pending for the parts of the release job not built yet
    * - S2
      - The only proof between constraint points sat in the last interval, where slews are slowest and 5 percent is widest, so a 4 ps miss at the fast slews could ship.
      - medium
@@ -86,9 +86,14 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - A committed sample that CI never rebuilds is compared with nothing while the timed designs rely on it.
      - medium
      - Every sample that the release job writes carries the digests of its inputs, and CI computes them again and fails on any difference.
-     - not built yet: ``release:all_cells`` in signoff/pending
+     - ``stamp::a_changed_description_makes_the_sample_stale`` (a description changed by one character fails with that file's name) and CI's samples step, built; ``release:all_cells`` stays in signoff/pending for the parts of the release job not built yet
    * - M1
      - The lgcp_1 setup reference delay was taken at a separation of two clock pulse widths (9.36 ns) while net5 of the NAND stack was still charging through leakage (0.68 V at 0.2 ns after GATE rises, 0.82 V at 2 ns). That reference was 1.2 ps shorter than the settled CLK to GCLK delay of the cell's own table (71.93 ps at 1 fF), so setup came out about 4 ps larger at sharp clock slews.
      - medium
      - The reference delay of a transition check is the settled delay of the transition it expects, from a deck of its own in which the data pin is held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal).
      - ``kit_decks::settled_reference_is_the_delay_table_condition`` (71.944 ps from both decks at 0.0186 ns and 1 fF)
+   * - M2
+     - sg13g2_dfrbp_2 D hold measured only with Q already at the captured level gave -366.5 ps (fall, CLK 205.3 ps, D 1263 ps) and -169.9 ps (rise, CLK 1263 ps, D 703 ps), while with Q at the other level before the edge the cell still failed at -348.1 ps and -161.4 ps (signoff's arcs check in run release7).
+     - high
+     - A flip-flop's hold is also searched with Q at the other level, where the output must switch no later than 1.1 times the reference delay and keep the value, and the larger of the two is written. Each constraint edge may carry a name, so that results tell the two apart.
+     - run release8 (signoff arcs 144 of 144, and the side-state table of doc/results.md, Release job); ``descriptions::edges_of_one_sense_need_labels_apart`` (two edges of one sense with the same label are refused)
