@@ -56,7 +56,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - CI judges only the CI sample, so slgcp_1, dllrq_1 and sdfbbp_1 and most sigmas could be released without a check.
      - high
      - A release job must run signoff and every proof, sigma included, on all cells and arcs it writes, and any failure or missing result blocks the release.
-     - ``stamp::a_changed_description_makes_the_sample_stale`` (a description changed by one character fails with that file's name) and CI's samples step, built; ``release:all_cells`` stays in signoff/pending for the parts of the release job not built yet
+     - ``bash release/run`` with signoff/codrift-release.toml, built and run over six cells (run release8 in doc/results.md); sigma, the corners and ``signoff --release`` are not built yet, so ``release:all_cells`` stays in signoff/pending
    * - S2
      - The only proof between constraint points sat in the last interval, where slews are slowest and 5 percent is widest, so a 4 ps miss at the fast slews could ship.
      - medium
