@@ -115,7 +115,7 @@ data_states = [
 scan_states = [
     ("SCE=1", "CLK=0 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1", "SCD"),
 ]
-w('# CLK to Q and Q_N through either mux input, a first clock pulse stores 0. The level\n# of the input not selected moved no delay by more than 0.02 ps at two corner points.')
+w('# CLK to Q and Q_N through either mux input, a first clock pulse stores 0. The level\n# of the input not selected moved no delay by more than 0.02 ps at two corner points\n# (doc/results.md, Scan flop at one point).')
 for pin in ["Q", "Q_N"]:
     clock_arc(pin, False, data_states + scan_states)
 w('# CLK to Q and Q_N in scan mode')
@@ -140,7 +140,7 @@ def async_arc(pin, related, timing_type, sense, stored, edge):
                 name = f"CLK={clk} {data}={level}"
                 w('[[delay.state]]\nname = "%s"\ninit = "%s"\nevents = [%s]\n' % (name, init, ", ".join('"%s"' % e for e in events)))
 
-w('# RESET_B clearing a stored 1 and SET_B setting a stored 0, in either clock phase\n# with D at either level. The same level through SCD gave the same delays to 1 fs\n# at two corner points, so the mux input is not a side state of its own.')
+w('# RESET_B clearing a stored 1 and SET_B setting a stored 0, in either clock phase\n# with D at either level. The same level through SCD gave the same delays to 1 fs\n# at two corner points, so the mux input is not a side state of its own\n# (doc/results.md, Scan flop at one point).')
 async_arc("Q", "RESET_B", "clear", "positive_unate", 1, "fall")
 async_arc("Q", "SET_B", "preset", "negative_unate", 0, "rise")
 async_arc("Q_N", "RESET_B", "preset", "negative_unate", 1, "rise")

@@ -23,6 +23,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | release7 | the tree of 85778e5 before its hold change | `bash release/run sg13g2_buf_2,sg13g2_dfrbp_2,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1` in the work tree, 8 workers, beside a run of sg13g2_sdfbbp_1 on 5 workers | release3's with the decks of earlier tries of the new cells |
 | release8 | 85778e5 | as release7, after the hold change below | release7's |
 | scan | 85778e5 | `cargo test --release --test async_decks -- non_seq_hold scan_levels`, 2 ngspice processes a test | none, the tests simulate directly |
+| mux probe | the work tree before 85778e5, with the first draft of cells/sg13g2_sdfbbp_1.toml | a probe program written for this one look at the delay decks and not kept in the project, 4 ngspice processes, beside an earlier try of the release job | none |
 | ci8 | 85778e5 | `bash .ci/run` on a clean clone, HOME empty, 8 workers | a copy of release8's, through CODRIFT_CACHE |
 
 ## CI sample
@@ -334,7 +335,7 @@ The stored levels of design review R4, at 0.0186 ns on both pins:
 
 The kit writes 132.0 ps for SCE setup rise at this point, near the storing-1 value, and 124.7 ps and 166.3 ps for D. Every search of the run passed its direct pair 2 ps either side. The written SCE value is the larger level's, as signoff checks a select pin for either stored level.
 
-A probe of the delay decks at two corner points (0.0186 ns into 1 fF, 2.5074 ns into 300 fF) found that the level of the mux input not selected moves CLK to Q by at most 0.02 ps, and that RESET_B to Q through SCD gives the same delays as through D to 1 fs. The description therefore measures CLK to Q through D and through SCD, and the clear and preset arcs in both clock phases with D at either level.
+Run mux probe simulated every delay state of the first draft at two corner points (0.0186 ns into 1 fF, 2.5074 ns into 300 fF) and found that the level of the mux input not selected moves CLK to Q by at most 0.02 ps, and that RESET_B to Q through SCD gives the same delays as through D to 1 fs. The description therefore measures CLK to Q through D and through SCD, and the clear and preset arcs in both clock phases with D at either level.
 
 ## Grids
 
