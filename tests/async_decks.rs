@@ -41,8 +41,12 @@ fn environment(kit: &Kit) -> Environment {
     Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(600)).unwrap()
 }
 
+/// Calls of `run_all`, so that tests running side by side never share a folder.
+static CALLS: AtomicUsize = AtomicUsize::new(0);
+
 /// Run decks on two ngspice processes at once, in list order.
 fn run_all(environment: &Environment, name: &str, decks: &[(String, Vec<String>)]) -> Vec<Outcome> {
+    let call = CALLS.fetch_add(1, Ordering::SeqCst);
     let next = AtomicUsize::new(0);
     let results: Vec<std::sync::Mutex<Option<Outcome>>> = decks.iter().map(|_| std::sync::Mutex::new(None)).collect();
     std::thread::scope(|scope| {
@@ -51,7 +55,7 @@ fn run_all(environment: &Environment, name: &str, decks: &[(String, Vec<String>)
             scope.spawn(move || loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some((deck, required)) = decks.get(index) else { break };
-                let folder = std::env::temp_dir().join(format!("codrift-{name}-{}-{worker}", std::process::id()));
+                let folder = std::env::temp_dir().join(format!("codrift-{name}-{}-{call}-{worker}", std::process::id()));
                 let outcome = environment.run(&folder, deck, required).unwrap_or_else(|e| panic!("{name} deck {index}: {e:#}"));
                 *results[index].lock().unwrap() = Some(outcome);
             });
@@ -117,73 +121,167 @@ fn hand_deck(bench: &Bench, hand: &Hand) -> (String, Vec<String>) {
     (deck, ["q_end", "q_max", "q_min", "t_cross"].iter().map(|s| s.to_string()).collect())
 }
 
-/// The product's search at one point, from the arc's full window.
-fn product_search(bench: &Bench, environment: &Environment, timing_type: &str, data: &str, slews: (f64, f64)) -> f64 {
+/// One search that the product makes, from the arc's full window.
+struct Wanted<'a> {
+    bench: &'a Bench<'a>,
+    pin: &'a str,
+    timing_type: &'a str,
+    /// index into the arc's edges
+    edge: usize,
+    slews: (f64, f64),
+}
+
+/// The wanted search of the edge whose data edge is `data`.
+fn wanted<'a>(bench: &'a Bench<'a>, timing_type: &'a str, data: &str, slews: (f64, f64)) -> Wanted<'a> {
     let arc = bench.cell.constraints.iter().find(|a| a.timing_type == timing_type).unwrap();
     let edge = arc.edges.iter().position(|e| e.data == data).unwrap();
-    product_search_edge(bench, environment, &arc.pin, timing_type, edge, slews)
+    Wanted { bench, pin: &arc.pin, timing_type, edge, slews }
 }
 
-/// As `product_search`, for one edge of one pin's arc.
-fn product_search_edge(bench: &Bench, environment: &Environment, pin: &str, timing_type: &str, edge: usize, slews: (f64, f64)) -> f64 {
-    let cell = bench.cell;
-    let arc = cell.constraints.iter().find(|a| a.pin == pin && a.timing_type == timing_type).unwrap();
-    let edge = &arc.edges[edge];
-    let data = &edge.data;
-    let name = format!("{}-{pin}-{timing_type}-{data}-{}", cell.cell, edge.state.replace([' ', '='], "_"));
-    let reference = if edge.check == "transition" {
-        let slew = constraint::reference_slew(edge, slews.0, slews.1);
-        let job = constraint::reference_job(bench, arc, edge, slew, "reference").unwrap();
-        let outcome = &run_all(environment, &format!("{name}-reference"), &[(job.deck, job.required)])[0];
-        Some(constraint::parse_reference(bench.vdd, edge.target, &outcome.figures).unwrap())
-    } else {
-        None
-    };
-    let job = constraint::job(bench, arc, edge, slews.0, slews.1, Start::Window, reference, "search").unwrap();
-    let outcome = &run_all(environment, &name, &[(job.deck, job.required)])[0];
-    let search = constraint::parse(&outcome.figures).unwrap_or_else(|e| panic!("{name}: {e:#}"));
-    eprintln!(
-        "{} {} {timing_type} {data} `{}` at {slews:?} ns: {:.2} ps in {} probes, reference {:?} ns",
-        cell.cell, arc.pin, edge.state, search.value * 1e3, search.probes, reference
-    );
+/// The product's searches, each checked by the direct pair 2 ps either side,
+/// run side by side on two ngspice processes. Values in ns, in list order.
+fn product_searches(environment: &Environment, list: &[Wanted]) -> Vec<f64> {
+    struct Item<'a> {
+        arc: &'a codrift::cell::ConstraintArc,
+        edge: &'a codrift::cell::ConstraintEdge,
+        name: String,
+    }
+    let items: Vec<Item> = list
+        .iter()
+        .map(|w| {
+            let arc = w.bench.cell.constraints.iter().find(|a| a.pin == w.pin && a.timing_type == w.timing_type).unwrap();
+            let edge = &arc.edges[w.edge];
+            let name = format!("{}-{}-{}-{}-{}", w.bench.cell.cell, w.pin, w.timing_type, edge.data, edge.state.replace([' ', '='], "_"));
+            Item { arc, edge, name }
+        })
+        .collect();
+
+    // reference delays of the transition checks
+    let mut references: Vec<Option<f64>> = vec![None; list.len()];
+    let needed: Vec<usize> = (0..list.len()).filter(|i| items[*i].edge.check == "transition").collect();
+    let decks: Vec<_> = needed
+        .iter()
+        .map(|i| {
+            let (w, item) = (&list[*i], &items[*i]);
+            let slew = constraint::reference_slew(item.edge, w.slews.0, w.slews.1);
+            let job = constraint::reference_job(w.bench, item.arc, item.edge, slew, "reference").unwrap();
+            (job.deck, job.required)
+        })
+        .collect();
+    for (i, outcome) in needed.iter().zip(run_all(environment, "references", &decks)) {
+        references[*i] = Some(constraint::parse_reference(list[*i].bench.vdd, items[*i].edge.target, &outcome.figures).unwrap());
+    }
+
+    // the searches
+    let decks: Vec<_> = (0..list.len())
+        .map(|i| {
+            let (w, item) = (&list[i], &items[i]);
+            let job = constraint::job(w.bench, item.arc, item.edge, w.slews.0, w.slews.1, Start::Window, references[i], "search").unwrap();
+            (job.deck, job.required)
+        })
+        .collect();
+    let values: Vec<f64> = run_all(environment, "searches", &decks)
+        .iter()
+        .enumerate()
+        .map(|(i, outcome)| {
+            let (w, item) = (&list[i], &items[i]);
+            let search = constraint::parse(&outcome.figures).unwrap_or_else(|e| panic!("{}: {e:#}", item.name));
+            eprintln!(
+                "{} {} {} {} `{}` at {:?} ns: {:.2} ps in {} probes, reference {:?} ns",
+                w.bench.cell.cell, w.pin, w.timing_type, item.edge.data, item.edge.state, w.slews, search.value * 1e3, search.probes, references[i]
+            );
+            search.value
+        })
+        .collect();
 
     // the check's pair: 2 ps past the value passes, 2 ps short fails
-    let job = constraint::job(bench, arc, edge, slews.0, slews.1, Start::Direct(search.value + 0.002, search.value - 0.002), reference, "pair").unwrap();
-    let outcome = &run_all(environment, &format!("{name}-pair"), &[(job.deck, job.required)])[0];
-    let pair = constraint::parse_direct(&outcome.figures).unwrap();
-    eprintln!("  direct pair at value ± 2 ps: passes above {}, fails below {}", pair.0, pair.1);
-    assert_eq!(pair, (true, true), "{name}: the check's direct pair disagrees with the search");
-    search.value
+    let decks: Vec<_> = (0..list.len())
+        .map(|i| {
+            let (w, item) = (&list[i], &items[i]);
+            let start = Start::Direct(values[i] + 0.002, values[i] - 0.002);
+            let job = constraint::job(w.bench, item.arc, item.edge, w.slews.0, w.slews.1, start, references[i], "pair").unwrap();
+            (job.deck, job.required)
+        })
+        .collect();
+    for (i, outcome) in run_all(environment, "pairs", &decks).iter().enumerate() {
+        let pair = constraint::parse_direct(&outcome.figures).unwrap();
+        eprintln!("  {}: direct pair at value ± 2 ps: passes above {}, fails below {}", items[i].name, pair.0, pair.1);
+        assert_eq!(pair, (true, true), "{}: the check's direct pair disagrees with the search", items[i].name);
+    }
+    values
 }
 
-/// Sweep a fixed list of separations in 50 ps steps, then 5 ps and 0.5 ps steps
-/// across the first fail-to-pass step, and return the least passing separation (ns).
-fn sweep(bench: &Bench, environment: &Environment, name: &str, deck_at: &dyn Fn(f64) -> Hand, passes: &dyn Fn(f64, &Outcome) -> bool) -> f64 {
+/// The bound between a hand value and the product's: 5 percent or 2 ps, whichever is larger (ns).
+fn bound(value: f64) -> f64 {
+    (0.05 * value.abs()).max(0.002)
+}
+
+/// Whole multiples of 5 ps from just below to just above the product's value
+/// plus and minus the bound (ns).
+fn window(around: f64) -> Vec<f64> {
+    let coarse = 0.005;
+    let low = ((around - bound(around)) / coarse).ceil() as i32 - 1;
+    let high = ((around + bound(around)) / coarse).floor() as i32 + 1;
+    (low..=high).map(|k| k as f64 * coarse).collect()
+}
+
+/// Sweep separations on whole multiples of 5 ps just past the product's value
+/// plus and minus the bound, then in 0.5 ps steps inside the first fail-to-pass
+/// step, and return the least passing separation (ns). The hand value is read
+/// off a grid of its own, and one outside the window fails the sweep, because
+/// it would miss the bound.
+fn sweep(
+    environment: &Environment,
+    name: &str,
+    around: f64,
+    deck_at: &dyn Fn(f64) -> (String, Vec<String>),
+    passes: &dyn Fn(f64, &Outcome) -> bool,
+) -> f64 {
     let run = |list: &[f64]| -> Vec<bool> {
-        let decks: Vec<_> = list.iter().map(|x| hand_deck(bench, &deck_at(*x))).collect();
+        let decks: Vec<_> = list.iter().map(|x| deck_at(*x)).collect();
         let outcomes = run_all(environment, name, &decks);
         list.iter().zip(&outcomes).map(|(x, o)| passes(*x, o)).collect()
     };
-    let mut list: Vec<f64> = (-12..=12).map(|k| k as f64 * 0.050).collect();
-    for step in [0.005, 0.0005] {
-        eprintln!("{name}: {} separations from {:.1} to {:.1} ps", list.len(), list[0] * 1e3, list[list.len() - 1] * 1e3);
-        let verdicts = run(&list);
-        let first = verdicts.iter().position(|v| *v).unwrap_or_else(|| panic!("{name}: no separation passes"));
-        assert!(first > 0, "{name}: the least separation of the list already passes");
-        assert!(verdicts[first..].iter().all(|v| *v), "{name}: a wider separation fails again: {verdicts:?}");
-        let from = list[first - 1];
-        let count = ((list[first] - from) / step).round() as i32;
-        list = (0..=count).map(|k| from + k as f64 * step).collect();
-    }
+    let fine = 0.0005;
+    let list = window(around);
     eprintln!("{name}: {} separations from {:.1} to {:.1} ps", list.len(), list[0] * 1e3, list[list.len() - 1] * 1e3);
     let verdicts = run(&list);
-    let first = verdicts.iter().position(|v| *v).unwrap();
-    assert!(first > 0 && verdicts[first..].iter().all(|v| *v), "{name}: fine steps are not monotone: {verdicts:?}");
-    list[first]
+    let first = verdicts.iter().position(|v| *v).unwrap_or_else(|| panic!("{name}: no separation of the window passes"));
+    assert!(first > 0, "{name}: the least separation of the window already passes");
+    assert!(verdicts[first..].iter().all(|v| *v), "{name}: a wider separation fails again: {verdicts:?}");
+
+    // the fine steps between the last fail and the first pass
+    let (from, to) = (list[first - 1], list[first]);
+    let steps = ((to - from) / fine).round() as i32;
+    let inner: Vec<f64> = (1..steps).map(|k| from + k as f64 * fine).collect();
+    eprintln!("{name}: {} separations from {:.1} to {:.1} ps", inner.len(), inner[0] * 1e3, inner[inner.len() - 1] * 1e3);
+    let verdicts = run(&inner);
+    match verdicts.iter().position(|v| *v) {
+        Some(first) => {
+            assert!(verdicts[first..].iter().all(|v| *v), "{name}: fine steps are not monotone: {verdicts:?}");
+            inner[first]
+        }
+        None => to,
+    }
 }
 
 fn close(hand: f64, product: f64) -> bool {
     (hand - product).abs() <= (0.05 * hand.abs()).max(0.002)
+}
+
+#[test]
+fn sweep_window_is_wider_than_the_bound() {
+    eprintln!("windows of 279.43, -251.24, 10.0 and 0.0 ps");
+    for around in [0.27943, -0.25124, 0.010, 0.0] {
+        let list = window(around);
+        let (first, last) = (list[0], list[list.len() - 1]);
+        assert!(first < around - bound(around) && last > around + bound(around), "{around}: {first} to {last}");
+        assert!(list.len() <= 9, "{around}: {} separations", list.len());
+    }
+
+    // a bound that ends on a multiple of 5 ps still lies inside
+    let list = window(0.200);
+    assert!(list[0] < 0.190 - 1e-12 && list[list.len() - 1] > 0.210 + 1e-12, "{list:?}");
 }
 
 #[test]
@@ -216,25 +314,28 @@ fn recovery_and_removal_agree_with_a_hand_sweep() {
         dir: "rise",
     };
 
+    // the product's searches, whose values centre the hand sweeps
+    let slews = (data_slew, clock_slew);
+    let product = product_searches(&environment, &[wanted(&bench, "recovery_rising", "rise", slews), wanted(&bench, "removal_rising", "rise", slews)]);
+    let (product_recovery, product_removal) = (product[0], product[1]);
+
     // recovery: release before the clock, Q must rise within 1.1 times the settled delay
     let reference = &run_all(&environment, "hand-reference", &[hand_deck(&bench, &deck_at(t_clk - 1.5 * NS))])[0];
     let settled = reference.figures["t_cross"] - t_clk;
     eprintln!("hand reference: CLK to Q {:.2} ps with RESET_B released 1.5 ns before", settled / 1e-12);
     assert!(settled > 0.0);
-    let recovery_deck = |x: f64| deck_at(t_clk - x * NS);
+    let recovery_deck = |x: f64| hand_deck(&bench, &deck_at(t_clk - x * NS));
     let recovery_passes = |_: f64, o: &Outcome| {
         let t = o.figures["t_cross"];
         t > 0.0 && t - t_clk <= 1.1 * settled && o.figures["q_end"] > 0.9 * vdd
     };
-    let hand_recovery = sweep(&bench, &environment, "hand-recovery", &recovery_deck, &recovery_passes);
+    let hand_recovery = sweep(&environment, "hand-recovery", product_recovery, &recovery_deck, &recovery_passes);
 
     // removal: release after the clock, the cleared Q must stay below 10 percent
-    let removal_deck = |x: f64| deck_at(t_clk + x * NS);
+    let removal_deck = |x: f64| hand_deck(&bench, &deck_at(t_clk + x * NS));
     let removal_passes = |_: f64, o: &Outcome| o.figures["q_max"] < 0.1 * vdd;
-    let hand_removal = sweep(&bench, &environment, "hand-removal", &removal_deck, &removal_passes);
+    let hand_removal = sweep(&environment, "hand-removal", product_removal, &removal_deck, &removal_passes);
 
-    let product_recovery = product_search(&bench, &environment, "recovery_rising", "rise", (data_slew, clock_slew));
-    let product_removal = product_search(&bench, &environment, "removal_rising", "rise", (data_slew, clock_slew));
     eprintln!("recovery at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand_recovery * 1e3, product_recovery * 1e3);
     eprintln!("removal at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand_removal * 1e3, product_removal * 1e3);
     assert!(close(hand_recovery, product_recovery), "recovery: hand {hand_recovery} ns, codrift {product_recovery} ns");
@@ -308,17 +409,18 @@ fn clear_delay_agrees_with_a_plain_transient() {
 
 #[test]
 fn searches_converge_at_one_point() {
-    for (name, arcs) in [
-        ("sg13g2_dfrbp_2", [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall")]),
-        ("sg13g2_dllrq_1", [("recovery_rising", "rise"), ("removal_rising", "rise"), ("setup_rising", "rise"), ("hold_rising", "fall")]),
-    ] {
-        let setup = setup(name);
-        let bench = bench(&setup);
-        let environment = environment(&setup.kit);
-        for (timing_type, data) in arcs {
-            product_search(&bench, &environment, timing_type, data, (0.0186, 0.51636));
-        }
+    let setups = [setup("sg13g2_dfrbp_2"), setup("sg13g2_dllrq_1")];
+    let benches: Vec<Bench> = setups.iter().map(bench).collect();
+    let environment = environment(&setups[0].kit);
+    let slews = (0.0186, 0.51636);
+    let mut list = Vec::new();
+    for (timing_type, data) in [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall")] {
+        list.push(wanted(&benches[0], timing_type, data, slews));
     }
+    for (timing_type, data) in [("recovery_rising", "rise"), ("removal_rising", "rise"), ("setup_rising", "rise"), ("hold_rising", "fall")] {
+        list.push(wanted(&benches[1], timing_type, data, slews));
+    }
+    product_searches(&environment, &list);
 }
 
 #[test]
@@ -373,27 +475,12 @@ fn non_seq_hold_agrees_with_a_hand_sweep() {
         hand_scan_deck(&bench, &reset, &set, 0.5 * NS, t_reset + 2.5 * NS)
     };
 
-    // SET_B released x after RESET_B: Q must stay above 90 percent
-    let mut list: Vec<f64> = (-12..=12).map(|k| k as f64 * 0.050).collect();
-    let mut hand = f64::NAN;
-    for step in [0.005, 0.0005, 0.0] {
-        eprintln!("hand non_seq_hold: {} separations from {:.1} to {:.1} ps", list.len(), list[0] * 1e3, list[list.len() - 1] * 1e3);
-        let decks: Vec<_> = list.iter().map(|x| deck_at(*x)).collect();
-        let outcomes = run_all(&environment, "hand-non-seq", &decks);
-        let verdicts: Vec<bool> = outcomes.iter().map(|o| o.figures["q_min"] > 0.9 * vdd).collect();
-        let first = verdicts.iter().position(|v| *v).expect("no separation keeps Q set");
-        assert!(first > 0, "the least separation of the list already passes");
-        assert!(verdicts[first..].iter().all(|v| *v), "a wider separation fails again: {verdicts:?}");
-        hand = list[first];
-        if step == 0.0 {
-            break;
-        }
-        let from = list[first - 1];
-        let count = ((list[first] - from) / step).round() as i32;
-        list = (0..=count).map(|k| from + k as f64 * step).collect();
-    }
+    // the product's search, whose value centres the hand sweep
+    let product = product_searches(&environment, &[wanted(&bench, "non_seq_hold_rising", "rise", (data_slew, clock_slew))])[0];
 
-    let product = product_search(&bench, &environment, "non_seq_hold_rising", "rise", (data_slew, clock_slew));
+    // SET_B released x after RESET_B: Q must stay above 90 percent
+    let passes = |_: f64, o: &Outcome| o.figures["q_min"] > 0.9 * vdd;
+    let hand = sweep(&environment, "hand-non-seq", product, &deck_at, &passes);
     eprintln!("non_seq_hold at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
     assert!(close(hand, product), "non_seq_hold: hand {hand} ns, codrift {product} ns");
 }
@@ -409,7 +496,12 @@ fn scan_levels_are_held_apart_and_the_larger_is_written() {
     let arc = setup.cell.constraints.iter().find(|a| a.pin == "SCE" && a.timing_type == "setup_rising").unwrap();
     let rising: Vec<usize> = (0..arc.edges.len()).filter(|e| arc.edges[*e].data == "rise").collect();
     assert_eq!(rising.len(), 2, "SCE setup rise is measured storing either level");
-    let values: Vec<f64> = rising.iter().map(|e| product_search_edge(&bench, &environment, "SCE", "setup_rising", *e, slews)).collect();
+    let mut list: Vec<Wanted> = rising.iter().map(|e| Wanted { bench: &bench, pin: "SCE", timing_type: "setup_rising", edge: *e, slews }).collect();
+    list.push(wanted(&bench, "setup_rising", "rise", slews));
+    list.push(wanted(&bench, "setup_rising", "fall", slews));
+    let mut values = product_searches(&environment, &list);
+    let (d_rise, d_fall) = (values[2], values[3]);
+    values.truncate(2);
     for (e, value) in rising.iter().zip(&values) {
         eprintln!("SCE setup rise, state `{}`: {:.2} ps", arc.edges[*e].state, value * 1e3);
     }
@@ -435,8 +527,6 @@ fn scan_levels_are_held_apart_and_the_larger_is_written() {
     }
 
     // D setup storing 1 and storing 0
-    let d_rise = product_search(&bench, &environment, "setup_rising", "rise", slews);
-    let d_fall = product_search(&bench, &environment, "setup_rising", "fall", slews);
     eprintln!("D setup at {slews:?} ns: storing 1 {:.2} ps, storing 0 {:.2} ps", d_rise * 1e3, d_fall * 1e3);
     assert!((d_rise - d_fall).abs() > 0.002, "D setup does not tell the stored levels apart");
 }

@@ -54,7 +54,7 @@ fn searched(setup: &Setup, level: &str, state: usize, slew: f64) -> f64 {
     search.value
 }
 
-/// A fixed list of widths from `first` in steps of `step` (ns).
+/// A list of widths from `first` in steps of `step` (ns).
 struct Sweep<'a> {
     pin: &'a str,
     output: &'a str,
@@ -115,6 +115,17 @@ fn agree(hand: f64, search: f64) -> bool {
     (hand - search).abs() <= (0.05 * search.abs()).max(0.002)
 }
 
+/// Widths on whole picoseconds across the search's value plus and minus the
+/// bound and 2 ps more, as (first, count), so the hand value is read off a grid
+/// of its own. A hand value outside them fails the sweep, because it would miss
+/// the bound.
+fn window(search: f64) -> (f64, usize) {
+    let step = 0.001;
+    let half = (0.05 * search.abs()).max(0.002) + 2.0 * step;
+    let (low, high) = (((search - half) / step).floor(), ((search + half) / step).ceil());
+    (low * step, (high - low).round() as usize + 1)
+}
+
 #[test]
 fn agreement_just_past_each_bound() {
     eprintln!("2 ps floor at 30 ps, 5 percent at 200 ps");
@@ -127,10 +138,23 @@ fn agreement_just_past_each_bound() {
 }
 
 #[test]
+fn window_spans_the_bound_either_side() {
+    eprintln!("windows of a 67.2 ps and a 30 ps search");
+    let (first, count) = window(0.0672);
+    let last = first + (count - 1) as f64 * 0.001;
+    assert!(first < 0.0672 - 0.05 * 0.0672 && last > 0.0672 + 0.05 * 0.0672, "{first} {last}");
+    let (first, count) = window(0.030);
+    let last = first + (count - 1) as f64 * 0.001;
+    assert!(first < 0.028 && last > 0.032, "{first} {last}");
+    assert!(count < 20, "{count} widths");
+}
+
+#[test]
 fn clock_gate_high_pulse_agrees_with_a_hand_sweep() {
     let setup = setup("sg13g2_lgcp_1");
     let search = searched(&setup, "high", 0, 0.0186);
-    let plan = Sweep { pin: "CLK", output: "GCLK", prefix: "0 0", sources: "vgate GATE 0 1.2", first: 0.032, step: 0.001, count: 120 };
+    let (first, count) = window(search);
+    let plan = Sweep { pin: "CLK", output: "GCLK", prefix: "0 0", sources: "vgate GATE 0 1.2", first, step: 0.001, count };
     let points = sweep(&setup, &plan);
     let hand = first_working(&points, |p| p.1 >= 0.9 * 1.2);
     eprintln!("sg13g2_lgcp_1 CLK high pulse at 0.0186 ns: hand sweep {:.1} ps, search {:.3} ps", hand * 1e3, search * 1e3);
@@ -141,14 +165,15 @@ fn clock_gate_high_pulse_agrees_with_a_hand_sweep() {
 fn latch_high_pulse_agrees_with_a_hand_sweep() {
     let setup = setup("sg13g2_dlhq_1");
     let search = searched(&setup, "high", 0, 0.0186);
+    let (first, count) = window(search);
     let plan = Sweep {
         pin: "GATE",
         output: "Q",
         prefix: "0 1.2 0.2n 1.2 0.231n 0",
         sources: "vdata D 0 pwl(0 0 0.6n 0 0.631n 1.2)",
-        first: 0.032,
+        first,
         step: 0.001,
-        count: 120,
+        count,
     };
     let points = sweep(&setup, &plan);
     let hand = first_working(&points, |p| p.2 >= 0.9 * 1.2);

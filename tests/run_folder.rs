@@ -2,6 +2,8 @@
 
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Output, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::OnceLock;
 use std::time::{Duration, Instant};
 
 /// A project folder with the kit, the decks and the quick lgcp_1 description,
@@ -49,6 +51,37 @@ impl Drop for Project {
     fn drop(&mut self) {
         let _ = std::fs::remove_dir_all(&self.folder);
     }
+}
+
+/// A complete run named `used`, with its cache, written once for the tests
+/// that only need one to start from.
+fn complete_run() -> &'static Path {
+    static DONE: OnceLock<PathBuf> = OnceLock::new();
+    DONE.get_or_init(|| {
+        let project = Project::new("complete");
+        eprintln!("write a complete run of the pin capacitances and CLK to GCLK");
+        let done = project.run("used", &["--jobs", "2"]).output().unwrap();
+        assert!(done.status.success(), "{}", stderr(&done));
+        let folder = project.folder.clone();
+        std::mem::forget(project);
+        folder
+    })
+}
+
+/// A project holding a copy of the complete run and its cache; the last
+/// of the two tests that take one removes the original.
+fn with_complete_run(name: &str) -> Project {
+    static TAKEN: AtomicUsize = AtomicUsize::new(0);
+    let source = complete_run();
+    let project = Project::new(name);
+    for sub in ["runs", "cache"] {
+        let status = Command::new("cp").arg("-r").arg(source.join(sub)).arg(&project.folder).status().unwrap();
+        assert!(status.success());
+    }
+    if TAKEN.fetch_add(1, Ordering::SeqCst) == 1 {
+        let _ = std::fs::remove_dir_all(source);
+    }
+    project
 }
 
 fn stderr(output: &Output) -> String {
@@ -117,10 +150,7 @@ fn two_runs_on_one_cache_simulate_each_deck_once() {
 
 #[test]
 fn a_signal_ends_ngspice_and_keeps_the_earlier_run() {
-    let project = Project::new("signal");
-    eprintln!("write a complete run");
-    let done = project.run("used", &["--jobs", "2"]).output().unwrap();
-    assert!(done.status.success(), "{}", stderr(&done));
+    let project = with_complete_run("signal");
     let manifest = std::fs::read_to_string(project.runs().join("used/manifest.json")).unwrap();
 
     // rerun into the same name with other options and stop it while ngspice runs
@@ -165,17 +195,14 @@ fn a_signal_ends_ngspice_and_keeps_the_earlier_run() {
 
 #[test]
 fn a_run_whose_files_changed_is_refused_by_the_check() {
-    let project = Project::new("changed");
-    eprintln!("write a run of the pin capacitances and CLK to GCLK");
-    let done = project.run("changed", &["--jobs", "2"]).output().unwrap();
-    assert!(done.status.success(), "{}", stderr(&done));
+    let project = with_complete_run("changed");
 
     // truncate the written Liberty
-    let library = project.runs().join("changed/liberty/sg13g2_lgcp_1__mos_tt.lib");
+    let library = project.runs().join("used/liberty/sg13g2_lgcp_1__mos_tt.lib");
     let text = std::fs::read_to_string(&library).unwrap();
     let cut: String = text.lines().take(40).map(|line| format!("{line}\n")).collect();
     std::fs::write(&library, cut).unwrap();
-    let check = project.command(&["check", project.runs().join("changed").to_str().unwrap()]).output().unwrap();
+    let check = project.command(&["check", project.runs().join("used").to_str().unwrap()]).output().unwrap();
     let message = stderr(&check);
     eprintln!("{}", message.trim());
     assert!(!check.status.success());

@@ -20,12 +20,13 @@ awk '
 ' "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > "$netlist"
 grep -n "^XN0 GATE_B GATE" "$netlist" | head -n 3
 
-# characterise sg13g2_dlhq_1 again from it, on the grids of its stamped sample
+# characterise sg13g2_dlhq_1 again from it on the kit's grids; the longer XN0
+# shows at the kit's own grid points, so the sample's refined grids add time and no catch
 [ -x target/release/codrift ] || cargo build --release --locked
 sample=doc/samples/sg13g2_dlhq_1__mos_tt.lib
-[ -f "$sample" ] || { echo "$sample is missing, so there are no grids to take" >&2; exit 1; }
+[ -f "$sample" ] || { echo "$sample is missing, so there is nothing to replace" >&2; exit 1; }
 target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_dlhq_1 \
-    --netlist "$netlist" --name fault_dlhq --jobs "$jobs" --grid-from doc/samples
+    --netlist "$netlist" --name fault_dlhq --jobs "$jobs" --no-refine
 
 # put its library where signoff reads the sample, in signoff's copy of the project
 cp runs/fault_dlhq/liberty/sg13g2_dlhq_1__mos_tt.lib "$sample"
