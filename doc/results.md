@@ -25,6 +25,13 @@ Each figure below names the run that made it. The runs were made on the developm
 | scan | 85778e5 | `cargo test --release --test async_decks -- non_seq_hold scan_levels`, 2 ngspice processes a test | none, the tests simulate directly |
 | mux probe | the work tree before 85778e5, with the first draft of cells/sg13g2_sdfbbp_1.toml | a probe program written for this one look at the delay decks and not kept in the project, 4 ngspice processes, beside an earlier try of the release job | none |
 | ci8 | 85778e5 | `bash .ci/run` on a clean clone, HOME empty, 8 workers | a copy of release8's, through CODRIFT_CACHE |
+| two-core CI at 345b96f | 345b96f | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores; its step times were recorded with the issue that asked for the repair below, and the run was not repeated here | empty |
+| tests before, tests after | 345b96f and 06e7b95 | each test binary alone, `cargo test --release --locked --test NAME` (`--lib`, `--bins`), compiled beforehand and pinned to two cores (`taskset -c 0,1`), one after the other on an otherwise idle machine | none, the tests simulate directly |
+| ci0 | 345b96f's binary | `codrift run --cells sg13g2_lgcp_1,sg13g2_buf_2 --name ci --jobs 6` in the work tree, pinned to cores 2 to 7, beside tests before | empty |
+| fault2 | the fault script of 06e7b95 with 345b96f's binary, whose source is the same | `bash tests/faults/dlhq_long_gate_inverter.sh` in a clean clone, pinned to two cores | empty |
+| signoff1 | the work tree of 06e7b95, on ci0's runs/ci | `signoff run signoff/codrift.toml`, pinned to cores 4 to 7 | ci0's, through CODRIFT_CACHE |
+| ci2 | 06e7b95 | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine | empty |
+| values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 
 ## CI sample
 
@@ -58,7 +65,57 @@ The two faults are caught as follows.
 | fault | planted as | caught by |
 |---|---|---|
 | rise and fall exchanged on the GATE setup arc of sg13g2_lgcp_1 | tests/faults/lgcp_setup_rise_fall_swap.patch on the Liberty writer (src/liberty/build.rs) | `codrift check --fail-fast`: the rise table fails 2 ps above its written values |
-| XN0 of sg13g2_dlhq_1 at 260 nm | tests/faults/dlhq_long_gate_inverter.sh characterises sg13g2_dlhq_1 again from a copy of the netlist, on the grids of its stamped sample (`--grid-from doc/samples`; before the fresh sample shrank, on those of runs/ci), and puts the library in place of the sample in signoff's copy of the project | signoff arcs against the kit netlist |
+| XN0 of sg13g2_dlhq_1 at 260 nm | tests/faults/dlhq_long_gate_inverter.sh characterises sg13g2_dlhq_1 again from a copy of the netlist on the kit's grids without refinement (until 06e7b95 on the grids of its stamped sample, and before the fresh sample shrank on those of runs/ci), and puts the library in place of the sample in signoff's copy of the project | signoff arcs against the kit netlist, at a kit grid point (CI on two cores, below) |
+
+## CI on two cores
+
+Run ci2 is `bash .ci/run` on a clean clone of 06e7b95 with HOME empty, pinned to two cores on an otherwise idle machine, from an empty cache. It was green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
+
+| step | two-core CI at 345b96f | ci2 |
+|---|---|---|
+| build | 457 s | none, the test step builds the binary |
+| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s |
+| samples | | 0 s |
+| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) |
+| rerun, mapping, drop-in | | 1 s |
+| check | 642 s | 478 s |
+| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s |
+| the rest | 4 s | 0 s |
+| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) |
+
+The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, so `budget:ci_two_cores` left signoff/pending.
+
+### Tests on two cores
+
+Each test binary alone, pinned to two cores, compiled beforehand (runs tests before and tests after):
+
+| test binary | tests before | tests after | what changed |
+|---|---|---|---|
+| async_decks | 279.6 s (471.1 s of CPU) | 162.9 s (323.7 s) | the hand sweeps start from a window around the searched value, and the searches of one test run side by side |
+| run_folder | 55.8 s (109.3 s) | 34.6 s (66.3 s) | two tests start from one complete run, written once |
+| pulse_sweep | 39.5 s (78.4 s) | 9.7 s (17.6 s) | the hand sweep covers a window around the searched width |
+| kit_decks | 3.4 s | 5.0 s | |
+| dropin | 2.8 s | 2.8 s | |
+| lib, bins, cli, descriptions, liberty_readback, measure_decks, stamp | 2.4 s | 2.5 s | |
+| total | 383.5 s | 217.4 s | |
+
+Every test asserts what it did before, at the same points and bounds. A hand sweep of a separation now runs on whole multiples of 5 ps from just below the searched value less the bound to just above it plus the bound, then in 0.5 ps steps inside the first step from a fail to a pass. A hand value outside that window fails the test, as it would miss the bound. The pulse sweep does the same on whole picoseconds. The sweeps never contain the searched value itself, so the hand value is read off a grid of its own. Run values gave the same hand values as the wide sweeps before: recovery 279.00 ps against 279.43 ps, removal -251.00 ps against -251.24 ps, non_seq_hold -215.00 ps against -214.89 ps, and the pulse widths 68.0 ps against 67.15 ps (sg13g2_lgcp_1 CLK high) and 73.0 ps against 72.73 ps (sg13g2_dlhq_1 GATE high). A hand sweep now takes 16 decks where it took 47.
+
+### The sg13g2_dlhq_1 fault on the kit's grids
+
+The fault build characterises the copy with the longer XN0 on the kit's grids without refinement, 180 decks. On two cores from an empty cache it took 315 s (run fault2, 615.1 s of ngspice), and 368 s inside ci2's signoff, where the sg13g2_lgcp_1 fault rebuilt codrift beside it. signoff's arcs check fails three items of the faulty library, in signoff1 and ci2 alike:
+
+| item | where | table | ngspice, kit netlist | off | allowed |
+|---|---|---|---|---|---|
+| GATE to Q fall | 0.6408 ns, 64.8 fF, both on the kit's grid | 381.7 ps | 426.6 ps | -44.9 ps (-10.5 percent) | 21.3 ps |
+| GATE to Q fall, between points | 1.885 ns, 31.2 fF | 302.7 ps | 438.1 ps | -135.4 ps (-30.9 percent) | 21.9 ps |
+| GATE to Q rise, between points | 0.4851 ns, 31.2 fF | 313.2 ps | 346.6 ps | -33.4 ps (-9.6 percent) | 17.3 ps |
+
+The fault is caught at a kit grid point. The two points between grid points lie in intervals that the committed sample shares with the kit's grid (the slew axis is the kit's, and 23.4 to 39 fF was not refined), and the sample passes every arcs item there, so those misses come from the longer XN0 as well and not from a coarse grid.
+
+### What 60 minutes on two cores rests on
+
+ci2 has 2.9 minutes in hand. The fresh characterisation is 33.4 of its 57.1 minutes, the check 8.0, the tests 8.1 and signoff 7.6. Two things would take that margin away. `codrift mc` will add a CI step of 8 Monte Carlo samples, planned at about 3 minutes and not measured yet, and `codrift chain` another. A machine at the pace of the run at 345b96f makes the characterisation take 42 minutes and the check 10.7. To hold 60 minutes at that pace with the Monte Carlo step, the fresh characterisation would have to fall from 42 to about 30 minutes, by more than a quarter. That is within the halving of the search cost that `figure:search_cost_half` asks for. Otherwise the fresh sample has to shrink.
 
 ## Search cost
 
@@ -154,7 +211,7 @@ The CI run (edba07b, cold) and the second CI run (26fc456) took the following ti
 | signoff and faults | 683 s | 2390 s (fault on one worker) | 355 s | 372 s | 2649.8 s (sg13g2_dlhq_1 fault, 849 decks) | 1325 s |
 | total | 3229 s | 3191 s | 468 s | 1726 s | 8508.9 s | 4465 s, about 74 minutes |
 
-CI still needs about 74 minutes on 2 cores, and about 104 minutes with the side-by-side run's ngspice times (7607.6 s and 1813.3 s, halved), which found the machine slower. `budget:ci_two_cores` stays on signoff/pending. Characterising the two cells is half of it. The sg13g2_dlhq_1 fault now characterises that cell again on runs/ci's refined grids (`--grid-from`) in place of the kit's 4x4 grids, so it costs one unrefined pass over 13x13 tables: 702 searches of 7.7 probes on average, of which 34 widened. Each of its points starts from the value that runs/ci wrote, moved by the shift that its already measured neighbours show.
+From these runs CI needed about 74 minutes on 2 cores, and about 104 minutes with the side-by-side run's ngspice times (7607.6 s and 1813.3 s, halved), which found the machine slower. `budget:ci_two_cores` stood on signoff/pending until run ci2 (CI on two cores). Characterising the two cells is half of it. At the time of those runs the sg13g2_dlhq_1 fault characterised that cell again on runs/ci's refined grids (`--grid-from`) in place of the kit's 4x4 grids, so it cost one unrefined pass over 13x13 tables: 702 searches of 7.7 probes on average, of which 34 widened. Each of its points started from the value that runs/ci wrote, moved by the shift that its already measured neighbours showed. It now runs on the kit's grids (CI on two cores).
 
 Two ngspice runs side by side cannot finish two decks faster than the one-run time, scaled by how much each slows the other. So the pool is judged by its speed-up as a share of that ceiling, `(T1 / T2) / (2 S1 / S2)`, where T is the wall time of a run and S its summed ngspice time, from runs j1 and j2 on the same 291 decks, back to back.
 
@@ -302,13 +359,13 @@ Run pw measured the pulse widths of sg13g2_lgcp_1 and sg13g2_dlhq_1 at the kit's
 | sg13g2_dfrbp_2 CLK (release8) | fall_constraint (low pulse) | 128.7, 255.9, 353.4, 441.7 | 131.1, 852.1, 2085.0, 4138.2 |
 | sg13g2_dfrbp_2 RESET_B (release8) | fall_constraint (low pulse) | 99.6, 368.4, 551.7, 748.9 | 115.1, 852.1, 2085.0, 4138.2 |
 
-From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
+From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps, since 06e7b95 over a window around the searched width) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
 
 A first CI run of the pulse widths on a clean clone (a7a4c28) failed in signoff's faults: the dlhq_1 fault build stopped, because the GATE high pulse with D falling at 2.5074 ns found no failing width down to zero in the copy with the longer XN0, and the deck then stopped on a `meas ... when` with no crossing (the output had already reached its target when the measurement window began). The pulse deck now watches the output from the start of the pulse's first edge, takes an output already within 10 percent of its target as reached, and searches below zero width down to a pulse that peaks at 5 percent of the swing. On the faulty copy the search then converged at 47.1 ps, the fault build completed, and the kit netlist's values did not move.
 
 ## Flop and latch with reset, at one point
 
-Run async measured sg13g2_dfrbp_2 at one point, against a plain deck of its own (tests/cases/decks/hand_flop.sp) swept over fixed separations in 50, 5 and 0.5 ps steps, or run once for the clear delay.
+Run async measured sg13g2_dfrbp_2 at one point, against a plain deck of its own (tests/cases/decks/hand_flop.sp) swept over fixed separations in 50, 5 and 0.5 ps steps, or run once for the clear delay. Run values, with the sweeps on a window around the searched value (CI on two cores), gave the same hand values.
 
 | figure | point | hand deck | codrift | target |
 |---|---|---|---|---|
@@ -320,7 +377,7 @@ Design review R4 holds at the same point: RESET_B to Q takes 352.79 ps with CLK 
 
 ## Scan flop at one point
 
-Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and then SET_B at fixed separations, in 50, 5 and 0.5 ps steps.
+Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and then SET_B at fixed separations, in 50, 5 and 0.5 ps steps. Run values, with the sweep on a window around the searched value, gave the same figures.
 
 | figure | point | hand deck | codrift | target |
 |---|---|---|---|---|
