@@ -31,6 +31,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | fault2 | the fault script of 06e7b95 with 345b96f's binary, whose source is the same | `bash tests/faults/dlhq_long_gate_inverter.sh` in a clean clone, pinned to two cores | empty |
 | signoff1 | the work tree of 06e7b95, on ci0's runs/ci | `signoff run signoff/codrift.toml`, pinned to cores 4 to 7 | ci0's, through CODRIFT_CACHE |
 | ci2 | 06e7b95 | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine | empty |
+| build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 
 ## CI sample
@@ -84,6 +85,8 @@ Run ci2 is `bash .ci/run` on a clean clone of 06e7b95 with HOME empty, pinned to
 | total | 6311 s (105 minutes) | 3425 s (57.1 minutes) |
 
 The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, so `budget:ci_two_cores` left signoff/pending.
+
+CI builds once. In run build split the build took 176 s and the tests' own build after it 88 s, 264 s in all, while ci2's test step fetched the crates and built everything in 252 s, so a separate build step saves nothing.
 
 ### Tests on two cores
 
