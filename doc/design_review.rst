@@ -21,7 +21,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - Counted from probes, the CI budget came to 72 to 109 minutes on 2 cores against 60.
      - high
      - Constraint searches start from a bracket estimated from measured neighbours, probe counts are recorded for every point, and .ci/run prints the time of every step. A step that outgrows its line shrinks the CI sample, never a check.
-     - doc/results.md (minutes and probe counts of the CI run, and CI on two cores: 57.1 minutes on a clean clone pinned to two cores, run ci2)
+     - doc/results.md (minutes and probe counts of the CI run, and CI on two cores: 57.1 and 59.6 minutes on clean clones pinned to two cores, runs ci2 and ci3)
    * - R3
      - In a kit-shaped lgcp_1 setup table the last midpoint lies 7.8 ps (2.2 percent) off the chord, so a 1 ps refinement rule never kept it while a 2 ps off-grid proof failed.
      - high
@@ -81,7 +81,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - The rule "a step that outgrows its line moves to the release job" would take the 2 ps check and the unseen-point check off every landing once the check step overran.
      - medium
      - The per-landing proofs (models written afresh, OpenSTA and Yosys reading, kit median, constraints against direct runs, unseen points, timed paths) stay in CI. An overrun shrinks the fresh sample, or fails CI and stands on signoff/pending.
-     - .ci/run's step list; doc/results.md, CI on two cores (every per-landing proof ran in run ci2, 57.1 minutes on two cores)
+     - .ci/run's step list; doc/results.md, CI on two cores (every per-landing proof ran in runs ci2 and ci3, 57.1 and 59.6 minutes on two cores)
    * - C5
      - A committed sample that CI never rebuilds is compared with nothing while the timed designs rely on it.
      - medium

@@ -31,6 +31,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | fault2 | the fault script of 06e7b95 with 345b96f's binary, whose source is the same | `bash tests/faults/dlhq_long_gate_inverter.sh` in a clean clone, pinned to two cores | empty |
 | signoff1 | the work tree of 06e7b95, on ci0's runs/ci | `signoff run signoff/codrift.toml`, pinned to cores 4 to 7 | ci0's, through CODRIFT_CACHE |
 | ci2 | 06e7b95 | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine | empty |
+| ci3 | 6de46fd, which adds results to 06e7b95 | as ci2 | empty |
 | build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 
@@ -70,21 +71,21 @@ The two faults are caught as follows.
 
 ## CI on two cores
 
-Run ci2 is `bash .ci/run` on a clean clone of 06e7b95 with HOME empty, pinned to two cores on an otherwise idle machine, from an empty cache. It was green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
+Runs ci2 and ci3 are `bash .ci/run` on a clean clone with HOME empty, pinned to two cores on an otherwise idle machine, from an empty cache. Both were green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
 
-| step | two-core CI at 345b96f | ci2 |
-|---|---|---|
-| build | 457 s | none, the test step builds the binary |
-| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s |
-| samples | | 0 s |
-| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) |
-| rerun, mapping, drop-in | | 1 s |
-| check | 642 s | 478 s |
-| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s |
-| the rest | 4 s | 0 s |
-| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) |
+| step | two-core CI at 345b96f | ci2 | ci3 |
+|---|---|---|---|
+| build | 457 s | none, the test step builds the binary | none |
+| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s |
+| samples | | 0 s | 0 s |
+| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) |
+| rerun, mapping, drop-in | | 1 s | 1 s |
+| check | 642 s | 478 s | 537 s |
+| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s |
+| the rest | 4 s | 0 s | 0 s |
+| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) |
 
-The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, so `budget:ci_two_cores` left signoff/pending.
+The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare and in ci3 with 0.4 minutes, so `budget:ci_two_cores` left signoff/pending. The margin is thin, and it is gone on a machine a few percent slower than the one of ci3.
 
 CI builds once. In run build split the build took 176 s and the tests' own build after it 88 s, 264 s in all, while ci2's test step fetched the crates and built everything in 252 s, so a separate build step saves nothing.
 
@@ -106,7 +107,7 @@ Every test asserts what it did before, at the same points and bounds. A hand swe
 
 ### The sg13g2_dlhq_1 fault on the kit's grids
 
-The fault build characterises the copy with the longer XN0 on the kit's grids without refinement, 180 decks. On two cores from an empty cache it took 315 s (run fault2, 615.1 s of ngspice), and 368 s inside ci2's signoff, where the sg13g2_lgcp_1 fault rebuilt codrift beside it. signoff's arcs check fails three items of the faulty library, in signoff1 and ci2 alike:
+The fault build characterises the copy with the longer XN0 on the kit's grids without refinement, 180 decks. On two cores from an empty cache it took 315 s (run fault2, 615.1 s of ngspice), and 368 s and 342 s inside the signoff of ci2 and ci3, where the sg13g2_lgcp_1 fault rebuilt codrift beside it. signoff's arcs check fails three items of the faulty library, in signoff1 and ci2 alike, and ci3 caught it at the same grid point:
 
 | item | where | table | ngspice, kit netlist | off | allowed |
 |---|---|---|---|---|---|
@@ -118,7 +119,7 @@ The fault is caught at a kit grid point. The two points between grid points lie 
 
 ### What 60 minutes on two cores rests on
 
-ci2 has 2.9 minutes in hand. The fresh characterisation is 33.4 of its 57.1 minutes, the check 8.0, the tests 8.1 and signoff 7.6. Two things would take that margin away. `codrift mc` will add a CI step of 8 Monte Carlo samples, planned at about 3 minutes and not measured yet, and `codrift chain` another. A machine at the pace of the run at 345b96f makes the characterisation take 42 minutes and the check 10.7. To hold 60 minutes at that pace with the Monte Carlo step, the fresh characterisation would have to fall from 42 to about 30 minutes, by more than a quarter. That is within the halving of the search cost that `figure:search_cost_half` asks for. Otherwise the fresh sample has to shrink.
+ci2 has 2.9 minutes in hand and ci3 0.4. The fresh characterisation is 33.4 of ci2's 57.1 minutes, the check 8.0, the tests 8.1 and signoff 7.6. Two things would take that margin away. `codrift mc` will add a CI step of 8 Monte Carlo samples, planned at about 3 minutes and not measured yet, and `codrift chain` another. A machine at the pace of the run at 345b96f makes the characterisation take 42 minutes and the check 10.7. To hold 60 minutes at that pace with the Monte Carlo step, the fresh characterisation would have to fall from 42 to about 30 minutes, by more than a quarter. That is within the halving of the search cost that `figure:search_cost_half` asks for. Otherwise the fresh sample has to shrink.
 
 ## Search cost
 
