@@ -103,7 +103,7 @@ Each test binary alone, pinned to two cores, compiled beforehand (runs tests bef
 | lib, bins, cli, descriptions, liberty_readback, measure_decks, stamp | 2.4 s | 2.5 s | |
 | total | 383.5 s | 217.4 s | |
 
-Every test asserts what it did before, at the same points and bounds. A hand sweep of a separation now runs on whole multiples of 5 ps from just below the searched value less the bound to just above it plus the bound, then in 0.5 ps steps inside the first step from a fail to a pass. A hand value outside that window fails the test, as it would miss the bound. The pulse sweep does the same on whole picoseconds. The sweeps never contain the searched value itself, so the hand value is read off a grid of its own. Run values gave the same hand values as the wide sweeps before: recovery 279.00 ps against 279.43 ps, removal -251.00 ps against -251.24 ps, non_seq_hold -215.00 ps against -214.89 ps, and the pulse widths 68.0 ps against 67.15 ps (sg13g2_lgcp_1 CLK high) and 73.0 ps against 72.73 ps (sg13g2_dlhq_1 GATE high). A hand sweep now takes 16 decks where it took 47.
+Every test asserts what it did before, at the same points and bounds. A hand sweep of a separation now runs on whole multiples of 5 ps from just below the searched value less the bound to just above it plus the bound, then in 0.5 ps steps inside the first step from a fail to a pass. A hand value outside that window fails the test, as it would miss the bound. The pulse sweep does the same on whole picoseconds. The sweeps run on a fixed grid of their own, not on one centred on the searched value, so the hand value is read independently of it. Run values gave the same hand values as the wide sweeps before: recovery 279.00 ps against 279.43 ps, removal -251.00 ps against -251.24 ps, non_seq_hold -215.00 ps against -214.89 ps, and the pulse widths 68.0 ps against 67.15 ps (sg13g2_lgcp_1 CLK high) and 73.0 ps against 72.73 ps (sg13g2_dlhq_1 GATE high). A hand sweep now takes 16 decks where it took 47.
 
 ### The sg13g2_dlhq_1 fault on the kit's grids
 
