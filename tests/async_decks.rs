@@ -216,12 +216,14 @@ fn bound(value: f64) -> f64 {
     (0.05 * value.abs()).max(0.002)
 }
 
-/// Whole multiples of 5 ps from just below to just above the product's value
-/// plus and minus the bound (ns).
+/// Whole multiples of 5 ps from just below to just above every hand value that
+/// `close` accepts against the product's value (ns). The bound is taken from
+/// the hand value, so it reaches 1 / 0.95 times the product's bound.
 fn window(around: f64) -> Vec<f64> {
     let coarse = 0.005;
-    let low = ((around - bound(around)) / coarse).ceil() as i32 - 1;
-    let high = ((around + bound(around)) / coarse).floor() as i32 + 1;
+    let reach = bound(around) / 0.95;
+    let low = ((around - reach) / coarse).ceil() as i32 - 1;
+    let high = ((around + reach) / coarse).floor() as i32 + 1;
     (low..=high).map(|k| k as f64 * coarse).collect()
 }
 
@@ -266,22 +268,30 @@ fn sweep(
 }
 
 fn close(hand: f64, product: f64) -> bool {
-    (hand - product).abs() <= (0.05 * hand.abs()).max(0.002)
+    (hand - product).abs() <= bound(hand)
 }
 
 #[test]
-fn sweep_window_is_wider_than_the_bound() {
-    eprintln!("windows of 279.43, -251.24, 10.0 and 0.0 ps");
-    for around in [0.27943, -0.25124, 0.010, 0.0] {
+fn sweep_window_holds_every_accepted_hand_value() {
+    eprintln!("windows of 279.43, -251.24, -214.89, 200, 39, 10 and 0 ps, every hand value in 0.01 ps steps");
+    for around in [0.27943, -0.25124, -0.21489, 0.200, 0.039, 0.010, 0.0] {
         let list = window(around);
         let (first, last) = (list[0], list[list.len() - 1]);
-        assert!(first < around - bound(around) && last > around + bound(around), "{around}: {first} to {last}");
         assert!(list.len() <= 9, "{around}: {} separations", list.len());
+
+        // the first separation fails and some separation passes for each accepted hand value
+        for k in -20000..=20000 {
+            let hand = around + k as f64 * 1e-5;
+            if close(hand, around) {
+                assert!(first < hand && hand <= last, "{around}: hand {hand} outside {first} to {last}");
+            }
+        }
     }
 
-    // a bound that ends on a multiple of 5 ps still lies inside
-    let list = window(0.200);
-    assert!(list[0] < 0.190 - 1e-12 && list[list.len() - 1] > 0.210 + 1e-12, "{list:?}");
+    // one 0.01 ps past the bound is refused, either side and in both orders
+    assert!(close(0.2105, 0.200) && !close(0.2106, 0.200));
+    assert!(close(0.03999, 0.038) && !close(0.04001, 0.038));
+    assert!(!close(0.100, 0.200) && !close(0.200, 0.100));
 }
 
 #[test]

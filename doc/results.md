@@ -33,6 +33,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci2 | 06e7b95 | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine | empty |
 | ci3 | 6de46fd, which adds results to 06e7b95 | as ci2 | empty |
 | build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
+| values2 | the commit that widens the sweep window to the hand value's bound | `cargo test --release --locked --test async_decks -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 
 ## CI sample
@@ -103,7 +104,7 @@ Each test binary alone, pinned to two cores, compiled beforehand (runs tests bef
 | lib, bins, cli, descriptions, liberty_readback, measure_decks, stamp | 2.4 s | 2.5 s | |
 | total | 383.5 s | 217.4 s | |
 
-Every test asserts what it did before, at the same points and bounds. A hand sweep of a separation now runs on whole multiples of 5 ps from just below the searched value less the bound to just above it plus the bound, then in 0.5 ps steps inside the first step from a fail to a pass. A hand value outside that window fails the test, as it would miss the bound. The pulse sweep does the same on whole picoseconds. The sweeps run on a fixed grid of their own, not on one centred on the searched value, so the hand value is read independently of it. Run values gave the same hand values as the wide sweeps before: recovery 279.00 ps against 279.43 ps, removal -251.00 ps against -251.24 ps, non_seq_hold -215.00 ps against -214.89 ps, and the pulse widths 68.0 ps against 67.15 ps (sg13g2_lgcp_1 CLK high) and 73.0 ps against 72.73 ps (sg13g2_dlhq_1 GATE high). A hand sweep now takes 16 decks where it took 47.
+Every test asserts what it did before, at the same points and bounds. A hand sweep of a separation now runs on whole multiples of 5 ps from just below to just above every hand value that the bound accepts against the searched value (the bound is taken from the hand value, so it reaches 1 / 0.95 times the searched value's), then in 0.5 ps steps inside the first step from a fail to a pass. A hand value outside that window fails the test, as it would miss the bound. The pulse sweep does the same on whole picoseconds. The sweeps run on a fixed grid of their own, not on one centred on the searched value, so the hand value is read independently of it. Run values gave the same hand values as the wide sweeps before: recovery 279.00 ps against 279.43 ps, removal -251.00 ps against -251.24 ps, non_seq_hold -215.00 ps against -214.89 ps, and the pulse widths 68.0 ps against 67.15 ps (sg13g2_lgcp_1 CLK high) and 73.0 ps against 72.73 ps (sg13g2_dlhq_1 GATE high). A hand sweep now takes 16 or 17 decks where it took 47. Run values2, after the window was widened to the hand value's bound, gave the same hand values again.
 
 ### The sg13g2_dlhq_1 fault on the kit's grids
 
