@@ -29,9 +29,16 @@ tran 2.5e-12 @TSTOP@
 meas tran q_end find v(Q) at=@TEND@
 meas tran q_max max v(Q) from=@TFROM@ to=@TEND@
 meas tran q_min min v(Q) from=@TFROM@ to=@TEND@
+* Time Q's first fall, where it falls
+let t_cross = -1
+if q_min lt @HALF@
+  meas tran t_first when v(Q)=@HALF@ fall=1 from=@TFROM@
+  let t_cross = t_first
+end
 echo "q_end = $&q_end"
 echo "q_max = $&q_max"
 echo "q_min = $&q_min"
+echo "t_cross = $&t_cross"
 quit
 .endc
 .end

@@ -382,11 +382,12 @@ Design review R4 holds at the same point: RESET_B to Q takes 352.79 ps with CLK 
 
 ## Scan flop at one point
 
-Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and then SET_B at fixed separations, in 50, 5 and 0.5 ps steps. Run values, with the sweep on a window around the searched value, gave the same figures.
+Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and SET_B at fixed separations, in 50, 5 and 0.5 ps steps. Run values, with the sweep on a window around the searched value, gave the same figures. Run non-seq (`cargo test --release --test async_decks -- non_seq`) added the setup: SET_B is released before RESET_B, and a separation passes where Q crosses half the supply, falling, within 1.1 times the hand reference after SET_B's 50 percent point and ends below 10 percent. The hand reference, SET_B to Q with RESET_B held low, was 294.56 ps, against the product's 294.56 ps.
 
 | figure | point | hand deck | codrift | target |
 |---|---|---|---|---|
 | SET_B non_seq_hold_rising against RESET_B | 0.516 ns SET_B slew, 0.0186 ns RESET_B slew | -215.00 ps | -214.89 ps | within 2 ps or 5 percent |
+| SET_B non_seq_setup_rising against RESET_B (run non-seq) | the same | 251.50 ps | 251.52 ps | within 2 ps or 5 percent |
 
 The stored levels of design review R4, at 0.0186 ns on both pins:
 
