@@ -466,6 +466,19 @@ fn hand_scan_deck(bench: &Bench, reset: &[(f64, f64)], set: &[(f64, f64)], from:
     (deck, ["q_end", "q_max", "q_min", "t_cross"].iter().map(|s| s.to_string()).collect())
 }
 
+/// A hand scan deck that releases SET_B at `t_set` and RESET_B at `t_reset`, or
+/// holds RESET_B low, at the slews (SET_B, RESET_B) in ns.
+fn released_deck(bench: &Bench, slews: (f64, f64), t_set: f64, t_reset: Option<f64>) -> (String, Vec<String>) {
+    let vdd = bench.vdd;
+    let mut reset = vec![(0.0, 0.0)];
+    if let Some(t) = t_reset {
+        edge(&mut reset, t, bench.ramp(slews.1, true), vdd);
+    }
+    let mut set = vec![(0.0, 0.0)];
+    edge(&mut set, t_set, bench.ramp(slews.0, true), vdd);
+    hand_scan_deck(bench, &reset, &set, 0.5 * NS, t_reset.unwrap_or(t_set) + 2.5 * NS)
+}
+
 #[test]
 fn non_seq_setup_agrees_with_a_hand_sweep() {
     let setup = setup("sg13g2_sdfbbp_1");
@@ -474,38 +487,27 @@ fn non_seq_setup_agrees_with_a_hand_sweep() {
     let vdd = bench.vdd;
 
     // unequal slews, so that swapped edges move the value
-    let (data_slew, clock_slew) = (0.51636, 0.0186);
-    let set_ramp = bench.ramp(data_slew, true);
-    let reset_ramp = bench.ramp(clock_slew, true);
+    let slews = (0.51636, 0.0186);
     let t_reset = 3.0 * NS;
-    let released = |t_set: f64, t_reset: Option<f64>| {
-        let mut reset = vec![(0.0, 0.0)];
-        if let Some(t) = t_reset {
-            edge(&mut reset, t, reset_ramp, vdd);
-        }
-        let mut set = vec![(0.0, 0.0)];
-        edge(&mut set, t_set, set_ramp, vdd);
-        hand_scan_deck(&bench, &reset, &set, 0.5 * NS, t_reset.unwrap_or(t_set) + 2.5 * NS)
-    };
 
     // the product's search, whose value centres the hand sweep
-    let product = product_searches(&environment, &[wanted(&bench, "non_seq_setup_rising", "rise", (data_slew, clock_slew))])[0];
+    let product = product_searches(&environment, &[wanted(&bench, "non_seq_setup_rising", "rise", slews)])[0];
 
     // reference: Q's fall after SET_B's release with RESET_B held low
     let t_ref = 1.5 * NS;
-    let reference = &run_all(&environment, "hand-non-seq-reference", &[released(t_ref, None)])[0];
+    let reference = &run_all(&environment, "hand-non-seq-reference", &[released_deck(&bench, slews, t_ref, None)])[0];
     let settled = reference.figures["t_cross"] - t_ref;
     eprintln!("hand reference: SET_B to Q fall {:.2} ps with RESET_B held low", settled / 1e-12);
     assert!(settled > 0.0 && reference.figures["q_end"] < 0.1 * vdd, "{:?}", reference.figures);
 
     // SET_B released x before RESET_B: Q must fall within 1.1 times the reference and stay low
-    let deck_at = |x: f64| released(t_reset - x * NS, Some(t_reset));
+    let deck_at = |x: f64| released_deck(&bench, slews, t_reset - x * NS, Some(t_reset));
     let passes = |x: f64, o: &Outcome| {
         let t = o.figures["t_cross"];
         t > 0.0 && t - (t_reset - x * NS) <= 1.1 * settled && o.figures["q_end"] < 0.1 * vdd
     };
     let hand = sweep(&environment, "hand-non-seq-setup", product, &deck_at, &passes);
-    eprintln!("non_seq_setup at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
+    eprintln!("non_seq_setup at {slews:?} ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
     assert!(close(hand, product), "non_seq_setup: hand {hand} ns, codrift {product} ns");
 }
 
@@ -517,25 +519,17 @@ fn non_seq_hold_agrees_with_a_hand_sweep() {
     let vdd = bench.vdd;
 
     // unequal slews, so that swapped edges move the value
-    let (data_slew, clock_slew) = (0.51636, 0.0186);
-    let set_ramp = bench.ramp(data_slew, true);
-    let reset_ramp = bench.ramp(clock_slew, true);
+    let slews = (0.51636, 0.0186);
     let t_reset = 2.0 * NS;
-    let deck_at = |x: f64| {
-        let mut reset = vec![(0.0, 0.0)];
-        edge(&mut reset, t_reset, reset_ramp, vdd);
-        let mut set = vec![(0.0, 0.0)];
-        edge(&mut set, t_reset + x * NS, set_ramp, vdd);
-        hand_scan_deck(&bench, &reset, &set, 0.5 * NS, t_reset + 2.5 * NS)
-    };
+    let deck_at = |x: f64| released_deck(&bench, slews, t_reset + x * NS, Some(t_reset));
 
     // the product's search, whose value centres the hand sweep
-    let product = product_searches(&environment, &[wanted(&bench, "non_seq_hold_rising", "rise", (data_slew, clock_slew))])[0];
+    let product = product_searches(&environment, &[wanted(&bench, "non_seq_hold_rising", "rise", slews)])[0];
 
     // SET_B released x after RESET_B: Q must stay above 90 percent
     let passes = |_: f64, o: &Outcome| o.figures["q_min"] > 0.9 * vdd;
     let hand = sweep(&environment, "hand-non-seq", product, &deck_at, &passes);
-    eprintln!("non_seq_hold at ({data_slew}, {clock_slew}) ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
+    eprintln!("non_seq_hold at {slews:?} ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
     assert!(close(hand, product), "non_seq_hold: hand {hand} ns, codrift {product} ns");
 }
 
