@@ -168,7 +168,7 @@ liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file 
 
 ## Releases
 
-The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure.
+The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells, from a cache that held only CI's decks, its characterisation took 4 h 31 min on 8 workers and 129500 s of ngspice, three quarters of it for sg13g2_sdfbbp_1, and its check another 10057 decks (run release9, doc/results.md, Release job).
 
 ```
 bash release/run
@@ -178,4 +178,4 @@ With a comma-separated list of cells as its argument (`bash release/run sg13g2_l
 
 Each sample begins with a stamp that lists the SHA-256 of every input it was made from: the cell descriptions, the cells' netlists, the deck templates, the codrift source of measurement and writing (src/measure, src/liberty and the files they use, and Cargo.lock), the model files, .spiceinit and the ngspice version. CI recomputes them (`codrift stamp --verify doc/samples`) and fails on any difference, naming the input. You then run the release job again and commit its samples. Unchanged decks come from the cache, so this costs only the decks that moved.
 
-A release is cut only when signoff/pending is empty. The release job must also run `signoff run --release` and every proof of the specification, sigma included, at every corner it writes. Until all cells are described and those proofs are built, `release:all_cells` stays on signoff/pending.
+A release is cut only when signoff/pending is empty. The release job must also run `signoff run --release` and every proof of the specification, sigma included, at every corner it writes. Every cell of the specification is described; until those proofs are built, `release:all_cells` stays on signoff/pending.

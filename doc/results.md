@@ -32,6 +32,9 @@ Each figure below names the run that made it. The runs were made on the developm
 | signoff1 | the work tree of 06e7b95, on ci0's runs/ci | `signoff run signoff/codrift.toml`, pinned to cores 4 to 7 | ci0's, through CODRIFT_CACHE |
 | ci2 | 06e7b95 | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine | empty |
 | ci3 | 6de46fd, which adds results to 06e7b95 | as ci2 | empty |
+| run non-seq | 9e64024 | `cargo test --release --test async_decks -- non_seq`, 2 ngspice processes a test, beside release9 | none, the tests simulate directly |
+| release9 | a758161 | `bash release/run` over all seven described cells in a clone of its own, 8 workers; its check, mapping, drop-in, signoff and stamp steps ran again by hand after the session that started them ended, on cores 2 to 7 beside scan CI and a release run of the next change, which shared its cache | one holding only CI's decks of sg13g2_lgcp_1 and sg13g2_buf_2, through CODRIFT_CACHE |
+| scan CI | 7413e15, which adds the non_seq_setup hand sweep to a758161 | as ci2, but cores 2 to 7 ran release9's check beside it | empty |
 | build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
 | values2 | the commit that widens the sweep window to the hand value's bound | `cargo test --release --locked --test async_decks -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
@@ -72,21 +75,21 @@ The two faults are caught as follows.
 
 ## CI on two cores
 
-Runs ci2 and ci3 are `bash .ci/run` on a clean clone with HOME empty, pinned to two cores on an otherwise idle machine, from an empty cache. Both were green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
+Runs ci2, ci3 and scan CI are `bash .ci/run` on a clean clone with HOME empty, pinned to two cores, from an empty cache; ci2 and ci3 on an otherwise idle machine, scan CI beside a release check on the other six cores. All three were green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
 
-| step | two-core CI at 345b96f | ci2 | ci3 |
-|---|---|---|---|
-| build | 457 s | none, the test step builds the binary | none |
-| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s |
-| samples | | 0 s | 0 s |
-| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) |
-| rerun, mapping, drop-in | | 1 s | 1 s |
-| check | 642 s | 478 s | 537 s |
-| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s |
-| the rest | 4 s | 0 s | 0 s |
-| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) |
+| step | two-core CI at 345b96f | ci2 | ci3 | scan CI |
+|---|---|---|---|---|
+| build | 457 s | none, the test step builds the binary | none | none |
+| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s | 484 s |
+| samples | | 0 s | 0 s | 1 s |
+| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) | 1961 s (3897.7 s of ngspice) |
+| rerun, mapping, drop-in | | 1 s | 1 s | 0 s |
+| check | 642 s | 478 s | 537 s | 477 s |
+| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s | 401 s |
+| the rest | 4 s | 0 s | 0 s | 0 s |
+| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) | 3324 s (55.4 minutes) |
 
-The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare and in ci3 with 0.4 minutes, so `budget:ci_two_cores` left signoff/pending. The margin is thin, and it is gone on a machine a few percent slower than the one of ci3.
+The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, in ci3 with 0.4 minutes and in scan CI, which adds the non_seq_setup hand sweep, with 4.6 minutes, so `budget:ci_two_cores` left signoff/pending. scan CI's tests took 484 s with the new sweep, inside the spread of ci2 and ci3. The margin is thin, and it is gone on a machine a few percent slower than the one of ci3.
 
 CI builds once. In run build split the build took 176 s and the tests' own build after it 88 s, 264 s in all, while ci2's test step fetched the crates and built everything in 252 s, so a separate build step saves nothing.
 
@@ -206,7 +209,7 @@ Values settle as the step is halved: the last halving moved no value by more tha
 The CI run (edba07b, cold) and the second CI run (26fc456) took the following times on 8 cores. The second CI run took the unchanged characterise and check decks from the CI run's cache, and counted the fault's cores without OMP_NUM_THREADS, which signoff sets to 1, so the CI run's fault build of sg13g2_dlhq_1 had run on one worker. The final CI run ran cold on a machine that had become slower. The two-core column halves each step's summed ngspice time, and takes the build and tests as timed on two cores (`taskset -c 0,1`, 143 s and 65 s).
 
 | CI step | first CI run | CI run | second CI run | final CI run | summed ngspice time (CI run, second CI run) | two cores, estimated |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | build | 92 s | 44 s | 74 s | 68 s | | 143 s |
 | tests | 35 s | 20 s | 33 s | 29 s | | 65 s |
 | characterise | 1980 s | 582 s | 1 s (cache) | 1039 s | 4643.9 s | 2322 s |
@@ -274,28 +277,47 @@ The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, a
 
 ## Release job
 
-Run release8 covers the six cells whose release run has finished: sg13g2_lgcp_1, sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_dfrbp_2 and sg13g2_buf_2. sg13g2_sdfbbp_1 is described, but its run did not finish within this change, so it has no sample and stands on signoff/pending.
+Run release9 covers all seven described cells. Every figure below is from its runs/release/report.md, its check and its signoff. The samples in doc/samples are release9's.
 
-| figure | target | release8 |
+| figure | target | release9 |
 |---|---|---|
-| signoff verdict (signoff/codrift-release.toml) | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF OPEN: lock, reference, logic and arcs (144 of 144 items) pass, liberty is open only for sg13g2_sdfbbp_1 |
-| constraint points within 2 ps of direct runs | every written point | 3830 of 3830 |
-| pulse-width points within 2 ps of direct runs | every written point | 40 of 40 |
-| one-third points within 5 percent or 2 ps | every point | 540 of 540, worst -1.95 ps against 2.74 ps (sg13g2_lgcp_1 GATE hold_rising rise_constraint at 0.0393 ns, 0.0393 ns) |
+| signoff verdict (signoff/codrift-release.toml) | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF PASS: lock, liberty (25 of 25), reference, logic (9 of 9) and arcs (218 of 218) pass, after the row of sg13g2_sdfbbp_1 left signoff/pending |
+| constraint points within 2 ps of direct runs | every written point | 6112 of 6112 |
+| pulse-width points within 2 ps of direct runs | every written point | 56 of 56 |
+| one-third points within 5 percent or 2 ps | every point | 885 of 885, worst -1.95 ps against 2.74 ps (sg13g2_lgcp_1 GATE hold_rising rise_constraint at 0.0393 ns, 0.0393 ns) |
 | Yosys mapping and the drop-in check | pass | pass: the latch onto sg13g2_dlhq_1, the flop onto sg13g2_dfrbp_2, 23 of 23 timing checks |
-| samples written and stamped | every written library | six cells and the merged codrift__mos_tt.lib |
-| wall time on 8 cores | recorded | 1459 s for the whole job, of which characterisation 968 s, nearly all from release7's cache |
+| samples written and stamped | every written library | seven cells and the merged codrift__mos_tt.lib |
+| arcs left out | recorded | none |
 
-Kit median error of delays and slews at the kit's points (runs/release/report.md), and the ngspice time of each cell's decks, simulated in release8 or recorded with the decks it took from the cache:
+The first signoff of release9 failed only in liberty, because the row of sg13g2_sdfbbp_1 still stood on signoff/pending while nothing failed under it. The row was removed and signoff ran again on the same run folder. The same run showed that release/run wrote its signoff verdict into a build folder that a fresh clone does not have; it now makes the folder first.
+
+Kit median error of delays and slews at the kit's points, and the ngspice time of each cell's decks, simulated in release9 or recorded with the decks it took from the cache:
 
 | cell | kit points | median error | worst error | decks | ngspice time |
 |---|---|---|---|---|---|
-| sg13g2_lgcp_1 | 196 | 0.9 percent | -10.3 percent (GCLK fall_transition) | 1094 | 7438.4 s |
-| sg13g2_slgcp_1 | 196 | 1.0 percent | -10.1 percent (GCLK fall_transition) | 1968 | 17791.9 s |
-| sg13g2_dlhq_1 | 392 | 1.0 percent | -10.0 percent (D to Q fall_transition) | 1326 | 6786.7 s |
-| sg13g2_dllrq_1 | 588 | 1.4 percent | -13.4 percent (RESET_B to Q clear fall_transition) | 2335 | 13867.2 s |
-| sg13g2_dfrbp_2 | 588 | 2.4 percent | +35.8 percent (RESET_B to Q_N preset rise_transition) | 3524 | 38427.1 s |
-| sg13g2_buf_2 | 196 | 3.0 percent | -21.0 percent (A to X rise_transition) | 162 | 101.6 s |
+| sg13g2_lgcp_1 | 196 | 0.9 percent | -10.3 percent (GCLK fall_transition) | 1094 | 4398.8 s, all from the cache |
+| sg13g2_slgcp_1 | 196 | 1.0 percent | -10.1 percent (GCLK fall_transition) | 1968 | 6971.1 s |
+| sg13g2_dlhq_1 | 392 | 1.0 percent | -10.0 percent (D to Q fall_transition) | 1326 | 3518.7 s |
+| sg13g2_dllrq_1 | 588 | 1.4 percent | -13.4 percent (RESET_B to Q clear fall_transition) | 2335 | 5376.9 s |
+| sg13g2_sdfbbp_1 | 1176 | 2.2 percent | -23.4 percent (SET_B to Q preset rise_transition) | 10037 | 98932.2 s, of which 1258.5 s from the cache |
+| sg13g2_dfrbp_2 | 588 | 2.4 percent | +35.8 percent (RESET_B to Q_N preset rise_transition) | 3524 | 15959.0 s |
+| sg13g2_buf_2 | 196 | 3.0 percent | -21.0 percent (A to X rise_transition) | 162 | 48.8 s, all from the cache |
+
+Characterisation took 20446 decks (18868 simulated, 1578 from the cache, none failed), 129499.5 s of ngspice and 16233 s of wall time on 8 workers. The check took 10057 decks. It was started twice, and the second start shared its cache with a release run of the next change that checked the same decks, so its ngspice time is not one figure. Probes per constraint search were 8.5 on average and 25 at most. The six earlier cells took the same deck counts as in release8 and the same written values; their ngspice times are lower than release8's, which recorded many times with decks made while the machine was busy with other work.
+
+Points per table of sg13g2_sdfbbp_1, against the kit's 4x4 constraint grids and 7x7 delay grids:
+
+| tables | grids |
+|---|---|
+| CLK to Q and Q_N, with and without the SCE condition | 7x9 each |
+| RESET_B to Q clear and to Q_N preset | 7x8 each |
+| SET_B to Q preset and to Q_N clear | 10x10 and 9x13 |
+| D setup and hold, SCD setup and hold | 10x13, 10x13, 9x12, 11x11 |
+| SCE setup and hold | 8x10, 13x13 |
+| RESET_B recovery and removal, SET_B recovery and removal | 13x13, 14x13, 12x15, 12x13 |
+| SET_B non_seq_setup and non_seq_hold against RESET_B | 10x7, 7x7 |
+
+The rest of this section is release8's, the run before sg13g2_sdfbbp_1.
 
 The check step took 3267.6 s of ngspice for the 636 decks it simulated and had 13585.4 s recorded with the 4433 it took from the cache. Probes per constraint search were 8.6 on average and 25 at most.
 
@@ -311,7 +333,7 @@ The first run of the same job (release7) ended in SIGNOFF FAIL on two items of s
 
 ### Side states and stored levels
 
-From runs/release/report.md (release8), the largest spread between the states of one table at any point, and the state that set the written points:
+From runs/release/report.md (release9), the largest spread between the states of one table at any point, and the state that set the written points. Each delay arc takes its slew with the delay of the slowest state.
 
 | arc | table | states | largest spread | written from |
 |---|---|---|---|---|
@@ -320,10 +342,22 @@ From runs/release/report.md (release8), the largest spread between the states of
 | sg13g2_dfrbp_2 D hold_rising | rise_constraint | 2 | 230.08 ps at 2.5074 ns, 0.0186 ns | Q=1 before at every point |
 | sg13g2_dfrbp_2 D hold_rising | fall_constraint | 2 | 255.47 ps at 2.5074 ns, 0.0186 ns | Q=0 before at every point |
 | sg13g2_dllrq_1 RESET_B to Q clear | cell_fall | 3 | 11.21 ps at 2.5074 ns, 23.4 fF | GATE_N=1 D=0 at 91 points, GATE_N=0 D=1 at 9 |
-| sg13g2_slgcp_1 CLK to GCLK | cell_rise | 3 | 0.01 ps | every state at some points |
-| sg13g2_slgcp_1 CLK to GCLK | cell_fall | 3 | 0.02 ps | every state at some points |
+| sg13g2_slgcp_1 CLK to GCLK | cell_rise, cell_fall | 3 | 0.01 ps, 0.02 ps | every state at some points |
+| sg13g2_sdfbbp_1 CLK to Q and Q_N | all four tables | 2 (SCE=0, SCE=1) | at most 0.06 ps | both states |
+| sg13g2_sdfbbp_1 RESET_B to Q clear | cell_fall | 4 | 14.89 ps at 2.5074 ns, 39 fF | CLK=1 D=1 at 38 points, CLK=1 D=0 at 18 |
+| sg13g2_sdfbbp_1 SET_B to Q preset | cell_rise | 4 | 20.07 ps at 2.5074 ns, 23.4 fF | CLK=0 D=1 at 49 points, CLK=1 D=0 at 40, CLK=1 D=1 at 11 |
+| sg13g2_sdfbbp_1 RESET_B to Q_N preset | cell_rise | 4 | 15.41 ps at 2.5074 ns, 23.4 fF | CLK=0 D=1 at 28 points, CLK=1 D=1 at 18, CLK=1 D=0 at 10 |
+| sg13g2_sdfbbp_1 SET_B to Q_N clear | cell_fall | 4 | 38.95 ps at 2.5074 ns, 64.8 fF | CLK=0 D=1 at 65 points, CLK=1 D=0 at 38, CLK=1 D=1 at 14 |
+| sg13g2_sdfbbp_1 D hold_rising | rise_constraint | 2 | 44.79 ps at 2.5074 ns, 0.0186 ns | Q=1 before at all 130 points |
+| sg13g2_sdfbbp_1 D hold_rising | fall_constraint | 2 | 44.68 ps at 2.5074 ns, 0.0186 ns | Q=0 before at all 130 points |
+| sg13g2_sdfbbp_1 SCD hold_rising | rise_constraint | 2 | 37.55 ps at 2.5074 ns, 0.0186 ns | Q=1 before at all 121 points |
+| sg13g2_sdfbbp_1 SCD hold_rising | fall_constraint | 2 | 51.06 ps at 2.5074 ns, 0.0186 ns | Q=0 before at all 121 points |
+| sg13g2_sdfbbp_1 SCE setup_rising | rise_constraint | 2 | 247.61 ps at 2.5074 ns, 2.5074 ns | storing 1 (D=0 SCD=1) at 58 points, storing 0 (D=1 SCD=0) at 22 |
+| sg13g2_sdfbbp_1 SCE setup_rising | fall_constraint | 2 | 144.37 ps at 2.5074 ns, 0.0186 ns | storing 0 at 46 points, storing 1 at 34 |
+| sg13g2_sdfbbp_1 SCE hold_rising | rise_constraint | 4 | 296.48 ps at 2.5074 ns, 2.5074 ns | D=1 SCD=0 with Q=0 before at 150 points, D=0 SCD=1 with Q=1 before at 19 |
+| sg13g2_sdfbbp_1 SCE hold_rising | fall_constraint | 4 | 181.24 ps at 0.0808 ns, 2.5074 ns | D=0 SCD=1 with Q=0 before at 132 points, D=1 SCD=0 with Q=1 before at 37 |
 
-The SCE states of sg13g2_sdfbbp_1 were measured at one point only (Scan flop at one point, below).
+A point is the input slew and the load for a delay, and the constrained pin's slew and the clock's slew for a constraint. The states of the SCE tables differ by up to 296 ps, so the design review's R4 holds across the whole table and not only at the one point below (Scan flop at one point).
 
 The release job (release1) covers the cells that have a description, which are still only sg13g2_lgcp_1 and sg13g2_dlhq_1. Every deck came from ci1's cache, so it took 12 s.
 
@@ -363,6 +397,10 @@ Run pw measured the pulse widths of sg13g2_lgcp_1 and sg13g2_dlhq_1 at the kit's
 | sg13g2_dfrbp_2 CLK (release8) | rise_constraint (high pulse) | 126.0, 278.9, 407.3, 543.5 | 137.5, 852.1, 2085.0, 4138.2 |
 | sg13g2_dfrbp_2 CLK (release8) | fall_constraint (low pulse) | 128.7, 255.9, 353.4, 441.7 | 131.1, 852.1, 2085.0, 4138.2 |
 | sg13g2_dfrbp_2 RESET_B (release8) | fall_constraint (low pulse) | 99.6, 368.4, 551.7, 748.9 | 115.1, 852.1, 2085.0, 4138.2 |
+| sg13g2_sdfbbp_1 CLK (release9) | rise_constraint (high pulse) | 94.4, 259.9, 382.9, 513.1 | 95.8, 852.1, 2085.0, 4138.2 |
+| sg13g2_sdfbbp_1 CLK (release9) | fall_constraint (low pulse) | 125.6, 253.3, 351.2, 439.1 | 127.9, 852.1, 2085.0, 4138.2 |
+| sg13g2_sdfbbp_1 RESET_B (release9) | fall_constraint (low pulse) | 145.8, 312.9, 439.5, 557.3 | 140.7, 852.1, 2085.0, 4138.2 |
+| sg13g2_sdfbbp_1 SET_B (release9) | fall_constraint (low pulse) | 94.0, 313.6, 443.4, 561.2 | 92.6, 852.1, 2085.0, 4138.2 |
 
 From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, so the kit asks for a pulse that reaches the rail. codrift's definition takes the least width at which the cell still works, and a pulse whose edges meet short of the rail still works, so its values are 3.6 to 11 times smaller there. signoff's arcs check, which compares them only roughly, passed. A hand sweep in tests/pulse_sweep.rs (a deck of its own, widths in 1 ps steps, since 06e7b95 over a window around the searched width) gave 68.0 ps for sg13g2_lgcp_1 CLK high, against the search's 67.2 ps, and 73.0 ps for sg13g2_dlhq_1 GATE high, against 72.7 ps, both at 0.0186 ns.
 
