@@ -16,4 +16,5 @@ pub mod pool;
 pub mod report;
 pub mod results;
 pub mod run;
+pub mod shape;
 pub mod stamp;

@@ -133,7 +133,13 @@ fn real_main() -> Result<()> {
                 grid_from,
                 command_line,
             };
-            codrift::run::run(&options)?;
+            let summary = codrift::run::run(&options)?;
+            if !summary.unlisted.is_empty() {
+                anyhow::bail!(
+                    "arcs left out because a table falls as the load grows, not listed in signoff/pending as arc:CELL/PIN/RELATED/TIMING_TYPE:\n{}",
+                    summary.unlisted.join("\n")
+                );
+            }
         }
         Command::Stamp { run, out, verify } => match (run, out, verify) {
             (Some(run), Some(out), None) => {

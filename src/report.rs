@@ -4,6 +4,7 @@ use crate::liberty::{lookup::lookup, ShippedCell};
 use crate::measure::constraint::RESOLUTION;
 use crate::pool::Tally;
 use crate::results::{arc_id, CellResult, SearchRecord};
+use crate::shape::{Along, Fall};
 use anyhow::Result;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -158,17 +159,22 @@ pub fn side_states(result: &CellResult) -> Vec<SideStates> {
     };
     for arc in &result.arcs {
         let id = arc_id(&result.cell, arc);
-        for (table, pick, state) in [
-            ("cell_rise", (|s: &crate::results::StateDelay| s.cell_rise) as fn(&crate::results::StateDelay) -> Option<f64>, true),
-            ("cell_fall", |s: &crate::results::StateDelay| s.cell_fall, false),
-        ] {
+        type Pick = fn(&crate::results::StateDelay) -> Option<f64>;
+        type Written = fn(&crate::results::DelayRecord) -> Option<String>;
+        let tables: [(&'static str, Pick, Written); 4] = [
+            ("cell_rise", |s| s.cell_rise, |r| r.rise_state.clone()),
+            ("rise_transition", |s| s.rise_transition, |r| r.rise_transition_state.clone()),
+            ("cell_fall", |s| s.cell_fall, |r| r.fall_state.clone()),
+            ("fall_transition", |s| s.fall_transition, |r| r.fall_transition_state.clone()),
+        ];
+        for (table, pick, written) in tables {
             let points: Vec<_> = arc
                 .delays
                 .iter()
                 .filter(|r| !r.by_state.is_empty())
                 .filter_map(|r| {
                     let list: Vec<(String, f64)> = r.by_state.iter().filter_map(|s| pick(s).map(|v| (s.state.clone(), v))).collect();
-                    let written = if state { r.rise_state.clone() } else { r.fall_state.clone() }?;
+                    let written = written(r)?;
                     (!list.is_empty()).then_some(((r.slew, r.load), list, written))
                 })
                 .collect();
@@ -217,7 +223,35 @@ pub fn kit_errors(result: &CellResult, shipped: &ShippedCell) -> Vec<(String, f6
     errors
 }
 
-pub fn write(folder: &Path, options: &About, cells: &[(CellResult, ShippedCell)], tally: &Tally, wall_seconds: f64, leave_out: &[String]) -> Result<()> {
+/// Rows of the falls section: each arc's tables that fall along one axis, with
+/// their step count and largest drop.
+pub fn fall_rows(falls: &[(String, Vec<Fall>)]) -> Vec<(String, String, Along, usize, Fall)> {
+    let mut rows: Vec<(String, String, Along, usize, Fall)> = Vec::new();
+    for (arc, list) in falls {
+        for fall in list {
+            match rows.iter_mut().find(|r| &r.0 == arc && r.1 == fall.table && r.2 == fall.along) {
+                Some(row) => {
+                    row.3 += 1;
+                    if fall.drop > row.4.drop {
+                        row.4 = fall.clone();
+                    }
+                }
+                None => rows.push((arc.clone(), fall.table.clone(), fall.along, 1, fall.clone())),
+            }
+        }
+    }
+    rows
+}
+
+pub fn write(
+    folder: &Path,
+    options: &About,
+    cells: &[(CellResult, ShippedCell)],
+    tally: &Tally,
+    wall_seconds: f64,
+    leave_out: &[String],
+    falls: &[(String, Vec<Fall>)],
+) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# codrift run {}\n", options.name)?;
     writeln!(text, "Command: `{}`\n", options.command_line)?;
@@ -230,7 +264,12 @@ pub fn write(folder: &Path, options: &About, cells: &[(CellResult, ShippedCell)]
     for (result, _) in cells {
         for arc in &result.arcs {
             let id = arc_id(&result.cell, arc);
-            let written = if leave_out.contains(&id) { "left out (signoff/pending)" } else { "yes" };
+            let falls_with_load = falls.iter().any(|(arc, list)| arc == &id && list.iter().any(|f| f.along == Along::Load));
+            let written = match (leave_out.contains(&id), falls_with_load) {
+                (_, true) => "left out (falls as the load grows)",
+                (true, false) => "left out (signoff/pending)",
+                (false, false) => "yes",
+            };
             writeln!(
                 text,
                 "| {id} | {}x{} | {}x{} | {written} |",
@@ -254,6 +293,23 @@ pub fn write(folder: &Path, options: &About, cells: &[(CellResult, ShippedCell)]
         if let (Some(med), Some(worst)) = (median(&mut absolute), worst) {
             writeln!(text, "| {} | {} | {:.1}% | {:+.1}% | {} |", result.cell, errors.len(), 100.0 * med, 100.0 * worst.1, worst.0)?;
         }
+    }
+
+    // tables that fall
+    writeln!(text, "\n## Tables that fall\n")?;
+    writeln!(text, "Delay and slew tables whose printed value falls as the load or the slew grows. An arc whose table falls as the load grows is left out of the written library.\n")?;
+    writeln!(text, "| arc | table | grows | steps that fall | largest drop | at |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    let rows = fall_rows(falls);
+    for (arc, table, along, steps, worst) in &rows {
+        let (grows, other) = match along {
+            Along::Load => ("load", "slew"),
+            Along::Slew => ("slew", "load"),
+        };
+        writeln!(text, "| {arc} | {table} | {grows} | {steps} | {:.3} ps | {} to {} at {other} {} |", worst.drop * 1e3, worst.from, worst.to, worst.at)?;
+    }
+    if rows.is_empty() {
+        writeln!(text, "| none | | | | | |")?;
     }
 
     // side states
@@ -376,8 +432,8 @@ mod tests {
         use crate::results::{ArcResult, DelayRecord, StateDelay};
         let record = |slew: f64, low: f64, high: f64, reversed: bool| {
             let mut by_state = vec![
-                StateDelay { state: "CLK=0".into(), cell_rise: None, cell_fall: Some(high) },
-                StateDelay { state: "CLK=1".into(), cell_rise: None, cell_fall: Some(low) },
+                StateDelay { state: "CLK=0".into(), cell_rise: None, cell_fall: Some(high), rise_transition: None, fall_transition: Some(0.020) },
+                StateDelay { state: "CLK=1".into(), cell_rise: None, cell_fall: Some(low), rise_transition: None, fall_transition: Some(0.024 + slew / 100.0) },
             ];
             if reversed {
                 by_state.reverse();
@@ -388,9 +444,11 @@ mod tests {
                 cell_rise: None,
                 cell_fall: Some(high),
                 rise_transition: None,
-                fall_transition: Some(0.05),
+                fall_transition: Some(0.024 + slew / 100.0),
                 rise_state: None,
                 fall_state: Some("CLK=0".into()),
+                rise_transition_state: None,
+                fall_transition_state: Some("CLK=1".into()),
                 keys: Vec::new(),
                 by_state,
             }
@@ -411,12 +469,33 @@ mod tests {
             };
             let result = CellResult { cell: "sg13g2_dfrbp_2".into(), corner: "mos_tt".into(), temp: 27.0, vdd: 1.2, capacitance: Vec::new(), arcs: vec![arc] };
             let rows = side_states(&result);
-            assert_eq!(rows.len(), 1, "one cell_fall table, and no cell_rise");
+            assert_eq!(rows.len(), 2, "cell_fall and fall_transition, and no rise tables");
             assert_eq!(rows[0].table, "cell_fall");
             assert!((rows[0].spread - 0.03).abs() < 1e-12);
             assert_eq!(rows[0].at, (0.1, 0.01));
             assert_eq!(rows[0].written, vec![("CLK=0".to_string(), 2)]);
+
+            // the slew table names its own state, the faster delay's
+            assert_eq!(rows[1].table, "fall_transition");
+            assert!((rows[1].spread - 0.009).abs() < 1e-12, "{}", rows[1].spread);
+            assert_eq!(rows[1].at, (0.5, 0.01));
+            assert_eq!(rows[1].written, vec![("CLK=1".to_string(), 2)]);
         }
+    }
+
+    #[test]
+    fn fall_rows_count_steps_and_keep_the_largest_in_both_orders() {
+        let fall = |drop: f64, along: Along, at: f64| Fall { table: "rise_transition".into(), along, drop, at, from: 0.174, to: 0.193 };
+        let list = vec![fall(0.0119, Along::Slew, 0.001), fall(0.0035, Along::Slew, 0.0234), fall(0.0004, Along::Load, 0.5)];
+        for order in [list.clone(), list.iter().cloned().rev().collect()] {
+            let rows = fall_rows(&[("sg13g2_dfrbp_2/Q_N/RESET_B/preset".to_string(), order)]);
+            assert_eq!(rows.len(), 2, "one row along each axis");
+            let slew = rows.iter().find(|r| r.2 == Along::Slew).unwrap();
+            assert_eq!((slew.3, slew.4.drop, slew.4.at), (2, 0.0119, 0.001));
+            let load = rows.iter().find(|r| r.2 == Along::Load).unwrap();
+            assert_eq!((load.3, load.4.drop), (1, 0.0004));
+        }
+        assert!(fall_rows(&[]).is_empty());
     }
 
     #[test]

@@ -4,8 +4,8 @@ use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-/// One measured point of a delay arc, with the state that set it. A clear arc
-/// has no rise values and a preset arc no fall values.
+/// One measured point of a delay arc, with the state that set each table. A
+/// clear arc has no rise values and a preset arc no fall values.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct DelayRecord {
     pub slew: f64,
@@ -18,17 +18,23 @@ pub struct DelayRecord {
     pub rise_transition: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub fall_transition: Option<f64>,
+    /// the state that set cell_rise
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub rise_state: Option<String>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise_transition_state: Option<String>,
+    /// the state that set cell_fall
+    #[serde(default, skip_serializing_if = "Option::is_none")]
     pub fall_state: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall_transition_state: Option<String>,
     pub keys: Vec<String>,
     /// every state's delays, where the arc has more than one
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub by_state: Vec<StateDelay>,
 }
 
-/// One side state's delays at one point (ns).
+/// One side state's delays and slews at one point (ns).
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct StateDelay {
     pub state: String,
@@ -36,6 +42,10 @@ pub struct StateDelay {
     pub cell_rise: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub cell_fall: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise_transition: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall_transition: Option<f64>,
 }
 
 impl DelayRecord {

@@ -154,6 +154,30 @@ pub struct Summary {
     pub tally: Tally,
     pub wall_seconds: f64,
     pub folder: PathBuf,
+    /// arcs left out because a table falls as the load grows, and not listed in
+    /// signoff/pending, each with its largest drop
+    pub unlisted: Vec<String>,
+}
+
+/// An arc left out because one of its tables falls as the load grows.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LoadMiss {
+    pub arc: String,
+    pub fall: crate::shape::Fall,
+}
+
+impl LoadMiss {
+    pub fn describe(&self) -> String {
+        format!(
+            "{} {} falls by {:.3} ps from {} to {} pF at {} ns",
+            self.arc,
+            self.fall.table,
+            self.fall.drop * 1e3,
+            self.fall.from,
+            self.fall.to,
+            self.fall.at
+        )
+    }
 }
 
 /// Characterise one cell: capacitances, delays and constraints side by side.
@@ -291,8 +315,22 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         }
     }
 
-    // results and Liberty
-    let leave_out = left_out(&options.project)?;
+    // results and Liberty, without arcs whose tables fall as the load grows
+    let listed = left_out(&options.project)?;
+    let mut leave_out = listed.clone();
+    let mut falls = Vec::new();
+    let mut load_misses = Vec::new();
+    for result in &results {
+        for (arc, list) in crate::shape::cell_falls(result, &header)? {
+            if let Some(worst) = crate::shape::largest_load_fall(&list) {
+                load_misses.push(LoadMiss { arc: arc.clone(), fall: worst.clone() });
+                if !leave_out.contains(&arc) {
+                    leave_out.push(arc.clone());
+                }
+            }
+            falls.push((arc, list));
+        }
+    }
     let mut written = Vec::new();
     let mut libraries = Vec::new();
     for ((cell, kit_cell), result) in cells.iter().zip(&shipped).zip(results) {
@@ -326,13 +364,20 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
         method: &options.method,
         jobs: options.jobs,
     };
-    crate::report::write(&building, &about, &written, &tally, wall_seconds, &leave_out)?;
+    crate::report::write(&building, &about, &written, &tally, wall_seconds, &listed, &falls)?;
 
     // seal the run and move it into place
     manifest.seal(&building)?;
     crate::manifest::move_into_place(&building, &folder)?;
     eprintln!("codrift: run complete in {}", folder.display());
-    Ok(Summary { tally, wall_seconds, folder })
+    let mut unlisted = Vec::new();
+    for miss in &load_misses {
+        eprintln!("codrift: left out {}", miss.describe());
+        if !listed.contains(&miss.arc) {
+            unlisted.push(miss.describe());
+        }
+    }
+    Ok(Summary { tally, wall_seconds, folder, unlisted })
 }
 
 #[cfg(test)]

@@ -379,13 +379,16 @@ fn reset_to_q_is_written_from_the_slower_clock_level() {
     eprintln!("with D=1: CLK low {:.2} ps, CLK high {:.2} ps, {:+.1} percent", low * 1e3, high * 1e3, (high - low) / low * 100.0);
     assert!((low - high).abs() > 0.02 * low.max(high), "the clock levels are not held apart");
 
-    // the slowest state is written and named
+    // the slowest state is written and named, and the largest slew with its own state
     let arc = bench.cell.delays.iter().find(|a| a.pin == "Q" && a.timing_type == "clear").unwrap();
     let list: Vec<_> = states.iter().enumerate().map(|(s, (_, point))| (s, point.clone(), String::new())).collect();
-    let record = delay::slowest(arc, slew, load, &list).unwrap();
+    let record = delay::largest(arc, slew, load, &list).unwrap();
     let slowest = states.iter().map(|(_, p)| p.cell_fall.unwrap()).fold(f64::MIN, f64::max);
+    let widest = states.iter().map(|(_, p)| p.fall_transition.unwrap()).fold(f64::MIN, f64::max);
     eprintln!("written: {:.2} ps from state {:?}", record.cell_fall.unwrap() * 1e3, record.fall_state);
+    eprintln!("written slew: {:.2} ps from state {:?}", record.fall_transition.unwrap() * 1e3, record.fall_transition_state);
     assert_eq!(record.cell_fall, Some(slowest));
+    assert_eq!(record.fall_transition, Some(widest));
     assert_eq!(record.cell_rise, None);
     assert!(record.fall_state.as_deref().unwrap().starts_with("CLK=0"), "design review R4 has CLK low as the slower level");
 }

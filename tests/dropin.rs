@@ -78,6 +78,8 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
                     fall_transition: Some(0.02 + 0.08 * slew + 4.0 * load),
                     rise_state: Some("made up".into()),
                     fall_state: Some("made up".into()),
+                    rise_transition_state: None,
+                    fall_transition_state: None,
                     keys: Vec::new(),
                     by_state: Vec::new(),
                 });

@@ -229,6 +229,8 @@ mod tests {
                     fall_transition: Some(delay * 0.4),
                     rise_state: Some("made up".into()),
                     fall_state: Some("made up".into()),
+                    rise_transition_state: None,
+                    fall_transition_state: None,
                     keys: Vec::new(),
                     by_state: Vec::new(),
                 });

@@ -164,41 +164,61 @@ pub fn point_at(vdd: f64, edges: &[&str], figures: &BTreeMap<String, f64>) -> Re
     Ok(found)
 }
 
-/// The slowest state sets each edge's delay, and its slew goes with it. Every
-/// state must have measured each edge the arc writes.
-pub fn slowest(arc: &DelayArc, slew: f64, load: f64, list: &[(usize, DelayPoint, String)]) -> Result<DelayRecord> {
+/// Each table takes its largest value over the states, table by table, so a
+/// delay and its slew may come from two states. Every state must have measured
+/// each edge the arc writes.
+pub fn largest(arc: &DelayArc, slew: f64, load: f64, list: &[(usize, DelayPoint, String)]) -> Result<DelayRecord> {
     if list.is_empty() {
         bail!("no state measured");
     }
+
+    // every state once
+    let mut seen: Vec<usize> = list.iter().map(|entry| entry.0).collect();
+    seen.sort_unstable();
+    if seen != (0..arc.states.len()).collect::<Vec<_>>() {
+        let named: Vec<&str> = arc.states.iter().enumerate().filter(|(s, _)| !seen.contains(s)).map(|(_, state)| state.name.as_str()).collect();
+        bail!("states measured {seen:?} are not each of the arc's {} states once (missing: {})", arc.states.len(), named.join(", "));
+    }
     let edges = crate::cell::output_edges(&arc.timing_type);
-    let pick = |delay: fn(&DelayPoint) -> Option<f64>, edge: &str| -> Result<Option<&(usize, DelayPoint, String)>> {
+    let pick = |value: fn(&DelayPoint) -> Option<f64>, edge: &str, table: &str| -> Result<Option<(f64, String)>> {
         if !edges.contains(&edge) {
             return Ok(None);
         }
-        let mut best: Option<(&(usize, DelayPoint, String), f64)> = None;
+        let mut best: Option<(f64, usize)> = None;
         for entry in list {
-            let value = delay(&entry.1).ok_or_else(|| anyhow!("state `{}` has no {edge} delay", arc.states[entry.0].name))?;
-            if best.is_none_or(|(_, b)| value > b) {
-                best = Some((entry, value));
+            let state = arc.states.get(entry.0).ok_or_else(|| anyhow!("state {} is not one of the arc's", entry.0))?;
+            let found = value(&entry.1).ok_or_else(|| anyhow!("state `{}` has no {table}", state.name))?;
+            if best.is_none_or(|(b, _)| found > b) {
+                best = Some((found, entry.0));
             }
         }
-        Ok(best.map(|(entry, _)| entry))
+        Ok(best.map(|(found, s)| (found, arc.states[s].name.clone())))
     };
-    let rise = pick(|p| p.cell_rise, "rise")?;
-    let fall = pick(|p| p.cell_fall, "fall")?;
+    let cell_rise = pick(|p| p.cell_rise, "rise", "cell_rise")?;
+    let rise_transition = pick(|p| p.rise_transition, "rise", "rise_transition")?;
+    let cell_fall = pick(|p| p.cell_fall, "fall", "cell_fall")?;
+    let fall_transition = pick(|p| p.fall_transition, "fall", "fall_transition")?;
     Ok(DelayRecord {
         slew,
         load,
-        cell_rise: rise.and_then(|r| r.1.cell_rise),
-        rise_transition: rise.and_then(|r| r.1.rise_transition),
-        cell_fall: fall.and_then(|f| f.1.cell_fall),
-        fall_transition: fall.and_then(|f| f.1.fall_transition),
-        rise_state: rise.map(|r| arc.states[r.0].name.clone()),
-        fall_state: fall.map(|f| arc.states[f.0].name.clone()),
+        cell_rise: cell_rise.as_ref().map(|(v, _)| *v),
+        rise_transition: rise_transition.as_ref().map(|(v, _)| *v),
+        cell_fall: cell_fall.as_ref().map(|(v, _)| *v),
+        fall_transition: fall_transition.as_ref().map(|(v, _)| *v),
+        rise_state: cell_rise.map(|(_, s)| s),
+        rise_transition_state: rise_transition.map(|(_, s)| s),
+        fall_state: cell_fall.map(|(_, s)| s),
+        fall_transition_state: fall_transition.map(|(_, s)| s),
         keys: list.iter().map(|(_, _, k)| k.clone()).collect(),
         by_state: if list.len() > 1 {
             list.iter()
-                .map(|(s, point, _)| crate::results::StateDelay { state: arc.states[*s].name.clone(), cell_rise: point.cell_rise, cell_fall: point.cell_fall })
+                .map(|(s, point, _)| crate::results::StateDelay {
+                    state: arc.states[*s].name.clone(),
+                    cell_rise: point.cell_rise,
+                    cell_fall: point.cell_fall,
+                    rise_transition: point.rise_transition,
+                    fall_transition: point.fall_transition,
+                })
                 .collect()
         } else {
             Vec::new()
@@ -251,7 +271,7 @@ impl<'a> Tables<'a> {
         for (a, arc) in cell.delays.iter().enumerate() {
             for (slew, load) in &points[a] {
                 let list = by_point.get(&(a, key(*slew, *load))).ok_or_else(|| anyhow!("{}: no states at ({slew}, {load})", cell.cell))?;
-                let record = slowest(arc, *slew, *load, list)?;
+                let record = largest(arc, *slew, *load, list)?;
                 self.values[a].insert(key(*slew, *load), record.tables().into_iter().map(|(_, value)| value).collect());
                 self.records[a].insert(key(*slew, *load), record);
             }
@@ -301,41 +321,70 @@ pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>) -> R
 mod tests {
     use super::*;
 
-    #[test]
-    fn slowest_state_sets_each_edge_in_both_orders() {
-        let arc: DelayArc = toml::from_str(
-            "pin = \"Q\"\nrelated_pin = \"RESET_B\"\ntiming_type = \"clear\"\ntiming_sense = \"positive_unate\"\n[[state]]\nname = \"CLK=0\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"CLK=1\"\ninit = \"CLK=1\"\nevents = []\n",
-        )
-        .unwrap();
-        let fall_only = |fall: f64| DelayPoint { cell_rise: None, cell_fall: Some(fall), rise_transition: None, fall_transition: Some(fall / 2.0) };
-        let list = vec![(0, fall_only(0.3544), "a".to_string()), (1, fall_only(0.3258), "b".to_string())];
-        let record = slowest(&arc, 0.0966, 0.0234, &list).unwrap();
-        assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.3544), Some("CLK=0")));
-        assert_eq!(record.fall_transition, Some(0.3544 / 2.0));
-        assert_eq!((record.cell_rise, record.rise_state.as_deref()), (None, None));
-        let reversed: Vec<_> = list.iter().cloned().rev().collect();
-        let record = slowest(&arc, 0.0966, 0.0234, &reversed).unwrap();
-        assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.3544), Some("CLK=0")));
-        assert!(slowest(&arc, 0.0966, 0.0234, &[]).is_err());
-
-        // a state that lost the edge the arc writes
-        let mut broken = list.clone();
-        broken[1].1.cell_fall = None;
-        assert!(slowest(&arc, 0.0966, 0.0234, &broken).is_err());
+    fn two_states(timing_type: &str, names: [&str; 2]) -> DelayArc {
+        toml::from_str(&format!(
+            "pin = \"Q\"\nrelated_pin = \"RESET_B\"\ntiming_type = \"{timing_type}\"\ntiming_sense = \"positive_unate\"\n[[state]]\nname = \"{}\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"{}\"\ninit = \"CLK=1\"\nevents = []\n",
+            names[0], names[1]
+        ))
+        .unwrap()
     }
 
     #[test]
-    fn slowest_of_two_sided_arcs_picks_each_edge_in_both_orders() {
-        let arc: DelayArc = toml::from_str(
-            "pin = \"Q\"\nrelated_pin = \"CLK\"\ntiming_type = \"rising_edge\"\ntiming_sense = \"non_unate\"\n[[state]]\nname = \"one\"\ninit = \"CLK=0\"\nevents = []\n[[state]]\nname = \"two\"\ninit = \"CLK=0\"\nevents = []\n",
-        )
-        .unwrap();
-        let at = |rise: f64, fall: f64| DelayPoint { cell_rise: Some(rise), cell_fall: Some(fall), rise_transition: Some(rise / 2.0), fall_transition: Some(fall / 2.0) };
-        let list = vec![(0, at(0.30, 0.20), "a".to_string()), (1, at(0.29, 0.25), "b".to_string())];
+    fn each_table_takes_its_largest_state_in_both_orders() {
+        // the slower delay has the faster slew, as at a crossing of dfrbp_2's preset states
+        let arc = two_states("clear", ["CLK=0", "CLK=1"]);
+        let fall = |delay: f64, slew: f64| DelayPoint { cell_rise: None, cell_fall: Some(delay), rise_transition: None, fall_transition: Some(slew) };
+        let list = vec![(0, fall(0.3544, 0.0168), "a".to_string()), (1, fall(0.3258, 0.0202), "b".to_string())];
+        for order in [list.clone(), list.iter().cloned().rev().collect()] {
+            let record = largest(&arc, 0.0966, 0.001, &order).unwrap();
+            assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.3544), Some("CLK=0")));
+            assert_eq!((record.fall_transition, record.fall_transition_state.as_deref()), (Some(0.0202), Some("CLK=1")));
+            assert_eq!((record.cell_rise, record.rise_state.as_deref(), record.rise_transition), (None, None, None));
+            assert_eq!(record.by_state.len(), 2);
+        }
+        assert!(largest(&arc, 0.0966, 0.001, &[]).is_err());
+    }
+
+    #[test]
+    fn two_sided_arcs_take_each_table_in_both_orders() {
+        let arc = two_states("rising_edge", ["one", "two"]);
+        let at = |rise: f64, rise_slew: f64, fall: f64, fall_slew: f64| DelayPoint {
+            cell_rise: Some(rise),
+            cell_fall: Some(fall),
+            rise_transition: Some(rise_slew),
+            fall_transition: Some(fall_slew),
+        };
+        let list = vec![(0, at(0.30, 0.040, 0.20, 0.031), "a".to_string()), (1, at(0.29, 0.041, 0.25, 0.030), "b".to_string())];
         for order in [list.clone(), list.into_iter().rev().collect()] {
-            let record = slowest(&arc, 0.1, 0.01, &order).unwrap();
+            let record = largest(&arc, 0.1, 0.01, &order).unwrap();
             assert_eq!((record.cell_rise, record.rise_state.as_deref()), (Some(0.30), Some("one")));
+            assert_eq!((record.rise_transition, record.rise_transition_state.as_deref()), (Some(0.041), Some("two")));
             assert_eq!((record.cell_fall, record.fall_state.as_deref()), (Some(0.25), Some("two")));
+            assert_eq!((record.fall_transition, record.fall_transition_state.as_deref()), (Some(0.031), Some("one")));
+        }
+    }
+
+    #[test]
+    fn a_missing_state_or_edge_fails() {
+        let arc = two_states("clear", ["CLK=0", "CLK=1"]);
+        let fall = |delay: f64, slew: f64| DelayPoint { cell_rise: None, cell_fall: Some(delay), rise_transition: None, fall_transition: Some(slew) };
+        let list = vec![(0, fall(0.3544, 0.0168), "a".to_string()), (1, fall(0.3258, 0.0202), "b".to_string())];
+
+        // one state not measured, or measured twice
+        let error = largest(&arc, 0.0966, 0.001, &list[..1]).unwrap_err();
+        assert!(error.to_string().contains("missing: CLK=1"), "{error}");
+        assert!(largest(&arc, 0.0966, 0.001, &[list[0].clone(), list[0].clone()]).is_err());
+
+        // a state that lost the delay or the slew of the edge the arc writes
+        for lose in [0, 1] {
+            let mut broken = list.clone();
+            if lose == 0 {
+                broken[1].1.cell_fall = None;
+            } else {
+                broken[1].1.fall_transition = None;
+            }
+            let error = largest(&arc, 0.0966, 0.001, &broken).unwrap_err();
+            assert!(error.to_string().contains("state `CLK=1` has no"), "{error}");
         }
     }
 

@@ -79,7 +79,8 @@ A cell without a description in cells/ is refused with its name, and so are an u
 |---|---|
 | input edge | a straight ramp whose 20 to 80 percent time is the index slew, so the full swing takes slew / 0.6 |
 | delay, slew | 50 percent input to 50 percent output, and 20 to 80 percent output, with thresholds read from the kit's header |
-| side states | every legal state of an arc is simulated, and the slowest is written and recorded in results/CELL.json |
+| side states | every legal state of an arc without a when is simulated, and each table (cell_rise, rise_transition, cell_fall, fall_transition) takes the largest value over the states, table by table, so a slew may come from another state than its delay. results/CELL.json names the state that set each point of each table |
+| falling tables | a written delay or slew table whose printed value falls as the load grows is a miss: `codrift run` leaves the arc out of the written library, names it with its largest drop in report.md, and fails unless signoff/pending lists it as `arc:CELL/PIN/RELATED/TIMING_TYPE`. Falls as the slew grows are counted in report.md |
 | setup | least data-to-clock separation at which the output reaches its new value no later than 1.1 times the reference delay, and keeps it |
 | hold | least clock-to-data separation at which the stored value is kept: the output never moves more than 10 percent of the supply toward the wrong value, or, where the old value makes the output switch (a clock gate's pulse), it switches no later than 1.1 times the reference delay. A flip-flop's hold is measured with Q before the edge at either level, steady where Q already holds the captured value and switching where it holds the other, and the larger is written |
 | recovery | least separation of the asynchronous pin's release before the clock edge at which the clock edge still captures D: the output reaches the captured value no later than 1.1 times the reference delay and keeps it (a transition check). Only the release edge is constrained, so the table is a single rise_constraint |
@@ -87,7 +88,7 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | non_seq_setup | least separation of SET_B's release before RESET_B's release, both starting low (Q high), at which Q still falls to the cleared level no later than 1.1 times the reference delay and stays there. The reference delay is Q's fall after SET_B's release with RESET_B held low. The table is a single rise_constraint |
 | non_seq_hold | least separation of SET_B's release after RESET_B's release, both starting low, at which Q stays set: it never moves more than 10 percent of the supply toward ground (a steady check). The table is a single rise_constraint |
 | select pin | a pin that chooses between two data inputs (SCE). Each of its edges is searched twice, storing 1 and storing 0, and the larger value is written. results/CELL.json names the state that set each point |
-| clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written from the slowest |
+| clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written table by table from the largest |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
 | prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
