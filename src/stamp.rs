@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// The codrift source of measurement and writing. A folder stands for its .rs files.
-pub const SOURCE: [&str; 10] = [
+pub const SOURCE: [&str; 11] = [
     "src/cell.rs",
     "src/deck.rs",
     "src/grid.rs",
@@ -16,6 +16,7 @@ pub const SOURCE: [&str; 10] = [
     "src/ngspice.rs",
     "src/results.rs",
     "src/run.rs",
+    "src/shape.rs",
     "src/measure",
     "src/liberty",
     "Cargo.lock",

@@ -111,6 +111,8 @@ Each pulse is judged on one output, which is watched until 1 ns after the pulse'
 | sg13g2_sdfbbp_1 CLK high and low | as sg13g2_dfrbp_2, with the new level on D (SCE low) and on SCD (SCE high) | as sg13g2_dfrbp_2 |
 | sg13g2_sdfbbp_1 RESET_B low and SET_B low, a stored 1 or 0, CLK low or high | fall_constraint | Q comes within 10 percent of the forced level and stays there |
 
+The kit's pulse widths from a 0.516 ns slew up are about 1.65 times the slew, a pulse that reaches the rail. codrift writes the least width at which the cell still works, 3.6 to 11 times smaller there (doc/results.md, Pulse widths). A floor at 90 percent of the swing was considered and rejected: signoff's arcs check requires the cell to be disturbed 30 percent short of the written width, which such a floor, like the kit's own values, fails.
+
 A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps. A cell that still works at width zero is searched below it, down to a pulse that peaks at 5 percent of the swing, and the output is watched from the start of the pulse's first edge. The value is written on the kit's constrained_pin_transition grid without refinement, under the kit's one-axis template mpw_CONSTRAINT_4x4, with related_pin the pin itself. It takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
 
 The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
