@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
+Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. A third round read the written samples table by table and the plan's side-state rule, pulse-width definition, Monte Carlo and clock chain (D rows). The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,8 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - A flip-flop's hold is also searched with Q at the other level, where the output must switch no later than 1.1 times the reference delay and keep the value, and the larger of the two is written. Each constraint edge may carry a name, so that results tell the two apart.
      - run release8 (signoff arcs 144 of 144, and the side-state table of doc/results.md, Release job); ``descriptions::edges_of_one_sense_need_labels_apart`` (two edges of one sense with the same label are refused)
+   * - D4
+     - A rule that a pulse must reach 90 percent of the swing would write 0.688, 1.684 and 3.343 ns at slews of 0.516, 1.263 and 2.507 ns, where the cell still works far below them. signoff's arcs check requires the cell to be disturbed 30 percent short of the written width, which such a floor cannot meet, and the kit's own full-ramp values fail it too.
+     - medium
+     - Considered and rejected: no floor. The pulse width stays the least width at which the cell works, as signoff's check defines it, and the difference from the kit's full-ramp values is written in the README (Measurement) and in doc/results.md (Pulse widths).
+     - the existing pulse-width checks: ``codrift check`` at every written pulse-width point, signoff's arcs items, and tests/pulse_sweep.rs
