@@ -97,6 +97,11 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - A flip-flop's hold is also searched with Q at the other level, where the output must switch no later than 1.1 times the reference delay and keep the value, and the larger of the two is written. Each constraint edge may carry a name, so that results tell the two apart.
      - run release8 (signoff arcs 144 of 144, and the side-state table of doc/results.md, Release job); ``descriptions::edges_of_one_sense_need_labels_apart`` (two edges of one sense with the same label are refused)
+   * - D2
+     - sg13g2_dfrbp_2 RESET_B to Q_N preset rise_transition at 1 fF was 35.5 ps up to a RESET_B slew of 0.174 ns and 23.6 ps from 0.193 ns, because each point took the slew of the state with the slowest delay. Where two states' delays crossed, the slew table stepped (16.7 ps at most) and refinement spent points on the step (13x12 against the kit's 7x7).
+     - high
+     - Each delay and slew table of an arc without a when is the largest value over the legal states, table by table, and results/CELL.json names the state of each point of each table. Both signoff configurations declare the rule with ``differs = {side_states = ...}``. A written table that falls as the load grows leaves its arc out of the library, named on signoff/pending with its largest drop.
+     - ``delay::tests::each_table_takes_its_largest_state_in_both_orders``, ``delay::tests::a_missing_state_or_edge_fails``, ``shape::tests::the_smallest_printed_fall_along_the_load_fails``, ``shape::tests::a_level_step_passes``; run release10 (the preset table 7x10 with no step above 0.12 ps, signoff arcs 212 of 212, doc/results.md, Side states table by table)
    * - D4
      - A rule that a pulse must reach 90 percent of the swing would write 0.688, 1.684 and 3.343 ns at slews of 0.516, 1.263 and 2.507 ns, where the cell still works far below them. signoff's arcs check requires the cell to be disturbed 30 percent short of the written width, which such a floor cannot meet, and the kit's own full-ramp values fail it too.
      - medium

@@ -65,7 +65,20 @@ A run writes into runs/NAME.incomplete and moves the folder to runs/NAME only wh
 
 `codrift check` refuses a run folder whose manifest.json is missing, does not mark the run complete, or does not match the files, so tables are never checked under settings they were not made with.
 
-The main job (sg13g2_lgcp_1 and sg13g2_dlhq_1) took 1 h 57 min on two cores from an empty cache, 2400 decks (doc/results.md, Main job on two cores). From a full cache it takes seconds. While it runs, one progress line shows the decks simulated, the decks known so far, the elapsed time and an estimate for the known decks at the pace so far, and each stage prints a line above it. Refinement adds decks as it goes, so the estimate grows with it.
+The main job's six cells took 19297 decks and 133801 s of summed ngspice time in run release10 (doc/results.md, Release job), as recorded when they were simulated, most of them by release9 on 8 workers at once. That is about 18.6 hours on two cores, 73 percent of it for sg13g2_sdfbbp_1, before `codrift check`:
+
+| cell | decks | ngspice time |
+|---|---|---|
+| sg13g2_lgcp_1 | 1094 | 4399 s |
+| sg13g2_slgcp_1 | 1968 | 6971 s |
+| sg13g2_dlhq_1 | 1326 | 3519 s |
+| sg13g2_dllrq_1 | 2224 | 5315 s |
+| sg13g2_sdfbbp_1 | 9673 | 98221 s |
+| sg13g2_dfrbp_2 | 3012 | 15377 s |
+
+A rerun from a full cache simulates nothing: release10 read 19459 decks in 2.7 s. To compare a changed netlist or deck with an earlier result, pass `--grid-from doc/samples` (or an earlier run folder). The run then takes the written grids as they are, skips refinement, and starts every constraint search from the earlier value. For sg13g2_dlhq_1 from an empty cache on three workers, that took 857 decks and 634 s where the ordinary run took 1326 decks and 1096 s, with the same grids, the same delays and constraints within 0.23 ps (runs cmpfresh and cmpgrid, doc/results.md, Release job).
+
+During a run, one progress line shows the decks simulated, the decks known so far, the elapsed time and an estimate for the known decks at the pace so far, and each stage prints a line above it. Refinement adds decks as it goes, so the estimate grows with it.
 
 The cache lives in build/cache, or in the folder that `CODRIFT_CACHE` names. Each entry carries the SHA-256 of its own content, which is checked on every read. An entry that cannot be read or fails its digest is reported, moved to the cache's garbled folder and simulated again. Several runs may share one cache. A process takes a lock on a deck's key before it simulates the deck (the lock holds its pid and start time, so a lock left by a process that ended, even one whose pid was reused, is taken over), and another process that needs the same deck waits and then reads the result, so each deck is simulated once. Entries are written under a name of the writer's own and renamed into place, so a reader never sees half an entry.
 

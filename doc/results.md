@@ -35,6 +35,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | run non-seq | 9e64024 | `cargo test --release --test async_decks -- non_seq`, 2 ngspice processes a test, beside release9 | none, the tests simulate directly |
 | release9 | a758161 | `bash release/run` over all seven described cells in a clone of its own, 8 workers; its check, mapping, drop-in, signoff and stamp steps ran again by hand after the session that started them ended, on cores 2 to 7 beside scan CI and a release run of the next change, which shared its cache | one holding only CI's decks of sg13g2_lgcp_1 and sg13g2_buf_2, through CODRIFT_CACHE |
 | scan CI | 7413e15, which adds the non_seq_setup hand sweep to a758161 | as ci2, but cores 2 to 7 ran release9's check beside it | empty |
+| release10 | the source of 3057f74 (the table-by-table rule), in a clone at c3833f8 | `bash release/run` pinned to cores 2 to 7 (6 workers) beside release9's check, which shared its cache; signoff ran again after the row of sg13g2_sdfbbp_1 left signoff/pending | release9's, through CODRIFT_CACHE |
+| cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
 | values2 | the commit that widens the sweep window to the hand value's bound | `cargo test --release --locked --test async_decks -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
@@ -358,6 +360,77 @@ From runs/release/report.md (release9), the largest spread between the states of
 | sg13g2_sdfbbp_1 SCE hold_rising | fall_constraint | 4 | 181.24 ps at 0.0808 ns, 2.5074 ns | D=0 SCD=1 with Q=0 before at 132 points, D=1 SCD=0 with Q=1 before at 37 |
 
 A point is the input slew and the load for a delay, and the constrained pin's slew and the clock's slew for a constraint. The states of the SCE tables differ by up to 296 ps, so the design review's R4 holds across the whole table and not only at the one point below (Scan flop at one point).
+
+### Side states table by table
+
+Run release10 is the release job with each delay and slew table taken table by table over the side states (design review D2). It took every characterisation deck from release9's cache; the tables that used to step needed fewer midpoints, so it has 987 decks fewer.
+
+| figure | target | release10 |
+|---|---|---|
+| signoff verdict (signoff/codrift-release.toml) | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF PASS: lock, liberty (25 of 25), reference, logic (9 of 9) and arcs (212 of 212) pass |
+| constraint points within 2 ps of direct runs | every written point | 6112 of 6112 |
+| pulse-width points within 2 ps of direct runs | every written point | 56 of 56 |
+| one-third points within 5 percent or 2 ps | every point | 885 of 885, worst -1.95 ps against 2.74 ps, as in release9 |
+| Yosys mapping and the drop-in check | pass | pass, 23 of 23 timing checks |
+| tables that fall as the load grows | none | none |
+| decks | recorded | 19459 characterisation decks, all from the cache, and 10057 check decks |
+
+Grids of the tables that changed, against the kit's 7x7, and the decks of their cells:
+
+| arc | release9 | release10 | cell's decks, release9 and release10 |
+|---|---|---|---|
+| sg13g2_dfrbp_2 RESET_B to Q clear | 10x7 | 7x7 | 3524, 3012 |
+| sg13g2_dfrbp_2 RESET_B to Q_N preset | 13x12 | 7x10 | |
+| sg13g2_dllrq_1 RESET_B to Q clear | 10x10 | 7x9 | 2335, 2224 |
+| sg13g2_sdfbbp_1 SET_B to Q preset | 10x10 | 7x9 | 10037, 9673 |
+| sg13g2_sdfbbp_1 SET_B to Q_N clear | 9x13 | 7x10 | |
+
+The other arcs kept their grids, and the constraint tables their values. At 1 fF, sg13g2_dfrbp_2 RESET_B to Q_N preset rise_transition read 35.49 ps up to a RESET_B slew of 0.174 ns and 23.57 ps from 0.193 ns in release9; in release10 it reads 35.49, 35.52 and 35.68 ps at 0.174, 0.329 and 0.641 ns. RESET_B to Q clear fall_transition fell from 20.24 to 16.84 ps between 0.329 and 0.368 ns; it now reads 20.25 and 20.28 ps at 0.329 and 0.641 ns.
+
+Tables that fall along one axis, from examples/falls.rs on the written samples (before: the samples of a758161 and release9's sg13g2_sdfbbp_1; after: release10's):
+
+| table | falls with slew, before | falls with slew, after |
+|---|---|---|
+| sg13g2_dfrbp_2 RESET_B to Q_N preset rise_transition | 40 steps, largest 16.688 ps | 17 steps, largest 0.115 ps |
+| sg13g2_dfrbp_2 RESET_B to Q clear fall_transition | 30 steps, largest 3.393 ps | 14 steps, largest 0.028 ps |
+| sg13g2_sdfbbp_1 SET_B to Q_N clear fall_transition | 19 steps, largest 0.201 ps | 11 steps, largest 0.153 ps |
+| every other delay and slew table | at most 0.251 ps | at most 0.251 ps (sg13g2_dfrbp_2 CLK to Q_N rise_transition) |
+
+No table falls as the load grows, before or after, so `codrift run` left no arc out. The falls that remain along the slew are below 0.26 ps.
+
+Kit errors that moved (runs/release/report.md): sg13g2_sdfbbp_1's worst went from -23.4 percent (SET_B to Q preset rise_transition, the slew of the state with the slowest delay) to -10.7 percent (SET_B to Q_N clear fall_transition), and sg13g2_dllrq_1's from -13.4 to -12.9 percent. Every median stayed as in release9.
+
+signoff's arcs items on the preset and clear arcs of sg13g2_dfrbp_2, with the table-by-table rule declared (`differs = {side_states = ...}`), all pass:
+
+| item | point | table | ngspice over the states |
+|---|---|---|---|
+| RESET_B to Q_N rise delay | 18.6 ps, 46.8 fF | 308.7 ps | 282.3 to 309.7 ps |
+| RESET_B to Q_N rise slew | 18.6 ps, 46.8 fF | 127.1 ps | 111.6 to 127.3 ps |
+| RESET_B to Q_N rise delay, between points | 251.7 ps, 103.8 fF | 477.7 ps | 462.3 to 480.1 ps |
+| RESET_B to Q_N rise slew, between points | 251.7 ps, 103.8 fF | 232.1 ps | 220.8 to 231.3 ps |
+| RESET_B to Q fall delay | 96.6 ps, 78 fF | 415.3 ps | 376.0 to 416.6 ps |
+| RESET_B to Q fall slew | 96.6 ps, 78 fF | 126.4 ps | 126.0 to 126.8 ps |
+| RESET_B to Q fall delay, between points | 57.6 ps, 103.8 fF | 427.2 ps | 387.4 to 428.5 ps |
+| RESET_B to Q fall slew, between points | 57.6 ps, 103.8 fF | 164.3 ps | 164.2 to 164.7 ps |
+
+With the rule declared, signoff accepts a table within its bound of any one state (signoff help models), so it no longer holds a delay to the slowest state; the tests of `delay::largest` and the side-state table of the report stand for that. Every written value above lies within 2.4 ps of the top of the states' range, as the rule asks. In release9 signoff had also passed these arcs, with items on the step itself: at 193.4 ps and 1 fF the table gave 23.57 ps where the states ranged from 23.56 to 35.54 ps, so the old table took the smallest slew there and signoff's default, the slew of the slowest delay's run, agreed with it.
+
+### A comparison run on earlier grids
+
+Runs cmpfresh and cmpgrid characterised sg13g2_dlhq_1 from empty caches side by side, on three cores each:
+
+| figure | cmpfresh (kit grids, refined) | cmpgrid (`--grid-from doc/samples`) |
+|---|---|---|
+| decks | 1326 | 857 |
+| wall time on 3 workers | 1095.8 s | 634.4 s |
+| summed ngspice time | 3254.7 s | 1888.8 s |
+| probes per constraint search | mean 8.4, max 23 | mean 7.7, max 18 |
+| written grids | the samples' | the samples' |
+| largest difference between the two libraries | | delays and slews none, constraints 0.23 ps |
+
+The run on earlier grids saves the 469 decks that the ordinary run spends on refinement, and about one probe a search, and takes 58 percent of the ordinary run's ngspice time.
+
+Memory during release9's characterisation, sampled every 5 s: codrift peaked at 158920 kB resident and one ngspice process at 37772 kB, so 8 workers need well under 1 GB.
 
 The release job (release1) covers the cells that have a description, which are still only sg13g2_lgcp_1 and sg13g2_dlhq_1. Every deck came from ci1's cache, so it took 12 s.
 
