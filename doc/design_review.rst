@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. A third round read the written samples table by table and the plan's side-state rule, pulse-width definition, Monte Carlo and clock chain (D rows). The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
+Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. A third round read the written samples table by table and the plan's side-state rule, pulse-width definition, Monte Carlo and clock chain (D rows). Cases found while building a part have B rows. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -97,13 +97,33 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - A flip-flop's hold is also searched with Q at the other level, where the output must switch no later than 1.1 times the reference delay and keep the value, and the larger of the two is written. Each constraint edge may carry a name, so that results tell the two apart.
      - run release8 (signoff arcs 144 of 144, and the side-state table of doc/results.md, Release job); ``descriptions::edges_of_one_sense_need_labels_apart`` (two edges of one sense with the same label are refused)
+   * - D1
+     - CI was to run ``codrift mc --samples 20`` on the fresh sample: an sg13g2_lgcp_1 sample holds about 50 transients, so 20 samples cost 5 to 10 minutes on two cores in a budget with a minute to spare.
+     - medium
+     - CI runs 8 samples of sg13g2_lgcp_1 and sg13g2_buf_2 on seed 11, with the nominal figures from the characterisation's cache, and the step's time is measured on two cores. The 100- and 200-sample runs belong to the release job.
+     - .ci/run's monte-carlo step; doc/results.md, Monte Carlo
    * - D2
      - sg13g2_dfrbp_2 RESET_B to Q_N preset rise_transition at 1 fF was 35.5 ps up to a RESET_B slew of 0.174 ns and 23.6 ps from 0.193 ns, because each point took the slew of the state with the slowest delay. Where two states' delays crossed, the slew table stepped (16.7 ps at most) and refinement spent points on the step (13x12 against the kit's 7x7).
      - high
      - Each delay and slew table of an arc without a when is the largest value over the legal states, table by table, and results/CELL.json names the state of each point of each table. Both signoff configurations declare the rule with ``differs = {side_states = ...}``. A written table that falls as the load grows leaves its arc out of the library, named on signoff/pending with its largest drop.
      - ``delay::tests::each_table_takes_its_largest_state_in_both_orders``, ``delay::tests::a_missing_state_or_edge_fails``, ``shape::tests::the_smallest_printed_fall_along_the_load_fails``, ``shape::tests::a_level_step_passes``; run release10 (the preset table 7x10 with no step above 0.12 ps, signoff arcs 212 of 212, doc/results.md, Side states table by table)
+   * - D3
+     - On one arc the worst cell_rise and the worst rise_transition come from different states, so sampling one state would put one figure's mean near the other state's value, 12 ps from its nominal value, against a mean check of about 1 ps.
+     - high
+     - Each figure is sampled in the state that is worst for that table nominally, and the sample deck holds a section for each state that some table needs. mc.md names the state of every figure.
+     - ``mc::plan`` (one section for each state a table names); run mcall2, where sg13g2_sdfbbp_1 SET_B to Q_N clear took cell_fall from ``CLK=1 D=1`` and fall_transition from ``CLK=0 D=0`` (doc/results.md, Monte Carlo)
    * - D4
      - A rule that a pulse must reach 90 percent of the swing would write 0.688, 1.684 and 3.343 ns at slews of 0.516, 1.263 and 2.507 ns, where the cell still works far below them. signoff's arcs check requires the cell to be disturbed 30 percent short of the written width, which such a floor cannot meet, and the kit's own full-ramp values fail it too.
      - medium
      - Considered and rejected: no floor. The pulse width stays the least width at which the cell works, as signoff's check defines it, and the difference from the kit's full-ramp values is written in the README (Measurement) and in doc/results.md (Pulse widths).
      - the existing pulse-width checks: ``codrift check`` at every written pulse-width point, signoff's arcs items, and tests/pulse_sweep.rs
+   * - D5
+     - All figures of one sample come from one deck, so one search without a root in one sg13g2_sdfbbp_1 sample would take every other figure of that sample with it.
+     - high
+     - The sample deck prints a ``section = K`` line before each figure's section, and codrift reads each section's figures apart. An error line inside a section fails that section's figures only, with the sample and seed in the message.
+     - ``mc_decks::a_search_forced_past_its_window_fails_its_own_figure_only``, ``ngspice::tests::an_error_inside_a_section_fails_that_section_only``, ``mc::tests::a_failed_figure_has_no_sigma_and_keeps_its_seed``
+   * - B1
+     - Found while building ``codrift mc``: a second copy of the cell placed before the measured one in the same netlist changed the measured copy's delay from 81.56 ps to 80.17 ps at the same seed, because the mismatch draws follow the order of the instances. Changing the sources, or loading the same circuit again in one ngspice process, left it at 81.56 ps.
+     - medium
+     - Each section of a sample deck is a circuit of its own with one copy of the cell, loaded with ``source`` and the sample's seed, in place of one netlist with every stimulus that ``alterparam`` would switch.
+     - ``mc_decks::a_sample_delay_matches_a_plain_deck_of_its_seed`` (168.7720 ps in both), ``mc_decks::two_seeds_give_two_samples_and_one_arc_twice_is_equal``

@@ -10,6 +10,7 @@ pub mod interrupt;
 pub mod kit;
 pub mod liberty;
 pub mod manifest;
+pub mod mc;
 pub mod measure;
 pub mod ngspice;
 pub mod pool;

@@ -70,6 +70,42 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Monte Carlo sigma of every arc from the kit's mismatch sections
+    Mc {
+        /// comma-separated cell names
+        #[arg(value_delimiter = ',', required = true)]
+        cells: Vec<String>,
+        /// samples of each cell, at least 2
+        #[arg(long, default_value_t = 100)]
+        samples: usize,
+        /// base seed: sample i takes seed SEED × 100000 + i
+        #[arg(long, default_value_t = 11)]
+        seed: u64,
+        #[arg(long, default_value = "mos_tt")]
+        corner: String,
+        #[arg(long, default_value_t = 27.0)]
+        temp: f64,
+        /// default, or corners for the four corners of each table as well
+        #[arg(long, default_value = "default")]
+        points: codrift::mc::Points,
+        #[arg(long, default_value_t = 2, value_parser = jobs)]
+        jobs: usize,
+        /// run folder name under runs/ (default: mc_CORNER_TEMP)
+        #[arg(long)]
+        name: Option<String>,
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+    },
+    /// Hold every figure's sigma of one `codrift mc` run against another run's on other seeds
+    Sigma {
+        /// run folder, such as runs/mc_seed11
+        run: PathBuf,
+        /// the reference run folder, such as runs/mc_seed12
+        reference: PathBuf,
+        /// write the table here as well as to standard output
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
         /// run folder, such as runs/ci
@@ -153,6 +189,36 @@ fn real_main() -> Result<()> {
             }
             _ => anyhow::bail!("give either --run and --out, or --verify"),
         },
+        Command::Mc { cells, samples, seed, corner, temp, points, jobs, name, kit } => {
+            let name = name.unwrap_or_else(|| format!("mc_{corner}_{temp}"));
+            let options = codrift::mc::McOptions { project, kit, corner, temp, cells, samples, seed, points, jobs, name, command_line };
+            let summary = codrift::mc::mc(&options)?;
+            println!("{}", summary.table);
+            eprintln!(
+                "codrift mc: {} decks, {} simulated, {} from the cache, {:.1} s wall, {:.1} s ngspice, into {}",
+                summary.tally.decks,
+                summary.tally.simulated,
+                summary.tally.cached,
+                summary.wall_seconds,
+                summary.tally.ngspice_seconds,
+                summary.folder.display()
+            );
+            if !summary.misses.is_empty() {
+                anyhow::bail!("{} figures have no sigma or miss their nominal value:\n{}", summary.misses.len(), summary.misses.join("\n"));
+            }
+        }
+        Command::Sigma { run, reference, out } => {
+            let listed = codrift::mc::listed_sigma_misses(&project)?;
+            let rows = codrift::mc::sigma_rows(&codrift::mc::read_run(&run)?, &codrift::mc::read_run(&reference)?, &listed)?;
+            let (text, unlisted) = codrift::mc::sigma_report(&rows, &run.display().to_string(), &reference.display().to_string());
+            println!("{text}");
+            if let Some(out) = out {
+                std::fs::write(&out, &text).map_err(|e| anyhow::anyhow!("{}: {e}", out.display()))?;
+            }
+            if !unlisted.is_empty() {
+                anyhow::bail!("sigma proof: {} figures are not as signoff/pending lists them (rows sigma:CELL/PIN/RELATED/TIMING_TYPE:TABLE):\n{}", unlisted.len(), unlisted.join("\n"));
+            }
+        }
         Command::KitOthers { run, out } => codrift::dropin::kit_others(&project, &run, &out)?,
         Command::Check { run, jobs, fail_fast } => {
             let options = codrift::check::CheckOptions { project, run, jobs, fail_fast };

@@ -8,9 +8,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Folders of a run whose every file the manifest lists.
-pub const LISTED: [&str; 2] = ["results", "liberty"];
+pub const LISTED: [&str; 3] = ["results", "liberty", "mc"];
 /// Single files of a run that the manifest lists.
-pub const LISTED_FILES: [&str; 2] = ["report.md", "refinement.md"];
+pub const LISTED_FILES: [&str; 3] = ["report.md", "refinement.md", "mc.md"];
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Manifest {

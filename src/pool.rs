@@ -16,6 +16,25 @@ pub struct Job {
     pub label: String,
     pub deck: String,
     pub required: Vec<String>,
+    /// files the deck reads, written beside it: (name, text)
+    pub files: Vec<(String, String)>,
+    /// model files of a deck that loads another model section than the pool's
+    pub models: Option<std::sync::Arc<BTreeMap<String, String>>>,
+}
+
+impl Job {
+    pub fn new(label: &str, deck: String, required: Vec<String>) -> Job {
+        Job { label: label.to_string(), deck, required, files: Vec::new(), models: None }
+    }
+
+    /// The text the cache key covers: the deck, then each file with its name.
+    pub fn keyed_text(&self) -> String {
+        let mut text = self.deck.clone();
+        for (name, body) in &self.files {
+            text.push_str(&format!("\n* file {name}\n{body}"));
+        }
+        text
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -204,6 +223,12 @@ impl Pool {
         Components::new(deck, &self.models, &self.environment.spiceinit, &self.ngspice)
     }
 
+    /// The cache components of one job, with its own model files where it names them.
+    pub fn job_components(&self, job: &Job) -> Components {
+        let models = job.models.as_deref().unwrap_or(&self.models);
+        Components::new(&job.keyed_text(), models, &self.environment.spiceinit, &self.ngspice)
+    }
+
     /// A cached result that holds every figure the job needs.
     fn lookup(&self, key: &str, job: &Job) -> Result<Option<Done>> {
         match self.cache.get(key)? {
@@ -225,12 +250,15 @@ impl Pool {
     fn simulate(&self, key: &str, components: Components, job: &Job) -> Result<Done> {
         let slot = self.slots.take();
         let folder = self.work.join(format!("worker{slot}"));
-        let outcome = self.environment.run(&folder, &job.deck, &job.required).map_err(|error| {
+        let outcome = self.environment.run_with(&folder, &job.deck, &job.files, &job.required).map_err(|error| {
             // keep the failed deck and log, since the worker folder is reused
             let kept = self.work.join("failed").join(&key[..16]);
             let _ = std::fs::create_dir_all(&kept);
             let _ = std::fs::copy(folder.join("deck.sp"), kept.join("deck.sp"));
             let _ = std::fs::copy(folder.join("deck.log"), kept.join("deck.log"));
+            for (name, _) in &job.files {
+                let _ = std::fs::copy(folder.join(name), kept.join(name));
+            }
             anyhow!("{} (kept in {}): {error:#}", job.label, kept.display())
         });
         self.slots.give(slot);
@@ -253,7 +281,7 @@ impl Pool {
 
         // look up the cache first
         for (index, job) in jobs.iter().enumerate() {
-            let components = self.components(&job.deck);
+            let components = self.job_components(job);
             let key = components.key();
             match self.lookup(&key, job) {
                 Ok(Some(done)) => results[index] = Some(Ok(done)),

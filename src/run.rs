@@ -40,7 +40,7 @@ pub struct RunOptions {
     pub command_line: String,
 }
 
-fn shipped_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &str, when: Option<&String>, kind: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+pub fn shipped_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &str, when: Option<&String>, kind: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let arc = shipped
         .arcs
         .iter()

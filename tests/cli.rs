@@ -27,6 +27,16 @@ fn bad_input_names_itself_and_writes_nothing() {
 }
 
 #[test]
+fn bad_monte_carlo_input_names_itself_and_writes_nothing() {
+    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--samples", "1", "--name", "test_mc_one"]), "--samples 1: a sigma needs at least 2 samples", "test_mc_one");
+    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--samples", "0", "--name", "test_mc_none"]), "--samples 0", "test_mc_none");
+    fails_with(&mut codrift(&["mc", "sg13g2_nand9_1", "--samples", "2", "--name", "test_mc_cell"]), "unknown cell sg13g2_nand9_1", "test_mc_cell");
+    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--corner", "mos_xx", "--samples", "2", "--name", "test_mc_corner"]), "unknown corner mos_xx", "test_mc_corner");
+    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--kit", "nokit", "--samples", "2", "--name", "test_mc_kit"]), "unknown kit nokit", "test_mc_kit");
+    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--points", "middle", "--name", "test_mc_points"]), "not default or corners", "test_mc_points");
+}
+
+#[test]
 fn missing_or_garbled_earlier_run_fails() {
     fails_with(
         &mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--grid-from", "runs/test_never_made", "--name", "test_grid_missing"]),

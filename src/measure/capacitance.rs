@@ -61,7 +61,7 @@ pub fn job(bench: &Bench, pin: &PinDescription, label: &str) -> Result<Job> {
             "stop_check": number(fall_stop),
         }),
     )?;
-    Ok(Job { label: label.to_string(), deck, required: FIGURES.iter().map(|s| s.to_string()).collect() })
+    Ok(Job::new(label, deck, FIGURES.iter().map(|s| s.to_string()).collect()))
 }
 
 /// Charge over swing. The source delivers charge on the rising ramp, so its

@@ -252,7 +252,7 @@ pub fn job_to(
         }),
     )?;
     let required = ["search_ok", "probes", "runs", "complete_runs"].iter().map(|s| s.to_string()).collect();
-    Ok(Job { label: label.to_string(), deck, required })
+    Ok(Job::new(label, deck, required))
 }
 
 /// The slew that a transition check's reference delay depends on: the clock's
@@ -336,7 +336,7 @@ pub fn reference_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, 
         }),
     )?;
     let required = ["ref_delay", "ref_start", "ref_end", "runs", "complete_runs"].iter().map(|s| s.to_string()).collect();
-    Ok(Job { label: label.to_string(), deck, required })
+    Ok(Job::new(label, deck, required))
 }
 
 /// A reference delay in ns, refused unless the output left one rail and settled at the other.

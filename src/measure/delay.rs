@@ -120,7 +120,7 @@ pub fn job(bench: &Bench, arc: &DelayArc, state: &DelayState, slew: f64, load: f
             "prints": prints,
         }),
     )?;
-    Ok(Job { label: label.to_string(), deck, required })
+    Ok(Job::new(label, deck, required))
 }
 
 /// Turn a deck's figures into table values (ns), checking that each output edge

@@ -127,7 +127,7 @@ pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: 
         }),
     )?;
     let required = ["search_ok", "probes", "runs", "complete_runs"].iter().map(|s| s.to_string()).collect();
-    Ok(Job { label: label.to_string(), deck, required })
+    Ok(Job::new(label, deck, required))
 }
 
 /// Read a finished pulse-width search, refused unless its convergence lines

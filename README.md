@@ -14,6 +14,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `bash tests/dropin.sh runs/ci` | OpenSTA with the merged library against the kit's library |
 | `bash release/run` | the release job: every described cell, checked, signed off and written to doc/samples with its stamp |
 | `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
+| `target/release/codrift mc sg13g2_lgcp_1 --samples 100 --seed 11` | Monte Carlo sigma of every arc under the kit's mismatch |
 
 ## Tools you need
 
@@ -153,6 +154,39 @@ The check reads the written Liberty files back. At every point of every constrai
 | `--jobs` | ngspice processes at once, one thread each | 2 |
 | `--fail-fast` | stop at the first miss, sharpest slews first | off |
 | `--project` | the project folder | . |
+
+## Monte Carlo sigma
+
+```
+target/release/codrift mc sg13g2_lgcp_1,sg13g2_buf_2 --samples 100 --seed 11 --jobs 2
+```
+
+`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
+
+| figure | point | sampled in |
+|---|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | the second index of each axis of the kit's grid | the state that is worst for that table nominally, so a delay and its slew may come from two sections |
+| setup, hold, recovery, removal, non-sequential setup and hold | the first index of both axes | the edge and state that set the table nominally; a transition check takes the sample's own reference delay from an earlier section of the same deck |
+| min_pulse_width | the first index | the state that set the table nominally |
+
+A sample's search starts at the nominal value plus and minus 6 ps, widens by doubling as the ordinary search does, and closes at 0.25 ps. Each section prints its own figures, so a search without a root fails its own figure, with the sample and seed in the message, and the sample's other figures stand. A figure that fails in any sample has no sigma and is listed.
+
+| option | meaning | default |
+|---|---|---|
+| `--samples` | samples of each cell, at least 2 | 100 |
+| `--seed` | base seed; sample i takes seed × 100000 + i | 11 |
+| `--corner`, `--temp` | as in `codrift run`; the decks load the corner's `_mismatch` section | mos_tt, 27 |
+| `--points` | `default`, or `corners` for the four corners of each table as well | default |
+| `--jobs` | ngspice processes at once | 2 |
+| `--name` | run folder under runs/ | mc_CORNER_TEMP |
+
+The run folder is sealed as `codrift run`'s is. runs/NAME/mc/CELL.json holds every sample's figures, seed and deck key. runs/NAME/mc.md holds the table, which the command also prints: for each figure n, the nominal value, mean, sigma (n - 1), skewness, the 95 percent interval of sigma from the chi-square distribution, and the mean's shift from the nominal value in standard errors. Delays and slews get the late and early factors (mu + 3 sigma) / mu and (mu - 3 sigma) / mu, constraints and pulse widths mu + 3 sigma and mu - 3 sigma in ps. The command fails when a figure has no sigma, or when its mean lies more than 4 standard errors plus 0.5 ps from its nominal value. A rerun with the same arguments simulates nothing.
+
+```
+target/release/codrift sigma runs/mc_seed11 runs/mc_seed12
+```
+
+`codrift sigma` holds every figure's sigma in the first run against the second run's, on other seeds: within 30 percent of the second or 0.5 ps, whichever is larger. A figure that misses must stand on signoff/pending as `sigma:CELL/PIN/RELATED_PIN/TIMING_TYPE:TABLE` with its ratio, and a listed figure that passes must leave it; the command fails otherwise.
 
 ## Mapping
 
