@@ -121,6 +121,33 @@ pub fn incomplete_folder(folder: &Path) -> Result<PathBuf> {
     Ok(folder.with_file_name(format!("{}.incomplete", name.to_string_lossy())))
 }
 
+/// A run folder being written: where it goes, the NAME.incomplete folder that
+/// holds it until then, and the lock that keeps a second writer out.
+pub struct Building {
+    pub folder: PathBuf,
+    pub building: PathBuf,
+    _lock: crate::cache::Claim,
+}
+
+/// Take the lock of run `name` under runs/, and start its NAME.incomplete folder
+/// afresh with `subfolders` in it.
+pub fn start(project: &Path, name: &str, subfolders: &[&str]) -> Result<Building> {
+    let folder = project.join("runs").join(name);
+    let building = incomplete_folder(&folder)?;
+    std::fs::create_dir_all(project.join("runs"))?;
+    let lock = match crate::cache::take_lock(folder.with_file_name(format!("{name}.lock")))? {
+        crate::cache::Claimed::Mine(claim) => claim,
+        crate::cache::Claimed::Busy(pid) => bail!("run {name} is being written by process {pid}"),
+    };
+    if building.exists() {
+        std::fs::remove_dir_all(&building).with_context(|| format!("removing the unfinished run {}", building.display()))?;
+    }
+    for sub in subfolders {
+        std::fs::create_dir_all(building.join(sub)).with_context(|| format!("run folder {}", building.display()))?;
+    }
+    Ok(Building { folder, building, _lock: lock })
+}
+
 /// Move a complete run into place, replacing an earlier run of the same name.
 pub fn move_into_place(incomplete: &Path, folder: &Path) -> Result<()> {
     if folder.exists() {

@@ -1,7 +1,6 @@
 // codrift mc: Monte Carlo sigma per arc
 
-use crate::cache::Cache;
-use crate::cell::{load_cells, output_edges, CellDescription};
+use crate::cell::{output_edges, CellDescription};
 use crate::deck::{Templates, STEP};
 use crate::kit::Kit;
 use crate::liberty::ShippedCell;
@@ -9,7 +8,7 @@ use crate::manifest::Manifest;
 use crate::measure::constraint::{self, reference_slew, senses, Start};
 use crate::measure::{delay, pulse, Bench, Conditions, Session};
 use crate::ngspice::Environment;
-use crate::pool::{Done, Job, Pool, Progress, Tally};
+use crate::pool::{Done, Job, Pool, Tally};
 use crate::results::SearchRecord;
 use crate::stats::Summary;
 use anyhow::{anyhow, bail, Context, Result};
@@ -17,7 +16,7 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::PathBuf;
-use std::sync::{Arc, Mutex};
+use std::sync::Arc;
 use std::time::{Duration, Instant};
 
 /// A sample's constraint and pulse searches start at the nominal value plus and minus this (ns).
@@ -140,14 +139,8 @@ pub struct SampleRecord {
 /// Statistics of one figure, in ps.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct FigureStats {
-    pub n: usize,
-    pub nominal: f64,
-    pub mean: f64,
-    pub sigma: f64,
-    pub skewness: f64,
-    pub sigma_low: f64,
-    pub sigma_high: f64,
-    pub shift: f64,
+    #[serde(flatten)]
+    pub summary: Summary,
     /// late and early factors of a delay or slew, or mu + 3 sigma and mu - 3 sigma of a constraint (ps)
     pub late: f64,
     pub early: f64,
@@ -594,19 +587,8 @@ pub fn summarise(plan: &Plan, samples: &[SampleRecord]) -> Result<Vec<FigureResu
         let stats = if failures.is_empty() {
             let summary = Summary::new(&values, figure.nominal * 1e3)?;
             let (late, early) = if figure.is_delay() { summary.factors()? } else { summary.bounds() };
-            Some(FigureStats {
-                n: summary.n,
-                nominal: summary.nominal,
-                mean: summary.mean,
-                sigma: summary.sigma,
-                skewness: summary.skewness,
-                sigma_low: summary.sigma_low,
-                sigma_high: summary.sigma_high,
-                shift: summary.shift,
-                late,
-                early,
-                mean_holds: summary.mean_holds(MEAN_FLOOR_PS),
-            })
+            let mean_holds = summary.mean_holds(MEAN_FLOOR_PS);
+            Some(FigureStats { summary, late, early, mean_holds })
         } else {
             None
         };
@@ -627,6 +609,7 @@ pub fn table(result: &McCell) -> String {
         match &figure.stats {
             Some(s) => {
                 let (late, early) = if f.is_delay() { (format!("{:.4}", s.late), format!("{:.4}", s.early)) } else { (format!("{:.2} ps", s.late), format!("{:.2} ps", s.early)) };
+                let (mean_holds, s) = (s.mean_holds, &s.summary);
                 let _ = writeln!(
                     text,
                     "| {} | {} | {} | `{}` | {} | {:.2} ps | {:.2} ps | {:.3} ps | {:.3} to {:.3} ps | {:.2} | {:+.2} | {late} | {early} | {} |",
@@ -642,7 +625,7 @@ pub fn table(result: &McCell) -> String {
                     s.sigma_high,
                     s.skewness,
                     s.shift,
-                    if s.mean_holds { "pass" } else { "miss" }
+                    if mean_holds { "pass" } else { "miss" }
                 );
             }
             None => {
@@ -672,14 +655,7 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
     if options.samples < 2 {
         bail!("--samples {}: a sigma needs at least 2 samples", options.samples);
     }
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
-    let kit = Kit::load(&options.project.join("kits"), &options.kit, &options.corner, pdk_root.as_deref())?;
-    let cells = load_cells(&options.project.join("cells"), &options.cells)?;
-    let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
-    let (header, shipped) = kit.shipped(&names)?;
-    for (cell, kit_cell) in cells.iter().zip(&shipped) {
-        cell.check_against(kit_cell)?;
-    }
+    let (kit, cells, header, shipped) = crate::run::load_setup(&options.project, &options.kit, &options.corner, &options.cells)?;
     let templates = Templates::load(&options.project.join("decks"))?;
     let ngspice = crate::kit::ngspice_version()?;
     let nominal_models = model_closure(&kit, &kit.corner.section)?;
@@ -689,32 +665,11 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
     let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(3600))?;
 
     // write into NAME.incomplete until every file is in place
-    let folder = options.project.join("runs").join(&options.name);
-    let building = crate::manifest::incomplete_folder(&folder)?;
-    std::fs::create_dir_all(options.project.join("runs"))?;
-    let _run_lock = match crate::cache::take_lock(folder.with_file_name(format!("{}.lock", options.name)))? {
-        crate::cache::Claimed::Mine(claim) => claim,
-        crate::cache::Claimed::Busy(pid) => bail!("run {} is being written by process {pid}", options.name),
-    };
-    if building.exists() {
-        std::fs::remove_dir_all(&building).with_context(|| format!("removing the unfinished run {}", building.display()))?;
-    }
-    for sub in ["mc", "work"] {
-        std::fs::create_dir_all(building.join(sub)).with_context(|| format!("run folder {}", building.display()))?;
-    }
+    let run_folder = crate::manifest::start(&options.project, &options.name, &["mc", "work"])?;
+    let (folder, building) = (run_folder.folder.clone(), run_folder.building.clone());
     let mut model_files = nominal_models.clone();
     model_files.extend(mismatch_models.iter().map(|(k, v)| (k.clone(), v.clone())));
-    let pool = Pool {
-        environment,
-        cache: Cache::open(&options.project)?,
-        models: nominal_models,
-        ngspice: ngspice.clone(),
-        workers: options.jobs.max(1),
-        work: building.join("work"),
-        tally: Mutex::new(Tally::default()),
-        slots: crate::pool::Slots::new(options.jobs),
-        progress: Progress::new(),
-    };
+    let pool = Pool::new(environment, &options.project, nominal_models, ngspice.clone(), options.jobs, building.join("work"))?;
     let mut manifest = Manifest {
         command: options.command_line.clone(),
         codrift: env!("CARGO_PKG_VERSION").to_string(),
@@ -780,7 +735,7 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
         for figure in &result.figures {
             if !figure.passed() {
                 let why = match &figure.stats {
-                    Some(s) => format!("mean {:.2} ps against nominal {:.2} ps, {:+.2} standard errors", s.mean, s.nominal, s.shift),
+                    Some(s) => format!("mean {:.2} ps against nominal {:.2} ps, {:+.2} standard errors", s.summary.mean, s.summary.nominal, s.summary.shift),
                     None => figure.failures.join("; "),
                 };
                 misses.push(format!("{} {} at {}: {why}", figure.figure.arc, figure.figure.table, figure.figure.point()));
@@ -889,8 +844,8 @@ pub fn sigma_rows(run: &[McCell], reference: &[McCell], listed: &[String]) -> Re
             let f = &figure.figure;
             let id = format!("{}:{}", f.arc, f.table);
             let twin = other.figures.iter().find(|g| g.figure.arc == f.arc && g.figure.table == f.table && g.figure.index_1 == f.index_1 && g.figure.index_2 == f.index_2);
-            let sigma = figure.stats.as_ref().map(|s| s.sigma);
-            let against = twin.and_then(|g| g.stats.as_ref()).map(|s| s.sigma);
+            let sigma = figure.stats.as_ref().map(|s| s.summary.sigma);
+            let against = twin.and_then(|g| g.stats.as_ref()).map(|s| s.summary.sigma);
             let holds = match (sigma, against) {
                 (Some(a), Some(b)) => crate::stats::sigma_holds(a, b, SIGMA_SHARE, SIGMA_FLOOR_PS)?,
                 _ => false,
@@ -993,7 +948,7 @@ mod tests {
         ];
         let results = summarise(&plan, &samples).unwrap();
         let delay = results[0].stats.as_ref().unwrap();
-        assert!((delay.mean - 100.0).abs() < 1e-9 && (delay.sigma - 2.0).abs() < 1e-9);
+        assert!((delay.summary.mean - 100.0).abs() < 1e-9 && (delay.summary.sigma - 2.0).abs() < 1e-9);
         assert!((delay.late - 1.06).abs() < 1e-9 && (delay.early - 0.94).abs() < 1e-9);
         assert!(results[0].passed());
         assert!(results[1].stats.is_none() && !results[1].passed());
@@ -1006,7 +961,7 @@ mod tests {
             .enumerate()
             .map(|(i, sigma)| FigureResult {
                 figure: Figure { arc: format!("c/Q/CLK/t{i}"), table: "cell_rise".into(), kind: "delay".into(), index_1: 0.0966, index_2: Some(0.0234), state: "s".into(), nominal: 0.1 },
-                stats: sigma.map(|sigma| FigureStats { n: 100, nominal: 100.0, mean: 100.0, sigma, skewness: 0.0, sigma_low: sigma, sigma_high: sigma, shift: 0.0, late: 1.0, early: 1.0, mean_holds: true }),
+                stats: sigma.map(|sigma| FigureStats { summary: Summary { n: 100, nominal: 100.0, mean: 100.0, sigma, skewness: 0.0, sigma_low: sigma, sigma_high: sigma, shift: 0.0 }, late: 1.0, early: 1.0, mean_holds: true }),
                 failures: Vec::new(),
             })
             .collect();

@@ -219,6 +219,21 @@ fn clock(seconds: f64) -> String {
 }
 
 impl Pool {
+    /// A pool of `jobs` workers whose folders are under `work`, reading and writing the project's cache.
+    pub fn new(environment: Environment, project: &std::path::Path, models: BTreeMap<String, String>, ngspice: String, jobs: usize, work: PathBuf) -> Result<Pool> {
+        Ok(Pool {
+            environment,
+            cache: Cache::open(project)?,
+            models,
+            ngspice,
+            workers: jobs.max(1),
+            work,
+            tally: Mutex::new(Tally::default()),
+            slots: Slots::new(jobs),
+            progress: Progress::new(),
+        })
+    }
+
     pub fn components(&self, deck: &str) -> Components {
         Components::new(deck, &self.models, &self.environment.spiceinit, &self.ngspice)
     }

@@ -1,6 +1,5 @@
 // codrift run
 
-use crate::cache::Cache;
 use crate::cell::{load_cells, CellDescription};
 use crate::deck::{Templates, STEP};
 use crate::grid::Grid;
@@ -9,12 +8,11 @@ use crate::liberty::{self, ShippedCell};
 use crate::measure::{capacitance, constraint, delay, pulse, Bench, Conditions, Session};
 use crate::ngspice::Environment;
 use crate::manifest::Manifest;
-use crate::pool::{Pool, Progress, Tally};
+use crate::pool::{Pool, Tally};
 use crate::results::{left_out, ArcResult, CellResult, ConstraintRecord};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::sync::Mutex;
 use std::time::{Duration, Instant};
 
 /// Refinement stops after this many passes.
@@ -198,16 +196,23 @@ fn characterise(session: &Session, bench: &Bench, shipped: &ShippedCell, earlier
     Ok(CellResult { cell: cell.cell.clone(), corner: corner.to_string(), temp, vdd: bench.vdd, capacitance: capacitance?, arcs })
 }
 
-pub fn run(options: &RunOptions) -> Result<Summary> {
-    let started = Instant::now();
+/// The kit at one corner, the described cells, and the shipped header and cells
+/// that each description is held against.
+pub fn load_setup(project: &Path, kit: &str, corner: &str, cells: &[String]) -> Result<(Kit, Vec<CellDescription>, liberty::Header, Vec<ShippedCell>)> {
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
-    let kit = Kit::load(&options.project.join("kits"), &options.kit, &options.corner, pdk_root.as_deref())?;
-    let cells = load_cells(&options.project.join("cells"), &options.cells)?;
+    let kit = Kit::load(&project.join("kits"), kit, corner, pdk_root.as_deref())?;
+    let cells = load_cells(&project.join("cells"), cells)?;
     let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
     let (header, shipped) = kit.shipped(&names)?;
     for (cell, kit_cell) in cells.iter().zip(&shipped) {
         cell.check_against(kit_cell)?;
     }
+    Ok((kit, cells, header, shipped))
+}
+
+pub fn run(options: &RunOptions) -> Result<Summary> {
+    let started = Instant::now();
+    let (kit, cells, header, shipped) = load_setup(&options.project, &options.kit, &options.corner, &options.cells)?;
     let netlist = options.netlist.clone().unwrap_or_else(|| kit.netlist.clone());
     if !netlist.is_file() {
         bail!("netlist {} is missing", netlist.display());
@@ -229,30 +234,9 @@ pub fn run(options: &RunOptions) -> Result<Summary> {
     let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(900))?;
 
     // write into NAME.incomplete until every file is in place
-    let folder = options.project.join("runs").join(&options.name);
-    let building = crate::manifest::incomplete_folder(&folder)?;
-    std::fs::create_dir_all(options.project.join("runs"))?;
-    let _run_lock = match crate::cache::take_lock(folder.with_file_name(format!("{}.lock", options.name)))? {
-        crate::cache::Claimed::Mine(claim) => claim,
-        crate::cache::Claimed::Busy(pid) => bail!("run {} is being written by process {pid}", options.name),
-    };
-    if building.exists() {
-        std::fs::remove_dir_all(&building).with_context(|| format!("removing the unfinished run {}", building.display()))?;
-    }
-    for sub in ["results", "liberty", "work"] {
-        std::fs::create_dir_all(building.join(sub)).with_context(|| format!("run folder {}", building.display()))?;
-    }
-    let pool = Pool {
-        environment,
-        cache: Cache::open(&options.project)?,
-        models: models.clone(),
-        ngspice: ngspice.clone(),
-        workers: options.jobs.max(1),
-        work: building.join("work"),
-        tally: Mutex::new(Tally::default()),
-        slots: crate::pool::Slots::new(options.jobs),
-        progress: Progress::new(),
-    };
+    let run_folder = crate::manifest::start(&options.project, &options.name, &["results", "liberty", "work"])?;
+    let (folder, building) = (run_folder.folder.clone(), run_folder.building.clone());
+    let pool = Pool::new(environment, &options.project, models.clone(), ngspice.clone(), options.jobs, building.join("work"))?;
     let mut manifest = Manifest {
         command: options.command_line.clone(),
         codrift: env!("CARGO_PKG_VERSION").to_string(),

@@ -1,13 +1,14 @@
 // Sample statistics of Monte Carlo figures
 
 use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
 use statrs::distribution::{ChiSquared, ContinuousCDF};
 
 /// Confidence of the sigma interval.
 pub const CONFIDENCE: f64 = 0.95;
 
 /// Statistics of one figure over its samples, in the figure's own unit.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Summary {
     pub n: usize,
     pub nominal: f64,

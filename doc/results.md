@@ -37,6 +37,9 @@ Each figure below names the run that made it. The runs were made on the developm
 | scan CI | 7413e15, which adds the non_seq_setup hand sweep to a758161 | as ci2, but cores 2 to 7 ran release9's check beside it | empty |
 | release10 | the source of 3057f74 (the table-by-table rule), in a clone at c3833f8 | `bash release/run` pinned to cores 2 to 7 (6 workers) beside release9's check, which shared its cache; signoff ran again after the row of sg13g2_sdfbbp_1 left signoff/pending | release9's, through CODRIFT_CACHE |
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
+| mc8 | 85e41aa | `codrift mc --samples 8 --seed 11 sg13g2_lgcp_1,sg13g2_buf_2 --jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so the nominal figures and 4 of the lgcp_1 samples came from the cache |
+| mcall2 | 85e41aa | `codrift mc --samples 2 --seed 11` over all seven cells, `--jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so every nominal figure came from the cache |
+| mc tests | 85e41aa | `cargo test --release --test mc_decks -- --nocapture` | none, the tests simulate directly |
 | build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
 | values2 | the commit that widens the sweep window to the hand value's bound | `cargo test --release --locked --test async_decks -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
@@ -453,6 +456,54 @@ The second release run (release2) covers sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2
 | kit median error at the kit's points | within 25 percent | 0.9 percent (sg13g2_lgcp_1), 1.0 percent (sg13g2_dlhq_1), 3.0 percent (sg13g2_buf_2, 196 points, worst -21.0 percent on rise_transition) |
 | codrift check | no miss | 1609 decks from the cache, 0 misses, with 12 pulse-width points |
 | drop-in check | the kit's timing checks | 16 of 16, max fanout 8 in both cases |
+
+## Monte Carlo
+
+`codrift mc` measures every figure nominally with the ordinary decks, then samples it in one deck a sample (README, Monte Carlo sigma). In runs mc8 and mcall2 every nominal deck came from release10's cache.
+
+Run mc8, the CI step's command: 8 samples of seed 11, every mean within 4 standard errors plus 0.5 ps of its nominal value.
+
+| figure | point | state | nominal | mean | sigma | 95% interval of sigma | late, early |
+|---|---|---|---|---|---|---|---|
+| sg13g2_lgcp_1 CLK to GCLK cell_rise | 0.0966 ns, 23.4 fF | GATE=1 | 168.04 ps | 167.20 ps | 2.132 ps | 1.409 to 4.339 ps | 1.0382, 0.9618 |
+| sg13g2_lgcp_1 CLK to GCLK rise_transition | 0.0966 ns, 23.4 fF | GATE=1 | 104.49 ps | 102.41 ps | 2.130 ps | 1.409 to 4.336 ps | 1.0624, 0.9376 |
+| sg13g2_lgcp_1 CLK to GCLK cell_fall | 0.0966 ns, 23.4 fF | GATE=1 | 149.25 ps | 149.25 ps | 2.992 ps | 1.979 to 6.090 ps | 1.0601, 0.9399 |
+| sg13g2_lgcp_1 CLK to GCLK fall_transition | 0.0966 ns, 23.4 fF | GATE=1 | 79.33 ps | 80.28 ps | 3.219 ps | 2.128 to 6.551 ps | 1.1203, 0.8797 |
+| sg13g2_lgcp_1 GATE setup rise_constraint | 0.0186 ns, 0.0186 ns | | 91.69 ps | 92.38 ps | 1.812 ps | 1.198 to 3.688 ps | 97.81 ps, 86.94 ps |
+| sg13g2_lgcp_1 GATE setup fall_constraint | the same | | 51.59 ps | 51.54 ps | 1.492 ps | 0.987 to 3.038 ps | 56.02 ps, 47.07 ps |
+| sg13g2_lgcp_1 GATE hold rise_constraint | the same | | -52.69 ps | -52.80 ps | 1.671 ps | 1.105 to 3.401 ps | -47.79 ps, -57.82 ps |
+| sg13g2_lgcp_1 GATE hold fall_constraint | the same | | -38.97 ps | -38.21 ps | 1.723 ps | 1.139 to 3.507 ps | -33.04 ps, -43.37 ps |
+| sg13g2_lgcp_1 CLK min_pulse_width high | 0.0186 ns | GATE=1 | 67.15 ps | 67.60 ps | 1.283 ps | 0.848 to 2.612 ps | 71.45 ps, 63.75 ps |
+| sg13g2_lgcp_1 CLK min_pulse_width low | 0.0186 ns | GATE falls | 99.43 ps | 99.48 ps | 1.652 ps | 1.092 to 3.363 ps | 104.44 ps, 94.52 ps |
+| sg13g2_buf_2 A to X cell_rise | 0.0966 ns, 46.8 fF | A alone | 150.36 ps | 150.88 ps | 3.505 ps | 2.317 to 7.134 ps | 1.0697, 0.9303 |
+| sg13g2_buf_2 A to X rise_transition | the same | A alone | 101.84 ps | 102.92 ps | 1.439 ps | 0.951 to 2.929 ps | 1.0419, 0.9581 |
+| sg13g2_buf_2 A to X cell_fall | the same | A alone | 146.18 ps | 146.64 ps | 2.727 ps | 1.803 to 5.550 ps | 1.0558, 0.9442 |
+| sg13g2_buf_2 A to X fall_transition | the same | A alone | 79.50 ps | 80.28 ps | 2.203 ps | 1.456 to 4.483 ps | 1.0823, 0.9177 |
+
+Eight samples bound sigma only to within a factor of about 3 (the interval column); the 100- and 200-sample runs of the release job have not run to the end yet, so no sigma here is a release figure. Even so the late factors of the clock gate's CLK to GCLK delays, 1.04 to 1.06, and the ±4.5 to ±5.4 ps that three sigmas put on its enable setup and hold are of the size of a flat 0.95/1.05 derate; which is larger per arc is for the release run to say.
+
+Second simulations of the sample deck (run mc tests):
+
+| check | result | target |
+|---|---|---|
+| sample 1 of seed 11, lgcp_1 CLK to GCLK cell_rise, against the ordinary delay deck alone with the same models and seed | 168.7720 ps in both | within 0.01 ps |
+| the same figure from two sections of one sample deck | equal | within 1e-6 ps |
+| seeds 1100001 and 1100002 | 168.7720 ps and 162.9040 ps | apart by more than 0.01 ps |
+| setup rise of sample 1 as built, and with both bracket ends forced to the fail side and no widening | 92.26 ps; then the setup figure fails with "the pass end never passed", the cell_rise of the same deck stands | the forced figure fails alone |
+
+Each sample's cost, from the cache entries of run mcall2 (one ngspice process a sample, four at once):
+
+| cell | figures | ngspice time a sample |
+|---|---|---|
+| sg13g2_lgcp_1 | 10 | 15.4 to 15.7 s |
+| sg13g2_slgcp_1 | 14 | 22.2 to 22.5 s |
+| sg13g2_dlhq_1 | 13 | 9.8 to 13.2 s |
+| sg13g2_dllrq_1 | 20 | 20.1 to 21.2 s |
+| sg13g2_sdfbbp_1 | 46 | 240.2 to 243.2 s |
+| sg13g2_dfrbp_2 | 21 | 116.6 to 118.0 s |
+| sg13g2_buf_2 | 4 | 0.3 s |
+
+One sample of every cell takes about 430 s, so the release job's 300 samples take about 129000 s of ngspice, 4.5 hours on 8 cores, of which sg13g2_sdfbbp_1 takes 56 percent. In mcall2, sg13g2_sdfbbp_1 SET_B to Q_N clear took cell_fall from state CLK=1 D=1 and fall_transition from CLK=0 D=0, so its sample deck holds both (design review D3). Two samples are too few for the mean check, which 10 of mcall2's 128 figures missed; that figure's section alone on seeds 1100001 to 1100016 (SET_B to Q_N cell_fall) gave 175.2 to 183.9 ps, mean 178.9 ps and sigma 3.2 ps, around its nominal 179.46 ps; its first two seeds had both given about 183.2 ps.
 
 ## Pulse widths
 
