@@ -38,6 +38,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci9 | d23b612, with sg13g2_sdfbbp_1's sample in CI's signoff | as ci2, but the other six cores ran a CI run of the next change, two comparison runs and Monte Carlo work | empty |
 | release10 | the source of 3057f74 (the table-by-table rule), in a clone at c3833f8 | `bash release/run` pinned to cores 2 to 7 (6 workers) beside release9's check, which shared its cache; signoff ran again after the row of sg13g2_sdfbbp_1 left signoff/pending | release9's, through CODRIFT_CACHE |
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
+| release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
 | mc8 | 85e41aa | `codrift mc --samples 8 --seed 11 sg13g2_lgcp_1,sg13g2_buf_2 --jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so the nominal figures and 4 of the lgcp_1 samples came from the cache |
 | mcall2 | 85e41aa | `codrift mc --samples 2 --seed 11` over all seven cells, `--jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so every nominal figure came from the cache |
 | mc tests | 85e41aa | `cargo test --release --test mc_decks -- --nocapture` | none, the tests simulate directly |
@@ -364,6 +365,8 @@ From runs/release/report.md (release9), the largest spread between the states of
 | sg13g2_sdfbbp_1 SCE hold_rising | fall_constraint | 4 | 181.24 ps at 0.0808 ns, 2.5074 ns | D=0 SCD=1 with Q=0 before at 132 points, D=1 SCD=0 with Q=1 before at 37 |
 
 A point is the input slew and the load for a delay, and the constrained pin's slew and the clock's slew for a constraint. The states of the SCE tables differ by up to 296 ps, so the design review's R4 holds across the whole table and not only at the one point below (Scan flop at one point).
+
+Run release11 stamped the samples again after `codrift mc` changed the deck and pool code that the stamps cover. It took all 19459 characterisation decks and all 10057 check decks from the cache, passed the check with no miss, the drop-in check 23 of 23 and signoff with SIGNOFF PASS, and wrote samples whose tables are release10's; only their stamps changed. It was stopped before its Monte Carlo steps (Monte Carlo).
 
 ### Side states table by table
 
