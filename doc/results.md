@@ -36,6 +36,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | release9 | a758161 | `bash release/run` over all seven described cells in a clone of its own, 8 workers; its check, mapping, drop-in, signoff and stamp steps ran again by hand after the session that started them ended, on cores 2 to 7 beside scan CI and a release run of the next change, which shared its cache | one holding only CI's decks of sg13g2_lgcp_1 and sg13g2_buf_2, through CODRIFT_CACHE |
 | scan CI | 7413e15, which adds the non_seq_setup hand sweep to a758161 | as ci2, but cores 2 to 7 ran release9's check beside it | empty |
 | ci9 | d23b612, with sg13g2_sdfbbp_1's sample in CI's signoff | as ci2, but the other six cores ran a CI run of the next change, two comparison runs and Monte Carlo work | empty |
+| ci11 | 75692d2, which adds `codrift mc` and its CI step | as ci2, on an otherwise idle machine | empty |
 | release10 | the source of 3057f74 (the table-by-table rule), in a clone at c3833f8 | `bash release/run` pinned to cores 2 to 7 (6 workers) beside release9's check, which shared its cache; signoff ran again after the row of sg13g2_sdfbbp_1 left signoff/pending | release9's, through CODRIFT_CACHE |
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
@@ -84,19 +85,31 @@ The two faults are caught as follows.
 
 Runs ci2, ci3 and scan CI are `bash .ci/run` on a clean clone with HOME empty, pinned to two cores, from an empty cache; ci2 and ci3 on an otherwise idle machine, scan CI beside a release check on the other six cores. All three were green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
 
-| step | two-core CI at 345b96f | ci2 | ci3 | scan CI | ci9 |
-|---|---|---|---|---|---|
-| build | 457 s | none, the test step builds the binary | none | none | none |
-| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s | 484 s | 329 s |
-| samples | | 0 s | 0 s | 1 s | 0 s |
-| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) | 1961 s (3897.7 s of ngspice) | 2202 s (4352.1 s of ngspice) |
-| rerun, mapping, drop-in | | 1 s | 1 s | 0 s | 1 s |
-| check | 642 s | 478 s | 537 s | 477 s | 621 s |
-| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s | 401 s | 644 s, of which the faults 538 s and the arcs 104 s (218 items) |
-| the rest | 4 s | 0 s | 0 s | 0 s | 0 s |
-| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) | 3324 s (55.4 minutes) | 3797 s (63.3 minutes) |
+| step | two-core CI at 345b96f | ci2 | ci3 | scan CI | ci9 | ci11 |
+|---|---|---|---|---|---|---|
+| build | 457 s | none, the test step builds the binary | none | none | none | none |
+| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s | 484 s | 329 s | 572 s |
+| samples | | 0 s | 0 s | 1 s | 0 s | 0 s |
+| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) | 1961 s (3897.7 s of ngspice) | 2202 s (4352.1 s of ngspice) | 1960 s (3895.6 s of ngspice) |
+| rerun, mapping, drop-in | | 1 s | 1 s | 0 s | 1 s | 1 s |
+| monte-carlo (8 samples of sg13g2_lgcp_1 and sg13g2_buf_2, and a rerun) | | | | | | 48 s (92.8 s of ngspice) |
+| check | 642 s | 478 s | 537 s | 477 s | 621 s | 517 s |
+| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s | 401 s | 644 s, of which the faults 538 s and the arcs 104 s (218 items) | 594 s, of which the faults 510 s and the arcs 83 s (212 items) |
+| the rest | 4 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) | 3324 s (55.4 minutes) | 3797 s (63.3 minutes) | 3692 s (61.5 minutes) |
 
-The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, in ci3 with 0.4 minutes and in scan CI, which adds the non_seq_setup hand sweep, with 4.6 minutes, so `budget:ci_two_cores` left signoff/pending. scan CI's tests took 484 s with the new sweep, inside the spread of ci2 and ci3. ci9, the first CI run with sg13g2_sdfbbp_1's sample in signoff (SIGNOFF PASS), took 63.3 minutes while the other six cores were busy. Its characterisation took 12 percent more ngspice time than scan CI's on the same decks, so that figure is not one of the budget's. The margin is thin, and it is gone on a machine a few percent slower than the one of ci3.
+The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, in ci3 with 0.4 minutes and in scan CI, which adds the non_seq_setup hand sweep, with 4.6 minutes, so `budget:ci_two_cores` left signoff/pending. scan CI's tests took 484 s with the new sweep, inside the spread of ci2 and ci3. ci9, the first CI run with sg13g2_sdfbbp_1's sample in signoff (SIGNOFF PASS), took 63.3 minutes while the other six cores were busy. Its characterisation took 12 percent more ngspice time than scan CI's on the same decks, so that figure is not one of the budget's.
+
+ci11, on an idle machine, took 61.5 minutes, 1.5 over the specification's 60, so `budget:ci_two_cores` stands on signoff/pending again. Against scan CI, its steps grew as follows:
+
+| step | scan CI | ci11 | why |
+|---|---|---|---|
+| tests | 484 s | 572 s | async_decks took 240.3 s against 193.5 s with the same tests; mc_decks adds 3.1 s |
+| monte-carlo | none | 48 s | the new step |
+| signoff | 401 s | 594 s | sg13g2_sdfbbp_1's sample is signed off since d23b612; signoff's arcs check runs again on every library in the sg13g2_dlhq_1 fault's copy, so the cell is simulated twice, and the lgcp_1 fault rebuilds a larger codrift |
+| characterise, check | 1961 s, 477 s | 1960 s, 517 s | the same decks |
+
+The characterisation is still the largest step, and the search cost that `figure:search_cost_half` asks to halve is the lever that would bring CI back under 60 minutes.
 
 CI builds once. In run build split the build took 176 s and the tests' own build after it 88 s, 264 s in all, while ci2's test step fetched the crates and built everything in 252 s, so a separate build step saves nothing.
 
@@ -484,7 +497,7 @@ Run mc8, the CI step's command: 8 samples of seed 11, every mean within 4 standa
 | sg13g2_buf_2 A to X cell_fall | the same | A alone | 146.18 ps | 146.64 ps | 2.727 ps | 1.803 to 5.550 ps | 1.0558, 0.9442 |
 | sg13g2_buf_2 A to X fall_transition | the same | A alone | 79.50 ps | 80.28 ps | 2.203 ps | 1.456 to 4.483 ps | 1.0823, 0.9177 |
 
-Eight samples bound sigma only to within a factor of about 3 (the interval column); the 100- and 200-sample runs of the release job have not run to the end yet, so no sigma here is a release figure. Even so the late factors of the clock gate's CLK to GCLK delays, 1.04 to 1.06, and the ±4.5 to ±5.4 ps that three sigmas put on its enable setup and hold are of the size of a flat 0.95/1.05 derate; which is larger per arc is for the release run to say.
+In run ci11 the CI step (the same command and an immediate rerun, which simulated nothing) took 48 s on two cores: 16 sample decks and 92.8 s of ngspice, with the 10 nominal decks from the characterisation's cache. Every figure passed the mean check there too. Eight samples bound sigma only to within a factor of about 3 (the interval column); the 100- and 200-sample runs of the release job have not run to the end yet, so no sigma here is a release figure. Even so the late factors of the clock gate's CLK to GCLK delays, 1.04 to 1.06, and the ±4.5 to ±5.4 ps that three sigmas put on its enable setup and hold are of the size of a flat 0.95/1.05 derate; which is larger per arc is for the release run to say.
 
 Second simulations of the sample deck (run mc tests):
 
