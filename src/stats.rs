@@ -95,7 +95,7 @@ pub fn sigma_holds(sigma: f64, reference: f64, share: f64, floor: f64) -> Result
 mod tests {
     use super::*;
 
-    // ten fixed values (ps); the expected figures were computed by hand to 40 digits
+    // ten fixed values (ps); the expected figures are an independent calculation with mpmath at 40 digits
     const TEN: [f64; 10] = [81.2, 83.5, 80.9, 82.7, 84.1, 81.8, 79.6, 83.0, 82.2, 85.3];
     const NOMINAL: f64 = 82.45;
 

@@ -33,7 +33,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci2 | 06e7b95 | `bash .ci/run` on a clean clone, HOME empty, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine | empty |
 | ci3 | 6de46fd, which adds results to 06e7b95 | as ci2 | empty |
 | run non-seq | 9e64024 | `cargo test --release --test async_decks -- non_seq`, 2 ngspice processes a test, beside release9 | none, the tests simulate directly |
-| release9 | a758161 | `bash release/run` over all seven described cells in a clone of its own, 8 workers; its check, mapping, drop-in, signoff and stamp steps ran again by hand after the session that started them ended, on cores 2 to 7 beside scan CI and a release run of the next change, which shared its cache | one holding only CI's decks of sg13g2_lgcp_1 and sg13g2_buf_2, through CODRIFT_CACHE |
+| release9 | a758161 | `bash release/run` over all seven described cells in a clone of its own, 8 workers; its check, mapping, drop-in, signoff and stamp steps were run again as separate commands, the same as release/run's, after the session that started them ended, on cores 2 to 7 beside scan CI and a release run of the next change, which shared its cache | one holding only CI's decks of sg13g2_lgcp_1 and sg13g2_buf_2, through CODRIFT_CACHE |
 | scan CI | 7413e15, which adds the non_seq_setup hand sweep to a758161 | as ci2, but cores 2 to 7 ran release9's check beside it | empty |
 | ci9 | d23b612, with sg13g2_sdfbbp_1's sample in CI's signoff | as ci2, but the other six cores ran a CI run of the next change, two comparison runs and Monte Carlo work | empty |
 | ci11 | 75692d2, which adds `codrift mc` and its CI step | as ci2, on an otherwise idle machine | empty |
