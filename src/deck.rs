@@ -48,7 +48,7 @@ impl Templates {
         let mut environment = Environment::new();
         environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
         environment.set_keep_trailing_newline(true);
-        for name in ["delay.sp", "constraint.sp", "reference.sp", "capacitance.sp", "pulse.sp", "sample.sp"] {
+        for name in ["delay.sp", "constraint.sp", "reference.sp", "capacitance.sp", "pulse.sp", "sample.sp", "chain.sp"] {
             let path = folder.join(name);
             let text = std::fs::read_to_string(&path).with_context(|| format!("deck template {}", path.display()))?;
             environment

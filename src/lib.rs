@@ -1,7 +1,9 @@
 // codrift library
 
+pub mod aocv;
 pub mod cache;
 pub mod cell;
+pub mod chain;
 pub mod check;
 pub mod deck;
 pub mod dropin;

@@ -75,26 +75,31 @@ enum Command {
         /// comma-separated cell names
         #[arg(value_delimiter = ',', required = true)]
         cells: Vec<String>,
-        /// samples of each cell, at least 2
-        #[arg(long, default_value_t = 100)]
-        samples: usize,
-        /// base seed: sample i takes seed SEED × 100000 + i
-        #[arg(long, default_value_t = 11)]
-        seed: u64,
-        #[arg(long, default_value = "mos_tt")]
-        corner: String,
-        #[arg(long, default_value_t = 27.0)]
-        temp: f64,
         /// default, or corners for the four corners of each table as well
         #[arg(long, default_value = "default")]
         points: codrift::mc::Points,
-        #[arg(long, default_value_t = 2, value_parser = jobs)]
-        jobs: usize,
         /// run folder name under runs/ (default: mc_CORNER_TEMP)
         #[arg(long)]
         name: Option<String>,
-        #[arg(long, default_value = "ihp-sg13g2")]
-        kit: String,
+        #[command(flatten)]
+        sampling: Sampling,
+    },
+    /// A clock chain under Monte Carlo against root-sum-square and the depth derate
+    Chain {
+        /// comma-separated chain depths, rising
+        #[arg(long, value_delimiter = ',', required = true)]
+        depth: Vec<usize>,
+        /// stage cell
+        #[arg(long, default_value = "sg13g2_buf_2")]
+        stage: String,
+        /// a depth between the listed ones, simulated against the written table
+        #[arg(long)]
+        unseen: Option<usize>,
+        /// run folder name under runs/ (default: chain_CORNER_TEMP)
+        #[arg(long)]
+        name: Option<String>,
+        #[command(flatten)]
+        sampling: Sampling,
     },
     /// Hold every figure's sigma of one `codrift mc` run against another run's on other seeds
     Sigma {
@@ -116,6 +121,25 @@ enum Command {
         #[arg(long)]
         fail_fast: bool,
     },
+}
+
+/// Options that `codrift mc` and `codrift chain` share.
+#[derive(clap::Args)]
+struct Sampling {
+    /// samples, at least 2
+    #[arg(long, default_value_t = 100)]
+    samples: usize,
+    /// base seed: sample i takes seed SEED × 100000 + i
+    #[arg(long, default_value_t = 11)]
+    seed: u64,
+    #[arg(long, default_value = "mos_tt")]
+    corner: String,
+    #[arg(long, default_value_t = 27.0)]
+    temp: f64,
+    #[arg(long, default_value_t = 2, value_parser = jobs)]
+    jobs: usize,
+    #[arg(long, default_value = "ihp-sg13g2")]
+    kit: String,
 }
 
 fn main() {
@@ -144,6 +168,18 @@ fn jobs(text: &str) -> Result<usize, String> {
         Ok(count) => Ok(count),
         Err(error) => Err(error.to_string()),
     }
+}
+
+/// The closing line of a study.
+fn effort(command: &str, tally: &codrift::pool::Tally, wall_seconds: f64, folder: &std::path::Path) -> String {
+    format!(
+        "codrift {command}: {} decks, {} simulated, {} from the cache, {wall_seconds:.1} s wall, {:.1} s ngspice, into {}",
+        tally.decks,
+        tally.simulated,
+        tally.cached,
+        tally.ngspice_seconds,
+        folder.display()
+    )
 }
 
 fn real_main() -> Result<()> {
@@ -189,22 +225,24 @@ fn real_main() -> Result<()> {
             }
             _ => anyhow::bail!("give either --run and --out, or --verify"),
         },
-        Command::Mc { cells, samples, seed, corner, temp, points, jobs, name, kit } => {
+        Command::Mc { cells, points, name, sampling: Sampling { samples, seed, corner, temp, jobs, kit } } => {
             let name = name.unwrap_or_else(|| format!("mc_{corner}_{temp}"));
             let options = codrift::mc::McOptions { project, kit, corner, temp, cells, samples, seed, points, jobs, name, command_line };
             let summary = codrift::mc::mc(&options)?;
             println!("{}", summary.table);
-            eprintln!(
-                "codrift mc: {} decks, {} simulated, {} from the cache, {:.1} s wall, {:.1} s ngspice, into {}",
-                summary.tally.decks,
-                summary.tally.simulated,
-                summary.tally.cached,
-                summary.wall_seconds,
-                summary.tally.ngspice_seconds,
-                summary.folder.display()
-            );
+            eprintln!("{}", effort("mc", &summary.tally, summary.wall_seconds, &summary.folder));
             if !summary.misses.is_empty() {
                 anyhow::bail!("{} figures have no sigma or miss their nominal value:\n{}", summary.misses.len(), summary.misses.join("\n"));
+            }
+        }
+        Command::Chain { depth, stage, unseen, name, sampling: Sampling { samples, seed, corner, temp, jobs, kit } } => {
+            let name = name.unwrap_or_else(|| format!("chain_{corner}_{temp}"));
+            let options = codrift::chain::ChainOptions { project, kit, corner, temp, stage, depths: depth, unseen, samples, seed, jobs, name, command_line };
+            let summary = codrift::chain::chain(&options)?;
+            println!("{}", summary.report);
+            eprintln!("{}", effort("chain", &summary.tally, summary.wall_seconds, &summary.folder));
+            if !summary.misses.is_empty() {
+                anyhow::bail!("{} checks are not as signoff/pending lists them (rows chain:ID):\n{}", summary.misses.len(), summary.misses.join("\n"));
             }
         }
         Command::Sigma { run, reference, out } => {

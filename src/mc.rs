@@ -514,7 +514,7 @@ pub fn sample_job(bench: &Bench, plan: &Plan, models: &str, model_files: &Arc<BT
 }
 
 /// The figures of one section, without its prefix, or why it failed.
-fn section_figures(figures: &BTreeMap<String, f64>, section: usize) -> Result<BTreeMap<String, f64>> {
+pub fn section_figures(figures: &BTreeMap<String, f64>, section: usize) -> Result<BTreeMap<String, f64>> {
     let prefix = format!("s{}_", section + 1);
     let own: BTreeMap<String, f64> = figures.iter().filter_map(|(name, value)| name.strip_prefix(&prefix).map(|rest| (rest.to_string(), *value))).collect();
     if !own.contains_key("started") {
@@ -650,13 +650,46 @@ fn model_closure(kit: &Kit, section: &str) -> Result<BTreeMap<String, String>> {
     kit.model_closure(section).with_context(|| format!("kit {}: model section {section}", kit.name))
 }
 
-pub fn mc(options: &McOptions) -> Result<McSummary> {
-    let started = Instant::now();
-    if options.samples < 2 {
-        bail!("--samples {}: a sigma needs at least 2 samples", options.samples);
-    }
-    let (kit, cells, header, shipped) = crate::run::load_setup(&options.project, &options.kit, &options.corner, &options.cells)?;
-    let templates = Templates::load(&options.project.join("decks"))?;
+/// The Effort section of a study's report.
+pub fn effort_table(tally: &Tally, jobs: usize, wall_seconds: f64) -> String {
+    format!(
+        "\n## Effort\n\n| figure | value |\n|---|---|\n| decks | {} |\n| simulated | {} |\n| from the cache | {} |\n| failed | {} |\n| workers | {jobs} |\n| wall time | {wall_seconds:.1} s |\n| summed ngspice time | {:.1} s |\n| ngspice time recorded with the cached decks | {:.1} s |\n",
+        tally.decks, tally.simulated, tally.cached, tally.failed, tally.ngspice_seconds, tally.cached_seconds
+    )
+}
+
+/// Where a Monte Carlo study runs and what it is called.
+pub struct StudyPlace<'a> {
+    pub project: &'a std::path::Path,
+    pub kit: &'a str,
+    pub corner: &'a str,
+    pub temp: f64,
+    pub cells: &'a [String],
+    pub name: &'a str,
+    /// the run folder's own subfolder beside work/
+    pub subfolder: &'a str,
+    pub jobs: usize,
+    pub command_line: &'a str,
+}
+
+/// What a Monte Carlo study opens: the kit and cells, the mismatch models, the
+/// run folder being written with its first manifest, and the pool.
+pub struct Study {
+    pub kit: Kit,
+    pub cells: Vec<CellDescription>,
+    pub header: crate::liberty::Header,
+    pub shipped: Vec<ShippedCell>,
+    pub templates: Templates,
+    pub mismatch_line: String,
+    pub mismatch_models: Arc<BTreeMap<String, String>>,
+    pub run_folder: crate::manifest::Building,
+    pub manifest: Manifest,
+    pub pool: Pool,
+}
+
+pub fn open_study(place: &StudyPlace) -> Result<Study> {
+    let (kit, cells, header, shipped) = crate::run::load_setup(place.project, place.kit, place.corner, place.cells)?;
+    let templates = Templates::load(&place.project.join("decks"))?;
     let ngspice = crate::kit::ngspice_version()?;
     let nominal_models = model_closure(&kit, &kit.corner.section)?;
     let mismatch = format!("{}_mismatch", kit.corner.section);
@@ -665,30 +698,41 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
     let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(3600))?;
 
     // write into NAME.incomplete until every file is in place
-    let run_folder = crate::manifest::start(&options.project, &options.name, &["mc", "work"])?;
-    let (folder, building) = (run_folder.folder.clone(), run_folder.building.clone());
+    let run_folder = crate::manifest::start(place.project, place.name, &[place.subfolder, "work"])?;
+    let building = run_folder.building.clone();
     let mut model_files = nominal_models.clone();
     model_files.extend(mismatch_models.iter().map(|(k, v)| (k.clone(), v.clone())));
-    let pool = Pool::new(environment, &options.project, nominal_models, ngspice.clone(), options.jobs, building.join("work"))?;
-    let mut manifest = Manifest {
-        command: options.command_line.clone(),
+    let pool = Pool::new(environment, place.project, nominal_models, ngspice.clone(), place.jobs, building.join("work"))?;
+    let manifest = Manifest {
+        command: place.command_line.to_string(),
         codrift: env!("CARGO_PKG_VERSION").to_string(),
         ngspice,
         kit: kit.name.clone(),
         kit_version: std::fs::read_to_string(kit.pdk_root.join(&kit.pdk_env).join("versions.txt")).unwrap_or_default(),
-        corner: options.corner.clone(),
-        temperature: options.temp,
+        corner: place.corner.to_string(),
+        temperature: place.temp,
         vdd: kit.corner.vdd,
         netlist: kit.netlist.display().to_string(),
         reltol: 1e-3,
         method: "trap".into(),
         grid_from: None,
         model_files,
-        cells: options.cells.clone(),
+        cells: place.cells.to_vec(),
         complete: false,
         files: BTreeMap::new(),
     };
     std::fs::write(building.join("manifest.json"), serde_json::to_string_pretty(&manifest)?)?;
+    Ok(Study { kit, cells, header, shipped, templates, mismatch_line, mismatch_models, run_folder, manifest, pool })
+}
+
+pub fn mc(options: &McOptions) -> Result<McSummary> {
+    let started = Instant::now();
+    if options.samples < 2 {
+        bail!("--samples {}: a sigma needs at least 2 samples", options.samples);
+    }
+    let study = open_study(&StudyPlace { project: &options.project, kit: &options.kit, corner: &options.corner, temp: options.temp, cells: &options.cells, name: &options.name, subfolder: "mc", jobs: options.jobs, command_line: &options.command_line })?;
+    let Study { kit, cells, header, shipped, templates, mismatch_line, mismatch_models, run_folder, mut manifest, pool } = study;
+    let (folder, building) = (run_folder.folder.clone(), run_folder.building.clone());
     pool.progress.line(&format!(
         "codrift mc: {} samples of base seed {} for {} at {} and {} °C into {}, {} ngspice processes at once",
         options.samples,
@@ -753,11 +797,7 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
     }
     let tally = pool.tally.lock().unwrap().clone();
     let wall_seconds = started.elapsed().as_secs_f64();
-    let _ = writeln!(
-        text,
-        "\n## Effort\n\n| figure | value |\n|---|---|\n| decks | {} |\n| simulated | {} |\n| from the cache | {} |\n| failed | {} |\n| workers | {} |\n| wall time | {:.1} s |\n| summed ngspice time | {:.1} s |\n| ngspice time recorded with the cached decks | {:.1} s |",
-        tally.decks, tally.simulated, tally.cached, tally.failed, options.jobs, wall_seconds, tally.ngspice_seconds, tally.cached_seconds
-    );
+    text.push_str(&effort_table(&tally, options.jobs, wall_seconds));
     std::fs::write(building.join("mc.md"), &text)?;
     manifest.seal(&building)?;
     crate::manifest::move_into_place(&building, &folder)?;

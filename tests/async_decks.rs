@@ -1,5 +1,7 @@
 // Asynchronous arcs against hand-swept transients
 
+mod common;
+
 use codrift::cell::{load_cells, CellDescription};
 use codrift::deck::{number, Templates, STEP};
 use codrift::kit::Kit;
@@ -10,7 +12,6 @@ use codrift::ngspice::{Environment, Outcome};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::time::Duration;
 
 const NS: f64 = 1e-9;
 
@@ -37,9 +38,6 @@ fn bench(setup: &Setup) -> Bench<'_> {
     Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
 }
 
-fn environment(kit: &Kit) -> Environment {
-    Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(600)).unwrap()
-}
 
 /// Calls of `run_all`, so that tests running side by side never share a folder.
 static CALLS: AtomicUsize = AtomicUsize::new(0);
@@ -298,7 +296,7 @@ fn sweep_window_holds_every_accepted_hand_value() {
 fn recovery_and_removal_agree_with_a_hand_sweep() {
     let setup = setup("sg13g2_dfrbp_2");
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
 
     // unequal slews, so that swapped edges move the value
     let (data_slew, clock_slew) = (0.51636, 0.0186);
@@ -366,7 +364,7 @@ fn product_states(bench: &Bench, environment: &Environment, pin: &str, timing_ty
 fn reset_to_q_is_written_from_the_slower_clock_level() {
     let setup = setup("sg13g2_dfrbp_2");
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
 
     // the point of design review R4
     let (slew, load) = (0.0966, 0.0234);
@@ -397,7 +395,7 @@ fn reset_to_q_is_written_from_the_slower_clock_level() {
 fn clear_delay_agrees_with_a_plain_transient() {
     let setup = setup("sg13g2_dfrbp_2");
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
     let (slew, load) = (0.0966, 0.0234);
     let vdd = bench.vdd;
 
@@ -424,7 +422,7 @@ fn clear_delay_agrees_with_a_plain_transient() {
 fn searches_converge_at_one_point() {
     let setups = [setup("sg13g2_dfrbp_2"), setup("sg13g2_dllrq_1")];
     let benches: Vec<Bench> = setups.iter().map(bench).collect();
-    let environment = environment(&setups[0].kit);
+    let environment = common::environment(&setups[0].kit, 600);
     let slews = (0.0186, 0.51636);
     let mut list = Vec::new();
     for (timing_type, data) in [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall")] {
@@ -442,7 +440,7 @@ fn delay_decks_converge_at_one_point() {
     for name in ["sg13g2_dfrbp_2", "sg13g2_dllrq_1"] {
         let setup = setup(name);
         let bench = bench(&setup);
-        let environment = environment(&setup.kit);
+        let environment = common::environment(&setup.kit, 600);
         for arc in &setup.cell.delays {
             let states = product_states(&bench, &environment, &arc.pin, &arc.timing_type, 0.0966, 0.0234);
             for (state, point) in states {
@@ -486,7 +484,7 @@ fn released_deck(bench: &Bench, slews: (f64, f64), t_set: f64, t_reset: Option<f
 fn non_seq_setup_agrees_with_a_hand_sweep() {
     let setup = setup("sg13g2_sdfbbp_1");
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
     let vdd = bench.vdd;
 
     // unequal slews, so that swapped edges move the value
@@ -518,7 +516,7 @@ fn non_seq_setup_agrees_with_a_hand_sweep() {
 fn non_seq_hold_agrees_with_a_hand_sweep() {
     let setup = setup("sg13g2_sdfbbp_1");
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
     let vdd = bench.vdd;
 
     // unequal slews, so that swapped edges move the value
@@ -540,7 +538,7 @@ fn non_seq_hold_agrees_with_a_hand_sweep() {
 fn scan_levels_are_held_apart_and_the_larger_is_written() {
     let setup = setup("sg13g2_sdfbbp_1");
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
     let slews = (0.0186, 0.0186);
 
     // SCE rising stores SCD: 1 with D=0 SCD=1, 0 with D=1 SCD=0

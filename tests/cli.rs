@@ -37,6 +37,17 @@ fn bad_monte_carlo_input_names_itself_and_writes_nothing() {
 }
 
 #[test]
+fn bad_chain_input_names_itself_and_writes_nothing() {
+    fails_with(&mut codrift(&["chain", "--depth", "0,2", "--samples", "2", "--name", "test_chain_zero"]), "--depth 0: a chain needs at least one stage", "test_chain_zero");
+    fails_with(&mut codrift(&["chain", "--depth", "1,2", "--stage", "sg13g2_inv_1", "--samples", "2", "--name", "test_chain_stage"]), "unknown cell sg13g2_inv_1", "test_chain_stage");
+    fails_with(&mut codrift(&["chain", "--depth", "1,2", "--samples", "1", "--name", "test_chain_one"]), "--samples 1: a sigma needs at least 2 samples", "test_chain_one");
+    fails_with(&mut codrift(&["chain", "--depth", "1,2", "--kit", "nokit", "--samples", "2", "--name", "test_chain_kit"]), "unknown kit nokit", "test_chain_kit");
+    fails_with(&mut codrift(&["chain", "--depth", "2,1", "--samples", "2", "--name", "test_chain_order"]), "depths must rise and differ", "test_chain_order");
+    fails_with(&mut codrift(&["chain", "--depth", "1,2,4", "--unseen", "5", "--samples", "2", "--name", "test_chain_far"]), "--unseen 5: outside the table's depths", "test_chain_far");
+    fails_with(&mut codrift(&["chain", "--depth", "1,2,4", "--unseen", "2", "--samples", "2", "--name", "test_chain_held"]), "--unseen 2: the table already holds that depth", "test_chain_held");
+}
+
+#[test]
 fn missing_or_garbled_earlier_run_fails() {
     fails_with(
         &mut codrift(&["run", "--cells", "sg13g2_lgcp_1", "--grid-from", "runs/test_never_made", "--name", "test_grid_missing"]),

@@ -1,5 +1,7 @@
 // Constraint decks on the kit's sg13g2_lgcp_1
 
+mod common;
+
 use codrift::cell::{load_cells, CellDescription};
 use codrift::deck::{Templates, STEP};
 use codrift::grid::{key, Values};
@@ -7,9 +9,7 @@ use codrift::kit::Kit;
 use codrift::liberty::{Header, ShippedCell};
 use codrift::measure::constraint::{self, start_for, Start};
 use codrift::measure::{delay, Bench, Conditions};
-use codrift::ngspice::Environment;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 struct Setup {
     kit: Kit,
@@ -34,21 +34,13 @@ fn bench(setup: &Setup) -> Bench<'_> {
     Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
 }
 
-fn environment(kit: &Kit) -> Environment {
-    Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(600)).unwrap()
-}
 
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("codrift-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
 
 #[test]
 fn settled_reference_is_the_delay_table_condition() {
     let setup = setup();
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
     let setup_arc = &setup.cell.constraints[0];
     let hold_arc = &setup.cell.constraints[1];
     assert_eq!((setup_arc.timing_type.as_str(), hold_arc.timing_type.as_str()), ("setup_rising", "hold_rising"));
@@ -61,13 +53,13 @@ fn settled_reference_is_the_delay_table_condition() {
     let same = constraint::reference_job(&bench, hold_arc, fall, slew, "hold reference").unwrap();
     assert_eq!(job.deck, same.deck, "both edges expect GCLK to rise with GATE held high");
     assert!(job.deck.contains("vstatic_GATE GATE 0 1.2"), "GATE is held high from the start");
-    let outcome = environment.run(&folder("reference"), &job.deck, &job.required).unwrap();
+    let outcome = environment.run(&common::folder("reference"), &job.deck, &job.required).unwrap();
     let reference = constraint::parse_reference(bench.vdd, rise.target, &outcome.figures).unwrap();
 
     // the delay deck of CLK to GCLK at the same slew and the constraint decks' load
     let arc = &setup.cell.delays[0];
     let job = delay::job(&bench, arc, &arc.states[0], slew, bench.small_load, "delay table point").unwrap();
-    let outcome = environment.run(&folder("delay"), &job.deck, &job.required).unwrap();
+    let outcome = environment.run(&common::folder("delay"), &job.deck, &job.required).unwrap();
     let table = delay::point(&bench, &["rise", "fall"], &outcome.figures).unwrap().cell_rise.unwrap();
     eprintln!("reference {:.3} ps, delay table {:.3} ps at {slew} ns and {} pF", reference * 1e3, table * 1e3, bench.small_load);
     assert!((reference - table).abs() < 0.0005, "reference {reference} against table {table}");
@@ -77,7 +69,7 @@ fn settled_reference_is_the_delay_table_condition() {
 fn edge_point_of_review_c2_is_found() {
     let setup = setup();
     let bench = bench(&setup);
-    let environment = environment(&setup.kit);
+    let environment = common::environment(&setup.kit, 600);
     let arc = &setup.cell.constraints[0];
     let rise = arc.edges.iter().position(|e| e.data == "rise").unwrap();
     let edge = &arc.edges[rise];
@@ -92,10 +84,10 @@ fn edge_point_of_review_c2_is_found() {
     assert!(matches!(start, Start::Around(..)));
 
     let reference_job = constraint::reference_job(&bench, arc, edge, clock_slew, "reference").unwrap();
-    let outcome = environment.run(&folder("c2-reference"), &reference_job.deck, &reference_job.required).unwrap();
+    let outcome = environment.run(&common::folder("c2-reference"), &reference_job.deck, &reference_job.required).unwrap();
     let reference = constraint::parse_reference(bench.vdd, edge.target, &outcome.figures).unwrap();
     let job = constraint::job(&bench, arc, edge, data_slew, clock_slew, start, Some(reference), "C2 point").unwrap();
-    let outcome = environment.run(&folder("c2"), &job.deck, &job.required).unwrap();
+    let outcome = environment.run(&common::folder("c2"), &job.deck, &job.required).unwrap();
     let search = constraint::parse(&outcome.figures).unwrap();
     eprintln!("setup {:.2} ps in {} probes, {} widenings", search.value * 1e3, search.probes, search.widened);
     assert!(search.value > 0.0142 + 0.020, "found {} far above the extrapolated 14.2 ps", search.value);

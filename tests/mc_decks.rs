@@ -1,15 +1,15 @@
 // Monte Carlo sample decks on the kit's sg13g2_lgcp_1
 
+mod common;
+
 use codrift::cell::load_cells;
 use codrift::deck::{Templates, STEP};
 use codrift::kit::Kit;
 use codrift::mc::{read_sample, sample_job, sample_seed, sampled, Figure, Plan, Read, Section};
 use codrift::measure::{delay, Bench, Conditions};
-use codrift::ngspice::Environment;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::Arc;
-use std::time::Duration;
 
 struct Setup {
     kit: Kit,
@@ -38,15 +38,7 @@ fn bench(setup: &Setup) -> Bench<'_> {
     Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
 }
 
-fn environment(kit: &Kit) -> Environment {
-    Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(600)).unwrap()
-}
 
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("codrift-mc-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
 
 fn figure(table: &str, kind: &str, nominal: f64) -> Figure {
     Figure { arc: "sg13g2_lgcp_1/test".into(), table: table.into(), kind: kind.into(), index_1: 0.0966, index_2: Some(0.0234), state: "GATE=1".into(), nominal }
@@ -71,7 +63,7 @@ fn run_sample(setup: &Setup, plan: &Plan, sample: usize, name: &str) -> Vec<anyh
     let bench = bench(setup);
     let seed = sample_seed(11, sample);
     let job = sample_job(&bench, plan, &setup.models, &setup.model_files, sample, seed).unwrap();
-    let outcome = environment(&setup.kit).run_with(&folder(name), &job.deck, &job.files, &job.required).unwrap();
+    let outcome = common::environment(&setup.kit, 600).run_with(&common::folder(name), &job.deck, &job.files, &job.required).unwrap();
     read_sample(&bench, plan, &outcome.figures).unwrap()
 }
 
@@ -85,7 +77,7 @@ fn a_sample_delay_matches_a_plain_deck_of_its_seed() {
     let plain = sampled(&bench, &setup.models, sample_seed(11, 1));
     let arc = &setup.cell.delays[0];
     let job = delay::job(&plain, arc, &arc.states[0], SLEW, LOAD, "plain").unwrap();
-    let outcome = environment(&setup.kit).run(&folder("plain"), &job.deck, &job.required).unwrap();
+    let outcome = common::environment(&setup.kit, 600).run(&common::folder("plain"), &job.deck, &job.required).unwrap();
     let alone = delay::point(&bench, &["rise", "fall"], &outcome.figures).unwrap().cell_rise.unwrap();
     eprintln!("sample deck {:.4} ps, plain deck {:.4} ps", sample * 1e3, alone * 1e3);
     assert!((sample - alone).abs() * 1e3 <= 0.01, "sample deck {sample} ns against plain deck {alone} ns");
@@ -121,8 +113,8 @@ fn a_search_forced_past_its_window_fails_its_own_figure_only() {
     let job = sample_job(&bench, &plan, &setup.models, &setup.model_files, 1, seed).unwrap();
 
     // as built, the search finds its root near the nominal value
-    let environment = environment(&setup.kit);
-    let outcome = environment.run_with(&folder("search"), &job.deck, &job.files, &job.required).unwrap();
+    let environment = common::environment(&setup.kit, 600);
+    let outcome = environment.run_with(&common::folder("search"), &job.deck, &job.files, &job.required).unwrap();
     let values = read_sample(&bench, &plan, &outcome.figures).unwrap();
     let found = values[1].as_ref().copied().unwrap();
     eprintln!("setup rise in sample 1: {:.2} ps against 91.7 ps nominal", found * 1e3);
@@ -143,7 +135,7 @@ fn a_search_forced_past_its_window_fails_its_own_figure_only() {
         .join("\n");
     let deck = format!("{head}{forced}\n");
     assert_ne!(deck, job.deck);
-    let outcome = environment.run_with(&folder("forced"), &deck, &job.files, &job.required).unwrap();
+    let outcome = environment.run_with(&common::folder("forced"), &deck, &job.files, &job.required).unwrap();
     let values = read_sample(&bench, &plan, &outcome.figures).unwrap();
     let delay = values[0].as_ref().copied().unwrap();
     assert!((delay - 0.168).abs() < 0.02, "cell_rise {delay} ns");

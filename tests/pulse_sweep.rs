@@ -1,14 +1,14 @@
 // Pulse-width search against a hand sweep
 
+mod common;
+
 use codrift::cell::{load_cells, CellDescription};
 use codrift::deck::{Templates, STEP};
 use codrift::kit::Kit;
 use codrift::liberty::{Header, ShippedCell};
 use codrift::measure::constraint::Start;
 use codrift::measure::{pulse, Bench, Conditions};
-use codrift::ngspice::Environment;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 struct Setup {
     kit: Kit,
@@ -33,22 +33,14 @@ fn bench(setup: &Setup) -> Bench<'_> {
     Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
 }
 
-fn environment(kit: &Kit) -> Environment {
-    Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(900)).unwrap()
-}
 
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("codrift-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
 
 /// The search's width (ns) of one pulse state at `slew`.
 fn searched(setup: &Setup, level: &str, state: usize, slew: f64) -> f64 {
     let bench = bench(setup);
     let arc = setup.cell.pulses.iter().find(|p| p.level == level).unwrap();
     let job = pulse::job(&bench, arc, &arc.states[state], slew, Start::Window, "search").unwrap();
-    let outcome = environment(&setup.kit).run(&folder(&format!("search-{}", setup.cell.cell)), &job.deck, &job.required).unwrap();
+    let outcome = common::environment(&setup.kit, 900).run(&common::folder(&format!("search-{}", setup.cell.cell)), &job.deck, &job.required).unwrap();
     let search = pulse::parse(&outcome.figures).unwrap();
     eprintln!("{} {level} state {state} at {slew} ns: search {:.3} ps after {} probes", setup.cell.cell, search.value * 1e3, search.probes);
     search.value
@@ -92,7 +84,7 @@ fn sweep(setup: &Setup, plan: &Sweep) -> Vec<(f64, f64, f64)> {
         .replace("TSTOP", &format!("{stop}n"))
         .replace("TAFTER", &format!("{}n", stop - 0.5));
     eprintln!("{}: sweeping {} widths from {} ps in {} ps steps", setup.cell.cell, plan.count, plan.first * 1e3, plan.step * 1e3);
-    let outcome = environment(&setup.kit).run(&folder(&format!("sweep-{}", setup.cell.cell)), &deck, &["sweep_count".to_string()]).unwrap();
+    let outcome = common::environment(&setup.kit, 900).run(&common::folder(&format!("sweep-{}", setup.cell.cell)), &deck, &["sweep_count".to_string()]).unwrap();
     let figures = &outcome.figures;
     assert_eq!(figures["sweep_count"] as usize, plan.count);
     (1..=plan.count)

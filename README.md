@@ -15,6 +15,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `bash release/run` | the release job: every described cell, checked, signed off and written to doc/samples with its stamp |
 | `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
 | `target/release/codrift mc sg13g2_lgcp_1 --samples 100 --seed 11` | Monte Carlo sigma of every arc under the kit's mismatch |
+| `target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2` | a clock chain under Monte Carlo against root-sum-square and the depth derate, with an AOCV table |
 
 ## Tools you need
 
@@ -188,6 +189,46 @@ target/release/codrift sigma runs/mc_seed11 runs/mc_seed12
 
 `codrift sigma` holds every figure's sigma in the first run against the second run's, on other seeds: within 30 percent of the second or 0.5 ps, whichever is larger. A figure that misses must stand on signoff/pending as `sigma:CELL/PIN/RELATED_PIN/TIMING_TYPE:TABLE` with its ratio, and a listed figure that passes must leave it; the command fails otherwise.
 
+## Clock chain
+
+```
+target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2 --samples 100 --seed 11 --jobs 2
+```
+
+`codrift chain` shows how far a flat derate is from what a clock path of a given depth needs. For each depth N it builds a chain of N copies of the stage cell (decks/chain.sp). An ideal clock at the kit's second slew index of the stage drives the first stage, each stage drives only the next one's input, and the last drives CLK of an enabled sg13g2_lgcp_1 (GATE held high) whose GCLK drives the kit's second load index. One transient of each sample measures the whole chain from the source to GCLK and every stage and the gate on its own, on both clock edges. The decks load the corner's `_mismatch` section with the seeds of `codrift mc`, so every transistor of every stage draws its own mismatch. As in the sample deck of `codrift mc`, every figure prints in a section of its own, so a failed measurement fails its own figure.
+
+The nominal chains give each stage's input slews and load. One more deck a sample holds an isolated copy of the stage or the gate for each distinct setting, driven by a straight ramp at that slew and loaded by a copy of the next cell, as in the chain. Slews that agree to 0.1 ps share a copy.
+
+| figure, per depth and edge | meaning |
+|---|---|
+| mean, sigma, 95% interval | the chain's delay from the source to GCLK |
+| RSS in chain | root-sum-square of the sigmas of the stages and the gate, measured in the same samples |
+| RSS isolated | root-sum-square of the sigmas of the isolated copies at each element's setting |
+| sigma / RSS | the chain's sigma over each, with the interval of the chain's sigma |
+| late, early | the depth derates (mu + 3 sigma) / mu and (mu - 3 sigma) / mu, with their intervals |
+| published late | the published AOCV row for a rising clock buffer (1.183 at depth 1, 1.055 at depth 10), from the encyclopedia article On-Chip Variation, section on AOCV, for comparison only |
+
+The depth of the table counts the stages before the clock gate, so a path through the gate holds one cell more. ngspice draws the mismatch of one deck in netlist order from the seed, so within one sample stage k of every chain draws the same values, and the first isolated copy repeats the first stage of a chain with the same setting.
+
+| option | meaning | default |
+|---|---|---|
+| `--depth` | chain depths, rising, each at least 1 | required |
+| `--stage` | stage cell; it needs a description in cells/ with one positive-unate arc | sg13g2_buf_2 |
+| `--unseen` | a depth between the listed ones, simulated and held against the table | none |
+| `--samples`, `--seed`, `--corner`, `--temp`, `--jobs` | as in `codrift mc` | 100, 11, mos_tt, 27, 2 |
+| `--name` | run folder under runs/ | chain_CORNER_TEMP |
+
+The run folder is sealed as `codrift mc`'s is. It holds chain.md (the tables, which the command also prints), chain/STAGE.json (every sample's figures, seed and deck key), aocv/STAGE.aocv and aocv/STAGE.svg. The AOCV file holds the late and early derates by depth for rise and fall, in the `key: value` layout of AOCV table files, with a depth axis and no distance axis. No tool on this machine reads that format, so `--unseen` simulates the chain at a depth the table does not hold, reads the written file back, interpolates its late derate linearly between the neighbouring depths, and holds the sigma that derate gives, (derate - 1) mu / 3, against the simulated one. The SVG plots the late and early derates against depth beside the published row and the flat 1.05 and 0.95.
+
+Two checks hold one sigma against another, within 30 percent or 0.5 ps, whichever is larger.
+
+| check | sigma | against |
+|---|---|---|
+| depth1_EDGE | the chain of one stage | root-sum-square of the stage's and the gate's sigmas from `codrift mc` sample decks at the chain's slews, the stage loaded by the gate's measured CLK capacitance |
+| unseenN_EDGE | the chain at the unseen depth | the sigma of the table's interpolated late derate |
+
+With fewer than 100 samples a check prints as a score and does not fail the command. With 100 or more, a check that misses must stand on signoff/pending as `chain:ID` with its ratio, and a listed check that passes must leave it; the command fails otherwise. The command fails when any figure of any sample failed.
+
 ## Mapping
 
 ```
@@ -224,8 +265,10 @@ The release job characterises every cell that has a description in cells/ at mos
 bash release/run
 ```
 
+After the samples it runs the sigma proof (`codrift mc` on 100 samples of seed 11 and 200 of seed 12 for every cell, then `codrift sigma`) and the clock chain at depths 1, 2, 4 and 10 on 100 samples with depth 6 against the table (`codrift chain --unseen 6`). Their reports go to build/release-sigma.md and build/release-chain.md.
+
 With a comma-separated list of cells as its argument (`bash release/run sg13g2_lgcp_1,sg13g2_buf_2`), it characterises only those. The samples of a cell left out keep their stamps, and CI holds each sample to its own inputs. The merged library then holds only the cells of the run.
 
 Each sample begins with a stamp that lists the SHA-256 of every input it was made from: the cell descriptions, the cells' netlists, the deck templates, the codrift source of measurement and writing (src/measure, src/liberty and the files they use, and Cargo.lock), the model files, .spiceinit and the ngspice version. CI recomputes them (`codrift stamp --verify doc/samples`) and fails on any difference, naming the input. You then run the release job again and commit its samples. Unchanged decks come from the cache, so this costs only the decks that moved.
 
-A release is cut only when signoff/pending is empty. The release job must also run `signoff run --release` and every proof of the specification, sigma included, at every corner it writes. Every cell of the specification is described; until those proofs are built, `release:all_cells` stays on signoff/pending.
+A release is cut only when signoff/pending is empty. Every cell of the specification is described, and the job runs the sigma proof and the clock chain, but not yet `signoff run --release` or the proofs at the other corners; until it does, `release:all_cells` stays on signoff/pending.

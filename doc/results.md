@@ -520,7 +520,52 @@ Each sample's cost, from the cache entries of run mcall2 (one ngspice process a 
 | sg13g2_dfrbp_2 | 21 | 116.6 to 118.0 s |
 | sg13g2_buf_2 | 4 | 0.3 s |
 
+Run lgcp_cold was the specification's first study, `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, from an empty cache and pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples of other cells. It took 723.4 s of wall time (12.1 minutes, against the plan's 30 on two cores) for 109 decks and 1434.7 s of ngspice. The 100 sample decks took 8.3 to 20.0 s each, 13.9 s on average, and the 9 nominal decks 40.3 s. Every one of the 10 figures passed the mean check; the largest shift was +3.06 standard errors (GATE hold fall_constraint, -38.43 ps against -38.97 ps).
+
 One sample of every cell takes about 430 s, so the release job's 300 samples take about 129000 s of ngspice, 4.5 hours on 8 cores, of which sg13g2_sdfbbp_1 takes 56 percent. In mcall2, sg13g2_sdfbbp_1 SET_B to Q_N clear took cell_fall from state CLK=1 D=1 and fall_transition from CLK=0 D=0, so its sample deck holds both (design review D3). Two samples are too few for the mean check, which 10 of mcall2's 128 figures missed; that figure's section alone on seeds 1100001 to 1100016 (SET_B to Q_N cell_fall) gave 175.2 to 183.9 ps, mean 178.9 ps and sigma 3.2 ps, around its nominal 179.46 ps; its first two seeds had both given about 183.2 ps.
+
+## Clock chain
+
+Run chain_release is the release job's chain, `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 678.4 s of wall time (11.3 minutes) for 811 decks and 1347.2 s of ngspice; 19 decks came from the cache of a trial run. Every figure of every sample measured. Sigmas and root-sum-squares are in ps, and the intervals are the 95 percent intervals of the chain's sigma.
+
+| depth | edge | mean | sigma | RSS in chain | sigma / RSS in chain | RSS isolated | sigma / RSS isolated | late | early | published late |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | rise | 233.91 ps | 3.633 (3.190 to 4.220) | 3.512 | 1.034 (0.908 to 1.201) | 3.439 | 1.056 (0.927 to 1.227) | 1.0466 (1.0409 to 1.0541) | 0.9534 (0.9459 to 0.9591) | 1.183 |
+| 1 | fall | 213.46 ps | 3.468 (3.045 to 4.029) | 3.292 | 1.054 (0.925 to 1.224) | 2.816 | 1.232 (1.081 to 1.431) | 1.0487 (1.0428 to 1.0566) | 0.9513 (0.9434 to 0.9572) | |
+| 2 | rise | 287.71 ps | 4.236 (3.719 to 4.921) | 3.838 | 1.104 (0.969 to 1.282) | 3.688 | 1.149 (1.008 to 1.334) | 1.0442 (1.0388 to 1.0513) | 0.9558 (0.9487 to 0.9612) | |
+| 2 | fall | 271.51 ps | 3.316 (2.911 to 3.852) | 3.312 | 1.001 (0.879 to 1.163) | 3.030 | 1.094 (0.961 to 1.271) | 1.0366 (1.0322 to 1.0426) | 0.9634 (0.9574 to 0.9678) | |
+| 4 | rise | 395.45 ps | 3.883 (3.409 to 4.511) | 4.121 | 0.942 (0.827 to 1.095) | 4.094 | 0.948 (0.833 to 1.102) | 1.0295 (1.0259 to 1.0342) | 0.9705 (0.9658 to 0.9741) | |
+| 4 | fall | 387.88 ps | 3.542 (3.110 to 4.115) | 3.563 | 0.994 (0.873 to 1.155) | 3.674 | 0.964 (0.847 to 1.120) | 1.0274 (1.0241 to 1.0318) | 0.9726 (0.9682 to 0.9759) | |
+| 6, unseen | rise | 504.47 ps | 4.688 (4.116 to 5.446) | 4.585 | 1.022 (0.898 to 1.188) | 4.491 | 1.044 (0.916 to 1.213) | 1.0279 (1.0245 to 1.0324) | 0.9721 (0.9676 to 0.9755) | |
+| 6, unseen | fall | 504.13 ps | 4.108 (3.607 to 4.772) | 3.919 | 1.048 (0.920 to 1.218) | 3.774 | 1.089 (0.956 to 1.265) | 1.0244 (1.0215 to 1.0284) | 0.9756 (0.9716 to 0.9785) | |
+| 10 | rise | 719.10 ps | 5.445 (4.781 to 6.326) | 5.364 | 1.015 (0.891 to 1.179) | 5.126 | 1.062 (0.933 to 1.234) | 1.0227 (1.0199 to 1.0264) | 0.9773 (0.9736 to 0.9801) | 1.055 |
+| 10 | fall | 736.24 ps | 4.858 (4.265 to 5.643) | 4.740 | 1.025 (0.900 to 1.191) | 4.413 | 1.101 (0.966 to 1.279) | 1.0198 (1.0174 to 1.0230) | 0.9802 (0.9770 to 0.9826) | |
+
+The published row is the late derate of a rising clock buffer from the encyclopedia article On-Chip Variation (section on AOCV). It comes from another process and is printed for comparison only. doc/chain_derates.svg is the run's plot of the late and early derates against depth, with that row and the flat 1.05 and 0.95.
+
+At every depth and edge the interval of the chain's sigma over the root-sum-square of its own stages holds 1, so the stages' delays add as independent draws. The late derate that three sigmas need falls from 1.047 to 1.049 for one buffer into the gate to 1.020 to 1.023 for ten. A flat 1.05 covers one stage with almost no margin to spare, and covers ten with about 2.2 to 2.5 times the margin the chain needs. The published row, for a rising clock buffer, puts 3.9 times the rising margin of these chains on depth 1 and 2.4 times on depth 10.
+
+| check | sigma | against | ratio | verdict |
+|---|---|---|---|---|
+| depth 1 rise, chain against the root-sum-square of `codrift mc` sigmas of sg13g2_buf_2 (2.157 ps) and sg13g2_lgcp_1 (2.602 ps) | 3.633 ps | 3.380 ps | 1.075 | pass |
+| depth 1 fall, the same (1.544 and 2.615 ps) | 3.468 ps | 3.037 ps | 1.142 | pass |
+| depth 6 rise, simulated against the table's late derate 1.0272, interpolated between depths 4 and 10 | 4.688 ps | 4.579 ps | 1.024 | pass |
+| depth 6 fall, the same with 1.0249 | 4.108 ps | 4.179 ps | 0.983 | pass |
+
+Each check holds within 30 percent or 0.5 ps. In the depth-1 check the stage's `codrift mc` deck draws the same mismatch as the chain's first stage, so the check is independent of the chain only in the gate's part (design review B2).
+
+ngspice time of one sample deck in chain_release, cores 0 and 1:
+
+| deck | mean | range |
+|---|---|---|
+| chain of 1 | 0.81 s | 0.46 to 1.34 s |
+| chain of 2 | 0.96 s | 0.57 to 1.79 s |
+| chain of 4 | 1.34 s | 0.83 to 2.23 s |
+| chain of 6 | 1.88 s | 1.13 to 3.04 s |
+| chain of 10 | 3.18 s | 1.91 to 4.74 s |
+| isolated copies (10 settings) | 4.46 s | 2.64 to 7.55 s |
+
+Run chain_ci2 is the CI step's command, `codrift chain --depth 1,2,4,10 --samples 8 --seed 11 --jobs 2`, from an empty cache and pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 37.2 s of wall time for 66 decks and 67.8 s of ngspice, with a peak of 33228 kB. With 8 samples the depth-1 check printed as a score: 1.333 on the rising edge, outside the bound, and 0.706 on the falling edge.
 
 ## Pulse widths
 
