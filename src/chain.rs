@@ -1055,6 +1055,32 @@ mod tests {
     }
 
     #[test]
+    fn sections_read_apart_and_fail_alone() {
+        let mut figures = BTreeMap::new();
+        for (section, errors) in [(1, false), (2, true)] {
+            figures.insert(format!("s{section}_started"), 1.0);
+            for (edge, from, to) in [("rise", 0.0, 1.2), ("fall", 1.2, 0.0)] {
+                figures.insert(format!("s{section}_delay_{edge}"), 50e-12);
+                figures.insert(format!("s{section}_slew_{edge}"), 20e-12);
+                figures.insert(format!("s{section}_start_{edge}"), from);
+                figures.insert(format!("s{section}_end_{edge}"), to);
+            }
+            if errors {
+                figures.insert(format!("s{section}_log_errors"), 1.0);
+            }
+        }
+        let read = read_sections(1.2, &figures, 3);
+        let first = read[0].as_ref().unwrap();
+        assert!((first.cell_rise.unwrap() - 0.05).abs() < 1e-12 && (first.fall_transition.unwrap() - 0.02).abs() < 1e-12);
+        assert!(format!("{:#}", read[1].as_ref().unwrap_err()).contains("error lines"));
+        assert!(format!("{:#}", read[2].as_ref().unwrap_err()).contains("did not start"));
+
+        // an output that never left its rail fails its section
+        figures.insert("s1_end_rise".into(), 0.3);
+        assert!(read_sections(1.2, &figures, 1)[0].is_err());
+    }
+
+    #[test]
     fn a_failed_figure_has_no_summary() {
         let samples = vec![
             SampleValues { sample: 1, seed: 1_100_001, key: String::new(), values: vec![[Some(0.1), Some(0.09)]], failures: vec![] },

@@ -40,6 +40,10 @@ Each figure below names the run that made it. The runs were made on the developm
 | release10 | the source of 3057f74 (the table-by-table rule), in a clone at c3833f8 | `bash release/run` pinned to cores 2 to 7 (6 workers) beside release9's check, which shared its cache; signoff ran again after the row of sg13g2_sdfbbp_1 left signoff/pending | release9's, through CODRIFT_CACHE |
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
+| release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
+| lgcp_cold | 5ea5103's binary (the `codrift mc` of 8fb6d38) | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
+| chain_release | 8fb6d38's binary | `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six, then once more from the cache for the report | a trial run's, 19 decks |
+| chain_ci2 | 8fb6d38's binary | `codrift chain --depth 1,2,4,10 --samples 8 --seed 11 --jobs 2`, pinned to cores 0 and 1 as chain_release | empty |
 | mc8 | 85e41aa | `codrift mc --samples 8 --seed 11 sg13g2_lgcp_1,sg13g2_buf_2 --jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so the nominal figures and 4 of the lgcp_1 samples came from the cache |
 | mcall2 | 85e41aa | `codrift mc --samples 2 --seed 11` over all seven cells, `--jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so every nominal figure came from the cache |
 | mc tests | 85e41aa | `cargo test --release --test mc_decks -- --nocapture` | none, the tests simulate directly |
@@ -380,6 +384,8 @@ From runs/release/report.md (release9), the largest spread between the states of
 A point is the input slew and the load for a delay, and the constrained pin's slew and the clock's slew for a constraint. The states of the SCE tables differ by up to 296 ps, so the design review's R4 holds across the whole table and not only at the one point below (Scan flop at one point).
 
 Run release11 stamped the samples again after `codrift mc` changed the deck and pool code that the stamps cover. It took all 19459 characterisation decks and all 10057 check decks from the cache, passed the check with no miss, the drop-in check 23 of 23 and signoff with SIGNOFF PASS, and wrote samples whose tables are release10's; only their stamps changed. It was stopped before its Monte Carlo steps (Monte Carlo).
+
+Run release12 stamped the samples again after `codrift chain` added a deck template and a plotting crate to the inputs that the stamps cover. Every characterisation and check deck came from the cache (19459 and 10057), the check found no miss, the drop-in check passed 23 of 23 and signoff ended with SIGNOFF PASS. The tables are release10's; only the stamps changed. It took 203 s.
 
 ### Side states table by table
 
