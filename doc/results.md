@@ -41,7 +41,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
-| lgcp_cold | 5ea5103's binary (the `codrift mc` of 8fb6d38) | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
+| lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
 | chain_release | 8fb6d38's binary | `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six, then once more from the cache for the report | a trial run's, 19 decks |
 | chain_ci2 | 8fb6d38's binary | `codrift chain --depth 1,2,4,10 --samples 8 --seed 11 --jobs 2`, pinned to cores 0 and 1 as chain_release | empty |
 | mc8 | 85e41aa | `codrift mc --samples 8 --seed 11 sg13g2_lgcp_1,sg13g2_buf_2 --jobs 4`, pinned to cores 4 to 7 beside two CI runs | release10's, so the nominal figures and 4 of the lgcp_1 samples came from the cache |
