@@ -128,7 +128,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - Each section of a sample deck is a circuit of its own with one copy of the cell, loaded with ``source`` and the sample's seed, in place of one netlist with every stimulus that ``alterparam`` would switch.
      - ``mc_decks::a_sample_delay_matches_a_plain_deck_of_its_seed`` (168.7720 ps in both), ``mc_decks::two_seeds_give_two_samples_and_one_arc_twice_is_equal``
    * - B2
-     - Found while building ``codrift chain``: ngspice draws the mismatch of one deck in netlist order from the seed, so with one seed the first isolated copy repeated the chain's first stage (83.850 and 83.851 ps), stage k of every depth draws the same values, and the stage's ``codrift mc`` deck repeats the chain's first stage. The depth-1 check is then independent of the chain only in the gate's part.
+     - Found while building ``codrift chain``: ngspice draws the mismatch of one deck in netlist order from the seed, so with one seed the first isolated copy repeated the chain's first stage (83.850 and 83.851 ps), stage k of every depth draws the same values, and the stage's ``codrift mc`` deck on the same seed repeated the chain's first stage (2.144 and 2.157 ps of sigma on the rising edge), so a depth-1 check on that seed would be independent of the chain only in the gate's part.
      - medium
-     - Kept, because the samples of one seed then differ across depths only by the stages added, which keeps the derate against depth free of sampling steps. Two copies of one setting in one deck draw their own values, so every transistor still draws its own mismatch. The README (Clock chain) states the draw order, and the check's limit is named here.
-     - ``chain_decks::isolated_copies_draw_in_netlist_order`` (the first copy within 0.1 ps of stage 1, two copies of one setting apart, equal without mismatch)
+     - The chains keep the draw order, because the samples of one seed then differ across depths only by the stages added, which keeps the derate against depth free of sampling steps. Two copies of one setting in one deck draw their own values, so every transistor still draws its own mismatch. The ``codrift mc`` decks of the depth-1 check take the next base seed, so they share no draw with the chains. The README (Clock chain) states the draw order.
+     - ``chain_decks::isolated_copies_draw_in_netlist_order`` (the first copy within 0.1 ps of stage 1, two copies of one setting apart, equal without mismatch); run chain_release (the depth-1 check on base seed 12)

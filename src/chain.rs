@@ -20,7 +20,7 @@ use std::time::Instant;
 pub const CLOCK_GATE: &str = "sg13g2_lgcp_1";
 /// The proofs judge runs of at least this many samples; fewer give a score.
 pub const PROOF_SAMPLES: usize = 100;
-/// Slews equal to this (ns) share an isolated context.
+/// Settings whose slews differ by less than half this (ns) share an isolated copy.
 pub const SLEW_RESOLUTION: f64 = 1e-4;
 pub const EDGES: [&str; 2] = ["rise", "fall"];
 
@@ -779,7 +779,7 @@ fn study(session: &Session, chain: &Chain, options: &ChainOptions, depths: &[usi
         for (e, edge) in EDGES.iter().enumerate() {
             let result = results.iter().find(|r| r.depth == 1 && r.edge == *edge).unwrap();
             let rss = root_sum_square(&[rows[0][e].sigma, rows[1][e].sigma])?;
-            let what = format!("depth 1 {edge}: chain sigma against the root-sum-square of codrift mc sigmas of the stage ({:.3} ps) and the gate ({:.3} ps)", rows[0][e].sigma, rows[1][e].sigma);
+            let what = format!("depth 1 {edge}: chain sigma against the root-sum-square of codrift mc sigmas on base seed {} of the stage ({:.3} ps) and the gate ({:.3} ps)", options.seed + 1, rows[0][e].sigma, rows[1][e].sigma);
             checks.push(check_row(&format!("depth1_{edge}"), &what, result.chain.sigma, rss, options.samples, &[])?);
         }
     }
@@ -802,10 +802,10 @@ fn study(session: &Session, chain: &Chain, options: &ChainOptions, depths: &[usi
     })
 }
 
-/// Sigmas of the stage's and the gate's arcs from codrift mc's sample decks, at
-/// the depth-1 chain's slews and loads: the stage at the source's slew into the
-/// gate's measured CLK capacitance, the gate at the stage's nominal output slews
-/// into the GCLK load. Returns [stage, gate] of [rise, fall] (ps).
+/// Sigmas of the stage's and the gate's arcs from codrift mc's sample decks on the
+/// next base seed, at the depth-1 chain's slews and loads: the stage at the
+/// source's slew into the gate's measured CLK capacitance, the gate at the stage's
+/// nominal output slews into the GCLK load. Returns [stage, gate] of [rise, fall] (ps).
 fn mc_route(session: &Session, chain: &Chain, options: &ChainOptions, nominal: &[delay::DelayPoint], mismatch_line: &str, mismatch_models: &Arc<BTreeMap<String, String>>, cells: &[CellDescription]) -> Result<[[Summary; 2]; 2]> {
     let stage = &options.stage;
     let (stage_part, gate_part) = (&chain.stage, &chain.gate);
@@ -849,18 +849,20 @@ fn mc_route(session: &Session, chain: &Chain, options: &ChainOptions, nominal: &
         nominal_values.push(delay::point_at(vdd, &EDGES, &done.figures)?);
     }
 
-    // one sample deck of each arc per sample
+    // one sample deck of each arc per sample, on the next base seed so that
+    // these decks share no mismatch draw with the chain's
+    let base = options.seed + 1;
     let mut jobs = Vec::new();
     for sample in 1..=options.samples {
         for (part, plan) in &plans {
-            jobs.push(mc::sample_job(&part.bench, plan, mismatch_line, mismatch_models, sample, sample_seed(options.seed, sample))?);
+            jobs.push(mc::sample_job(&part.bench, plan, mismatch_line, mismatch_models, sample, sample_seed(base, sample))?);
         }
     }
     let done = session.pool.run(&format!("{stage} chain mc samples"), jobs);
     let mut values: [[Vec<f64>; 2]; 2] = Default::default();
     for (i, result) in done.into_iter().enumerate() {
         let (sample, p) = (i / 2 + 1, i % 2);
-        let seed = sample_seed(options.seed, sample);
+        let seed = sample_seed(base, sample);
         let (part, plan) = &plans[p];
         let done = result.with_context(|| format!("{} mc sample {sample} (seed {seed})", part.bench.cell.cell))?;
         for (e, value) in mc::read_sample(&part.bench, plan, &done.figures)?.into_iter().enumerate() {
@@ -969,7 +971,7 @@ mod tests {
     }
 
     #[test]
-    fn root_sum_square_by_hand() {
+    fn root_sum_square_of_fixed_values() {
         assert!((root_sum_square(&[3.0, 4.0]).unwrap() - 5.0).abs() < 1e-12);
         assert!((root_sum_square(&[1.5, 2.0, 6.0]).unwrap() - 6.5).abs() < 1e-12);
         assert!(root_sum_square(&[]).is_err());
@@ -978,7 +980,7 @@ mod tests {
     }
 
     #[test]
-    fn derates_by_hand() {
+    fn derates_of_fixed_values() {
         // mu 200 ps, sigma 4 ps, interval 3.6 to 4.4 ps
         let ((late, late_low, late_high), (early, early_low, early_high)) = derates(&summary(200.0, 4.0)).unwrap();
         assert!((late - 1.06).abs() < 1e-12 && (early - 0.94).abs() < 1e-12);

@@ -197,7 +197,7 @@ target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2 --samples 100
 
 `codrift chain` shows how far a flat derate is from what a clock path of a given depth needs. For each depth N it builds a chain of N copies of the stage cell (decks/chain.sp). An ideal clock at the kit's second slew index of the stage drives the first stage, each stage drives only the next one's input, and the last drives CLK of an enabled sg13g2_lgcp_1 (GATE held high) whose GCLK drives the kit's second load index. One transient of each sample measures the whole chain from the source to GCLK and every stage and the gate on its own, on both clock edges. The decks load the corner's `_mismatch` section with the seeds of `codrift mc`, so every transistor of every stage draws its own mismatch. As in the sample deck of `codrift mc`, every figure prints in a section of its own, so a failed measurement fails its own figure.
 
-The nominal chains give each stage's input slews and load. One more deck a sample holds an isolated copy of the stage or the gate for each distinct setting, driven by a straight ramp at that slew and loaded by a copy of the next cell, as in the chain. Slews that agree to 0.1 ps share a copy.
+The nominal chains give each stage's input slews and load. One more deck a sample holds an isolated copy of the stage or the gate for each distinct setting, driven by a straight ramp at that slew and loaded by a copy of the next cell, as in the chain. Settings whose slews lie within 0.05 ps of each other share a copy.
 
 | figure, per depth and edge | meaning |
 |---|---|
@@ -208,7 +208,7 @@ The nominal chains give each stage's input slews and load. One more deck a sampl
 | late, early | the depth derates (mu + 3 sigma) / mu and (mu - 3 sigma) / mu, with their intervals |
 | published late | the published AOCV row for a rising clock buffer (1.183 at depth 1, 1.055 at depth 10), from the encyclopedia article On-Chip Variation, section on AOCV, for comparison only |
 
-The depth of the table counts the stages before the clock gate, so a path through the gate holds one cell more. ngspice draws the mismatch of one deck in netlist order from the seed, so within one sample stage k of every chain draws the same values, and the first isolated copy repeats the first stage of a chain with the same setting.
+The depth of the table counts the stages before the clock gate, so a path through the gate holds one cell more. ngspice draws the mismatch of one deck in netlist order from the seed, so within one sample stage k of every chain draws the same values, and the first isolated copy repeats the first stage of a chain with the same setting. The `codrift mc` decks of the depth-1 check take the next base seed, so they share no draw with the chains.
 
 | option | meaning | default |
 |---|---|---|
@@ -224,7 +224,7 @@ Two checks hold one sigma against another, within 30 percent or 0.5 ps, whicheve
 
 | check | sigma | against |
 |---|---|---|
-| depth1_EDGE | the chain of one stage | root-sum-square of the stage's and the gate's sigmas from `codrift mc` sample decks at the chain's slews, the stage loaded by the gate's measured CLK capacitance |
+| depth1_EDGE | the chain of one stage | root-sum-square of the stage's and the gate's sigmas from `codrift mc` sample decks on the next base seed, at the chain's slews, the stage loaded by the gate's measured CLK capacitance |
 | unseenN_EDGE | the chain at the unseen depth | the sigma of the table's interpolated late derate |
 
 With fewer than 100 samples a check prints as a score and does not fail the command. With 100 or more, a check that misses must stand on signoff/pending as `chain:ID` with its ratio, and a listed check that passes must leave it; the command fails otherwise. The command fails when any figure of any sample failed.

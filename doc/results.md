@@ -532,7 +532,7 @@ One sample of every cell takes about 430 s, so the release job's 300 samples tak
 
 ## Clock chain
 
-Run chain_release is the release job's chain, `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 678.4 s of wall time (11.3 minutes) for 811 decks and 1347.2 s of ngspice; 19 decks came from the cache of a trial run. Every figure of every sample measured. Sigmas and root-sum-squares are in ps, and the intervals are the 95 percent intervals of the chain's sigma.
+Run chain_release is the release job's chain, `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 678.4 s of wall time (11.3 minutes) for 811 decks and 1347.2 s of ngspice; 19 decks came from the cache of a trial run. Its depth-1 check then ran again with the `codrift mc` decks on the next base seed (200 decks, 163.8 s of ngspice, the rest from the cache). Every figure of every sample measured. Sigmas and root-sum-squares are in ps, and the intervals are the 95 percent intervals of the chain's sigma.
 
 | depth | edge | mean | sigma | RSS in chain | sigma / RSS in chain | RSS isolated | sigma / RSS isolated | late | early | published late |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -553,12 +553,12 @@ At every depth and edge the interval of the chain's sigma over the root-sum-squa
 
 | check | sigma | against | ratio | verdict |
 |---|---|---|---|---|
-| depth 1 rise, chain against the root-sum-square of `codrift mc` sigmas of sg13g2_buf_2 (2.157 ps) and sg13g2_lgcp_1 (2.602 ps) | 3.633 ps | 3.380 ps | 1.075 | pass |
-| depth 1 fall, the same (1.544 and 2.615 ps) | 3.468 ps | 3.037 ps | 1.142 | pass |
+| depth 1 rise, chain against the root-sum-square of `codrift mc` sigmas on base seed 12 of sg13g2_buf_2 (1.956 ps) and sg13g2_lgcp_1 (2.557 ps) | 3.633 ps | 3.219 ps | 1.129 | pass |
+| depth 1 fall, the same (1.487 and 2.416 ps) | 3.468 ps | 2.837 ps | 1.223 | pass |
 | depth 6 rise, simulated against the table's late derate 1.0272, interpolated between depths 4 and 10 | 4.688 ps | 4.579 ps | 1.024 | pass |
 | depth 6 fall, the same with 1.0249 | 4.108 ps | 4.179 ps | 0.983 | pass |
 
-Each check holds within 30 percent or 0.5 ps. In the depth-1 check the stage's `codrift mc` deck draws the same mismatch as the chain's first stage, so the check is independent of the chain only in the gate's part (design review B2).
+Each check holds within 30 percent or 0.5 ps. The depth-1 check's `codrift mc` decks take base seed 12, so they share no mismatch draw with the chains on seed 11. On seed 11 the stage's deck drew what the chain's first stage draws and gave 2.157 ps on the rising edge against the chain stage's 2.144 ps, so that check would have been independent only in the gate's part (design review B2); it passed there too, at 1.075 and 1.142.
 
 ngspice time of one sample deck in chain_release, cores 0 and 1:
 
