@@ -71,20 +71,28 @@ pub fn read(text: &str) -> Result<Vec<Table>> {
         Some((_, line)) if line.starts_with("version:") => {}
         _ => bail!("an AOCV file begins with a version line"),
     }
+    // rf_type, derate_type, object_spec and depths of the table being read
+    #[derive(Default)]
+    struct Partial {
+        edge: Option<String>,
+        derate: Option<String>,
+        object: Option<String>,
+        depths: Option<Vec<usize>>,
+    }
     let mut tables = Vec::new();
-    let mut current: Option<(Option<String>, Option<String>, Option<String>, Option<Vec<usize>>)> = None;
+    let mut current: Option<Partial> = None;
     for (number, line) in lines {
         let (key, value) = line.split_once(':').ok_or_else(|| anyhow!("line {}: `{line}` is not `key: value`", number + 1))?;
         let value = value.trim();
-        let entry = current.get_or_insert((None, None, None, None));
+        let entry = current.get_or_insert_with(Partial::default);
         match key.trim() {
             "object_type" | "delay_type" | "path_type" => {}
-            "rf_type" => entry.0 = Some(value.to_string()),
-            "derate_type" => entry.1 = Some(value.to_string()),
-            "object_spec" => entry.2 = Some(value.to_string()),
+            "rf_type" => entry.edge = Some(value.to_string()),
+            "derate_type" => entry.derate = Some(value.to_string()),
+            "object_spec" => entry.object = Some(value.to_string()),
             "depth" => {
                 let depths = value.split_whitespace().map(|d| d.parse::<usize>().map_err(|_| anyhow!("line {}: depth `{d}` is not a whole number", number + 1))).collect::<Result<Vec<_>>>()?;
-                entry.3 = Some(depths);
+                entry.depths = Some(depths);
             }
             "distance" => {
                 if !value.is_empty() {
@@ -92,7 +100,7 @@ pub fn read(text: &str) -> Result<Vec<Table>> {
                 }
             }
             "table" => {
-                let (edge, derate, object, depths) = current.take().unwrap();
+                let Partial { edge, derate, object, depths } = current.take().unwrap();
                 let values = value.split_whitespace().map(|v| v.parse::<f64>().map_err(|_| anyhow!("line {}: derate `{v}` is not a number", number + 1))).collect::<Result<Vec<_>>>()?;
                 let table = Table {
                     edge: edge.ok_or_else(|| anyhow!("line {}: the table has no rf_type", number + 1))?,

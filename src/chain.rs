@@ -154,6 +154,14 @@ pub fn context_index(list: &mut Vec<Setting>, context: Setting) -> usize {
     }
 }
 
+/// The netlist lines and figures of one deck.
+struct Netlist {
+    sources: Vec<String>,
+    instances: Vec<String>,
+    loads: Vec<String>,
+    figures: Vec<FigureText>,
+}
+
 #[derive(Serialize)]
 struct FigureText {
     title: String,
@@ -228,7 +236,7 @@ impl<'a> Chain<'a> {
         lines.join("\n")
     }
 
-    fn render(&self, title: &str, purpose: &str, models: &str, options: &str, sources: Vec<String>, instances: Vec<String>, loads: Vec<String>, figures: Vec<FigureText>, timing: &Timing) -> Result<String> {
+    fn render(&self, title: &str, purpose: &str, models: &str, options: &str, netlist: Netlist, timing: &Timing) -> Result<String> {
         let bench = &self.stage.bench;
         let step = bench.step.step(bench.small_load);
         let mut subckts = vec![self.stage.bench.subckt.trim_end().to_string()];
@@ -245,14 +253,14 @@ impl<'a> Chain<'a> {
                 supply => bench.supply,
                 ground => bench.ground,
                 vdd => format!("{}", bench.vdd),
-                sources => sources.join("\n"),
-                instances => instances.join("\n"),
-                loads => loads.join("\n"),
+                sources => netlist.sources.join("\n"),
+                instances => netlist.instances.join("\n"),
+                loads => netlist.loads.join("\n"),
                 tstep => number(step),
                 retry_step => number(0.9 * step),
                 tstop => number(timing.stop + 0.5 * step),
                 stop_check => number(timing.stop),
-                figures => figures,
+                figures => netlist.figures,
             },
         )
     }
@@ -284,7 +292,7 @@ impl<'a> Chain<'a> {
         figures.push(FigureText { title: "clock gate".into(), measures: self.measures(&node(depth), "gclk", &timing) });
         let sources = vec![self.ramp_source("vclk", "clk_in", self.slew, self.slew, &timing)];
         let purpose = format!("A clock chain of {depth} {} stages ending in an enabled {CLOCK_GATE}.", self.stage.bench.cell.cell);
-        self.render(title, &purpose, models, options, sources, instances, loads, figures, &timing)
+        self.render(title, &purpose, models, options, Netlist { sources, instances, loads, figures }, &timing)
     }
 
     /// The deck of isolated copies: one copy for each setting, each driven by its
@@ -324,7 +332,7 @@ impl<'a> Chain<'a> {
             figures.push(FigureText { title: format!("context {}: {}", c + 1, context.describe(&bench.cell.cell)), measures: self.measures(&input, &output, &timing) });
         }
         let purpose = format!("Isolated copies of {} and {CLOCK_GATE}, one for each input slew and load of the chains.", bench.cell.cell);
-        self.render(title, &purpose, models, options, sources, instances, loads, figures, &timing)
+        self.render(title, &purpose, models, options, Netlist { sources, instances, loads, figures }, &timing)
     }
 }
 
@@ -386,9 +394,11 @@ pub fn root_sum_square(sigmas: &[f64]) -> Result<f64> {
     Ok(sigmas.iter().map(|s| s * s).sum::<f64>().sqrt())
 }
 
-/// Late and early depth derates with the 95 percent interval of sigma:
-/// ((late, low, high), (early, low, high)).
-pub fn derates(summary: &Summary) -> Result<((f64, f64, f64), (f64, f64, f64))> {
+/// A derate with the bounds that the 95 percent interval of sigma gives: (value, low, high).
+pub type Derate = (f64, f64, f64);
+
+/// Late and early depth derates with the 95 percent interval of sigma.
+pub fn derates(summary: &Summary) -> Result<(Derate, Derate)> {
     let (late, early) = summary.factors()?;
     let mu = summary.mean;
     Ok((
@@ -399,7 +409,7 @@ pub fn derates(summary: &Summary) -> Result<((f64, f64, f64), (f64, f64, f64))> 
 
 /// The sigma that a late derate puts on a mean delay: (derate - 1) mu / 3.
 pub fn sigma_of_derate(derate: f64, mean: f64) -> Result<f64> {
-    if !(derate >= 1.0) || !(mean > 0.0) {
+    if derate.is_nan() || derate < 1.0 || mean.is_nan() || mean <= 0.0 {
         bail!("late derate {derate} on mean {mean} ps gives no sigma");
     }
     Ok((derate - 1.0) * mean / 3.0)
@@ -417,8 +427,8 @@ pub struct EdgeResult {
     pub contexts: Vec<usize>,
     pub rss_chain: f64,
     pub rss_isolated: f64,
-    pub late: (f64, f64, f64),
-    pub early: (f64, f64, f64),
+    pub late: Derate,
+    pub early: Derate,
 }
 
 /// One check of the study.
@@ -619,7 +629,7 @@ pub fn chain(options: &ChainOptions) -> Result<ChainSummary> {
         }
     }
     for row in &mut run.checks {
-        row.listed = listed.iter().any(|l| *l == row.id);
+        row.listed = listed.contains(&row.id);
     }
     let report = report(&run, options);
     let misses: Vec<String> = run.checks.iter().filter(|r| r.unlisted()).map(|r| format!("chain:{}: {}, sigma {:.3} ps against {:.3} ps", r.id, r.verdict(), r.sigma, r.against)).collect();

@@ -41,6 +41,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
+| mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
 | chain_release | 8fb6d38's binary | `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six, then once more from the cache for the report | a trial run's, 19 decks |
 | chain_ci2 | 8fb6d38's binary | `codrift chain --depth 1,2,4,10 --samples 8 --seed 11 --jobs 2`, pinned to cores 0 and 1 as chain_release | empty |
@@ -504,6 +505,18 @@ Run mc8, the CI step's command: 8 samples of seed 11, every mean within 4 standa
 | sg13g2_buf_2 A to X fall_transition | the same | A alone | 79.50 ps | 80.28 ps | 2.203 ps | 1.456 to 4.483 ps | 1.0823, 0.9177 |
 
 In run ci11 the CI step (the same command and an immediate rerun, which simulated nothing) took 48 s on two cores: 16 sample decks and 92.8 s of ngspice, with the 10 nominal decks from the characterisation's cache. Every figure passed the mean check there too. Eight samples bound sigma only to within a factor of about 3 (the interval column); the 100- and 200-sample runs of the release job have not run to the end yet, so no sigma here is a release figure. Even so the late factors of the clock gate's CLK to GCLK delays, 1.04 to 1.06, and the ±4.5 to ±5.4 ps that three sigmas put on its enable setup and hold are of the size of a flat 0.95/1.05 derate; which is larger per arc is for the release run to say.
+
+Run mc_corners, `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1`, sampled the default point and the four corners of every table: 40 figures from 8 sample decks of 157 to 247 s (195 s on average, against 14 s at the default points), with the other decks from the cache. Every figure passed the mean check. At the slowest clock slew the mismatch of the input stage's threshold turns into a large spread of the crossing time:
+
+| figure | point | mean | sigma | late |
+|---|---|---|---|---|
+| CLK to GCLK cell_rise | 0.0186 ns, 1 fF | 72.12 ps | 1.206 ps | 1.0502 |
+| CLK to GCLK cell_rise | 2.5074 ns, 1 fF | 352.79 ps | 36.138 ps | 1.3073 |
+| CLK to GCLK cell_fall | 2.5074 ns, 1 fF | 322.87 ps | 27.941 ps | 1.2596 |
+| CLK to GCLK cell_fall | 2.5074 ns, 300 fF | 1045.24 ps | 45.247 ps | 1.1299 |
+| GATE setup rise_constraint | 2.5074 ns, 2.5074 ns | 387.35 ps | 38.445 ps | 502.69 ps (mu + 3 sigma) |
+
+Eight samples bound these sigmas only to within a factor of about 3, but a flat 1.05 misses a late factor of 1.26 to 1.31 by far more than that.
 
 Second simulations of the sample deck (run mc tests):
 
