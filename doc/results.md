@@ -40,6 +40,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | release10 | the source of 3057f74 (the table-by-table rule), in a clone at c3833f8 | `bash release/run` pinned to cores 2 to 7 (6 workers) beside release9's check, which shared its cache; signoff ran again after the row of sg13g2_sdfbbp_1 left signoff/pending | release9's, through CODRIFT_CACHE |
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
+| ci17 | 60880d6, which adds `codrift chain` | as ci2, but cores 2 to 7 ran the release job's Monte Carlo samples | empty |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -90,18 +91,19 @@ The two faults are caught as follows.
 
 Runs ci2, ci3 and scan CI are `bash .ci/run` on a clean clone with HOME empty, pinned to two cores, from an empty cache; ci2 and ci3 on an otherwise idle machine, scan CI beside a release check on the other six cores. All three were green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
 
-| step | two-core CI at 345b96f | ci2 | ci3 | scan CI | ci9 | ci11 |
-|---|---|---|---|---|---|---|
-| build | 457 s | none, the test step builds the binary | none | none | none | none |
-| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s | 484 s | 329 s | 572 s |
-| samples | | 0 s | 0 s | 1 s | 0 s | 0 s |
-| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) | 1961 s (3897.7 s of ngspice) | 2202 s (4352.1 s of ngspice) | 1960 s (3895.6 s of ngspice) |
-| rerun, mapping, drop-in | | 1 s | 1 s | 0 s | 1 s | 1 s |
-| monte-carlo (8 samples of sg13g2_lgcp_1 and sg13g2_buf_2, and a rerun) | | | | | | 48 s (92.8 s of ngspice) |
-| check | 642 s | 478 s | 537 s | 477 s | 621 s | 517 s |
-| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s | 401 s | 644 s, of which the faults 538 s and the arcs 104 s (218 items) | 594 s, of which the faults 510 s and the arcs 83 s (212 items) |
-| the rest | 4 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) | 3324 s (55.4 minutes) | 3797 s (63.3 minutes) | 3692 s (61.5 minutes) |
+| step | two-core CI at 345b96f | ci2 | ci3 | scan CI | ci9 | ci11 | ci17 |
+|---|---|---|---|---|---|---|---|
+| build | 457 s | none, the test step builds the binary | none | none | none | none | none |
+| tests (with the fetch of crates into an empty HOME and the build) | 757 s | 485 s, of which the fetch and build 252 s and the test binaries 231 s | 498 s, of which the fetch and build 266 s and the test binaries 230 s | 484 s | 329 s | 572 s | 1061 s |
+| samples | | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s |
+| characterise (sg13g2_lgcp_1 and sg13g2_buf_2, 1256 decks) | 2523 s (5024 s of ngspice) | 2006 s (3988.8 s of ngspice) | 2088 s (4147.5 s of ngspice) | 1961 s (3897.7 s of ngspice) | 2202 s (4352.1 s of ngspice) | 1960 s (3895.6 s of ngspice) | 2250 s |
+| rerun, mapping, drop-in | | 1 s | 1 s | 0 s | 1 s | 1 s | 1 s |
+| monte-carlo (8 samples of sg13g2_lgcp_1 and sg13g2_buf_2, and a rerun) | | | | | | 48 s (92.8 s of ngspice) | 60 s |
+| clock-chain (chains of 1, 2, 4 and 10 on 8 samples) | | | | | | | 54 s (96.7 s of ngspice) |
+| check | 642 s | 478 s | 537 s | 477 s | 621 s | 517 s | 481 s |
+| signoff | 1928 s, of which the faults 1882 s | 455 s, of which the faults 415 s | 450 s, of which the faults 411 s | 401 s | 644 s, of which the faults 538 s and the arcs 104 s (218 items) | 594 s, of which the faults 510 s and the arcs 83 s (212 items) | 562 s, of which the faults 497 s and the arcs 65 s (212 items) |
+| the rest | 4 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| total | 6311 s (105 minutes) | 3425 s (57.1 minutes) | 3574 s (59.6 minutes) | 3324 s (55.4 minutes) | 3797 s (63.3 minutes) | 3692 s (61.5 minutes) | 4469 s (74.5 minutes) |
 
 The characterisation and the check ran the same decks in both runs, and took 20 and 25 percent less time in ci2, so the machine ran faster for ci2 than for the run at 345b96f. At the pace of that run, ci2's characterisation and check alone would take 681 s longer, 68.4 minutes in all. The specification's 60 minutes are met in ci2 with 2.9 minutes to spare, in ci3 with 0.4 minutes and in scan CI, which adds the non_seq_setup hand sweep, with 4.6 minutes, so `budget:ci_two_cores` left signoff/pending. scan CI's tests took 484 s with the new sweep, inside the spread of ci2 and ci3. ci9, the first CI run with sg13g2_sdfbbp_1's sample in signoff (SIGNOFF PASS), took 63.3 minutes while the other six cores were busy. Its characterisation took 12 percent more ngspice time than scan CI's on the same decks, so that figure is not one of the budget's.
 
@@ -113,6 +115,8 @@ ci11, on an idle machine, took 61.5 minutes, 1.5 over the specification's 60, so
 | monte-carlo | none | 48 s | the new step |
 | signoff | 401 s | 594 s | sg13g2_sdfbbp_1's sample is signed off since d23b612; signoff's arcs check runs again on every library in the sg13g2_dlhq_1 fault's copy, so the cell is simulated twice, and the lgcp_1 fault rebuilds a larger codrift |
 | characterise, check | 1961 s, 477 s | 1960 s, 517 s | the same decks |
+
+ci17 (60880d6, which adds `codrift chain` and its CI step) ran pinned to cores 0 and 1 while the other six cores ran the release job's Monte Carlo samples. It was green with SIGNOFF PASS. Its tests took 1061 s against 572 s in ci11 and its characterisation 2250 s against 1960 s on the same decks, so the load on the other cores slowed it, and its 74.5 minutes are not a figure of the budget. The clock-chain step took 54 s there and 37.2 s alone (run chain_ci2).
 
 The characterisation is still the largest step, and the search cost that `figure:search_cost_half` asks to halve is the lever that would bring CI back under 60 minutes.
 
@@ -504,7 +508,23 @@ Run mc8, the CI step's command: 8 samples of seed 11, every mean within 4 standa
 | sg13g2_buf_2 A to X cell_fall | the same | A alone | 146.18 ps | 146.64 ps | 2.727 ps | 1.803 to 5.550 ps | 1.0558, 0.9442 |
 | sg13g2_buf_2 A to X fall_transition | the same | A alone | 79.50 ps | 80.28 ps | 2.203 ps | 1.456 to 4.483 ps | 1.0823, 0.9177 |
 
-In run ci11 the CI step (the same command and an immediate rerun, which simulated nothing) took 48 s on two cores: 16 sample decks and 92.8 s of ngspice, with the 10 nominal decks from the characterisation's cache. Every figure passed the mean check there too. Eight samples bound sigma only to within a factor of about 3 (the interval column); the 100- and 200-sample runs of the release job have not run to the end yet, so no sigma here is a release figure. Even so the late factors of the clock gate's CLK to GCLK delays, 1.04 to 1.06, and the ±4.5 to ±5.4 ps that three sigmas put on its enable setup and hold are of the size of a flat 0.95/1.05 derate; which is larger per arc is for the release run to say.
+In run ci11 the CI step (the same command and an immediate rerun, which simulated nothing) took 48 s on two cores: 16 sample decks and 92.8 s of ngspice, with the 10 nominal decks from the characterisation's cache. Every figure passed the mean check there too. Eight samples bound sigma only to within a factor of about 3 (the interval column), so the release runs below give the figures.
+
+### Release runs
+
+Run mc_seed11 is the release job's first Monte Carlo step, `codrift mc` over all seven cells with 100 samples of seed 11. It ran over two sessions in a clone of f5f363e with the shared cache; the first was stopped part way, and the second took its finished samples from the cache. It measured 128 figures in 868 decks, and every figure passed the mean check. doc/sigma/mc_seed11.md is its report as `codrift mc` wrote it, with every figure's point, worst state, nominal value, mean, sigma, skewness, interval of sigma, shift, and factors or bounds.
+
+| cell | figures | late factor of cell_rise and cell_fall | late factor of the transitions | sigma of constraints and pulse widths | largest shift |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | 4 | 1.0438 to 1.0620 | 1.0541 to 1.0775 | | +1.37 |
+| sg13g2_dfrbp_2 | 21 | 1.0347 to 1.0576 | 1.0458 to 1.0626 | 1.77 to 4.37 ps | +2.52 |
+| sg13g2_dlhq_1 | 13 | 1.0394 to 1.0458 | 1.0703 to 1.0861 | 1.71 to 2.16 ps | +2.01 |
+| sg13g2_dllrq_1 | 20 | 1.0375 to 1.0619 | 1.0657 to 1.0916 | 1.95 to 2.40 ps | +1.80 |
+| sg13g2_lgcp_1 | 10 | 1.0545 to 1.0552 | 1.0749 to 1.0871 | 1.35 to 2.31 ps | +3.06 |
+| sg13g2_sdfbbp_1 | 46 | 1.0391 to 1.0609 | 1.0592 to 1.0873 | 2.23 to 4.39 ps | +3.01 |
+| sg13g2_slgcp_1 | 14 | 1.0526 to 1.0535 | 1.0689 to 1.0828 | 1.34 to 2.71 ps | +2.63 |
+
+At the sampled points 11 of the 34 cell delays need a late factor above a flat 1.05, among them both CLK to GCLK delays of both clock gates (1.0526 to 1.0552), and the lowest need 1.035. 33 of the 34 transitions need more than 1.05. Three sigmas put 4.0 to 13.2 ps on the constraints and pulse widths.
 
 Run mc_corners, `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1`, sampled the default point and the four corners of every table: 40 figures from 8 sample decks of 157 to 247 s (195 s on average, against 14 s at the default points), with the other decks from the cache. Every figure passed the mean check. At the slowest clock slew the mismatch of the input stage's threshold turns into a large spread of the crossing time:
 
