@@ -265,7 +265,7 @@ The release job characterises every cell that has a description in cells/ at mos
 bash release/run
 ```
 
-After the samples it runs the sigma proof (`codrift mc` on 100 samples of seed 11 and 200 of seed 12 for every cell, then `codrift sigma`) and the clock chain at depths 1, 2, 4 and 10 on 100 samples with depth 6 against the table (`codrift chain --unseen 6`). Their reports go to build/release-sigma.md and build/release-chain.md.
+After the samples it runs the sigma proof (`codrift mc` on 100 samples of seed 11 and 200 of seed 12 for every cell, then `codrift sigma`) and the clock chain at depths 1, 2, 4 and 10 on 100 samples with depth 6 against the table (`codrift chain --unseen 6`). Their reports go to build/release-sigma.md and build/release-chain.md, and the chain's plot of derates against depth to doc/chain_derates.svg.
 
 With a comma-separated list of cells as its argument (`bash release/run sg13g2_lgcp_1,sg13g2_buf_2`), it characterises only those. The samples of a cell left out keep their stamps, and CI holds each sample to its own inputs. The merged library then holds only the cells of the run.
 
