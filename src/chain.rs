@@ -502,16 +502,6 @@ pub struct ChainSummary {
     pub misses: Vec<String>,
 }
 
-/// Rows of signoff/pending whose key starts with `prefix`, without it.
-pub fn listed_rows(project: &std::path::Path, prefix: &str) -> Result<Vec<String>> {
-    let path = project.join("signoff/pending");
-    if !path.exists() {
-        return Ok(Vec::new());
-    }
-    let text = std::fs::read_to_string(&path)?;
-    Ok(text.lines().filter_map(|line| line.split_whitespace().next()).filter_map(|key| key.strip_prefix(prefix)).map(str::to_string).collect())
-}
-
 fn one_sample(done: Result<crate::pool::Done>, vdd: f64, count: usize, sample: usize, seed: u64, label: &str) -> Result<SampleValues> {
     let done = done.with_context(|| format!("{label} sample {sample} (seed {seed})"))?;
     let mut values = Vec::new();
@@ -618,7 +608,7 @@ pub fn chain(options: &ChainOptions) -> Result<ChainSummary> {
 
     // unseen depth against the table as written
     let mut run = run;
-    let listed = listed_rows(&options.project, "chain:")?;
+    let listed = mc::listed_rows(&options.project, "chain:")?;
     if let Some(unseen) = options.unseen {
         let written = aocv::read(&std::fs::read_to_string(&table_path)?).context("reading back the written AOCV file")?;
         for edge in EDGES {

@@ -843,12 +843,17 @@ pub const SIGMA_FLOOR_PS: f64 = 0.5;
 /// Figures that signoff/pending lists as missing the sigma proof
 /// (rows whose key is `sigma:CELL/PIN/RELATED/TIMING_TYPE:TABLE`).
 pub fn listed_sigma_misses(project: &std::path::Path) -> Result<Vec<String>> {
+    listed_rows(project, "sigma:")
+}
+
+/// Keys of signoff/pending's rows that start with `prefix`, without it.
+pub fn listed_rows(project: &std::path::Path, prefix: &str) -> Result<Vec<String>> {
     let path = project.join("signoff/pending");
     if !path.exists() {
         return Ok(Vec::new());
     }
     let text = std::fs::read_to_string(&path)?;
-    Ok(text.lines().filter_map(|line| line.split_whitespace().next()).filter_map(|key| key.strip_prefix("sigma:")).map(str::to_string).collect())
+    Ok(text.lines().filter_map(|line| line.split_whitespace().next()).filter_map(|key| key.strip_prefix(prefix)).map(str::to_string).collect())
 }
 
 /// Every cell's results of a complete `codrift mc` run folder.

@@ -41,6 +41,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | cmpfresh, cmpgrid | release10's binary | `codrift run --cells sg13g2_dlhq_1 --jobs 3`, once as it is (cores 2 to 4) and once with `--grid-from doc/samples`, release10's samples (cores 5 to 7), started together beside a two-core CI run | empty, one each |
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
 | ci17 | 60880d6, which adds `codrift chain` | as ci2, but cores 2 to 7 ran the release job's Monte Carlo samples | empty |
+| mc_seed11, mc_seed12, repro86 | f5f363e, whose `codrift mc` writes the same decks as 8fb6d38's | the release job's two `codrift mc` commands over all seven cells, in a clone, over two sessions for seed 11 and beside other work, pinned to cores 2 to 7; repro86 is `codrift mc sg13g2_dllrq_1 --samples 86 --seed 12 --jobs 8` | the shared cache; for repro86 an empty one |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -525,6 +526,17 @@ Run mc_seed11 is the release job's first Monte Carlo step, `codrift mc` over all
 | sg13g2_slgcp_1 | 14 | 1.0526 to 1.0535 | 1.0689 to 1.0828 | 1.34 to 2.71 ps | +2.63 |
 
 At the sampled points 11 of the 34 cell delays need a late factor above a flat 1.05, among them both CLK to GCLK delays of both clock gates (1.0526 to 1.0552), and the lowest need 1.035. 33 of the 34 transitions need more than 1.05. Three sigmas put 4.0 to 13.2 ps on the constraints and pulse widths.
+
+Run mc_seed12 is the release job's second step, 200 samples of seed 12 over all seven cells, in the same clone and cache. It took 9326.9 s of wall time on 7 workers on cores 2 to 7, with a second process of the same command sharing its queue on cores 0 and 1 for its last 50 minutes, and 64699.1 s of ngspice for 1568 decks. Every figure with a sigma passed the mean check. One sample failed ten figures: in sample 86 of sg13g2_dllrq_1 (seed 1200086) ngspice printed `Warning: singular matrix: check node x1.qint` (the latch's storage node) in ten of its sections, each followed by dynamic gmin stepping, and the transients then ran to their end. codrift counts such a line as an error of its section, so those ten figures have no sigma on seed 12. Run repro86, the first 86 samples of the cell again from an empty cache, printed the same lines in sample 86 and in no other. doc/sigma/mc_seed12.md is the run's report.
+
+`codrift sigma runs/mc_seed11 runs/mc_seed12` (doc/sigma/sigma.md) held every figure's sigma on 100 samples of seed 11 against 200 of seed 12:
+
+| figures | result |
+|---|---|
+| 118 with a sigma in both runs | every one within 30 percent or 0.5 ps; ratios 0.837 to 1.283, mean 0.979 |
+| 10 of sg13g2_dllrq_1 (GATE_N to Q, D setup and hold against GATE_N, the GATE_N and RESET_B pulse widths) | no sigma on seed 12, so no ratio; each stands on signoff/pending as a `sigma:` row |
+
+The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 1.290 ps, 1.283) and cell_fall (1.220), and sg13g2_sdfbbp_1 CLK to Q_N cell_rise (3.963 against 4.736 ps, 0.837). study:mc and proof:sigma stay on signoff/pending until the ten figures have a sigma on seed 12. The decks set no initial state on the storage node. Whether a `.nodeset` from each state's initial levels removes the warning has not been tried; it would change every deck of the latches, so it waits for the next release run.
 
 Run mc_corners, `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1`, sampled the default point and the four corners of every table: 40 figures from 8 sample decks of 157 to 247 s (195 s on average, against 14 s at the default points), with the other decks from the cache. Every figure passed the mean check. At the slowest clock slew the mismatch of the input stage's threshold turns into a large spread of the crossing time:
 
