@@ -4,7 +4,7 @@ use crate::aocv;
 use crate::cell::{parse_levels, CellDescription, DelayArc};
 use crate::deck::{number, STEP};
 use crate::liberty::ShippedCell;
-use crate::mc::{self, sample_seed, Figure, Read, Section};
+use crate::mc::{self, sample_seed, Read, Section};
 use crate::measure::{capacitance, delay, Bench, Conditions, Session, NS, PF};
 use crate::pool::{Job, Tally};
 use crate::stats::{sigma_holds, Summary};
@@ -573,7 +573,8 @@ pub fn chain(options: &ChainOptions) -> Result<ChainSummary> {
         slew: second_index(&shipped[0], &cells[0], 0)?,
         load: second_index(&shipped[1], &cells[1], 1)?,
     };
-    let outcome = study(&session, &chain, options, &all_depths, &mismatch_line, &mismatch_models, &cells);
+    let listed = mc::listed_rows(&options.project, "chain:")?;
+    let outcome = study(&session, &chain, options, &all_depths, &listed, &mismatch_line, &mismatch_models, &cells);
     pool.progress.finish();
     if crate::interrupt::received().is_some() {
         bail!("the unfinished run is left in {}", building.display());
@@ -608,7 +609,6 @@ pub fn chain(options: &ChainOptions) -> Result<ChainSummary> {
 
     // unseen depth against the table as written
     let mut run = run;
-    let listed = mc::listed_rows(&options.project, "chain:")?;
     if let Some(unseen) = options.unseen {
         let written = aocv::read(&std::fs::read_to_string(&table_path)?).context("reading back the written AOCV file")?;
         for edge in EDGES {
@@ -617,9 +617,6 @@ pub fn chain(options: &ChainOptions) -> Result<ChainSummary> {
             let what = format!("depth {unseen} {edge}: simulated sigma against the sigma the table's interpolated late derate gives");
             run.checks.push(check_row(&format!("unseen{unseen}_{edge}"), &what, result.chain.sigma, against, options.samples, &listed)?);
         }
-    }
-    for row in &mut run.checks {
-        row.listed = listed.contains(&row.id);
     }
     let report = report(&run, options);
     let misses: Vec<String> = run.checks.iter().filter(|r| r.unlisted()).map(|r| format!("chain:{}: {}, sigma {:.3} ps against {:.3} ps", r.id, r.verdict(), r.sigma, r.against)).collect();
@@ -648,7 +645,8 @@ fn second_index(shipped: &ShippedCell, cell: &CellDescription, axis: usize) -> R
 }
 
 /// Nominal chains, contexts, every sample deck and the statistics.
-fn study(session: &Session, chain: &Chain, options: &ChainOptions, depths: &[usize], mismatch_line: &str, mismatch_models: &Arc<BTreeMap<String, String>>, cells: &[CellDescription]) -> Result<ChainRun> {
+#[allow(clippy::too_many_arguments)]
+fn study(session: &Session, chain: &Chain, options: &ChainOptions, depths: &[usize], listed: &[String], mismatch_line: &str, mismatch_models: &Arc<BTreeMap<String, String>>, cells: &[CellDescription]) -> Result<ChainRun> {
     let stage = &options.stage;
     let bench = &chain.stage.bench;
     let vdd = bench.vdd;
@@ -780,7 +778,7 @@ fn study(session: &Session, chain: &Chain, options: &ChainOptions, depths: &[usi
             let result = results.iter().find(|r| r.depth == 1 && r.edge == *edge).unwrap();
             let rss = root_sum_square(&[rows[0][e].sigma, rows[1][e].sigma])?;
             let what = format!("depth 1 {edge}: chain sigma against the root-sum-square of codrift mc sigmas on base seed {} of the stage ({:.3} ps) and the gate ({:.3} ps)", options.seed + 1, rows[0][e].sigma, rows[1][e].sigma);
-            checks.push(check_row(&format!("depth1_{edge}"), &what, result.chain.sigma, rss, options.samples, &[])?);
+            checks.push(check_row(&format!("depth1_{edge}"), &what, result.chain.sigma, rss, options.samples, listed)?);
         }
     }
 
@@ -820,15 +818,19 @@ fn mc_route(session: &Session, chain: &Chain, options: &ChainOptions, nominal: &
     // the two plans and their nominal figures
     let stage_rise = nominal[1].rise_transition.ok_or_else(|| anyhow!("no rise slew"))?;
     let stage_fall = nominal[1].fall_transition.ok_or_else(|| anyhow!("no fall slew"))?;
+    // one section for each distinct point; mc::summarise is not used here, so the plans hold no figures
     let plan_of = |part: &Part, points: &[(f64, f64, &'static str)]| -> mc::Plan {
-        let sections: Vec<Section> = points.iter().map(|(slew, load, _)| Section::Delay { arc: part.arc_index, state: 0, slew: *slew, load: *load }).collect();
-        let arc = part.arc();
-        let figures = points
-            .iter()
-            .map(|(slew, load, table)| Figure { arc: format!("{}/{}/{}/combinational", part.bench.cell.cell, arc.pin, arc.related_pin), table: table.to_string(), kind: "delay".into(), index_1: *slew, index_2: Some(*load), state: arc.states[0].name.clone(), nominal: 0.0 })
-            .collect();
-        let reads = points.iter().enumerate().map(|(i, (_, _, table))| Read::Table { section: i, table }).collect();
-        mc::Plan { figures, reads, sections }
+        let mut sections: Vec<Section> = Vec::new();
+        let mut reads = Vec::new();
+        for (slew, load, table) in points {
+            let section = Section::Delay { arc: part.arc_index, state: 0, slew: *slew, load: *load };
+            let index = sections.iter().position(|s| *s == section).unwrap_or_else(|| {
+                sections.push(section);
+                sections.len() - 1
+            });
+            reads.push(Read::Table { section: index, table });
+        }
+        mc::Plan { figures: Vec::new(), reads, sections }
     };
     let plans = [
         (stage_part, plan_of(stage_part, &[(chain.slew, clk_load, "cell_rise"), (chain.slew, clk_load, "cell_fall")])),
@@ -843,10 +845,10 @@ fn mc_route(session: &Session, chain: &Chain, options: &ChainOptions, nominal: &
         }
     }
     let done = session.pool.run(&format!("{stage} chain mc nominal"), nominal_jobs);
-    let mut nominal_values = Vec::new();
+    let mut nominal_points = Vec::new();
     for result in done {
         let done = result.context("a nominal delay of the mc route")?;
-        nominal_values.push(delay::point_at(vdd, &EDGES, &done.figures)?);
+        nominal_points.push(delay::point_at(vdd, &EDGES, &done.figures)?);
     }
 
     // one sample deck of each arc per sample, on the next base seed so that
@@ -871,7 +873,8 @@ fn mc_route(session: &Session, chain: &Chain, options: &ChainOptions, nominal: &
         }
     }
     let nominal_of = |p: usize, e: usize| -> Result<f64> {
-        let point = &nominal_values[p * 2 + e];
+        let Read::Table { section, .. } = plans[p].1.reads[e] else { bail!("the mc route reads delay tables only") };
+        let point = &nominal_points[plans[..p].iter().map(|(_, plan)| plan.sections.len()).sum::<usize>() + section];
         let value = if e == 0 { point.cell_rise } else { point.cell_fall };
         value.map(|v| v * 1e3).ok_or_else(|| anyhow!("no nominal delay"))
     };

@@ -577,7 +577,7 @@ One sample of every cell takes about 430 s, so the release job's 300 samples tak
 
 ## Clock chain
 
-Run chain_release is the release job's chain, `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 678.4 s of wall time (11.3 minutes) for 811 decks and 1347.2 s of ngspice; 19 decks came from the cache of a trial run. Its depth-1 check then ran again with the `codrift mc` decks on the next base seed (200 decks, 163.8 s of ngspice, the rest from the cache). Every figure of every sample measured. Sigmas and root-sum-squares are in ps, and the intervals are the 95 percent intervals of the chain's sigma.
+Run chain_release is the release job's chain, `codrift chain --depth 1,2,4,10 --unseen 6 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 678.4 s of wall time (11.3 minutes) for 811 decks and 1347.2 s of ngspice; 19 decks came from the cache of a trial run. Its depth-1 check then ran again with the `codrift mc` decks on the next base seed (200 decks, 163.8 s of ngspice, the rest from the cache). After the stage's `codrift mc` deck lost a second, identical section, a third run simulated its 100 sample decks again (29.8 s of ngspice) and wrote the same tables. Every figure of every sample measured. Sigmas and root-sum-squares are in ps, and the intervals are the 95 percent intervals of the chain's sigma.
 
 | depth | edge | mean | sigma | RSS in chain | sigma / RSS in chain | RSS isolated | sigma / RSS isolated | late | early | published late |
 |---|---|---|---|---|---|---|---|---|---|---|
