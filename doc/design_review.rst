@@ -41,7 +41,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - At a hold of -102.6 ps with a sigma of 3 ps, (mu ± 3 sigma) / mu gives a "late" factor below one.
      - medium
      - Ratios are reported for delays and slews only, and constraints get mu ± 3 sigma in ps.
-     - not built yet: ``study:mc`` in signoff/pending
+     - ``mc::tests::constraints_get_bounds_in_ps``; the reports of runs mc_seed11 and mc_seed12 (doc/results.md, Monte Carlo), whose holds and removals carry bounds in ps
    * - R7
      - With equal seeds the F test passes sigma ratios from 0.770 to 1.301, so a move from 1.00 to 1.25 ps is called stable.
      - medium
@@ -56,7 +56,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - CI judges only the CI sample, so slgcp_1, dllrq_1 and sdfbbp_1 and most sigmas could be released without a check.
      - high
      - A release job must run signoff and every proof, sigma included, on all cells and arcs it writes, and any failure or missing result blocks the release.
-     - ``bash release/run`` with signoff/codrift-release.toml, built and run over six cells (run release8 in doc/results.md); sigma, the corners and ``signoff --release`` are not built yet, so ``release:all_cells`` stays in signoff/pending
+     - ``bash release/run`` with signoff/codrift-release.toml, built and run over six cells (run release8 in doc/results.md); the Monte Carlo sigma proof and the clock chain run in it since; the corners and ``signoff --release`` are not built yet, so ``release:all_cells`` stays in signoff/pending
    * - S2
      - The only proof between constraint points sat in the last interval, where slews are slowest and 5 percent is widest, so a 4 ps miss at the fast slews could ship.
      - medium
@@ -120,8 +120,8 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
    * - D5
      - All figures of one sample come from one deck, so one search without a root in one sg13g2_sdfbbp_1 sample would take every other figure of that sample with it.
      - high
-     - The sample deck prints a ``section = K`` line before each figure's section, and codrift reads each section's figures apart. An error line inside a section fails that section's figures only, with the sample and seed in the message.
-     - ``mc_decks::a_search_forced_past_its_window_fails_its_own_figure_only``, ``ngspice::tests::an_error_inside_a_section_fails_that_section_only``, ``mc::tests::a_failed_figure_has_no_sigma_and_keeps_its_seed``
+     - The sample deck prints a ``section = K`` line before each figure's section, and codrift reads each section's figures apart. A search without a root fails its own figure only, with the sample and seed in the message. Error lines of ngspice fail every figure of the deck, because the log cannot place them in their sections (row B3).
+     - ``mc_decks::a_search_forced_past_its_window_fails_its_own_figure_only``, ``mc::tests::a_failed_figure_has_no_sigma_and_keeps_its_seed``
    * - B1
      - Found while building ``codrift mc``: a second copy of the cell placed before the measured one in the same netlist changed the measured copy's delay from 81.56 ps to 80.17 ps at the same seed, because the mismatch draws follow the order of the instances. Changing the sources, or loading the same circuit again in one ngspice process, left it at 81.56 ps.
      - medium
@@ -132,3 +132,8 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - medium
      - The chains keep the draw order, because the samples of one seed then differ across depths only by the stages added, which keeps the derate against depth free of sampling steps. Two copies of one setting in one deck draw their own values, so every transistor still draws its own mismatch. The ``codrift mc`` decks of the depth-1 check take the next base seed, so they share no draw with the chains. The README (Clock chain) states the draw order.
      - ``chain_decks::isolated_copies_draw_in_netlist_order`` (the first copy within 0.1 ps of stage 1, two copies of one setting apart, equal without mismatch); run chain_release (the depth-1 check on base seed 12)
+   * - B3
+     - Found in run mc_seed12: sample 86 of sg13g2_dllrq_1 (seed 1200086) printed ``Warning: singular matrix: check node x1.qint`` at the operating point of several sections, and codrift counted those lines against sections 2, 6, 7, 9, 10, 14 and 15. ngspice writes its warnings to stderr at once and its output to stdout through a buffer, and both go to deck.log, so a warning stands ahead of its own section's output. The same deck run with stdout unbuffered, and with ngspice's own ``-o`` log, put the warnings in sections 3, 7, 8, 10 and 15. So a section with a warning could keep its figures while another lost them. At ngspice's first guess of zero volts the storage node had no conductance under that draw; gmin stepping then found the operating point.
+     - high
+     - Error lines anywhere in a sample or chain deck fail every figure of that deck. A sample deck with a failed figure is simulated once more with ``noopiter`` in every section, so each operating point starts at gmin stepping, and every figure of the sample then comes from that second deck; mc.md lists such samples with the first deck's failures. Running ngspice with ``-o deck.log``, which keeps the two streams in order, is the fix in src/ngspice.rs; it is a stamp input, so it waits for a release run and stands on signoff/pending as repair:log_order.
+     - ``mc_decks::a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck`` (the first deck's warning, printed by the RESET_B section, stands in the text of the D section; the second deck measures both), ``mc::tests::a_second_deck_replaces_every_figure_and_keeps_the_first``, ``chain::tests::sections_read_apart_and_error_lines_fail_all``; runs mc_seed11 and mc_seed12 of sg13g2_dllrq_1 (doc/results.md, Monte Carlo)

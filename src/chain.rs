@@ -1060,7 +1060,7 @@ mod tests {
     }
 
     #[test]
-    fn sections_read_apart_and_fail_alone() {
+    fn sections_read_apart_and_error_lines_fail_all() {
         let mut figures = BTreeMap::new();
         for (section, errors) in [(1, false), (2, true)] {
             figures.insert(format!("s{section}_started"), 1.0);
@@ -1074,11 +1074,18 @@ mod tests {
                 figures.insert(format!("s{section}_log_errors"), 1.0);
             }
         }
+        // an error line in section 2 may have been printed by section 1
         let read = read_sections(1.2, &figures, 3);
+        for section in 0..2 {
+            let error = format!("{:#}", read[section].as_ref().unwrap_err());
+            assert!(error.contains("error lines (1 in the text of section 2)"), "{error}");
+        }
+        assert!(format!("{:#}", read[2].as_ref().unwrap_err()).contains("did not start"));
+        figures.remove("s2_log_errors");
+        let read = read_sections(1.2, &figures, 2);
         let first = read[0].as_ref().unwrap();
         assert!((first.cell_rise.unwrap() - 0.05).abs() < 1e-12 && (first.fall_transition.unwrap() - 0.02).abs() < 1e-12);
-        assert!(format!("{:#}", read[1].as_ref().unwrap_err()).contains("error lines"));
-        assert!(format!("{:#}", read[2].as_ref().unwrap_err()).contains("did not start"));
+        assert!(read[1].is_ok());
 
         // an output that never left its rail fails its section
         figures.insert("s1_end_rise".into(), 0.3);

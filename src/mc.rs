@@ -25,6 +25,10 @@ pub const BRACKET: f64 = 0.006;
 pub const MEAN_FLOOR_PS: f64 = 0.5;
 /// Seeds of one base seed: base × this + sample.
 pub const SEED_STRIDE: u64 = 100_000;
+/// The option of a sample's second deck. A draw of mismatch can leave a node
+/// without conductance at ngspice's first guess of zero volts, which prints a
+/// singular matrix; with it the operating point starts at gmin stepping.
+pub const SECOND_DECK_OPTION: &str = "noopiter";
 
 /// Where each arc is sampled.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -134,6 +138,43 @@ pub struct SampleRecord {
     /// (figure, message)
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub failures: Vec<(usize, String)>,
+    /// the first deck, where a section of it failed and the figures above are the second deck's
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub first: Option<FirstDeck>,
+}
+
+/// A sample's first deck, kept when its second deck replaced it.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct FirstDeck {
+    pub key: String,
+    pub failures: Vec<(usize, String)>,
+}
+
+impl SampleRecord {
+    /// A record of one deck's figures.
+    pub fn new(sample: usize, seed: u64, key: String, read: Vec<Result<f64>>) -> SampleRecord {
+        let mut values = Vec::new();
+        let mut failures = Vec::new();
+        for (f, value) in read.into_iter().enumerate() {
+            match value {
+                Ok(value) => values.push(Some(value)),
+                Err(error) => {
+                    values.push(None);
+                    failures.push((f, format!("{error:#}")));
+                }
+            }
+        }
+        SampleRecord { sample, seed, key, values, failures, first: None }
+    }
+
+    /// Take every figure from the second deck, keeping the first deck's key and failures.
+    pub fn replace_by_second(&mut self, key: String, read: Vec<Result<f64>>) {
+        let second = SampleRecord::new(self.sample, self.seed, key, read);
+        let first = FirstDeck { key: std::mem::replace(&mut self.key, second.key), failures: std::mem::take(&mut self.failures) };
+        self.values = second.values;
+        self.failures = second.failures;
+        self.first = Some(first);
+    }
 }
 
 /// Statistics of one figure, in ps.
@@ -469,8 +510,21 @@ struct SectionText {
 
 /// The deck of one sample: every section of the plan with the sample's seed.
 pub fn sample_job(bench: &Bench, plan: &Plan, models: &str, model_files: &Arc<BTreeMap<String, String>>, sample: usize, seed: u64) -> Result<Job> {
+    build_sample_job(bench, plan, models, model_files, sample, seed, false)
+}
+
+/// The second deck of a sample whose first deck failed a section: the same
+/// sections and seed, every operating point starting at gmin stepping.
+pub fn second_job(bench: &Bench, plan: &Plan, models: &str, model_files: &Arc<BTreeMap<String, String>>, sample: usize, seed: u64) -> Result<Job> {
+    build_sample_job(bench, plan, models, model_files, sample, seed, true)
+}
+
+fn build_sample_job(bench: &Bench, plan: &Plan, models: &str, model_files: &Arc<BTreeMap<String, String>>, sample: usize, seed: u64, second: bool) -> Result<Job> {
     let cell = bench.cell;
-    let sampled = sampled(bench, models, seed);
+    let mut sampled = sampled(bench, models, seed);
+    if second {
+        sampled.options = format!("{} {SECOND_DECK_OPTION}", sampled.options);
+    }
     let mut texts = Vec::new();
     let mut files = Vec::new();
     for (k, section) in plan.sections.iter().enumerate() {
@@ -505,23 +559,35 @@ pub fn sample_job(bench: &Bench, plan: &Plan, models: &str, model_files: &Arc<BT
         texts.push(SectionText { title, file: file.clone(), control, keep });
         files.push((file, circuit));
     }
-    let title = format!("codrift sample {} {sample} seed {seed}", cell.cell);
+    let again = if second { ", second deck" } else { "" };
+    let title = format!("codrift sample {} {sample} seed {seed}{again}", cell.cell);
     let deck = bench.templates.render("sample.sp", minijinja::context! { title => title, sections => texts })?;
-    let mut job = Job::new(&format!("{} sample {sample} (seed {seed})", cell.cell), deck, vec!["sections".to_string()]);
+    let mut job = Job::new(&format!("{} sample {sample} (seed {seed}){again}", cell.cell), deck, vec!["sections".to_string()]);
     job.files = files;
     job.models = Some(model_files.clone());
     Ok(job)
 }
 
 /// The figures of one section, without its prefix, or why it failed.
+///
+/// ngspice writes its warnings to stderr at once and its output to stdout
+/// through a buffer, and both go to one log, so an error line can stand in an
+/// earlier section than the one that printed it. Error lines in any section
+/// therefore fail every section of the deck.
 pub fn section_figures(figures: &BTreeMap<String, f64>, section: usize) -> Result<BTreeMap<String, f64>> {
     let prefix = format!("s{}_", section + 1);
     let own: BTreeMap<String, f64> = figures.iter().filter_map(|(name, value)| name.strip_prefix(&prefix).map(|rest| (rest.to_string(), *value))).collect();
     if !own.contains_key("started") {
         bail!("section {} did not start", section + 1);
     }
-    if let Some(count) = own.get("log_errors") {
-        bail!("section {} printed {count} error lines", section + 1);
+    let mut errors: Vec<(usize, f64)> = figures
+        .iter()
+        .filter_map(|(name, count)| name.strip_suffix("_log_errors").and_then(|k| k.strip_prefix('s')).map(|k| (k.parse().unwrap_or(0), *count)))
+        .collect();
+    errors.sort_by_key(|(k, _)| *k);
+    if !errors.is_empty() {
+        let list: Vec<String> = errors.iter().map(|(k, count)| format!("{count} in the text of section {k}")).collect();
+        bail!("the deck's log holds error lines ({}), which it cannot place in the section that printed them", list.join(", "));
     }
     Ok(own)
 }
@@ -631,6 +697,17 @@ pub fn table(result: &McCell) -> String {
             None => {
                 let _ = writeln!(text, "| {} | {} | {} | `{}` | | {:.2} ps | | no sigma | | | | | | fail: {} |", f.arc, f.table, f.point(), f.state, f.nominal * 1e3, figure.failures.join("; "));
             }
+        }
+    }
+    let seconds: Vec<&SampleRecord> = result.samples.iter().filter(|s| s.first.is_some()).collect();
+    if !seconds.is_empty() {
+        let _ = writeln!(text, "\nSamples measured by a second deck ({SECOND_DECK_OPTION}), after a section of the first failed:\n");
+        let _ = writeln!(text, "| sample | seed | first deck's failed figures | first failure | second deck's failed figures |");
+        let _ = writeln!(text, "|---|---|---|---|---|");
+        for s in seconds {
+            let first = s.first.as_ref().unwrap();
+            let message = first.failures.first().map(|(_, m)| m.as_str()).unwrap_or("");
+            let _ = writeln!(text, "| {} | {} | {} | {message} | {} |", s.sample, s.seed, first.failures.len(), s.failures.len());
         }
     }
     text
@@ -819,18 +896,21 @@ fn sample_cell(session: &Session, bench: &Bench, shipped: &ShippedCell, options:
         let seed = sample_seed(options.seed, sample);
         let done: Done = result.with_context(|| format!("{} sample {sample} (seed {seed})", cell.cell))?;
         let read = read_sample(bench, &plan, &done.figures).with_context(|| format!("{} sample {sample} (seed {seed})", cell.cell))?;
-        let mut values = Vec::new();
-        let mut failures = Vec::new();
-        for (f, value) in read.into_iter().enumerate() {
-            match value {
-                Ok(value) => values.push(Some(value)),
-                Err(error) => {
-                    values.push(None);
-                    failures.push((f, format!("{error:#}")));
-                }
-            }
+        samples.push(SampleRecord::new(sample, seed, done.key, read));
+    }
+
+    // a second deck for each sample with a failed section
+    let again: Vec<usize> = (0..samples.len()).filter(|i| !samples[*i].failures.is_empty()).collect();
+    if !again.is_empty() {
+        let jobs = again.iter().map(|i| second_job(bench, &plan, models, model_files, samples[*i].sample, samples[*i].seed)).collect::<Result<Vec<_>>>()?;
+        let done = session.pool.run(&format!("{} mc second decks", cell.cell), jobs);
+        for (i, result) in again.iter().zip(done) {
+            let record = &mut samples[*i];
+            let (sample, seed) = (record.sample, record.seed);
+            let done: Done = result.with_context(|| format!("{} sample {sample} (seed {seed}), second deck", cell.cell))?;
+            let read = read_sample(bench, &plan, &done.figures).with_context(|| format!("{} sample {sample} (seed {seed}), second deck", cell.cell))?;
+            record.replace_by_second(done.key, read);
         }
-        samples.push(SampleRecord { sample, seed, key: done.key, values, failures });
     }
     let figures = summarise(&plan, &samples)?;
     Ok(McCell { cell: cell.cell.clone(), corner: options.corner.clone(), temp: options.temp, base_seed: options.seed, models: models.to_string(), figures, samples })
@@ -987,9 +1067,9 @@ mod tests {
     fn a_failed_figure_has_no_sigma_and_keeps_its_seed() {
         let plan = plan_of(2);
         let samples = vec![
-            SampleRecord { sample: 1, seed: 1_100_001, key: "a".into(), values: vec![Some(0.1), Some(0.01)], failures: Vec::new() },
-            SampleRecord { sample: 2, seed: 1_100_002, key: "b".into(), values: vec![Some(0.102), None], failures: vec![(1, "no root".into())] },
-            SampleRecord { sample: 3, seed: 1_100_003, key: "c".into(), values: vec![Some(0.098), Some(0.012)], failures: Vec::new() },
+            SampleRecord { sample: 1, seed: 1_100_001, key: "a".into(), values: vec![Some(0.1), Some(0.01)], failures: Vec::new(), first: None },
+            SampleRecord { sample: 2, seed: 1_100_002, key: "b".into(), values: vec![Some(0.102), None], failures: vec![(1, "no root".into())], first: None },
+            SampleRecord { sample: 3, seed: 1_100_003, key: "c".into(), values: vec![Some(0.098), Some(0.012)], failures: Vec::new(), first: None },
         ];
         let results = summarise(&plan, &samples).unwrap();
         let delay = results[0].stats.as_ref().unwrap();
@@ -998,6 +1078,27 @@ mod tests {
         assert!(results[0].passed());
         assert!(results[1].stats.is_none() && !results[1].passed());
         assert_eq!(results[1].failures, vec!["sample 2 (seed 1100002): no root".to_string()]);
+    }
+
+    #[test]
+    fn a_second_deck_replaces_every_figure_and_keeps_the_first() {
+        let read = |a: Result<f64>, b: Result<f64>| vec![a, b];
+        let mut record = SampleRecord::new(86, 1_200_086, "first".into(), read(Ok(0.1), Err(anyhow!("section 2 printed 1 error lines"))));
+        assert_eq!(record.failures, vec![(1, "section 2 printed 1 error lines".to_string())]);
+        record.replace_by_second("second".into(), read(Ok(0.1001), Ok(0.02)));
+        assert_eq!((record.key.as_str(), record.values.clone(), record.failures.len()), ("second", vec![Some(0.1001), Some(0.02)], 0));
+        assert_eq!(record.first, Some(FirstDeck { key: "first".into(), failures: vec![(1, "section 2 printed 1 error lines".to_string())] }));
+        // a second deck that fails again keeps its own failure
+        let mut again = SampleRecord::new(2, 1_200_002, "a".into(), read(Err(anyhow!("no root")), Ok(0.02)));
+        again.replace_by_second("b".into(), read(Err(anyhow!("no root again")), Ok(0.021)));
+        assert_eq!(again.failures, vec![(0, "no root again".to_string())]);
+        assert_eq!(again.first.as_ref().unwrap().failures, vec![(0, "no root".to_string())]);
+        // the record reads back with and without a first deck
+        let text = serde_json::to_string(&record).unwrap();
+        let back: SampleRecord = serde_json::from_str(&text).unwrap();
+        assert_eq!(back.first, record.first);
+        let old: SampleRecord = serde_json::from_str(r#"{"sample":1,"seed":1,"key":"k","values":[0.1]}"#).unwrap();
+        assert!(old.first.is_none() && old.failures.is_empty());
     }
 
     fn cell_of(sigmas: &[Option<f64>]) -> McCell {
@@ -1038,7 +1139,7 @@ mod tests {
         let samples: Vec<SampleRecord> = [(0.009, 0.1), (0.011, 0.1)]
             .iter()
             .enumerate()
-            .map(|(i, (c, d))| SampleRecord { sample: i + 1, seed: i as u64, key: String::new(), values: vec![Some(*d), Some(*c)], failures: Vec::new() })
+            .map(|(i, (c, d))| SampleRecord { sample: i + 1, seed: i as u64, key: String::new(), values: vec![Some(*d), Some(*c)], failures: Vec::new(), first: None })
             .collect();
         let results = summarise(&plan, &samples).unwrap();
         let s = results[1].stats.as_ref().unwrap();

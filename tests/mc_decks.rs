@@ -1,11 +1,11 @@
-// Monte Carlo sample decks on the kit's sg13g2_lgcp_1
+// Monte Carlo sample decks on the kit's sg13g2_lgcp_1 and sg13g2_dllrq_1
 
 mod common;
 
 use codrift::cell::load_cells;
 use codrift::deck::{Templates, STEP};
 use codrift::kit::Kit;
-use codrift::mc::{read_sample, sample_job, sample_seed, sampled, Figure, Plan, Read, Section};
+use codrift::mc::{read_sample, sample_job, sample_seed, sampled, second_job, Figure, Plan, Read, Section, SECOND_DECK_OPTION};
 use codrift::measure::{delay, Bench, Conditions};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -22,11 +22,15 @@ struct Setup {
 }
 
 fn setup() -> Setup {
+    setup_of("sg13g2_lgcp_1")
+}
+
+fn setup_of(name: &str) -> Setup {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
     let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
-    let cell = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into()]).unwrap().remove(0);
-    let (header, mut shipped) = kit.shipped(&["sg13g2_lgcp_1"]).unwrap();
+    let cell = load_cells(&root.join("cells"), &[name.into()]).unwrap().remove(0);
+    let (header, mut shipped) = kit.shipped(&[name]).unwrap();
     let templates = Templates::load(&root.join("decks")).unwrap();
     let models = kit.model_line("mos_tt_mismatch");
     let model_files = Arc::new(kit.model_closure("mos_tt_mismatch").unwrap());
@@ -142,4 +146,70 @@ fn a_search_forced_past_its_window_fails_its_own_figure_only() {
     let error = format!("{:#}", values[1].as_ref().unwrap_err());
     eprintln!("forced search: {error}");
     assert!(error.contains("pass end never passed"), "{error}");
+}
+
+#[test]
+fn a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck() {
+    // sample 86 of base seed 12 of sg13g2_dllrq_1, as in run repro86: the
+    // delay of D and of RESET_B to Q, RESET_B's the section that printed a
+    // singular matrix in the release run's deck
+    let setup = setup_of("sg13g2_dllrq_1");
+    let bench = bench(&setup);
+    let arc = |pin: &str| setup.cell.delays.iter().position(|a| a.related_pin == pin).unwrap();
+    let figure = |arc: &str, nominal: f64| Figure { arc: arc.into(), table: "cell_fall".into(), kind: "delay".into(), index_1: SLEW, index_2: Some(LOAD), state: String::new(), nominal };
+    let plan = Plan {
+        figures: vec![figure("sg13g2_dllrq_1/Q/D", 0.2), figure("sg13g2_dllrq_1/Q/RESET_B", 0.2)],
+        reads: vec![Read::Table { section: 0, table: "cell_fall" }, Read::Table { section: 1, table: "cell_fall" }],
+        sections: vec![Section::Delay { arc: arc("D"), state: 0, slew: SLEW, load: LOAD }, Section::Delay { arc: arc("RESET_B"), state: 2, slew: SLEW, load: LOAD }],
+    };
+    let seed = sample_seed(12, 86);
+    let environment = common::environment(&setup.kit, 600);
+    let first = sample_job(&bench, &plan, &setup.models, &setup.model_files, 86, seed).unwrap();
+    let second = second_job(&bench, &plan, &setup.models, &setup.model_files, 86, seed).unwrap();
+
+    // the second deck differs only in its title and each section's option line
+    assert_eq!(first.files.len(), second.files.len());
+    for ((name, a), (_, b)) in first.files.iter().zip(&second.files) {
+        let changed: Vec<(&str, &str)> = a.lines().zip(b.lines()).filter(|(x, y)| x != y).collect();
+        assert_eq!(changed.len(), 1, "{name}: {changed:?}");
+        assert!(changed[0].0.starts_with(".option ") && changed[0].1 == format!("{} {SECOND_DECK_OPTION}", changed[0].0), "{name}: {changed:?}");
+    }
+
+    // the first deck's log holds a singular matrix, which fails both figures
+    let folder = common::folder("singular_first");
+    let outcome = environment.run_with(&folder, &first.deck, &first.files, &first.required).unwrap();
+    let log = std::fs::read_to_string(folder.join("deck.log")).unwrap();
+    assert!(log.contains("singular matrix") && log.contains("x1.qint"), "the first deck printed no singular matrix at x1.qint");
+    let values = read_sample(&bench, &plan, &outcome.figures).unwrap();
+    for value in &values {
+        let error = format!("{:#}", value.as_ref().unwrap_err());
+        assert!(error.contains("error lines"), "{error}");
+    }
+    eprintln!("first deck: {:#}", values[0].as_ref().unwrap_err());
+
+    // the warning stands in section 1's text, while ngspice's own ordered log puts it in section 2's
+    let section_of_warning = |text: &str| text.lines().take_while(|l| !l.contains("singular matrix")).filter(|l| l.starts_with("section = ")).count();
+    assert_eq!(section_of_warning(&log), 1);
+    let status = std::process::Command::new("ngspice")
+        .args(["-b", "-o", "ordered.log", "deck.sp"])
+        .current_dir(&folder)
+        .env("PDK_ROOT", &setup.kit.pdk_root)
+        .env("PDK", &setup.kit.pdk_env)
+        .env("HOME", &folder)
+        .stdout(std::process::Stdio::null())
+        .status()
+        .unwrap();
+    assert!(status.success());
+    let ordered = std::fs::read_to_string(folder.join("ordered.log")).unwrap();
+    assert_eq!(section_of_warning(&ordered), 2, "ngspice -o put the warning elsewhere");
+
+    // the second deck measures both
+    let folder = common::folder("singular_second");
+    let outcome = environment.run_with(&folder, &second.deck, &second.files, &second.required).unwrap();
+    let log = std::fs::read_to_string(folder.join("deck.log")).unwrap();
+    assert!(!log.to_ascii_lowercase().contains("singular matrix"));
+    let values = read_sample(&bench, &plan, &outcome.figures).unwrap();
+    let (data, reset) = (*values[0].as_ref().unwrap(), *values[1].as_ref().unwrap());
+    eprintln!("second deck: D to Q {:.4} ps, RESET_B to Q {:.4} ps", data * 1e3, reset * 1e3);
+    assert!(data > 0.05 && data < 1.0 && reset > 0.05 && reset < 1.0, "D to Q {data} ns, RESET_B to Q {reset} ns");
 }

@@ -170,7 +170,9 @@ target/release/codrift mc sg13g2_lgcp_1,sg13g2_buf_2 --samples 100 --seed 11 --j
 | setup, hold, recovery, removal, non-sequential setup and hold | the first index of both axes | the edge and state that set the table nominally; a transition check takes the sample's own reference delay from an earlier section of the same deck |
 | min_pulse_width | the first index | the state that set the table nominally |
 
-A sample's search starts at the nominal value plus and minus 6 ps, widens by doubling as the ordinary search does, and closes at 0.25 ps. Each section prints its own figures, so a search without a root fails its own figure, with the sample and seed in the message, and the sample's other figures stand. A figure that fails in any sample has no sigma and is listed.
+A sample's search starts at the nominal value plus and minus 6 ps, widens by doubling as the ordinary search does, and closes at 0.25 ps. Each section prints its own figures, so a search without a root fails its own figure, with the sample and seed in the message, and the sample's other figures stand. An error line of ngspice fails every figure of the sample instead, because ngspice writes its warnings ahead of its buffered output and the log cannot place them in their sections (design review, B3).
+
+A sample with a failed figure is simulated once more in a second deck: the same sections and seed, with `noopiter` on every section's option line, so each operating point starts at gmin stepping instead of at a first guess of zero volts. Every figure of that sample then comes from the second deck, and mc.md lists the sample with the first deck's failures. A figure that fails in the second deck too has no sigma and is listed.
 
 | option | meaning | default |
 |---|---|---|

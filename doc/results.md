@@ -42,6 +42,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
 | ci17 | 60880d6, which adds `codrift chain` | as ci2, but cores 2 to 7 ran the release job's Monte Carlo samples | empty |
 | mc_seed11, mc_seed12, repro86 | f5f363e, whose `codrift mc` writes the same decks as 8fb6d38's | the release job's two `codrift mc` commands over all seven cells, in a clone, over two sessions for seed 11 and beside other work, pinned to cores 2 to 7; repro86 is `codrift mc sg13g2_dllrq_1 --samples 86 --seed 12 --jobs 8` | the shared cache; for repro86 an empty one |
+| dllrq_seed11, dllrq_seed12 | the commit that adds the second deck, on 99f06b7 | `codrift mc sg13g2_dllrq_1 --samples 100 --seed 11` and `--samples 200 --seed 12`, `--jobs 8` on an otherwise idle machine, first as mc_seed11 and mc_seed12 and then once more under these names, which simulated nothing | empty at first, then repro86's run again at this commit for the first 86 samples of seed 12 and the nominal decks |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -529,14 +530,26 @@ At the sampled points 11 of the 34 cell delays need a late factor above a flat 1
 
 Run mc_seed12 is the release job's second step, 200 samples of seed 12 over all seven cells, in the same clone and cache. It took 9326.9 s of wall time on 7 workers on cores 2 to 7, with a second process of the same command sharing its queue on cores 0 and 1 for its last 50 minutes, and 64699.1 s of ngspice for 1568 decks. Every figure with a sigma passed the mean check. One sample failed ten figures: in sample 86 of sg13g2_dllrq_1 (seed 1200086) ngspice printed `Warning: singular matrix: check node x1.qint` (the latch's storage node) in ten of its sections, each followed by dynamic gmin stepping, and the transients then ran to their end. codrift counts such a line as an error of its section, so those ten figures have no sigma on seed 12. Run repro86, the first 86 samples of the cell again from an empty cache, printed the same lines in sample 86 and in no other. doc/sigma/mc_seed12.md is the run's report.
 
-`codrift sigma runs/mc_seed11 runs/mc_seed12` (doc/sigma/sigma.md) held every figure's sigma on 100 samples of seed 11 against 200 of seed 12:
+`codrift sigma runs/mc_seed11 runs/mc_seed12` (doc/sigma/sigma.md) held every figure's sigma on 100 samples of seed 11 against 200 of seed 12, with the reading of error lines of f5f363e:
 
 | figures | result |
 |---|---|
 | 118 with a sigma in both runs | every one within 30 percent or 0.5 ps; ratios 0.837 to 1.283, mean 0.979 |
 | 10 of sg13g2_dllrq_1 (GATE_N to Q, D setup and hold against GATE_N, the GATE_N and RESET_B pulse widths) | no sigma on seed 12, so no ratio; each stands on signoff/pending as a `sigma:` row |
 
-The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 1.290 ps, 1.283) and cell_fall (1.220), and sg13g2_sdfbbp_1 CLK to Q_N cell_rise (3.963 against 4.736 ps, 0.837). study:mc and proof:sigma stay on signoff/pending until the ten figures have a sigma on seed 12. The decks set no initial state on the storage node. Whether a `.nodeset` from each state's initial levels removes the warning has not been tried; it would change every deck of the latches, so it waits for the next release run.
+The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 1.290 ps, 1.283) and cell_fall (1.220), and sg13g2_sdfbbp_1 CLK to Q_N cell_rise (3.963 against 4.736 ps, 0.837). #### The singular matrix of sample 86
+
+The warning did not come from the sections it was counted against. ngspice writes warnings to stderr at once and its output to stdout through a buffer, and both go to deck.log, so a warning stands ahead of its own section's output. The sample's deck run again with stdout unbuffered, and with ngspice's own `-o` log, put the warnings in sections 3 (RESET_B to Q clear), 7, 8, 10 and 15, where the buffered log had put them in 2, 6, 7, 9, 10, 14 and 15 (design review, B3). So under that rule the RESET_B clear figures of sample 86 kept their values although their section had printed the warning. In each such section ngspice's first guess of zero volts left the storage node without conductance under that draw, and gmin stepping then found the operating point.
+
+`codrift mc` now fails every figure of a sample whose log holds an error line, and simulates such a sample once more with `noopiter` in every section, so each operating point starts at gmin stepping; every figure of the sample then comes from that second deck. With `noopiter`, sample 86's deck printed no singular matrix. The figures of the sections without the warning moved by at most 0.003 ps against the first deck. Running ngspice with `-o deck.log` is the fix of the log's order. It belongs in src/ngspice.rs, which is a stamp input, and the release job could not run from this session's empty cache, so it stands on signoff/pending as repair:log_order.
+
+Runs dllrq_seed11 and dllrq_seed12 sampled sg13g2_dllrq_1 again at this commit: 100 samples of seed 11 in 156.8 s of wall time and 1202.2 s of ngspice on 8 workers from an empty cache, and 200 of seed 12 in 215.6 s and 1570.7 s, with the first 86 samples and the nominal decks from repro86's cache. Seed 11's table (doc/sigma/dllrq_seed11.md) is the same, figure for figure, as run mc_seed11's for this cell. On seed 12 only sample 86 took a second deck, which failed no figure (doc/sigma/dllrq_seed12.md), and every mean passed its check. `codrift sigma runs/dllrq_seed11 runs/dllrq_seed12` (doc/sigma/sigma_dllrq.md):
+
+| figures | result |
+|---|---|
+| 20 of sg13g2_dllrq_1 | every one within 30 percent or 0.5 ps; ratios 0.859 to 1.100 |
+
+The other six cells were not sampled again. Their decks are unchanged: a second deck is made only for a sample with a failed figure, and in runs mc_seed11 and mc_seed12 every figure of those cells had all 100 or 200 samples, so none of their decks had an error line. With their 108 figures from those runs, all 128 figures of the seven cells hold the sigma proof, and study:mc and proof:sigma left signoff/pending.
 
 Run mc_corners, `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1`, sampled the default point and the four corners of every table: 40 figures from 8 sample decks of 157 to 247 s (195 s on average, against 14 s at the default points), with the other decks from the cache. Every figure passed the mean check. At the slowest clock slew the mismatch of the input stage's threshold turns into a large spread of the crossing time:
 
