@@ -137,3 +137,8 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - Error lines anywhere in a sample or chain deck fail every figure of that deck. A sample deck with a failed figure is simulated once more with ``noopiter`` in every section, so each operating point starts at gmin stepping, and every figure of the sample then comes from that second deck; mc.md lists such samples with the first deck's failures. Running ngspice with ``-o deck.log``, which keeps the two streams in order, is the fix in src/ngspice.rs; it is a stamp input, so it waits for a release run and stands on signoff/pending as repair:log_order.
      - ``mc_decks::a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck`` (the first deck's warning, printed by the RESET_B section, stands in the text of the D section; the second deck measures both), ``mc::tests::a_second_deck_replaces_every_figure_and_keeps_the_first``, ``chain::tests::sections_read_apart_and_error_lines_fail_all``; runs mc_seed11 and mc_seed12 of sg13g2_dllrq_1 (doc/results.md, Monte Carlo)
+   * - B4
+     - Found while stating the limits of the command line: ngspice takes ``.option seed`` up to 2^31 - 1. With seed=2147483648 it printed ``Warning: Cannot convert 'option seed=2147483648' to seed value, skipped!``, which codrift's reading of the log does not count as an error, and two runs of the same deck of sg13g2_dllrq_1 gave D to Q delays of 283.33 and 280.05 ps, so the draw was unseeded. ``codrift mc --seed 21475`` or larger would have done this for every sample, and nothing limited the seed.
+     - high
+     - The base seed is limited to 21474, so the seed of sample 1000, the largest number of samples, stays within 2^31 - 1; ``codrift chain``, whose depth-1 check samples the next base seed, to 21473. Counting the warning as an error belongs in src/ngspice.rs, a stamp input, and waits with repair:log_order.
+     - ``limits::tests::the_last_seed_of_the_largest_base_fits_ngspice``, ``cli::a_count_past_its_limit_is_refused_and_one_on_it_is_taken``

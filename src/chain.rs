@@ -529,6 +529,15 @@ pub fn chain(options: &ChainOptions) -> Result<ChainSummary> {
     if let Some(zero) = options.depths.iter().chain(options.unseen.iter()).find(|d| **d == 0) {
         bail!("--depth {zero}: a chain needs at least one stage");
     }
+    crate::limits::within("--samples", options.samples as u64, crate::limits::SAMPLES)?;
+    crate::limits::within("--seed", options.seed, crate::limits::SEED)?;
+    if options.seed + 1 > crate::limits::SEED.1 {
+        bail!("--seed {} is past the limit of {}, because the depth-1 check samples the next base seed", options.seed, crate::limits::SEED.1 - 1);
+    }
+    crate::limits::within("the count of --depth", options.depths.len() as u64, crate::limits::DEPTHS)?;
+    for depth in options.depths.iter().chain(options.unseen.iter()) {
+        crate::limits::within("a depth", *depth as u64, crate::limits::DEPTH)?;
+    }
     let mut sorted = options.depths.clone();
     sorted.sort();
     sorted.dedup();
@@ -700,6 +709,7 @@ fn study(session: &Session, chain: &Chain, options: &ChainOptions, depths: &[usi
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
     for sample in 1..=options.samples {
+        crate::interrupt::while_planning()?;
         let seed = sample_seed(options.seed, sample);
         let sampled = mc::sampled(bench, mismatch_line, seed);
         for depth in depths {
@@ -856,6 +866,7 @@ fn mc_route(session: &Session, chain: &Chain, options: &ChainOptions, nominal: &
     let base = options.seed + 1;
     let mut jobs = Vec::new();
     for sample in 1..=options.samples {
+        crate::interrupt::while_planning()?;
         for (part, plan) in &plans {
             jobs.push(mc::sample_job(&part.bench, plan, mismatch_line, mismatch_models, sample, sample_seed(base, sample))?);
         }

@@ -36,6 +36,14 @@ pub fn received() -> Option<i32> {
     }
 }
 
+/// Stop planning once a signal has arrived.
+pub fn while_planning() -> anyhow::Result<()> {
+    match received() {
+        Some(signum) => anyhow::bail!("ended on {} while planning", name(signum)),
+        None => Ok(()),
+    }
+}
+
 pub fn name(signum: i32) -> &'static str {
     match signum {
         SIGINT => "SIGINT",

@@ -10,6 +10,7 @@ pub mod dropin;
 pub mod grid;
 pub mod interrupt;
 pub mod kit;
+pub mod limits;
 pub mod liberty;
 pub mod manifest;
 pub mod mc;

@@ -43,7 +43,7 @@ enum Command {
         #[arg(long)]
         no_refine: bool,
         /// refinement passes at most
-        #[arg(long, default_value_t = codrift::run::REFINE_PASSES)]
+        #[arg(long, default_value_t = codrift::run::REFINE_PASSES, value_parser = refine_passes)]
         refine_passes: usize,
         /// take every arc's grid from an earlier run folder, without refinement
         #[arg(long)]
@@ -87,13 +87,13 @@ enum Command {
     /// A clock chain under Monte Carlo against root-sum-square and the depth derate
     Chain {
         /// comma-separated chain depths, rising
-        #[arg(long, value_delimiter = ',', required = true)]
+        #[arg(long, value_delimiter = ',', required = true, value_parser = depth)]
         depth: Vec<usize>,
         /// stage cell
         #[arg(long, default_value = "sg13g2_buf_2")]
         stage: String,
         /// a depth between the listed ones, simulated against the written table
-        #[arg(long)]
+        #[arg(long, value_parser = depth)]
         unseen: Option<usize>,
         /// run folder name under runs/ (default: chain_CORNER_TEMP)
         #[arg(long)]
@@ -126,11 +126,11 @@ enum Command {
 /// Options that `codrift mc` and `codrift chain` share.
 #[derive(clap::Args)]
 struct Sampling {
-    /// samples, at least 2
-    #[arg(long, default_value_t = 100)]
+    /// samples, at least 2 and at most 1000
+    #[arg(long, default_value_t = 100, value_parser = samples)]
     samples: usize,
-    /// base seed: sample i takes seed SEED × 100000 + i
-    #[arg(long, default_value_t = 11)]
+    /// base seed, at most 21474: sample i takes seed SEED × 100000 + i
+    #[arg(long, default_value_t = 11, value_parser = seed)]
     seed: u64,
     #[arg(long, default_value = "mos_tt")]
     corner: String,
@@ -161,13 +161,25 @@ fn main() {
     }
 }
 
-/// At least one ngspice process.
+// counts within their limits
 fn jobs(text: &str) -> Result<usize, String> {
-    match text.parse::<usize>() {
-        Ok(0) => Err("must be at least 1".into()),
-        Ok(count) => Ok(count),
-        Err(error) => Err(error.to_string()),
-    }
+    codrift::limits::parse("--jobs", text, codrift::limits::JOBS).map(|v| v as usize)
+}
+
+fn samples(text: &str) -> Result<usize, String> {
+    codrift::limits::parse("--samples", text, codrift::limits::SAMPLES).map(|v| v as usize)
+}
+
+fn seed(text: &str) -> Result<u64, String> {
+    codrift::limits::parse("--seed", text, codrift::limits::SEED)
+}
+
+fn depth(text: &str) -> Result<usize, String> {
+    codrift::limits::parse("a depth", text, codrift::limits::DEPTH).map(|v| v as usize)
+}
+
+fn refine_passes(text: &str) -> Result<usize, String> {
+    codrift::limits::parse("--refine-passes", text, codrift::limits::REFINE_PASSES).map(|v| v as usize)
 }
 
 /// The closing line of a study.

@@ -807,6 +807,8 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
     if options.samples < 2 {
         bail!("--samples {}: a sigma needs at least 2 samples", options.samples);
     }
+    crate::limits::within("--samples", options.samples as u64, crate::limits::SAMPLES)?;
+    crate::limits::within("--seed", options.seed, crate::limits::SEED)?;
     let study = open_study(&StudyPlace { project: &options.project, kit: &options.kit, corner: &options.corner, temp: options.temp, cells: &options.cells, name: &options.name, subfolder: "mc", jobs: options.jobs, command_line: &options.command_line })?;
     let Study { kit, cells, header, shipped, templates, mismatch_line, mismatch_models, run_folder, mut manifest, pool } = study;
     let (folder, building) = (run_folder.folder.clone(), run_folder.building.clone());
@@ -887,6 +889,7 @@ fn sample_cell(session: &Session, bench: &Bench, shipped: &ShippedCell, options:
     let plan = plan(session, bench, shipped, options.points)?;
     let mut jobs = Vec::new();
     for sample in 1..=options.samples {
+        crate::interrupt::while_planning()?;
         jobs.push(sample_job(bench, &plan, models, model_files, sample, sample_seed(options.seed, sample))?);
     }
     let done = session.pool.run(&format!("{} mc samples", cell.cell), jobs);

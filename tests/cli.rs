@@ -28,7 +28,7 @@ fn bad_input_names_itself_and_writes_nothing() {
 
 #[test]
 fn bad_monte_carlo_input_names_itself_and_writes_nothing() {
-    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--samples", "1", "--name", "test_mc_one"]), "--samples 1: a sigma needs at least 2 samples", "test_mc_one");
+    fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--samples", "1", "--name", "test_mc_one"]), "--samples 1 is below the limit of 2", "test_mc_one");
     fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--samples", "0", "--name", "test_mc_none"]), "--samples 0", "test_mc_none");
     fails_with(&mut codrift(&["mc", "sg13g2_nand9_1", "--samples", "2", "--name", "test_mc_cell"]), "unknown cell sg13g2_nand9_1", "test_mc_cell");
     fails_with(&mut codrift(&["mc", "sg13g2_buf_2", "--corner", "mos_xx", "--samples", "2", "--name", "test_mc_corner"]), "unknown corner mos_xx", "test_mc_corner");
@@ -38,13 +38,52 @@ fn bad_monte_carlo_input_names_itself_and_writes_nothing() {
 
 #[test]
 fn bad_chain_input_names_itself_and_writes_nothing() {
-    fails_with(&mut codrift(&["chain", "--depth", "0,2", "--samples", "2", "--name", "test_chain_zero"]), "--depth 0: a chain needs at least one stage", "test_chain_zero");
+    fails_with(&mut codrift(&["chain", "--depth", "0,2", "--samples", "2", "--name", "test_chain_zero"]), "a depth 0 is below the limit of 1", "test_chain_zero");
     fails_with(&mut codrift(&["chain", "--depth", "1,2", "--stage", "sg13g2_inv_1", "--samples", "2", "--name", "test_chain_stage"]), "unknown cell sg13g2_inv_1", "test_chain_stage");
-    fails_with(&mut codrift(&["chain", "--depth", "1,2", "--samples", "1", "--name", "test_chain_one"]), "--samples 1: a sigma needs at least 2 samples", "test_chain_one");
+    fails_with(&mut codrift(&["chain", "--depth", "1,2", "--samples", "1", "--name", "test_chain_one"]), "--samples 1 is below the limit of 2", "test_chain_one");
     fails_with(&mut codrift(&["chain", "--depth", "1,2", "--kit", "nokit", "--samples", "2", "--name", "test_chain_kit"]), "unknown kit nokit", "test_chain_kit");
     fails_with(&mut codrift(&["chain", "--depth", "2,1", "--samples", "2", "--name", "test_chain_order"]), "depths must rise and differ", "test_chain_order");
     fails_with(&mut codrift(&["chain", "--depth", "1,2,4", "--unseen", "5", "--samples", "2", "--name", "test_chain_far"]), "--unseen 5: outside the table's depths", "test_chain_far");
     fails_with(&mut codrift(&["chain", "--depth", "1,2,4", "--unseen", "2", "--samples", "2", "--name", "test_chain_held"]), "--unseen 2: the table already holds that depth", "test_chain_held");
+}
+
+#[test]
+fn a_count_past_its_limit_is_refused_and_one_on_it_is_taken() {
+    // one past each limit: refused by name, nothing written
+    let past: [(&[&str], &str); 10] = [
+        (&["chain", "--depth", "1,2", "--seed", "21474", "--samples", "2"], "--seed 21474 is past the limit of 21473, because the depth-1 check samples the next base seed"),
+        (&["mc", "sg13g2_buf_2", "--samples", "1001"], "--samples 1001 is past the limit of 1000"),
+        (&["chain", "--depth", "1", "--samples", "100000000000"], "--samples 100000000000 is past the limit of 1000"),
+        (&["mc", "sg13g2_buf_2", "--seed", "21475"], "--seed 21475 is past the limit of 21474"),
+        (&["chain", "--depth", "1,65"], "a depth 65 is past the limit of 64"),
+        (&["chain", "--depth", "1,2", "--unseen", "65"], "a depth 65 is past the limit of 64"),
+        (&["chain", "--depth", "1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17", "--samples", "2"], "the count of --depth 17 is past the limit of 16"),
+        (&["mc", "sg13g2_buf_2", "--jobs", "257"], "--jobs 257 is past the limit of 256"),
+        (&["check", "runs/test_never_made", "--jobs", "0"], "--jobs 0 is below the limit of 1"),
+        (&["run", "--cells", "sg13g2_lgcp_1", "--refine-passes", "11"], "--refine-passes 11 is past the limit of 10"),
+    ];
+    for (k, (args, message)) in past.iter().enumerate() {
+        let name = format!("test_limit_{k}");
+        let mut all = args.to_vec();
+        if all[0] != "check" {
+            all.extend_from_slice(&["--name", &name]);
+        }
+        fails_with(&mut codrift(&all), message, &name);
+    }
+    // on each limit: taken, and the command goes on to the unknown cell
+    let on: [&[&str]; 5] = [
+        &["mc", "sg13g2_nand9_1", "--samples", "1000", "--seed", "21474", "--jobs", "256"],
+        &["chain", "--depth", "1,64", "--stage", "sg13g2_nand9_1", "--samples", "1000", "--seed", "21473"],
+        &["chain", "--depth", "1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16", "--stage", "sg13g2_nand9_1", "--samples", "2"],
+        &["run", "--cells", "sg13g2_nand9_1", "--refine-passes", "10", "--jobs", "256"],
+        &["mc", "sg13g2_nand9_1", "--samples", "2", "--seed", "0"],
+    ];
+    for (k, args) in on.iter().enumerate() {
+        let name = format!("test_on_limit_{k}");
+        let mut all = args.to_vec();
+        all.extend_from_slice(&["--name", &name]);
+        fails_with(&mut codrift(&all), "unknown cell sg13g2_nand9_1", &name);
+    }
 }
 
 #[test]

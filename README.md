@@ -10,7 +10,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 |---|---|
 | `cargo build --release && target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_slgcp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_sdfbbp_1,sg13g2_dfrbp_2 --name main` | the main job: characterise the cells and write runs/main/ |
 | `cargo test --release` | the tests |
-| `bash .ci/run` | the whole CI flow, sign-off included: it characterises sg13g2_lgcp_1 and sg13g2_buf_2 afresh and takes the other cells from their stamped samples |
+| `bash .ci/run` | the whole CI flow, sign-off included: it characterises sg13g2_lgcp_1 and sg13g2_buf_2 afresh on the grids of their stamped samples and takes the other cells from their stamped samples |
 | `bash tests/dropin.sh runs/ci` | OpenSTA with the merged library against the kit's library |
 | `bash release/run` | the release job: every described cell, checked, signed off and written to doc/samples with its stamp |
 | `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
@@ -44,12 +44,12 @@ target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g
 | `--corner` | a section of cornerMOSlv.lib (mos_tt, mos_ss, mos_ff) | mos_tt |
 | `--temp` | temperature in °C | 27 |
 | `--cells` | comma-separated cell names, each with a description in cells/ | required |
-| `--jobs` | ngspice processes at once, one thread each | 2 |
+| `--jobs` | ngspice processes at once, one thread each, 1 to 256 | 2 |
 | `--name` | run folder under runs/ | CORNER_TEMP |
 | `--netlist` | a netlist to characterise in place of the kit's | the kit's |
 | `--reltol`, `--method` | simulator options written into every deck | 1e-3, trap |
 | `--no-refine` | keep the kit's grids | refine |
-| `--refine-passes` | refinement passes at most | 3 |
+| `--refine-passes` | refinement passes at most, 0 to 10 | 3 |
 | `--grid-from` | an earlier run folder (such as runs/ci), or a folder of stamped samples (doc/samples), whose grids are taken as they are, without refinement | the kit's grids, refined |
 | `--kit` | a kit description in kits/ | ihp-sg13g2 |
 | `--project` | the project folder holding kits/, cells/ and decks/ | . |
@@ -136,7 +136,7 @@ A constraint is found by a bracketed search inside one deck. The first point of 
 
 The deck simulates both ends of the bracket and moves a wrong end outward, doubling its distance from the other end, up to the edge of the window. A point fails only when the whole window holds no root. The bracket then narrows below 0.25 ps in at most 40 probes. A transition check (the output must switch within 1.1 times the reference delay) takes the Illinois step, because its margin changes smoothly on both sides of the root. A steady check (the output must keep its level) takes plain midpoint steps, because its margin sits near -0.9 across the whole fail side. codrift refuses a result whose printed bracket, probe lines or run counts disagree, and report.md gives the probes of each check kind next to the count plain bisection would take from the same brackets.
 
-Grids start as the kit's. A midpoint of an interval is kept as a new grid point where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger, judged at the kit's values of the other axis. At most 3 passes are made, and runs/NAME/refinement.md lists every midpoint with its miss.
+Grids start as the kit's. A midpoint of an interval is kept as a new grid point where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger, judged at the kit's values of the other axis. At most 3 passes are made, and runs/NAME/refinement.md lists every midpoint with its miss. The release job refines every cell. CI characterises its fresh cells with `--grid-from doc/samples`, on the grids of their stamped samples, which the stamp check holds to the present code and kit; its tests still run one refinement pass of a small table through ngspice (tests/refinement.rs).
 
 Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did. A run that stops early is repeated once at 0.9 times the step, because ngspice can stop at a PWL corner for one step size and pass with another.
 
@@ -152,7 +152,7 @@ The check reads the written Liberty files back. At every point of every constrai
 
 | option | meaning | default |
 |---|---|---|
-| `--jobs` | ngspice processes at once, one thread each | 2 |
+| `--jobs` | ngspice processes at once, one thread each, 1 to 256 | 2 |
 | `--fail-fast` | stop at the first miss, sharpest slews first | off |
 | `--project` | the project folder | . |
 
@@ -176,12 +176,14 @@ A sample with a failed figure is simulated once more in a second deck: the same 
 
 | option | meaning | default |
 |---|---|---|
-| `--samples` | samples of each cell, at least 2 | 100 |
-| `--seed` | base seed; sample i takes seed × 100000 + i | 11 |
+| `--samples` | samples of each cell, 2 to 1000 | 100 |
+| `--seed` | base seed, 0 to 21474; sample i takes seed × 100000 + i | 11 |
 | `--corner`, `--temp` | as in `codrift run`; the decks load the corner's `_mismatch` section | mos_tt, 27 |
 | `--points` | `default`, or `corners` for the four corners of each table as well | default |
 | `--jobs` | ngspice processes at once | 2 |
 | `--name` | run folder under runs/ | mc_CORNER_TEMP |
+
+A count past its limit is refused before anything is planned or written, with the limit in the message. Every sample's deck is planned before the first runs, so the limit of 1000 samples bounds the memory a run takes. ngspice takes a seed up to 2^31 - 1 and skips a larger one with a warning, which leaves the draw unseeded; the limit of the base seed keeps the last sample's seed within it.
 
 The run folder is sealed as `codrift run`'s is. runs/NAME/mc/CELL.json holds every sample's figures, seed and deck key. runs/NAME/mc.md holds the table, which the command also prints: for each figure n, the nominal value, mean, sigma (n - 1), skewness, the 95 percent interval of sigma from the chi-square distribution, and the mean's shift from the nominal value in standard errors. Delays and slews get the late and early factors (mu + 3 sigma) / mu and (mu - 3 sigma) / mu, constraints and pulse widths mu + 3 sigma and mu - 3 sigma in ps. The command fails when a figure has no sigma, or when its mean lies more than 4 standard errors plus 0.5 ps from its nominal value. A rerun with the same arguments simulates nothing.
 
@@ -214,10 +216,10 @@ The depth of the table counts the stages before the clock gate, so a path throug
 
 | option | meaning | default |
 |---|---|---|
-| `--depth` | chain depths, rising, each at least 1 | required |
+| `--depth` | chain depths, rising, each 1 to 64, at most 16 of them | required |
 | `--stage` | stage cell; it needs a description in cells/ with one positive-unate arc | sg13g2_buf_2 |
 | `--unseen` | a depth between the listed ones, simulated and held against the table | none |
-| `--samples`, `--seed`, `--corner`, `--temp`, `--jobs` | as in `codrift mc` | 100, 11, mos_tt, 27, 2 |
+| `--samples`, `--seed`, `--corner`, `--temp`, `--jobs` | as in `codrift mc`, but `--seed` at most 21473, because the depth-1 check samples the next base seed | 100, 11, mos_tt, 27, 2 |
 | `--name` | run folder under runs/ | chain_CORNER_TEMP |
 
 The run folder is sealed as `codrift mc`'s is. It holds chain.md (the tables, which the command also prints), chain/STAGE.json (every sample's figures, seed and deck key), aocv/STAGE.aocv and aocv/STAGE.svg. The AOCV file holds the late and early derates by depth for rise and fall, in the `key: value` layout of AOCV table files, with a depth axis and no distance axis. No tool on this machine reads that format, so `--unseen` simulates the chain at a depth the table does not hold, reads the written file back, interpolates its late derate linearly between the neighbouring depths, and holds the sigma that derate gives, (derate - 1) mu / 3, against the simulated one. The SVG plots the late and early derates against depth beside the published row and the flat 1.05 and 0.95.
