@@ -6,6 +6,7 @@ pub mod cell;
 pub mod chain;
 pub mod check;
 pub mod deck;
+pub mod diff;
 pub mod dropin;
 pub mod grid;
 pub mod interrupt;

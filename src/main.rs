@@ -111,6 +111,25 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// Which arc moved between two runs, by how much, and whether it is physics or solver noise
+    Diff {
+        /// the reference: a run folder of codrift run or codrift mc, or a folder of stamped samples
+        a: PathBuf,
+        /// the folder held against it, of the same kind
+        b: PathBuf,
+        /// a point on one side only is a miss
+        #[arg(long)]
+        require_all: bool,
+        /// every delay and slew point must have moved this way: slower or faster
+        #[arg(long)]
+        expect: Option<String>,
+        /// a moved or sign-flipped point is a miss: moved
+        #[arg(long)]
+        fail_on: Option<String>,
+        /// run folder name under runs/ (default: diff)
+        #[arg(long, default_value = "diff")]
+        name: String,
+    },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
         /// run folder, such as runs/ci
@@ -267,6 +286,26 @@ fn real_main() -> Result<()> {
             }
             if !unlisted.is_empty() {
                 anyhow::bail!("sigma proof: {} figures are not as signoff/pending lists them (rows sigma:CELL/PIN/RELATED/TIMING_TYPE:TABLE):\n{}", unlisted.len(), unlisted.join("\n"));
+            }
+        }
+        Command::Diff { a, b, require_all, expect, fail_on, name } => {
+            let expect = match expect.as_deref() {
+                None => codrift::diff::Expect::Nothing,
+                Some("slower") => codrift::diff::Expect::Slower,
+                Some("faster") => codrift::diff::Expect::Faster,
+                Some(other) => anyhow::bail!("--expect {other}: not slower or faster"),
+            };
+            let fail_on_moved = match fail_on.as_deref() {
+                None => false,
+                Some("moved") => true,
+                Some(other) => anyhow::bail!("--fail-on {other}: not moved"),
+            };
+            let rules = codrift::diff::Rules { require_all, expect, fail_on_moved };
+            let summary = codrift::diff::diff(&project, &a, &b, &rules, &name, &command_line)?;
+            println!("{}", summary.terminal);
+            eprintln!("codrift diff: into {}", summary.folder.display());
+            if !summary.comparison.misses.is_empty() {
+                anyhow::bail!("{} misses:\n{}", summary.comparison.misses.len(), summary.comparison.misses.join("\n"));
             }
         }
         Command::KitOthers { run, out } => codrift::dropin::kit_others(&project, &run, &out)?,

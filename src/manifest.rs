@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 /// Folders of a run whose every file the manifest lists.
 pub const LISTED: [&str; 3] = ["results", "liberty", "mc"];
 /// Single files of a run that the manifest lists.
-pub const LISTED_FILES: [&str; 3] = ["report.md", "refinement.md", "mc.md"];
+pub const LISTED_FILES: [&str; 6] = ["report.md", "refinement.md", "mc.md", "diff.md", "diff.json", "diff.svg"];
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Manifest {

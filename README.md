@@ -16,6 +16,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `target/release/codrift stamp --verify doc/samples` | hold the samples' stamps against their inputs |
 | `target/release/codrift mc sg13g2_lgcp_1 --samples 100 --seed 11` | Monte Carlo sigma of every arc under the kit's mismatch |
 | `target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2` | a clock chain under Monte Carlo against root-sum-square and the depth derate, with an AOCV table |
+| `target/release/codrift diff runs/a runs/b` | which arcs moved between two runs, by how much, and whether past the solver's noise |
 
 ## Tools you need
 
@@ -232,6 +233,45 @@ Two checks hold one sigma against another, within 30 percent or 0.5 ps, whicheve
 | unseenN_EDGE | the chain at the unseen depth | the sigma of the table's interpolated late derate |
 
 With fewer than 100 samples a check prints as a score and does not fail the command. With 100 or more, a check that misses must stand on signoff/pending as `chain:ID` with its ratio, and a listed check that passes must leave it; the command fails otherwise. The command fails when any figure of any sample failed.
+
+## Comparing runs
+
+You switched from trap to gear, or the kit shipped new models, and codrift wrote a new library. `codrift diff` tells you which arcs moved, by how much, and whether the move is larger than the solver's own noise:
+
+```
+target/release/codrift diff runs/trap runs/gear --name trap_gear
+```
+
+A and B are run folders of `codrift run`, run folders of `codrift mc`, or a folder of stamped samples such as doc/samples; B is held against A. Runs and samples are compared through their Liberty tables, so a run can be held against the samples, and `codrift mc` runs through their sigmas. A run against a `codrift mc` run is refused, and so is a missing, incomplete or garbled folder, with nothing written. The diff never simulates.
+
+Arcs are matched by cell, pin, related pin, timing type, when and table, and points by their index values. A point that only one side holds is listed, never dropped.
+
+| class | rule |
+|---|---|
+| stable | the delta is within the floor of its kind |
+| moved | the delta is past the floor |
+| sign-flipped | the two values have opposite signs and both lie past the floor |
+| undecided | sigmas only: the interval of the ratio holds 1 but does not lie inside 1/1.3 to 1.3 |
+
+| kind | floor |
+|---|---|
+| delay, slew | 0.2 ps or 0.2 percent of A's value, whichever is larger |
+| constraint, pulse width | 0.5 ps, judged and drawn in ps only |
+| sigma, other seeds | moved when the 99 percent interval of B's sigma over A's, from the F distribution, excludes 1; stable when it lies inside 1/1.3 to 1.3 or both sigmas are below 0.1 ps |
+| sigma, the same seeds | the same rule on a 99 percent interval from 4000 resamples of the paired samples, from a fixed seed |
+
+At 8 samples against 8 the interval spans a factor of about 3 each way, so a sigma there is never stable; it is undecided, or moved about once in a hundred pairs by the interval's own confidence.
+
+| option | effect |
+|---|---|
+| `--require-all` | a point on one side only is a miss |
+| `--expect slower`, `--expect faster` | a delay or slew point that did not move that way is a miss |
+| `--fail-on moved` | a moved or sign-flipped point is a miss |
+| `--name` | run folder under runs/, default diff |
+
+runs/NAME/diff.md starts with the deck key components that differ (the ngspice version, the options, the model files, .spiceinit and the netlist text of each cell, as far as both sides record them), then gives one row for each table with its points by class and its largest and median delta, then every point that is not stable and every point on one side only. diff.json holds the same, and diff.svg draws a histogram of the deltas of each kind, stacked by class: in percent for delays, slews and sigmas, in ps for constraints and pulse widths. The terminal shows the same histograms and ends with the counts by class. The command fails on a miss. The folder is sealed as a run's is.
+
+CI holds its fresh cells against their stamped samples with `codrift diff doc/samples runs/ci --fail-on moved`.
 
 ## Mapping
 
