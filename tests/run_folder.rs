@@ -218,7 +218,7 @@ fn no_workers_is_refused() {
         let text = stderr(&output);
         eprintln!("{}", text.trim());
         assert!(!output.status.success());
-        assert!(text.contains("--jobs") && text.contains("at least 1"), "{text}");
+        assert!(text.contains("--jobs 0 is below the limit of 1"), "{text}");
         assert!(!project.runs().exists());
     }
 }
