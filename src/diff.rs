@@ -740,24 +740,7 @@ pub fn diff(project: &Path, a: &Path, b: &Path, rules: &Rules, name: &str, comma
         draw_histograms(&comparison.rows, &building.join("diff.svg"))?;
     }
     let cells: BTreeSet<String> = comparison.rows.iter().filter_map(|r| r.table.split('/').next().map(str::to_string)).collect();
-    let mut manifest = Manifest {
-        command: command_line.to_string(),
-        codrift: env!("CARGO_PKG_VERSION").to_string(),
-        ngspice: "none: a diff simulates nothing".into(),
-        kit: String::new(),
-        kit_version: String::new(),
-        corner: String::new(),
-        temperature: 0.0,
-        vdd: 0.0,
-        netlist: String::new(),
-        reltol: 0.0,
-        method: String::new(),
-        grid_from: None,
-        model_files: BTreeMap::new(),
-        cells: cells.into_iter().collect(),
-        complete: false,
-        files: BTreeMap::new(),
-    };
+    let mut manifest = Manifest { ngspice: "none: a diff simulates nothing".into(), ..Manifest::plain(command_line, cells.into_iter().collect()) };
     manifest.seal(&building)?;
     crate::manifest::move_into_place(&building, &run_folder.folder)?;
     let terminal = format!("{}{}", terminal_histograms(&comparison.rows), count_line(&comparison));
@@ -871,6 +854,7 @@ mod tests {
                 other => panic!("seed {seed}: {other:?} for {sa} and {sb}"),
             }
         }
+        eprintln!("{undecided} of 200 pairs undecided, the rest moved");
         assert!(undecided >= 194, "{undecided} of 200 undecided");
     }
 

@@ -63,6 +63,29 @@ fn listed_files(folder: &Path) -> Result<Vec<String>> {
 }
 
 impl Manifest {
+    /// The manifest of a folder that no simulation wrote, such as a diff's:
+    /// its command and cells, the other fields empty.
+    pub fn plain(command: &str, cells: Vec<String>) -> Manifest {
+        Manifest {
+            command: command.to_string(),
+            codrift: env!("CARGO_PKG_VERSION").to_string(),
+            ngspice: String::new(),
+            kit: String::new(),
+            kit_version: String::new(),
+            corner: String::new(),
+            temperature: 0.0,
+            vdd: 0.0,
+            netlist: String::new(),
+            reltol: 0.0,
+            method: String::new(),
+            grid_from: None,
+            model_files: BTreeMap::new(),
+            cells,
+            complete: false,
+            files: BTreeMap::new(),
+        }
+    }
+
     /// Record the digests of the folder's files and mark the run complete.
     pub fn seal(&mut self, folder: &Path) -> Result<()> {
         self.files.clear();

@@ -2,40 +2,24 @@
 
 mod common;
 
-use codrift::cell::{load_cells, CellDescription};
-use codrift::deck::{number, Templates, STEP};
-use codrift::kit::Kit;
-use codrift::liberty::{Header, ShippedCell};
+use codrift::deck::number;
 use codrift::measure::constraint::{self, Start};
-use codrift::measure::{delay, Bench, Conditions};
+use codrift::measure::{delay, Bench};
 use codrift::ngspice::{Environment, Outcome};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 const NS: f64 = 1e-9;
 
-struct Setup {
-    kit: Kit,
-    cell: CellDescription,
-    header: Header,
-    shipped: ShippedCell,
-    templates: Templates,
-}
+type Setup = common::CellSetup;
 
 fn setup(name: &str) -> Setup {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
-    let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
-    let cell = load_cells(&root.join("cells"), &[name.to_string()]).unwrap().remove(0);
-    let (header, mut shipped) = kit.shipped(&[name]).unwrap();
-    let templates = Templates::load(&root.join("decks")).unwrap();
-    Setup { kit, cell, header, shipped: shipped.remove(0), templates }
+    common::cell_setup(name)
 }
 
 fn bench(setup: &Setup) -> Bench<'_> {
-    let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: STEP };
-    Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
+    setup.bench()
 }
 
 

@@ -2,7 +2,6 @@
 
 use codrift::diff::{compare, read_side, Class, Kind, Rules};
 use codrift::manifest::Manifest;
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -67,24 +66,7 @@ fn a_missing_or_unstamped_folder_fails() {
 }
 
 fn manifest(cells: &[&str]) -> Manifest {
-    Manifest {
-        command: "test".into(),
-        codrift: "test".into(),
-        ngspice: "ngspice-45".into(),
-        kit: "ihp-sg13g2".into(),
-        kit_version: String::new(),
-        corner: "mos_tt".into(),
-        temperature: 27.0,
-        vdd: 1.2,
-        netlist: String::new(),
-        reltol: 1e-3,
-        method: "trap".into(),
-        grid_from: None,
-        model_files: BTreeMap::new(),
-        cells: cells.iter().map(|c| c.to_string()).collect(),
-        complete: false,
-        files: BTreeMap::new(),
-    }
+    Manifest { ngspice: "ngspice-45".into(), kit: "ihp-sg13g2".into(), corner: "mos_tt".into(), temperature: 27.0, vdd: 1.2, reltol: 1e-3, method: "trap".into(), ..Manifest::plain("test", cells.iter().map(|c| c.to_string()).collect()) }
 }
 
 #[test]

@@ -2,39 +2,19 @@
 
 mod common;
 
-use codrift::cell::{load_cells, CellDescription};
-use codrift::deck::{Templates, STEP};
 use codrift::grid::{key, Values};
-use codrift::kit::Kit;
-use codrift::liberty::{Header, ShippedCell};
 use codrift::measure::constraint::{self, start_for, Start};
-use codrift::measure::{delay, Bench, Conditions};
-use std::path::{Path, PathBuf};
+use codrift::measure::{delay, Bench};
 
-struct Setup {
-    kit: Kit,
-    cell: CellDescription,
-    header: Header,
-    shipped: ShippedCell,
-    templates: Templates,
-}
+type Setup = common::CellSetup;
 
 fn setup() -> Setup {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
-    let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
-    let cell = load_cells(&root.join("cells"), &["sg13g2_lgcp_1".into()]).unwrap().remove(0);
-    let (header, mut shipped) = kit.shipped(&["sg13g2_lgcp_1"]).unwrap();
-    let templates = Templates::load(&root.join("decks")).unwrap();
-    Setup { kit, cell, header, shipped: shipped.remove(0), templates }
+    common::cell_setup("sg13g2_lgcp_1")
 }
 
 fn bench(setup: &Setup) -> Bench<'_> {
-    let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: STEP };
-    Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
+    setup.bench()
 }
-
-
 
 #[test]
 fn settled_reference_is_the_delay_table_condition() {

@@ -2,21 +2,13 @@
 
 mod common;
 
-use codrift::cell::load_cells;
-use codrift::deck::{Templates, STEP};
-use codrift::kit::Kit;
 use codrift::mc::{read_sample, sample_job, sample_seed, sampled, second_job, Figure, Plan, Read, Section, SECOND_DECK_OPTION};
-use codrift::measure::{delay, Bench, Conditions};
+use codrift::measure::{delay, Bench};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
 use std::sync::Arc;
 
 struct Setup {
-    kit: Kit,
-    cell: codrift::cell::CellDescription,
-    header: codrift::liberty::Header,
-    shipped: codrift::liberty::ShippedCell,
-    templates: Templates,
+    cs: common::CellSetup,
     models: String,
     model_files: Arc<BTreeMap<String, String>>,
 }
@@ -26,23 +18,15 @@ fn setup() -> Setup {
 }
 
 fn setup_of(name: &str) -> Setup {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
-    let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
-    let cell = load_cells(&root.join("cells"), &[name.into()]).unwrap().remove(0);
-    let (header, mut shipped) = kit.shipped(&[name]).unwrap();
-    let templates = Templates::load(&root.join("decks")).unwrap();
-    let models = kit.model_line("mos_tt_mismatch");
-    let model_files = Arc::new(kit.model_closure("mos_tt_mismatch").unwrap());
-    Setup { kit, cell, header, shipped: shipped.remove(0), templates, models, model_files }
+    let cs = common::cell_setup(name);
+    let models = cs.kit.model_line("mos_tt_mismatch");
+    let model_files = Arc::new(cs.kit.model_closure("mos_tt_mismatch").unwrap());
+    Setup { cs, models, model_files }
 }
 
 fn bench(setup: &Setup) -> Bench<'_> {
-    let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: STEP };
-    Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap()
+    setup.cs.bench()
 }
-
-
 
 fn figure(table: &str, kind: &str, nominal: f64) -> Figure {
     Figure { arc: "sg13g2_lgcp_1/test".into(), table: table.into(), kind: kind.into(), index_1: 0.0966, index_2: Some(0.0234), state: "GATE=1".into(), nominal }
@@ -67,7 +51,7 @@ fn run_sample(setup: &Setup, plan: &Plan, sample: usize, name: &str) -> Vec<anyh
     let bench = bench(setup);
     let seed = sample_seed(11, sample);
     let job = sample_job(&bench, plan, &setup.models, &setup.model_files, sample, seed).unwrap();
-    let outcome = common::environment(&setup.kit, 600).run_with(&common::folder(name), &job.deck, &job.files, &job.required).unwrap();
+    let outcome = common::environment(&setup.cs.kit, 600).run_with(&common::folder(name), &job.deck, &job.files, &job.required).unwrap();
     read_sample(&bench, plan, &outcome.figures).unwrap()
 }
 
@@ -79,9 +63,9 @@ fn a_sample_delay_matches_a_plain_deck_of_its_seed() {
     // the ordinary delay deck alone, with the same models and seed
     let bench = bench(&setup);
     let plain = sampled(&bench, &setup.models, sample_seed(11, 1));
-    let arc = &setup.cell.delays[0];
+    let arc = &setup.cs.cell.delays[0];
     let job = delay::job(&plain, arc, &arc.states[0], SLEW, LOAD, "plain").unwrap();
-    let outcome = common::environment(&setup.kit, 600).run(&common::folder("plain"), &job.deck, &job.required).unwrap();
+    let outcome = common::environment(&setup.cs.kit, 600).run(&common::folder("plain"), &job.deck, &job.required).unwrap();
     let alone = delay::point(&bench, &["rise", "fall"], &outcome.figures).unwrap().cell_rise.unwrap();
     eprintln!("sample deck {:.4} ps, plain deck {:.4} ps", sample * 1e3, alone * 1e3);
     assert!((sample - alone).abs() * 1e3 <= 0.01, "sample deck {sample} ns against plain deck {alone} ns");
@@ -102,7 +86,7 @@ fn two_seeds_give_two_samples_and_one_arc_twice_is_equal() {
 fn a_search_forced_past_its_window_fails_its_own_figure_only() {
     let setup = setup();
     let bench = bench(&setup);
-    let setup_arc = &setup.cell.constraints[0];
+    let setup_arc = &setup.cs.cell.constraints[0];
     let edge = setup_arc.edges.iter().position(|e| e.data == "rise").unwrap();
     let plan = Plan {
         figures: vec![figure("cell_rise", "delay", 0.168), figure("rise_constraint", "constraint", 0.0917)],
@@ -117,7 +101,7 @@ fn a_search_forced_past_its_window_fails_its_own_figure_only() {
     let job = sample_job(&bench, &plan, &setup.models, &setup.model_files, 1, seed).unwrap();
 
     // as built, the search finds its root near the nominal value
-    let environment = common::environment(&setup.kit, 600);
+    let environment = common::environment(&setup.cs.kit, 600);
     let outcome = environment.run_with(&common::folder("search"), &job.deck, &job.files, &job.required).unwrap();
     let values = read_sample(&bench, &plan, &outcome.figures).unwrap();
     let found = values[1].as_ref().copied().unwrap();
@@ -155,7 +139,7 @@ fn a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck() {
     // singular matrix in the release run's deck
     let setup = setup_of("sg13g2_dllrq_1");
     let bench = bench(&setup);
-    let arc = |pin: &str| setup.cell.delays.iter().position(|a| a.related_pin == pin).unwrap();
+    let arc = |pin: &str| setup.cs.cell.delays.iter().position(|a| a.related_pin == pin).unwrap();
     let figure = |arc: &str, nominal: f64| Figure { arc: arc.into(), table: "cell_fall".into(), kind: "delay".into(), index_1: SLEW, index_2: Some(LOAD), state: String::new(), nominal };
     let plan = Plan {
         figures: vec![figure("sg13g2_dllrq_1/Q/D", 0.2), figure("sg13g2_dllrq_1/Q/RESET_B", 0.2)],
@@ -163,7 +147,7 @@ fn a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck() {
         sections: vec![Section::Delay { arc: arc("D"), state: 0, slew: SLEW, load: LOAD }, Section::Delay { arc: arc("RESET_B"), state: 2, slew: SLEW, load: LOAD }],
     };
     let seed = sample_seed(12, 86);
-    let environment = common::environment(&setup.kit, 600);
+    let environment = common::environment(&setup.cs.kit, 600);
     let first = sample_job(&bench, &plan, &setup.models, &setup.model_files, 86, seed).unwrap();
     let second = second_job(&bench, &plan, &setup.models, &setup.model_files, 86, seed).unwrap();
 
@@ -193,8 +177,8 @@ fn a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck() {
     let status = std::process::Command::new("ngspice")
         .args(["-b", "-o", "ordered.log", "deck.sp"])
         .current_dir(&folder)
-        .env("PDK_ROOT", &setup.kit.pdk_root)
-        .env("PDK", &setup.kit.pdk_env)
+        .env("PDK_ROOT", &setup.cs.kit.pdk_root)
+        .env("PDK", &setup.cs.kit.pdk_env)
         .env("HOME", &folder)
         .stdout(std::process::Stdio::null())
         .status()

@@ -2,13 +2,10 @@
 
 mod common;
 
-use codrift::cell::load_cells;
-use codrift::deck::{Templates, STEP};
 use codrift::grid::{key, misses, Grid, Values, REFINE_ABS, REFINE_PCT};
-use codrift::kit::Kit;
-use codrift::measure::{delay, Bench, Conditions, Session};
+use codrift::measure::{delay, Session};
 use codrift::pool::Pool;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// A 2x2 grid whose one midpoint along `axis` lies `offset` ns off the chord of a flat table at `base` ns.
 fn judged(axis: usize, base: f64, offset: f64) -> (Vec<f64>, Vec<f64>) {
@@ -56,29 +53,16 @@ fn a_midpoint_without_a_value_fails() {
     assert!(error.contains("no value measured"), "{error}");
 }
 
-struct Setup {
-    kit: Kit,
-    cell: codrift::cell::CellDescription,
-    header: codrift::liberty::Header,
-    shipped: codrift::liberty::ShippedCell,
-    templates: Templates,
-}
+type Setup = common::CellSetup;
 
 fn setup() -> Setup {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
-    let kit = Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
-    let cell = load_cells(&root.join("cells"), &["sg13g2_buf_2".into()]).unwrap().remove(0);
-    let (header, mut shipped) = kit.shipped(&["sg13g2_buf_2"]).unwrap();
-    let templates = Templates::load(&root.join("decks")).unwrap();
-    Setup { kit, cell, header, shipped: shipped.remove(0), templates }
+    common::cell_setup("sg13g2_buf_2")
 }
 
 /// sg13g2_buf_2 A to X on a 2x2 grid with `passes` refinement passes, in
 /// `project`'s cache: the arc, the refinement log and the decks from the cache.
 fn refine(setup: &Setup, passes: usize, project: &Path) -> (codrift::results::ArcResult, Vec<String>, usize) {
-    let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: STEP };
-    let bench = Bench::new(&setup.templates, &setup.cell, &setup.kit, &setup.kit.netlist, &setup.shipped, &setup.header, &conditions).unwrap();
+    let bench = setup.bench();
     let models = setup.kit.model_closure(&setup.kit.corner.section).unwrap();
     let ngspice = codrift::kit::ngspice_version().unwrap();
     let pool = Pool::new(common::environment(&setup.kit, 600), project, models, ngspice, 2, project.join(format!("work{passes}"))).unwrap();

@@ -7,4 +7,4 @@ cd "$(dirname "$0")/../.."
 # tools it runs and which nproc would report as the core count
 jobs=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 cargo build --release --locked
-target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_buf_2 --name ci --jobs "$jobs"
+target/release/codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_buf_2 --grid-from doc/samples --name ci --jobs "$jobs"
