@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. A third round read the written samples table by table and the plan's side-state rule, pulse-width definition, Monte Carlo and clock chain (D rows). Cases found while building a part have B rows. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
+Before design work, the plan went to reviewers who had no part in it and saw only the requirements and the plan. Each finding below came with a failing case worked through the plan. A second set of cases (S rows), found by reading the plan and the specification, was taken along with the first characterisation work. After the first CI run the changed search, refinement and budget rules went to one reviewer with the requirements and the whole plan (C rows), and a second simulation of the written tables, with its own deck and search, found M1. A third round read the written samples table by table and the plan's side-state rule, pulse-width definition, Monte Carlo and clock chain (D rows). A fourth read the plan's budget, diff and derate (E rows). Cases found while building a part have B rows. The table keeps the result and the test or run that covers each finding. A finding whose part is not built yet points at its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - The base seed is limited to 21474, so the seed of sample 1000, the largest number of samples, stays within 2^31 - 1; ``codrift chain``, whose depth-1 check samples the next base seed, to 21473. Counting the warning as an error belongs in src/ngspice.rs, a stamp input, and waits with repair:log_order.
      - ``limits::tests::the_last_seed_of_the_largest_base_fits_ngspice``, ``cli::a_count_past_its_limit_is_refused_and_one_on_it_is_taken``
+   * - E1
+     - The plan's two-core figures after the last repair added to about 75 minutes, ci11 measured 61.5 before the clock chain, and the diff proofs, the timed designs and a second patched fault build were in no table: about 91 minutes against 60.
+     - high
+     - CI characterises its fresh sample on the stamped samples' grids (``--grid-from doc/samples``), which the stamp check holds to the present code and kit; the release job refines every cell, and CI's tests keep one refinement pass of a small table through ngspice. No sigma diff of eight against eight samples runs in CI (E4). doc/results.md keeps one table of CI's steps in two-core minutes.
+     - .ci/run's characterise step; ``refinement::one_refinement_pass_through_ngspice_keeps_what_the_rule_says_and_stops_at_its_limit``; run ci21 (doc/results.md, CI on two cores)
+   * - E2
+     - ``codrift diff`` exited non-zero only on a miss under ``--expect``, a point missing under ``--require-all`` or a garbled folder, so a diff against the stamped sample exited 0 with the sg13g2_dlhq_1 fault planted, and with ``--require-all`` it failed whether or not the fault was planted, because a copy on the kit's grids lacks the sample's refined points.
+     - high
+     - The fault keeps one recipe, the kit's grids, and signoff's arcs check catches it. ``--fail-on moved`` makes a moved or sign-flipped point a miss. That the diff sees the fault is a test of diff on a corner-point run of the fault's netlist.
+     - ``diff::tests::expect_and_fail_on_moved_miss_what_they_should``; the test on the fault's netlist needs corner-point runs, which are not built: ``study:diff`` in signoff/pending
+   * - E3
+     - A search closes below 0.25 ps, so two runs started from other brackets can report one root up to 0.25 ps apart: a reference of 74.52 ps against a tight-reltol root of 74.82 ps whose bracket closed at 75.04 ps gives 0.52 ps, a moved point with nothing wrong. Relative deltas break near zero, and a value of exactly 0 divides by zero.
+     - high
+     - Constraint and pulse-width deltas are judged and drawn in ps only, against 0.5 ps; a value of zero has no sign. Corner-point comparison runs close their brackets at 0.05 ps, and a proof compares two such runs.
+     - ``diff::tests::each_floor_just_inside_and_just_past_in_both_directions``, ``diff::tests::sign_flips_in_both_orders_and_zero_is_no_sign``; run gfdiff (constraint deltas of -0.241 to +0.208 ps between runs that closed at 0.25 ps, doc/results.md, Comparing runs). The 0.05 ps corner-point runs are not built: ``study:diff`` in signoff/pending
+   * - E4
+     - The two-sided 99 percent F limit for 7 and 7 degrees of freedom is 8.89, so any sigma ratio up to 2.98 was called stable, and a true doubling was found in 16 percent of simulated pairs.
+     - high
+     - A sigma is moved when the 99 percent interval of its ratio excludes 1, stable when the interval lies inside 1/1.3 to 1.3 or both sigmas are below 0.1 ps, and undecided otherwise; undecided sigmas are counted and listed. The sigma diff runs in the release job on 100 against 200 samples, not in CI.
+     - ``diff::tests::the_f_interval_matches_mpmath`` (8.885389 for 7 and 7, and an interval at 100 against 200 samples from mpmath), ``diff::tests::eight_against_eight_is_never_stable`` (200 pairs of drawn values: none stable; a pair is moved only where its ratio lies past 2.98, which the 99 percent interval allows about once in a hundred, so "every sigma undecided" holds only up to that share), ``diff::tests::sigma_classes_at_each_edge``
+   * - E5
+     - ``set_timing_derate -early 0.95 -late 1.05`` as one command stops OpenSTA 3.1.0 with "only one of -early and -late can be specified", so neither the CRPR check nor the derate-swap fault's catch would run. With the kit's library, whose pins carry capacitance ranges, a credit remains with no derate at all.
+     - high
+     - sta/crpr.tcl sets the derate with two commands. The credit is compared with codrift's late minus early rising arrival at the gate's GCLK, with setup and hold not derated. codrift's timing refuses a library that holds a capacitance range, and every committed sample is held to hold none.
+     - ``codrift derate`` in CI (step derate); ``timing::no_committed_sample_holds_a_capacitance_range``, ``timing::a_missing_cell_arc_or_a_garbled_library_fails_naming_it`` (a range refused); the derate_swap fault; run kitcrpr (5.46 ps of credit with the kit's library and no derate, doc/results.md, Timed paths)

@@ -23,4 +23,5 @@ pub mod results;
 pub mod run;
 pub mod shape;
 pub mod stats;
+pub mod timing;
 pub mod stamp;

@@ -130,6 +130,18 @@ enum Command {
         #[arg(long, default_value = "diff")]
         name: String,
     },
+    /// Time designs/crpr.v under a flat derate and hold its CRPR credit and slacks against OpenSTA
+    Derate {
+        /// run folder holding the fresh libraries of sg13g2_lgcp_1 and sg13g2_buf_2
+        #[arg(long, default_value = "runs/ci")]
+        run: PathBuf,
+        /// folder of stamped samples of the other cells
+        #[arg(long, default_value = "doc/samples")]
+        samples: PathBuf,
+        /// a codrift mc run whose sigmas the derate audit uses
+        #[arg(long)]
+        mc: Option<PathBuf>,
+    },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
         /// run folder, such as runs/ci
@@ -306,6 +318,15 @@ fn real_main() -> Result<()> {
             eprintln!("codrift diff: into {}", summary.folder.display());
             if !summary.comparison.misses.is_empty() {
                 anyhow::bail!("{} misses:\n{}", summary.comparison.misses.len(), summary.comparison.misses.join("\n"));
+            }
+        }
+        Command::Derate { run, samples, mc } => {
+            let mc = mc.map(|m| project.join(m));
+            let summary = codrift::timing::derate(&project, &project.join(run), &project.join(samples), &["sg13g2_lgcp_1", "sg13g2_buf_2"], &["sg13g2_dfrbp_2"], mc.as_deref())?;
+            println!("{}", summary.text);
+            let misses: Vec<String> = summary.compared.iter().filter(|c| !c.holds()).map(|c| format!("{}: codrift {:.9} ns, OpenSTA {:.9} ns, limit {} ps", c.figure, c.codrift, c.opensta, c.limit_ps)).collect();
+            if !misses.is_empty() {
+                anyhow::bail!("the CRPR proof misses:\n{}", misses.join("\n"));
             }
         }
         Command::KitOthers { run, out } => codrift::dropin::kit_others(&project, &run, &out)?,

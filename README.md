@@ -17,6 +17,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `target/release/codrift mc sg13g2_lgcp_1 --samples 100 --seed 11` | Monte Carlo sigma of every arc under the kit's mismatch |
 | `target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2` | a clock chain under Monte Carlo against root-sum-square and the depth derate, with an AOCV table |
 | `target/release/codrift diff runs/a runs/b` | which arcs moved between two runs, by how much, and whether past the solver's noise |
+| `target/release/codrift derate --run runs/ci --mc runs/mc` | a shared clock gate under a flat derate: CRPR credit and slacks against OpenSTA, and each arc's own factors |
 
 ## Tools you need
 
@@ -273,6 +274,27 @@ runs/NAME/diff.md starts with the deck key components that differ (the ngspice v
 
 CI holds its fresh cells against their stamped samples with `codrift diff doc/samples runs/ci --fail-on moved`.
 
+## Timing a path under a derate
+
+```
+target/release/codrift derate --run runs/ci --mc runs/mc
+```
+
+A flat `set_timing_derate` of 0.95 early and 1.05 late treats a clock gate and a flop like a buffer. `codrift derate` times designs/crpr.v, where one sg13g2_buf_2 and one enabled sg13g2_lgcp_1 are shared by the launch and capture clocks, each flop of sg13g2_dfrbp_2 has its own clock buffer, and one sg13g2_buf_2 lies between the flops. It reads sg13g2_lgcp_1 and sg13g2_buf_2 from the run folder and sg13g2_dfrbp_2 from doc/samples, and the netlist through Yosys.
+
+codrift propagates the clock's rising edge with its own lookup of the written tables (bilinear inside a table and linear outside it, as OpenSTA does) and the loads of the written pin capacitances. Late delays are multiplied by 1.05 and early ones by 0.95; slews and the library's setup and hold values are not derated. Setup takes the late launch clock and data path against the early capture clock one period on; hold takes the reverse on the same edge. The CRPR credit is the late minus the early rising arrival at the last net both clocks share, the clock gate's GCLK.
+
+sta/crpr.tcl runs OpenSTA on the same files with designs/crpr.sdc and the two derate commands (OpenSTA takes one of `-early` and `-late` a command). The command fails when a figure misses:
+
+| figure | limit |
+|---|---|
+| CRPR credit, setup and hold | within 0.001 ps of OpenSTA's |
+| setup and hold slack | within 0.01 ps of OpenSTA's |
+
+A library whose pins hold a `rise_capacitance_range` or `fall_capacitance_range` is refused, because early and late paths would then see other loads: with the kit's typical library, whose pins carry ranges, OpenSTA gives crpr.v a credit of 5.46 ps with no derate at all (doc/results.md, Timed paths; design review E5). So is a library in other units than ns and pF.
+
+With `--mc`, the command adds the derate audit: every arc that launch and capture do not share, with its own late and early factors (mu + 3 sigma) / mu and (mu - 3 sigma) / mu from that `codrift mc` run beside 1.05 and 0.95, and each check's slack under the flat derate beside its slack less three sigmas of the arcs' sigmas combined by root-sum-square. An arc's sigma there is its figure's sigma over its mean, times its delay on the path; the setup or hold value adds its own sigma. An arc that the run does not hold is named, and the root-sum-square is then not computed. CI runs it from its eight-sample run, which holds no sg13g2_dfrbp_2, as a score.
+
 ## Mapping
 
 ```
@@ -309,7 +331,7 @@ The release job characterises every cell that has a description in cells/ at mos
 bash release/run
 ```
 
-After the samples it runs the sigma proof (`codrift mc` on 100 samples of seed 11 and 200 of seed 12 for every cell, then `codrift sigma`) and the clock chain at depths 1, 2, 4 and 10 on 100 samples with depth 6 against the table (`codrift chain --unseen 6`). Their reports go to build/release-sigma.md and build/release-chain.md, and the chain's plot of derates against depth to doc/chain_derates.svg.
+After the samples it runs the sigma proof (`codrift mc` on 100 samples of seed 11 and 200 of seed 12 for every cell, then `codrift sigma`) then `codrift derate` with the 100 samples' factors, and the clock chain at depths 1, 2, 4 and 10 on 100 samples with depth 6 against the table (`codrift chain --unseen 6`). Their reports go to build/release-sigma.md, build/release-derate.md and build/release-chain.md, and the chain's plot of derates against depth to doc/chain_derates.svg.
 
 With a comma-separated list of cells as its argument (`bash release/run sg13g2_lgcp_1,sg13g2_buf_2`), it characterises only those. The samples of a cell left out keep their stamps, and CI holds each sample to its own inputs. The merged library then holds only the cells of the run.
 

@@ -42,7 +42,14 @@ Each figure below names the run that made it. The runs were made on the developm
 | release11 | f5f363e, which adds `codrift mc` | `bash release/run` in a clone, 8 workers, stopped once the samples were stamped, before its Monte Carlo steps | release10's, through CODRIFT_CACHE, so every deck came from the cache |
 | ci17 | 60880d6, which adds `codrift chain` | as ci2, but cores 2 to 7 ran the release job's Monte Carlo samples | empty |
 | mc_seed11, mc_seed12, repro86 | f5f363e, whose `codrift mc` writes the same decks as 8fb6d38's | the release job's two `codrift mc` commands over all seven cells, in a clone, over two sessions for seed 11 and beside other work, pinned to cores 2 to 7; repro86 is `codrift mc sg13g2_dllrq_1 --samples 86 --seed 12 --jobs 8` | the shared cache; for repro86 an empty one |
-| dllrq_seed11, dllrq_seed12 | the commit that adds the second deck, on 99f06b7 | `codrift mc sg13g2_dllrq_1 --samples 100 --seed 11` and `--samples 200 --seed 12`, `--jobs 8` on an otherwise idle machine, first as mc_seed11 and mc_seed12 and then once more under these names, which simulated nothing | empty at first, then repro86's run again at this commit for the first 86 samples of seed 12 and the nominal decks |
+| dllrq_seed11, dllrq_seed12 | b38759c, which adds the second deck | `codrift mc sg13g2_dllrq_1 --samples 100 --seed 11` and `--samples 200 --seed 12`, `--jobs 8` on an otherwise idle machine, first as mc_seed11 and mc_seed12 and then once more under these names, which simulated nothing | empty at first, then repro86's run again at this commit for the first 86 samples of seed 12 and the nominal decks |
+| ci20 | b38759c | `bash .ci/run` on a clean clone, HOME empty, 8 workers, beside run gf on 4 | empty |
+| gf | the work tree of bf39f35, whose `codrift run` is b38759c's | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_buf_2 --grid-from doc/samples --name gf --jobs 4`, beside ci20 | empty |
+| gfdiff | a57ca2f's binary | `codrift diff doc/samples runs/gf --fail-on moved --name gfdiff` | none; a diff simulates nothing |
+| ci21 | 2061fc5, which characterises CI's fresh sample on the stamped grids and adds `codrift diff` | as ci2, on an otherwise idle machine | empty |
+| derate_gf, derate_fault | the commit that adds `codrift derate` | `codrift derate --run runs/gf --mc runs/audit_seed11`; derate_fault is `codrift derate --run runs/ci` in a copy of the tree with tests/faults/derate_swap.patch applied and runs/gf as its runs/ci | none; the command simulates nothing |
+| kitcrpr | the same | sta/crpr.tcl without its two derate commands, on the kit's sg13g2_stdcell_typ_1p20V_25C.lib | none |
+| audit_seed11 | the same | `codrift mc sg13g2_lgcp_1,sg13g2_buf_2,sg13g2_dfrbp_2 --samples 100 --seed 11 --jobs 7`, the release job's decks of run mc_seed11 for these cells | empty |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -155,6 +162,19 @@ The fault is caught at a kit grid point. The two points between grid points lie 
 ### What 60 minutes on two cores rests on
 
 ci2 has 2.9 minutes in hand and ci3 0.4. The fresh characterisation is 33.4 of ci2's 57.1 minutes, the check 8.0, the tests 8.1 and signoff 7.6. Two things would take that margin away. `codrift mc` will add a CI step of 8 Monte Carlo samples, planned at about 3 minutes and not measured yet, and `codrift chain` another. A machine at the pace of the run at 345b96f makes the characterisation take 42 minutes and the check 10.7. To hold 60 minutes at that pace with the Monte Carlo step, the fresh characterisation would have to fall from 42 to about 30 minutes, by more than a quarter. That is within the halving of the search cost that `figure:search_cost_half` asks for. Otherwise the fresh sample has to shrink.
+
+## Comparing runs
+
+Run gfdiff held run gf, sg13g2_lgcp_1 and sg13g2_buf_2 characterised afresh on the grids of their stamped samples as CI now does, against doc/samples with `codrift diff` (README, Comparing runs). No deck key component that both record differed: the ngspice version, the model files and the two cells' netlist text agree.
+
+| kind | points | stable | moved | deltas |
+|---|---|---|---|---|
+| delay | 252 | 252 | 0 | every value equal |
+| slew | 252 | 252 | 0 | every value equal |
+| constraint | 650 | 650 | 0 | -0.241 to +0.208 ps; 609 points differ, 49 by more than 0.1 ps |
+| pulse width | 8 | 8 | 0 | every value equal |
+
+The 9150 points of the other five cells stand in doc/samples only and are listed as one-sided. The delay, slew and pulse-width decks are the samples' own, so their figures came out equal. A constraint search started from another bracket than the release run's, because the run on the stamped grids starts each point from its measured neighbours in waves, and a search closes its bracket at 0.25 ps, so the same root can come out up to 0.25 ps apart. That is within the 0.5 ps floor, as design review E3 expects. CI runs the same diff on its own fresh run (step reproducible).
 
 ## Search cost
 
@@ -587,6 +607,41 @@ Each sample's cost, from the cache entries of run mcall2 (one ngspice process a 
 Run lgcp_cold was the specification's first study, `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, from an empty cache and pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples of other cells. It took 723.4 s of wall time (12.1 minutes, against the plan's 30 on two cores) for 109 decks and 1434.7 s of ngspice. The 100 sample decks took 8.3 to 20.0 s each, 13.9 s on average, and the 9 nominal decks 40.3 s. Every one of the 10 figures passed the mean check; the largest shift was +3.06 standard errors (GATE hold fall_constraint, -38.43 ps against -38.97 ps).
 
 One sample of every cell takes about 430 s, so the release job's 300 samples take about 129000 s of ngspice, 4.5 hours on 8 cores, of which sg13g2_sdfbbp_1 takes 56 percent. In mcall2, sg13g2_sdfbbp_1 SET_B to Q_N clear took cell_fall from state CLK=1 D=1 and fall_transition from CLK=0 D=0, so its sample deck holds both (design review D3). Two samples are too few for the mean check, which 10 of mcall2's 128 figures missed; that figure's section alone on seeds 1100001 to 1100016 (SET_B to Q_N cell_fall) gave 175.2 to 183.9 ps, mean 178.9 ps and sigma 3.2 ps, around its nominal 179.46 ps; its first two seeds had both given about 183.2 ps.
+
+## Timed paths
+
+designs/crpr.v shares one sg13g2_buf_2 and one enabled sg13g2_lgcp_1 between the launch and capture clocks, gives each sg13g2_dfrbp_2 its own clock buffer, and puts one sg13g2_buf_2 between the flops (README, Timing a path under a derate). Run derate_gf timed it from run gf's fresh sg13g2_lgcp_1 and sg13g2_buf_2, on the stamped grids as CI writes them, and the sample of sg13g2_dfrbp_2, with a 2 ns clock and 96.6 ps at the clock port, against OpenSTA on the same files:
+
+| figure | codrift | OpenSTA | difference | limit |
+|---|---|---|---|---|
+| CRPR credit, setup and hold | 18.325152 ps | 18.324815 ps | +0.000337 ps | 0.001 ps |
+| setup slack | 1587.343920 ps | 1587.346554 ps | -0.002634 ps | 0.01 ps |
+| hold slack | 250.185997 ps | 250.186175 ps | -0.000178 ps | 0.01 ps |
+
+The worst setup path rises at the capturing D and the worst hold path falls, in both tools. The credit is the late minus the early rising arrival at the gate's GCLK: 192.410588 against 174.085781 ps in OpenSTA's report. With the derate swap planted (run derate_fault), codrift's setup slack came out 1664.072893 ps, 76.7 ps from OpenSTA's, and the command failed on the slack comparison.
+
+Run kitcrpr timed the same design with the kit's typical library and no derate at all: OpenSTA reported a credit of 5.463 ps, because the kit's pins carry capacitance ranges, so early and late paths see other loads (design review E5). codrift's libraries hold one capacitance a pin, and codrift's timing refuses a library that holds a range.
+
+### Derate audit
+
+Run audit_seed11 sampled sg13g2_lgcp_1, sg13g2_buf_2 and sg13g2_dfrbp_2 100 times on seed 11, the release job's decks: 333 decks from an empty cache, 5200.0 s of ngspice and 755.8 s of wall time on 7 workers. Its figures of the three cells are the same as run mc_seed11's, figure for figure. Run derate_gf's audit of crpr.v from it, for the arcs that launch and capture do not share:
+
+| check | arcs | slack without derate | slack under the flat derate | 3 sigma, root-sum-square | slack less 3 sigma |
+|---|---|---|---|---|---|
+| setup | launch and capture buffers (cell_rise, 62.0 ps each, 1.281 ps), the launching flop's CLK to Q rise (224.9 ps, 3.331 ps), the data buffer (51.9 ps, 1.074 ps), the setup time (3.548 ps) | 1607.383 ps | 1587.344 ps | 15.909 ps | 1591.474 ps |
+| hold | the same buffers, CLK to Q fall (191.4 ps, 2.215 ps), the data buffer falling (55.9 ps, 0.817 ps), the hold time (1.774 ps) | 268.746 ps | 250.186 ps | 10.395 ps | 258.350 ps |
+
+On this path the flat derate takes 20.0 ps of setup slack and 18.6 ps of hold slack, where three sigmas of the arcs that do not share take 15.9 and 10.4 ps, the setup and hold times' own spread included, which the flat derate leaves out. Arc by arc the flat factor is too small for the buffer's rising delay and too large for the flop's: late factors from run mc_seed11 (the same figures in audit_seed11):
+
+| cell | arc | late factor, cell_rise | late factor, cell_fall | sigma of its constraints |
+|---|---|---|---|---|
+| sg13g2_lgcp_1, the clock gate | CLK to GCLK | 1.0545 | 1.0552 | 1.71 to 2.31 ps (GATE setup and hold) |
+| sg13g2_dlhq_1, the latch | D to Q while transparent | 1.0447 | 1.0394 | 1.86 to 2.16 ps (D setup and hold) |
+| sg13g2_dlhq_1, the latch | GATE to Q | 1.0443 | 1.0458 | |
+| sg13g2_buf_2, the buffer | A to X | 1.0620 | 1.0438 | |
+| sg13g2_dfrbp_2, the flop | CLK to Q | 1.0444 | 1.0347 | 3.55 ps (D setup, rising D), 1.77 ps (D hold, falling D) |
+
+These factors hold at the sampled point of each arc (README, Monte Carlo sigma); a factor changes with slew and load (run mc_corners). CI prints the audit from its eight-sample run of sg13g2_lgcp_1 and sg13g2_buf_2, which holds no sg13g2_dfrbp_2, so there the root-sum-square is not computed and the audit is a score.
 
 ## Clock chain
 
