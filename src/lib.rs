@@ -15,6 +15,7 @@ pub mod limits;
 pub mod liberty;
 pub mod manifest;
 pub mod mc;
+pub mod path;
 pub mod measure;
 pub mod ngspice;
 pub mod pool;

@@ -142,6 +142,15 @@ enum Command {
         #[arg(long)]
         mc: Option<PathBuf>,
     },
+    /// A latch time-borrowing path in OpenSTA against a transistor-level run
+    Borrow {
+        /// run folder holding the fresh library of sg13g2_buf_2
+        #[arg(long, default_value = "runs/ci")]
+        run: PathBuf,
+        /// folder of stamped samples of the latch and the flop
+        #[arg(long, default_value = "doc/samples")]
+        samples: PathBuf,
+    },
     /// Hold a run's written constraint tables against direct ngspice runs
     Check {
         /// run folder, such as runs/ci
@@ -327,6 +336,14 @@ fn real_main() -> Result<()> {
             let misses: Vec<String> = summary.compared.iter().filter(|c| !c.holds()).map(|c| format!("{}: codrift {:.9} ns, OpenSTA {:.9} ns, limit {} ps", c.figure, c.codrift, c.opensta, c.limit_ps)).collect();
             if !misses.is_empty() {
                 anyhow::bail!("the CRPR proof misses:\n{}", misses.join("\n"));
+            }
+        }
+        Command::Borrow { run, samples } => {
+            let cases = codrift::path::borrow(&project, &project.join(run), &project.join(samples))?;
+            println!("{}", codrift::path::report(&cases));
+            let misses: Vec<String> = cases.iter().filter(|c| !c.holds()).map(|c| format!("{}: OpenSTA {:.6} ns at the capturing D against ngspice {:.6} ns, {:+.2} percent", c.design, c.sta.capture_d, c.capture_d, c.error() * 100.0)).collect();
+            if !misses.is_empty() {
+                anyhow::bail!("the borrowing proof misses its 10 percent:\n{}", misses.join("\n"));
             }
         }
         Command::KitOthers { run, out } => codrift::dropin::kit_others(&project, &run, &out)?,

@@ -552,20 +552,8 @@ pub fn derate(project: &Path, run: &Path, samples: &Path, fresh: &[&str], others
     let report = check(&netlist, &library, &arrivals, "launch", "capture", period)?;
 
     // OpenSTA on the same files
-    let sta = crate::kit::which("sta").ok_or_else(|| anyhow!("sta (OpenSTA) is not on PATH"))?;
     let liberty_list = files.iter().map(|(p, _)| p.display().to_string()).collect::<Vec<_>>().join(" ");
-    let output = std::process::Command::new(sta)
-        .args(["-no_init", "-no_splash", "-exit", "sta/crpr.tcl"])
-        .current_dir(project)
-        .env("CRPR_LIBERTY", &liberty_list)
-        .output()
-        .context("starting OpenSTA")?;
-    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::create_dir_all(&scratch)?;
-    std::fs::write(scratch.join("opensta.txt"), &printed)?;
-    if !output.status.success() || printed.contains("Error") {
-        bail!("OpenSTA failed on sta/crpr.tcl:\n{printed}");
-    }
+    let printed = run_opensta(project, "sta/crpr.tcl", &[("CRPR_LIBERTY", liberty_list)], &scratch.join("opensta.txt"))?;
     if !printed.contains("crpr enabled 1") {
         bail!("OpenSTA did not report CRPR enabled:\n{printed}");
     }
@@ -708,4 +696,25 @@ pub fn audit_text(audits: &[PathAudit], mc_folder: &str) -> String {
         }
     }
     text
+}
+
+/// Run an OpenSTA script from the project's root with `variables` set, keep
+/// what it printed in `log`, and fail on an error or a failed exit.
+pub fn run_opensta(project: &Path, script: &str, variables: &[(&str, String)], log: &Path) -> Result<String> {
+    let sta = crate::kit::which("sta").ok_or_else(|| anyhow!("sta (OpenSTA) is not on PATH"))?;
+    let mut command = std::process::Command::new(sta);
+    command.args(["-no_init", "-no_splash", "-exit", script]).current_dir(project);
+    for (name, value) in variables {
+        command.env(name, value);
+    }
+    let output = command.output().context("starting OpenSTA")?;
+    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    if let Some(folder) = log.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(log, &printed)?;
+    if !output.status.success() || printed.contains("Error") {
+        bail!("OpenSTA failed on {script} (log {}):\n{printed}", log.display());
+    }
+    Ok(printed)
 }

@@ -18,6 +18,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2` | a clock chain under Monte Carlo against root-sum-square and the depth derate, with an AOCV table |
 | `target/release/codrift diff runs/a runs/b` | which arcs moved between two runs, by how much, and whether past the solver's noise |
 | `target/release/codrift derate --run runs/ci --mc runs/mc` | a shared clock gate under a flat derate: CRPR credit and slacks against OpenSTA, and each arc's own factors |
+| `target/release/codrift borrow --run runs/ci` | a latch borrowing time, in OpenSTA against a transistor-level run |
 
 ## Tools you need
 
@@ -294,6 +295,18 @@ sta/crpr.tcl runs OpenSTA on the same files with designs/crpr.sdc and the two de
 A library whose pins hold a `rise_capacitance_range` or `fall_capacitance_range` is refused, because early and late paths would then see other loads: with the kit's typical library, whose pins carry ranges, OpenSTA gives crpr.v a credit of 5.46 ps with no derate at all (doc/results.md, Timed paths; design review E5). So is a library in other units than ns and pF.
 
 With `--mc`, the command adds the derate audit: every arc that launch and capture do not share, with its own late and early factors (mu + 3 sigma) / mu and (mu - 3 sigma) / mu from that `codrift mc` run beside 1.05 and 0.95, and each check's slack under the flat derate beside its slack less three sigmas of the arcs' sigmas combined by root-sum-square. An arc's sigma there is its figure's sigma over its mean, times its delay on the path; the setup or hold value adds its own sigma. An arc that the run does not hold is named, and the root-sum-square is then not computed. CI runs it from its eight-sample run, which holds no sg13g2_dfrbp_2, as a score.
+
+## A latch borrowing time
+
+```
+target/release/codrift borrow --run runs/ci
+```
+
+designs/borrow.v holds two designs. In `borrow`, an sg13g2_dfrbp_2 launches on the rising edge of clk through six sg13g2_buf_2 into the D pin of an sg13g2_dlhq_1, which is transparent while its GATE, driven by clk_n, is high; an sg13g2_dfrbp_2 captures the latch's Q on the next rising edge. The data reaches the latch after it opens at half the period, so the path borrows time. In `borrow_early` one buffer stands between the flop and the latch, so the data waits at the closed latch and leaves when it opens. designs/borrow.sdc gives both clocks a 1 ns period, clk_n inverted, and 96.6 ps at the clock ports.
+
+The command times both in OpenSTA (sta/borrow.tcl, the rising paths to the latch's D and to the capturing flop's D) with the fresh sg13g2_buf_2 of the run and the samples of the latch and the flop, and simulates both at transistor level: designs/path.sp, written from the same netlist through Yosys with the kit's subcircuits, so every instance drives the real inputs of the next, the clocks ramp at the slews OpenSTA sees, the reset is held low for half a period before the launch edge, and D is high. It prints, in ns from the launching clock edge, the latch's opening, the arrival at its D in both tools, the time OpenSTA borrowed, and the arrival at the capturing flop's D, which must agree within 10 percent. The command also fails when `borrow` borrows nothing in either tool, or when `borrow_early` does not wait for the latch, so the proof cannot pass where the latch is ignored.
+
+The deck template lives in designs/ beside the designs it times, not in decks/, whose templates the samples' stamps cover.
 
 ## Mapping
 

@@ -50,6 +50,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | derate_gf, derate_fault | the commit that adds `codrift derate` | `codrift derate --run runs/gf --mc runs/audit_seed11`; derate_fault is `codrift derate --run runs/ci` in a copy of the tree with tests/faults/derate_swap.patch applied and runs/gf as its runs/ci | none; the command simulates nothing |
 | kitcrpr | the same | sta/crpr.tcl without its two derate commands, on the kit's sg13g2_stdcell_typ_1p20V_25C.lib | none |
 | audit_seed11 | the same | `codrift mc sg13g2_lgcp_1,sg13g2_buf_2,sg13g2_dfrbp_2 --samples 100 --seed 11 --jobs 7`, the release job's decks of run mc_seed11 for these cells | empty |
+| borrow_gf | the commit that adds `codrift borrow` | `codrift borrow --run runs/gf` | none for OpenSTA; two transistor-level decks simulated directly |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -621,6 +622,17 @@ designs/crpr.v shares one sg13g2_buf_2 and one enabled sg13g2_lgcp_1 between the
 The worst setup path rises at the capturing D and the worst hold path falls, in both tools. The credit is the late minus the early rising arrival at the gate's GCLK: 192.410588 against 174.085781 ps in OpenSTA's report. With the derate swap planted (run derate_fault), codrift's setup slack came out 1664.072893 ps, 76.7 ps from OpenSTA's, and the command failed on the slack comparison.
 
 Run kitcrpr timed the same design with the kit's typical library and no derate at all: OpenSTA reported a credit of 5.463 ps, because the kit's pins carry capacitance ranges, so early and late paths see other loads (design review E5). codrift's libraries hold one capacitance a pin, and codrift's timing refuses a library that holds a range.
+
+### Latch time borrowing
+
+Run borrow_gf timed designs/borrow.v (README, A latch borrowing time) with run gf's fresh sg13g2_buf_2 and the samples of sg13g2_dlhq_1 and sg13g2_dfrbp_2, in OpenSTA and at transistor level, in ns from the launching clock edge:
+
+| design | latch opens | latch D, OpenSTA | latch D, ngspice | borrowed, OpenSTA | capture D, OpenSTA | capture D, ngspice | error |
+|---|---|---|---|---|---|---|---|
+| borrow | 0.500 | 0.570680 | 0.582983 | 0.070680 | 0.738577 | 0.749776 | -1.49 percent |
+| borrow_early | 0.500 | 0.312115 | 0.313738 | 0 | 0.678491 | 0.676716 | +0.26 percent |
+
+Both are within the specification's 10 percent. In `borrow` the data reached the latch 82.98 ps after it opened in the transient and Q followed 166.8 ps later; OpenSTA borrowed 70.68 ps. In `borrow_early` the data waited 186.3 ps at the closed latch, and Q left 176.7 ps after the opening edge, against OpenSTA's 178.5 ps from the opening edge to the capturing D. The two decks took 8.8 s together. A written deck of a flop and one buffer gave 308.9370 ps from the clock to the buffer's output, the same as a deck written by hand (tests/path.rs).
 
 ### Derate audit
 
