@@ -51,6 +51,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | kitcrpr | the same | sta/crpr.tcl without its two derate commands, on the kit's sg13g2_stdcell_typ_1p20V_25C.lib | none |
 | audit_seed11 | the same | `codrift mc sg13g2_lgcp_1,sg13g2_buf_2,sg13g2_dfrbp_2 --samples 100 --seed 11 --jobs 7`, the release job's decks of run mc_seed11 for these cells | empty |
 | borrow_gf | the commit that adds `codrift borrow` | `codrift borrow --run runs/gf` | none for OpenSTA; two transistor-level decks simulated directly |
+| sigma_dllrq | the commit that adds `codrift borrow` | `codrift diff runs/dllrq_seed11 runs/dllrq_seed12 --name sigma_dllrq` | none; a diff simulates nothing |
+| ci22, ci23 | ac5b6e1 (`codrift derate`) and 8e66da3 (`codrift borrow`) | `bash .ci/run` on a clean clone, HOME empty, 8 workers, on an otherwise idle machine | empty |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -176,6 +178,16 @@ Run gfdiff held run gf, sg13g2_lgcp_1 and sg13g2_buf_2 characterised afresh on t
 | pulse width | 8 | 8 | 0 | every value equal |
 
 The 9150 points of the other five cells stand in doc/samples only and are listed as one-sided. The delay, slew and pulse-width decks are the samples' own, so their figures came out equal. A constraint search started from another bracket than the release run's, because the run on the stamped grids starts each point from its measured neighbours in waves, and a search closes its bracket at 0.25 ps, so the same root can come out up to 0.25 ps apart. That is within the 0.5 ps floor, as design review E3 expects. CI runs the same diff on its own fresh run (step reproducible).
+
+Run sigma_dllrq held the sigmas of sg13g2_dllrq_1 on 200 samples of seed 12 (run dllrq_seed12) against 100 of seed 11 (run dllrq_seed11), classed by the 99 percent F interval of each ratio:
+
+| class | figures | ratios |
+|---|---|---|
+| stable | 6 | 0.978 to 1.037 |
+| undecided | 14 | 0.909 to 1.165 |
+| moved | 0 | |
+
+At 100 against 200 samples the 99 percent interval reaches about a factor of 1.25 each way from the ratio, so it lies inside 1/1.3 to 1.3 only for a ratio within a few percent of 1. Every one of the 20 ratios holds the sigma proof's 30 percent (doc/sigma/sigma_dllrq.md), and none excludes 1, but the diff cannot call 14 of them stable. Deciding them would take more samples, not a wider band.
 
 ## Search cost
 
