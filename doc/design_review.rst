@@ -146,7 +146,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - The plan's two-core figures after the last repair added to about 75 minutes, ci11 measured 61.5 before the clock chain, and the diff proofs, the timed designs and a second patched fault build were in no table: about 91 minutes against 60.
      - high
      - CI characterises its fresh sample on the stamped samples' grids (``--grid-from doc/samples``), which the stamp check holds to the present code and kit; the release job refines every cell, and CI's tests keep one refinement pass of a small table through ngspice. No sigma diff of eight against eight samples runs in CI (E4). doc/results.md keeps one table of CI's steps in two-core minutes.
-     - .ci/run's characterise step; ``refinement::one_refinement_pass_through_ngspice_keeps_what_the_rule_says_and_stops_at_its_limit``; run ci21 (doc/results.md, CI on two cores)
+     - .ci/run's characterise step; ``refinement::one_refinement_pass_through_ngspice_keeps_what_the_rule_says_and_stops_at_its_limit``; run ci24, 35.7 minutes on two cores (doc/results.md, CI on two cores)
    * - E2
      - ``codrift diff`` exited non-zero only on a miss under ``--expect``, a point missing under ``--require-all`` or a garbled folder, so a diff against the stamped sample exited 0 with the sg13g2_dlhq_1 fault planted, and with ``--require-all`` it failed whether or not the fault was planted, because a copy on the kit's grids lacks the sample's refined points.
      - high

@@ -46,7 +46,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci20 | b38759c | `bash .ci/run` on a clean clone, HOME empty, 8 workers, beside run gf on 4 | empty |
 | gf | the work tree of bf39f35, whose `codrift run` is b38759c's | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_buf_2 --grid-from doc/samples --name gf --jobs 4`, beside ci20 | empty |
 | gfdiff | a57ca2f's binary | `codrift diff doc/samples runs/gf --fail-on moved --name gfdiff` | none; a diff simulates nothing |
-| ci21 | 2061fc5, which characterises CI's fresh sample on the stamped grids and adds `codrift diff` | as ci2, on an otherwise idle machine | empty |
+| ci24 | 02f8ed9, which characterises CI's fresh sample on the stamped grids and adds `codrift diff`, `codrift derate` and `codrift borrow` with their CI steps | as ci2, on an otherwise idle machine; an earlier two-core run of 2061fc5 was stopped during its tests, so that the later steps could be measured with it | empty |
 | derate_gf, derate_fault | the commit that adds `codrift derate` | `codrift derate --run runs/gf --mc runs/audit_seed11`; derate_fault is `codrift derate --run runs/ci` in a copy of the tree with tests/faults/derate_swap.patch applied and runs/gf as its runs/ci | none; the command simulates nothing |
 | kitcrpr | the same | sta/crpr.tcl without its two derate commands, on the kit's sg13g2_stdcell_typ_1p20V_25C.lib | none |
 | audit_seed11 | the same | `codrift mc sg13g2_lgcp_1,sg13g2_buf_2,sg13g2_dfrbp_2 --samples 100 --seed 11 --jobs 7`, the release job's decks of run mc_seed11 for these cells | empty |
@@ -100,6 +100,28 @@ The two faults are caught as follows.
 | XN0 of sg13g2_dlhq_1 at 260 nm | tests/faults/dlhq_long_gate_inverter.sh characterises sg13g2_dlhq_1 again from a copy of the netlist on the kit's grids without refinement (until 06e7b95 on the grids of its stamped sample, and before the fresh sample shrank on those of runs/ci), and puts the library in place of the sample in signoff's copy of the project | signoff arcs against the kit netlist, at a kit grid point (CI on two cores, below) |
 
 ## CI on two cores
+
+Since 2061fc5, CI characterises its fresh sample, sg13g2_lgcp_1 and sg13g2_buf_2, on the grids of their stamped samples (`--grid-from doc/samples`), which the stamp check holds to the present code and kit; refinement runs in the release job, and CI's tests keep one refinement pass of a small table through ngspice (design review E1). Run ci24, a clean clone of 02f8ed9 with HOME empty, pinned to cores 0 and 1 of an otherwise idle machine, took 2140 s, 35.7 minutes, and was green with SIGNOFF PASS (lock, rebuilt 2 of 2, liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212 and faults 3 of 3). The specification's 60 minutes are met with 24.3 minutes to spare, so `budget:ci_two_cores` left signoff/pending. Its steps:
+
+| step | ci24 (two cores) | ci11 (two cores) | ci23 (8 workers) |
+|---|---|---|---|
+| tests, with the fetch of crates into an empty HOME and the build | 365 s | 572 s | 143 s |
+| samples | 0 s | 0 s | 0 s |
+| characterise: 804 decks on the stamped grids (1847.8 s of ngspice), against 1256 refined in ci11 (3895.6 s) | 932 s | 1960 s | 236 s |
+| rerun | 0 s | 1 s | 0 s |
+| reproducible: `codrift diff doc/samples runs/ci --fail-on moved` | 0 s | | 0 s |
+| monte-carlo | 38 s | 48 s | 12 s |
+| clock-chain | 35 s | | 13 s |
+| check | 350 s | 517 s | 81 s |
+| mapping, drop-in | 1 s | 1 s | 0 s |
+| derate: crpr.v against OpenSTA, and the audit | 0 s | | 0 s |
+| borrow: borrow.v against ngspice | 9 s | | 7 s |
+| signoff | 410 s, of which the faults 363 s and the arcs 46 s | 594 s | 137 s |
+| total | 2140 s (35.7 minutes) | 3692 s (61.5 minutes) | 629 s |
+
+The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
+
+The runs below, from before the change, refined the fresh sample from the kit's grids.
 
 Runs ci2, ci3 and scan CI are `bash .ci/run` on a clean clone with HOME empty, pinned to two cores, from an empty cache; ci2 and ci3 on an otherwise idle machine, scan CI beside a release check on the other six cores. All three were green with SIGNOFF OPEN, open only for sg13g2_sdfbbp_1 (lock, rebuilt 2 of 2, reference, logic, arcs 144 of 144 and faults 2 of 2 passed). The run at 345b96f is the one recorded with the repair issue.
 
