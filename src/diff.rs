@@ -246,6 +246,7 @@ fn run_components(manifest: &Manifest) -> Result<BTreeMap<String, String>> {
     components.insert("options".to_string(), format!("reltol={} method={}", manifest.reltol, manifest.method));
     components.insert("corner".to_string(), manifest.corner.clone());
     components.insert("temperature".to_string(), format!("{} °C", manifest.temperature));
+    components.insert("supply".to_string(), format!("{} V", manifest.vdd));
     let root = std::env::var("PDK_ROOT").unwrap_or_default();
     for (path, sum) in &manifest.model_files {
         let name = if root.is_empty() { path.clone() } else { path.replacen(&root, "$PDK_ROOT", 1) };
@@ -290,10 +291,38 @@ fn read_tables(figures: &mut BTreeMap<Place, (Kind, Value)>, cell: &str, text: &
     Ok(())
 }
 
+/// The tables of a results file, for a run that wrote no Liberty (`codrift corners`).
+fn read_results(figures: &mut BTreeMap<Place, (Kind, Value)>, result: &crate::results::CellResult, file: &Path) -> Result<()> {
+    for arc in &result.arcs {
+        let id = crate::results::arc_id(&result.cell, arc);
+        let mut points: Vec<(f64, Option<f64>, Vec<(&str, f64)>)> = arc.delays.iter().map(|r| (r.slew, Some(r.load), r.tables())).collect();
+        let pulse = arc.timing_type == "min_pulse_width";
+        points.extend(arc.constraints.iter().map(|r| (r.data_slew, if pulse { None } else { Some(r.clock_slew) }, r.tables())));
+        for (x, y, tables) in points {
+            for (table, value) in tables {
+                let kind = Kind::of_table(table, &arc.timing_type).with_context(|| format!("{}: {id}", file.display()))?;
+                if !value.is_finite() {
+                    bail!("{}: {id} {table} holds a value that is not a number", file.display());
+                }
+                let place = Place { table: format!("{id}:{table}"), point: point_of(x, y) };
+                if figures.insert(place, (kind, Value::Table(value))).is_some() {
+                    bail!("{}: {id} {table} holds one point twice", file.display());
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 fn read_run(folder: &Path, manifest: &Manifest) -> Result<Side> {
     let mut figures = BTreeMap::new();
     for cell in &manifest.cells {
         let file = folder.join("liberty").join(format!("{cell}__{}.lib", manifest.corner));
+        let results = folder.join("results").join(format!("{cell}.json"));
+        if !file.exists() && !folder.join("liberty").exists() && results.is_file() {
+            read_results(&mut figures, &crate::results::CellResult::load(&results)?, &results)?;
+            continue;
+        }
         let text = std::fs::read_to_string(&file).with_context(|| format!("{}", file.display()))?;
         read_tables(&mut figures, cell, &text, &file)?;
     }
@@ -717,6 +746,11 @@ pub fn draw_histograms(rows: &[Row], path: &Path) -> Result<()> {
         }
     }
     root.present().map_err(|e| anyhow!("{e}"))?;
+    drop(root);
+    // say what drew it
+    let text = std::fs::read_to_string(path)?;
+    let at = text.find('>').map(|i| i + 1).ok_or_else(|| anyhow!("{}: no SVG element", path.display()))?;
+    std::fs::write(path, format!("{}\n<!-- Drawn by codrift diff (src/diff.rs) -->{}", &text[..at], &text[at..]))?;
     Ok(())
 }
 

@@ -4,6 +4,7 @@ pub mod aocv;
 pub mod cache;
 pub mod cell;
 pub mod chain;
+pub mod corners;
 pub mod check;
 pub mod deck;
 pub mod diff;

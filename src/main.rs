@@ -32,13 +32,8 @@ enum Command {
         name: Option<String>,
         #[arg(long, default_value = "ihp-sg13g2")]
         kit: String,
-        /// netlist to characterise in place of the kit's
-        #[arg(long)]
-        netlist: Option<PathBuf>,
-        #[arg(long, default_value_t = 1e-3)]
-        reltol: f64,
-        #[arg(long, default_value = "trap")]
-        method: String,
+        #[command(flatten)]
+        simulator: Simulator,
         /// keep the kit's grids
         #[arg(long)]
         no_refine: bool,
@@ -111,6 +106,28 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// The delay tables of cells at the four corners of the kit's grid, for comparison runs
+    Corners {
+        /// comma-separated cell names
+        #[arg(long, value_delimiter = ',', required = true)]
+        cells: Vec<String>,
+        #[arg(long, default_value = "mos_tt")]
+        corner: String,
+        /// a supply in volts in place of the corner's own
+        #[arg(long)]
+        vdd: Option<f64>,
+        #[arg(long, default_value_t = 27.0)]
+        temp: f64,
+        #[command(flatten)]
+        simulator: Simulator,
+        #[arg(long, default_value_t = 2, value_parser = jobs)]
+        jobs: usize,
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+        /// run folder name under runs/
+        #[arg(long)]
+        name: String,
+    },
     /// Which arc moved between two runs, by how much, and whether it is physics or solver noise
     Diff {
         /// the reference: a run folder of codrift run or codrift mc, or a folder of stamped samples
@@ -161,6 +178,18 @@ enum Command {
         #[arg(long)]
         fail_fast: bool,
     },
+}
+
+/// The netlist and simulator options that `codrift run` and `codrift corners` share.
+#[derive(clap::Args)]
+struct Simulator {
+    /// netlist to characterise in place of the kit's
+    #[arg(long)]
+    netlist: Option<PathBuf>,
+    #[arg(long, default_value_t = 1e-3)]
+    reltol: f64,
+    #[arg(long, default_value = "trap")]
+    method: String,
 }
 
 /// Options that `codrift mc` and `codrift chain` share.
@@ -239,7 +268,7 @@ fn real_main() -> Result<()> {
     let command_line = std::env::args().map(|a| if a.contains(' ') { format!("'{a}'") } else { a }).collect::<Vec<_>>().join(" ");
     let project = cli.project.canonicalize().map_err(|e| anyhow::anyhow!("project folder {}: {e}", cli.project.display()))?;
     match cli.command {
-        Command::Run { corner, temp, cells, jobs, name, kit, netlist, reltol, method, no_refine, refine_passes, grid_from } => {
+        Command::Run { corner, temp, cells, jobs, name, kit, simulator: Simulator { netlist, reltol, method }, no_refine, refine_passes, grid_from } => {
             let name = name.unwrap_or_else(|| format!("{corner}_{temp}"));
             let options = codrift::run::RunOptions {
                 project,
@@ -309,6 +338,11 @@ fn real_main() -> Result<()> {
                 anyhow::bail!("sigma proof: {} figures are not as signoff/pending lists them (rows sigma:CELL/PIN/RELATED/TIMING_TYPE:TABLE):\n{}", unlisted.len(), unlisted.join("\n"));
             }
         }
+        Command::Corners { cells, corner, vdd, temp, simulator: Simulator { netlist, reltol, method }, jobs, kit, name } => {
+            let options = codrift::corners::CornersOptions { project, kit, corner, vdd, temp, reltol, method, cells, netlist, jobs, name, command_line };
+            let summary = codrift::corners::corners(&options)?;
+            eprintln!("{}", effort("corners", &summary.tally, summary.wall_seconds, &summary.folder));
+        }
         Command::Diff { a, b, require_all, expect, fail_on, name } => {
             let expect = match expect.as_deref() {
                 None => codrift::diff::Expect::Nothing,
@@ -322,7 +356,7 @@ fn real_main() -> Result<()> {
                 Some(other) => anyhow::bail!("--fail-on {other}: not moved"),
             };
             let rules = codrift::diff::Rules { require_all, expect, fail_on_moved };
-            let summary = codrift::diff::diff(&project, &a, &b, &rules, &name, &command_line)?;
+            let summary = codrift::diff::diff(&project, &project.join(a), &project.join(b), &rules, &name, &command_line)?;
             println!("{}", summary.terminal);
             eprintln!("codrift diff: into {}", summary.folder.display());
             if !summary.comparison.misses.is_empty() {

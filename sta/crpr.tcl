@@ -12,6 +12,8 @@ read_sdc designs/crpr.sdc
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# CRPR on, and said so, for codrift derate to read
+sta::set_crpr_enabled 1
 puts "crpr enabled [sta::crpr_enabled]"
 report_checks -path_delay max -to capture/D -format full_clock_expanded -digits 9
 report_checks -path_delay min -to capture/D -format full_clock_expanded -digits 9

@@ -17,6 +17,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `target/release/codrift mc sg13g2_lgcp_1 --samples 100 --seed 11` | Monte Carlo sigma of every arc under the kit's mismatch |
 | `target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2` | a clock chain under Monte Carlo against root-sum-square and the depth derate, with an AOCV table |
 | `target/release/codrift diff runs/a runs/b` | which arcs moved between two runs, by how much, and whether past the solver's noise |
+| `target/release/codrift corners --cells sg13g2_lgcp_1 --corner mos_ss --vdd 1.2 --name ss` | the delay and slew tables at the four corners of the kit's grid, for comparison runs |
 | `target/release/codrift derate --run runs/ci --mc runs/mc` | a shared clock gate under a flat derate: CRPR credit and slacks against OpenSTA, and each arc's own factors |
 | `target/release/codrift borrow --run runs/ci` | a latch borrowing time, in OpenSTA against a transistor-level run |
 
@@ -273,7 +274,24 @@ At 8 samples against 8 the interval spans a factor of about 3 each way, so a sig
 
 runs/NAME/diff.md starts with the deck key components that differ (the ngspice version, the options, the model files, .spiceinit and the netlist text of each cell, as far as both sides record them), then gives one row for each table with its points by class and its largest and median delta, then every point that is not stable and every point on one side only. diff.json holds the same, and diff.svg draws a histogram of the deltas of each kind, stacked by class: in percent for delays, slews and sigmas, in ps for constraints and pulse widths. The terminal shows the same histograms and ends with the counts by class. The command fails on a miss. The folder is sealed as a run's is.
 
-CI holds its fresh cells against their stamped samples with `codrift diff doc/samples runs/ci --fail-on moved`.
+A proof compares runs that hold the same points. `codrift corners` measures every delay and slew table of the cells at the four corners of the kit's grid, the ends of both axes, without refinement, into a sealed runs/NAME with results/CELL.json, which `codrift diff` reads:
+
+```
+target/release/codrift corners --cells sg13g2_lgcp_1,sg13g2_buf_2 --corner mos_ss --vdd 1.2 --name corners_ss
+```
+
+| option | meaning | default |
+|---|---|---|
+| `--cells` | comma-separated cell names | required |
+| `--corner`, `--temp` | a section of cornerMOSlv.lib, and °C | mos_tt, 27 |
+| `--vdd` | the supply in place of the corner's own, so that a corner study changes the models only | the corner's |
+| `--reltol`, `--method` | simulator options, as in `codrift run` | 1e-3, trap |
+| `--netlist` | a netlist in place of the kit's | the kit's |
+| `--jobs`, `--name` | ngspice processes, and the run folder under runs/ | 2, required |
+
+It measures no constraint or pulse width: their searches close at 0.25 ps, and a comparison of them needs brackets closed at 0.05 ps (design review E3), which are not built yet.
+
+CI holds its fresh cells against their stamped samples with `codrift diff doc/samples runs/ci --fail-on moved`, and in step corner-points their corner points at reltol 1e-4 against 1e-3 (`--require-all --fail-on moved`), and at mos_ss and mos_ff against mos_tt, all at 1.2 V and 27 °C (`--expect slower`, `--expect faster`). The release job runs the same over every cell, with gear as well.
 
 ## Timing a path under a derate
 

@@ -53,6 +53,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | borrow_gf | the commit that adds `codrift borrow` | `codrift borrow --run runs/gf` | none for OpenSTA; two transistor-level decks simulated directly |
 | sigma_dllrq | the commit that adds `codrift borrow` | `codrift diff runs/dllrq_seed11 runs/dllrq_seed12 --name sigma_dllrq` | none; a diff simulates nothing |
 | ci22, ci23 | ac5b6e1 (`codrift derate`) and 8e66da3 (`codrift borrow`) | `bash .ci/run` on a clean clone, HOME empty, 8 workers, on an otherwise idle machine | empty |
+| all_tt, all_tight, all_gear, all_ss, all_ff | the commit that adds `codrift corners` | `codrift corners` over all seven cells at `--vdd 1.2`, 27 °C, 8 workers: mos_tt at the default options, with `--reltol 1e-4`, with `--method gear`, and mos_ss and mos_ff; then `codrift diff` of each against all_tt (runs stability_all, gear_all, direction_all_ss, direction_all_ff) | the shared cache, which held the 8 corner decks of sg13g2_lgcp_1 and sg13g2_buf_2 from run gf |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
 | lgcp_cold | f5f363e's binary, whose `codrift mc` writes the same decks as 8fb6d38's | `codrift mc sg13g2_lgcp_1 --samples 100 --seed 11 --jobs 2`, pinned to cores 0 and 1 beside Monte Carlo runs on the other six | empty |
@@ -210,6 +211,31 @@ Run sigma_dllrq held the sigmas of sg13g2_dllrq_1 on 200 samples of seed 12 (run
 | moved | 0 | |
 
 At 100 against 200 samples the 99 percent interval reaches about a factor of 1.25 each way from the ratio, so it lies inside 1/1.3 to 1.3 only for a ratio within a few percent of 1. Every one of the 20 ratios holds the sigma proof's 30 percent (doc/sigma/sigma_dllrq.md), and none excludes 1, but the diff cannot call 14 of them stable. Deciding them would take more samples, not a wider band.
+
+### Corner points of every delay and slew table
+
+`codrift corners` measures the delay and slew tables of each cell at the four corners of the kit's grid, the ends of both axes (README, Comparing runs). Runs all_tt, all_tight, all_gear, all_ss and all_ff took 180 decks each over the seven cells, 72 to 85 s of wall time and 530 to 611 s of ngspice on 8 workers. Every study compares the 272 corner points of the 68 delay and slew tables; deltas are B minus A in ps, the relative ones against A's value:
+
+| study | runs | stable | moved | largest delta | relative deltas | verdict |
+|---|---|---|---|---|---|---|
+| solver stability: reltol 1e-4 against 1e-3, `--require-all --fail-on moved` | stability_all | 272 | 0 | -0.068 ps (sg13g2_buf_2 A to X cell_fall at 2.5074 ns, 1 fF) | -0.02 to +0.03 percent | pass |
+| the solver a user switches to: gear against trap | gear_all | 272 | 0 | -0.371 ps (sg13g2_lgcp_1 and sg13g2_slgcp_1 CLK to GCLK cell_fall at 18.6 ps, 300 fF) | -0.13 to +1.04 percent, the largest share on values of about 20 ps, within the 0.2 ps floor | no point moved |
+| corner direction: mos_ss at 1.2 V and 27 °C, `--expect slower` | direction_all_ss | 0 | 272 | +405.62 ps (sg13g2_dfrbp_2 RESET_B to Q_N preset cell_rise at 2.5074 ns, 600 fF) | +8.8 to +41.0 percent; the least +2.16 ps | pass |
+| corner direction: mos_ff at 1.2 V and 27 °C, `--expect faster` | direction_all_ff | 0 | 272 | -329.52 ps (the same point) | -25.2 to -8.6 percent; the least -1.91 ps | pass |
+
+By cell, the largest delta of each study:
+
+| cell | points | reltol 1e-4 | gear | mos_ss | mos_ff |
+|---|---|---|---|---|---|
+| sg13g2_lgcp_1 | 16 | -0.012 ps | -0.371 ps | +305.01 ps | -262.71 ps |
+| sg13g2_slgcp_1 | 16 | -0.020 ps | -0.371 ps | +305.01 ps | -262.71 ps |
+| sg13g2_dlhq_1 | 32 | -0.021 ps | -0.173 ps | +332.69 ps | -288.43 ps |
+| sg13g2_dllrq_1 | 48 | +0.022 ps | -0.359 ps | +342.79 ps | -276.29 ps |
+| sg13g2_sdfbbp_1 | 96 | -0.030 ps | -0.364 ps | +369.95 ps | -300.74 ps |
+| sg13g2_dfrbp_2 | 48 | -0.030 ps | -0.241 ps | +405.62 ps | -329.52 ps |
+| sg13g2_buf_2 | 16 | -0.068 ps | -0.361 ps | +293.46 ps | -262.25 ps |
+
+So on the delays and slews the default reltol is converged to well within the floor, gear moves nothing past it, and the slow and fast models move every corner point the right way. doc/diff/ holds the four runs' histograms as `codrift diff` drew them (stability.svg, gear.svg, direction_ss.svg and direction_ff.svg). The constraints and pulse widths are not in these studies: corner-point searches closed at 0.05 ps (design review E3) need a change to src/measure, a stamp input, and stand on signoff/pending with the stability proof of the constraints. CI runs the stability and direction studies on its fresh cells (step corner-points), and the release job on every cell, gear included.
 
 ## Search cost
 
