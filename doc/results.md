@@ -52,7 +52,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | audit_seed11 | the same | `codrift mc sg13g2_lgcp_1,sg13g2_buf_2,sg13g2_dfrbp_2 --samples 100 --seed 11 --jobs 7`, the release job's decks of run mc_seed11 for these cells | empty |
 | borrow_gf | the commit that adds `codrift borrow` | `codrift borrow --run runs/gf` | none for OpenSTA; two transistor-level decks simulated directly |
 | sigma_dllrq | the commit that adds `codrift borrow` | `codrift diff runs/dllrq_seed11 runs/dllrq_seed12 --name sigma_dllrq` | none; a diff simulates nothing |
-| ci22, ci23 | ac5b6e1 (`codrift derate`) and 8e66da3 (`codrift borrow`) | `bash .ci/run` on a clean clone, HOME empty, 8 workers, on an otherwise idle machine | empty |
+| ci22, ci23, ci26 | ac5b6e1 (`codrift derate`), 8e66da3 (`codrift borrow`) and 1d6abf7 (`codrift corners` and CI's corner-points step) | `bash .ci/run` on a clean clone, HOME empty, 8 workers; ci23 and ci26 on an otherwise idle machine but for editing and short diffs, ci22 beside builds and tests of the next change | empty |
+| corners2 | 1d6abf7 | CI's corner-points step alone, pinned to cores 0 and 1 of an otherwise idle machine, in ci26's clone with an empty cache | empty |
 | all_tt, all_tight, all_gear, all_ss, all_ff | the commit that adds `codrift corners` | `codrift corners` over all seven cells at `--vdd 1.2`, 27 °C, 8 workers: mos_tt at the default options, with `--reltol 1e-4`, with `--method gear`, and mos_ss and mos_ff; then `codrift diff` of each against all_tt (runs stability_all, gear_all, direction_all_ss, direction_all_ff) | the shared cache, which held the 8 corner decks of sg13g2_lgcp_1 and sg13g2_buf_2 from run gf |
 | release12 | 8fb6d38, which adds `codrift chain` | the first part of `bash release/run` (to the stamped samples) in a clone, 8 workers, beside Monte Carlo runs | the shared cache, so every deck came from it |
 | mc_corners | 8fb6d38's binary, whose `codrift mc` is 60880d6's | `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1` in the work tree, on cores 2 to 7 beside Monte Carlo runs | the shared cache |
@@ -111,6 +112,7 @@ Since 2061fc5, CI characterises its fresh sample, sg13g2_lgcp_1 and sg13g2_buf_2
 | characterise: 804 decks on the stamped grids (1847.8 s of ngspice), against 1256 refined in ci11 (3895.6 s) | 932 s | 1960 s | 236 s |
 | rerun | 0 s | 1 s | 0 s |
 | reproducible: `codrift diff doc/samples runs/ci --fail-on moved` | 0 s | | 0 s |
+| corner-points: four `codrift corners` runs and three diffs, added after ci24 | 7.9 s alone on cores 0 and 1 from an empty cache (run corners2) | | 4 s in ci26 |
 | monte-carlo | 38 s | 48 s | 12 s |
 | clock-chain | 35 s | | 13 s |
 | check | 350 s | 517 s | 81 s |
@@ -120,7 +122,7 @@ Since 2061fc5, CI characterises its fresh sample, sg13g2_lgcp_1 and sg13g2_buf_2
 | signoff | 410 s, of which the faults 363 s and the arcs 46 s | 594 s | 137 s |
 | total | 2140 s (35.7 minutes) | 3692 s (61.5 minutes) | 629 s |
 
-The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
+With the corner-points step, added after ci24 and timed alone in run corners2, CI comes to about 35.9 minutes on two cores. The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
 
 The runs below, from before the change, refined the fresh sample from the kit's grids.
 
