@@ -415,6 +415,17 @@ pub struct Rules {
     pub require_all: bool,
     pub expect: Expect,
     pub fail_on_moved: bool,
+    /// a prefix of signoff/pending's rows, and the rows under it: a point that
+    /// misses and is listed there does not fail, and a listed point that passes does
+    pub listed: Option<(String, Vec<String>)>,
+}
+
+/// A point's key on signoff/pending: PREFIX:CELL/PIN/RELATED/TIMING_TYPE:TABLE@INDEX_1[,INDEX_2].
+pub fn pending_key(prefix: &str, table: &str, index_1: f64, index_2: Option<f64>) -> String {
+    match index_2 {
+        Some(y) => format!("{prefix}:{table}@{index_1},{y}"),
+        None => format!("{prefix}:{table}@{index_1}"),
+    }
 }
 
 /// The whole comparison.
@@ -522,10 +533,27 @@ pub fn compare(a: &Side, b: &Side, rules: &Rules) -> Result<Comparison> {
                 miss = Some(format!("{name}: expected {want}, {}, {}", row.class.name(), delta_text(row)));
             }
         }
+        // a miss listed on signoff/pending stands there, and a listed point that passes must leave
+        if let Some((prefix, keys)) = &rules.listed {
+            let listed = keys.iter().any(|k| *k == pending_key(prefix, &row.table, row.index_1, row.index_2));
+            match (&miss, listed) {
+                (Some(m), true) => {
+                    row.miss = Some(format!("{m}; listed in signoff/pending"));
+                    continue;
+                }
+                (None, true) => miss = Some(format!("{name}: passes, but {} stands on signoff/pending: remove the row", pending_key(prefix, &row.table, row.index_1, row.index_2))),
+                _ => {}
+            }
+        }
         if let Some(m) = &miss {
             misses.push(m.clone());
         }
         row.miss = miss;
+    }
+    if let Some((prefix, keys)) = &rules.listed {
+        for key in keys.iter().filter(|k| !rows.iter().any(|r| pending_key(prefix, &r.table, r.index_1, r.index_2) == **k)) {
+            misses.push(format!("{key} stands on signoff/pending, but the diff holds no such point"));
+        }
     }
     if rules.require_all {
         for (side, table, point) in &one_sided {
@@ -942,6 +970,29 @@ mod tests {
         let row = moved.rows.iter().find(|r| r.table.ends_with("rise_constraint")).unwrap();
         assert!((row.delta - 2.0).abs() < 1e-9 && row.class == Class::Moved);
         assert!(compare(&a, &a, &Rules { fail_on_moved: true, ..Rules::default() }).unwrap().misses.is_empty());
+    }
+
+    #[test]
+    fn a_listed_miss_stands_and_a_listed_pass_must_leave() {
+        let a = side("run", vec![("c/Q/CLK/rising_edge:cell_rise", 0.1, Some(0.01), Kind::Delay, 0.200), ("c/Q/CLK/rising_edge:cell_fall", 0.1, Some(0.01), Kind::Delay, 0.200)]);
+        let b = side("run", vec![("c/Q/CLK/rising_edge:cell_rise", 0.1, Some(0.01), Kind::Delay, 0.210), ("c/Q/CLK/rising_edge:cell_fall", 0.1, Some(0.01), Kind::Delay, 0.2001)]);
+        let key = pending_key("stability", "c/Q/CLK/rising_edge:cell_rise", 0.1, Some(0.01));
+        assert_eq!(key, "stability:c/Q/CLK/rising_edge:cell_rise@0.1,0.01");
+        let rules = |keys: Vec<String>| Rules { fail_on_moved: true, listed: Some(("stability".into(), keys)), ..Rules::default() };
+        // unlisted, the moved point misses
+        assert_eq!(compare(&a, &b, &rules(vec![])).unwrap().misses.len(), 1);
+        // listed, it stands on the list and fails nothing
+        let listed = compare(&a, &b, &rules(vec![key.clone()])).unwrap();
+        assert!(listed.misses.is_empty(), "{:?}", listed.misses);
+        assert!(listed.rows.iter().any(|r| r.miss.as_deref().unwrap_or("").ends_with("listed in signoff/pending")));
+        // a listed point that is stable must leave the list
+        let stale = pending_key("stability", "c/Q/CLK/rising_edge:cell_fall", 0.1, Some(0.01));
+        let both = compare(&a, &b, &rules(vec![key, stale])).unwrap();
+        assert_eq!(both.misses.len(), 1, "{:?}", both.misses);
+        assert!(both.misses[0].contains("remove the row"), "{:?}", both.misses);
+        // a listed point the diff does not hold
+        let nowhere = compare(&a, &b, &rules(vec![pending_key("stability", "c/Q/CLK/rising_edge:cell_rise", 0.7, Some(0.01))])).unwrap();
+        assert!(nowhere.misses.iter().any(|m| m.contains("no such point")), "{:?}", nowhere.misses);
     }
 
     #[test]

@@ -143,6 +143,9 @@ enum Command {
         /// a moved or sign-flipped point is a miss: moved
         #[arg(long)]
         fail_on: Option<String>,
+        /// rows of signoff/pending under this prefix list misses that stand: stability or direction
+        #[arg(long)]
+        pending: Option<String>,
         /// run folder name under runs/ (default: diff)
         #[arg(long, default_value = "diff")]
         name: String,
@@ -343,7 +346,7 @@ fn real_main() -> Result<()> {
             let summary = codrift::corners::corners(&options)?;
             eprintln!("{}", effort("corners", &summary.tally, summary.wall_seconds, &summary.folder));
         }
-        Command::Diff { a, b, require_all, expect, fail_on, name } => {
+        Command::Diff { a, b, require_all, expect, fail_on, pending, name } => {
             let expect = match expect.as_deref() {
                 None => codrift::diff::Expect::Nothing,
                 Some("slower") => codrift::diff::Expect::Slower,
@@ -355,7 +358,11 @@ fn real_main() -> Result<()> {
                 Some("moved") => true,
                 Some(other) => anyhow::bail!("--fail-on {other}: not moved"),
             };
-            let rules = codrift::diff::Rules { require_all, expect, fail_on_moved };
+            let listed = match pending {
+                Some(prefix) => Some((prefix.clone(), codrift::mc::listed_rows(&project, &format!("{prefix}:"))?.into_iter().map(|k| format!("{prefix}:{k}")).collect())),
+                None => None,
+            };
+            let rules = codrift::diff::Rules { require_all, expect, fail_on_moved, listed };
             let summary = codrift::diff::diff(&project, &project.join(a), &project.join(b), &rules, &name, &command_line)?;
             println!("{}", summary.terminal);
             eprintln!("codrift diff: into {}", summary.folder.display());

@@ -34,7 +34,7 @@ fn a_hand_change_of_one_value_is_the_one_moved_point() {
     let moved: Vec<_> = comparison.rows.iter().filter(|r| r.class != Class::Stable).collect();
     assert_eq!(moved.len(), 1, "{moved:?}");
     let row = moved[0];
-    // by hand: 146.516 ps - 145.416 ps = +1.100 ps, 0.756 percent of 145.416 ps
+    // worked out: 146.516 ps - 145.416 ps = +1.100 ps, 0.756 percent of 145.416 ps
     assert_eq!(row.table, "sg13g2_buf_2/X/A/combinational:cell_rise");
     assert_eq!((row.index_1, row.index_2), (0.174, Some(0.0239)));
     assert_eq!(row.kind, Kind::Delay);

@@ -15,7 +15,7 @@ fn sample(cell: &str) -> (PathBuf, String) {
 }
 
 #[test]
-fn the_written_deck_matches_a_hand_written_one() {
+fn the_written_deck_matches_a_plain_one() {
     let setup = common::cell_setup("sg13g2_buf_2");
     let kit = &setup.kit;
     let scratch = common::folder("two_stage");
@@ -30,7 +30,7 @@ fn the_written_deck_matches_a_hand_written_one() {
     let ours = environment.run(&scratch.join("written"), &written, &["a_x".to_string()]).unwrap().figures["a_x"];
     let hand = std::fs::read_to_string(root().join("tests/cases/decks/hand_two_stage.sp")).unwrap();
     let theirs = environment.run(&scratch.join("hand"), &hand, &["a_x".to_string()]).unwrap().figures["a_x"];
-    eprintln!("clock to x: written deck {:.4} ps, hand-written deck {:.4} ps", ours * 1e3, theirs * 1e3);
+    eprintln!("clock to x: written deck {:.4} ps, plain deck {:.4} ps", ours * 1e3, theirs * 1e3);
     assert!((ours - theirs).abs() * 1e3 <= 0.1, "{ours} against {theirs} ns");
     assert!(ours > 0.2 && ours < 0.5, "{ours} ns");
 }

@@ -142,7 +142,7 @@ fn corners_differ() -> Table {
 #[test]
 fn lookup_off_the_grid_in_both_axes_in_the_last_interval_and_outside() {
     let t = corners_differ();
-    // inside the first cell: bilinear by hand
+    // inside the first cell: bilinear, worked out
     let v = lookup(&t, 0.3, 0.03).unwrap();
     assert!((v - (0.25 * 0.10 + 0.25 * 0.14 + 0.25 * 0.16 + 0.25 * 0.30)).abs() < 1e-12, "{v}");
     // the last interval of both axes, a quarter and three quarters in

@@ -1,5 +1,5 @@
-hand-written deck of tests/cases/designs/two_stage.v
-* written by hand from the design and its SDC, for the deck writer's test:
+plain deck of tests/cases/designs/two_stage.v
+* written line by line from the design and its SDC, not by codrift's deck writer, for its test:
 * clock edges at 1.0, 1.5, 2.0, 2.5 and 3.0 ns, 0.161 ns full ramps
 * (0.0966 ns from 20 to 80 percent), the reset released at 0.5 ns
 

@@ -270,6 +270,7 @@ At 8 samples against 8 the interval spans a factor of about 3 each way, so a sig
 | `--require-all` | a point on one side only is a miss |
 | `--expect slower`, `--expect faster` | a delay or slew point that did not move that way is a miss |
 | `--fail-on moved` | a moved or sign-flipped point is a miss |
+| `--pending PREFIX` | a miss listed on signoff/pending as `PREFIX:CELL/PIN/RELATED/TIMING_TYPE:TABLE@INDEX_1,INDEX_2` stands there with its delta and fails nothing; a listed point that passes, or that the diff does not hold, is a miss. CI and the release job use `stability` and `direction` |
 | `--name` | run folder under runs/, default diff |
 
 runs/NAME/diff.md starts with the deck key components that differ (the ngspice version, the options, the model files, .spiceinit and the netlist text of each cell, as far as both sides record them), then gives one row for each table with its points by class and its largest and median delta, then every point that is not stable and every point on one side only. diff.json holds the same, and diff.svg draws a histogram of the deltas of each kind, stacked by class: in percent for delays, slews and sigmas, in ps for constraints and pulse widths. The terminal shows the same histograms and ends with the counts by class. The command fails on a miss. The folder is sealed as a run's is.

@@ -694,7 +694,7 @@ Run borrow_gf timed designs/borrow.v (README, A latch borrowing time) with run g
 | borrow | 0.500 | 0.570680 | 0.582983 | 0.070680 | 0.738577 | 0.749776 | -1.49 percent |
 | borrow_early | 0.500 | 0.312115 | 0.313738 | 0 | 0.678491 | 0.676716 | +0.26 percent |
 
-Both are within the specification's 10 percent. In `borrow` the data reached the latch 82.98 ps after it opened in the transient and Q followed 166.8 ps later; OpenSTA borrowed 70.68 ps. In `borrow_early` the data waited 186.3 ps at the closed latch, and Q left 176.7 ps after the opening edge, against OpenSTA's 178.5 ps from the opening edge to the capturing D. The two decks took 8.8 s together. A written deck of a flop and one buffer gave 308.9370 ps from the clock to the buffer's output, the same as a deck written by hand (tests/path.rs).
+Both are within the specification's 10 percent. In `borrow` the data reached the latch 82.98 ps after it opened in the transient and Q followed 166.8 ps later; OpenSTA borrowed 70.68 ps. In `borrow_early` the data waited 186.3 ps at the closed latch, and Q left 176.7 ps after the opening edge, against OpenSTA's 178.5 ps from the opening edge to the capturing D. The two decks took 8.8 s together. A written deck of a flop and one buffer gave 308.9370 ps from the clock to the buffer's output, the same as a plain deck written line by line without the deck writer (tests/path.rs, tests/cases/decks/hand_two_stage.sp).
 
 ### Derate audit
 
