@@ -23,6 +23,7 @@ pub mod pool;
 pub mod report;
 pub mod results;
 pub mod run;
+pub mod sdc;
 pub mod shape;
 pub mod stats;
 pub mod timing;

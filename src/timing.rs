@@ -433,28 +433,6 @@ pub fn check(netlist: &Netlist, library: &Library, arrivals: &Arrivals, launch: 
     Ok(Report { common_net, crpr, setup, hold })
 }
 
-/// The clock's period and the clock port's input slew (ns), from the SDC.
-pub fn sdc_settings(text: &str, clock_port: &str) -> Result<(f64, f64)> {
-    let mut period = None;
-    let mut slew = None;
-    for line in text.lines().map(str::trim).filter(|l| !l.starts_with('#') && !l.is_empty()) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.first().copied() {
-            Some("create_clock") => {
-                let at = words.iter().position(|w| *w == "-period").ok_or_else(|| anyhow!("`{line}` has no -period"))?;
-                let value = words.get(at + 1).ok_or_else(|| anyhow!("`{line}` ends at -period"))?;
-                period = Some(value.parse::<f64>().map_err(|_| anyhow!("`{line}`: period {value} is not a number"))?);
-            }
-            Some("set_input_transition") if line.contains(&format!("[get_ports {clock_port}]")) => {
-                let value = words.get(1).ok_or_else(|| anyhow!("`{line}` has no value"))?;
-                slew = Some(value.parse::<f64>().map_err(|_| anyhow!("`{line}`: {value} is not a number"))?);
-            }
-            _ => {}
-        }
-    }
-    Ok((period.ok_or_else(|| anyhow!("the SDC creates no clock"))?, slew.ok_or_else(|| anyhow!("the SDC sets no input transition on port {clock_port}"))?))
-}
-
 /// OpenSTA's figures of one check: slack and the CRPR credit (ns).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct StaCheck {
@@ -547,7 +525,7 @@ pub fn derate(project: &Path, run: &Path, samples: &Path, fresh: &[&str], others
     let paths: Vec<&Path> = files.iter().map(|(p, _)| p.as_path()).collect();
     let netlist = Netlist::read_with_yosys(&project.join("designs/crpr.v"), "crpr", &paths, &scratch)?;
     let sdc = std::fs::read_to_string(project.join("designs/crpr.sdc")).context("designs/crpr.sdc")?;
-    let (period, slew) = sdc_settings(&sdc, "clk")?;
+    let (period, slew) = crate::sdc::read_sdc(&sdc)?.clock_at("clk")?;
     let arrivals = propagate(&netlist, &library, "clk", slew, FLAT)?;
     let report = check(&netlist, &library, &arrivals, "launch", "capture", period)?;
 

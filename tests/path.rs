@@ -2,7 +2,8 @@
 
 mod common;
 
-use codrift::path::{borrow_case, clock_source, deck, parse_sta, read_sdc, Clock, Probe};
+use codrift::path::{borrow_case, clock_source, deck, parse_sta, Probe};
+use codrift::sdc::{read_sdc, Clock};
 use codrift::timing::Netlist;
 use std::path::{Path, PathBuf};
 

@@ -1,7 +1,8 @@
 // Timed paths: lookup, arrivals, CRPR and checks on a made-up library
 
 use codrift::liberty::{lookup::lookup, Table};
-use codrift::timing::{check, parse_opensta, propagate, sdc_settings, Derate, Edge, Instance, Library, Netlist, FLAT};
+use codrift::sdc::read_sdc;
+use codrift::timing::{check, parse_opensta, propagate, Derate, Edge, Instance, Library, Netlist, FLAT};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -228,10 +229,11 @@ fn opensta_reports_are_read_and_a_missing_line_fails() {
 #[test]
 fn the_sdc_gives_period_and_clock_slew_or_fails() {
     let sdc = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/crpr.sdc")).unwrap();
-    assert_eq!(sdc_settings(&sdc, "clk").unwrap(), (2.0, 0.0966));
-    assert!(sdc_settings(&sdc.replace("create_clock", "# create_clock"), "clk").is_err());
-    assert!(sdc_settings(&sdc, "other").is_err());
-    assert!(sdc_settings(&sdc.replace("-period 2.0", "-period two"), "clk").is_err());
+    assert_eq!(read_sdc(&sdc).unwrap().clock_at("clk").unwrap(), (2.0, 0.0966));
+    assert!(read_sdc(&sdc.replace("create_clock", "# create_clock")).is_err());
+    assert!(read_sdc(&sdc).unwrap().clock_at("other").is_err());
+    assert!(read_sdc(&sdc.replace("set_input_transition 0.0966 [get_ports clk]", "")).unwrap().clock_at("clk").is_err());
+    assert!(read_sdc(&sdc.replace("-period 2.0", "-period two")).is_err());
 }
 
 fn mc_cell(cell: &str, figures: &[(&str, &str, f64, f64)]) -> codrift::mc::McCell {
