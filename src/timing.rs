@@ -312,6 +312,7 @@ pub fn propagate(netlist: &Netlist, library: &Library, clock: &str, input_slew: 
                                 early_slew: lookup(slews, at.early_slew, cap)?,
                                 via: Some(Step { instance: index, from: (net, input), delay: step }),
                             };
+                            let before = arrivals.nets.get(&(out_net, out)).copied();
                             let entry = arrivals.nets.entry((out_net, out)).or_insert(next);
                             // the latest late with its slew's larger, the earliest early with the smaller
                             if next.late > entry.late {
@@ -321,7 +322,10 @@ pub fn propagate(netlist: &Netlist, library: &Library, clock: &str, input_slew: 
                             entry.early = entry.early.min(next.early);
                             entry.late_slew = entry.late_slew.max(next.late_slew);
                             entry.early_slew = entry.early_slew.min(next.early_slew);
-                            frontier.push(out_net);
+                            // only a net whose arrival changed goes on
+                            if before != Some(*entry) {
+                                frontier.push(out_net);
+                            }
                         }
                     }
                 }
