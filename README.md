@@ -311,7 +311,7 @@ sta/crpr.tcl runs OpenSTA on the same files with designs/crpr.sdc and the two de
 | CRPR credit, setup and hold | within 0.001 ps of OpenSTA's |
 | setup and hold slack | within 0.01 ps of OpenSTA's |
 
-A library whose pins hold a `rise_capacitance_range` or `fall_capacitance_range` is refused, because early and late paths would then see other loads: with the kit's typical library, whose pins carry ranges, OpenSTA gives crpr.v a credit of 5.46 ps with no derate at all (doc/results.md, Timed paths; design review E5). So is a library in other units than ns and pF.
+A library whose pins hold a `rise_capacitance_range` or `fall_capacitance_range` is refused, because early and late paths would then see other loads: with the kit's typical library, whose pins carry ranges, OpenSTA gave crpr.v a credit of 5.46 ps with no derate at all (run kitcrpr, doc/results.md, Timed paths; design review E5). So is a library in other units than ns and pF.
 
 With `--mc`, the command adds the derate audit: every arc that launch and capture do not share, with its own late and early factors (mu + 3 sigma) / mu and (mu - 3 sigma) / mu from that `codrift mc` run beside 1.05 and 0.95, and each check's slack under the flat derate beside its slack less three sigmas of the arcs' sigmas combined by root-sum-square. An arc's sigma there is its figure's sigma over its mean, times its delay on the path; the setup or hold value adds its own sigma. An arc that the run does not hold is named, and the root-sum-square is then not computed. CI runs it from its eight-sample run, which holds no sg13g2_dfrbp_2, as a score.
 

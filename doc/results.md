@@ -624,7 +624,7 @@ The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 
 
 The warning did not come from the sections it was counted against. ngspice writes warnings to stderr at once and its output to stdout through a buffer, and both go to deck.log, so a warning stands ahead of its own section's output. The sample's deck run again with stdout unbuffered, and with ngspice's own `-o` log, put the warnings in sections 3 (RESET_B to Q clear), 7, 8, 10 and 15, where the buffered log had put them in 2, 6, 7, 9, 10, 14 and 15 (design review, B3). So under that rule the RESET_B clear figures of sample 86 kept their values although their section had printed the warning. In each such section ngspice's first guess of zero volts left the storage node without conductance under that draw, and gmin stepping then found the operating point.
 
-`codrift mc` now fails every figure of a sample whose log holds an error line, and simulates such a sample once more with `noopiter` in every section, so each operating point starts at gmin stepping; every figure of the sample then comes from that second deck. With `noopiter`, sample 86's deck printed no singular matrix. The figures of the sections without the warning moved by at most 0.003 ps against the first deck. Running ngspice with `-o deck.log` is the fix of the log's order. It belongs in src/ngspice.rs, which is a stamp input, and the release job could not run from this session's empty cache, so it stands on signoff/pending as repair:log_order.
+`codrift mc` now fails every figure of a sample whose log holds an error line, and simulates such a sample once more with `noopiter` in every section, so each operating point starts at gmin stepping; every figure of the sample then comes from that second deck. With `noopiter`, sample 86's deck printed no singular matrix. The figures of the sections without the warning moved by at most 0.003 ps against the first deck. Running ngspice with `-o deck.log` is the fix of the log's order. It belongs in src/ngspice.rs, which is a stamp input, so it waits for a release run to restamp the samples, which from an empty cache takes hours (release9's characterisation alone took 4 h 31 min on 8 workers), and stands on signoff/pending as repair:log_order.
 
 Runs dllrq_seed11 and dllrq_seed12 sampled sg13g2_dllrq_1 again at this commit: 100 samples of seed 11 in 156.8 s of wall time and 1202.2 s of ngspice on 8 workers from an empty cache, and 200 of seed 12 in 215.6 s and 1570.7 s, with the first 86 samples and the nominal decks from repro86's cache. Seed 11's table (doc/sigma/dllrq_seed11.md) is the same, figure for figure, as run mc_seed11's for this cell. On seed 12 only sample 86 took a second deck, which failed no figure (doc/sigma/dllrq_seed12.md), and every mean passed its check. `codrift sigma runs/dllrq_seed11 runs/dllrq_seed12` (doc/sigma/sigma_dllrq.md):
 
