@@ -36,7 +36,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - A tighter-reltol run refines its own grid, so a point can exist on one side of a diff only.
      - medium
      - Comparison runs take the reference grid and do not refine, and ``--require-all`` fails on one-sided points.
-     - not built yet: ``study:diff`` in signoff/pending
+     - ``codrift corners`` measures the corners of the kit's grids without refinement, and CI characterises its fresh cells with ``--grid-from doc/samples``; ``diff::tests::one_sided_points_are_listed_and_missed_only_under_require_all``; CI's step corner-points (``--require-all``), run tables_stability (484 of 484 points on both sides)
    * - R6
      - At a hold of -102.6 ps with a sigma of 3 ps, (mu ± 3 sigma) / mu gives a "late" factor below one.
      - medium
@@ -46,12 +46,12 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - With equal seeds the F test passes sigma ratios from 0.770 to 1.301, so a move from 1.00 to 1.25 ps is called stable.
      - medium
      - Paired runs are judged by a bootstrap interval of the sigma ratio, and the F test serves only for independent seeds.
-     - not built yet: ``study:diff`` in signoff/pending
+     - ``diff::tests::the_paired_bootstrap_sees_a_doubling_and_not_a_copy``; run sigma_all (independent seeds 11 and 12, F intervals)
    * - R8
      - OpenSTA keeps delays in 32-bit floats, so a CRPR credit compared at 6 digits fails by chance.
      - low
      - Both sides print 9 decimals in ns, and the credit must agree within 1e-6 ns and the slack within 1e-5 ns.
-     - not built yet: ``proof:crpr`` in signoff/pending
+     - ``codrift derate`` in CI (step derate); run derate_gf (credit +0.000337 ps from OpenSTA's, slacks within 0.0026 ps, doc/results.md, Timed paths)
    * - S1
      - CI judges only the CI sample, so slgcp_1, dllrq_1 and sdfbbp_1 and most sigmas could be released without a check.
      - high
@@ -151,12 +151,12 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - ``codrift diff`` exited non-zero only on a miss under ``--expect``, a point missing under ``--require-all`` or a garbled folder, so a diff against the stamped sample exited 0 with the sg13g2_dlhq_1 fault planted, and with ``--require-all`` it failed whether or not the fault was planted, because a copy on the kit's grids lacks the sample's refined points.
      - high
      - The fault keeps one recipe, the kit's grids, and signoff's arcs check catches it. ``--fail-on moved`` makes a moved or sign-flipped point a miss. That the diff sees the fault is a test of diff on a corner-point run of the fault's netlist.
-     - ``diff::tests::expect_and_fail_on_moved_miss_what_they_should``; the test on the fault's netlist needs corner-point runs, which are not built: ``study:diff`` in signoff/pending
+     - ``diff::tests::expect_and_fail_on_moved_miss_what_they_should``; ``diff_fault::a_changed_netlist_of_one_cell_is_named_and_its_gate_arcs_move`` (corner-point runs of the kit's and the fault's netlist in one cache)
    * - E3
      - A search closes below 0.25 ps, so two runs started from other brackets can report one root up to 0.25 ps apart: a reference of 74.52 ps against a tight-reltol root of 74.82 ps whose bracket closed at 75.04 ps gives 0.52 ps, a moved point with nothing wrong. Relative deltas break near zero, and a value of exactly 0 divides by zero.
      - high
      - Constraint and pulse-width deltas are judged and drawn in ps only, against 0.5 ps; a value of zero has no sign. Corner-point comparison runs close their brackets at 0.05 ps, and a proof compares two such runs.
-     - ``diff::tests::each_floor_just_inside_and_just_past_in_both_directions``, ``diff::tests::sign_flips_in_both_orders_and_zero_is_no_sign``; run gfdiff (constraint deltas of -0.241 to +0.208 ps between runs that closed at 0.25 ps, doc/results.md, Comparing runs). The 0.05 ps corner-point runs are not built: ``study:diff`` in signoff/pending
+     - ``diff::tests::each_floor_just_inside_and_just_past_in_both_directions``, ``diff::tests::sign_flips_in_both_orders_and_zero_is_no_sign``; run gfdiff (constraint deltas of -0.241 to +0.208 ps between runs that closed at 0.25 ps, doc/results.md, Comparing runs); ``corners::tests::a_bracket_just_past_0_05_ps_is_refused``; run tables_stability (184 constraint and 28 pulse-width corner points closed at 0.05 ps, largest delta 0.107 ps under reltol 1e-4) and CI's step corner-points
    * - E4
      - The two-sided 99 percent F limit for 7 and 7 degrees of freedom is 8.89, so any sigma ratio up to 2.98 was called stable, and a true doubling was found in 16 percent of simulated pairs.
      - high

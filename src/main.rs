@@ -106,11 +106,14 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
-    /// The delay tables of cells at the four corners of the kit's grid, for comparison runs
+    /// The tables of cells at the four corners of the kit's grid, for comparison runs
     Corners {
         /// comma-separated cell names
         #[arg(long, value_delimiter = ',', required = true)]
         cells: Vec<String>,
+        /// comma-separated kinds of table: delays, constraints, pulses
+        #[arg(long, value_delimiter = ',', default_value = "delays,constraints,pulses")]
+        tables: Vec<String>,
         #[arg(long, default_value = "mos_tt")]
         corner: String,
         /// a supply in volts in place of the corner's own
@@ -341,8 +344,9 @@ fn real_main() -> Result<()> {
                 anyhow::bail!("sigma proof: {} figures are not as signoff/pending lists them (rows sigma:CELL/PIN/RELATED/TIMING_TYPE:TABLE):\n{}", unlisted.len(), unlisted.join("\n"));
             }
         }
-        Command::Corners { cells, corner, vdd, temp, simulator: Simulator { netlist, reltol, method }, jobs, kit, name } => {
-            let options = codrift::corners::CornersOptions { project, kit, corner, vdd, temp, reltol, method, cells, netlist, jobs, name, command_line };
+        Command::Corners { cells, tables, corner, vdd, temp, simulator: Simulator { netlist, reltol, method }, jobs, kit, name } => {
+            let tables = tables.iter().map(|t| codrift::corners::Tables::parse(t)).collect::<anyhow::Result<Vec<_>>>()?;
+            let options = codrift::corners::CornersOptions { project, kit, corner, vdd, temp, reltol, method, cells, netlist, tables, jobs, name, command_line };
             let summary = codrift::corners::corners(&options)?;
             eprintln!("{}", effort("corners", &summary.tally, summary.wall_seconds, &summary.folder));
         }

@@ -158,3 +158,10 @@ fn run_of_a_name_in_use_fails() {
     assert!(lock.is_file(), "the holder's lock was removed");
     let _ = std::fs::remove_file(&lock);
 }
+
+#[test]
+fn bad_corners_input_names_itself_and_writes_nothing() {
+    fails_with(&mut codrift(&["corners", "--cells", "sg13g2_buf_2", "--tables", "slews", "--name", "test_corners_tables"]), "--tables slews: not delays, constraints or pulses", "test_corners_tables");
+    fails_with(&mut codrift(&["corners", "--cells", "sg13g2_nand9_1", "--name", "test_corners_cell"]), "unknown cell sg13g2_nand9_1", "test_corners_cell");
+    fails_with(&mut codrift(&["corners", "--cells", "sg13g2_buf_2", "--kit", "nokit", "--name", "test_corners_kit"]), "unknown kit nokit", "test_corners_kit");
+}

@@ -60,9 +60,9 @@ fn simulated(output: &Output) -> (usize, String) {
 fn a_changed_netlist_of_one_cell_is_named_and_its_gate_arcs_move() {
     let folder = project();
     let cells = "sg13g2_dlhq_1,sg13g2_buf_2";
-    let (first, _) = simulated(&codrift(&folder, &["corners", "--cells", cells, "--name", "kit", "--jobs", "2"]));
+    let (first, _) = simulated(&codrift(&folder, &["corners", "--cells", cells, "--tables", "delays", "--name", "kit", "--jobs", "2"]));
     let netlist = fault_netlist(&folder);
-    let (second, text) = simulated(&codrift(&folder, &["corners", "--cells", cells, "--netlist", netlist.to_str().unwrap(), "--name", "fault", "--jobs", "2"]));
+    let (second, text) = simulated(&codrift(&folder, &["corners", "--cells", cells, "--tables", "delays", "--netlist", netlist.to_str().unwrap(), "--name", "fault", "--jobs", "2"]));
     // the buffer's decks hold its own subcircuit only, so they come from the cache
     let buffer = first - second;
     eprintln!("kit netlist: {first} decks simulated; fault's netlist: {second}, the {buffer} of sg13g2_buf_2 from the cache");

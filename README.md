@@ -17,7 +17,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | `target/release/codrift mc sg13g2_lgcp_1 --samples 100 --seed 11` | Monte Carlo sigma of every arc under the kit's mismatch |
 | `target/release/codrift chain --depth 1,2,4,10 --stage sg13g2_buf_2` | a clock chain under Monte Carlo against root-sum-square and the depth derate, with an AOCV table |
 | `target/release/codrift diff runs/a runs/b` | which arcs moved between two runs, by how much, and whether past the solver's noise |
-| `target/release/codrift corners --cells sg13g2_lgcp_1 --corner mos_ss --vdd 1.2 --name ss` | the delay and slew tables at the four corners of the kit's grid, for comparison runs |
+| `target/release/codrift corners --cells sg13g2_lgcp_1 --corner mos_ss --vdd 1.2 --name ss` | every table at the four corners of the kit's grid, searches closed at 0.05 ps, for comparison runs |
 | `target/release/codrift derate --run runs/ci --mc runs/mc` | a shared clock gate under a flat derate: CRPR credit and slacks against OpenSTA, and each arc's own factors |
 | `target/release/codrift borrow --run runs/ci` | a latch borrowing time, in OpenSTA against a transistor-level run |
 
@@ -275,24 +275,25 @@ At 8 samples against 8 the interval spans a factor of about 3 each way, so a sig
 
 runs/NAME/diff.md starts with the deck key components that differ (the ngspice version, the options, the model files, .spiceinit and the netlist text of each cell, as far as both sides record them), then gives one row for each table with its points by class and its largest and median delta, then every point that is not stable and every point on one side only. diff.json holds the same, and diff.svg draws a histogram of the deltas of each kind, stacked by class: in percent for delays, slews and sigmas, in ps for constraints and pulse widths. The terminal shows the same histograms and ends with the counts by class. The command fails on a miss. The folder is sealed as a run's is.
 
-A proof compares runs that hold the same points. `codrift corners` measures every delay and slew table of the cells at the four corners of the kit's grid, the ends of both axes, without refinement, into a sealed runs/NAME with results/CELL.json, which `codrift diff` reads:
+A proof compares runs that hold the same points. `codrift corners` measures the tables of the cells at the four corners of the kit's grid, the ends of both axes, and each pulse-width table at its two ends, without refinement, into a sealed runs/NAME with results/CELL.json, which `codrift diff` reads:
 
 ```
-target/release/codrift corners --cells sg13g2_lgcp_1,sg13g2_buf_2 --corner mos_ss --vdd 1.2 --name corners_ss
+target/release/codrift corners --cells sg13g2_lgcp_1,sg13g2_buf_2 --corner mos_ss --vdd 1.2 --tables delays --name corners_ss
 ```
 
 | option | meaning | default |
 |---|---|---|
 | `--cells` | comma-separated cell names | required |
+| `--tables` | comma-separated kinds of table: `delays` (with their slews), `constraints`, `pulses` | all three |
 | `--corner`, `--temp` | a section of cornerMOSlv.lib, and °C | mos_tt, 27 |
 | `--vdd` | the supply in place of the corner's own, so that a corner study changes the models only | the corner's |
 | `--reltol`, `--method` | simulator options, as in `codrift run` | 1e-3, trap |
 | `--netlist` | a netlist in place of the kit's | the kit's |
 | `--jobs`, `--name` | ngspice processes, and the run folder under runs/ | 2, required |
 
-It measures no constraint or pulse width: their searches close at 0.25 ps, and a comparison of them needs brackets closed at 0.05 ps (design review E3), which are not built yet.
+Every constraint and pulse-width search of a corner-point run starts from its full window and closes its bracket at 0.05 ps, not at the 0.25 ps of `codrift run`, so that two runs differ by their physics and not by where each search stopped: with 0.25 ps brackets, half the 0.5 ps floor is the search's own step (design review E3). A search that ends wider than 0.05 ps fails the run. The searches write the larger state of each edge, and the widest state of each pulse level, as `codrift run` does.
 
-CI holds its fresh cells against their stamped samples with `codrift diff doc/samples runs/ci --fail-on moved`, and in step corner-points their corner points at reltol 1e-4 against 1e-3 (`--require-all --fail-on moved`), and at mos_ss and mos_ff against mos_tt, all at 1.2 V and 27 °C (`--expect slower`, `--expect faster`). The release job runs the same over every cell, with gear as well.
+CI holds its fresh cells against their stamped samples with `codrift diff doc/samples runs/ci --fail-on moved`, and in step corner-points every corner point of their tables at reltol 1e-4 against 1e-3 (`--require-all --fail-on moved`), and their delay and slew corner points at mos_ss and mos_ff against mos_tt, all at 1.2 V and 27 °C (`--expect slower`, `--expect faster`). The release job runs the same over every cell, with gear as well.
 
 ## Timing a path under a derate
 
@@ -364,6 +365,19 @@ bash release/run
 ```
 
 After the samples it runs the sigma proof (`codrift mc` on 100 samples of seed 11 and 200 of seed 12 for every cell, then `codrift sigma`) then `codrift derate` with the 100 samples' factors, and the clock chain at depths 1, 2, 4 and 10 on 100 samples with depth 6 against the table (`codrift chain --unseen 6`). Their reports go to build/release-sigma.md, build/release-derate.md and build/release-chain.md, and the chain's plot of derates against depth to doc/chain_derates.svg.
+
+Between the sigma proof and `codrift derate` it runs the corner-point studies over every cell (Comparing runs): `codrift corners` at the default options, at reltol 1e-4 and with gear on every table, and at mos_ss and mos_ff at 1.2 V on the delays and slews, each held against the first with `codrift diff`, and it diffs the two Monte Carlo runs' sigmas. The histograms go to doc/diff/. Measured cost of each step (doc/results.md, Release job, Monte Carlo and Comparing runs):
+
+| step | wall time | ngspice time | run |
+|---|---|---|---|
+| characterisation | 4 h 31 min on 8 workers | 129500 s | release9, from a cache that held only CI's decks |
+| check | not one figure: started twice, sharing its cache | | release9 |
+| Monte Carlo, 100 samples of seed 11 | 43 min on 6 workers | 21510 s | mc_seed11 of 45f9160, 460 of 868 decks from the cache |
+| Monte Carlo, 200 samples of seed 12 | 1 h 46 min on 6 workers | 41255 s | mc_seed12 of 45f9160, 369 of 1569 decks from the cache |
+| corner-point studies, five runs over seven cells | 56 min on 8 workers | 23392 s | release_tt to release_ff, from an empty cache |
+| clock chain | 11 min on 2 workers | 1347 s | chain_release |
+
+The measured steps add up to 8 h 7 min. The Monte Carlo steps took part of their decks from the cache, and the check comes on top, so from an empty cache you should plan on more than that.
 
 With a comma-separated list of cells as its argument (`bash release/run sg13g2_lgcp_1,sg13g2_buf_2`), it characterises only those. The samples of a cell left out keep their stamps, and CI holds each sample to its own inputs. The merged library then holds only the cells of the run.
 

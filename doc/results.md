@@ -66,6 +66,11 @@ Each figure below names the run that made it. The runs were made on the developm
 | build split | 345b96f | `cargo build --release --locked`, then `cargo test --release --locked --no-run`, into an empty target folder, pinned to two cores, with the crates fetched beforehand | none |
 | values2 | the commit that widens the sweep window to the hand value's bound | `cargo test --release --locked --test async_decks -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
+| mc_seed11, mc_seed12 of 45f9160 | 45f9160 | the release job's two `codrift mc` commands over all seven cells, `--jobs 6`, in a clone beside corner-point runs on 2 workers | the shared cache, which held runs audit_seed11, dllrq_seed11 and dllrq_seed12 |
+| sigma_all | the commit that adds constraint corner points | `codrift diff runs/mc_seed11 runs/mc_seed12 --name sigma_all` on the two runs of 45f9160 | none; a diff simulates nothing |
+| tables_tt, tables_tight | the commit that adds constraint corner points | `codrift corners` over all seven cells at `--vdd 1.2`, 27 °C, `--jobs 2`, every table, at the default options and with `--reltol 1e-4`, beside the Monte Carlo runs of 45f9160 on 6 workers; then `codrift diff` against doc/samples (tables_vs_samples) and of tables_tight against tables_tt (tables_stability) | the shared cache, which held the delay decks of runs all_tt and all_tight |
+| release_tt, release_tight, release_gear, release_ss, release_ff | the commit that adds constraint corner points | the release job's five `codrift corners` commands over all seven cells, one after another, `--jobs 8` on an otherwise idle machine; then its four `codrift diff` commands (release_stability, release_gear_diff, release_direction_ss, release_direction_ff) | empty |
+| gear_point | the same | `cargo run --release --example gear_point sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise 0.0186 2.5074 8` on an otherwise idle machine | release_tt's and release_gear's, so the 2.5 ps decks came from it |
 
 ## CI sample
 
@@ -214,30 +219,65 @@ Run sigma_dllrq held the sigmas of sg13g2_dllrq_1 on 200 samples of seed 12 (run
 
 At 100 against 200 samples the 99 percent interval reaches about a factor of 1.25 each way from the ratio, so it lies inside 1/1.3 to 1.3 only for a ratio within a few percent of 1. Every one of the 20 ratios holds the sigma proof's 30 percent (doc/sigma/sigma_dllrq.md), and none excludes 1, but the diff cannot call 14 of them stable. Deciding them would take more samples, not a wider band.
 
-### Corner points of every delay and slew table
+### Corner points of every table
 
-`codrift corners` measures the delay and slew tables of each cell at the four corners of the kit's grid, the ends of both axes (README, Comparing runs). Runs all_tt, all_tight, all_gear, all_ss and all_ff took 180 decks each over the seven cells, 72 to 85 s of wall time and 530 to 611 s of ngspice on 8 workers. Every study compares the 272 corner points of the 68 delay and slew tables; deltas are B minus A in ps, the relative ones against A's value:
+`codrift corners` measures every table of each cell at the four corners of the kit's grid, the ends of both axes, and every pulse-width table at its two ends (README, Comparing runs). Its constraint and pulse-width searches start from their full window and close their brackets at 0.05 ps (design review E3). Runs release_tt, release_tight and release_gear measured every table of the seven cells at mos_tt, 1.2 V and 27 °C: 484 corner points of 136 delay, 136 slew, 184 constraint and 28 pulse-width values. Runs release_ss and release_ff measured the 272 delay and slew points at mos_ss and mos_ff. These are the release job's five commands, run one after another from an empty cache on 8 workers of an otherwise idle machine. Deltas are B minus A in ps; relative ones are against A's value.
 
-| study | runs | stable | moved | largest delta | relative deltas | verdict |
-|---|---|---|---|---|---|---|
-| solver stability: reltol 1e-4 against 1e-3, `--require-all --fail-on moved` | stability_all | 272 | 0 | -0.068 ps (sg13g2_buf_2 A to X cell_fall at 2.5074 ns, 1 fF) | -0.02 to +0.03 percent | pass |
-| the solver a user switches to: gear against trap | gear_all | 272 | 0 | -0.371 ps (sg13g2_lgcp_1 and sg13g2_slgcp_1 CLK to GCLK cell_fall at 18.6 ps, 300 fF) | -0.13 to +1.04 percent, the largest share on values of about 20 ps, within the 0.2 ps floor | no point moved |
-| corner direction: mos_ss at 1.2 V and 27 °C, `--expect slower` | direction_all_ss | 0 | 272 | +405.62 ps (sg13g2_dfrbp_2 RESET_B to Q_N preset cell_rise at 2.5074 ns, 600 fF) | +8.8 to +41.0 percent; the least +2.16 ps | pass |
-| corner direction: mos_ff at 1.2 V and 27 °C, `--expect faster` | direction_all_ff | 0 | 272 | -329.52 ps (the same point) | -25.2 to -8.6 percent; the least -1.91 ps | pass |
+| study | runs | stable | moved | largest delta | verdict |
+|---|---|---|---|---|---|
+| solver stability: reltol 1e-4 against 1e-3, `--require-all --fail-on moved` | release_stability | 484 | 0 | delays -0.068 ps (sg13g2_buf_2 A to X cell_fall at 2.5074 ns, 1 fF), slews +0.020 ps, constraints +0.107 ps (sg13g2_dllrq_1 D setup_rising fall_constraint at 2.5074 ns, 2.5074 ns), pulse widths -0.071 ps | pass |
+| the solver a user switches to: gear against trap | release_gear_diff | 483 | 1 | delays -0.371 ps (sg13g2_lgcp_1 and sg13g2_slgcp_1 CLK to GCLK cell_fall at 18.6 ps, 300 fF), slews +0.171 ps, constraints -1.174 ps (below), pulse widths -0.162 ps | one constraint point moved |
+| corner direction: mos_ss at 1.2 V and 27 °C, `--expect slower` | release_direction_ss | 0 | 272 | +405.62 ps (sg13g2_dfrbp_2 RESET_B to Q_N preset cell_rise at 2.5074 ns, 600 fF); +8.8 to +41.0 percent, the least +2.16 ps | pass |
+| corner direction: mos_ff at 1.2 V and 27 °C, `--expect faster` | release_direction_ff | 0 | 272 | -329.52 ps (the same point); -25.2 to -8.6 percent, the least -1.91 ps | pass |
 
 By cell, the largest delta of each study:
 
-| cell | points | reltol 1e-4 | gear | mos_ss | mos_ff |
-|---|---|---|---|---|---|
-| sg13g2_lgcp_1 | 16 | -0.012 ps | -0.371 ps | +305.01 ps | -262.71 ps |
-| sg13g2_slgcp_1 | 16 | -0.020 ps | -0.371 ps | +305.01 ps | -262.71 ps |
-| sg13g2_dlhq_1 | 32 | -0.021 ps | -0.173 ps | +332.69 ps | -288.43 ps |
-| sg13g2_dllrq_1 | 48 | +0.022 ps | -0.359 ps | +342.79 ps | -276.29 ps |
-| sg13g2_sdfbbp_1 | 96 | -0.030 ps | -0.364 ps | +369.95 ps | -300.74 ps |
-| sg13g2_dfrbp_2 | 48 | -0.030 ps | -0.241 ps | +405.62 ps | -329.52 ps |
-| sg13g2_buf_2 | 16 | -0.068 ps | -0.361 ps | +293.46 ps | -262.25 ps |
+| cell | delay and slew points | reltol 1e-4 | gear | mos_ss | mos_ff | constraint and pulse-width points | reltol 1e-4 | gear |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_buf_2 | 16 | -0.068 ps | -0.361 ps | +293.460 ps | -262.249 ps | 0 |  |  |
+| sg13g2_dfrbp_2 | 48 | -0.030 ps | -0.241 ps | +405.620 ps | -329.520 ps | 30 | -0.071 ps | -0.474 ps |
+| sg13g2_dlhq_1 | 32 | -0.021 ps | -0.173 ps | +332.690 ps | -288.427 ps | 18 | -0.101 ps | -0.295 ps |
+| sg13g2_dllrq_1 | 48 | +0.022 ps | -0.359 ps | +342.790 ps | -276.290 ps | 28 | +0.107 ps | -0.188 ps |
+| sg13g2_lgcp_1 | 16 | -0.012 ps | -0.371 ps | +305.010 ps | -262.707 ps | 20 | +0.065 ps | -0.467 ps |
+| sg13g2_sdfbbp_1 | 96 | -0.030 ps | -0.364 ps | +369.950 ps | -300.740 ps | 80 | -0.056 ps | -1.174 ps, 1 moved |
+| sg13g2_slgcp_1 | 16 | -0.020 ps | -0.371 ps | +305.010 ps | -262.710 ps | 36 | -0.046 ps | -0.395 ps |
 
-So on the delays and slews the default reltol is converged to well within the floor, gear moves nothing past it, and the slow and fast models move every corner point the right way. doc/diff/ holds the four runs' histograms as `codrift diff` drew them (stability.svg, gear.svg, direction_ss.svg and direction_ff.svg). The constraints and pulse widths are not in these studies: corner-point searches closed at 0.05 ps (design review E3) need a change to src/measure, a stamp input, and stand on signoff/pending with the stability proof of the constraints. CI runs the stability and direction studies on its fresh cells (step corner-points), and the release job on every cell, gear included.
+Both direction studies list the 212 constraint and pulse-width points of release_tt as on one side only, as they should: `--tables delays` leaves them out of the slow and fast runs, whose proof is on delays and slews.
+
+Every corner point closed at 0.05 ps also stands in doc/samples, whose searches closed at 0.25 ps from other brackets: run tables_vs_samples holds all 484 stable: the delays and slews equal, being the samples' own decks, and the constraints and pulse widths -0.159 to +0.034 ps from the samples'. The 0.25 ps search stops at its pass end, up to 0.25 ps above the root, so the finer search lies below it, as it does here. CI runs the same diff on its fresh cells (step corner-points). Runs tables_tt and tables_tight, the same two commands on 2 workers beside Monte Carlo runs, gave every value of release_tt and release_tight again, to the last digit.
+
+#### The one point that gear moves
+
+sg13g2_sdfbbp_1 SET_B non_seq_setup_rising against RESET_B, rise_constraint at a SET_B slew of 18.6 ps and a RESET_B slew of 2.5074 ns: 700.337 ps under trap, 699.163 ps under gear (-1.174 ps). The value is a transition check whose reference delay is 151.744 ps. The search decks are keyed b12c078e… under trap and fc58915a… under gear in the runs' results/sg13g2_sdfbbp_1.json. examples/gear_point.rs measured the point again under both methods at the run's 2.5 ps step and at two halvings (`cargo run --release --example gear_point sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise 0.0186 2.5074 8`, run gear_point, 295.6 s of ngspice; its 2.5 ps decks came from release_tt's and release_gear's cache, so they are the runs' own):
+
+| step | trap | gear | gear minus trap |
+|---|---|---|---|
+| 2.5 ps | 700.337 ps | 699.163 ps | -1.174 ps |
+| 1.25 ps | 700.717 ps | 700.394 ps | -0.323 ps |
+| 0.625 ps | 700.796 ps | 700.714 ps | -0.082 ps |
+
+Both methods close on the same value as the step shrinks, so the move is gear's truncation error at 2.5 ps, not physics. At a RESET_B ramp of 2.5 ns the race is decided on a slow edge, where a fraction of a millivolt of integration error shifts the crossing by a picosecond. The same probe shows that trap at 2.5 ps stands 0.46 ps below its value at 0.625 ps at this point, more than the 0.21 ps that the step study (Time step, below) found on sg13g2_lgcp_1 and sg13g2_dlhq_1; it stays within the 0.5 ps constraint floor. That study did not cover sg13g2_sdfbbp_1's non-sequential checks.
+
+#### Cost in the release job
+
+The five corner-point commands, from an empty cache on 8 workers (effort.md of each run). ngspice time counts every deck of the run; each run also took 8 decks of sg13g2_sdfbbp_1 from its own cache, decks alike for two arcs.
+
+Each entry is ngspice time, then wall time.
+
+| cell | mos_tt, default options | reltol 1e-4 | gear | mos_ss, delays | mos_ff, delays | all five |
+|---|---|---|---|---|---|---|
+| sg13g2_buf_2 | 1 s, 0 s | 1 s, 0 s | 1 s, 0 s | 2 s, 0 s | 1 s, 0 s | 7 s, 2 s |
+| sg13g2_dfrbp_2 | 1193 s, 170 s | 971 s, 145 s | 979 s, 145 s | 91 s, 13 s | 94 s, 13 s | 3328 s, 486 s |
+| sg13g2_dlhq_1 | 205 s, 42 s | 199 s, 42 s | 183 s, 38 s | 9 s, 2 s | 12 s, 4 s | 607 s, 128 s |
+| sg13g2_dllrq_1 | 371 s, 59 s | 396 s, 67 s | 360 s, 57 s | 21 s, 3 s | 24 s, 3 s | 1173 s, 189 s |
+| sg13g2_lgcp_1 | 222 s, 49 s | 333 s, 71 s | 222 s, 48 s | 3 s, 1 s | 3 s, 1 s | 783 s, 171 s |
+| sg13g2_sdfbbp_1 | 4857 s, 646 s | 5488 s, 729 s | 5039 s, 672 s | 232 s, 25 s | 257 s, 28 s | 15874 s, 2101 s |
+| sg13g2_slgcp_1 | 478 s, 75 s | 547 s, 85 s | 569 s, 91 s | 13 s, 2 s | 16 s, 3 s | 1622 s, 257 s |
+| the run | 7327 s, 1042 s | 7935 s, 1139 s | 7354 s, 1052 s | 370 s, 47 s | 407 s, 52 s | 23392 s, 3333 s |
+
+The four diffs simulate nothing and take seconds. So the studies add 55.6 minutes of wall time and 23392 s of ngspice to the release job on 8 workers, two thirds of it for sg13g2_sdfbbp_1, whose 80 constraint and pulse-width corner points take 258 search decks a run. doc/diff/ holds the four runs' histograms as `codrift diff` drew them (stability.svg, gear.svg, direction_ss.svg and direction_ff.svg), and sigma.svg the sigma diff's (Monte Carlo, below). CI runs the stability and direction studies on its fresh cells (step corner-points), and the release job on every cell, gear included.
+
+The earlier runs all_tt to all_ff, the same studies on the delay and slew tables only, came out the same on those 272 points.
 
 ## Search cost
 
@@ -316,7 +356,7 @@ The print step of a deck is also its largest time step, since ngspice takes the 
 | delay, 0.3 pF | 24 | 0.6250 | 0.02 | 0.02 | 0 |
 | delay, 0.3 pF | 24 | 0.3125 | finest | 0.00 | 0 |
 
-Values settle as the step is halved: the last halving moved no value by more than 0.05 ps. The chosen rule is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with 1 fF, so they take 2.5 ps, which stays within 0.21 ps of the finest step. Delay decks take 2.5 ps at 1 fF (0.15 ps) and 4.68 ps at 23.4 fF, and 5 ps above 25 fF, where 5 ps stays within 0.15 ps. The output edges set the step, not the input ramps. At a 1 fF load, dlhq_1 D to Q with a 2.5074 ns input slew moved its fall slew by 0.62 ps at 5 ps and by 1.65 ps at the 10 ps that the earlier rule gave it. That rule took the shortest input ramp divided by 10 for delay decks (1 ps to 10 ps) and by 200 for constraint decks (2 ps to 5 ps), so it was too coarse for slow inputs.
+Values settle as the step is halved: the last halving moved no value by more than 0.05 ps. The chosen rule is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with 1 fF, so they take 2.5 ps, which stays within 0.21 ps of the finest step. Delay decks take 2.5 ps at 1 fF (0.15 ps) and 4.68 ps at 23.4 fF, and 5 ps above 25 fF, where 5 ps stays within 0.15 ps. The output edges set the step, not the input ramps. At a 1 fF load, dlhq_1 D to Q with a 2.5074 ns input slew moved its fall slew by 0.62 ps at 5 ps and by 1.65 ps at the 10 ps that the earlier rule gave it. That rule took the shortest input ramp divided by 10 for delay decks (1 ps to 10 ps) and by 200 for constraint decks (2 ps to 5 ps), so it was too coarse for slow inputs. The study covered the CI cells only. On sg13g2_sdfbbp_1's SET_B non_seq_setup_rising at a 2.5074 ns RESET_B slew, run gear_point found the 2.5 ps step 0.46 ps below the value at 0.625 ps, within the 0.5 ps constraint floor but past the 0.21 ps found here (Comparing runs, The one point that gear moves).
 
 ## Effort and scaling
 
@@ -620,7 +660,9 @@ Run mc_seed12 is the release job's second step, 200 samples of seed 12 over all 
 | 118 with a sigma in both runs | every one within 30 percent or 0.5 ps; ratios 0.837 to 1.283, mean 0.979 |
 | 10 of sg13g2_dllrq_1 (GATE_N to Q, D setup and hold against GATE_N, the GATE_N and RESET_B pulse widths) | no sigma on seed 12, so no ratio; each stands on signoff/pending as a `sigma:` row |
 
-The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 1.290 ps, 1.283) and cell_fall (1.220), and sg13g2_sdfbbp_1 CLK to Q_N cell_rise (3.963 against 4.736 ps, 0.837). #### The singular matrix of sample 86
+The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 1.290 ps, 1.283) and cell_fall (1.220), and sg13g2_sdfbbp_1 CLK to Q_N cell_rise (3.963 against 4.736 ps, 0.837).
+
+#### The singular matrix of sample 86
 
 The warning did not come from the sections it was counted against. ngspice writes warnings to stderr at once and its output to stdout through a buffer, and both go to deck.log, so a warning stands ahead of its own section's output. The sample's deck run again with stdout unbuffered, and with ngspice's own `-o` log, put the warnings in sections 3 (RESET_B to Q clear), 7, 8, 10 and 15, where the buffered log had put them in 2, 6, 7, 9, 10, 14 and 15 (design review, B3). So under that rule the RESET_B clear figures of sample 86 kept their values although their section had printed the warning. In each such section ngspice's first guess of zero volts left the storage node without conductance under that draw, and gmin stepping then found the operating point.
 
@@ -632,7 +674,115 @@ Runs dllrq_seed11 and dllrq_seed12 sampled sg13g2_dllrq_1 again at this commit: 
 |---|---|
 | 20 of sg13g2_dllrq_1 | every one within 30 percent or 0.5 ps; ratios 0.859 to 1.100 |
 
-The other six cells were not sampled again. Their decks are unchanged: a second deck is made only for a sample with a failed figure, and in runs mc_seed11 and mc_seed12 every figure of those cells had all 100 or 200 samples, so none of their decks had an error line. With their 108 figures from those runs, all 128 figures of the seven cells hold the sigma proof, and study:mc and proof:sigma left signoff/pending.
+The other six cells were not sampled again at that commit. Their decks are unchanged: a second deck is made only for a sample with a failed figure, and in runs mc_seed11 and mc_seed12 every figure of those cells had all 100 or 200 samples, so none of their decks had an error line.
+
+#### Both steps again, and the sigma diff of every cell
+
+Both release steps ran again over all seven cells at 45f9160, in a clone with 6 workers beside corner-point runs on 2, with the cache of runs audit_seed11, dllrq_seed11 and dllrq_seed12. Seed 11 took 2571.9 s of wall time for 868 decks (408 simulated, 15058.0 s of ngspice), and seed 12 6342.8 s for 1569 decks (1200 simulated, 37812.8 s of ngspice). Every figure of seed 11 is the same as in run mc_seed11 of f5f363e. On seed 12 every figure of the six other cells is the same as in f5f363e's run, and every figure of sg13g2_dllrq_1 as in run dllrq_seed12; only its sample 86 took a second deck. doc/sigma/mc_seed11.md, mc_seed12.md and sigma.md are these runs' reports as codrift wrote them. `codrift sigma` holds all 128 figures within 30 percent or 0.5 ps, with ratios of 0.837 to 1.283.
+
+Run sigma_all, `codrift diff runs/mc_seed11 runs/mc_seed12` on these two runs, classes each sigma by the 99 percent F interval of its ratio, seed 12 over seed 11: stable when the interval lies within 1/1.3 to 1.3, moved when it excludes 1, else undecided (README, Comparing runs). doc/diff/sigma.svg is its histogram.
+
+| cell | figures | stable | undecided | moved | ratios of the stable | ratios of the undecided |
+|---|---|---|---|---|---|---|
+| sg13g2_buf_2 | 4 | 0 | 4 | 0 |  | 0.854 to 1.132 |
+| sg13g2_dfrbp_2 | 21 | 6 | 14 | 1 | 0.973 to 1.030 | 0.820 to 1.172 |
+| sg13g2_dlhq_1 | 13 | 8 | 5 | 0 | 0.977 to 1.023 | 0.899 to 1.098 |
+| sg13g2_dllrq_1 | 20 | 6 | 14 | 0 | 0.978 to 1.037 | 0.909 to 1.165 |
+| sg13g2_lgcp_1 | 10 | 2 | 8 | 0 | 1.001 to 1.022 | 0.867 to 1.094 |
+| sg13g2_sdfbbp_1 | 46 | 14 | 32 | 0 | 0.973 to 1.044 | 0.891 to 1.195 |
+| sg13g2_slgcp_1 | 14 | 5 | 9 | 0 | 0.979 to 1.038 | 0.839 to 1.113 |
+
+| figure | point | sigma, seed 11 | sigma, seed 12 | ratio | 99 percent interval | class |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2/Q_N/CLK/rising_edge:fall_transition | (0.0966, 0.0468) | 1.655 ps | 1.290 ps | 0.780 | 0.618 to 0.970 | moved |
+| sg13g2_buf_2/X/A/combinational:cell_fall | (0.0966, 0.0468) | 2.140 ps | 2.277 ps | 1.064 | 0.843 to 1.323 | undecided |
+| sg13g2_buf_2/X/A/combinational:cell_rise | (0.0966, 0.0468) | 3.101 ps | 2.896 ps | 0.934 | 0.740 to 1.161 | undecided |
+| sg13g2_buf_2/X/A/combinational:fall_transition | (0.0966, 0.0468) | 1.438 ps | 1.627 ps | 1.132 | 0.897 to 1.408 | undecided |
+| sg13g2_buf_2/X/A/combinational:rise_transition | (0.0966, 0.0468) | 2.624 ps | 2.242 ps | 0.854 | 0.677 to 1.063 | undecided |
+| sg13g2_dfrbp_2/CLK/CLK/min_pulse_width:fall_constraint | (0.0186) | 3.294 ps | 3.812 ps | 1.157 | 0.917 to 1.440 | undecided |
+| sg13g2_dfrbp_2/CLK/CLK/min_pulse_width:rise_constraint | (0.0186) | 4.370 ps | 4.802 ps | 1.099 | 0.871 to 1.367 | undecided |
+| sg13g2_dfrbp_2/D/CLK/hold_rising:fall_constraint | (0.0186, 0.0186) | 1.774 ps | 1.857 ps | 1.047 | 0.829 to 1.302 | undecided |
+| sg13g2_dfrbp_2/D/CLK/hold_rising:rise_constraint | (0.0186, 0.0186) | 2.527 ps | 2.849 ps | 1.127 | 0.893 to 1.402 | undecided |
+| sg13g2_dfrbp_2/D/CLK/setup_rising:fall_constraint | (0.0186, 0.0186) | 3.675 ps | 3.978 ps | 1.083 | 0.858 to 1.346 | undecided |
+| sg13g2_dfrbp_2/D/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 3.548 ps | 3.956 ps | 1.115 | 0.884 to 1.387 | undecided |
+| sg13g2_dfrbp_2/Q/CLK/rising_edge:cell_rise | (0.0966, 0.0468) | 4.827 ps | 5.157 ps | 1.068 | 0.847 to 1.329 | undecided |
+| sg13g2_dfrbp_2/Q/CLK/rising_edge:fall_transition | (0.0966, 0.0468) | 1.452 ps | 1.564 ps | 1.077 | 0.853 to 1.340 | undecided |
+| sg13g2_dfrbp_2/Q/RESET_B/clear:fall_transition | (0.0966, 0.0468) | 1.419 ps | 1.545 ps | 1.089 | 0.862 to 1.354 | undecided |
+| sg13g2_dfrbp_2/Q_N/CLK/rising_edge:cell_fall | (0.0966, 0.0468) | 4.168 ps | 3.417 ps | 0.820 | 0.650 to 1.020 | undecided |
+| sg13g2_dfrbp_2/Q_N/CLK/rising_edge:rise_transition | (0.0966, 0.0468) | 2.084 ps | 2.315 ps | 1.111 | 0.880 to 1.382 | undecided |
+| sg13g2_dfrbp_2/Q_N/RESET_B/preset:rise_transition | (0.0966, 0.0468) | 2.269 ps | 2.376 ps | 1.047 | 0.830 to 1.303 | undecided |
+| sg13g2_dfrbp_2/RESET_B/CLK/recovery_rising:rise_constraint | (0.0186, 0.0186) | 3.592 ps | 4.178 ps | 1.163 | 0.921 to 1.446 | undecided |
+| sg13g2_dfrbp_2/RESET_B/CLK/removal_rising:rise_constraint | (0.0186, 0.0186) | 3.133 ps | 3.670 ps | 1.172 | 0.928 to 1.457 | undecided |
+| sg13g2_dlhq_1/D/GATE/hold_falling:fall_constraint | (0.0186, 0.0186) | 1.863 ps | 2.004 ps | 1.076 | 0.852 to 1.338 | undecided |
+| sg13g2_dlhq_1/D/GATE/setup_falling:fall_constraint | (0.0186, 0.0186) | 2.043 ps | 2.244 ps | 1.098 | 0.870 to 1.366 | undecided |
+| sg13g2_dlhq_1/GATE/GATE/min_pulse_width:rise_constraint | (0.0186) | 1.710 ps | 1.621 ps | 0.948 | 0.751 to 1.179 | undecided |
+| sg13g2_dlhq_1/Q/GATE/rising_edge:cell_fall | (0.0966, 0.0234) | 3.630 ps | 3.265 ps | 0.899 | 0.713 to 1.119 | undecided |
+| sg13g2_dlhq_1/Q/GATE/rising_edge:cell_rise | (0.0966, 0.0234) | 3.573 ps | 3.459 ps | 0.968 | 0.767 to 1.204 | undecided |
+| sg13g2_dllrq_1/D/GATE_N/hold_rising:rise_constraint | (0.0186, 0.0186) | 2.333 ps | 2.580 ps | 1.106 | 0.876 to 1.375 | undecided |
+| sg13g2_dllrq_1/D/GATE_N/setup_rising:rise_constraint | (0.0186, 0.0186) | 2.369 ps | 2.674 ps | 1.129 | 0.894 to 1.404 | undecided |
+| sg13g2_dllrq_1/GATE_N/GATE_N/min_pulse_width:fall_constraint | (0.0186) | 2.404 ps | 2.799 ps | 1.165 | 0.923 to 1.448 | undecided |
+| sg13g2_dllrq_1/Q/D/combinational:cell_rise | (0.0966, 0.0234) | 3.659 ps | 3.940 ps | 1.077 | 0.853 to 1.339 | undecided |
+| sg13g2_dllrq_1/Q/D/combinational:fall_transition | (0.0966, 0.0234) | 2.417 ps | 2.220 ps | 0.918 | 0.728 to 1.142 | undecided |
+| sg13g2_dllrq_1/Q/D/combinational:rise_transition | (0.0966, 0.0234) | 2.298 ps | 2.415 ps | 1.051 | 0.833 to 1.307 | undecided |
+| sg13g2_dllrq_1/Q/GATE_N/falling_edge:fall_transition | (0.0966, 0.0234) | 2.414 ps | 2.214 ps | 0.917 | 0.727 to 1.141 | undecided |
+| sg13g2_dllrq_1/Q/GATE_N/falling_edge:rise_transition | (0.0966, 0.0234) | 2.293 ps | 2.409 ps | 1.051 | 0.833 to 1.307 | undecided |
+| sg13g2_dllrq_1/Q/RESET_B/clear:cell_fall | (0.0966, 0.0234) | 3.224 ps | 2.936 ps | 0.911 | 0.722 to 1.133 | undecided |
+| sg13g2_dllrq_1/Q/RESET_B/clear:fall_transition | (0.0966, 0.0234) | 2.501 ps | 2.275 ps | 0.909 | 0.720 to 1.131 | undecided |
+| sg13g2_dllrq_1/Q/RESET_B/preset:cell_rise | (0.0966, 0.0234) | 3.114 ps | 3.360 ps | 1.079 | 0.855 to 1.342 | undecided |
+| sg13g2_dllrq_1/Q/RESET_B/preset:rise_transition | (0.0966, 0.0234) | 2.299 ps | 2.418 ps | 1.052 | 0.833 to 1.308 | undecided |
+| sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising:rise_constraint | (0.0186, 0.0186) | 1.951 ps | 2.049 ps | 1.050 | 0.832 to 1.306 | undecided |
+| sg13g2_dllrq_1/RESET_B/RESET_B/min_pulse_width:fall_constraint | (0.0186) | 2.108 ps | 1.949 ps | 0.924 | 0.732 to 1.150 | undecided |
+| sg13g2_lgcp_1/CLK/CLK/min_pulse_width:fall_constraint | (0.0186) | 1.886 ps | 2.064 ps | 1.094 | 0.867 to 1.361 | undecided |
+| sg13g2_lgcp_1/GATE/CLK/hold_rising:fall_constraint | (0.0186, 0.0186) | 1.750 ps | 1.879 ps | 1.073 | 0.850 to 1.335 | undecided |
+| sg13g2_lgcp_1/GATE/CLK/hold_rising:rise_constraint | (0.0186, 0.0186) | 1.707 ps | 1.797 ps | 1.053 | 0.834 to 1.310 | undecided |
+| sg13g2_lgcp_1/GATE/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 2.314 ps | 2.427 ps | 1.049 | 0.831 to 1.304 | undecided |
+| sg13g2_lgcp_1/GCLK/CLK/combinational:cell_fall | (0.0966, 0.0234) | 2.753 ps | 2.563 ps | 0.931 | 0.737 to 1.158 | undecided |
+| sg13g2_lgcp_1/GCLK/CLK/combinational:cell_rise | (0.0966, 0.0234) | 3.049 ps | 2.947 ps | 0.967 | 0.766 to 1.202 | undecided |
+| sg13g2_lgcp_1/GCLK/CLK/combinational:fall_transition | (0.0966, 0.0234) | 2.315 ps | 2.182 ps | 0.942 | 0.747 to 1.172 | undecided |
+| sg13g2_lgcp_1/GCLK/CLK/combinational:rise_transition | (0.0966, 0.0234) | 2.606 ps | 2.258 ps | 0.867 | 0.687 to 1.078 | undecided |
+| sg13g2_sdfbbp_1/CLK/CLK/min_pulse_width:rise_constraint | (0.0186) | 2.741 ps | 2.648 ps | 0.966 | 0.765 to 1.202 | undecided |
+| sg13g2_sdfbbp_1/D/CLK/hold_rising:rise_constraint | (0.0186, 0.0186) | 3.044 ps | 2.911 ps | 0.956 | 0.758 to 1.189 | undecided |
+| sg13g2_sdfbbp_1/D/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 3.955 ps | 3.791 ps | 0.959 | 0.759 to 1.192 | undecided |
+| sg13g2_sdfbbp_1/Q/CLK/rising_edge/SCE:cell_fall | (0.0966, 0.0234) | 4.251 ps | 4.719 ps | 1.110 | 0.880 to 1.381 | undecided |
+| sg13g2_sdfbbp_1/Q/CLK/rising_edge/SCE:rise_transition | (0.0966, 0.0234) | 2.126 ps | 2.522 ps | 1.186 | 0.940 to 1.475 | undecided |
+| sg13g2_sdfbbp_1/Q/CLK/rising_edge:cell_fall | (0.0966, 0.0234) | 4.252 ps | 4.719 ps | 1.110 | 0.879 to 1.380 | undecided |
+| sg13g2_sdfbbp_1/Q/CLK/rising_edge:rise_transition | (0.0966, 0.0234) | 2.127 ps | 2.522 ps | 1.186 | 0.940 to 1.475 | undecided |
+| sg13g2_sdfbbp_1/Q/SET_B/preset:cell_rise | (0.0966, 0.0234) | 3.822 ps | 3.477 ps | 0.910 | 0.721 to 1.131 | undecided |
+| sg13g2_sdfbbp_1/Q/SET_B/preset:rise_transition | (0.0966, 0.0234) | 2.135 ps | 2.534 ps | 1.187 | 0.941 to 1.476 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge/SCE:cell_fall | (0.0966, 0.0234) | 4.918 ps | 5.256 ps | 1.069 | 0.847 to 1.329 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge/SCE:cell_rise | (0.0966, 0.0234) | 3.963 ps | 4.736 ps | 1.195 | 0.947 to 1.486 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge/SCE:rise_transition | (0.0966, 0.0234) | 2.252 ps | 2.477 ps | 1.100 | 0.871 to 1.368 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge:cell_fall | (0.0966, 0.0234) | 4.878 ps | 5.269 ps | 1.080 | 0.856 to 1.343 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge:cell_rise | (0.0966, 0.0234) | 3.963 ps | 4.736 ps | 1.195 | 0.947 to 1.486 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge:fall_transition | (0.0966, 0.0234) | 2.073 ps | 2.169 ps | 1.046 | 0.829 to 1.301 | undecided |
+| sg13g2_sdfbbp_1/Q_N/CLK/rising_edge:rise_transition | (0.0966, 0.0234) | 2.252 ps | 2.477 ps | 1.100 | 0.871 to 1.368 | undecided |
+| sg13g2_sdfbbp_1/Q_N/RESET_B/preset:cell_rise | (0.0966, 0.0234) | 3.967 ps | 4.363 ps | 1.100 | 0.872 to 1.368 | undecided |
+| sg13g2_sdfbbp_1/Q_N/RESET_B/preset:rise_transition | (0.0966, 0.0234) | 2.234 ps | 2.467 ps | 1.104 | 0.875 to 1.373 | undecided |
+| sg13g2_sdfbbp_1/Q_N/SET_B/clear:cell_fall | (0.0966, 0.0234) | 3.626 ps | 3.359 ps | 0.926 | 0.734 to 1.152 | undecided |
+| sg13g2_sdfbbp_1/Q_N/SET_B/clear:fall_transition | (0.0966, 0.0234) | 2.256 ps | 2.406 ps | 1.067 | 0.845 to 1.326 | undecided |
+| sg13g2_sdfbbp_1/RESET_B/CLK/recovery_rising:rise_constraint | (0.0186, 0.0186) | 3.603 ps | 3.212 ps | 0.891 | 0.706 to 1.109 | undecided |
+| sg13g2_sdfbbp_1/RESET_B/CLK/removal_rising:rise_constraint | (0.0186, 0.0186) | 2.536 ps | 2.443 ps | 0.963 | 0.763 to 1.198 | undecided |
+| sg13g2_sdfbbp_1/RESET_B/RESET_B/min_pulse_width:fall_constraint | (0.0186) | 3.324 ps | 3.624 ps | 1.090 | 0.864 to 1.356 | undecided |
+| sg13g2_sdfbbp_1/SCD/CLK/hold_rising:fall_constraint | (0.0186, 0.0186) | 3.414 ps | 3.873 ps | 1.134 | 0.899 to 1.411 | undecided |
+| sg13g2_sdfbbp_1/SCD/CLK/hold_rising:rise_constraint | (0.0186, 0.0186) | 3.541 ps | 3.727 ps | 1.053 | 0.834 to 1.309 | undecided |
+| sg13g2_sdfbbp_1/SCD/CLK/setup_rising:fall_constraint | (0.0186, 0.0186) | 4.372 ps | 4.861 ps | 1.112 | 0.881 to 1.383 | undecided |
+| sg13g2_sdfbbp_1/SCE/CLK/setup_rising:fall_constraint | (0.0186, 0.0186) | 4.162 ps | 4.039 ps | 0.971 | 0.769 to 1.207 | undecided |
+| sg13g2_sdfbbp_1/SCE/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 4.194 ps | 4.725 ps | 1.127 | 0.893 to 1.401 | undecided |
+| sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising:rise_constraint | (0.0186, 0.0186) | 2.462 ps | 2.342 ps | 0.951 | 0.754 to 1.183 | undecided |
+| sg13g2_sdfbbp_1/SET_B/CLK/removal_rising:rise_constraint | (0.0186, 0.0186) | 2.241 ps | 2.502 ps | 1.116 | 0.884 to 1.388 | undecided |
+| sg13g2_sdfbbp_1/SET_B/RESET_B/non_seq_hold_rising:rise_constraint | (0.0186, 0.0186) | 2.235 ps | 2.427 ps | 1.086 | 0.861 to 1.351 | undecided |
+| sg13g2_sdfbbp_1/SET_B/RESET_B/non_seq_setup_rising:rise_constraint | (0.0186, 0.0186) | 2.785 ps | 3.105 ps | 1.115 | 0.883 to 1.386 | undecided |
+| sg13g2_slgcp_1/CLK/CLK/min_pulse_width:fall_constraint | (0.0186) | 2.277 ps | 2.415 ps | 1.060 | 0.840 to 1.319 | undecided |
+| sg13g2_slgcp_1/GATE/CLK/hold_rising:rise_constraint | (0.0186, 0.0186) | 1.989 ps | 1.669 ps | 0.839 | 0.665 to 1.044 | undecided |
+| sg13g2_slgcp_1/GATE/CLK/setup_rising:fall_constraint | (0.0186, 0.0186) | 2.547 ps | 2.756 ps | 1.082 | 0.857 to 1.346 | undecided |
+| sg13g2_slgcp_1/GATE/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 2.363 ps | 2.281 ps | 0.965 | 0.765 to 1.200 | undecided |
+| sg13g2_slgcp_1/GCLK/CLK/combinational:fall_transition | (0.0966, 0.0234) | 2.206 ps | 2.316 ps | 1.050 | 0.832 to 1.305 | undecided |
+| sg13g2_slgcp_1/SCE/CLK/hold_rising:fall_constraint | (0.0186, 0.0186) | 2.234 ps | 2.376 ps | 1.063 | 0.843 to 1.323 | undecided |
+| sg13g2_slgcp_1/SCE/CLK/hold_rising:rise_constraint | (0.0186, 0.0186) | 2.213 ps | 1.910 ps | 0.863 | 0.684 to 1.074 | undecided |
+| sg13g2_slgcp_1/SCE/CLK/setup_rising:fall_constraint | (0.0186, 0.0186) | 2.588 ps | 2.880 ps | 1.113 | 0.882 to 1.384 | undecided |
+| sg13g2_slgcp_1/SCE/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 2.712 ps | 2.486 ps | 0.917 | 0.726 to 1.140 | undecided |
+
+The one moved figure is sg13g2_dfrbp_2's CLK to Q_N fall_transition: 1.655 ps on seed 11 against 1.290 ps on seed 12, whose 95 percent intervals of sigma (1.453 to 1.922 and 1.175 to 1.430 ps) do not meet. Both samples are near normal (skewness -0.23 and -0.09), so no outlier drives it. The two seeds draw the same models, so a true sigma cannot differ between them. At 99 percent, 128 figures should give about 1.3 such calls by chance alone, so one moved figure is what chance gives and no sign of a change. It still holds the sigma proof's 30 percent (ratio 1.283). The 86 undecided figures are not in doubt either: at 100 against 200 samples the interval spans about a factor of 1.25 each way, so only a ratio within a few percent of 1 can be called stable. Deciding them would take more samples, not a wider band.
 
 Run mc_corners, `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1`, sampled the default point and the four corners of every table: 40 figures from 8 sample decks of 157 to 247 s (195 s on average, against 14 s at the default points), with the other decks from the cache. Every figure passed the mean check. At the slowest clock slew the mismatch of the input stage's threshold turns into a large spread of the crossing time:
 

@@ -187,10 +187,10 @@ Sigma, interval, shift and bounds in ps; the shift is the mean's distance from t
 | figure | value |
 |---|---|
 | decks | 868 |
-| simulated | 114 |
-| from the cache | 754 |
+| simulated | 408 |
+| from the cache | 460 |
 | failed | 0 |
 | workers | 6 |
-| wall time | 3534.8 s |
-| summed ngspice time | 20514.3 s |
-| ngspice time recorded with the cached decks | 40150.7 s |
+| wall time | 2571.9 s |
+| summed ngspice time | 15058.0 s |
+| ngspice time recorded with the cached decks | 6451.5 s |
