@@ -71,6 +71,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | tables_tt, tables_tight | the commit that adds constraint corner points | `codrift corners` over all seven cells at `--vdd 1.2`, 27 °C, `--jobs 2`, every table, at the default options and with `--reltol 1e-4`, beside the Monte Carlo runs of 45f9160 on 6 workers; then `codrift diff` against doc/samples (tables_vs_samples) and of tables_tight against tables_tt (tables_stability) | the shared cache, which held the delay decks of runs all_tt and all_tight |
 | release_tt, release_tight, release_gear, release_ss, release_ff | the commit that adds constraint corner points | the release job's five `codrift corners` commands over all seven cells, one after another, `--jobs 8` on an otherwise idle machine; then its four `codrift diff` commands (release_stability, release_gear_diff, release_direction_ss, release_direction_ff) | empty |
 | gear_point | the same | `cargo run --release --example gear_point sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise 0.0186 2.5074 8` on an otherwise idle machine | release_tt's and release_gear's, so the 2.5 ps decks came from it |
+| corners3 | b5ca69e, which adds constraint and pulse-width corner points | CI's corner-points step alone, pinned to cores 0 and 1 of an otherwise idle machine, in a clean clone with an empty cache | empty |
 
 ## CI sample
 
@@ -117,7 +118,7 @@ Since 2061fc5, CI characterises its fresh sample, sg13g2_lgcp_1 and sg13g2_buf_2
 | characterise: 804 decks on the stamped grids (1847.8 s of ngspice), against 1256 refined in ci11 (3895.6 s) | 932 s | 1960 s | 236 s |
 | rerun | 0 s | 1 s | 0 s |
 | reproducible: `codrift diff doc/samples runs/ci --fail-on moved` | 0 s | | 0 s |
-| corner-points: four `codrift corners` runs and three diffs, added after ci24 | 7.9 s alone on cores 0 and 1 from an empty cache (run corners2) | | 4 s in ci26 |
+| corner-points: four `codrift corners` runs and four diffs, added after ci24 | 264.4 s alone on cores 0 and 1 from an empty cache, with the constraint and pulse-width corners (run corners3); 7.9 s before them (run corners2) | | 4 s in ci26, before the constraint corners |
 | monte-carlo | 38 s | 48 s | 12 s |
 | clock-chain | 35 s | | 13 s |
 | check | 350 s | 517 s | 81 s |
@@ -127,7 +128,7 @@ Since 2061fc5, CI characterises its fresh sample, sg13g2_lgcp_1 and sg13g2_buf_2
 | signoff | 410 s, of which the faults 363 s and the arcs 46 s | 594 s | 137 s |
 | total | 2140 s (35.7 minutes) | 3692 s (61.5 minutes) | 629 s |
 
-With the corner-points step, added after ci24 and timed alone in run corners2, CI comes to about 35.9 minutes on two cores. The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
+With the corner-points step, added after ci24 and timed alone in run corners3 with its constraint and pulse-width corners, CI comes to about 40.1 minutes on two cores. The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
 
 The runs below, from before the change, refined the fresh sample from the kit's grids.
 
