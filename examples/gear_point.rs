@@ -1,16 +1,14 @@
 // One constraint point under trap and gear at finer time steps
 
 use anyhow::{anyhow, Result};
-use codrift::cache::Cache;
 use codrift::cell::load_cells;
 use codrift::deck::{StepRule, Templates};
 use codrift::kit::Kit;
 use codrift::measure::constraint::{self, reference_slew, References, Start};
 use codrift::measure::{Bench, Conditions, Session};
 use codrift::ngspice::Environment;
-use codrift::pool::{Pool, Slots, Tally};
+use codrift::pool::Pool;
 use std::path::PathBuf;
-use std::sync::Mutex;
 use std::time::Duration;
 
 /// Steps of the probe (s): the run's 2.5 ps, then halved twice.
@@ -34,17 +32,8 @@ fn main() -> Result<()> {
     let (header, shipped) = kit.shipped(&[cell_name.as_str()])?;
     let templates = Templates::load(&project.join("decks"))?;
     let work = project.join("build/gear_point");
-    let pool = Pool {
-        environment: Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(1800))?,
-        cache: Cache::open(&project)?,
-        models: kit.model_closure(&kit.corner.section)?,
-        ngspice: codrift::kit::ngspice_version()?,
-        workers: jobs,
-        work: work.join("work"),
-        tally: Mutex::new(Tally::default()),
-        slots: Slots::new(jobs),
-        progress: codrift::pool::Progress::new(),
-    };
+    let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(1800))?;
+    let pool = Pool::new(environment, &project, kit.model_closure(&kit.corner.section)?, codrift::kit::ngspice_version()?, jobs, work.join("work"))?;
     let session = Session::new(&pool, 0);
     let cell = &cells[0];
     let a = cell
