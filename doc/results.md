@@ -68,6 +68,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | values | 06e7b95 | `cargo test --release --locked --test async_decks --test pulse_sweep -- --nocapture`, pinned to cores 0 to 3 | none, the tests simulate directly |
 | mc_seed11, mc_seed12 of 45f9160 | 45f9160 | the release job's two `codrift mc` commands over all seven cells, `--jobs 6`, in a clone beside corner-point runs on 2 workers | the shared cache, which held runs audit_seed11, dllrq_seed11 and dllrq_seed12 |
 | sigma_all | the commit that adds constraint corner points | `codrift diff runs/mc_seed11 runs/mc_seed12 --name sigma_all` on the two runs of 45f9160 | none; a diff simulates nothing |
+| dfrbp_seed13 | 45f9160's binary | `codrift mc sg13g2_dfrbp_2 --samples 200 --seed 13 --jobs 8` on an otherwise idle machine, then `codrift diff` of runs mc_seed11 and mc_seed12 of 45f9160 against it | the shared cache, so the nominal decks came from it |
 | tables_tt, tables_tight | the commit that adds constraint corner points | `codrift corners` over all seven cells at `--vdd 1.2`, 27 °C, `--jobs 2`, every table, at the default options and with `--reltol 1e-4`, beside the Monte Carlo runs of 45f9160 on 6 workers; then `codrift diff` against doc/samples (tables_vs_samples) and of tables_tight against tables_tt (tables_stability) | the shared cache, which held the delay decks of runs all_tt and all_tight |
 | release_tt, release_tight, release_gear, release_ss, release_ff | the commit that adds constraint corner points | the release job's five `codrift corners` commands over all seven cells, one after another, `--jobs 8` on an otherwise idle machine; then its four `codrift diff` commands (release_stability, release_gear_diff, release_direction_ss, release_direction_ff) | empty |
 | gear_point | the same | `cargo run --release --example gear_point sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise 0.0186 2.5074 8` on an otherwise idle machine | release_tt's and release_gear's, so the 2.5 ps decks came from it |
@@ -783,7 +784,7 @@ Run sigma_all, `codrift diff runs/mc_seed11 runs/mc_seed12` on these two runs, c
 | sg13g2_slgcp_1/SCE/CLK/setup_rising:fall_constraint | (0.0186, 0.0186) | 2.588 ps | 2.880 ps | 1.113 | 0.882 to 1.384 | undecided |
 | sg13g2_slgcp_1/SCE/CLK/setup_rising:rise_constraint | (0.0186, 0.0186) | 2.712 ps | 2.486 ps | 0.917 | 0.726 to 1.140 | undecided |
 
-The one moved figure is sg13g2_dfrbp_2's CLK to Q_N fall_transition: 1.655 ps on seed 11 against 1.290 ps on seed 12, whose 95 percent intervals of sigma (1.453 to 1.922 and 1.175 to 1.430 ps) do not meet. Both samples are near normal (skewness -0.23 and -0.09), so no outlier drives it. The two seeds draw the same models, so a true sigma cannot differ between them. At 99 percent, 128 figures should give about 1.3 such calls by chance alone, so one moved figure is what chance gives and no sign of a change. It still holds the sigma proof's 30 percent (ratio 1.283). The 86 undecided figures are not in doubt either: at 100 against 200 samples the interval spans about a factor of 1.25 each way, so only a ratio within a few percent of 1 can be called stable. Deciding them would take more samples, not a wider band.
+The one moved figure is sg13g2_dfrbp_2's CLK to Q_N fall_transition: 1.655 ps on seed 11 against 1.290 ps on seed 12, whose 95 percent intervals of sigma (1.453 to 1.922 and 1.175 to 1.430 ps) do not meet. Both samples are near normal (skewness -0.23 and -0.09), so no outlier drives it. The two seeds draw the same models, so a true sigma cannot differ between them. At 99 percent, 128 figures should give about 1.3 such calls by chance alone, so one moved figure is what chance gives. It still holds the sigma proof's 30 percent (ratio 1.283). A third draw settles it: run dfrbp_seed13, 200 samples of sg13g2_dfrbp_2 on seed 13 (1091.6 s of wall time and 8602.7 s of ngspice on 8 workers), gives 1.537 ps (95 percent interval 1.400 to 1.704 ps), between the two. Against it, `codrift diff` calls this figure undecided from both seeds (ratios 0.929 and 1.192, intervals 0.736 to 1.155 and 0.992 to 1.431), and none of the cell's 21 sigmas moved: 9 stable and 12 undecided against seed 11, 15 and 6 against seed 12. The 86 undecided figures are not in doubt either: at 100 against 200 samples the interval spans about a factor of 1.25 each way, so only a ratio within a few percent of 1 can be called stable. Deciding them would take more samples, not a wider band.
 
 Run mc_corners, `codrift mc sg13g2_lgcp_1 --points corners --samples 8 --seed 11 --jobs 1`, sampled the default point and the four corners of every table: 40 figures from 8 sample decks of 157 to 247 s (195 s on average, against 14 s at the default points), with the other decks from the cache. Every figure passed the mean check. At the slowest clock slew the mismatch of the input stage's threshold turns into a large spread of the crossing time:
 
