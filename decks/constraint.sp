@@ -8,66 +8,24 @@
 * Define the cell
 {{ subckt }}
 
-* Set the stimulus
-.param vsupply = {{ vdd }}
-.param lead = {{ lead }}
-.param tail = {{ tail }}
-.param cramp = {{ clock_ramp }}
-.param dramp = {{ data_ramp }}
-.param width = {{ clock_width }}
-.param xsign = {% if sense == "setup" %}1{% elif sense == "hold" %}-1{% endif %}
-
-* Split the separation
-* The control block passes the separation as a rounded head and a remainder
-* because its string conversion keeps only six significant digits.
-.param xhead = {{ x_pass }}
-.param xtail = 0
-.param xsep = {xhead + xtail}
-.param tprint = {{ tstep }}
-
-* Derive the edge times
-.param tclk = {lead + max(cramp/2, xsign*xsep + dramp/2)}
-.param tdat = {tclk - xsign*xsep}
-{%- if clock_back|int == 1 %}
-.param tback = {tclk + width}
-.param tstop = {max(max(tclk, tdat), tback) + tail}
-{%- else %}
-.param tstop = {max(tclk, tdat) + tail}
-{%- endif %}
-{%- if keep_until == "back" %}
-.param tkeep = {tback - cramp/2}
-{%- elif keep_until == "end" %}
-.param tkeep = {tstop}
-{%- endif %}
-
-* Export times to the control block
-.csparam vsupply = {vsupply}
-.csparam lead = {lead}
-.csparam tclk = {tclk}
-.csparam tdat = {tdat}
-.csparam tkeep = {tkeep}
-.csparam tstop = {tstop}
-
 * Drive supplies and loads
-vvdd {{ supply }} 0 {vsupply}
+vvdd {{ supply }} 0 {{ vdd }}
 vvss {{ ground }} 0 0
 {{ loads }}
 
 * Drive the related and constrained pins
-{%- if clock_back|int == 1 %}
-vclock {{ clock_pin }} 0 pwl({% if clock_head %}{{ clock_head }}{% else %}0 {{ clock_v0 }}{% endif %} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }}
-+ {tback - cramp/2} {{ clock_v1 }} {tback + cramp/2} {{ clock_v0 }})
-{%- else %}
-vclock {{ clock_pin }} 0 pwl({% if clock_head %}{{ clock_head }}{% else %}0 {{ clock_v0 }}{% endif %} {tclk - cramp/2} {{ clock_v0 }} {tclk + cramp/2} {{ clock_v1 }})
-{%- endif %}
-vdata {{ data_pin }} 0 pwl({% if data_head %}{{ data_head }}{% else %}0 {{ data_v0 }}{% endif %} {tdat - dramp/2} {{ data_v0 }} {tdat + dramp/2} {{ data_v1 }})
+* The control block places both edges before every run, so the netlist is
+* parsed once and each probe only alters the two sources.
+vclock {{ clock_pin }} 0 pwl(0 {{ clock_v0 }} 1 {{ clock_v0 }})
+vdata {{ data_pin }} 0 pwl(0 {{ data_v0 }} 1 {{ data_v0 }})
 {{ statics }}
 
 {{ instance }}
+{%- if initial %}
 
-* Run half a print step past tstop, because a run that ended exactly there
-* was reported as stopping on a too small timestep in its last step.
-.tran {tprint} {tstop + tprint/2}
+* Store the value the edges start from
+.ic {{ initial }}
+{%- endif %}
 
 .control
 set num_threads=1
@@ -77,6 +35,14 @@ set noinit
 * Every vector of the search lives in the const plot. Vectors made in a
 * transient plot are lost once the next run makes a new plot current.
 setplot const
+let vsupply = {{ vdd }}
+let lead = {{ lead }}
+let tail = {{ tail }}
+let cramp = {{ clock_ramp }}
+let dramp = {{ data_ramp }}
+let width = {{ clock_width }}
+let xsign = {% if sense == "setup" %}1{% elif sense == "hold" %}-1{% endif %}
+let tprint = {{ tstep }}
 let target = {{ out_target }}
 let half = vsupply / 2
 let dir = 2 * (target gt half) - 1
@@ -104,8 +70,7 @@ let running = 1
 let retries = 0
 let runs = 0
 let complete_runs = 0
-let retry_step = 0.9 * {{ tstep }}
-set retrystep = "$&retry_step"
+let retry_step = 0.9 * tprint
 
 * The phase is 1 and 2 for the bracket ends, 3 and 4 while the pass or fail
 * end is widened, and 5 for the search. Each result is handled under the
@@ -114,15 +79,39 @@ let phase = 1
 let xprobe = xpass
 
 while running gt 0
-  * Load the separation and simulate
-  set xhead = "$&xprobe"
-  let xrest = xprobe - ($xhead)
-  set xtail = "$&xrest"
-  alterparam xhead = $xhead
-  alterparam xtail = $xtail
-  alterparam tprint = {{ tstep }}
-  reset
-  run
+  * Place the edges at the separation
+  * The sources take the times as vectors, at full precision, because a
+  * number passed as text keeps only six significant digits.
+  setplot const
+  let tclk = lead + max(cramp/2, xsign*xprobe + dramp/2)
+  let tdat = tclk - xsign*xprobe
+{%- if clock_back|int == 1 %}
+  let tback = tclk + width
+  let tstop = max(max(tclk, tdat), tback) + tail
+{%- else %}
+  let tstop = max(tclk, tdat) + tail
+{%- endif %}
+{%- if keep_until == "back" %}
+  let tkeep = tback - cramp/2
+{%- elif keep_until == "end" %}
+  let tkeep = tstop
+{%- endif %}
+  let clockwave = vector({{ clock_wave|length }}) * 0
+{%- for value in clock_wave %}
+  let clockwave[{{ loop.index0 }}] = {{ value }}
+{%- endfor %}
+  let datawave = vector({{ data_wave|length }}) * 0
+{%- for value in data_wave %}
+  let datawave[{{ loop.index0 }}] = {{ value }}
+{%- endfor %}
+  alter @vclock[pwl] = clockwave
+  alter @vdata[pwl] = datawave
+
+  * Simulate half a print step past tstop
+  * A run that ended exactly at tstop was reported as stopping on a too
+  * small timestep in its last step.
+  let tend = tstop + tprint/2
+  tran $&tprint $&tend
   set simplot = $curplot
 
   * Retry a run that stopped early
@@ -131,9 +120,7 @@ while running gt 0
   * shorter step.
   if time[length(time) - 1] lt 0.999999999 * tstop
     destroy $simplot
-    alterparam tprint = $retrystep
-    reset
-    run
+    tran $&retry_step $&tend
     set simplot = $curplot
     setplot const
     let retries = retries + 1

@@ -4,7 +4,7 @@ use anyhow::{anyhow, Result};
 use codrift::cell::load_cells;
 use codrift::deck::{StepRule, Templates};
 use codrift::kit::Kit;
-use codrift::measure::constraint::{self, reference_slew, References, Start};
+use codrift::measure::constraint::{self, reference_slew, References, Start, States};
 use codrift::measure::{Bench, Conditions, Session};
 use codrift::ngspice::Environment;
 use codrift::pool::Pool;
@@ -54,11 +54,13 @@ fn main() -> Result<()> {
                 edges.iter().filter(|e| arc.edges[**e].check == "transition").map(|e| (a, *e, reference_slew(&arc.edges[*e], x, y))).collect();
             let mut references = References::new();
             references.fill(&session, &bench, &cell.constraints, &wanted, "probe references")?;
+            let mut states = States::new();
+            states.fill(&session, &bench, &cell.constraints, &edges.iter().map(|e| (a, *e)).collect::<Vec<_>>(), "probe states")?;
             let mut batch = Vec::new();
             for e in &edges {
                 let edge = &arc.edges[*e];
                 let reference = references.get(a, *e, reference_slew(edge, x, y));
-                batch.push(constraint::job_to(&bench, arc, edge, (x, y), Start::Window, reference, RESOLUTION, &format!("{method} {step:e} {}", edge.label()))?);
+                batch.push(constraint::job_to(&bench, arc, edge, (x, y), Start::Window, reference, RESOLUTION, states.store(&cell.constraints, a, *e)?, &format!("{method} {step:e} {}", edge.label()))?);
             }
             let done = pool.run(&format!("{cell_name} {method} {:.3} ps", step * 1e12), batch);
             for (e, result) in edges.iter().zip(done) {

@@ -1,4 +1,4 @@
-// Time step study of the CI cells
+// Time step study of constraint and delay decks
 
 use anyhow::{anyhow, Result};
 use codrift::cache::Cache;
@@ -6,7 +6,7 @@ use codrift::cell::load_cells;
 use codrift::deck::{StepRule, Templates};
 use codrift::kit::Kit;
 use codrift::liberty::ShippedCell;
-use codrift::measure::constraint::{self, reference_slew, References, Start};
+use codrift::measure::constraint::{self, reference_slew, References, Start, States};
 use codrift::measure::{delay, Bench, Conditions, Session};
 use codrift::ngspice::Environment;
 use codrift::pool::{Pool, Slots, Tally};
@@ -36,14 +36,23 @@ fn kit_grid(shipped: &ShippedCell, pin: &str, related: &str, timing_type: &str) 
     Ok((arc.tables[0].index_1.clone(), arc.tables[0].index_2.clone()))
 }
 
+/// Usage: step_study [JOBS] [--cells A,B] [--steps 2.5,1.25] [--from CORNER_RUN] [--constraints-only]
 fn main() -> Result<()> {
     let project = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let jobs: usize = std::env::args().nth(1).map(|a| a.parse()).transpose()?.unwrap_or(2);
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let option = |name: &str| args.iter().position(|a| a == name).and_then(|i| args.get(i + 1)).cloned();
+    let jobs: usize = args.first().filter(|a| !a.starts_with("--")).map(|a| a.parse()).transpose()?.unwrap_or(2);
+    let names: Vec<String> = option("--cells").unwrap_or_else(|| "sg13g2_lgcp_1,sg13g2_dlhq_1".into()).split(',').map(String::from).collect();
+    let steps: Vec<f64> = match option("--steps") {
+        Some(list) => list.split(',').map(|s| s.parse::<f64>().map(|ps| ps * 1e-12)).collect::<Result<_, _>>()?,
+        None => STEPS.to_vec(),
+    };
+    let delays = !args.iter().any(|a| a == "--constraints-only");
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
     let kit = Kit::load(&project.join("kits"), "ihp-sg13g2", "mos_tt", pdk_root.as_deref())?;
-    let names = ["sg13g2_lgcp_1", "sg13g2_dlhq_1"];
-    let cells = load_cells(&project.join("cells"), &names.map(String::from))?;
-    let (header, shipped) = kit.shipped(&names)?;
+    let cells = load_cells(&project.join("cells"), &names)?;
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    let (header, shipped) = kit.shipped(&refs)?;
     let templates = Templates::load(&project.join("decks"))?;
     let work = project.join("build/study");
     let pool = Pool {
@@ -62,7 +71,26 @@ fn main() -> Result<()> {
     // values[item][step]
     let mut values: BTreeMap<String, Vec<Option<f64>>> = BTreeMap::new();
     let mut guesses: BTreeMap<String, f64> = BTreeMap::new();
-    for (s, step) in STEPS.iter().enumerate() {
+
+    // first guesses from a corner-point run's searches
+    if let Some(run) = option("--from") {
+        for cell in &names {
+            let text = std::fs::read_to_string(PathBuf::from(&run).join(format!("results/{cell}.json")))?;
+            let result: codrift::results::CellResult = serde_json::from_str(&text)?;
+            for arc in &result.arcs {
+                for record in &arc.constraints {
+                    for search in &record.searches {
+                        let (x, y) = (record.data_slew, record.clock_slew);
+                        let name = format!("{cell} {} {} data {} `{}` at ({x}, {y})", arc.pin, arc.timing_type, search.data, search.state);
+                        guesses.insert(name, search.search.value);
+                    }
+                }
+            }
+        }
+        eprintln!("step study: {} first guesses from {run}", guesses.len());
+    }
+    let steps_count = steps.len();
+    for (s, step) in steps.iter().enumerate() {
         eprintln!("step study: {:.3} ps", step * 1e12);
         let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: StepRule::fixed(*step) };
         for (cell, kit_cell) in cells.iter().zip(&shipped) {
@@ -71,7 +99,7 @@ fn main() -> Result<()> {
             // delay corners
             let mut batch = Vec::new();
             let mut items = Vec::new();
-            for arc in &cell.delays {
+            for arc in cell.delays.iter().filter(|_| delays) {
                 let (index_1, index_2) = kit_grid(kit_cell, &arc.pin, &arc.related_pin, &arc.timing_type)?;
                 for (slew, load) in corners(&index_1, &index_2) {
                     let name = format!("{} {} from {} at ({slew}, {load})", cell.cell, arc.pin, arc.related_pin);
@@ -92,7 +120,7 @@ fn main() -> Result<()> {
                     point.as_ref().and_then(|p| p.rise_transition),
                     point.as_ref().and_then(|p| p.fall_transition),
                 ]) {
-                    values.entry(format!("{name} {figure}")).or_insert_with(|| vec![None; STEPS.len()])[s] = value;
+                    values.entry(format!("{name} {figure}")).or_insert_with(|| vec![None; steps_count])[s] = value;
                 }
             }
 
@@ -112,14 +140,17 @@ fn main() -> Result<()> {
             }
             let mut references = References::new();
             references.fill(&session, &bench, &cell.constraints, &wanted, "study references")?;
+            let edges: Vec<(usize, usize)> = searches.iter().map(|(a, e, _, _)| (*a, *e)).collect();
+            let mut states = States::new();
+            states.fill(&session, &bench, &cell.constraints, &edges, "study states")?;
             let mut batch = Vec::new();
             let mut items = Vec::new();
             for (a, e, x, y) in searches {
                 let (arc, edge) = (&cell.constraints[a], &cell.constraints[a].edges[e]);
-                let name = format!("{} {} {} data {} at ({x}, {y})", cell.cell, arc.pin, arc.timing_type, edge.data);
+                let name = format!("{} {} {} data {} `{}` at ({x}, {y})", cell.cell, arc.pin, arc.timing_type, edge.data, edge.label());
                 let start = guesses.get(&name).map(|g| Start::around(*g, 0.002)).unwrap_or(Start::Window);
                 let reference = if edge.check == "transition" { references.get(a, e, reference_slew(edge, x, y)) } else { None };
-                batch.push(constraint::job_to(&bench, arc, edge, (x, y), start, reference, RESOLUTION, &name)?);
+                batch.push(constraint::job_to(&bench, arc, edge, (x, y), start, reference, RESOLUTION, states.store(&cell.constraints, a, e)?, &name)?);
                 items.push(name);
             }
             let done = pool.run(&format!("{} constraints at {:.3} ps", cell.cell, step * 1e12), batch);
@@ -131,7 +162,7 @@ fn main() -> Result<()> {
                 if let Ok(v) = value {
                     guesses.insert(name.clone(), v);
                 }
-                values.entry(name).or_insert_with(|| vec![None; STEPS.len()])[s] = value.ok();
+                values.entry(name).or_insert_with(|| vec![None; steps_count])[s] = value.ok();
             }
         }
     }
@@ -151,15 +182,15 @@ fn main() -> Result<()> {
     writeln!(text, "| decks | items | step (ps) | largest move against half the step (ps) | largest move against the finest step (ps) | refused |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
     for (name, lists) in &groups {
-        for (s, step) in STEPS.iter().enumerate() {
+        for (s, step) in steps.iter().enumerate() {
             let (half, finest, refused) = codrift::report::step_moves(lists, s);
             let (half, finest) = (half * 1e3, finest * 1e3);
-            let half = if s + 1 < STEPS.len() { format!("{half:.2}") } else { "finest".into() };
+            let half = if s + 1 < steps_count { format!("{half:.2}") } else { "finest".into() };
             writeln!(text, "| {name} | {} | {:.4} | {half} | {finest:.2} | {refused} |", lists.len(), step * 1e12)?;
         }
     }
-    writeln!(text, "\n| item | {} |", STEPS.iter().map(|s| format!("{:.3} ps", s * 1e12)).collect::<Vec<_>>().join(" | "))?;
-    writeln!(text, "|---|{}", "---|".repeat(STEPS.len()))?;
+    writeln!(text, "\n| item | {} |", steps.iter().map(|s| format!("{:.3} ps", s * 1e12)).collect::<Vec<_>>().join(" | "))?;
+    writeln!(text, "|---|{}", "---|".repeat(steps_count))?;
     for (name, list) in &values {
         let cells: Vec<String> = list.iter().map(|v| v.map(|v| format!("{:.3}", v * 1e3)).unwrap_or_else(|| "refused".into())).collect();
         writeln!(text, "| {name} | {} |", cells.join(" | "))?;

@@ -337,6 +337,8 @@ impl<'a> Chain<'a> {
 }
 
 /// Delays of every section of a chain or isolated deck (ns), or why a section failed.
+/// An error line of ngspice fails its own section, and one that the log cannot
+/// place in a section fails them all (`mc::section_figures`).
 pub fn read_sections(vdd: f64, figures: &BTreeMap<String, f64>, count: usize) -> Vec<Result<delay::DelayPoint>> {
     (0..count)
         .map(|section| {
@@ -979,6 +981,7 @@ pub fn report(run: &ChainRun, options: &ChainOptions) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::ngspice::{LOG_IN_ORDER, UNPLACED_ERRORS};
 
     fn summary(mean: f64, sigma: f64) -> Summary {
         Summary { n: 100, nominal: mean, mean, sigma, skewness: 0.0, sigma_low: 0.9 * sigma, sigma_high: 1.1 * sigma, shift: 0.0 }
@@ -1085,13 +1088,28 @@ mod tests {
                 figures.insert(format!("s{section}_log_errors"), 1.0);
             }
         }
-        // an error line in section 2 may have been printed by section 1
+        // in a result cached before ngspice kept its log in order, an error line
+        // in section 2 may have been printed by section 1
         let read = read_sections(1.2, &figures, 3);
         for section in 0..2 {
             let error = format!("{:#}", read[section].as_ref().unwrap_err());
             assert!(error.contains("error lines (1 in the text of section 2)"), "{error}");
         }
         assert!(format!("{:#}", read[2].as_ref().unwrap_err()).contains("did not start"));
+
+        // in a log in order it fails section 2 alone
+        figures.insert(LOG_IN_ORDER.to_string(), 1.0);
+        let read = read_sections(1.2, &figures, 3);
+        assert!((read[0].as_ref().unwrap().cell_rise.unwrap() - 0.05).abs() < 1e-12);
+        assert!(format!("{:#}", read[1].as_ref().unwrap_err()).contains("section 2 printed 1 error lines"));
+        assert!(format!("{:#}", read[2].as_ref().unwrap_err()).contains("did not start"));
+
+        // an error line outside the sections fails both
+        figures.insert(UNPLACED_ERRORS.to_string(), 1.0);
+        for section in read_sections(1.2, &figures, 2) {
+            assert!(format!("{:#}", section.unwrap_err()).contains("outside its sections"));
+        }
+        figures.remove(UNPLACED_ERRORS);
         figures.remove("s2_log_errors");
         let read = read_sections(1.2, &figures, 2);
         let first = read[0].as_ref().unwrap();

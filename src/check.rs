@@ -1,12 +1,12 @@
 // Constraint tables against direct runs
 
 use crate::cache::Cache;
-use crate::cell::{load_cells, CellDescription};
+use crate::cell::{load_cells, CellDescription, MIN_PULSE_WIDTH};
 use crate::deck::{Templates, STEP};
 use crate::kit::Kit;
 use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, ShippedCell, Table};
 use crate::measure::constraint::{self, reference_slew, References, Start};
-use crate::measure::{Bench, Conditions, Session};
+use crate::measure::{pulse, Bench, Conditions, Session};
 use crate::ngspice::Environment;
 use crate::pool::{Job, Pool, Tally};
 use anyhow::{anyhow, bail, Context, Result};
@@ -212,7 +212,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let bench = Bench::new(&templates, cell, &kit, &netlist, kit_cell, &header, &conditions)?;
 
         // pulse widths, value ± 2 ps
-        pulse_results.extend(crate::measure::pulse::check_written(&session, &bench, written)?);
+        pulse_results.extend(pulse_widths(&session, &bench, written)?);
         if options.fail_fast && pulse_results.iter().any(|g: &GridResult| !(g.passes_above && g.fails_below)) {
             break;
         }
@@ -421,20 +421,79 @@ fn between(session: &Session, bench: &Bench, references: &References, task: &Tas
             let done = done[p * count + e].as_ref().map_err(|e| anyhow!("{e:#}"))?;
             values.push(constraint::parse(&done.figures)?.value);
         }
-        let direct = largest(&values)?;
-        let table_value = lookup(table, *x, *y)?;
-        results.push(UnseenResult {
-            arc: id.to_string(),
-            table: table.kind.clone(),
-            data_slew: *x,
-            clock_slew: *y,
-            table_value,
-            direct_value: direct,
-            error: table_value - direct,
-            limit: unseen_limit(direct),
-        });
+        results.push(unseen(id, &table.kind, (*x, *y), lookup(table, *x, *y)?, &values)?);
     }
     Ok(results)
+}
+
+/// A table's value between points against the largest of every state's direct search,
+/// so a side state that the run left out at refined points is found where it sets the point.
+pub fn unseen(arc: &str, table: &str, (x, y): (f64, f64), table_value: f64, states: &[f64]) -> Result<UnseenResult> {
+    let direct = largest(states)?;
+    Ok(UnseenResult {
+        arc: arc.to_string(),
+        table: table.to_string(),
+        data_slew: x,
+        clock_slew: y,
+        table_value,
+        direct_value: direct,
+        error: table_value - direct,
+        limit: unseen_limit(direct),
+    })
+}
+
+/// Direct runs at every point of the written pulse-width tables of one cell:
+/// 2 ps wider must work in every state, and 2 ps narrower must fail in some state.
+fn pulse_widths(session: &Session, bench: &Bench, written: &ShippedCell) -> Result<Vec<GridResult>> {
+    let cell = &bench.cell.cell;
+    let mut jobs = Vec::new();
+    let mut owners = Vec::new();
+    let mut points = Vec::new();
+    for arc in written.arcs.iter().filter(|a| a.timing_type == MIN_PULSE_WIDTH) {
+        let id = format!("{cell}/{}/{}/{MIN_PULSE_WIDTH}", arc.pin, arc.related_pin);
+        for table in &arc.tables {
+            let described = bench
+                .cell
+                .pulses
+                .iter()
+                .find(|p| p.pin == arc.pin && p.table_kind() == table.kind)
+                .ok_or_else(|| anyhow!("{id}: the written {} table has no described pulse", table.kind))?;
+            for (slew, row) in table.index_1.iter().zip(&table.values) {
+                let value = *row.first().ok_or_else(|| anyhow!("{id}: an empty row in {}", table.kind))?;
+                let index = points.len();
+                points.push(GridResult {
+                    arc: id.clone(),
+                    table: table.kind.clone(),
+                    data_slew: *slew,
+                    clock_slew: *slew,
+                    value,
+                    passes_above: false,
+                    fails_below: false,
+                });
+                if value - STEP_NS < 0.0 {
+                    session.fail(format!("{id} {} at {slew}: a run 2 ps narrower than {value} ns cannot be simulated", table.kind));
+                    continue;
+                }
+                for state in &described.states {
+                    let label = format!("{id} {} state `{}` at {slew} value {value}", table.kind, state.name);
+                    jobs.push(pulse::job(bench, described, state, *slew, Start::Direct(value + STEP_NS, value - STEP_NS), &label)?);
+                    owners.push(index);
+                }
+            }
+        }
+    }
+    let done = session.pool.run(&format!("{cell} pulse widths direct"), jobs);
+    let mut states: Vec<Vec<(bool, bool)>> = vec![Vec::new(); points.len()];
+    for (index, result) in owners.into_iter().zip(done) {
+        let done = result.map_err(|e| anyhow!("{e:#}"))?;
+        states[index].push(constraint::parse_direct(&done.figures)?);
+    }
+    for (point, list) in points.iter_mut().zip(&states) {
+        if !list.is_empty() {
+            (point.passes_above, point.fails_below) = judge_pair(list);
+        }
+    }
+    Ok(points)
 }
 
 #[cfg(test)]
@@ -493,10 +552,68 @@ mod tests {
     }
 
     #[test]
+    fn a_screened_state_that_sets_a_one_third_point_is_found() {
+        use crate::grid::{key, Values};
+        use crate::measure::constraint::screened;
+
+        // D hold with two rise states: the second lies 3 ps below at every kit point, so
+        // the run leaves it out at refined points and writes the first state's line
+        let cell = crate::cell::load_cells(std::path::Path::new(&format!("{}/cells", env!("CARGO_MANIFEST_DIR"))), &["sg13g2_dfrbp_2".into()]).unwrap().remove(0);
+        let arc = cell.constraints.iter().find(|a| a.timing_type == "hold_rising").unwrap();
+        let rises: Vec<usize> = (0..arc.edges.len()).filter(|e| arc.edges[*e].data == "rise").collect();
+        let kit = [(0.0186, 0.0186), (0.0186, 2.5074), (2.5074, 0.0186), (2.5074, 2.5074)];
+        let line = |x: f64, y: f64| -0.100 + 0.040 * x + 0.020 * y;
+        let mut edges = vec![Values::new(); arc.edges.len()];
+        for (x, y) in kit {
+            edges[rises[0]].insert(key(x, y), vec![line(x, y)]);
+            edges[rises[1]].insert(key(x, y), vec![line(x, y) - 0.003]);
+        }
+        for e in 0..arc.edges.len() {
+            if !rises.contains(&e) {
+                edges[e].insert(key(0.0186, 0.0186), vec![0.0]);
+            }
+        }
+        assert!(screened(arc, &edges, &kit, rises[1]));
+
+        // between kit points the left-out state rises 6 ps above the written line
+        let (x, y) = (0.8482, 0.8482);
+        let written = line(x, y);
+        for states in [[written, written + 0.006], [written + 0.006, written]] {
+            let result = unseen("sg13g2_dfrbp_2/D/CLK/hold_rising", "rise_constraint", (x, y), written, &states).unwrap();
+            assert!(!result.passes(), "{result:?}");
+            assert!((result.direct_value - (written + 0.006)).abs() < 1e-12);
+        }
+
+        // where it stays below, the point holds
+        let result = unseen("sg13g2_dfrbp_2/D/CLK/hold_rising", "rise_constraint", (x, y), written, &[written, written - 0.003]).unwrap();
+        assert!(result.passes());
+    }
+
+    #[test]
     fn largest_in_both_orders() {
         assert_eq!(largest(&[0.01, -0.02]).unwrap(), 0.01);
         assert_eq!(largest(&[-0.02, 0.01]).unwrap(), 0.01);
         assert!(largest(&[]).is_err());
+    }
+
+    /// Printed lines of a case file in tests/cases/pulse, as the pool reads them.
+    fn pulse_case(name: &str) -> std::collections::BTreeMap<String, f64> {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pulse").join(name);
+        crate::ngspice::parse_figures(&std::fs::read_to_string(&path).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn direct_pairs_just_past_each_limit() {
+        eprintln!("a pulse point whose wider run fails, and one whose narrower run passes");
+        let pass_fail = pulse_case("direct_ok.txt");
+        let wider_fails = pulse_case("direct_wider_fails.txt");
+        let narrower_passes = pulse_case("direct_narrower_passes.txt");
+        assert_eq!(constraint::parse_direct(&pass_fail).unwrap(), (true, true));
+        assert_eq!(constraint::parse_direct(&wider_fails).unwrap(), (false, true));
+        assert_eq!(constraint::parse_direct(&narrower_passes).unwrap(), (true, false));
+        assert_eq!(judge_pair(&[(true, true), (true, false)]), (true, true));
+        assert_eq!(judge_pair(&[(true, false), (false, true)]), (false, true));
+        assert!(constraint::parse_direct(&std::collections::BTreeMap::new()).is_err());
     }
 
     fn flop() -> (CellDescription, ShippedCell) {

@@ -4,7 +4,7 @@ use crate::cell::{ConstraintArc, MIN_PULSE_WIDTH};
 use crate::grid::{key, Grid, Key};
 use crate::liberty::ShippedCell;
 use crate::manifest::Manifest;
-use crate::measure::constraint::{self, References, Start};
+use crate::measure::constraint::{self, References, Start, States};
 use crate::measure::{delay, pulse, Bench, Conditions, Session};
 use crate::ngspice::Environment;
 use crate::pool::{Job, Pool, Tally};
@@ -192,35 +192,18 @@ fn delay_corners(session: &Session, bench: &Bench, kit_cell: &ShippedCell) -> Re
     delay::measure_arcs(session, bench, grids).map_err(|e| failed(session, e))
 }
 
-/// Read a finished search that closed its bracket at 0.05 ps. A pulse-width
-/// deck prints its root as `pulse_width`.
-pub fn parse_corner(figures: &BTreeMap<String, f64>, pulse: bool) -> Result<Search> {
-    let mut lines = figures.clone();
-    if pulse {
-        if figures.contains_key("constraint") {
-            bail!("a pulse-width deck printed a `constraint` line");
-        }
-        if figures.get("search_ok") == Some(&1.0) {
-            let width = figures.get("pulse_width").copied().ok_or_else(|| anyhow!("no `pulse_width` line"))?;
-            lines.insert("constraint".into(), width);
-        }
-    }
-    constraint::parse_to(&lines, CORNER_RESOLUTION)
+/// Read a finished constraint search that closed its bracket at 0.05 ps.
+pub fn parse_corner(figures: &BTreeMap<String, f64>) -> Result<Search> {
+    constraint::parse_to(figures, CORNER_RESOLUTION)
 }
 
-/// A rendered search deck with its bracket closing at `resolution` (s) in
-/// place of the one it was written with. The deck must set it on one line.
-pub fn closed_at(mut job: Job, resolution: f64) -> Result<Job> {
-    let lines: Vec<&str> = job.deck.lines().collect();
-    let at: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.trim_start().starts_with("let resolution =")).map(|(i, _)| i).collect();
-    let [index] = at[..] else {
-        bail!("{}: the deck sets its resolution on {} lines, not one", job.label, at.len());
-    };
-    let mut text: Vec<String> = lines.iter().map(|l| l.to_string()).collect();
-    text[index] = format!("let resolution = {}", crate::deck::number(resolution));
-    job.deck = text.join("\n") + if job.deck.ends_with('\n') { "\n" } else { "" };
-    Ok(job)
+/// Read a finished pulse-width search that closed its bracket at 0.05 ps.
+pub fn parse_pulse_corner(figures: &BTreeMap<String, f64>) -> Result<Search> {
+    pulse::parse_to(figures, CORNER_RESOLUTION)
 }
+
+/// How a stage reads its finished searches.
+type Reader = fn(&BTreeMap<String, f64>) -> Result<Search>;
 
 /// One search deck of a corner point: the place its record goes and what it records.
 struct Owner<K> {
@@ -233,14 +216,14 @@ struct Owner<K> {
 }
 
 /// Run a stage's search decks and gather each point's searches, every deck
-/// started from its window. Any failed deck fails the stage.
-fn searches<K: Ord>(session: &Session, stage: &str, jobs: Vec<Job>, owners: Vec<Owner<K>>, pulse: bool) -> Result<BTreeMap<K, Vec<SearchRecord>>> {
+/// started from its window and read by `read`. Any failed deck fails the stage.
+fn searches<K: Ord>(session: &Session, stage: &str, jobs: Vec<Job>, owners: Vec<Owner<K>>, read: Reader) -> Result<BTreeMap<K, Vec<SearchRecord>>> {
     let done = session.run(stage, jobs);
     let mut failures = done.iter().any(|d| d.is_none());
     let mut by_point: BTreeMap<K, Vec<SearchRecord>> = BTreeMap::new();
     for (owner, result) in owners.into_iter().zip(done) {
         let Some(done) = result else { continue };
-        match parse_corner(&done.figures, pulse) {
+        match read(&done.figures) {
             Ok(mut search) => {
                 search.ref_delay = owner.reference;
                 by_point.entry(owner.place).or_default().push(SearchRecord {
@@ -289,6 +272,11 @@ fn constraint_corners(session: &Session, bench: &Bench, kit_cell: &ShippedCell) 
     let mut references = References::new();
     references.fill(session, bench, arcs, &wanted, &format!("{} corner references", cell.cell)).map_err(|e| failed(session, e))?;
 
+    // states of the edges that clock a value in, as codrift run takes them
+    let edges: Vec<(usize, usize)> = arcs.iter().enumerate().flat_map(|(a, arc)| (0..arc.edges.len()).map(move |e| (a, e))).collect();
+    let mut states = States::new();
+    states.fill(session, bench, arcs, &edges, &format!("{} corner states", cell.cell)).map_err(|e| failed(session, e))?;
+
     // one search for each point and edge
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
@@ -304,12 +292,12 @@ fn constraint_corners(session: &Session, bench: &Bench, kit_cell: &ShippedCell) 
                     _ => None,
                 };
                 let label = format!("{} {} {} data {} state `{}` at corner ({x}, {y})", cell.cell, arc.pin, arc.timing_type, edge.data, edge.label());
-                jobs.push(constraint::job_to(bench, arc, edge, (x, y), Start::Window, reference, CORNER_RESOLUTION, &label)?);
+                jobs.push(constraint::job_to(bench, arc, edge, (x, y), Start::Window, reference, CORNER_RESOLUTION, states.store(arcs, a, e)?, &label)?);
                 owners.push(Owner { place: (a, key(x, y)), label, data: edge.data.clone(), state: edge.label().to_string(), check: edge.check.clone(), reference });
             }
         }
     }
-    let by_point = searches(session, &format!("{} constraint corners", cell.cell), jobs, owners, false)?;
+    let by_point = searches(session, &format!("{} constraint corners", cell.cell), jobs, owners, parse_corner)?;
 
     let mut results = Vec::new();
     for (a, (arc, grid)) in arcs.iter().zip(&grids).enumerate() {
@@ -344,7 +332,7 @@ fn pulse_corners(session: &Session, bench: &Bench, kit_cell: &ShippedCell) -> Re
             for state in &arc.states {
                 for slew in &slews {
                     let label = format!("{} {pin} {} pulse state `{}` at end {slew}", cell.cell, arc.level, state.name);
-                    jobs.push(closed_at(pulse::job(bench, arc, state, *slew, Start::Window, &label)?, CORNER_RESOLUTION)?);
+                    jobs.push(pulse::job_to(bench, arc, state, *slew, Start::Window, CORNER_RESOLUTION, &label)?);
                     owners.push(Owner { place: (pin.clone(), key(*slew, 0.0).0), label, data: arc.level.clone(), state: state.name.clone(), check: "pulse".into(), reference: None });
                 }
             }
@@ -354,7 +342,7 @@ fn pulse_corners(session: &Session, bench: &Bench, kit_cell: &ShippedCell) -> Re
     if jobs.is_empty() {
         return Ok(Vec::new());
     }
-    let by_point = searches(session, &format!("{} pulse-width corners", cell.cell), jobs, owners, true)?;
+    let by_point = searches(session, &format!("{} pulse-width corners", cell.cell), jobs, owners, parse_pulse_corner)?;
     let mut results = Vec::new();
     for pin in &pins {
         let slews = &slews_of[pin];
@@ -392,62 +380,31 @@ mod tests {
         assert!(ends(&[]).is_err());
     }
 
-    fn figures(lines: &[(&str, f64)]) -> BTreeMap<String, f64> {
-        lines.iter().map(|(n, v)| (n.to_string(), *v)).collect()
-    }
-
-    /// A converged search whose final bracket is `width` (s) wide.
-    fn search(width: f64, root: &str) -> BTreeMap<String, f64> {
-        let pass = 20.0e-12;
-        figures(&[
-            ("search_ok", 1.0),
-            (root, pass),
-            ("bracket_pass", pass),
-            ("bracket_fail", pass - width),
-            ("widen_count", 0.0),
-            ("search_width", 100e-12),
-            ("probes", 4.0),
-            ("probe_1_x", 50e-12),
-            ("probe_1_margin", 0.3),
-            ("probe_2_x", -50e-12),
-            ("probe_2_margin", -0.4),
-            ("probe_3_x", pass),
-            ("probe_3_margin", 0.01),
-            ("probe_4_x", pass - width),
-            ("probe_4_margin", -0.01),
-        ])
-    }
+    use crate::measure::pulse::tests::search;
 
     #[test]
     fn a_bracket_just_past_0_05_ps_is_refused() {
-        let inside = parse_corner(&search(0.0499e-12, "constraint"), false).unwrap();
+        let inside = parse_corner(&search(0.0499e-12, "constraint")).unwrap();
         assert!((inside.value - 0.020).abs() < 1e-12);
-        let error = parse_corner(&search(0.0502e-12, "constraint"), false).unwrap_err();
+        let error = parse_corner(&search(0.0502e-12, "constraint")).unwrap_err();
         assert!(error.to_string().contains("resolution"), "{error}");
         // a search closed at the run's 0.25 ps is not a corner point
-        assert!(parse_corner(&search(0.2e-12, "constraint"), false).is_err());
+        assert!(parse_corner(&search(0.2e-12, "constraint")).is_err());
     }
 
     #[test]
-    fn a_pulse_search_reads_its_width_and_nothing_else() {
-        let width = parse_corner(&search(0.04e-12, "pulse_width"), true).unwrap();
-        assert!((width.value - 0.020).abs() < 1e-12);
-        assert!(parse_corner(&search(0.04e-12, "constraint"), true).is_err());
-        assert!(parse_corner(&search(0.04e-12, "pulse_width"), false).is_err());
-        let mut garbled = search(0.04e-12, "pulse_width");
-        garbled.remove("bracket_fail");
-        assert!(parse_corner(&garbled, true).is_err());
+    fn each_kind_of_search_reads_its_own_root() {
+        let error = parse_corner(&search(0.04e-12, "pulse_width")).unwrap_err();
+        assert!(error.to_string().contains("`constraint`"), "{error}");
+        assert!(parse_pulse_corner(&search(0.04e-12, "constraint")).is_err());
     }
 
     #[test]
-    fn the_resolution_line_is_rewritten_once() {
-        let deck = "* title\nlet x_pass = 1e-9\n  let resolution = 2.500000e-13\nlet max_probes = 40\n";
-        let job = closed_at(Job::new("deck", deck.into(), Vec::new()), CORNER_RESOLUTION).unwrap();
-        assert_eq!(job.deck, "* title\nlet x_pass = 1e-9\nlet resolution = 5.000000e-14\nlet max_probes = 40\n");
-        let none = Job::new("plain", "* title\nlet x = 1\n".into(), Vec::new());
-        assert!(closed_at(none, CORNER_RESOLUTION).unwrap_err().to_string().contains("0 lines"));
-        let two = Job::new("twice", "let resolution = 1\nlet resolution = 2\n".into(), Vec::new());
-        assert!(closed_at(two, CORNER_RESOLUTION).unwrap_err().to_string().contains("2 lines"));
+    fn a_pulse_bracket_just_past_0_05_ps_is_refused() {
+        let inside = parse_pulse_corner(&search(0.0499e-12, "pulse_width")).unwrap();
+        assert!((inside.value - 0.020).abs() < 1e-12);
+        let error = parse_pulse_corner(&search(0.0502e-12, "pulse_width")).unwrap_err();
+        assert!(error.to_string().contains("resolution"), "{error}");
     }
 
     #[test]

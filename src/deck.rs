@@ -28,6 +28,17 @@ impl StepRule {
         (load * self.per_pf).clamp(self.least, self.most)
     }
 
+    /// Step of a constraint search deck: half the rule's step for the check
+    /// kinds in `FINE_KINDS`, the rule's step for every other kind.
+    pub fn search(&self, load: f64, timing_type: &str) -> f64 {
+        let step = self.step(load);
+        if FINE_KINDS.iter().any(|kind| timing_type.starts_with(kind)) {
+            step / 2.0
+        } else {
+            step
+        }
+    }
+
     /// One step whatever the load, for the step study.
     pub fn fixed(step: f64) -> StepRule {
         StepRule { per_pf: 0.0, least: step, most: step }
@@ -37,6 +48,11 @@ impl StepRule {
 /// The step rule of every deck, chosen by the step study in doc/results.md:
 /// 0.2 ps for each fF, from 2.5 ps to 5 ps.
 pub const STEP: StepRule = StepRule { per_pf: 200e-12, least: 2.5e-12, most: 5e-12 };
+
+/// Check kinds whose search misses the finest step by more than 0.21 ps at
+/// the rule's 2.5 ps: sg13g2_sdfbbp_1 SET_B non_seq_setup_rising by 0.44 ps
+/// at 1.25 ps half of that (doc/results.md, Time step, run step_flops).
+pub const FINE_KINDS: [&str; 1] = ["non_seq_setup"];
 
 /// Templates from decks/, loaded once.
 pub struct Templates {
@@ -48,7 +64,7 @@ impl Templates {
         let mut environment = Environment::new();
         environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
         environment.set_keep_trailing_newline(true);
-        for name in ["delay.sp", "constraint.sp", "reference.sp", "capacitance.sp", "pulse.sp", "sample.sp", "chain.sp"] {
+        for name in ["delay.sp", "constraint.sp", "reference.sp", "state.sp", "capacitance.sp", "pulse.sp", "sample.sp", "chain.sp"] {
             let path = folder.join(name);
             let text = std::fs::read_to_string(&path).with_context(|| format!("deck template {}", path.display()))?;
             environment
@@ -93,5 +109,8 @@ mod tests {
         assert!((STEP.step(0.0234) - 4.68e-12).abs() < 1e-20);
         assert_eq!(STEP.step(0.3), 5e-12);
         assert_eq!(StepRule::fixed(3e-12).step(0.3), 3e-12);
+        assert_eq!(STEP.search(0.001, "non_seq_setup_rising"), 1.25e-12);
+        assert_eq!(STEP.search(0.001, "non_seq_hold_rising"), 2.5e-12);
+        assert_eq!(STEP.search(0.001, "setup_rising"), 2.5e-12);
     }
 }

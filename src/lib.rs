@@ -20,6 +20,7 @@ pub mod path;
 pub mod measure;
 pub mod ngspice;
 pub mod pool;
+pub mod process;
 pub mod report;
 pub mod results;
 pub mod run;

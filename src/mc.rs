@@ -7,7 +7,7 @@ use crate::liberty::ShippedCell;
 use crate::manifest::Manifest;
 use crate::measure::constraint::{self, reference_slew, senses, Start};
 use crate::measure::{delay, pulse, Bench, Conditions, Session};
-use crate::ngspice::Environment;
+use crate::ngspice::{Environment, LOG_IN_ORDER, UNPLACED_ERRORS};
 use crate::pool::{Done, Job, Pool, Tally};
 use crate::results::SearchRecord;
 use crate::stats::Summary;
@@ -570,24 +570,39 @@ fn build_sample_job(bench: &Bench, plan: &Plan, models: &str, model_files: &Arc<
 
 /// The figures of one section, without its prefix, or why it failed.
 ///
-/// ngspice writes its warnings to stderr at once and its output to stdout
-/// through a buffer, and both go to one log, so an error line can stand in an
-/// earlier section than the one that printed it. Error lines in any section
-/// therefore fail every section of the deck.
+/// ngspice writes its own log (-o), which keeps its warnings in order with its
+/// output, so an error line inside section K fails section K only. Error lines
+/// that the log cannot place, printed before the first section or past the log,
+/// fail every section. So do the error lines of a result cached before the log
+/// was kept in order, where a warning could stand in an earlier section's text.
 pub fn section_figures(figures: &BTreeMap<String, f64>, section: usize) -> Result<BTreeMap<String, f64>> {
     let prefix = format!("s{}_", section + 1);
     let own: BTreeMap<String, f64> = figures.iter().filter_map(|(name, value)| name.strip_prefix(&prefix).map(|rest| (rest.to_string(), *value))).collect();
     if !own.contains_key("started") {
         bail!("section {} did not start", section + 1);
     }
-    let mut errors: Vec<(usize, f64)> = figures
-        .iter()
-        .filter_map(|(name, count)| name.strip_suffix("_log_errors").and_then(|k| k.strip_prefix('s')).map(|k| (k.parse().unwrap_or(0), *count)))
-        .collect();
-    errors.sort_by_key(|(k, _)| *k);
-    if !errors.is_empty() {
-        let list: Vec<String> = errors.iter().map(|(k, count)| format!("{count} in the text of section {k}")).collect();
-        bail!("the deck's log holds error lines ({}), which it cannot place in the section that printed them", list.join(", "));
+
+    // error lines outside every section
+    if let Some(count) = figures.get(UNPLACED_ERRORS) {
+        bail!("the deck's log holds {count} error lines outside its sections, which fail every section");
+    }
+
+    // error lines of a log out of order
+    if figures.get(LOG_IN_ORDER) != Some(&1.0) {
+        let mut errors: Vec<(usize, f64)> = figures
+            .iter()
+            .filter_map(|(name, count)| name.strip_suffix("_log_errors").and_then(|k| k.strip_prefix('s')).map(|k| (k.parse().unwrap_or(0), *count)))
+            .collect();
+        errors.sort_by_key(|(k, _)| *k);
+        if !errors.is_empty() {
+            let list: Vec<String> = errors.iter().map(|(k, count)| format!("{count} in the text of section {k}")).collect();
+            bail!("the deck's log, written before ngspice kept it in order, holds error lines ({}), which it cannot place in the section that printed them", list.join(", "));
+        }
+    }
+
+    // error lines of this section
+    if let Some(count) = own.get("log_errors") {
+        bail!("section {} printed {count} error lines", section + 1);
     }
     Ok(own)
 }
@@ -1081,6 +1096,43 @@ mod tests {
         assert!(results[0].passed());
         assert!(results[1].stats.is_none() && !results[1].passed());
         assert_eq!(results[1].failures, vec!["sample 2 (seed 1100002): no root".to_string()]);
+    }
+
+    #[test]
+    fn section_errors_fail_their_section_and_unplaced_ones_every_section() {
+        let mut figures = BTreeMap::new();
+        for section in 1..=3 {
+            figures.insert(format!("s{section}_started"), 1.0);
+            figures.insert(format!("s{section}_delay"), section as f64);
+        }
+        figures.insert(LOG_IN_ORDER.to_string(), 1.0);
+        figures.insert("s2_log_errors".to_string(), 2.0);
+        let read = |figures: &BTreeMap<String, f64>| (0..4).map(|s| section_figures(figures, s).map_err(|e| format!("{e:#}"))).collect::<Vec<_>>();
+
+        // in order: section 2 alone fails
+        let sections = read(&figures);
+        assert_eq!(sections[0].as_ref().unwrap()["delay"], 1.0);
+        assert_eq!(sections[1].as_ref().unwrap_err(), "section 2 printed 2 error lines");
+        assert_eq!(sections[2].as_ref().unwrap()["delay"], 3.0);
+        assert_eq!(sections[3].as_ref().unwrap_err(), "section 4 did not start");
+
+        // a result cached before the log was in order fails every section
+        let mut cached = figures.clone();
+        cached.remove(LOG_IN_ORDER);
+        for section in &read(&cached)[..3] {
+            assert!(section.as_ref().unwrap_err().contains("2 in the text of section 2"), "{section:?}");
+        }
+        cached.insert(LOG_IN_ORDER.to_string(), 0.0);
+        assert!(read(&cached)[..3].iter().all(|section| section.is_err()));
+
+        // error lines outside the sections fail every section
+        let mut unplaced = figures.clone();
+        unplaced.remove("s2_log_errors");
+        assert!(read(&unplaced)[..3].iter().all(|section| section.is_ok()));
+        unplaced.insert(UNPLACED_ERRORS.to_string(), 1.0);
+        for section in &read(&unplaced)[..3] {
+            assert!(section.as_ref().unwrap_err().contains("1 error lines outside its sections"), "{section:?}");
+        }
     }
 
     #[test]

@@ -255,7 +255,7 @@ pub fn borrow_case(project: &Path, libraries: &[(PathBuf, String)], kit: &Kit, t
     ];
     let template = std::fs::read_to_string(project.join("designs/path.sp")).context("designs/path.sp")?;
     let text = deck(&template, kit, &netlist, &constraints, "clk", Some("rst_n"), &probes, &format!("codrift borrow {top}"))?;
-    let environment = crate::ngspice::Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, std::time::Duration::from_secs(600))?;
+    let environment = crate::ngspice::Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, std::time::Duration::from_secs(900))?;
     let required: Vec<String> = ["a_latch_d", "a_latch_q", "a_opens", "a_capture_d", "runs", "complete_runs"].iter().map(|s| s.to_string()).collect();
     let outcome = environment.run(&scratch.join(top), &text, &required).with_context(|| format!("the transistor-level run of {top}"))?;
     if outcome.figures["runs"] != outcome.figures["complete_runs"] {

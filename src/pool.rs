@@ -269,8 +269,9 @@ impl Pool {
             // keep the failed deck and log, since the worker folder is reused
             let kept = self.work.join("failed").join(&key[..16]);
             let _ = std::fs::create_dir_all(&kept);
-            let _ = std::fs::copy(folder.join("deck.sp"), kept.join("deck.sp"));
-            let _ = std::fs::copy(folder.join("deck.log"), kept.join("deck.log"));
+            for name in [crate::process::DECK, crate::process::LOG, crate::process::CONSOLE] {
+                let _ = std::fs::copy(folder.join(name), kept.join(name));
+            }
             for (name, _) in &job.files {
                 let _ = std::fs::copy(folder.join(name), kept.join(name));
             }

@@ -357,6 +357,13 @@ pub fn write(
         writeln!(text, "| {check} | {start} | {} | {:.2} | {:.2} | {} | {} |", t.searches, t.mean(), t.mean_bisection(), t.widened, t.most)?;
     }
 
+    // side states left out
+    let screened: usize = results.iter().flat_map(|r| &r.arcs).flat_map(|a| &a.constraints).map(|c| c.screened.len()).sum();
+    writeln!(
+        text,
+        "\n{screened} searches of side states were left out at refined points, because each lay more than 2 ps below the winning state at every kit point of its table. `codrift check` searches every state at the one-third points.\n"
+    )?;
+
     // effort
     let own = own_cpu_seconds();
     writeln!(text, "\n## Effort\n")?;

@@ -78,6 +78,10 @@ pub struct ConstraintRecord {
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub fall_state: Option<String>,
     pub searches: Vec<SearchRecord>,
+    /// side states left out at this point because they lie more than 2 ps below
+    /// the winning state at every kit point of the table, as "rise D=1"
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub screened: Vec<String>,
 }
 
 impl ConstraintRecord {

@@ -127,6 +127,7 @@ pub fn from_liberty(text: &str, cell: &str, corner: &str) -> Result<CellResult> 
                         rise_state: None,
                         fall_state: None,
                         searches: Vec::new(),
+                        screened: Vec::new(),
                     });
                 }
             }

@@ -122,6 +122,7 @@ fn made_up_result(cell: &CellDescription, shipped: &ShippedCell) -> CellResult {
                     rise_state: Some("made up".into()),
                     fall_state: Some("made up".into()),
                     searches: Vec::new(),
+                    screened: Vec::new(),
                 });
             }
         }

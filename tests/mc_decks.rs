@@ -159,33 +159,34 @@ fn a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck() {
         assert!(changed[0].0.starts_with(".option ") && changed[0].1 == format!("{} {SECOND_DECK_OPTION}", changed[0].0), "{name}: {changed:?}");
     }
 
-    // the first deck's log holds a singular matrix, which fails both figures
+    // the first deck's log holds a singular matrix in the RESET_B section, which fails that figure alone
     let folder = common::folder("singular_first");
     let outcome = environment.run_with(&folder, &first.deck, &first.files, &first.required).unwrap();
     let log = std::fs::read_to_string(folder.join("deck.log")).unwrap();
     assert!(log.contains("singular matrix") && log.contains("x1.qint"), "the first deck printed no singular matrix at x1.qint");
     let values = read_sample(&bench, &plan, &outcome.figures).unwrap();
-    for value in &values {
-        let error = format!("{:#}", value.as_ref().unwrap_err());
-        assert!(error.contains("error lines"), "{error}");
-    }
-    eprintln!("first deck: {:#}", values[0].as_ref().unwrap_err());
+    let first_data = *values[0].as_ref().unwrap_or_else(|error| panic!("the D section failed: {error:#}"));
+    let error = format!("{:#}", values[1].as_ref().unwrap_err());
+    eprintln!("first deck: D to Q {:.4} ps, RESET_B to Q: {error}", first_data * 1e3);
+    assert!(error.contains("section 2 printed"), "{error}");
 
-    // the warning stands in section 1's text, while ngspice's own ordered log puts it in section 2's
+    // ngspice's own log puts the warning in section 2, while stdout and stderr in one file put it in section 1
     let section_of_warning = |text: &str| text.lines().take_while(|l| !l.contains("singular matrix")).filter(|l| l.starts_with("section = ")).count();
-    assert_eq!(section_of_warning(&log), 1);
+    assert_eq!(section_of_warning(&log), 2, "ngspice -o put the warning elsewhere");
+    let merged = std::fs::File::create(folder.join("merged.log")).unwrap();
     let status = std::process::Command::new("ngspice")
-        .args(["-b", "-o", "ordered.log", "deck.sp"])
+        .args(["-b", "deck.sp"])
         .current_dir(&folder)
         .env("PDK_ROOT", &setup.cs.kit.pdk_root)
         .env("PDK", &setup.cs.kit.pdk_env)
         .env("HOME", &folder)
-        .stdout(std::process::Stdio::null())
+        .stdout(merged.try_clone().unwrap())
+        .stderr(merged)
         .status()
         .unwrap();
     assert!(status.success());
-    let ordered = std::fs::read_to_string(folder.join("ordered.log")).unwrap();
-    assert_eq!(section_of_warning(&ordered), 2, "ngspice -o put the warning elsewhere");
+    let merged = std::fs::read_to_string(folder.join("merged.log")).unwrap();
+    assert_eq!(section_of_warning(&merged), 1, "stdout and stderr in one file put the warning elsewhere");
 
     // the second deck measures both
     let folder = common::folder("singular_second");
@@ -196,4 +197,5 @@ fn a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck() {
     let (data, reset) = (*values[0].as_ref().unwrap(), *values[1].as_ref().unwrap());
     eprintln!("second deck: D to Q {:.4} ps, RESET_B to Q {:.4} ps", data * 1e3, reset * 1e3);
     assert!(data > 0.05 && data < 1.0 && reset > 0.05 && reset < 1.0, "D to Q {data} ns, RESET_B to Q {reset} ns");
+    assert!((data - first_data).abs() < 1e-5, "D to Q moved from {first_data} ns in the first deck to {data} ns");
 }

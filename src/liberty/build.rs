@@ -284,6 +284,7 @@ mod tests {
                         rise_state: senses.contains(&"rise").then(|| "made up".into()),
                         fall_state: senses.contains(&"fall").then(|| "made up".into()),
                         searches: Vec::new(),
+                        screened: Vec::new(),
                     });
                 }
             }
@@ -380,6 +381,7 @@ mod tests {
                     rise_state: Some("made up".into()),
                     fall_state: Some("made up".into()),
                     searches: levels.iter().map(|level| search(level, 0.0)).collect(),
+                    screened: Vec::new(),
                 })
                 .collect(),
         };

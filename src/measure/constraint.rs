@@ -6,7 +6,7 @@ use crate::deck::number;
 use crate::grid::{self, key, Grid, Key, Values};
 use crate::pool::Job;
 use crate::results::{ArcResult, ConstraintRecord, Search, SearchRecord};
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde_json::json;
 use std::collections::{BTreeMap, HashMap};
 
@@ -40,6 +40,23 @@ impl Start {
         Start::Around(centre + half, centre - half)
     }
 }
+
+/// How a search deck sets the value stored before its edges.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Store<'a> {
+    /// initial conditions on every internal net, from the edge's clocked prelude
+    Initial(&'a State),
+    /// the edge's prelude, clocked in at the sharpest slew
+    Clocked,
+}
+
+/// Voltages of a cell's internal nets after an edge's clocked prelude (V).
+pub type State = BTreeMap<String, f64>;
+
+/// How long before the measured edges a state deck reads the nets (s). A search
+/// that starts from initial conditions leads its edges by the same time, so both
+/// decks see the same last stretch of the prelude's settling.
+pub const STATE_LEAD: f64 = 0.2 * NS;
 
 fn error_meaning(code: f64) -> &'static str {
     match code as i64 {
@@ -139,8 +156,9 @@ pub fn window(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, data_sl
     Ok(1.0 * NS + 2.0 * (clock_ramp + data_ramp))
 }
 
-/// One search deck, or with `Start::Direct` one pass and one fail run. A
-/// transition check takes its reference delay (ns) from a reference deck.
+/// One search deck, or with `Start::Direct` one pass and one fail run, with the
+/// stored value clocked in by the edge's prelude. A transition check takes its
+/// reference delay (ns) from a reference deck.
 #[allow(clippy::too_many_arguments)]
 pub fn job(
     bench: &Bench,
@@ -152,10 +170,93 @@ pub fn job(
     reference: Option<f64>,
     label: &str,
 ) -> Result<Job> {
-    job_to(bench, arc, edge, (data_slew, clock_slew), start, reference, RESOLUTION, label)
+    job_to(bench, arc, edge, (data_slew, clock_slew), start, reference, RESOLUTION, Store::Clocked, label)
 }
 
-/// As `job`, closing the bracket at `resolution` (s), for the step study.
+/// The subcircuit's internal nets in lower case, sorted: every device node that is not a port.
+pub fn internal_nets(subckt: &str, ports: &[String]) -> Vec<String> {
+    let mut nets = std::collections::BTreeSet::new();
+    let joined = subckt.replace("\n+", " ");
+    for line in joined.lines().skip(1) {
+        let words: Vec<&str> = line.split_whitespace().take_while(|w| !w.contains('=')).collect();
+        if words.len() < 3 || !words[0].starts_with(['X', 'x', 'M', 'm']) {
+            continue;
+        }
+        for net in &words[1..words.len() - 1] {
+            if !ports.iter().any(|p| p.eq_ignore_ascii_case(net)) {
+                nets.insert(net.to_ascii_lowercase());
+            }
+        }
+    }
+    nets.into_iter().collect()
+}
+
+/// Initial conditions that put every internal net where the edge's prelude left it.
+fn initial_conditions(bench: &Bench, state: &State) -> Result<String> {
+    let mut list = Vec::new();
+    for net in internal_nets(&bench.subckt, &bench.ports) {
+        let volts = state.get(&net).ok_or_else(|| anyhow!("{}: the prelude's state has no net {net}", bench.cell.cell))?;
+        list.push(format!("v({}.{net})={volts}", super::INSTANCE));
+    }
+    Ok(list.join(" "))
+}
+
+/// One deck that clocks an edge's stored value in and reads every internal net
+/// `STATE_LEAD` before the search's edges would start.
+pub fn state_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, label: &str) -> Result<Job> {
+    if edge.prelude.is_empty() {
+        bail!("{label}: the edge has no prelude to take a state from");
+    }
+    let clock_rises = clock_edge_of(&arc.timing_type)? == "rise";
+    let mut levels = side_levels(bench, arc, edge)?;
+    levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
+    levels.insert(arc.pin.clone(), if edge.data == "rise" { 0 } else { 1 });
+    let run = prelude(bench, &edge.prelude, &levels, &levels)?;
+    let capture = run.end - STATE_LEAD;
+    let tstep = bench.step.step(bench.small_load);
+    let nets = internal_nets(&bench.subckt, &bench.ports);
+    let held: Vec<String> = levels.iter().map(|(p, l)| format!("{p}={l}")).collect();
+    let title = format!("codrift state {} after {} from {}", bench.cell.cell, edge.prelude.join(" "), held.join(" "));
+    let deck = bench.render(
+        "state.sp",
+        &title,
+        json!({
+            "loads": bench.loads(None),
+            "statics": run.statics(bench, &levels),
+            "tstep": number(tstep),
+            "retry_step": number(0.9 * tstep),
+            "tstop": number(capture + 2.0 * tstep),
+            "stop_check": number(capture + tstep),
+            "capture": number(capture),
+            "nodes": nets,
+            "instance_name": super::INSTANCE,
+        }),
+    )?;
+    let mut required: Vec<String> = ["runs", "complete_runs"].iter().map(|s| s.to_string()).collect();
+    required.extend(internal_nets(&bench.subckt, &bench.ports).iter().map(|net| format!("state_{net}")));
+    Ok(Job::new(label, deck, required))
+}
+
+/// The nets of a state deck. A floating stack node can sit past a rail by the
+/// charge its gate's edge coupled in (sg13g2_dfrbp_2 net9 at -0.21 V), so a net
+/// is refused only beyond half the supply past a rail, where a junction would clamp it.
+pub fn parse_state(bench: &Bench, figures: &BTreeMap<String, f64>) -> Result<State> {
+    read_state(&internal_nets(&bench.subckt, &bench.ports), bench.vdd, figures)
+}
+
+fn read_state(nets: &[String], vdd: f64, figures: &BTreeMap<String, f64>) -> Result<State> {
+    let mut state = State::new();
+    for net in nets {
+        let volts = figures.get(&format!("state_{net}")).copied().ok_or_else(|| anyhow!("no `state_{net}` line"))?;
+        if !(volts >= -0.5 * vdd && volts <= 1.5 * vdd) {
+            bail!("net {net} sits at {volts} V, outside the supply");
+        }
+        state.insert(net.clone(), volts);
+    }
+    Ok(state)
+}
+
+/// As `job`, closing the bracket at `resolution` (s) and storing the value as `store` says.
 #[allow(clippy::too_many_arguments)]
 pub fn job_to(
     bench: &Bench,
@@ -165,6 +266,7 @@ pub fn job_to(
     start: Start,
     reference: Option<f64>,
     search_resolution: f64,
+    store: Store,
     label: &str,
 ) -> Result<Job> {
     let sense = sense_of(&arc.timing_type)?;
@@ -199,13 +301,34 @@ pub fn job_to(
         }
     }
 
-    // stored value set before the search, every pin back at its starting level
+    // stored value set by initial conditions, or clocked in with every pin back at its starting level
+    let initial = match store {
+        Store::Initial(state) if !edge.prelude.is_empty() => Some(initial_conditions(bench, state).with_context(|| label.to_string())?),
+        _ => None,
+    };
     let mut start_levels = levels.clone();
     start_levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
     start_levels.insert(arc.pin.clone(), if data_rises { 0 } else { 1 });
-    let prelude = if edge.prelude.is_empty() { None } else { Some(prelude(bench, &edge.prelude, &start_levels, &start_levels)?) };
+    let prelude = if edge.prelude.is_empty() || initial.is_some() { None } else { Some(prelude(bench, &edge.prelude, &start_levels, &start_levels)?) };
 
+    // source points after the head, in the control block's vectors
     let level = |value: u8| bench.level(value);
+    let (clock_v0, clock_v1) = (level(if clock_rises { 0 } else { 1 }), level(if clock_rises { 1 } else { 0 }));
+    let (data_v0, data_v1) = (level(if data_rises { 0 } else { 1 }), level(if data_rises { 1 } else { 0 }));
+    let head = |pin: &str, v0: f64| -> Vec<String> {
+        match prelude.as_ref().map(|p| p.head(pin)).unwrap_or_default() {
+            text if text.is_empty() => vec!["0".to_string(), format!("{v0}")],
+            text => text.split_whitespace().map(str::to_string).collect(),
+        }
+    };
+    let mut clock_wave = head(&arc.related_pin, clock_v0);
+    clock_wave.extend(["tclk - cramp/2".to_string(), format!("{clock_v0}"), "tclk + cramp/2".to_string(), format!("{clock_v1}")]);
+    if arc.clock_back {
+        clock_wave.extend(["tback - cramp/2".to_string(), format!("{clock_v1}"), "tback + cramp/2".to_string(), format!("{clock_v0}")]);
+    }
+    let mut data_wave = head(&arc.pin, data_v0);
+    data_wave.extend(["tdat - dramp/2".to_string(), format!("{data_v0}"), "tdat + dramp/2".to_string(), format!("{data_v1}")]);
+
     let title = format!(
         "codrift constraint {} {} {} to {} data {} slews {data_slew} {clock_slew}",
         bench.cell.cell, arc.pin, arc.timing_type, arc.related_pin, edge.data
@@ -219,20 +342,19 @@ pub fn job_to(
                 Some(prelude) => prelude.statics(bench, &levels),
                 None => bench.statics(&levels),
             },
-            "clock_head": prelude.as_ref().map(|p| p.head(&arc.related_pin)).unwrap_or_default(),
-            "data_head": prelude.as_ref().map(|p| p.head(&arc.pin)).unwrap_or_default(),
+            "initial": initial.unwrap_or_default(),
+            "clock_wave": clock_wave,
+            "data_wave": data_wave,
             "clock_pin": arc.related_pin,
-            "clock_v0": level(if clock_rises { 0 } else { 1 }),
-            "clock_v1": level(if clock_rises { 1 } else { 0 }),
+            "clock_v0": clock_v0,
             "clock_ramp": number(clock_ramp),
             "clock_back": if arc.clock_back { 1 } else { 0 },
             "clock_width": number(0.5 * NS + clock_ramp),
             "data_pin": arc.pin,
-            "data_v0": level(if data_rises { 0 } else { 1 }),
-            "data_v1": level(if data_rises { 1 } else { 0 }),
+            "data_v0": data_v0,
             "data_ramp": number(data_ramp),
             "sense": sense,
-            "lead": number(prelude.as_ref().map_or(0.2 * NS, |p| p.end)),
+            "lead": number(prelude.as_ref().map_or(STATE_LEAD, |p| p.end)),
             "tail": number(if arc.clock_back { 0.05 * NS } else { 0.8 * NS + 0.5 * clock_ramp.max(data_ramp) }),
             "out_node": edge.output,
             "check": edge.check,
@@ -248,7 +370,7 @@ pub fn job_to(
             "resolution": number(resolution),
             "max_probes": max_probes,
             "max_widen": max_widen,
-            "tstep": number(bench.step.step(bench.small_load)),
+            "tstep": number(bench.step.search(bench.small_load, &arc.timing_type)),
         }),
     )?;
     let required = ["search_ok", "probes", "runs", "complete_runs"].iter().map(|s| s.to_string()).collect();
@@ -467,57 +589,114 @@ impl References {
 
     /// Measure every reference that `wanted` (arc, edge, slew) lacks.
     pub fn fill(&mut self, session: &Session, bench: &Bench, arcs: &[ConstraintArc], wanted: &[(usize, usize, f64)], stage: &str) -> Result<()> {
-        let mut decks: HashMap<String, usize> = HashMap::new();
         let mut jobs = Vec::new();
-        let mut owners: Vec<Vec<(usize, usize, i64)>> = Vec::new();
         for (a, e, slew) in wanted {
             let slot = (*a, *e, key(*slew, 0.0).0);
-            if self.values.contains_key(&slot) || owners.iter().flatten().any(|s| *s == slot) {
+            if self.values.contains_key(&slot) || jobs.iter().any(|(s, _)| *s == slot) {
                 continue;
             }
             let (arc, edge) = (&arcs[*a], &arcs[*a].edges[*e]);
             let label = format!("{} {} {} data {} reference at slew {slew}", bench.cell.cell, arc.pin, arc.timing_type, edge.data);
-            let job = reference_job(bench, arc, edge, *slew, &label)?;
-            match decks.get(&job.deck) {
-                Some(index) => owners[*index].push(slot),
-                None => {
-                    decks.insert(job.deck.clone(), jobs.len());
-                    jobs.push(job);
-                    owners.push(vec![slot]);
-                }
-            }
+            jobs.push((slot, reference_job(bench, arc, edge, *slew, &label)?));
         }
-        if jobs.is_empty() {
-            return Ok(());
-        }
-        let labels: Vec<String> = jobs.iter().map(|j| j.label.clone()).collect();
-        let done = session.run(stage, jobs);
-        let mut failed = done.iter().any(|d| d.is_none());
-        for ((result, slots), label) in done.into_iter().zip(owners).zip(labels) {
-            let Some(done) = result else { continue };
-            let (a, e, _) = slots[0];
-            match parse_reference(bench.vdd, arcs[a].edges[e].target, &done.figures) {
-                Ok(delay) => {
-                    for slot in slots {
-                        self.values.insert(slot, delay);
-                    }
-                }
-                Err(error) => {
-                    failed = true;
-                    session.fail(format!("{label}: {error:#}"))
-                }
-            }
-        }
-        if failed {
-            bail!("{}: reference decks failed", bench.cell.cell);
-        }
+        let found = shared(session, bench, stage, "reference", jobs, |(a, e, _), figures| parse_reference(bench.vdd, arcs[a].edges[e].target, figures))?;
+        self.values.extend(found);
         Ok(())
     }
+}
+
+/// Simulate each distinct deck once and give its parsed result to every slot
+/// that asked for the same deck. A deck that fails or does not parse fails the call.
+fn shared<S: Copy + PartialEq, T: Clone>(
+    session: &Session,
+    bench: &Bench,
+    stage: &str,
+    what: &str,
+    wanted: Vec<(S, Job)>,
+    parse: impl Fn(S, &BTreeMap<String, f64>) -> Result<T>,
+) -> Result<Vec<(S, T)>> {
+    let mut decks: HashMap<String, usize> = HashMap::new();
+    let mut jobs = Vec::new();
+    let mut owners: Vec<Vec<S>> = Vec::new();
+    for (slot, job) in wanted {
+        match decks.get(&job.deck) {
+            Some(index) => owners[*index].push(slot),
+            None => {
+                decks.insert(job.deck.clone(), jobs.len());
+                jobs.push(job);
+                owners.push(vec![slot]);
+            }
+        }
+    }
+    if jobs.is_empty() {
+        return Ok(Vec::new());
+    }
+    let labels: Vec<String> = jobs.iter().map(|j| j.label.clone()).collect();
+    let done = session.run(stage, jobs);
+    let mut failed = done.iter().any(|d| d.is_none());
+    let mut found = Vec::new();
+    for ((result, slots), label) in done.into_iter().zip(owners).zip(labels) {
+        let Some(done) = result else { continue };
+        match parse(slots[0], &done.figures) {
+            Ok(value) => found.extend(slots.into_iter().map(|slot| (slot, value.clone()))),
+            Err(error) => {
+                failed = true;
+                session.fail(format!("{label}: {error:#}"))
+            }
+        }
+    }
+    if failed {
+        bail!("{}: {what} decks failed", bench.cell.cell);
+    }
+    Ok(found)
 }
 
 impl Default for References {
     fn default() -> Self {
         References::new()
+    }
+}
+
+/// The state of every edge that clocks a value in, keyed by arc and edge. Edges
+/// whose state decks are alike share one deck.
+pub struct States {
+    values: BTreeMap<(usize, usize), State>,
+}
+
+impl States {
+    pub fn new() -> States {
+        States { values: BTreeMap::new() }
+    }
+
+    /// How a search of one edge stores its value: from its state where it has a prelude.
+    pub fn store(&self, arcs: &[ConstraintArc], arc: usize, edge: usize) -> Result<Store<'_>> {
+        if arcs[arc].edges[edge].prelude.is_empty() {
+            return Ok(Store::Clocked);
+        }
+        let state = self.values.get(&(arc, edge)).ok_or_else(|| anyhow!("{} {}: no state for the edge's prelude", arcs[arc].pin, arcs[arc].timing_type))?;
+        Ok(Store::Initial(state))
+    }
+
+    /// Measure the state of every edge of `arcs` listed in `wanted` that has a prelude and no state yet.
+    pub fn fill(&mut self, session: &Session, bench: &Bench, arcs: &[ConstraintArc], wanted: &[(usize, usize)], stage: &str) -> Result<()> {
+        let mut jobs = Vec::new();
+        for &(a, e) in wanted {
+            let edge = &arcs[a].edges[e];
+            if edge.prelude.is_empty() || self.values.contains_key(&(a, e)) || jobs.iter().any(|(s, _)| *s == (a, e)) {
+                continue;
+            }
+            let label = format!("{} {} {} data {} `{}` state", bench.cell.cell, arcs[a].pin, arcs[a].timing_type, edge.data, edge.label());
+            jobs.push(((a, e), state_job(bench, &arcs[a], edge, &label)?));
+        }
+        let found = shared(session, bench, stage, "state", jobs, |_, figures| parse_state(bench, figures))?;
+        self.values.extend(found);
+        Ok(())
+    }
+}
+
+impl Default for States {
+    fn default() -> Self {
+        States::new()
     }
 }
 
@@ -529,19 +708,77 @@ struct Point {
     starts: Vec<(Start, &'static str)>,
 }
 
-/// A point's starting bracket for one edge: the window for a table's first
-/// point, the straight line through two measured neighbours on either side
-/// plus and minus the bound between points, else the nearest measured
-/// neighbour plus and minus 20 ps.
+/// The smallest half-width of a first bracket (ns).
+pub const LEAST_BRACKET: f64 = 0.002;
+
+/// Straight-line value at `at` from the nearest measured points on both sides of
+/// it along one axis (0 for index_1, 1 for index_2), with their keys.
+fn along_line(values: &Values, axis: usize, at: Key) -> Option<(f64, Key, Key)> {
+    let along = |k: &Key| if axis == 0 { k.0 } else { k.1 };
+    let across = |k: &Key| if axis == 0 { k.1 } else { k.0 };
+    let here = along(&at);
+    let line = values.iter().filter(|(k, _)| across(k) == across(&at) && **k != at);
+    let below = line.clone().filter(|(k, _)| along(k) < here).max_by_key(|(k, _)| along(k))?;
+    let above = line.filter(|(k, _)| along(k) > here).min_by_key(|(k, _)| along(k))?;
+    let fraction = (here - along(below.0)) as f64 / (along(above.0) - along(below.0)) as f64;
+    Some((below.1[0] + fraction * (above.1[0] - below.1[0]), *below.0, *above.0))
+}
+
+/// A point's starting bracket for one edge. A table's first point starts from the
+/// full window. Every other point starts from its predicted value: the straight
+/// line through two measured neighbours on either side along the shorter span, else
+/// the nearest measured neighbour's value. The half-width is the larger of 2 ps and
+/// the miss that the same prediction made at those neighbours. For a line that is
+/// the line's miss at each neighbour that lies between measured points itself,
+/// scaled by the square of the two spans, as a curve's miss grows. For the nearest
+/// neighbour it is that neighbour's step from its own nearest neighbour, scaled by
+/// the two distances. Where no neighbour shows a miss, the bound between points or
+/// 20 ps stands.
 pub fn start_for(values: &Values, x: f64, y: f64) -> (Start, &'static str) {
     if values.is_empty() {
         return (Start::Window, "window");
     }
-    if let Some(value) = grid::between(values, 0, x, y) {
-        return (Start::around(value, bound(value)), "between");
+    let target = key(x, y);
+
+    // between two measured neighbours, along the shorter span
+    let mut best: Option<(i64, usize, f64, Key, Key)> = None;
+    for axis in 0..2 {
+        if let Some((value, below, above)) = along_line(values, axis, target) {
+            let span = if axis == 0 { above.0 - below.0 } else { above.1 - below.1 };
+            if best.map_or(true, |b| span < b.0) {
+                best = Some((span, axis, value, below, above));
+            }
+        }
     }
-    let value = grid::nearest(values, 0, x, y).expect("values hold a point");
-    (Start::around(value, NEIGHBOUR_BRACKET), "neighbour")
+    if let Some((span, axis, value, below, above)) = best {
+        let across = |k: &Key| if axis == 0 { k.0 } else { k.1 };
+        let misses: Vec<f64> = [below, above]
+            .iter()
+            .filter_map(|k| {
+                let (line, low, high) = along_line(values, axis, *k)?;
+                let ratio = span as f64 / (across(&high) - across(&low)) as f64;
+                Some((values[k][0] - line).abs() * ratio * ratio)
+            })
+            .collect();
+        return match misses.iter().copied().reduce(f64::max) {
+            Some(miss) => (Start::around(value, miss.max(LEAST_BRACKET)), "between, own miss"),
+            None => (Start::around(value, bound(value)), "between"),
+        };
+    }
+
+    // nearest measured neighbour, and its own nearest
+    let distance = |a: &Key, b: &Key| ((a.0 - b.0) as f64).hypot((a.1 - b.1) as f64);
+    let nearest = |from: &Key, skip: &[Key]| {
+        values.iter().filter(|(k, _)| !skip.contains(k)).min_by(|a, b| distance(a.0, from).partial_cmp(&distance(b.0, from)).unwrap())
+    };
+    let (near_key, near) = nearest(&target, &[target]).expect("values hold a point");
+    match nearest(near_key, &[target, *near_key]) {
+        Some((next_key, next)) => {
+            let step = (near[0] - next[0]).abs() * distance(&target, near_key) / distance(near_key, next_key);
+            (Start::around(near[0], step.max(LEAST_BRACKET)), "neighbour, own miss")
+        }
+        None => (Start::around(near[0], NEIGHBOUR_BRACKET), "neighbour"),
+    }
 }
 
 /// A point's starting bracket in a run on an earlier run's grid: the earlier
@@ -559,6 +796,29 @@ pub fn start_from_earlier(values: &Values, earlier: &Values, x: f64, y: f64) -> 
     let shift = grid::between(&shifts, 0, x, y).or_else(|| grid::nearest(&shifts, 0, x, y)).unwrap_or(0.0);
     let centre = before + shift;
     Ok((Start::around(centre, bound(centre)), "earlier run"))
+}
+
+/// How far below the winning state a side state must lie at every kit point of
+/// its table to be left out at a refined point (ns).
+pub const SCREEN_MARGIN: f64 = 0.002;
+
+/// Whether edge `e` may be left out at a refined point: another edge of its data
+/// sense exists, and at every kit point of the table both were measured and `e`
+/// lies more than 2 ps below the largest of its sense.
+pub fn screened(arc: &ConstraintArc, edges: &[Values], kit: &[(f64, f64)], e: usize) -> bool {
+    let data = &arc.edges[e].data;
+    let same: Vec<usize> = (0..arc.edges.len()).filter(|o| &arc.edges[*o].data == data).collect();
+    if same.len() < 2 || kit.is_empty() {
+        return false;
+    }
+    kit.iter().all(|(x, y)| {
+        let at = key(*x, *y);
+        let values: Option<Vec<f64>> = same.iter().map(|o| edges[*o].get(&at).map(|v| v[0])).collect();
+        match (values, edges[e].get(&at)) {
+            (Some(values), Some(own)) => own[0] < values.iter().copied().fold(f64::MIN, f64::max) - SCREEN_MARGIN,
+            _ => false,
+        }
+    })
 }
 
 /// Where several states constrain one edge, the larger value is written. Each
@@ -583,6 +843,7 @@ pub fn larger(data_slew: f64, clock_slew: f64, senses: &[&str], list: &[SearchRe
         rise_state: rise.map(|r| r.state.clone()),
         fall_state: fall.map(|f| f.state.clone()),
         searches: list.to_vec(),
+        screened: Vec::new(),
     })
 }
 
@@ -597,6 +858,9 @@ struct Tables<'a> {
     bench: &'a Bench<'a>,
     arcs: &'a [ConstraintArc],
     references: References,
+    states: States,
+    /// kit grid points of each arc's table, where every state is searched
+    kit: Vec<Vec<(f64, f64)>>,
     /// each edge's own values, [arc][edge]
     edges: Vec<Vec<Values>>,
     /// written (rise, fall) values, [arc]
@@ -623,13 +887,22 @@ impl<'a> Tables<'a> {
             }
         }
         self.references.fill(self.session, self.bench, self.arcs, &wanted, &format!("{stage} references"))?;
+        let edges: Vec<(usize, usize)> = points.iter().flat_map(|p| (0..self.arcs[p.arc].edges.len()).map(move |e| (p.arc, e))).collect();
+        self.states.fill(self.session, self.bench, self.arcs, &edges, &format!("{stage} states"))?;
 
-        // one search for each point and edge
+        // one search for each point and edge, but for side states screened out at refined points
         let mut jobs = Vec::new();
         let mut owners = Vec::new();
+        let mut left_out: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         for (p, point) in points.iter().enumerate() {
             let arc = &self.arcs[point.arc];
+            let kit = &self.kit[point.arc];
+            let refined = !kit.iter().any(|(x, y)| key(*x, *y) == key(point.x, point.y));
             for (e, edge) in arc.edges.iter().enumerate() {
+                if refined && screened(arc, &self.edges[point.arc], kit, e) {
+                    left_out.entry(p).or_default().push(format!("{} {}", edge.data, edge.label()));
+                    continue;
+                }
                 let reference = match edge.check.as_str() {
                     "transition" => Some(
                         self.references
@@ -642,7 +915,8 @@ impl<'a> Tables<'a> {
                     "{cell} {} {} data {} state `{}` at ({}, {})",
                     arc.pin, arc.timing_type, edge.data, edge.label(), point.x, point.y
                 );
-                jobs.push(job(self.bench, arc, edge, point.x, point.y, point.starts[e].0, reference, &label)?);
+                let store = self.states.store(self.arcs, point.arc, e)?;
+                jobs.push(job_to(self.bench, arc, edge, (point.x, point.y), point.starts[e].0, reference, RESOLUTION, store, &label)?);
                 owners.push((p, e, label, reference));
             }
         }
@@ -677,7 +951,8 @@ impl<'a> Tables<'a> {
         }
         for (p, list) in by_point {
             let point = &points[p];
-            let record = larger(point.x, point.y, &senses(&self.arcs[point.arc]), &list)?;
+            let mut record = larger(point.x, point.y, &senses(&self.arcs[point.arc]), &list)?;
+            record.screened = left_out.remove(&p).unwrap_or_default();
             self.written[point.arc].insert(key(point.x, point.y), record.tables().into_iter().map(|(_, value)| value).collect());
             self.records[point.arc].insert(key(point.x, point.y), record);
         }
@@ -758,6 +1033,8 @@ pub fn measure_arcs(session: &Session, bench: &Bench, mut grids: Vec<Grid>, earl
         bench,
         arcs,
         references: References::new(),
+        states: States::new(),
+        kit: grids.iter().map(|g| g.kit_1.iter().flat_map(|x| g.kit_2.iter().map(move |y| (*x, *y))).collect()).collect(),
         edges: arcs.iter().map(|arc| vec![Values::new(); arc.edges.len()]).collect(),
         written: vec![Values::new(); arcs.len()],
         records: vec![BTreeMap::new(); arcs.len()],
@@ -928,23 +1205,137 @@ mod tests {
         let mut values = Values::new();
         assert_eq!(start_for(&values, 0.0186, 0.0186), (Start::Window, "window"));
 
-        // the kit's edge point of design review C2: one neighbour, 20 ps either side
+        // one measured point: its value and 20 ps either side
         values.insert(key(0.0186, 0.0186), vec![0.0944]);
+        let (start, rule) = start_for(&values, 0.0186, 0.516);
+        assert_eq!((start, rule), (Start::around(0.0944, NEIGHBOUR_BRACKET), "neighbour"));
+
+        // the kit's edge point of design review C2: the nearest neighbour's value, and its
+        // own step from its nearest neighbour scaled by the distances, 32.1 ps x 0.747 / 0.4974
         values.insert(key(0.0186, 0.516), vec![0.0623]);
         let (start, rule) = start_for(&values, 0.0186, 1.263);
-        assert_eq!(rule, "neighbour");
+        assert_eq!(rule, "neighbour, own miss");
         let Start::Around(pass, fail) = start else { panic!("{start:?}") };
-        assert!((pass - 0.0823).abs() < 1e-12 && (fail - 0.0423).abs() < 1e-12);
+        let half = 0.0321 * (1.263 - 0.516) / (0.516 - 0.0186);
+        assert!((pass - (0.0623 + half)).abs() < 1e-9 && (fail - (0.0623 - half)).abs() < 1e-9, "{pass} {fail}");
         assert!(fail < 0.0788 && 0.0788 < pass, "the measured 78.8 ps lies inside");
 
-        // a point between two measured neighbours, off the middle
-        values.insert(key(0.0186, 2.507), vec![0.100]);
-        let (start, rule) = start_for(&values, 0.0186, 1.263);
+        // a small step still gets 2 ps
+        let mut flat = Values::new();
+        flat.insert(key(0.0186, 0.0186), vec![0.0500]);
+        flat.insert(key(0.0186, 0.516), vec![0.0505]);
+        assert_eq!(start_for(&flat, 0.0186, 1.0134), (Start::around(0.0505, LEAST_BRACKET), "neighbour, own miss"));
+
+        // between two neighbours that show no miss of their own: the bound
+        let mut pair = Values::new();
+        pair.insert(key(0.0186, 0.516), vec![0.0623]);
+        pair.insert(key(0.0186, 2.507), vec![0.100]);
+        let (start, rule) = start_for(&pair, 0.0186, 1.263);
         assert_eq!(rule, "between");
         let line = 0.0623 + (1.263 - 0.516) / (2.507 - 0.516) * (0.100 - 0.0623);
         let Start::Around(pass, fail) = start else { panic!("{start:?}") };
-        // 5 percent of 76 ps is above the 2 ps floor
         assert!((pass - line - 0.05 * line).abs() < 1e-9 && (line - fail - 0.05 * line).abs() < 1e-9);
+
+        // the C2 line again with its first point: the line through 0.0186 and 2.507 misses
+        // 0.516 by 33.2 ps, scaled by (1.991 / 2.4884)^2
+        values.insert(key(0.0186, 2.507), vec![0.100]);
+        let (start, rule) = start_for(&values, 0.0186, 1.263);
+        assert_eq!(rule, "between, own miss");
+        let at_516 = 0.0944 + (0.516 - 0.0186) / (2.507 - 0.0186) * (0.100 - 0.0944);
+        let half = (at_516 - 0.0623) * ((2.507_f64 - 0.516) / (2.507 - 0.0186)).powi(2);
+        let Start::Around(pass, fail) = start else { panic!("{start:?}") };
+        assert!((pass - (line + half)).abs() < 1e-9 && (fail - (line - half)).abs() < 1e-9, "{pass} {fail} {half}");
+        assert!(fail < 0.0788 && 0.0788 < pass, "the measured 78.8 ps lies inside");
+
+        // between two neighbours, one of which the line through its own neighbours missed by 6 ps
+        let mut row = Values::new();
+        for (y, v) in [(0.0, 0.010), (1.0, 0.026), (2.0, 0.030), (4.0, 0.040)] {
+            row.insert(key(0.5, y), vec![v]);
+        }
+        let (start, rule) = start_for(&row, 0.5, 3.0);
+        assert_eq!(rule, "between, own miss");
+        let Start::Around(pass, fail) = start else { panic!("{start:?}") };
+        // the line at 3 is 35 ps; at 2 the line through 1 and 4 misses by 0.667 ps, times (2/3)^2, so 2 ps stands
+        assert!(((pass + fail) / 2.0 - 0.035).abs() < 1e-12);
+        assert!(((pass - fail) / 2.0 - LEAST_BRACKET).abs() < 1e-12);
+        // the larger of the two neighbours' scaled misses: at 1, the line through 0 and 2
+        // gives 20 ps against 26, times (1/2)^2; at 2 0.667 ps times (1/3)^2
+        let (start, _) = start_for(&row, 0.5, 1.5);
+        let Start::Around(pass, fail) = start else { panic!("{start:?}") };
+        assert!(((pass + fail) / 2.0 - 0.028).abs() < 1e-12);
+        assert!(((pass - fail) / 2.0 - 0.0015_f64.max(LEAST_BRACKET)).abs() < 1e-12, "{pass} {fail}");
+        row.insert(key(0.5, 0.0), vec![-0.010]);
+        let (start, _) = start_for(&row, 0.5, 1.5);
+        let Start::Around(pass, fail) = start else { panic!("{start:?}") };
+        assert!(((pass - fail) / 2.0 - 0.004).abs() < 1e-12, "a 16 ps miss at 1 gives 4 ps: {pass} {fail}");
+    }
+
+    /// A hold arc with two rise states, as sg13g2_dfrbp_2's, and one fall state.
+    fn two_state_arc() -> ConstraintArc {
+        let edge = |data: &str, name: &str| ConstraintEdge {
+            data: data.into(),
+            state: "RESET_B=1".into(),
+            output: "Q".into(),
+            check: "steady".into(),
+            target: 0,
+            ref_edge: None,
+            keep_until: "end".into(),
+            prelude: vec!["CLK=1".into()],
+            name: Some(name.into()),
+        };
+        ConstraintArc {
+            pin: "D".into(),
+            related_pin: "CLK".into(),
+            timing_type: "hold_rising".into(),
+            clock_back: false,
+            sdf_edges: None,
+            edges: vec![edge("rise", "Q=0 before"), edge("rise", "Q=1 before"), edge("fall", "Q=1 before")],
+        }
+    }
+
+    #[test]
+    fn a_state_is_screened_only_below_the_winner_at_every_kit_point() {
+        let arc = two_state_arc();
+        let kit = [(0.0186, 0.0186), (0.0186, 2.5074), (2.5074, 0.0186), (2.5074, 2.5074)];
+        let table = |values: [f64; 4]| -> Values { kit.iter().zip(values).map(|((x, y), v)| (key(*x, *y), vec![v])).collect() };
+        let fall = table([0.0; 4]);
+
+        // the second state lies 2.001 ps below at every kit point, in either order of the edges
+        let winner = table([0.050, -0.100, 0.200, -0.300]);
+        let below = table([0.050 - 0.002001, -0.100 - 0.002001, 0.200 - 0.002001, -0.300 - 0.002001]);
+        assert!(screened(&arc, &[winner.clone(), below.clone(), fall.clone()], &kit, 1));
+        assert!(!screened(&arc, &[winner.clone(), below.clone(), fall.clone()], &kit, 0));
+        assert!(screened(&arc, &[below.clone(), winner.clone(), fall.clone()], &kit, 0));
+        assert!(!screened(&arc, &[below.clone(), winner.clone(), fall.clone()], &kit, 1));
+
+        // 1.999 ps below at one kit point keeps it
+        let mut close = below.clone();
+        close.insert(key(2.5074, 0.0186), vec![0.200 - 0.001999]);
+        assert!(!screened(&arc, &[winner.clone(), close, fall.clone()], &kit, 1));
+
+        // a kit point not yet measured keeps it, and a sense with one state is never screened
+        let mut partial = below.clone();
+        partial.remove(&key(2.5074, 2.5074));
+        assert!(!screened(&arc, &[winner.clone(), partial, fall.clone()], &kit, 1));
+        assert!(!screened(&arc, &[winner.clone(), below.clone(), table([-1.0; 4])], &kit, 2));
+        assert!(!screened(&arc, &[winner, below, fall], &[], 1));
+    }
+
+    #[test]
+    fn a_state_net_past_half_the_supply_beyond_a_rail_or_missing_fails() {
+        let nets = vec!["net9".to_string(), "net7".to_string()];
+        let read = |a: f64, b: f64| read_state(&nets, 1.2, &figures(&[("state_net9", a), ("state_net7", b)]));
+        assert_eq!(read(-0.5999, 1.7999).unwrap()["net9"], -0.5999);
+        assert!(read(-0.6001, 1.2).unwrap_err().to_string().contains("net9"));
+        assert!(read(0.0, 1.8001).unwrap_err().to_string().contains("net7"));
+        assert!(read_state(&nets, 1.2, &figures(&[("state_net9", 0.0)])).unwrap_err().to_string().contains("state_net7"));
+    }
+
+    #[test]
+    fn internal_nets_leave_out_the_ports() {
+        let subckt = ".subckt cell Q CLK D VDD VSS\nXN1 net1 CLK VSS VSS sg13_lv_nmos w=1u l=130n\nXP1 Q Net1 VDD VDD sg13_lv_pmos w=1u l=130n\nXN2 q net1 net2 VSS sg13_lv_nmos w=1u\n.ends\n";
+        let ports: Vec<String> = ["Q", "CLK", "D", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        assert_eq!(internal_nets(subckt, &ports), vec!["net1".to_string(), "net2".to_string()]);
     }
 
     #[test]

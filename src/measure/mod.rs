@@ -20,6 +20,9 @@ use std::sync::Mutex;
 pub const NS: f64 = 1e-9;
 pub const PF: f64 = 1e-12;
 
+/// Instance name of the cell in every deck.
+pub const INSTANCE: &str = "x1";
+
 /// Everything a deck of one cell needs beyond the point itself.
 pub struct Bench<'a> {
     pub templates: &'a Templates,
@@ -157,7 +160,7 @@ impl<'a> Bench<'a> {
             subckt: self.subckt.trim_end().to_string(),
             supply: self.supply.clone(),
             ground: self.ground.clone(),
-            instance: format!("x1 {} {}", self.ports.join(" "), self.cell.cell),
+            instance: format!("{INSTANCE} {} {}", self.ports.join(" "), self.cell.cell),
         }
     }
 

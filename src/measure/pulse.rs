@@ -3,7 +3,6 @@
 use super::constraint::{self, Start, MAX_PROBES, MAX_WIDEN, RESOLUTION};
 use super::{Bench, Session, NS};
 use crate::cell::{parse_event, parse_levels, PulseArc, PulseState, MIN_PULSE_WIDTH};
-use crate::check::{judge_pair, GridResult, STEP_NS};
 use crate::deck::number;
 use crate::liberty::ShippedCell;
 use crate::pool::Job;
@@ -53,6 +52,11 @@ fn event_points(bench: &Bench, pin: &str, initial: u8, events: &[(String, u8)]) 
 /// One search deck of one pulse state at one slew, or with `Start::Direct` one
 /// pass and one fail run.
 pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: Start, label: &str) -> Result<Job> {
+    job_to(bench, arc, state, slew, start, RESOLUTION, label)
+}
+
+/// As `job`, closing the bracket at `search_resolution` (s).
+pub fn job_to(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: Start, search_resolution: f64, label: &str) -> Result<Job> {
     let levels = parse_levels(&state.init)?;
     let events: Vec<(String, u8)> = state.events.iter().map(|text| parse_event(text).map(|e| (e.pin, e.level))).collect::<Result<_>>()?;
     let (ramp_1, ramp_2) = ramps(bench, arc, slew);
@@ -64,8 +68,8 @@ pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: 
     // is 5 percent of the swing, which no cell follows.
     let low = -0.9 * ramp_1.min(ramp_2);
     let (mut x_pass, mut x_fail, resolution, max_probes, max_widen) = match start {
-        Start::Window => (window, 0.0, RESOLUTION, MAX_PROBES, MAX_WIDEN),
-        Start::Around(pass, fail) => (pass * NS, fail * NS, RESOLUTION, MAX_PROBES, MAX_WIDEN),
+        Start::Window => (window, 0.0, search_resolution, MAX_PROBES, MAX_WIDEN),
+        Start::Around(pass, fail) => (pass * NS, fail * NS, search_resolution, MAX_PROBES, MAX_WIDEN),
         Start::Direct(pass, fail) => (pass * NS, fail * NS, 1.0, 0, 0),
     };
     if !(x_pass > x_fail) {
@@ -133,6 +137,11 @@ pub fn job(bench: &Bench, arc: &PulseArc, state: &PulseState, slew: f64, start: 
 /// Read a finished pulse-width search, refused unless its convergence lines
 /// agree as a constraint search's must.
 pub fn parse(figures: &BTreeMap<String, f64>) -> Result<Search> {
+    parse_to(figures, RESOLUTION)
+}
+
+/// As `parse`, for a search that closed its bracket at `resolution` (s).
+pub fn parse_to(figures: &BTreeMap<String, f64>, resolution: f64) -> Result<Search> {
     if figures.contains_key("constraint") {
         bail!("a pulse-width deck printed a `constraint` line");
     }
@@ -141,7 +150,7 @@ pub fn parse(figures: &BTreeMap<String, f64>) -> Result<Search> {
         let width = figures.get("pulse_width").copied().ok_or_else(|| anyhow!("no `pulse_width` line"))?;
         lines.insert("constraint".into(), width);
     }
-    constraint::parse(&lines)
+    constraint::parse_to(&lines, resolution)
 }
 
 /// The widest search of one level at one point, which the table takes.
@@ -167,6 +176,7 @@ pub fn record(slew: f64, list: &[SearchRecord]) -> Result<ConstraintRecord> {
         rise_state: state(high),
         fall_state: state(low),
         searches: list.to_vec(),
+        screened: Vec::new(),
     })
 }
 
@@ -268,62 +278,8 @@ pub fn measure_arcs(session: &Session, bench: &Bench, shipped: &ShippedCell) -> 
     Ok(results)
 }
 
-/// Direct runs at every point of the written pulse-width tables of one cell:
-/// 2 ps wider must work in every state, and 2 ps narrower must fail in some state.
-pub fn check_written(session: &Session, bench: &Bench, written: &ShippedCell) -> Result<Vec<GridResult>> {
-    let cell = &bench.cell.cell;
-    let mut jobs = Vec::new();
-    let mut owners = Vec::new();
-    let mut points = Vec::new();
-    for arc in written.arcs.iter().filter(|a| a.timing_type == MIN_PULSE_WIDTH) {
-        let id = format!("{cell}/{}/{}/{MIN_PULSE_WIDTH}", arc.pin, arc.related_pin);
-        for table in &arc.tables {
-            let described = bench
-                .cell
-                .pulses
-                .iter()
-                .find(|p| p.pin == arc.pin && p.table_kind() == table.kind)
-                .ok_or_else(|| anyhow!("{id}: the written {} table has no described pulse", table.kind))?;
-            for (slew, row) in table.index_1.iter().zip(&table.values) {
-                let value = *row.first().ok_or_else(|| anyhow!("{id}: an empty row in {}", table.kind))?;
-                let index = points.len();
-                points.push(GridResult {
-                    arc: id.clone(),
-                    table: table.kind.clone(),
-                    data_slew: *slew,
-                    clock_slew: *slew,
-                    value,
-                    passes_above: false,
-                    fails_below: false,
-                });
-                if value - STEP_NS < 0.0 {
-                    session.fail(format!("{id} {} at {slew}: a run 2 ps narrower than {value} ns cannot be simulated", table.kind));
-                    continue;
-                }
-                for state in &described.states {
-                    let label = format!("{id} {} state `{}` at {slew} value {value}", table.kind, state.name);
-                    jobs.push(job(bench, described, state, *slew, Start::Direct(value + STEP_NS, value - STEP_NS), &label)?);
-                    owners.push(index);
-                }
-            }
-        }
-    }
-    let done = session.pool.run(&format!("{cell} pulse widths direct"), jobs);
-    let mut states: Vec<Vec<(bool, bool)>> = vec![Vec::new(); points.len()];
-    for (index, result) in owners.into_iter().zip(done) {
-        let done = result.map_err(|e| anyhow!("{e:#}"))?;
-        states[index].push(constraint::parse_direct(&done.figures)?);
-    }
-    for (point, list) in points.iter_mut().zip(&states) {
-        if !list.is_empty() {
-            (point.passes_above, point.fails_below) = judge_pair(list);
-        }
-    }
-    Ok(points)
-}
-
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use std::path::Path;
 
@@ -397,17 +353,135 @@ mod tests {
         assert_eq!((written.fall, written.fall_state.as_deref()), (None, None));
     }
 
+    /// A converged search whose final bracket is `width` (s) wide, its root on a `root` line.
+    pub(crate) fn search(width: f64, root: &str) -> BTreeMap<String, f64> {
+        let pass = 20.0e-12;
+        [
+            ("search_ok", 1.0),
+            (root, pass),
+            ("bracket_pass", pass),
+            ("bracket_fail", pass - width),
+            ("widen_count", 0.0),
+            ("search_width", 100e-12),
+            ("probes", 4.0),
+            ("probe_1_x", 50e-12),
+            ("probe_1_margin", 0.3),
+            ("probe_2_x", -50e-12),
+            ("probe_2_margin", -0.4),
+            ("probe_3_x", pass),
+            ("probe_3_margin", 0.01),
+            ("probe_4_x", pass - width),
+            ("probe_4_margin", -0.01),
+        ]
+        .iter()
+        .map(|(name, value)| (name.to_string(), *value))
+        .collect()
+    }
+
     #[test]
-    fn direct_pairs_just_past_each_limit() {
-        eprintln!("a point whose wider run fails, and one whose narrower run passes");
-        let pass_fail = case("direct_ok.txt");
-        let wider_fails = case("direct_wider_fails.txt");
-        let narrower_passes = case("direct_narrower_passes.txt");
-        assert_eq!(constraint::parse_direct(&pass_fail).unwrap(), (true, true));
-        assert_eq!(constraint::parse_direct(&wider_fails).unwrap(), (false, true));
-        assert_eq!(constraint::parse_direct(&narrower_passes).unwrap(), (true, false));
-        assert_eq!(judge_pair(&[(true, true), (true, false)]), (true, true));
-        assert_eq!(judge_pair(&[(true, false), (false, true)]), (false, true));
-        assert!(constraint::parse_direct(&BTreeMap::new()).is_err());
+    fn a_bracket_just_past_0_05_ps_is_refused() {
+        eprintln!("brackets of 0.0499 ps and 0.0502 ps read at 0.05 ps");
+        let inside = parse_to(&search(0.0499e-12, "pulse_width"), 0.05e-12).unwrap();
+        assert!((inside.value - 0.020).abs() < 1e-12);
+        let error = parse_to(&search(0.0502e-12, "pulse_width"), 0.05e-12).unwrap_err();
+        assert!(error.to_string().contains("resolution"), "{error}");
+
+        // a search closed at the run's 0.25 ps is read by `parse` only
+        for width in [0.2e-12, 0.25e-12] {
+            eprintln!("a {:.2} ps bracket at 0.05 ps and at 0.25 ps", width * 1e12);
+            assert!(parse_to(&search(width, "pulse_width"), 0.05e-12).is_err());
+            assert!((parse(&search(width, "pulse_width")).unwrap().value - 0.020).abs() < 1e-12);
+        }
+        assert!(parse(&search(0.2502e-12, "pulse_width")).is_err());
+    }
+
+    #[test]
+    fn a_pulse_search_reads_its_width_and_nothing_else() {
+        let width = parse_to(&search(0.04e-12, "pulse_width"), 0.05e-12).unwrap();
+        assert!((width.value - 0.020).abs() < 1e-12);
+
+        // a `constraint` line, alone or beside the width
+        let error = parse_to(&search(0.04e-12, "constraint"), 0.05e-12).unwrap_err();
+        assert!(error.to_string().contains("`constraint` line"), "{error}");
+        let mut both = search(0.04e-12, "pulse_width");
+        both.insert("constraint".into(), 20.0e-12);
+        assert!(parse_to(&both, 0.05e-12).unwrap_err().to_string().contains("`constraint` line"));
+
+        // a missing bracket end
+        let mut garbled = search(0.04e-12, "pulse_width");
+        garbled.remove("bracket_fail");
+        assert!(parse_to(&garbled, 0.05e-12).unwrap_err().to_string().contains("bracket_fail"));
+    }
+
+    /// The kit at mos_tt with one cell, as a run at 27 °C loads it.
+    struct Setup {
+        kit: crate::kit::Kit,
+        cell: crate::cell::CellDescription,
+        header: crate::liberty::Header,
+        shipped: ShippedCell,
+        templates: crate::deck::Templates,
+    }
+
+    fn setup(name: &str) -> Setup {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pdk_root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).expect("PDK_ROOT must be set for the kit tests");
+        let kit = crate::kit::Kit::load(&root.join("kits"), "ihp-sg13g2", "mos_tt", Some(&pdk_root)).unwrap();
+        let cell = crate::cell::load_cells(&root.join("cells"), &[name.into()]).unwrap().remove(0);
+        let (header, mut shipped) = kit.shipped(&[name]).unwrap();
+        let templates = crate::deck::Templates::load(&root.join("decks")).unwrap();
+        Setup { kit, cell, header, shipped: shipped.remove(0), templates }
+    }
+
+    impl Setup {
+        fn bench(&self) -> Bench<'_> {
+            let conditions = super::super::Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: crate::deck::STEP };
+            Bench::new(&self.templates, &self.cell, &self.kit, &self.kit.netlist, &self.shipped, &self.header, &conditions).unwrap()
+        }
+    }
+
+    /// Starts of the decks in tests/cases/pulse, which were rendered by `job` before `job_to` was added.
+    const STARTS: [(&str, Start); 3] = [("window", Start::Window), ("around", Start::Around(0.08, 0.04)), ("direct", Start::Direct(0.062, 0.058))];
+
+    #[test]
+    fn default_decks_are_unchanged() {
+        let setup = setup("sg13g2_lgcp_1");
+        let bench = setup.bench();
+        let arc = &setup.cell.pulses[0];
+        let slew = kit_slews(&setup.shipped, &arc.pin).unwrap()[0];
+        for (name, start) in STARTS {
+            eprintln!("render the lgcp_1 CLK {} pulse deck, {name} start, at {slew} ns", arc.level);
+            let deck = job(&bench, arc, &arc.states[0], slew, start, "deck").unwrap().deck;
+            let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/pulse/deck_{name}.sp"));
+            let before = std::fs::read_to_string(&path).unwrap();
+            let first = deck.lines().zip(before.lines()).position(|(a, b)| a != b);
+            assert!(deck == before, "the {name} deck differs from {} (first differing line {first:?})", path.display());
+            let same = job_to(&bench, arc, &arc.states[0], slew, start, RESOLUTION, "deck").unwrap().deck;
+            assert_eq!(same, deck);
+        }
+    }
+
+    #[test]
+    fn job_to_sets_its_resolution_once() {
+        let setup = setup("sg13g2_lgcp_1");
+        let bench = setup.bench();
+        let arc = &setup.cell.pulses[0];
+        let slew = kit_slews(&setup.shipped, &arc.pin).unwrap()[0];
+        let resolution_lines = |deck: &str| deck.lines().filter(|l| l.trim_start().starts_with("let resolution =")).map(str::to_string).collect::<Vec<_>>();
+        for (name, start) in STARTS {
+            eprintln!("render the {name} deck at 0.05 ps");
+            let deck = job_to(&bench, arc, &arc.states[0], slew, start, 0.05e-12, "deck").unwrap().deck;
+            let default = job(&bench, arc, &arc.states[0], slew, start, "deck").unwrap().deck;
+            let lines = resolution_lines(&deck);
+            if matches!(start, Start::Direct(..)) {
+                // a direct pair makes one run at each end and no search
+                assert_eq!(lines, ["let resolution = 1.000000e0"]);
+                assert_eq!(deck, default);
+            } else {
+                assert_eq!(lines, ["let resolution = 5.000000e-14"]);
+                assert_eq!(resolution_lines(&default), ["let resolution = 2.500000e-13"]);
+                let differing: Vec<(&str, &str)> = deck.lines().zip(default.lines()).filter(|(a, b)| a != b).collect();
+                assert_eq!(differing, [("let resolution = 5.000000e-14", "let resolution = 2.500000e-13")]);
+            }
+        }
     }
 }

@@ -39,7 +39,7 @@ impl CellSetup {
     }
 }
 
-/// ngspice beside the kit's .spiceinit, ended after `seconds`.
+/// ngspice beside the kit's .spiceinit, ended past `seconds` of CPU time.
 pub fn environment(kit: &Kit, seconds: u64) -> Environment {
     Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text().unwrap(), Duration::from_secs(seconds)).unwrap()
 }
