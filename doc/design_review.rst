@@ -135,12 +135,12 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
    * - B3
      - Found in run mc_seed12: sample 86 of sg13g2_dllrq_1 (seed 1200086) printed ``Warning: singular matrix: check node x1.qint`` at the operating point of several sections, and codrift counted those lines against sections 2, 6, 7, 9, 10, 14 and 15. ngspice writes its warnings to stderr at once and its output to stdout through a buffer, and both go to deck.log, so a warning stands ahead of its own section's output. The same deck run with stdout unbuffered, and with ngspice's own ``-o`` log, put the warnings in sections 3, 7, 8, 10 and 15. So a section with a warning could keep its figures while another lost them. At ngspice's first guess of zero volts the storage node had no conductance under that draw; gmin stepping then found the operating point.
      - high
-     - Error lines anywhere in a sample or chain deck fail every figure of that deck. A sample deck with a failed figure is simulated once more with ``noopiter`` in every section, so each operating point starts at gmin stepping, and every figure of the sample then comes from that second deck; mc.md lists such samples with the first deck's failures. Running ngspice with ``-o deck.log``, which keeps the two streams in order, is the fix in src/ngspice.rs; it is a stamp input, so it waits for a release run and stands on signoff/pending as repair:log_order.
+     - Error lines anywhere in a sample or chain deck fail every figure of that deck. A sample deck with a failed figure is simulated once more with ``noopiter`` in every section, so each operating point starts at gmin stepping, and every figure of the sample then comes from that second deck; mc.md lists such samples with the first deck's failures. ngspice now writes its own log with ``-o deck.log`` (src/process.rs, outside the stamp), which keeps the two streams in order, so an error line fails only the section it stands in; error lines ahead of the first section marker still fail every figure of the deck.
      - ``mc_decks::a_sample_singular_at_its_first_guess_is_measured_by_its_second_deck`` (the first deck's warning, printed by the RESET_B section, stands in the text of the D section; the second deck measures both), ``mc::tests::a_second_deck_replaces_every_figure_and_keeps_the_first``, ``chain::tests::sections_read_apart_and_error_lines_fail_all``; runs mc_seed11 and mc_seed12 of sg13g2_dllrq_1 (doc/results.md, Monte Carlo)
    * - B4
      - Found while stating the limits of the command line: ngspice takes ``.option seed`` up to 2^31 - 1. With seed=2147483648 it printed ``Warning: Cannot convert 'option seed=2147483648' to seed value, skipped!``, which codrift's reading of the log does not count as an error, and two runs of the same deck of sg13g2_dllrq_1 gave D to Q delays of 283.33 and 280.05 ps, so the draw was unseeded. ``codrift mc --seed 21475`` or larger would have done this for every sample, and nothing limited the seed.
      - high
-     - The base seed is limited to 21474, so the seed of sample 1000, the largest number of samples, stays within 2^31 - 1; ``codrift chain``, whose depth-1 check samples the next base seed, to 21473. Counting the warning as an error belongs in src/ngspice.rs, a stamp input, and waits with repair:log_order.
+     - The base seed is limited to 21474, so the seed of sample 1000, the largest number of samples, stays within 2^31 - 1; ``codrift chain``, whose depth-1 check samples the next base seed, to 21473. src/ngspice.rs counts the warning as an error, so a deck whose seed was skipped fails.
      - ``limits::tests::the_last_seed_of_the_largest_base_fits_ngspice``, ``cli::a_count_past_its_limit_is_refused_and_one_on_it_is_taken``
    * - E1
      - The plan's two-core figures after the last repair added to about 75 minutes, ci11 measured 61.5 before the clock chain, and the diff proofs, the timed designs and a second patched fault build were in no table: about 91 minutes against 60.
@@ -167,3 +167,28 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - sta/crpr.tcl sets the derate with two commands. The credit is compared with codrift's late minus early rising arrival at the gate's GCLK, with setup and hold not derated. codrift's timing refuses a library that holds a capacitance range, and every committed sample is held to hold none.
      - ``codrift derate`` in CI (step derate); ``timing::no_committed_sample_holds_a_capacitance_range``, ``timing::a_missing_cell_arc_or_a_garbled_library_fails_naming_it`` (a range refused); the derate_swap fault; run kitcrpr (5.46 ps of credit with the kit's library and no derate, doc/results.md, Timed paths)
+   * - F1
+     - Found in the fifth round: the LVF sub-grid took the corners of every constraint table, and run mc_corners sampled sg13g2_lgcp_1 there with decks of 157 to 247 s against 14 s at the default points, so the release's Monte Carlo would grow past a million seconds and its slowest decks past the 3600 s limit on work.
+     - high
+     - LVF tables for delays and slews only, on the 16-point sub-grid; constraint sigma stays at its one sampled point. Not built yet: it stands on signoff/pending as next:lvf.
+     - none yet; the row of next:lvf in signoff/pending
+   * - F2
+     - Found in the fifth round: only sg13g2_sdfbbp_1 and sg13g2_dfrbp_2 clock a value in, so a floor guard on the CI cells never sees the initial-condition cut; ``codrift check`` built its decks with the same job, so it would inherit a wrong stored state; the step study never covered the two flops.
+     - high
+     - Each cut is measured on the cells it acts on (doc/results.md, Deck cost). ``codrift check`` and ``codrift mc`` keep the clocked prelude and the uniform step. Storage nodes set to the rails moved points by up to 25.4 ps, so a state deck now reads every internal net of the clocked prelude once per edge and the search decks start from that state. The step study ran again on both flops.
+     - ``initial_state::every_arc_kind_of_sg13g2_dfrbp_2_starts_from_its_prelude_state``, ``initial_state::every_arc_kind_of_sg13g2_sdfbbp_1_starts_from_its_prelude_state``, ``initial_state::agreement_holds_to_0_05_ps_either_way``, ``check::tests::a_screened_state_that_sets_a_one_third_point_is_found``, ``mc_decks::a_sample_delay_matches_a_plain_deck_of_its_seed``; runs cut12_dfrbp, cut12_sdfbbp, cut1b_dfrbp, cut1b_sdfbbp and step_flops (doc/results.md, Deck cost and Time step)
+   * - F3
+     - Found in the fifth round: counted from the two measured cuts, the characterisation fell to about 0.65 of release9, and the uncut check added about 65 minutes, so a 150-minute budget could not hold.
+     - high
+     - The budget is 180 minutes for characterisation, check, signoff and stamps, with the characterisation at 40 percent of release9. The release job times each step into build/release-steps.md, and a miss stands as budget:release with the step that costs most.
+     - the release run of this round (doc/results.md, Release job)
+   * - F4
+     - Found in the fifth round: the stamp does not cover src/mc.rs, src/stats.rs, the seed or the sample count, so a sign error in a mean shift would change every LVF group of a stamped sample while its stamp still matched.
+     - high
+     - Libraries with LVF are never stamped samples; each is its own run's output, and its manifest names the seed, the sample count and the digests of the Monte Carlo and statistics source. Not built yet: it stands on signoff/pending as next:lvf.
+     - none yet; the row of next:lvf in signoff/pending
+   * - F5
+     - Found in the fifth round: a corner's search was to start from the mos_tt value at the point, but a point that only the corner refines has none, steady checks and pulse widths have no reference delay to scale by, and a direction proof between two separately refined runs leaves points on one side only.
+     - high
+     - The start is the mos_tt table interpolated at the point, scaled by the ratio of the cell's clock-to-output delays at the two corners; the direction proof runs on ``codrift corners`` runs with ``--require-all``. Not built yet: it stands on signoff/pending as next:corners.
+     - none yet; the row of next:corners in signoff/pending

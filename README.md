@@ -92,6 +92,21 @@ Ctrl-C (SIGINT) or SIGTERM stops codrift. It ends its ngspice processes, says ho
 
 A cell without a description in cells/ is refused with its name, and so are an unknown corner, an unknown kit and `--jobs 0`. Nothing is written in that case.
 
+### How ngspice is run
+
+Each deck is simulated by one ngspice process, `ngspice -b -o deck.log deck.sp`, started in the worker's folder in a process group of its own. A Ctrl-C at the terminal therefore reaches codrift alone, and codrift then ends the whole group. ngspice writes deck.log itself, which keeps its warnings in order with its output (design review, B3). Anything that ngspice still prints to stdout or stderr goes to deck.out beside it. The log cannot place those lines in a section of the deck, so an error line in deck.out fails the whole deck.
+
+Each process has a limit on the CPU time it uses (user plus system time, as /proc reports it), not on the wall clock:
+
+| decks of | CPU time per deck |
+|---|---|
+| `codrift run`, `check`, `corners` and `borrow` | 900 s |
+| `codrift mc` and `chain` | 3600 s |
+
+A deck past its limit is ended with its process group, and its job fails with the deck's path and the limit in the message. The limit is on CPU time because a crowded or stalled machine must slow a run, not fail it. A 900 s wall-clock watchdog once ended two sg13g2_lgcp_1 setup decks on a machine under memory pressure, decks that take 7.5 s on an idle core. Note that an ngspice process that waits without using the CPU is never ended by the limit, only by Ctrl-C or SIGTERM.
+
+The code that starts and stops ngspice (src/process.rs) is not an input of the samples' stamp, because it can end a run but never change a figure that a run reports. The job's environment, the reading of the log and the judging of its error lines stay in src/ngspice.rs, which is a stamp input.
+
 ## Measurement
 
 | quantity | definition |
@@ -109,7 +124,7 @@ A cell without a description in cells/ is refused with its name, and so are an u
 | select pin | a pin that chooses between two data inputs (SCE). Each of its edges is searched twice, storing 1 and storing 0, and the larger value is written. results/CELL.json names the state that set each point |
 | clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written table by table from the largest |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
-| prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges |
+| prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges. A search of `codrift run` starts from the state the prelude leaves instead of clocking it in (below) |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
 | pulse width | least width between the 50 percent crossings of the pin's two edges at which the cell still works, with both edges at the index slew (below one full ramp the two edges meet at a peak short of the rail) |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
@@ -136,7 +151,11 @@ A pulse width is found by the same bracketed search in decks/pulse.sp, started f
 
 The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
 
-A constraint is found by a bracketed search inside one deck. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. A point between two measured neighbours on its row or column starts from the straight line through them, plus and minus the bound between points (5 percent or 2 ps, whichever is larger). Every other point, which includes the kit's grid points, starts from its nearest measured neighbour plus and minus 20 ps. With `--grid-from`, the kit's points are measured first and every point starts from the earlier run's value, moved by the shift that its measured neighbours show against their own earlier values, plus and minus the bound.
+A constraint is found by a bracketed search inside one deck. The deck's netlist is read once, and the control block moves the two measured edges before every run by altering the two sources, so a probe costs its transient and no netlist parse. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. Every other point starts from a predicted value: the straight line through two measured neighbours on its row or column, or else its nearest measured neighbour's value. The bracket reaches the larger of 2 ps and the miss that the same prediction made at those neighbours either side of it. For a line, that is the line's miss at each neighbour that lies between measured points itself, scaled by the square of the two spans, because a curve's miss grows with the square of the span. For a nearest neighbour, it is that neighbour's step from its own nearest neighbour, scaled by the two distances. Where no neighbour shows a miss, the bound between points (5 percent or 2 ps, whichever is larger) or 20 ps is taken. With `--grid-from`, the kit's points are measured first and every point starts from the earlier run's value, moved by the shift that its measured neighbours show against their own earlier values, plus and minus the bound.
+
+A flip-flop's search starts from the state its prelude leaves. One state deck per edge (decks/state.sp) clocks the value in as the prelude does and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the prelude's 1.9 to 3.6 ns. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the prelude's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` keeps the clocked prelude, so it stays a second simulation of every written point by another deck.
+
+Where several side states constrain one data edge (a hold with either stored level, a select pin storing 1 or 0), every state is searched at the kit's grid points. At a refined point a state is left out only where it lies more than 2 ps below the winning state at every kit point of its table. report.md counts the states left out, and results/CELL.json lists them at each point. `codrift check` searches every state at the one-third points, so a state left out that would set a point there is found.
 
 The deck simulates both ends of the bracket and moves a wrong end outward, doubling its distance from the other end, up to the edge of the window. A point fails only when the whole window holds no root. The bracket then narrows below 0.25 ps in at most 40 probes. A transition check (the output must switch within 1.1 times the reference delay) takes the Illinois step, because its margin changes smoothly on both sides of the root. A steady check (the output must keep its level) takes plain midpoint steps, because its margin sits near -0.9 across the whole fail side. codrift refuses a result whose printed bracket, probe lines or run counts disagree, and report.md gives the probes of each check kind next to the count plain bisection would take from the same brackets.
 
@@ -144,7 +163,7 @@ Grids start as the kit's. A midpoint of an interval is kept as a new grid point 
 
 Every deck sets `num_threads=1` and states its options (reltol 1e-3, abstol 0.1 nA, trap). The current tolerance is looser than ngspice's 1 pA default because some runs stopped at a PWL corner with a too small timestep at 1 pA. ngspice also reports a too small timestep in the very last step of some runs that did reach their stop time, so each deck prints how many of its runs reached the stop time, and such a line is only accepted when all of them did. A run that stops early is repeated once at 0.9 times the step, because ngspice can stop at a PWL corner for one step size and pass with another.
 
-The print step, which is also the largest time step, is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with the smallest load of the delay grid (1 fF), so they take 2.5 ps. A study on the CI cells chose the rule (doc/results.md, Time step). At 5 ps a constraint moved by up to 0.81 ps against the finest step of the study (0.3125 ps), and at 2.5 ps by at most 0.21 ps. Delays at 23.4 fF and 300 fF moved by at most 0.15 ps at 5 ps.
+The print step, which is also the largest time step, is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with the smallest load of the delay grid (1 fF), so they take 2.5 ps. A study on the CI cells chose the rule (doc/results.md, Time step). At 5 ps a constraint moved by up to 0.81 ps against the finest step of the study (0.3125 ps), and at 2.5 ps by at most 0.21 ps. Delays at 23.4 fF and 300 fF moved by at most 0.15 ps at 5 ps. Run on the two flops, the same study found one check kind past 0.21 ps at 2.5 ps: sg13g2_sdfbbp_1 SET_B non_seq_setup_rising, 0.44 ps from the finest step at a 2.5 ns RESET_B slew and 0.07 ps at 1.25 ps. Search decks of the non_seq_setup kind therefore take half the rule's step; every other kind stays within 0.19 ps at 2.5 ps.
 
 ## Checking constraints
 
@@ -166,7 +185,7 @@ The check reads the written Liberty files back. At every point of every constrai
 target/release/codrift mc sg13g2_lgcp_1,sg13g2_buf_2 --samples 100 --seed 11 --jobs 2
 ```
 
-`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
+`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. A flip-flop's constraints are the exception: its sample decks clock the stored value in, because each sample's own mismatch sets the charge that the prelude leaves on its floating nodes, so its nominal searches clock it in too and are simulated once for `codrift mc`. It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
 
 | figure | point | sampled in |
 |---|---|---|
@@ -174,7 +193,7 @@ target/release/codrift mc sg13g2_lgcp_1,sg13g2_buf_2 --samples 100 --seed 11 --j
 | setup, hold, recovery, removal, non-sequential setup and hold | the first index of both axes | the edge and state that set the table nominally; a transition check takes the sample's own reference delay from an earlier section of the same deck |
 | min_pulse_width | the first index | the state that set the table nominally |
 
-A sample's search starts at the nominal value plus and minus 6 ps, widens by doubling as the ordinary search does, and closes at 0.25 ps. Each section prints its own figures, so a search without a root fails its own figure, with the sample and seed in the message, and the sample's other figures stand. An error line of ngspice fails every figure of the sample instead, because ngspice writes its warnings ahead of its buffered output and the log cannot place them in their sections (design review, B3).
+A sample's search starts at the nominal value plus and minus 6 ps, widens by doubling as the ordinary search does, and closes at 0.25 ps. Each section prints its own figures, so a search without a root fails its own figure, with the sample and seed in the message, and the sample's other figures stand. An error line of ngspice, such as a singular matrix at an operating point, fails the figures of the section that printed it, because ngspice writes its own log and keeps its warnings in order with its output (How ngspice is run, above). An error line that the log cannot place, printed before the first section or outside the log, fails every figure of the sample. Every error line of a cached sample that was simulated before ngspice wrote its own log counts the same way, because that log could put a warning ahead of its own section (design review, B3).
 
 A sample with a failed figure is simulated once more in a second deck: the same sections and seed, with `noopiter` on every section's option line, so each operating point starts at gmin stepping instead of at a first guess of zero volts. Every figure of that sample then comes from the second deck, and mc.md lists the sample with the first deck's failures. A figure that fails in the second deck too has no sigma and is listed.
 
@@ -187,7 +206,7 @@ A sample with a failed figure is simulated once more in a second deck: the same 
 | `--jobs` | ngspice processes at once | 2 |
 | `--name` | run folder under runs/ | mc_CORNER_TEMP |
 
-A count past its limit is refused before anything is planned or written, with the limit in the message. Every sample's deck is planned before the first runs, so the limit of 1000 samples bounds the memory a run takes. ngspice takes a seed up to 2^31 - 1 and skips a larger one with a warning, which leaves the draw unseeded; the limit of the base seed keeps the last sample's seed within it.
+A count past its limit is refused before anything is planned or written, with the limit in the message. Every sample's deck is planned before the first runs, so the limit of 1000 samples bounds the memory a run takes. ngspice takes a seed up to 2^31 - 1 and skips a larger one with a warning, which leaves the draw unseeded; the limit of the base seed keeps the last sample's seed within it. codrift counts that warning (`Cannot convert 'option seed=...' to seed value`) as an error line.
 
 The run folder is sealed as `codrift run`'s is. runs/NAME/mc/CELL.json holds every sample's figures, seed and deck key. runs/NAME/mc.md holds the table, which the command also prints: for each figure n, the nominal value, mean, sigma (n - 1), skewness, the 95 percent interval of sigma from the chi-square distribution, and the mean's shift from the nominal value in standard errors. Delays and slews get the late and early factors (mu + 3 sigma) / mu and (mu - 3 sigma) / mu, constraints and pulse widths mu + 3 sigma and mu - 3 sigma in ps. The command fails when a figure has no sigma, or when its mean lies more than 4 standard errors plus 0.5 ps from its nominal value. A rerun with the same arguments simulates nothing.
 

@@ -73,6 +73,15 @@ Each figure below names the run that made it. The runs were made on the developm
 | release_tt, release_tight, release_gear, release_ss, release_ff | the commit that adds constraint corner points | the release job's five `codrift corners` commands over all seven cells, one after another, `--jobs 8` on an otherwise idle machine; then its four `codrift diff` commands (release_stability, release_gear_diff, release_direction_ss, release_direction_ff) | empty |
 | gear_point | the same | `cargo run --release --example gear_point sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise 0.0186 2.5074 8` on an otherwise idle machine | release_tt's and release_gear's, so the 2.5 ps decks came from it |
 | corners3 | b5ca69e, which adds constraint and pulse-width corner points | CI's corner-points step alone, pinned to cores 0 and 1 of an otherwise idle machine, in a clean clone with an empty cache | empty |
+| base_corners | a0847ed | `codrift corners --cells sg13g2_lgcp_1,sg13g2_dlhq_1,sg13g2_sdfbbp_1,sg13g2_dfrbp_2 --corner mos_tt --vdd 1.2 --name base_corners --jobs 6`, every table, in a worktree | the shared cache (18 of 420 decks) |
+| cut12_lgcp, cut12_dfrbp, cut12_sdfbbp | the work tree of 937d040 (storage nodes set by `.ic` at the rails, no parse between probes) | `codrift corners --cells CELL --corner mos_tt --vdd 1.2 --tables constraints`, 2 to 5 workers beside other runs | the shared cache |
+| cut1b_dfrbp, cut1b_sdfbbp | the work tree of 0715a9f (every internal net from the state deck) | as cut12, 3 and 6 workers beside other runs | the shared cache |
+| deck profile | a0847ed and bcc66b4 | `cargo run --release --example deck_cost runs/base_corners CELLS 4`, at a0847ed with the example adapted to that commit's functions, both started together | none, the decks run alone |
+| cost_c12, cost_c125 | bcc66b4 in worktrees, cost_c12 with the earlier first-bracket rule and no screening, cost_c125 with no screening | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --jobs 2`, started together beside the two runs below | empty, one each |
+| cost_c125_dfrbp, cost_c1254_dfrbp | bcc66b4, without and with screening | `codrift run --corner mos_tt --temp 27 --cells sg13g2_dfrbp_2 --refine-passes 1 --jobs 3`, beside the two runs above | empty, one each |
+| diff_cut5, diff_cut4d | bcc66b4's binary | `codrift diff A B --fail-on moved` of cost_c12 against cost_c125 and of cost_c125_dfrbp against cost_c1254_dfrbp | none; a diff simulates nothing |
+| step_flops | 6a981ce | `cargo run --release --example step_study 8 --cells sg13g2_dfrbp_2,sg13g2_sdfbbp_1 --steps 2.5,1.25,0.625,0.3125 --from FOLDER --constraints-only`, FOLDER holding the results of cut1b_dfrbp and cut1b_sdfbbp, on an otherwise idle machine | empty |
+| release13 | e367cfa | `bash release/run` over all seven described cells in a clone of its own, 8 workers on an otherwise idle machine but for editing | empty, through CODRIFT_CACHE outside the tree |
 
 ## CI sample
 
@@ -314,6 +323,58 @@ Transition searches take fewer probes than bisection from every start but the fu
 
 Nearly every kit grid point needs widening, because its nearest neighbour on the kit's 4x4 grid is hundreds of ps away, and the 20 ps bracket widens once or twice before the search starts.
 
+## Deck cost
+
+### Where the time goes
+
+examples/deck_cost.rs runs every constraint search deck of a corner-point run once more at its root, alone in ngspice with `-b`, and reads the points, the time in the transistor models (`rusage`), the operating point and the parse from ngspice's own statistics. The roots are those of run base_corners. The first column set is the decks of a0847ed, profiled by the same example adapted to that commit's functions (that adaptation is not committed, since it does not build on this tree); the second is this round's decks, which start from the prelude's state and parse once per deck. Both ran side by side, 4 ngspice processes each.
+
+| cell | equations | transients | points per ns | ms per point, median (before, now) | share in the models | operating point, median ms (before, now) | points, summed (before, now) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_lgcp_1 | 80 | 16 | 403 to 429 | 0.18, 0.20 | 90 to 92 percent | 3.4, 3.8 | 29694, 29694 |
+| sg13g2_dlhq_1 | 73 | 16 | 404 to 418 | 0.16, 0.17 | 90 to 92 percent | 3.2, 3.6 | 27900, 27906 |
+| sg13g2_dfrbp_2 | 130 | 32 | 403 to 419 | 0.34, 0.36 | 90 to 94 percent | 11.0, 2.5 | 81977, 56873 |
+| sg13g2_sdfbbp_1 | 187 | 120 | 403 to 419 | 0.51, 0.54 | 87 to 93 percent (one deck of a0847ed at 47) | 12.8, 3.8 | 308342, 213517 |
+
+Before, every probe's `reset` parsed the netlist again: 0.049 s on sg13g2_lgcp_1, 0.044 s on sg13g2_dlhq_1, 0.091 s on sg13g2_dfrbp_2 and 0.126 s on sg13g2_sdfbbp_1 (medians). Now the deck is parsed once and the control block moves both edges with `alter` on the sources' PWL vectors.
+
+| cell | check | slews | transients | mean points (before, now) | before the edges (before, now) | ramps (before, now) | after them (before, now) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | setup transition | both sharp | 2 | 1176, 478 | 67, 18 percent | 6, 14 | 27, 68 |
+| sg13g2_dfrbp_2 | setup transition | one or both slow | 6 | 2925, 2228 | 27, 4 | 59, 77 | 14, 19 |
+| sg13g2_dfrbp_2 | hold transition | both sharp | 2 | 1840, 446 | 81, 20 | 2, 8 | 18, 73 |
+| sg13g2_dfrbp_2 | hold transition | one or both slow | 6 | 3578, 2182 | 41, 4 | 48, 78 | 11, 18 |
+| sg13g2_dfrbp_2 | recovery transition | both sharp | 1 | 1180, 483 | 66, 18 | 6, 15 | 27, 67 |
+| sg13g2_dfrbp_2 | recovery transition | one or both slow | 3 | 2925, 2228 | 27, 4 | 59, 78 | 14, 18 |
+| sg13g2_dfrbp_2 | removal steady | any | 4 | unchanged (no prelude) | | | |
+| sg13g2_sdfbbp_1 | setup transition | both sharp | 8 | 1198, 500 | 65, 17 | 8, 18 | 27, 65 |
+| sg13g2_sdfbbp_1 | setup transition | one or both slow | 24 | 2913, 2217 | 27, 4 | 59, 78 | 14, 18 |
+| sg13g2_sdfbbp_1 | hold steady | both sharp | 8 | 1183, 485 | 66, 18 | 6, 15 | 27, 67 |
+| sg13g2_sdfbbp_1 | hold steady | one or both slow | 24 | 2908, 2211 | 27, 4 | 59, 78 | 14, 18 |
+| sg13g2_sdfbbp_1 | hold transition | both sharp | 8 | 1872, 477 | 79, 18 | 4, 14 | 17, 68 |
+| sg13g2_sdfbbp_1 | hold transition | one or both slow | 24 | 3600, 2205 | 41, 4 | 48, 78 | 11, 18 |
+| sg13g2_sdfbbp_1 | recovery transition | both sharp | 2 | 1152, 456 | 68, 19 | 4, 10 | 28, 71 |
+| sg13g2_sdfbbp_1 | recovery transition | one or both slow | 6 | 2960, 2263 | 26, 4 | 58, 76 | 15, 20 |
+| sg13g2_sdfbbp_1 | removal steady, non_seq | any | 16 | unchanged (no prelude) | | | |
+| sg13g2_lgcp_1, sg13g2_dlhq_1 | every check | any | 32 | unchanged (no prelude) | | | |
+
+A point costs what it did, so a deck still costs its stop time. On the two flops the prelude's share fell from 27 to 81 percent to 4 to 20 percent; what remains is the tail after the edges, about 70 percent of a sharp-slew transient, which every check needs to see the output settle.
+
+### The cuts, each measured alone
+
+Each cut was measured against the decks before it, on the cells it acts on. Cuts 1 and 2 act at every point, so they were measured on corner-point runs (`codrift corners --tables constraints`, 0.05 ps brackets) against run base_corners; cuts 4 and 5 act only where a refined point is searched, so they were measured on whole characterisations (`codrift run`) with the cut switched off in a worktree and on. `codrift diff --fail-on moved` judged every pair against the 0.5 ps constraint floor. The ngspice times of cuts 1 and 2 were taken beside other runs and are noisy; the point counts of the profile above are not.
+
+| cut | cells | runs (before, after) | ngspice (before, after) | largest move | verdict |
+|---|---|---|---|---|---|
+| 1a stored values by `.ic` on the storage nodes, at the rails | sg13g2_dfrbp_2, sg13g2_sdfbbp_1 | base_corners, cut12_dfrbp and cut12_sdfbbp | | 25.4 ps (sg13g2_dfrbp_2 D hold_rising, Q=1 before, at (2.5074, 0.0186)); 24.7 ps (sg13g2_sdfbbp_1 SET_B recovery at (2.5074, 2.5074)); 101 of 120 sg13g2_sdfbbp_1 searches moved by more than 0.5 ps | dropped: the other internal nets start at 0 V, and a state that the clocked prelude leaves on them decides the race |
+| 1b stored values from the prelude's state: a state deck clocks the prelude once per edge and prints every internal net 0.2 ns before the edges, and the search decks start from it by `.ic` with a 0.2 ns lead | sg13g2_dfrbp_2, sg13g2_sdfbbp_1 | base_corners, cut1b_dfrbp and cut1b_sdfbbp | 1601 s and 683 s; 6264 s and 4265 s; points 31 percent fewer on both | 0.025 ps and 0.033 ps | kept |
+| 2 no netlist parse between probes | sg13g2_lgcp_1 (with cut 1b on the flops) | base_corners, cut12_lgcp | noisy; 0.049 s a probe on sg13g2_lgcp_1 and 0.126 s on sg13g2_sdfbbp_1 saved | 0.001 ps | kept |
+| 3 a coarser step away from the edges | none | scratch decks, not kept | | ngspice 45 fixes the largest step for a whole `tran`; breakpoints every 2.5 ps around the edges gave 4.6 points per 2.5 ps and moved the output crossing by 0.44 ps, and a 20 ps largest step alone moved it by 1.4 ps | not built: ngspice cannot change the step within one deck |
+| 5 first brackets from the prediction's own miss | sg13g2_lgcp_1, sg13g2_dlhq_1 | cost_c12, cost_c125 | 5141.8 s, 4626.8 s (2420 and 2402 decks); probes per search 9.0 to 8.4 on sg13g2_lgcp_1 and 8.4 to 7.7 on sg13g2_dlhq_1 | 0 of 2040 points moved (run diff_cut5); largest delta of a matched search 0.243 ps | kept |
+| 4 side states screened at refined points | sg13g2_dfrbp_2 | cost_c125_dfrbp, cost_c1254_dfrbp | 4665.6 s, 4352.1 s (1783 and 1717 decks) | 0 of 950 points moved (run diff_cut4d) | kept |
+
+Not measured alone: cuts 4 and 5 on sg13g2_sdfbbp_1, whose whole characterisation takes most of a release; the release run of this round (Release job) holds them together on it.
+
 ## Constraint moves against the first CI run
 
 The largest change of a written constraint value at the kit's grid points, per table, from the first CI run's samples to run B's (`cargo run --release --example table_moves CELL BEFORE.lib AFTER.lib`).
@@ -359,6 +420,26 @@ The print step of a deck is also its largest time step, since ngspice takes the 
 | delay, 0.3 pF | 24 | 0.3125 | finest | 0.00 | 0 |
 
 Values settle as the step is halved: the last halving moved no value by more than 0.05 ps. The chosen rule is 0.2 ps for each fF of load on the observed output, from 2.5 ps to 5 ps. Constraint and reference decks load their outputs with 1 fF, so they take 2.5 ps, which stays within 0.21 ps of the finest step. Delay decks take 2.5 ps at 1 fF (0.15 ps) and 4.68 ps at 23.4 fF, and 5 ps above 25 fF, where 5 ps stays within 0.15 ps. The output edges set the step, not the input ramps. At a 1 fF load, dlhq_1 D to Q with a 2.5074 ns input slew moved its fall slew by 0.62 ps at 5 ps and by 1.65 ps at the 10 ps that the earlier rule gave it. That rule took the shortest input ramp divided by 10 for delay decks (1 ps to 10 ps) and by 200 for constraint decks (2 ps to 5 ps), so it was too coarse for slow inputs. The study covered the CI cells only. On sg13g2_sdfbbp_1's SET_B non_seq_setup_rising at a 2.5074 ns RESET_B slew, run gear_point found the 2.5 ps step 0.46 ps below the value at 0.625 ps, within the 0.5 ps constraint floor but past the 0.21 ps found here (Comparing runs, The one point that gear moves).
+
+### The two flops on the present decks
+
+Run step_flops measured the same points of every constraint table of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 (190 searches, every side state) on the decks of this round, which start from the state of the clocked prelude, at 2.5, 1.25, 0.625 and 0.3125 ps, with first guesses from runs cut1b_dfrbp and cut1b_sdfbbp (18671.6 s of ngspice on 8 workers).
+
+| decks | items | step (ps) | largest move against half the step (ps) | largest move against the finest step (ps) | refused |
+|---|---|---|---|---|---|
+| constraint | 190 | 2.5000 | 0.38 | 0.44 | 0 |
+| constraint | 190 | 1.2500 | 0.08 | 0.08 | 0 |
+| constraint | 190 | 0.6250 | 0.09 | 0.09 | 0 |
+| constraint | 190 | 0.3125 | finest | 0.00 | 0 |
+
+| check kind | largest move at 2.5 ps against 0.3125 ps (ps) | where |
+|---|---|---|
+| sg13g2_sdfbbp_1 SET_B non_seq_setup_rising | 0.441 | (0.0186, 2.5074): 700.339 ps at 2.5 ps, 700.714 at 1.25, 700.797 at 0.625, 700.780 at 0.3125 |
+| sg13g2_dfrbp_2 D hold_rising | 0.190 | (2.5074, 0.0186), Q=1 before |
+| sg13g2_sdfbbp_1 SCD hold_rising | 0.112 | (2.5074, 0.0186), Q=0 before |
+| every other kind of both cells | 0.084 or less | |
+
+Only the non_seq_setup kind misses 0.21 ps at 2.5 ps, as run gear_point found, and at 1.25 ps it stands 0.066 ps from the finest step. Its search decks therefore take half the rule's step (`FINE_KINDS` in src/deck.rs), so 1.25 ps; its reference decks and every other kind keep the rule. A later run of this study gives that kind half of each step it lists.
 
 ## Effort and scaling
 
