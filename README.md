@@ -71,16 +71,16 @@ A run writes into runs/NAME.incomplete and moves the folder to runs/NAME only wh
 
 `codrift check` refuses a run folder whose manifest.json is missing, does not mark the run complete, or does not match the files, so tables are never checked under settings they were not made with.
 
-The main job's six cells took 19297 decks and 133801 s of summed ngspice time in run release10 (doc/results.md, Release job), as recorded when they were simulated, most of them by release9 on 8 workers at once. That is about 18.6 hours on two cores, 73 percent of it for sg13g2_sdfbbp_1, before `codrift check`:
+The main job's six cells took 17367 decks and 44595 s of summed ngspice time in run release14 (doc/results.md, Release job), simulated from an empty cache on 8 workers. That is about 6.2 hours on two cores, 62 percent of it for sg13g2_sdfbbp_1, before `codrift check`:
 
 | cell | decks | ngspice time |
 |---|---|---|
-| sg13g2_lgcp_1 | 1094 | 4399 s |
-| sg13g2_slgcp_1 | 1968 | 6971 s |
-| sg13g2_dlhq_1 | 1326 | 3519 s |
-| sg13g2_dllrq_1 | 2224 | 5315 s |
-| sg13g2_sdfbbp_1 | 9673 | 98221 s |
-| sg13g2_dfrbp_2 | 3012 | 15377 s |
+| sg13g2_lgcp_1 | 1110 | 2207 s |
+| sg13g2_slgcp_1 | 2012 | 4061 s |
+| sg13g2_dlhq_1 | 1292 | 1943 s |
+| sg13g2_dllrq_1 | 2254 | 3114 s |
+| sg13g2_sdfbbp_1 | 8034 | 27780 s, and 838 s recorded with 322 decks that the run met twice |
+| sg13g2_dfrbp_2 | 2665 | 5490 s |
 
 A rerun from a full cache simulates nothing: release10 read 19459 decks in 2.7 s. To compare a changed netlist or deck with an earlier result, pass `--grid-from doc/samples` (or an earlier run folder). The run then takes the written grids as they are, skips refinement, and starts every constraint search from the earlier value. For sg13g2_dlhq_1 from an empty cache on three workers, that took 857 decks and 634 s where the ordinary run took 1326 decks and 1096 s, with the same grids, the same delays and constraints within 0.23 ps (runs cmpfresh and cmpgrid, doc/results.md, Release job).
 
@@ -377,7 +377,7 @@ liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file 
 
 ## Releases
 
-The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells, from a cache that held only CI's decks, its characterisation took 4 h 31 min on 8 workers and 129500 s of ngspice, three quarters of it for sg13g2_sdfbbp_1, and its check another 10057 decks (run release9, doc/results.md, Release job).
+The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells from an empty cache on 8 workers, those steps took 2 h 18 min, the characterisation 1 h 34 min and 44630 s of ngspice, 62 percent of it for sg13g2_sdfbbp_1 (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md.
 
 ```
 bash release/run
@@ -389,14 +389,18 @@ Between the sigma proof and `codrift derate` it runs the corner-point studies ov
 
 | step | wall time | ngspice time | run |
 |---|---|---|---|
-| characterisation | 4 h 31 min on 8 workers | 129500 s | release9, from a cache that held only CI's decks |
-| check | not one figure: started twice, sharing its cache | | release9 |
+| build | 59 s | | release14, from an empty cache on 8 workers |
+| characterisation | 1 h 34 min (5633 s) | 44630 s | release14 |
+| check | 43 min (2596 s) | 20638 s | release14 |
+| mapping and drop-in check | under 1 s | | release14 |
+| signoff | 18 s | | release14 |
+| stamps | under 1 s | | release14 |
 | Monte Carlo, 100 samples of seed 11 | 43 min on 6 workers | 21510 s | mc_seed11 of 45f9160, 460 of 868 decks from the cache |
 | Monte Carlo, 200 samples of seed 12 | 1 h 46 min on 6 workers | 41255 s | mc_seed12 of 45f9160, 369 of 1569 decks from the cache |
 | corner-point studies, five runs over seven cells | 56 min on 8 workers | 23392 s | release_tt to release_ff, from an empty cache |
 | clock chain | 11 min on 2 workers | 1347 s | chain_release |
 
-The measured steps add up to 8 h 7 min. The Monte Carlo steps took part of their decks from the cache, and the check comes on top, so from an empty cache you should plan on more than that.
+Up to the stamps, release14 took 2 h 18 min (8306 s). The later rows are of earlier runs on the decks before release14's: its own Monte Carlo step was stopped after 5 minutes so that the next measurement had the machine to itself. Those rows add 3 h 36 min, and their Monte Carlo steps took part of their decks from the cache, so from an empty cache you should plan on about six hours for the whole job.
 
 With a comma-separated list of cells as its argument (`bash release/run sg13g2_lgcp_1,sg13g2_buf_2`), it characterises only those. The samples of a cell left out keep their stamps, and CI holds each sample to its own inputs. The merged library then holds only the cells of the run.
 

@@ -74,14 +74,16 @@ Each figure below names the run that made it. The runs were made on the developm
 | gear_point | the same | `cargo run --release --example gear_point sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise 0.0186 2.5074 8` on an otherwise idle machine | release_tt's and release_gear's, so the 2.5 ps decks came from it |
 | corners3 | b5ca69e, which adds constraint and pulse-width corner points | CI's corner-points step alone, pinned to cores 0 and 1 of an otherwise idle machine, in a clean clone with an empty cache | empty |
 | base_corners | a0847ed | `codrift corners --cells sg13g2_lgcp_1,sg13g2_dlhq_1,sg13g2_sdfbbp_1,sg13g2_dfrbp_2 --corner mos_tt --vdd 1.2 --name base_corners --jobs 6`, every table, in a worktree | the shared cache (18 of 420 decks) |
-| cut12_lgcp, cut12_dfrbp, cut12_sdfbbp | the work tree of 937d040 (storage nodes set by `.ic` at the rails, no parse between probes) | `codrift corners --cells CELL --corner mos_tt --vdd 1.2 --tables constraints`, 2 to 5 workers beside other runs | the shared cache |
-| cut1b_dfrbp, cut1b_sdfbbp | the work tree of 0715a9f (every internal net from the state deck) | as cut12, 3 and 6 workers beside other runs | the shared cache |
-| deck profile | a0847ed and bcc66b4 | `cargo run --release --example deck_cost runs/base_corners CELLS 4`, at a0847ed with the example adapted to that commit's functions, both started together | none, the decks run alone |
-| cost_c12, cost_c125 | bcc66b4 in worktrees, cost_c12 with the earlier first-bracket rule and no screening, cost_c125 with no screening | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --jobs 2`, started together beside the two runs below | empty, one each |
+| cut12_lgcp, cut12_dfrbp, cut12_sdfbbp | the work tree of 937d040 (storage nodes set by `.ic` at the rails, no parse between probes), a commit of a branch that did not land; its kept parts are in 3dfdbb3 | `codrift corners --cells CELL --corner mos_tt --vdd 1.2 --tables constraints`, 2 to 5 workers beside other runs | the shared cache |
+| cut1b_dfrbp, cut1b_sdfbbp | the work tree of 0715a9f (every internal net from the state deck), of the same branch | as cut12, 3 and 6 workers beside other runs | the shared cache |
+| deck profile | a0847ed and bcc66b4 (of the same branch; its decks are 3dfdbb3's but for the finer non_seq_setup step) | `cargo run --release --example deck_cost runs/base_corners CELLS 4`, at a0847ed with the example adapted to that commit's functions, both started together | none, the decks run alone |
+| cost_c12, cost_c125 | bcc66b4 (as above) in worktrees, cost_c12 with the earlier first-bracket rule and no screening, cost_c125 with no screening | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --jobs 2`, started together beside the two runs below | empty, one each |
 | cost_c125_dfrbp, cost_c1254_dfrbp | bcc66b4, without and with screening | `codrift run --corner mos_tt --temp 27 --cells sg13g2_dfrbp_2 --refine-passes 1 --jobs 3`, beside the two runs above | empty, one each |
 | diff_cut5, diff_cut4d | bcc66b4's binary | `codrift diff A B --fail-on moved` of cost_c12 against cost_c125 and of cost_c125_dfrbp against cost_c1254_dfrbp | none; a diff simulates nothing |
-| step_flops | 6a981ce | `cargo run --release --example step_study 8 --cells sg13g2_dfrbp_2,sg13g2_sdfbbp_1 --steps 2.5,1.25,0.625,0.3125 --from FOLDER --constraints-only`, FOLDER holding the results of cut1b_dfrbp and cut1b_sdfbbp, on an otherwise idle machine | empty |
-| release13 | e367cfa | `bash release/run` over all seven described cells in a clone of its own, 8 workers on an otherwise idle machine but for editing | empty, through CODRIFT_CACHE outside the tree |
+| step_flops | 6a981ce (of the same branch; the decks of 3dfdbb3 but for the finer non_seq_setup step) | `cargo run --release --example step_study 8 --cells sg13g2_dfrbp_2,sg13g2_sdfbbp_1 --steps 2.5,1.25,0.625,0.3125 --from FOLDER --constraints-only`, FOLDER holding the results of cut1b_dfrbp and cut1b_sdfbbp, on an otherwise idle machine | empty |
+| release14 | 3385ac4 | `bash release/run` over all seven described cells in a clone of its own, 8 workers on an otherwise idle machine but for editing and, in the characterisation's first 33 minutes, a build of 5c32ef2 at nice 19 on one core | empty, through CODRIFT_CACHE outside the tree |
+| samples14 | 3385ac4's binary | `codrift diff` of a0847ed's doc/samples (release10's tables) against release14's | none; a diff simulates nothing |
+| cost_old, cost_new | 5c32ef2 and 3385ac4 | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together on an otherwise idle machine | empty, one each |
 
 ## CI sample
 
@@ -304,6 +306,18 @@ The same decks took 4643.9 s of ngspice time to characterise in the CI run, 8277
 | constraint searches | | 1352 | 1352 |
 | probes per search | | mean 11.7, maximum 25 | mean 8.5, maximum 23 |
 
+Runs cost_old and cost_new measured the same pair again on the decks of Deck cost (3385ac4), on an otherwise idle machine:
+
+| figure | target | old code, side by side | this code, side by side |
+|---|---|---|---|
+| summed ngspice time, characterise | | 6612.3 s (2367 decks, 1658 s wall) | 4437.3 s (2402 decks, 1111 s wall) |
+| summed ngspice time, check | | 1592.9 s (1478 decks, 400 s wall) | 1144.4 s (1576 decks, 288 s wall), and 14.4 s recorded with 36 decks met twice |
+| summed ngspice time, both | at most half of the old code's | 8205.2 s | 5581.7 s, 68.0 percent (68.2 with the 14.4 s): not met |
+| constraint searches | | 1326 | 1326, and 20 pulse-width searches that the old code does not make |
+| probes per search | | mean 11.7, maximum 25 | mean 8.0, maximum 23 |
+
+This code finished after 1399 s, so the old code's check ran alone on the machine and the two sides shared it less in their last 400 s; that favours the old code. These lgcp_1 and dlhq_1 decks have no clocked prelude, so of the deck cuts they gain only the single parse, the first brackets and the screening. The cut that helps the flops, the state deck, does not act here.
+
 The target is not met, and it stands on signoff/pending as `figure:search_cost_half`. The searches take 27 percent fewer probes, and no transition search runs its own reference any more. But the step study below needs a 2.5 ps step on every constraint deck, where the old rule (the shortest ramp divided by 200, from 2 ps to 5 ps) took 4.3 ps to 5 ps once both slews were 0.516 ns or more. At 5 ps, lgcp_1's setup fall moved by 0.36 ps at (2.5074, 2.5074) and by 0.39 ps at (0.51636, 0.51636) against the finest step. Each probe of a deck whose ramps are both slow therefore costs about twice as much. In the side-by-side run the 512 written-point searches whose two slews are both 0.3 ns or more took 2349 s, and the 640 with one such slew 2436 s, against 433 s for the 200 with both slews below it.
 
 The bisection count of a search is the number of probes that plain midpoint steps would take from the same starting bracket: both ends, the same widenings, and halvings down to 0.25 ps. The table gives run B's searches by check kind and starting rule. Every run of these decks gives the same searches.
@@ -514,7 +528,74 @@ The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, a
 
 ## Release job
 
-Run release9 covers all seven described cells. Every figure below is from its runs/release/report.md, its check and its signoff. The samples in doc/samples are release9's.
+Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples are release14's. Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
+
+| figure | target | release14 |
+|---|---|---|
+| wall time up to the stamps | at most 180 minutes | 138.4 minutes (8306 s) |
+| characterisation, summed ngspice time | at most 40 percent of release9's 129500 s (51800 s) | 44630.1 s, 34.5 percent, and 837.7 s recorded with the 322 decks that the run met a second time |
+| signoff verdict (signoff/codrift-release.toml) | SIGNOFF OPEN only on rows not built yet, or PASS | SIGNOFF PASS: lock, liberty (25 of 25), reference, logic (9 of 9) and arcs (212 of 212) |
+| constraint points within 2 ps of direct runs | every written point | 6113 of 6113 |
+| pulse-width points within 2 ps of direct runs | every written point | 56 of 56 |
+| one-third points within 5 percent or 2 ps | every point | 884 of 884, worst +8.27 ps against 11.55 ps (sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise_constraint at 0.76524 ns, 0.76524 ns) |
+| Yosys mapping and the drop-in check | pass | pass: the latch onto sg13g2_dlhq_1, the flop onto sg13g2_dfrbp_2, 23 of 23 timing checks |
+| samples written and stamped | every written library | seven cells and the merged codrift__mos_tt.lib |
+| arcs left out | recorded | none |
+
+| step | wall time | decks | ngspice time |
+|---|---|---|---|
+| build | 59 s | | |
+| characterisation | 5633 s | 17529 (17207 simulated, none failed) | 44630.1 s |
+| check | 2596 s | 9985 (9658 simulated) | 20637.9 s |
+| mapping and drop-in check | under 1 s | | |
+| signoff | 18 s | | |
+| stamps | under 1 s | | |
+
+The cells run together in one pool of 8 workers, so wall time is measured per step and ngspice time per cell. Characterisation by cell, against release9 (an earlier session, on the decks before Deck cost):
+
+| cell | decks (release9, release14) | ngspice time (release9, release14) | share of release9's |
+|---|---|---|---|
+| sg13g2_lgcp_1 | 1094, 1110 | 4398.8 s, 2206.9 s | 50 percent |
+| sg13g2_slgcp_1 | 1968, 2012 | 6971.1 s, 4061.1 s | 58 percent |
+| sg13g2_dlhq_1 | 1326, 1292 | 3518.7 s, 1943.0 s | 55 percent |
+| sg13g2_dllrq_1 | 2335, 2254 | 5376.9 s, 3114.2 s | 58 percent |
+| sg13g2_sdfbbp_1 | 10037, 8034 | 98932.2 s, 27779.7 s | 28 percent |
+| sg13g2_dfrbp_2 | 3524, 2665 | 15959.0 s, 5489.8 s | 34 percent |
+| sg13g2_buf_2 | 162, 162 | 48.8 s, 35.3 s | 72 percent |
+
+The two flops, whose decks the state deck shortens, fell most; the other cells gained only the single parse, the first brackets and the screening. Release9's times were recorded in another session, when the machine's pace may have differed (Search cost), so the ratios of single cells carry that uncertainty. Probes per constraint search were 7.7 on average and 28 at most (8.5 and 25 in release9). 1230 side-state searches were left out at refined points by the screening rule; `codrift check` searched every state at the one-third points and found no miss.
+
+The job went on into its Monte Carlo step and was stopped there after 5 minutes, so that the search-cost runs below had the machine to itself. Its Monte Carlo, corner-point, derate and clock-chain steps did not run on release14's decks; their figures in this file are of the runs they name.
+
+`codrift diff` of release14's samples against the samples they replace (release10's tables under release12's stamps; run samples14):
+
+| kind | points on both sides | stable | moved | largest delta |
+|---|---|---|---|---|
+| delay | 2072 | 2072 | 0 | 0.000 percent |
+| slew | 2072 | 2072 | 0 | 0.000 percent |
+| constraint | 5999 | 5998 | 1 | +0.576 ps |
+| pulse width | 56 | 56 | 0 | 0.000 ps |
+
+The diff found no deck key component recorded on both sides that differs. Every delay, slew and pulse width is the same to the last printed digit. Every constraint of the other kinds stays within ±0.243 ps, inside the search's 0.25 ps resolution, and the median delta of every table is within ±0.02 ps. The non_seq_setup table moved most: one point past the 0.5 ps floor, and +0.277 ps at (0.51636, 2.5074), both at the slowest RESET_B slew, where step_flops found the 2.5 ps step furthest from the finest.
+
+| moved point | release10 | release14 | cause |
+|---|---|---|---|
+| sg13g2_sdfbbp_1 SET_B non_seq_setup_rising rise_constraint at (0.0186, 2.5074) | 700.346 ps | 700.923 ps | the finer step of non_seq_setup search decks (Time step, The two flops): at this point run step_flops found 700.339 ps at 2.5 ps and 700.780 ps at 0.3125 ps, and the 0.25 ps resolution adds up to 0.25 ps on top |
+
+227 points stand on one side only, in 12 tables whose refined grid gained or lost a row or column of indices. Refinement decides each midpoint on values that moved by up to 0.24 ps; that is the likely cause, not traced interval by interval.
+
+| table | points only in release10 | points only in release14 |
+|---|---|---|
+| sg13g2_dlhq_1 D hold_falling, rise and fall | 13 each | |
+| sg13g2_dllrq_1 RESET_B recovery_rising | | 13 |
+| sg13g2_dllrq_1 RESET_B removal_rising | 9 | 24 |
+| sg13g2_lgcp_1 GATE setup_rising, rise and fall | 13 each | 13 each |
+| sg13g2_sdfbbp_1 SCE hold_rising, rise and fall | 13 each | |
+| sg13g2_sdfbbp_1 SET_B removal_rising | 26 | |
+| sg13g2_sdfbbp_1 SET_B non_seq_hold_rising | | 7 |
+| sg13g2_slgcp_1 SCE setup_rising, rise and fall | | 22 each |
+
+Run release9 below covers the same seven cells on the decks before Deck cost. Every figure of the next table is from its runs/release/report.md, its check and its signoff.
 
 | figure | target | release9 |
 |---|---|---|
@@ -749,7 +830,7 @@ The widest ratios were sg13g2_dfrbp_2 CLK to Q_N fall_transition (1.655 against 
 
 The warning did not come from the sections it was counted against. ngspice writes warnings to stderr at once and its output to stdout through a buffer, and both go to deck.log, so a warning stands ahead of its own section's output. The sample's deck run again with stdout unbuffered, and with ngspice's own `-o` log, put the warnings in sections 3 (RESET_B to Q clear), 7, 8, 10 and 15, where the buffered log had put them in 2, 6, 7, 9, 10, 14 and 15 (design review, B3). So under that rule the RESET_B clear figures of sample 86 kept their values although their section had printed the warning. In each such section ngspice's first guess of zero volts left the storage node without conductance under that draw, and gmin stepping then found the operating point.
 
-`codrift mc` now fails every figure of a sample whose log holds an error line, and simulates such a sample once more with `noopiter` in every section, so each operating point starts at gmin stepping; every figure of the sample then comes from that second deck. With `noopiter`, sample 86's deck printed no singular matrix. The figures of the sections without the warning moved by at most 0.003 ps against the first deck. Running ngspice with `-o deck.log` is the fix of the log's order. It belongs in src/ngspice.rs, which is a stamp input, so it waits for a release run to restamp the samples, which from an empty cache takes hours (release9's characterisation alone took 4 h 31 min on 8 workers), and stands on signoff/pending as repair:log_order.
+`codrift mc` now fails every figure of a sample whose log holds an error line, and simulates such a sample once more with `noopiter` in every section, so each operating point starts at gmin stepping; every figure of the sample then comes from that second deck. With `noopiter`, sample 86's deck printed no singular matrix. The figures of the sections without the warning moved by at most 0.003 ps against the first deck. Running ngspice with `-o deck.log` is the fix of the log's order, and it landed with run release14's samples (README, How ngspice is run). Since then an error line inside a section fails that section's figures only, and an error line that the log cannot place (one that ngspice printed to its console, in deck.out) fails every figure of the sample (mc::tests::section_errors_fail_their_section_and_unplaced_ones_every_section); a failed sample still takes the second deck with `noopiter`.
 
 Runs dllrq_seed11 and dllrq_seed12 sampled sg13g2_dllrq_1 again at this commit: 100 samples of seed 11 in 156.8 s of wall time and 1202.2 s of ngspice on 8 workers from an empty cache, and 200 of seed 12 in 215.6 s and 1570.7 s, with the first 86 samples and the nominal decks from repro86's cache. Seed 11's table (doc/sigma/dllrq_seed11.md) is the same, figure for figure, as run mc_seed11's for this cell. On seed 12 only sample 86 took a second deck, which failed no figure (doc/sigma/dllrq_seed12.md), and every mean passed its check. `codrift sigma runs/dllrq_seed11 runs/dllrq_seed12` (doc/sigma/sigma_dllrq.md):
 
