@@ -82,6 +82,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | diff_cut5, diff_cut4d | bcc66b4's binary | `codrift diff A B --fail-on moved` of cost_c12 against cost_c125 and of cost_c125_dfrbp against cost_c1254_dfrbp | none; a diff simulates nothing |
 | step_flops | 6a981ce (of the same branch; the decks of 3dfdbb3 but for the finer non_seq_setup step) | `cargo run --release --example step_study 8 --cells sg13g2_dfrbp_2,sg13g2_sdfbbp_1 --steps 2.5,1.25,0.625,0.3125 --from FOLDER --constraints-only`, FOLDER holding the results of cut1b_dfrbp and cut1b_sdfbbp, on an otherwise idle machine | empty |
 | release14 | 3385ac4 | `bash release/run` over all seven described cells in a clone of its own, 8 workers on an otherwise idle machine but for editing and, in the characterisation's first 33 minutes, a build of 5c32ef2 at nice 19 on one core | empty, through CODRIFT_CACHE outside the tree |
+| release15 | 4f43fd9, whose src/run.rs lost its sample tests to tests/sample_reading.rs | `bash release/run` in a clone, 8 workers, stopped at its Monte Carlo step | release14's, through CODRIFT_CACHE, so every deck came from the cache |
 | samples14 | 3385ac4's binary | `codrift diff` of a0847ed's doc/samples (release10's tables) against release14's | none; a diff simulates nothing |
 | cost_old, cost_new | 5c32ef2 and 3385ac4 | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together on an otherwise idle machine | empty, one each |
 
@@ -528,7 +529,7 @@ The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, a
 
 ## Release job
 
-Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples are release14's. Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
+Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples hold release14's tables; run release15 stamped them again after a test moved out of src/run.rs, a stamp input, taking all 17529 characterisation and 9985 check decks from the cache (signoff SIGNOFF PASS, drop-in 23 of 23, 85 s up to the stamps). Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
 
 | figure | target | release14 |
 |---|---|---|
