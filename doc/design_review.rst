@@ -181,7 +181,7 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - Found in the fifth round: counted from the two measured cuts, the characterisation fell to about 0.65 of release9, and the uncut check added about 65 minutes, so a 150-minute budget could not hold.
      - high
      - The budget is 180 minutes for characterisation, check, signoff and stamps, with the characterisation at 40 percent of release9. The release job times each step into build/release-steps.md, and a miss stands as budget:release with the step that costs most.
-     - the release run of this round (doc/results.md, Release job)
+     - run release14: 138.4 minutes up to the stamps, the characterisation 44630 s of ngspice, 34.5 percent of release9's, so no budget:release row stands (doc/results.md, Release job)
    * - F4
      - Found in the fifth round: the stamp does not cover src/mc.rs, src/stats.rs, the seed or the sample count, so a sign error in a mean shift would change every LVF group of a stamped sample while its stamp still matched.
      - high
