@@ -83,6 +83,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | step_flops | 6a981ce (of the same branch; the decks of 3dfdbb3 but for the finer non_seq_setup step) | `cargo run --release --example step_study 8 --cells sg13g2_dfrbp_2,sg13g2_sdfbbp_1 --steps 2.5,1.25,0.625,0.3125 --from FOLDER --constraints-only`, FOLDER holding the results of cut1b_dfrbp and cut1b_sdfbbp, on an otherwise idle machine | empty |
 | release14 | 3385ac4 | `bash release/run` over all seven described cells in a clone of its own, 8 workers on an otherwise idle machine but for editing and, in the characterisation's first 33 minutes, a build of 5c32ef2 at nice 19 on one core | empty, through CODRIFT_CACHE outside the tree |
 | release15 | 4f43fd9, whose src/run.rs lost its sample tests to tests/sample_reading.rs | `bash release/run` in a clone, 8 workers, stopped at its Monte Carlo step | release14's, through CODRIFT_CACHE, so every deck came from the cache |
+| prof_two, prof_two_cost | 63ca24c | `codrift corners --cells sg13g2_slgcp_1,sg13g2_dllrq_1 --corner mos_tt --vdd 1.2 --tables constraints --name prof_two --jobs 6`, then `deck_cost runs/prof_two sg13g2_slgcp_1,sg13g2_dllrq_1 4`, pinned to cores 2 to 7 beside a two-core CI run on cores 0 and 1 | empty |
 | samples14 | 3385ac4's binary | `codrift diff` of a0847ed's doc/samples (release10's tables) against release14's | none; a diff simulates nothing |
 | cost_old, cost_new | 5c32ef2 and 3385ac4 | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together on an otherwise idle machine | empty, one each |
 
@@ -350,6 +351,8 @@ examples/deck_cost.rs runs every constraint search deck of a corner-point run on
 | sg13g2_dlhq_1 | 73 | 16 | 404 to 418 | 0.16, 0.17 | 90 to 92 percent | 3.2, 3.6 | 27900, 27906 |
 | sg13g2_dfrbp_2 | 130 | 32 | 403 to 419 | 0.34, 0.36 | 90 to 94 percent | 11.0, 2.5 | 81977, 56873 |
 | sg13g2_sdfbbp_1 | 187 | 120 | 403 to 419 | 0.51, 0.54 | 87 to 93 percent (one deck of a0847ed at 47) | 12.8, 3.8 | 308342, 213517 |
+| sg13g2_slgcp_1 | 88 | 32 | 403 to 429 | not profiled, 0.21 | 92 to 95 percent | not profiled, 4.0 | not profiled, 60110 |
+| sg13g2_dllrq_1 | 82 | 24 | 403 to 418 | not profiled, 0.18 | 91 to 93 percent | not profiled, 3.6 | not profiled, 41783 |
 
 Before, every probe's `reset` parsed the netlist again: 0.049 s on sg13g2_lgcp_1, 0.044 s on sg13g2_dlhq_1, 0.091 s on sg13g2_dfrbp_2 and 0.126 s on sg13g2_sdfbbp_1 (medians). Now the deck is parsed once and the control block moves both edges with `alter` on the sources' PWL vectors.
 
@@ -372,6 +375,27 @@ Before, every probe's `reset` parsed the netlist again: 0.049 s on sg13g2_lgcp_1
 | sg13g2_sdfbbp_1 | recovery transition | one or both slow | 6 | 2960, 2263 | 26, 4 | 58, 76 | 15, 20 |
 | sg13g2_sdfbbp_1 | removal steady, non_seq | any | 16 | unchanged (no prelude) | | | |
 | sg13g2_lgcp_1, sg13g2_dlhq_1 | every check | any | 32 | unchanged (no prelude) | | | |
+
+sg13g2_slgcp_1 and sg13g2_dllrq_1 were profiled on this round's decks only (runs prof_two and prof_two_cost, after the release), since the decks of a0847ed no longer build with the example; their parse, now once per deck, took a median 0.17 s and 0.16 s. By check kind:
+
+| cell | check | slews | transients | mean points | before the edges | ramps | after them |
+|---|---|---|---|---|---|---|---|
+| sg13g2_slgcp_1 | setup steady | both sharp | 2 | 382 | 23 percent | 72 | 5 |
+| sg13g2_slgcp_1 | setup steady | one or both slow | 6 | 2373 | 4 | 96 | 0 |
+| sg13g2_slgcp_1 | setup transition | both sharp | 2 | 380 | 23 | 72 | 4 |
+| sg13g2_slgcp_1 | setup transition | one or both slow | 6 | 2403 | 4 | 96 | 0 |
+| sg13g2_slgcp_1 | hold steady | both sharp | 2 | 365 | 24 | 71 | 5 |
+| sg13g2_slgcp_1 | hold steady | one or both slow | 6 | 2382 | 4 | 96 | 0 |
+| sg13g2_slgcp_1 | hold transition | both sharp | 2 | 374 | 23 | 72 | 5 |
+| sg13g2_slgcp_1 | hold transition | one or both slow | 6 | 2359 | 4 | 96 | 0 |
+| sg13g2_dllrq_1 | setup transition | both sharp | 2 | 468 | 19 | 12 | 70 |
+| sg13g2_dllrq_1 | setup transition | one or both slow | 6 | 2178 | 4 | 79 | 17 |
+| sg13g2_dllrq_1 | hold steady | both sharp | 2 | 464 | 19 | 11 | 70 |
+| sg13g2_dllrq_1 | hold steady | one or both slow | 6 | 2172 | 4 | 79 | 17 |
+| sg13g2_dllrq_1 | recovery transition | both sharp | 1 | 440 | 20 | 7 | 74 |
+| sg13g2_dllrq_1 | recovery transition | one or both slow | 3 | 2153 | 4 | 79 | 17 |
+| sg13g2_dllrq_1 | removal steady | both sharp | 1 | 448 | 19 | 8 | 73 |
+| sg13g2_dllrq_1 | removal steady | one or both slow | 3 | 2157 | 4 | 78 | 17 |
 
 A point costs what it did, so a deck still costs its stop time. On the two flops the prelude's share fell from 27 to 81 percent to 4 to 20 percent; what remains is the tail after the edges, about 70 percent of a sharp-slew transient, which every check needs to see the output settle.
 
