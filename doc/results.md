@@ -84,6 +84,8 @@ Each figure below names the run that made it. The runs were made on the developm
 | release14 | 3385ac4 | `bash release/run` over all seven described cells in a clone of its own, 8 workers on an otherwise idle machine but for editing and, in the characterisation's first 33 minutes, a build of 5c32ef2 at nice 19 on one core | empty, through CODRIFT_CACHE outside the tree |
 | release15 | 4f43fd9, whose src/run.rs lost its sample tests to tests/sample_reading.rs | `bash release/run` in a clone, 8 workers, stopped at its Monte Carlo step | release14's, through CODRIFT_CACHE, so every deck came from the cache |
 | prof_two, prof_two_cost | 63ca24c | `codrift corners --cells sg13g2_slgcp_1,sg13g2_dllrq_1 --corner mos_tt --vdd 1.2 --tables constraints --name prof_two --jobs 6`, then `deck_cost runs/prof_two sg13g2_slgcp_1,sg13g2_dllrq_1 4`, pinned to cores 2 to 7 beside a two-core CI run on cores 0 and 1 | empty |
+| ci31 | 63ca24c | `bash .ci/run` on a clean clone with HOME empty, 8 workers, otherwise idle machine | empty |
+| ci32 | 63ca24c | as ci31, pinned to cores 0 and 1, with runs prof_two and prof_two_cost on cores 2 to 7 in its first 6 minutes | empty |
 | samples14 | 3385ac4's binary | `codrift diff` of a0847ed's doc/samples (release10's tables) against release14's | none; a diff simulates nothing |
 | cost_old, cost_new | 5c32ef2 and 3385ac4 | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together on an otherwise idle machine | empty, one each |
 
@@ -142,7 +144,23 @@ Since 2061fc5, CI characterises its fresh sample, sg13g2_lgcp_1 and sg13g2_buf_2
 | signoff | 410 s, of which the faults 363 s and the arcs 46 s | 594 s | 137 s |
 | total | 2140 s (35.7 minutes) | 3692 s (61.5 minutes) | 629 s |
 
-With the corner-points step, added after ci24 and timed alone in run corners3 with its constraint and pulse-width corners, CI comes to about 40.1 minutes on two cores. The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
+Run ci32 is the same on 63ca24c, the decks of Deck cost with the release14 samples, pinned to cores 0 and 1 with the other six cores idle but for runs prof_two and prof_two_cost in its first 6 minutes. It was green with SIGNOFF PASS (lock 2 of 2, rebuilt 2 of 2, liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212, faults 3 of 3) in 2411 s, 40.2 minutes, every step in it:
+
+| step | ci32 (two cores) |
+|---|---|
+| tests, with the fetch of crates into an empty HOME and the build | 507 s |
+| characterise: 804 decks (1559.3 s of ngspice) | 787 s |
+| rerun, reproducible | 1 s |
+| corner-points | 247 s |
+| monte-carlo | 33 s |
+| clock-chain | 36 s |
+| check: 764 decks (638.8 s of ngspice) | 321 s |
+| mapping, drop-in, derate | 1 s |
+| borrow | 7 s |
+| signoff | 471 s, of which the faults 424 s |
+| total | 2411 s (40.2 minutes) |
+
+With the corner-points step, added after ci24 and timed alone in run corners3 with its constraint and pulse-width corners, CI came to about 40.1 minutes on two cores before Deck cost; ci32 measured it whole at 40.2 minutes. The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
 
 The runs below, from before the change, refined the fresh sample from the kit's grids.
 
