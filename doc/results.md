@@ -594,7 +594,7 @@ Run release14 is the release job on the decks of Deck cost: `bash release/run` o
 | signoff | 18 s | | |
 | stamps | under 1 s | | |
 
-The cells run together in one pool of 8 workers, so wall time is measured per step and ngspice time per cell. Characterisation by cell, against release9 (an earlier session, on the decks before Deck cost):
+The cells run together in one pool of 8 workers, so wall time is measured per step and ngspice time per cell. Characterisation by cell, against release9 (run on the decks before Deck cost):
 
 | cell | decks (release9, release14) | ngspice time (release9, release14) | share of release9's |
 |---|---|---|---|
@@ -606,7 +606,7 @@ The cells run together in one pool of 8 workers, so wall time is measured per st
 | sg13g2_dfrbp_2 | 3524, 2665 | 15959.0 s, 5489.8 s | 34 percent |
 | sg13g2_buf_2 | 162, 162 | 48.8 s, 35.3 s | 72 percent |
 
-The two flops, whose decks the state deck shortens, fell most; the other cells gained only the single parse, the first brackets and the screening. Release9's times were recorded in another session, when the machine's pace may have differed (Search cost), so the ratios of single cells carry that uncertainty. Probes per constraint search were 7.7 on average and 28 at most (8.5 and 25 in release9). 1230 side-state searches were left out at refined points by the screening rule; `codrift check` searched every state at the one-third points and found no miss.
+The two flops, whose decks the state deck shortens, fell most; the other cells gained only the single parse, the first brackets and the screening. Release9 ran on another day, when the machine's pace may have differed (Search cost), so the ratios of single cells carry that uncertainty. Probes per constraint search were 7.7 on average and 28 at most (8.5 and 25 in release9). 1230 side-state searches were left out at refined points by the screening rule; `codrift check` searched every state at the one-third points and found no miss.
 
 The job went on into its Monte Carlo step and was stopped there after 5 minutes, so that the search-cost runs below had the machine to itself. Its Monte Carlo, corner-point, derate and clock-chain steps did not run on release14's decks; their figures in this file are of the runs they name.
 
