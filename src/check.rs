@@ -203,6 +203,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     let mut grid_results = Vec::new();
     let mut unseen_results = Vec::new();
     let mut pulse_results = Vec::new();
+    let mut pulse_unseen = Vec::new();
     for (cell, kit_cell) in cells.iter().zip(&kit_cells) {
         let path = options.run.join("liberty").join(format!("{}__{}.lib", cell.cell, manifest.corner));
         let text = std::fs::read_to_string(&path).with_context(|| format!("written Liberty {}", path.display()))?;
@@ -211,9 +212,13 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         let conditions = Conditions { temp: manifest.temperature, reltol: manifest.reltol, method: &manifest.method, step: STEP };
         let bench = Bench::new(&templates, cell, &kit, &netlist, kit_cell, &header, &conditions)?;
 
-        // pulse widths, value ± 2 ps
+        // pulse widths, value ± 2 ps, and between points
         pulse_results.extend(pulse_widths(&session, &bench, written)?);
         if options.fail_fast && pulse_results.iter().any(|g: &GridResult| !(g.passes_above && g.fails_below)) {
+            break;
+        }
+        pulse_unseen.extend(pulse_between(&session, &bench, written, kit_cell)?);
+        if options.fail_fast && pulse_unseen.iter().any(|u: &UnseenResult| !u.passes()) {
             break;
         }
 
@@ -269,17 +274,18 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     let mut text = String::new();
     writeln!(text, "# Constraint tables against direct runs\n")?;
     writeln!(text, "Run: {}\n", options.run.display())?;
-    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, a direct search must agree with the table within 5 percent or 2 ps, whichever is larger. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state.\n")?;
+    writeln!(text, "At every written point a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. At the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, a direct search must agree with the table within 5 percent or 2 ps, whichever is larger. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state. At the one-third point of every interval of the kit's slews and of the written slews, the widest of direct searches in every state must agree with the pulse-width table within the same bound.\n")?;
     let grid_misses: Vec<&GridResult> = grid_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
     let unseen_misses: Vec<&UnseenResult> = unseen_results.iter().filter(|u| !u.passes()).collect();
     let pulse_misses: Vec<&GridResult> = pulse_results.iter().filter(|g| !(g.passes_above && g.fails_below)).collect();
+    let pulse_unseen_misses: Vec<&UnseenResult> = pulse_unseen.iter().filter(|u| !u.passes()).collect();
     writeln!(text, "| check | points | misses |")?;
     writeln!(text, "|---|---|---|")?;
     writeln!(text, "| written points, value ± 2 ps | {} | {} |", grid_results.len(), grid_misses.len())?;
     writeln!(text, "| one-third points | {} | {} |", unseen_results.len(), unseen_misses.len())?;
     writeln!(text, "| pulse widths, value ± 2 ps | {} | {} |", pulse_results.len(), pulse_misses.len())?;
-    let worst = unseen_results.iter().max_by(|a, b| (a.error.abs() / a.limit).partial_cmp(&(b.error.abs() / b.limit)).unwrap());
-    if let Some(w) = worst {
+    writeln!(text, "| pulse widths, one-third points | {} | {} |", pulse_unseen.len(), pulse_unseen_misses.len())?;
+    if let Some(w) = worst_unseen(&unseen_results) {
         writeln!(
             text,
             "\nWorst one-third point: {} {} at ({}, {}) ns, table {:.2} ps, direct {:.2} ps, error {:+.2} ps against a limit of {:.2} ps.",
@@ -293,7 +299,20 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
             w.limit * 1e3
         )?;
     }
-    if !grid_misses.is_empty() || !unseen_misses.is_empty() || !pulse_misses.is_empty() {
+    if let Some(w) = worst_unseen(&pulse_unseen) {
+        writeln!(
+            text,
+            "\nWorst pulse-width one-third point: {} {} at {:.5} ns, table {:.2} ps, direct {:.2} ps, error {:+.2} ps against a limit of {:.2} ps.",
+            w.arc,
+            w.table,
+            w.data_slew,
+            w.table_value * 1e3,
+            w.direct_value * 1e3,
+            w.error * 1e3,
+            w.limit * 1e3
+        )?;
+    }
+    if !grid_misses.is_empty() || !unseen_misses.is_empty() || !pulse_misses.is_empty() || !pulse_unseen_misses.is_empty() {
         writeln!(text, "\n## Misses\n")?;
         writeln!(text, "| arc | table | data slew (ns) | clock slew (ns) | miss |")?;
         writeln!(text, "|---|---|---|---|---|")?;
@@ -309,7 +328,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
                 if !g.passes_above { "fails 2 ps above" } else { "passes 2 ps below" }
             )?;
         }
-        for u in &unseen_misses {
+        for u in unseen_misses.iter().chain(&pulse_unseen_misses) {
             writeln!(
                 text,
                 "| {} | {} | {:.4} | {:.4} | table {:.2} ps, direct {:.2} ps, error {:+.2} ps, limit {:.2} ps |",
@@ -327,7 +346,7 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
     std::fs::write(options.run.join("check.md"), &text)?;
     std::fs::write(
         options.run.join("check.json"),
-        serde_json::to_string_pretty(&serde_json::json!({"grid": grid_results, "unseen": unseen_results, "pulse": pulse_results}))?,
+        serde_json::to_string_pretty(&serde_json::json!({"grid": grid_results, "unseen": unseen_results, "pulse": pulse_results, "pulse_unseen": pulse_unseen}))?,
     )?;
     print!("{text}");
     let tally = pool.tally.lock().unwrap().clone();
@@ -335,7 +354,12 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         "check: {} decks, {} simulated, {} from the cache, {:.1} s ngspice, {:.1} s recorded with the cached decks",
         tally.decks, tally.simulated, tally.cached, tally.ngspice_seconds, tally.cached_seconds
     );
-    Ok(grid_misses.is_empty() && unseen_misses.is_empty() && pulse_misses.is_empty())
+    Ok(grid_misses.is_empty() && unseen_misses.is_empty() && pulse_misses.is_empty() && pulse_unseen_misses.is_empty())
+}
+
+/// The point that lies furthest past its limit, by error over limit.
+pub fn worst_unseen(results: &[UnseenResult]) -> Option<&UnseenResult> {
+    results.iter().max_by(|a, b| (a.error.abs() / a.limit).partial_cmp(&(b.error.abs() / b.limit)).unwrap())
 }
 
 /// The reference delay of one edge at a point, where its check needs one.
@@ -496,6 +520,62 @@ fn pulse_widths(session: &Session, bench: &Bench, written: &ShippedCell) -> Resu
     Ok(points)
 }
 
+/// One-third points of every interval of a one-axis grid: the kit's and the
+/// written one, each point once.
+pub fn line_third_points(kit: &[f64], written: &[f64]) -> Vec<f64> {
+    let mut points: Vec<f64> = Vec::new();
+    for axis in [kit, written] {
+        for pair in axis.windows(2) {
+            let point = pair[0] + (pair[1] - pair[0]) / 3.0;
+            if !points.iter().any(|p| (p - point).abs() < 1e-9) {
+                points.push(point);
+            }
+        }
+    }
+    points
+}
+
+/// Direct searches at the one-third points of a cell's written pulse-width
+/// tables, each from its full window as the run's own are, because a pulse's pass
+/// and fail can alternate below the root and a bracket around the table's value
+/// could open inside such a stretch. Refinement only ever measures midpoints, so
+/// none of these points was measured by the run.
+fn pulse_between(session: &Session, bench: &Bench, written: &ShippedCell, kit_cell: &ShippedCell) -> Result<Vec<UnseenResult>> {
+    let cell = &bench.cell.cell;
+    let mut jobs = Vec::new();
+    let mut owners = Vec::new();
+    let mut points = Vec::new();
+    for arc in written.arcs.iter().filter(|a| a.timing_type == MIN_PULSE_WIDTH) {
+        let id = format!("{cell}/{}/{}/{MIN_PULSE_WIDTH}", arc.pin, arc.related_pin);
+        let kit = pulse::kit_slews(kit_cell, &arc.pin)?;
+        for table in &arc.tables {
+            let described = bench
+                .cell
+                .pulses
+                .iter()
+                .find(|p| p.pin == arc.pin && p.table_kind() == table.kind)
+                .ok_or_else(|| anyhow!("{id}: the written {} table has no described pulse", table.kind))?;
+            for slew in line_third_points(&kit, &table.index_1) {
+                let estimate = lookup(table, slew, 0.0)?;
+                let index = points.len();
+                points.push((id.clone(), table.kind.clone(), slew, estimate));
+                for state in &described.states {
+                    let label = format!("{id} {} state `{}` one-third point {slew:.5}", table.kind, state.name);
+                    jobs.push(pulse::job(bench, described, state, slew, Start::Window, &label)?);
+                    owners.push(index);
+                }
+            }
+        }
+    }
+    let done = session.pool.run(&format!("{cell} pulse widths between points"), jobs);
+    let mut widths: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
+    for (index, result) in owners.into_iter().zip(done) {
+        let done = result.map_err(|e| anyhow!("{e:#}"))?;
+        widths[index].push(pulse::parse(&done.figures)?.value);
+    }
+    points.iter().zip(&widths).map(|((id, kind, slew, estimate), list)| unseen(id, kind, (*slew, *slew), *estimate, list)).collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -541,6 +621,38 @@ mod tests {
             assert!(points.iter().any(|p| p.1 > pair[0] && p.1 < pair[1]), "interval {pair:?} of axis 2");
         }
         assert_eq!(points[0], (1.0 / 3.0, 1.0));
+    }
+
+    #[test]
+    fn pulse_one_third_points_cover_both_grids_once() {
+        let kit = [0.0, 3.0, 6.0];
+        let written = [0.0, 1.5, 3.0, 6.0];
+        let points = line_third_points(&kit, &written);
+        assert_eq!(points, vec![1.0, 4.0, 0.5, 2.0]);
+        for pair in written.windows(2) {
+            assert!(points.iter().any(|p| *p > pair[0] && *p < pair[1]), "interval {pair:?}");
+        }
+        assert!(line_third_points(&[0.0], &[0.0]).is_empty());
+    }
+
+    #[test]
+    fn the_worst_point_in_both_orders() {
+        let at = |error: f64, limit: f64| UnseenResult {
+            arc: format!("{error}"),
+            table: "t".into(),
+            data_slew: 0.0,
+            clock_slew: 0.0,
+            table_value: error,
+            direct_value: 0.0,
+            error,
+            limit,
+        };
+        // 3 ps against 2 ps lies further past its limit than 5 ps against 5 ps
+        let list = [at(0.003, 0.002), at(-0.005, 0.005)];
+        assert_eq!(worst_unseen(&list).unwrap().arc, "0.003");
+        let reversed = [at(-0.005, 0.005), at(0.003, 0.002)];
+        assert_eq!(worst_unseen(&reversed).unwrap().arc, "0.003");
+        assert!(worst_unseen(&[]).is_none());
     }
 
     #[test]

@@ -202,6 +202,90 @@ impl Grid {
     }
 }
 
+/// Grid of a one-axis table (a pulse width against the pin's slew), with the
+/// intervals already judged. Values are keyed at (slew, 0).
+#[derive(Clone, Debug)]
+pub struct Line {
+    pub index: Vec<f64>,
+    /// the starting axis
+    pub kit: Vec<f64>,
+    judged: Vec<(Key, Key)>,
+}
+
+impl Line {
+    pub fn new(index: Vec<f64>) -> Result<Line> {
+        Line::with_kit(index.clone(), index)
+    }
+
+    /// A grid taken from an earlier run, whose kit values must lie on it.
+    pub fn with_kit(index: Vec<f64>, kit: Vec<f64>) -> Result<Line> {
+        for axis in [&index, &kit] {
+            if axis.len() < 2 || axis.windows(2).any(|p| !(p[1] > p[0])) {
+                bail!("grid axis {axis:?} must hold two or more increasing values");
+            }
+        }
+        if let Some(lost) = kit.iter().find(|k| !index.iter().any(|v| key(*v, 0.0) == key(**k, 0.0))) {
+            bail!("kit grid value {lost} is not on the grid {index:?}");
+        }
+        Ok(Line { index, kit, judged: Vec::new() })
+    }
+
+    /// Midpoints of every interval not judged yet.
+    pub fn candidates(&self) -> Vec<f64> {
+        self.index.windows(2).filter(|pair| !self.judged.contains(&interval_key(pair[0], pair[1]))).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
+    }
+
+    /// Keep each midpoint where straight-line interpolation misses a measured value
+    /// of any table, adding a line for each with its worst miss; mark the other
+    /// intervals judged. Returns the kept values.
+    pub fn judge_noted(&mut self, candidates: &[f64], values: &Values, notes: &mut Vec<String>) -> Result<Vec<f64>> {
+        let get = |x: f64| -> Result<&Vec<f64>> { values.get(&key(x, 0.0)).ok_or_else(|| anyhow::anyhow!("no value measured at {x}")) };
+        let mut kept = Vec::new();
+        for m in candidates {
+            let (a, b) = neighbours(&self.index, *m)?;
+            let (va, vb, vm) = (get(a)?, get(b)?, get(*m)?);
+            if va.len() != vm.len() || vb.len() != vm.len() {
+                bail!("the midpoint {m} holds {} tables and its ends {} and {}", vm.len(), va.len(), vb.len());
+            }
+            let mut miss = false;
+            let mut worst = (f64::MIN, 0, 0.0, 0.0);
+            for k in 0..vm.len() {
+                let chord = 0.5 * (va[k] + vb[k]);
+                miss |= misses(vm[k], chord, REFINE_PCT, REFINE_ABS);
+                let excess = (vm[k] - chord).abs() / (REFINE_PCT / 100.0 * vm[k].abs()).max(REFINE_ABS);
+                if excess > worst.0 {
+                    worst = (excess, k, vm[k], chord);
+                }
+            }
+            notes.push(format!(
+                "midpoint {m:.5}: worst table {}: measured {:.5}, chord {:.5}, {:.2} of the limit, {}",
+                worst.1,
+                worst.2,
+                worst.3,
+                worst.0,
+                if miss { "kept" } else { "not kept" }
+            ));
+            if miss {
+                kept.push(*m);
+            } else {
+                self.judged.push(interval_key(a, b));
+            }
+        }
+        Ok(kept)
+    }
+
+    /// Insert kept midpoints.
+    pub fn insert(&mut self, kept: &[f64]) {
+        self.index.extend_from_slice(kept);
+        self.index.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    }
+
+    /// Grid values that hold no measured value yet.
+    pub fn missing(&self, values: &Values) -> Vec<f64> {
+        self.index.iter().copied().filter(|x| !values.contains_key(&key(*x, 0.0))).collect()
+    }
+}
+
 /// Value at (x, y) on the straight line through its nearest measured neighbours
 /// on either side, along the axis whose neighbours lie closer together.
 pub fn between(values: &Values, position: usize, x: f64, y: f64) -> Option<f64> {
@@ -355,6 +439,72 @@ mod tests {
         let grid = Grid::with_kit(vec![0.0, 0.5, 1.0], vec![0.0, 1.0], vec![0.0, 1.0], vec![0.0, 1.0]).unwrap();
         assert_eq!(grid.kit_waves(), vec![vec![(0.0, 0.0)], vec![(0.0, 1.0), (1.0, 0.0)], vec![(1.0, 1.0)]]);
         assert!(Grid::with_kit(vec![0.0, 0.5], vec![0.0, 1.0], vec![0.0, 1.0], vec![0.0, 1.0]).is_err());
+    }
+
+    fn measure_line(slews: &[f64], values: &mut Values, f: impl Fn(f64) -> Vec<f64>) {
+        for x in slews {
+            values.insert(key(*x, 0.0), f(*x));
+        }
+    }
+
+    #[test]
+    fn a_line_gains_points_where_it_bends() {
+        // a width that rises as the square root of the slew, and a straight one
+        let mut line = Line::new(vec![0.0, 1.0, 4.0]).unwrap();
+        let f = |x: f64| vec![0.1 * x.sqrt(), 0.05 + 0.01 * x];
+        let mut values = Values::new();
+        measure_line(&line.index, &mut values, f);
+        let candidates = line.candidates();
+        assert_eq!(candidates, vec![0.5, 2.5]);
+        measure_line(&candidates, &mut values, f);
+        let mut notes = Vec::new();
+        let kept = line.judge_noted(&candidates, &values, &mut notes).unwrap();
+        // 0.0707 against a chord of 0.05 misses; 0.1581 against 0.15 misses by 5.1 percent
+        assert_eq!(kept, vec![0.5, 2.5]);
+        assert_eq!(notes.len(), 2);
+        assert!(notes[0].contains("worst table 0") && notes[0].ends_with("kept"), "{}", notes[0]);
+        line.insert(&kept);
+        assert_eq!(line.index, vec![0.0, 0.5, 1.0, 2.5, 4.0]);
+        assert!(line.missing(&values).is_empty());
+        assert_eq!(line.candidates().len(), 4);
+    }
+
+    #[test]
+    fn a_line_midpoint_just_past_the_limit() {
+        // 2.5 percent of a measured 100 ps is 2.5 ps: a chord 2.49 ps off is not kept, 2.51 ps either way is
+        for (offset, kept) in [(0.00249, false), (0.00251, true), (-0.00251, true)] {
+            let mut line = Line::new(vec![0.0, 2.0]).unwrap();
+            let mut values = Values::new();
+            values.insert(key(0.0, 0.0), vec![0.090 - offset]);
+            values.insert(key(2.0, 0.0), vec![0.110 - offset]);
+            values.insert(key(1.0, 0.0), vec![0.100]);
+            let found = line.judge_noted(&[1.0], &values, &mut Vec::new()).unwrap();
+            assert_eq!(!found.is_empty(), kept, "offset {offset}");
+            // an interval judged straight is not offered again
+            assert_eq!(line.candidates().is_empty(), !kept);
+        }
+        // 1 ps near zero
+        let mut line = Line::new(vec![0.0, 2.0]).unwrap();
+        let mut values = Values::new();
+        values.insert(key(0.0, 0.0), vec![0.0]);
+        values.insert(key(2.0, 0.0), vec![0.010]);
+        values.insert(key(1.0, 0.0), vec![0.00601]);
+        assert_eq!(line.judge_noted(&[1.0], &values, &mut Vec::new()).unwrap(), vec![1.0]);
+    }
+
+    #[test]
+    fn a_line_with_a_missing_value_or_a_lost_kit_point_fails() {
+        let mut line = Line::new(vec![0.0, 1.0]).unwrap();
+        let mut values = Values::new();
+        measure_line(&[0.0, 1.0], &mut values, |x| vec![x]);
+        assert!(line.judge_noted(&[0.5], &values, &mut Vec::new()).is_err());
+        values.insert(key(0.5, 0.0), vec![0.5, 0.1]);
+        assert!(line.judge_noted(&[0.5], &values, &mut Vec::new()).is_err());
+        assert!(Line::with_kit(vec![0.0, 0.5], vec![0.0, 1.0]).is_err());
+        assert!(Line::new(vec![1.0]).is_err());
+        assert!(Line::new(vec![1.0, 1.0]).is_err());
+        values.remove(&key(0.5, 0.0));
+        assert_eq!(Line::with_kit(vec![0.0, 0.5, 1.0], vec![0.0, 1.0]).unwrap().missing(&values), vec![0.5]);
     }
 
     #[test]

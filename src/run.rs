@@ -98,16 +98,40 @@ pub fn earlier_result(folder: &Path, cell: &str, corner: &str) -> Result<CellRes
     from_liberty(&text, cell, corner).with_context(|| format!("sample {}", sample.display()))
 }
 
-/// A cell's grids and written constraint values as a Liberty file states
-/// them, without searches or delays.
+/// A cell's grids and written constraint and pulse-width values as a Liberty
+/// file states them, without searches or delays.
 pub fn from_liberty(text: &str, cell: &str, corner: &str) -> Result<CellResult> {
     let (header, mut cells) = liberty::read::read_library(text, &[cell])?;
     let written = cells.pop().ok_or_else(|| anyhow!("no cell {cell}"))?;
     let mut arcs = Vec::new();
-    for arc in written.arcs.iter().filter(|a| a.timing_type != "min_pulse_width") {
+    for arc in &written.arcs {
         let first = arc.tables.first().ok_or_else(|| anyhow!("{cell}: {} from {} ({}) has no table", arc.pin, arc.related_pin, arc.timing_type))?;
+        let pulse = arc.timing_type == crate::cell::MIN_PULSE_WIDTH;
+        if pulse && !first.index_2.is_empty() {
+            bail!("{cell}: the {} pulse-width table has two axes", arc.pin);
+        }
         let mut constraints = Vec::new();
-        if first.kind.ends_with("_constraint") {
+        if pulse {
+            for (i, &slew) in first.index_1.iter().enumerate() {
+                let value = |kind: &str| -> Result<Option<f64>> {
+                    match arc.tables.iter().find(|t| t.kind == kind) {
+                        None => Ok(None),
+                        Some(t) if t.index_1 != first.index_1 => bail!("{cell}: the {kind} pulse-width table of {} has another grid", arc.pin),
+                        Some(t) => t.values.get(i).and_then(|row| row.first()).copied().map(Some).ok_or_else(|| anyhow!("{cell}: {kind} pulse width of {} is short", arc.pin)),
+                    }
+                };
+                constraints.push(ConstraintRecord {
+                    data_slew: slew,
+                    clock_slew: slew,
+                    rise: value("rise_constraint")?,
+                    fall: value("fall_constraint")?,
+                    rise_state: None,
+                    fall_state: None,
+                    searches: Vec::new(),
+                    screened: Vec::new(),
+                });
+            }
+        } else if first.kind.ends_with("_constraint") {
             let value = |kind: &str, i: usize, j: usize| -> Result<Option<f64>> {
                 match arc.tables.iter().find(|t| t.kind == kind) {
                     None => Ok(None),
@@ -188,7 +212,7 @@ fn characterise(session: &Session, bench: &Bench, shipped: &ShippedCell, earlier
         let c = inner.spawn(|| capacitance::measure_pins(session, bench));
         let d = inner.spawn(|| delay::measure_arcs(session, bench, delay_grids));
         let k = inner.spawn(|| constraint::measure_arcs(session, bench, constraint_grids, earlier_arcs));
-        let p = inner.spawn(|| pulse::measure_arcs(session, bench, shipped));
+        let p = inner.spawn(|| pulse::measure_arcs(session, bench, shipped, earlier_arcs));
         (c.join().unwrap(), d.join().unwrap(), k.join().unwrap(), p.join().unwrap())
     });
     let mut arcs = delays?;

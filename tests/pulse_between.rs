@@ -93,3 +93,34 @@ fn slgcp_1_clock_high() {
 fn dlhq_1_enable_high() {
     holds_between("sg13g2_dlhq_1", "GATE", "rise_constraint");
 }
+
+/// The sg13g2_lgcp_1 CLK low pulse with GATE falling, at a slew between the kit's
+/// first two, works at 134 ps, fails at 140 ps and works again at 150 ps. A
+/// bracket opened inside that stretch is refused, and the search from the full
+/// window ends above it.
+#[test]
+fn lgcp_1_clock_low_works_fails_and_works_again() {
+    let setup = common::cell_setup("sg13g2_lgcp_1");
+    let bench = setup.bench();
+    let arc = setup.cell.pulses.iter().find(|p| p.pin == "CLK" && p.level == "low").unwrap();
+    let state = arc.states.iter().find(|s| s.name == "GATE falls").unwrap();
+    let slew = 0.14304;
+    let run = |start: Start, tag: &str| {
+        let job = pulse::job(&bench, arc, state, slew, start, tag).unwrap();
+        let folder = common::folder(&format!("island-{tag}"));
+        let outcome = common::environment(&setup.kit, 900).run(&folder, &job.deck, &job.required).unwrap();
+        let _ = std::fs::remove_dir_all(&folder);
+        outcome.figures
+    };
+
+    eprintln!("direct runs at 150 and 140 ps, then 134 and 128 ps");
+    assert_eq!(codrift::measure::constraint::parse_direct(&run(Start::Direct(0.150, 0.140), "upper")).unwrap(), (true, true));
+    assert_eq!(codrift::measure::constraint::parse_direct(&run(Start::Direct(0.134, 0.128), "lower")).unwrap(), (true, true));
+
+    eprintln!("a bracket from 132.5 to 136.7 ps, then the full window");
+    let error = pulse::parse(&run(Start::Around(0.1367, 0.1325), "inside")).unwrap_err();
+    assert!(error.to_string().contains("pass end never passed"), "{error}");
+    let search = pulse::parse(&run(Start::Window, "window")).unwrap();
+    eprintln!("from the full window: {:.2} ps", search.value * 1e3);
+    assert!(search.value > 0.146, "the search ended at {} ns, below the failing stretch", search.value);
+}

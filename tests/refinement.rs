@@ -105,3 +105,70 @@ fn one_refinement_pass_through_ngspice_keeps_what_the_rule_says_and_stops_at_its
     assert!(cached > 0, "the second run took no deck from the cache");
     assert!(again.index_1.len() >= arc.index_1.len());
 }
+
+/// sg13g2_dlhq_1 with its GATE pulse-width grid cut to the kit's first two slews.
+fn latch_on_two_slews() -> Setup {
+    let mut setup = common::cell_setup("sg13g2_dlhq_1");
+    let arc = setup.shipped.arcs.iter_mut().find(|a| a.pin == "GATE" && a.timing_type == "min_pulse_width").unwrap();
+    for table in &mut arc.tables {
+        table.index_1.truncate(2);
+        table.values.truncate(2);
+    }
+    setup
+}
+
+/// The GATE pulse widths of `setup` with `passes` refinement passes, or on the grid of `earlier`.
+fn pulse_refine(setup: &Setup, passes: usize, earlier: Option<&[codrift::results::ArcResult]>, project: &Path) -> (codrift::results::ArcResult, Vec<String>, usize) {
+    let bench = setup.bench();
+    let models = setup.kit.model_closure(&setup.kit.corner.section).unwrap();
+    let ngspice = codrift::kit::ngspice_version().unwrap();
+    let work = project.join(format!("pulse{passes}{}", if earlier.is_some() { "_earlier" } else { "" }));
+    let pool = Pool::new(common::environment(&setup.kit, 600), project, models, ngspice, 2, work).unwrap();
+    let session = Session::new(&pool, passes);
+    let mut arcs = codrift::measure::pulse::measure_arcs(&session, &bench, &setup.shipped, earlier).unwrap();
+    let notes = session.notes.lock().unwrap().clone();
+    let cached = pool.tally.lock().unwrap().cached;
+    (arcs.remove(0), notes, cached)
+}
+
+#[test]
+fn a_pulse_width_midpoint_through_ngspice_is_kept_where_the_width_bends() {
+    let setup = latch_on_two_slews();
+    let project = common::folder("refine-pulse");
+    std::fs::create_dir_all(&project).unwrap();
+    eprintln!("search the dlhq_1 GATE high pulse at 0.0186 and 0.51636 ns, then one refinement pass");
+    let (arc, notes, _) = pulse_refine(&setup, 1, None, &project);
+    for line in &notes {
+        eprintln!("{line}");
+    }
+    assert!(notes.iter().any(|n| n.contains("GATE min_pulse_width pass 1")), "{notes:?}");
+    assert_eq!(arc.kit_index_1, vec![0.0186, 0.51636]);
+
+    // the midpoint judged again by hand from the written widths
+    let width = |slew: f64| arc.constraints.iter().find(|r| key(r.data_slew, 0.0) == key(slew, 0.0)).and_then(|r| r.rise);
+    let middle = 0.5 * (0.0186 + 0.51636);
+    let (a, b) = (width(0.0186).unwrap(), width(0.51636).unwrap());
+    let m = width(middle).expect("the midpoint was measured and kept");
+    eprintln!("widths {:.2}, {:.2} and {:.2} ps; chord {:.2} ps", a * 1e3, m * 1e3, b * 1e3, 0.5 * (a + b) * 1e3);
+    assert!(misses(m, 0.5 * (a + b), REFINE_PCT, REFINE_ABS) && m > 0.5 * (a + b), "the width was expected to lie above its chord");
+    assert_eq!(arc.index_1, vec![0.0186, middle, 0.51636]);
+    let record = &arc.constraints[1];
+    assert_eq!(record.data_slew, middle);
+    assert!(arc.constraints.iter().all(|r| r.searches.len() == 2 && r.searches.iter().all(|s| s.start == "window")));
+
+    // on the first run's grid nothing is refined, and every search is the same deck again
+    let (again, notes, cached) = pulse_refine(&setup, 0, Some(std::slice::from_ref(&arc)), &project);
+    assert!(notes.is_empty(), "{notes:?}");
+    assert_eq!(cached, 6, "the four kit-point searches and the two of the midpoint come from the cache");
+    assert_eq!(again.index_1, arc.index_1);
+    assert_eq!(again.constraints[1].rise, Some(m));
+
+    // an earlier run without the pin's table is refused
+    let mut other = arc.clone();
+    other.pin = "D".into();
+    let bench = setup.bench();
+    let pool = Pool::new(common::environment(&setup.kit, 600), &project, setup.kit.model_closure(&setup.kit.corner.section).unwrap(), codrift::kit::ngspice_version().unwrap(), 1, project.join("refused")).unwrap();
+    let error = codrift::measure::pulse::measure_arcs(&Session::new(&pool, 0), &bench, &setup.shipped, Some(&[other])).unwrap_err();
+    assert!(format!("{error:#}").contains("no min_pulse_width arc on GATE"), "{error:#}");
+    let _ = std::fs::remove_dir_all(&project);
+}

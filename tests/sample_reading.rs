@@ -40,7 +40,19 @@ fn sample_gives_grids_and_constraint_values() {
     let next = &arc.constraints[index_2.len()];
     assert_eq!((next.data_slew, next.rise), (index_1[1], Some(row_2[0])));
     assert!(result.arcs.iter().any(|a| a.timing_type == "combinational" && !a.index_2.is_empty()));
-    assert!(result.arcs.iter().all(|a| a.timing_type != "min_pulse_width"));
+
+    // the GATE pulse-width table, one axis
+    let pulse = text.find("timing_type : min_pulse_width").expect("a min_pulse_width group");
+    let lines: Vec<&str> = text[pulse..].lines().collect();
+    let table = lines.iter().position(|l| l.trim_start().starts_with("rise_constraint")).unwrap();
+    let slews = numbers(lines[table + 1]);
+    let widths = numbers(lines[table + 2]);
+    assert_eq!(slews.len(), widths.len());
+    let arc = result.arcs.iter().find(|a| a.timing_type == "min_pulse_width").unwrap();
+    assert_eq!((arc.pin.as_str(), &arc.index_1, arc.index_2.len()), ("GATE", &slews, 0));
+    let read: Vec<(f64, Option<f64>, Option<f64>)> = arc.constraints.iter().map(|r| (r.data_slew, r.rise, r.fall)).collect();
+    let expected: Vec<(f64, Option<f64>, Option<f64>)> = slews.iter().zip(&widths).map(|(s, w)| (*s, Some(*w), None)).collect();
+    assert_eq!(read, expected);
 }
 
 #[test]

@@ -86,14 +86,34 @@ pub fn arc_tables(arc: &ArcResult, templates: &mut Vec<liberty::Template>, heade
     Ok(tables)
 }
 
+/// Name a refined one-axis grid after its content, as `template_name` names two axes.
+pub fn line_template_name(base: &str, variable_1: &str, index_1: &[f64]) -> Result<String> {
+    let values = index_1.iter().map(|value| number(*value)).collect::<Result<Vec<_>>>()?;
+    let text = format!("{variable_1}\n{}\n", values.join(","));
+    let digest = hex(&Sha256::digest(text.as_bytes()));
+    Ok(format!("codrift_{base}_{}_{}", index_1.len(), &digest[..8]))
+}
+
 /// Liberty tables of a pulse-width arc: one table for each described level, on
-/// the header's one-axis constrained_pin_transition template of the same grid.
-pub fn pulse_tables(arc: &ArcResult, cell: &CellDescription, header: &Header) -> Result<Vec<Table>> {
-    let template = header
-        .templates
-        .iter()
-        .find(|t| t.variable_1 == "constrained_pin_transition" && t.variable_2.is_none() && t.index_1 == arc.index_1)
-        .ok_or_else(|| anyhow!("{}: no one-axis constrained_pin_transition template in the header fits the {} pulse grid", cell.cell, arc.pin))?;
+/// a one-axis constrained_pin_transition template of the same grid, the header's
+/// where it has one, else one added for the refined grid.
+pub fn pulse_tables(arc: &ArcResult, cell: &CellDescription, templates: &mut Vec<liberty::Template>, header: &Header) -> Result<Vec<Table>> {
+    let variable = "constrained_pin_transition";
+    let template = match header.templates.iter().chain(templates.iter()).find(|t| t.variable_1 == variable && t.variable_2.is_none() && t.index_1 == arc.index_1) {
+        Some(t) => t.name.clone(),
+        None => {
+            let name = line_template_name("mpw", variable, &arc.index_1)?;
+            templates.push(liberty::Template {
+                group: "lu_table_template".into(),
+                name: name.clone(),
+                variable_1: variable.into(),
+                variable_2: None,
+                index_1: arc.index_1.clone(),
+                index_2: Vec::new(),
+            });
+            name
+        }
+    };
     let mut tables = Vec::new();
     for pulse in cell.pulses.iter().filter(|p| p.pin == arc.pin) {
         let mut values = Vec::new();
@@ -109,7 +129,7 @@ pub fn pulse_tables(arc: &ArcResult, cell: &CellDescription, header: &Header) ->
             let value = if pulse.level == "high" { record.rise } else { record.fall };
             values.push(vec![value.ok_or_else(|| anyhow!("{}: no {} {} pulse width at slew {slew}", cell.cell, arc.pin, pulse.level))?]);
         }
-        tables.push(Table { kind: pulse.table_kind().into(), template: template.name.clone(), index_1: arc.index_1.clone(), index_2: Vec::new(), values });
+        tables.push(Table { kind: pulse.table_kind().into(), template: template.clone(), index_1: arc.index_1.clone(), index_2: Vec::new(), values });
     }
     tables.sort_by(|a, b| b.kind.cmp(&a.kind));
     Ok(tables)
@@ -149,7 +169,7 @@ pub fn build_library(result: &CellResult, cell: &CellDescription, header: &Heade
                 continue;
             }
             let tables =
-                if arc.timing_type == MIN_PULSE_WIDTH { pulse_tables(arc, cell, header)? } else { arc_tables(arc, &mut templates, header)? };
+                if arc.timing_type == MIN_PULSE_WIDTH { pulse_tables(arc, cell, &mut templates, header)? } else { arc_tables(arc, &mut templates, header)? };
             if description.direction == "input" {
                 pin.max_transition = Some(*arc.index_1.last().unwrap());
             } else {
@@ -387,20 +407,50 @@ mod tests {
         };
 
         eprintln!("write both CLK tables of sg13g2_lgcp_1 and the GATE table of sg13g2_dlhq_1");
-        let tables = pulse_tables(&arc("CLK", &["high", "low"]), &cells[0], &header).unwrap();
+        let mut added = Vec::new();
+        let tables = pulse_tables(&arc("CLK", &["high", "low"]), &cells[0], &mut added, &header).unwrap();
         let kinds: Vec<&str> = tables.iter().map(|t| t.kind.as_str()).collect();
         assert_eq!(kinds, ["rise_constraint", "fall_constraint"]);
         assert!(tables.iter().all(|t| t.template == "mpw_CONSTRAINT_4x4" && t.index_2.is_empty()));
         assert_eq!(tables[1].values[0], vec![0.2 + 0.0186]);
-        let tables = pulse_tables(&arc("GATE", &["high"]), &cells[1], &header).unwrap();
+        let tables = pulse_tables(&arc("GATE", &["high"]), &cells[1], &mut added, &header).unwrap();
         assert_eq!(tables.len(), 1);
         assert_eq!(tables[0].values[3], vec![0.1 + 2.5074]);
+        assert!(added.is_empty(), "the kit's grid takes the header's template");
 
-        eprintln!("refuse a described level without a search, and a grid the header lacks");
-        assert!(pulse_tables(&arc("CLK", &["high"]), &cells[0], &header).is_err());
-        let mut other = arc("GATE", &["high"]);
-        other.index_1[1] = 0.5;
-        assert!(pulse_tables(&other, &cells[1], &header).is_err());
+        eprintln!("refuse a described level without a search");
+        assert!(pulse_tables(&arc("CLK", &["high"]), &cells[0], &mut added, &header).is_err());
+
+        eprintln!("a refined grid gets one template of its own, named after its values");
+        let refined = |arc: &mut ArcResult| {
+            arc.index_1.insert(1, 0.26748);
+            let mut middle = arc.constraints[0].clone();
+            middle.data_slew = 0.26748;
+            middle.clock_slew = 0.26748;
+            middle.rise = Some(0.25);
+            arc.constraints.insert(1, middle);
+        };
+        let mut gate = arc("GATE", &["high"]);
+        refined(&mut gate);
+        let tables = pulse_tables(&gate, &cells[1], &mut added, &header).unwrap();
+        assert_eq!(added.len(), 1);
+        assert_eq!((added[0].variable_2.as_deref(), added[0].index_1.len(), added[0].index_2.len()), (None, 5, 0));
+        assert!(added[0].name.starts_with("codrift_mpw_5_"), "{}", added[0].name);
+        assert_eq!(tables[0].template, added[0].name);
+        assert_eq!(tables[0].values[1], vec![0.25]);
+        let mut clock = arc("CLK", &["high", "low"]);
+        refined(&mut clock);
+        let tables = pulse_tables(&clock, &cells[0], &mut added, &header).unwrap();
+        assert_eq!(added.len(), 1, "the same grid reuses its template");
+        assert!(tables.iter().all(|t| t.template == added[0].name));
+        let name = line_template_name("mpw", "constrained_pin_transition", &gate.index_1).unwrap();
+        assert_eq!(name, added[0].name);
+        assert_ne!(name, line_template_name("mpw", "constrained_pin_transition", &slews).unwrap());
+
+        eprintln!("refuse a grid point without a record");
+        let mut short = arc("GATE", &["high"]);
+        short.index_1.insert(1, 0.3);
+        assert!(pulse_tables(&short, &cells[1], &mut added, &header).is_err());
     }
 
     #[test]

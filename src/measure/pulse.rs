@@ -4,10 +4,11 @@ use super::constraint::{self, Start, MAX_PROBES, MAX_WIDEN, RESOLUTION};
 use super::{Bench, Session, NS};
 use crate::cell::{parse_event, parse_levels, PulseArc, PulseState, MIN_PULSE_WIDTH};
 use crate::deck::number;
+use crate::grid::{key, Key, Line, Values};
 use crate::liberty::ShippedCell;
 use crate::pool::Job;
 use crate::results::{ArcResult, ConstraintRecord, Search, SearchRecord};
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde_json::json;
 use std::collections::BTreeMap;
 
@@ -205,44 +206,58 @@ fn pulse_pins(bench: &Bench) -> Vec<String> {
     pins
 }
 
-/// Search every pulse state of the cell at every slew of the kit's grid, each
-/// from the full window.
-pub fn measure_arcs(session: &Session, bench: &Bench, shipped: &ShippedCell) -> Result<Vec<ArcResult>> {
+/// One described pulse state of a pin.
+struct Entry<'a> {
+    arc: &'a PulseArc,
+    state: &'a PulseState,
+}
+
+/// The pulse-width table of one pin and what its searches found so far.
+struct PinTable<'a> {
+    pin: String,
+    line: Line,
+    entries: Vec<Entry<'a>>,
+    /// written (rise, fall) values at each slew
+    written: Values,
+    records: BTreeMap<Key, ConstraintRecord>,
+}
+
+/// Search every listed (table, slew) in every state from the full window, and
+/// record the widest state of each level.
+fn measure(session: &Session, bench: &Bench, tables: &mut [PinTable], points: &[(usize, f64)], stage: &str) -> Result<()> {
+    if points.is_empty() {
+        return Ok(());
+    }
     let cell = &bench.cell.cell;
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
-    let mut grids = BTreeMap::new();
-    for pin in pulse_pins(bench) {
-        let slews = kit_slews(shipped, &pin)?;
-        for arc in bench.cell.pulses.iter().filter(|a| a.pin == pin) {
-            for state in &arc.states {
-                for slew in &slews {
-                    let label = format!("{cell} {pin} {} pulse state `{}` at {slew}", arc.level, state.name);
-                    jobs.push(job(bench, arc, state, *slew, Start::Window, &label)?);
-                    owners.push((pin.clone(), arc, state, *slew, label));
-                }
-            }
+    for (t, slew) in points {
+        let table = &tables[*t];
+        for (e, entry) in table.entries.iter().enumerate() {
+            let label = format!("{cell} {} {} pulse state `{}` at {slew}", table.pin, entry.arc.level, entry.state.name);
+            jobs.push(job(bench, entry.arc, entry.state, *slew, Start::Window, &label)?);
+            owners.push((*t, e, *slew, label));
         }
-        grids.insert(pin, slews);
-    }
-    if jobs.is_empty() {
-        return Ok(Vec::new());
     }
 
-    let done = session.run(&format!("{cell} pulse widths"), jobs);
+    let done = session.run(stage, jobs);
     let mut failed = done.iter().any(|d| d.is_none());
-    let mut by_point: BTreeMap<(String, i64), Vec<SearchRecord>> = BTreeMap::new();
-    for ((pin, arc, state, slew, label), result) in owners.into_iter().zip(done) {
+    let mut by_point: BTreeMap<(usize, Key), (f64, Vec<SearchRecord>)> = BTreeMap::new();
+    for ((t, e, slew, label), result) in owners.into_iter().zip(done) {
         let Some(done) = result else { continue };
         match parse(&done.figures) {
-            Ok(search) => by_point.entry((pin, crate::grid::key(slew, 0.0).0)).or_default().push(SearchRecord {
-                data: arc.level.clone(),
-                state: state.name.clone(),
-                check: "pulse".into(),
-                start: "window".into(),
-                key: done.key,
-                search,
-            }),
+            Ok(search) => {
+                let table = &mut tables[t];
+                let entry = &table.entries[e];
+                by_point.entry((t, key(slew, 0.0))).or_insert_with(|| (slew, Vec::new())).1.push(SearchRecord {
+                    data: entry.arc.level.clone(),
+                    state: entry.state.name.clone(),
+                    check: "pulse".into(),
+                    start: "window".into(),
+                    key: done.key,
+                    search,
+                });
+            }
             Err(error) => {
                 failed = true;
                 session.fail(format!("{label}: {error:#}"));
@@ -252,24 +267,88 @@ pub fn measure_arcs(session: &Session, bench: &Bench, shipped: &ShippedCell) -> 
     if failed {
         bail!("{cell}: pulse-width decks failed");
     }
+    for ((t, at), (slew, list)) in by_point {
+        let written = record(slew, &list)?;
+        tables[t].written.insert(at, written.tables().into_iter().map(|(_, value)| value).collect());
+        tables[t].records.insert(at, written);
+    }
+    Ok(())
+}
 
-    let mut results = Vec::new();
+/// Search every pulse state of the cell on its pin's grid, each point from the
+/// full window. The kit's constrained_pin_transition slews come first, and the
+/// grid is then refined as a constraint table's is. With `earlier`, an earlier
+/// run's results, its grid is taken as it is.
+///
+/// A search never starts from a bracket predicted by its neighbours, because a
+/// pulse's pass and fail can alternate below the root: sg13g2_lgcp_1 CLK low with
+/// GATE falling at a 0.143 ns slew works at 132 to 136 ps, fails at 138 to 146 ps
+/// and works from 148 ps, so a bracket inside that stretch is refused as inverted.
+pub fn measure_arcs(session: &Session, bench: &Bench, shipped: &ShippedCell, earlier: Option<&[ArcResult]>) -> Result<Vec<ArcResult>> {
+    let cell = &bench.cell.cell;
+    let mut tables = Vec::new();
     for pin in pulse_pins(bench) {
-        let slews = &grids[&pin];
-        let mut records = Vec::new();
-        for slew in slews {
-            let list = by_point.get(&(pin.clone(), crate::grid::key(*slew, 0.0).0)).map(Vec::as_slice).unwrap_or(&[]);
-            records.push(record(*slew, list)?);
+        let kit = kit_slews(shipped, &pin)?;
+        let entries: Vec<Entry> =
+            bench.cell.pulses.iter().filter(|a| a.pin == pin).flat_map(|arc| arc.states.iter().map(move |state| Entry { arc, state })).collect();
+        let line = match earlier {
+            None => Line::new(kit)?,
+            Some(arcs) => {
+                let arc = arcs
+                    .iter()
+                    .find(|a| a.pin == pin && a.related_pin == pin && a.timing_type == MIN_PULSE_WIDTH)
+                    .ok_or_else(|| anyhow!("{cell}: the earlier run has no {MIN_PULSE_WIDTH} arc on {pin}"))?;
+                Line::with_kit(arc.index_1.clone(), kit).with_context(|| format!("{cell}: earlier {pin} pulse-width grid"))?
+            }
+        };
+        tables.push(PinTable { pin, line, entries, written: Values::new(), records: BTreeMap::new() });
+    }
+    if tables.iter().all(|t| t.entries.is_empty()) {
+        return Ok(Vec::new());
+    }
+
+    // the kit's slews, then the rest of an earlier grid
+    let kit: Vec<(usize, f64)> = tables.iter().enumerate().flat_map(|(t, table)| table.line.kit.iter().map(move |slew| (t, *slew))).collect();
+    measure(session, bench, &mut tables, &kit, &format!("{cell} pulse widths"))?;
+    let rest: Vec<(usize, f64)> = tables.iter().enumerate().flat_map(|(t, table)| table.line.missing(&table.written).into_iter().map(move |slew| (t, slew))).collect();
+    measure(session, bench, &mut tables, &rest, &format!("{cell} pulse widths on the earlier grid"))?;
+
+    // refinement, where no earlier grid was given
+    if earlier.is_none() {
+        for pass in 1..=session.refine_passes {
+            let candidates: Vec<Vec<f64>> = tables.iter().map(|t| t.line.candidates()).collect();
+            let points: Vec<(usize, f64)> = candidates.iter().enumerate().flat_map(|(t, list)| list.iter().map(move |slew| (t, *slew))).collect();
+            if points.is_empty() {
+                break;
+            }
+            measure(session, bench, &mut tables, &points, &format!("{cell} pulse-width refinement {pass}"))?;
+            for (table, list) in tables.iter_mut().zip(&candidates) {
+                let mut notes = Vec::new();
+                let kept = table.line.judge_noted(list, &table.written, &mut notes)?;
+                session.note(&format!("{cell} {} {MIN_PULSE_WIDTH} pass {pass}", table.pin), notes);
+                table.line.insert(&kept);
+            }
         }
+    }
+
+    // results on the final grids
+    let mut results = Vec::new();
+    for table in tables {
+        let records = table
+            .line
+            .index
+            .iter()
+            .map(|slew| table.records.get(&key(*slew, 0.0)).cloned().ok_or_else(|| anyhow!("{cell}: no {} pulse width at {slew}", table.pin)))
+            .collect::<Result<Vec<_>>>()?;
         results.push(ArcResult {
-            pin: pin.clone(),
-            related_pin: pin.clone(),
+            pin: table.pin.clone(),
+            related_pin: table.pin.clone(),
             timing_type: MIN_PULSE_WIDTH.into(),
             timing_sense: None,
             when: None,
-            index_1: slews.clone(),
+            index_1: table.line.index.clone(),
             index_2: Vec::new(),
-            kit_index_1: slews.clone(),
+            kit_index_1: table.line.kit.clone(),
             kit_index_2: Vec::new(),
             delays: Vec::new(),
             constraints: records,

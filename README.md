@@ -147,7 +147,7 @@ Each pulse is judged on one output, which is watched until 1 ns after the pulse'
 
 The kit's pulse widths from a 0.516 ns slew up are about 1.65 times the slew, a pulse that reaches the rail. codrift writes the least width at which the cell still works, 3.6 to 11 times smaller there (doc/results.md, Pulse widths). A floor at 90 percent of the swing was considered and rejected: signoff's arcs check requires the cell to be disturbed 30 percent short of the written width, which such a floor, like the kit's own values, fails.
 
-A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps. A cell that still works at width zero is searched below it, down to a pulse that peaks at 5 percent of the swing, and the output is watched from the start of the pulse's first edge. The value is written on the kit's constrained_pin_transition grid without refinement, under the kit's one-axis template mpw_CONSTRAINT_4x4, with related_pin the pin itself. It takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
+A pulse width is found by the same bracketed search in decks/pulse.sp, started from the widths 0 and 1 ns plus both ramps. A cell that still works at width zero is searched below it, down to a pulse that peaks at 5 percent of the swing, and the output is watched from the start of the pulse's first edge. The search runs first at the slews of the kit's constrained_pin_transition grid, each from its full window. The width rises much faster than linearly between the kit's first two slews (0.0186 and 0.516 ns), so the grid is then refined as a constraint table's is: an interval's midpoint is kept where straight-line interpolation misses it by more than 2.5 percent or 1 ps, whichever is larger, in either table of the pin, for at most 3 passes. Every point's search starts from its full window, never from a bracket predicted by its neighbours, because a pulse's pass and fail can alternate below the root. sg13g2_lgcp_1 CLK low with GATE falling, at a 0.143 ns slew, works at 132 to 136 ps, fails at 138 to 146 ps and works again from 148 ps, so a bracket that opens inside that stretch has a failing pass end and a passing fail end and is refused. A refined grid is written under a one-axis template named after its values (codrift_mpw_N_DIGEST), the kit's own under mpw_CONSTRAINT_4x4, with related_pin the pin itself. With `--grid-from` the earlier grid is taken as it is. A search takes plain midpoint steps, because each margin sits flat at its ceiling across the pass side. The low pulse of sg13g2_lgcp_1 CLK is the latch's only open phase, which is why its test changes GATE in the high phase before it. Holding GATE steady would test nothing, because the latch would take the level it already stores.
 
 The reference delay is the condition of the cell's own delay table, so it is measured in a deck of its own (decks/reference.sp), one for each slew, and shared by every point and arc that needs it.
 
@@ -171,7 +171,7 @@ The print step, which is also the largest time step, is 0.2 ps for each fF of lo
 target/release/codrift check runs/ci --jobs 2
 ```
 
-The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
+The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state. Between points the widest of direct searches in every state, each from its full window as the run's are, must agree with the linear table value within the same 5 percent or 2 ps, at the one-third point of every interval of the kit's slews and of the written slews. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
 
 | option | meaning | default |
 |---|---|---|
