@@ -286,6 +286,36 @@ impl Line {
     }
 }
 
+/// Refine one-axis grids until no midpoint is kept, or after `passes`. Each pass
+/// hands `measure` its pass number and the (grid, midpoint) pairs to measure, and
+/// takes back every grid's values; `note` gets each grid's judgement. Returns the
+/// number of passes that measured.
+pub fn refine_lines(
+    lines: &mut [Line],
+    passes: usize,
+    mut measure: impl FnMut(usize, &[(usize, f64)]) -> Result<Vec<Values>>,
+    mut note: impl FnMut(usize, usize, Vec<String>),
+) -> Result<usize> {
+    for pass in 1..=passes {
+        let candidates: Vec<Vec<f64>> = lines.iter().map(Line::candidates).collect();
+        let points: Vec<(usize, f64)> = candidates.iter().enumerate().flat_map(|(l, list)| list.iter().map(move |x| (l, *x))).collect();
+        if points.is_empty() {
+            return Ok(pass - 1);
+        }
+        let values = measure(pass, &points)?;
+        if values.len() != lines.len() {
+            bail!("{} grids measured, {} expected", values.len(), lines.len());
+        }
+        for (l, line) in lines.iter_mut().enumerate() {
+            let mut notes = Vec::new();
+            let kept = line.judge_noted(&candidates[l], &values[l], &mut notes)?;
+            note(l, pass, notes);
+            line.insert(&kept);
+        }
+    }
+    Ok(passes)
+}
+
 /// Value at (x, y) on the straight line through its nearest measured neighbours
 /// on either side, along the axis whose neighbours lie closer together.
 pub fn between(values: &Values, position: usize, x: f64, y: f64) -> Option<f64> {
@@ -505,6 +535,54 @@ mod tests {
         assert!(Line::new(vec![1.0, 1.0]).is_err());
         values.remove(&key(0.5, 0.0));
         assert_eq!(Line::with_kit(vec![0.0, 0.5, 1.0], vec![0.0, 1.0]).unwrap().missing(&values), vec![0.5]);
+    }
+
+    /// Refine lines over `f` for at most `passes`, returning the passes and the grids.
+    fn refined(starts: Vec<Vec<f64>>, passes: usize, f: impl Fn(usize, f64) -> f64) -> (usize, Vec<Vec<f64>>) {
+        let mut lines: Vec<Line> = starts.into_iter().map(|s| Line::new(s).unwrap()).collect();
+        let mut values: Vec<Values> = lines.iter().enumerate().map(|(l, line)| line.index.iter().map(|x| (key(*x, 0.0), vec![f(l, *x)])).collect()).collect();
+        let count = refine_lines(
+            &mut lines,
+            passes,
+            |_, points| {
+                for (l, x) in points {
+                    values[*l].insert(key(*x, 0.0), vec![f(*l, *x)]);
+                }
+                Ok(values.clone())
+            },
+            |_, _, _| {},
+        )
+        .unwrap();
+        (count, lines.into_iter().map(|l| l.index).collect())
+    }
+
+    #[test]
+    fn lines_refine_until_judged_and_stop_at_the_pass_limit() {
+        // a bend at 0.1 that halving keeps finding, and a straight line judged at once
+        let bend = |l: usize, x: f64| if l == 0 { 0.1 + 2.0 * (x - 0.1).abs() } else { 0.1 + x };
+        let (count, grids) = refined(vec![vec![0.0, 1.0], vec![0.0, 1.0]], 3, bend);
+        assert_eq!(count, 3);
+        assert_eq!(grids[0].len(), 5, "{:?}", grids[0]);
+        assert_eq!(grids[1], vec![0.0, 1.0]);
+        let (count, grids) = refined(vec![vec![0.0, 1.0], vec![0.0, 1.0]], 4, bend);
+        assert_eq!((count, grids[0].len()), (4, 6), "{:?}", grids[0]);
+
+        // a curve that the midpoints settle stops before the limit, whatever the limit
+        let curve = |_: usize, x: f64| 0.1 * (1.0 + x).sqrt();
+        let (count, grids) = refined(vec![vec![0.0, 4.0]], 8, curve);
+        assert!(count < 8, "{count} passes");
+        let (again, same) = refined(vec![vec![0.0, 4.0]], count + 3, curve);
+        assert_eq!((again, &same), (count, &grids));
+        assert_eq!(refined(vec![vec![0.0, 4.0]], 0, curve), (0, vec![vec![0.0, 4.0]]));
+    }
+
+    #[test]
+    fn a_measurement_that_fails_or_loses_a_grid_stops_refinement() {
+        let mut lines = vec![Line::new(vec![0.0, 1.0]).unwrap()];
+        let error = refine_lines(&mut lines, 2, |_, _| bail!("deck failed"), |_, _, _| {}).unwrap_err();
+        assert!(error.to_string().contains("deck failed"));
+        let error = refine_lines(&mut lines, 2, |_, _| Ok(Vec::new()), |_, _, _| {}).unwrap_err();
+        assert!(error.to_string().contains("0 grids measured, 1 expected"), "{error}");
     }
 
     #[test]

@@ -136,12 +136,14 @@ fn a_pulse_width_midpoint_through_ngspice_is_kept_where_the_width_bends() {
     let setup = latch_on_two_slews();
     let project = common::folder("refine-pulse");
     std::fs::create_dir_all(&project).unwrap();
-    eprintln!("search the dlhq_1 GATE high pulse at 0.0186 and 0.51636 ns, then one refinement pass");
+    eprintln!("search the dlhq_1 GATE high pulse at 0.0186 and 0.51636 ns, then refine until every interval is judged");
     let (arc, notes, _) = pulse_refine(&setup, 1, None, &project);
     for line in &notes {
         eprintln!("{line}");
     }
     assert!(notes.iter().any(|n| n.contains("GATE min_pulse_width pass 1")), "{notes:?}");
+    let last = notes.iter().rposition(|n| n.contains("min_pulse_width pass")).unwrap();
+    assert!(notes[last + 1..].iter().all(|n| n.ends_with("not kept")), "the last pass kept a midpoint: {notes:?}");
     assert_eq!(arc.kit_index_1, vec![0.0186, 0.51636]);
 
     // the midpoint judged again by hand from the written widths
@@ -151,17 +153,16 @@ fn a_pulse_width_midpoint_through_ngspice_is_kept_where_the_width_bends() {
     let m = width(middle).expect("the midpoint was measured and kept");
     eprintln!("widths {:.2}, {:.2} and {:.2} ps; chord {:.2} ps", a * 1e3, m * 1e3, b * 1e3, 0.5 * (a + b) * 1e3);
     assert!(misses(m, 0.5 * (a + b), REFINE_PCT, REFINE_ABS) && m > 0.5 * (a + b), "the width was expected to lie above its chord");
-    assert_eq!(arc.index_1, vec![0.0186, middle, 0.51636]);
-    let record = &arc.constraints[1];
-    assert_eq!(record.data_slew, middle);
+    assert!(arc.index_1.len() >= 3 && arc.index_1.contains(&middle), "{:?}", arc.index_1);
     assert!(arc.constraints.iter().all(|r| r.searches.len() == 2 && r.searches.iter().all(|s| s.start == "window")));
 
     // on the first run's grid nothing is refined, and every search is the same deck again
     let (again, notes, cached) = pulse_refine(&setup, 0, Some(std::slice::from_ref(&arc)), &project);
     assert!(notes.is_empty(), "{notes:?}");
-    assert_eq!(cached, 6, "the four kit-point searches and the two of the midpoint come from the cache");
+    assert_eq!(cached, 2 * arc.index_1.len(), "every search of both states comes from the cache");
     assert_eq!(again.index_1, arc.index_1);
-    assert_eq!(again.constraints[1].rise, Some(m));
+    let widths = |a: &codrift::results::ArcResult| a.constraints.iter().map(|r| r.rise).collect::<Vec<_>>();
+    assert_eq!(widths(&again), widths(&arc));
 
     // an earlier run without the pin's table is refused
     let mut other = arc.clone();

@@ -4,7 +4,7 @@ use super::constraint::{self, Start, MAX_PROBES, MAX_WIDEN, RESOLUTION};
 use super::{Bench, Session, NS};
 use crate::cell::{parse_event, parse_levels, PulseArc, PulseState, MIN_PULSE_WIDTH};
 use crate::deck::number;
-use crate::grid::{key, Key, Line, Values};
+use crate::grid::{key, refine_lines, Key, Line, Values};
 use crate::liberty::ShippedCell;
 use crate::pool::Job;
 use crate::results::{ArcResult, ConstraintRecord, Search, SearchRecord};
@@ -15,6 +15,13 @@ use std::collections::BTreeMap;
 /// Start of the first edge, and the spacing of the edges before the pulse (s).
 pub const LEAD: f64 = 0.2 * NS;
 pub const EVENT_GAP: f64 = 0.4 * NS;
+
+/// Refinement passes of a pulse-width grid at most, whenever the run refines.
+/// A one-axis table costs one search per state at each midpoint, so its grid is
+/// refined until every interval is judged. At 3 passes, as for two-axis tables,
+/// the interval of sg13g2_dllrq_1 GATE_N from 0.0186 to 0.08082 ns, where the
+/// two states' widths cross, missed its one-third point by 7.6 ps.
+pub const REFINE_PASSES: usize = 8;
 
 /// Observation after the pulse's second edge has ended (s).
 pub const TAIL: f64 = 1.0 * NS;
@@ -277,8 +284,9 @@ fn measure(session: &Session, bench: &Bench, tables: &mut [PinTable], points: &[
 
 /// Search every pulse state of the cell on its pin's grid, each point from the
 /// full window. The kit's constrained_pin_transition slews come first, and the
-/// grid is then refined as a constraint table's is. With `earlier`, an earlier
-/// run's results, its grid is taken as it is.
+/// grid is then refined by the midpoint rule of constraint tables, until no
+/// midpoint is kept or after `REFINE_PASSES`. With `earlier`, an earlier run's
+/// results, its grid is taken as it is.
 ///
 /// A search never starts from a bracket predicted by its neighbours, because a
 /// pulse's pass and fail can alternate below the root: sg13g2_lgcp_1 CLK low with
@@ -315,19 +323,20 @@ pub fn measure_arcs(session: &Session, bench: &Bench, shipped: &ShippedCell, ear
 
     // refinement, where no earlier grid was given
     if earlier.is_none() {
-        for pass in 1..=session.refine_passes {
-            let candidates: Vec<Vec<f64>> = tables.iter().map(|t| t.line.candidates()).collect();
-            let points: Vec<(usize, f64)> = candidates.iter().enumerate().flat_map(|(t, list)| list.iter().map(move |slew| (t, *slew))).collect();
-            if points.is_empty() {
-                break;
-            }
-            measure(session, bench, &mut tables, &points, &format!("{cell} pulse-width refinement {pass}"))?;
-            for (table, list) in tables.iter_mut().zip(&candidates) {
-                let mut notes = Vec::new();
-                let kept = table.line.judge_noted(list, &table.written, &mut notes)?;
-                session.note(&format!("{cell} {} {MIN_PULSE_WIDTH} pass {pass}", table.pin), notes);
-                table.line.insert(&kept);
-            }
+        let passes = if session.refine_passes == 0 { 0 } else { REFINE_PASSES };
+        let pins: Vec<String> = tables.iter().map(|t| t.pin.clone()).collect();
+        let mut lines: Vec<Line> = tables.iter().map(|t| t.line.clone()).collect();
+        refine_lines(
+            &mut lines,
+            passes,
+            |pass, points| {
+                measure(session, bench, &mut tables, points, &format!("{cell} pulse-width refinement {pass}"))?;
+                Ok(tables.iter().map(|t| t.written.clone()).collect())
+            },
+            |t, pass, notes| session.note(&format!("{cell} {} {MIN_PULSE_WIDTH} pass {pass}", pins[t]), notes),
+        )?;
+        for (table, line) in tables.iter_mut().zip(lines) {
+            table.line = line;
         }
     }
 
