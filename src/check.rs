@@ -466,6 +466,14 @@ pub fn unseen(arc: &str, table: &str, (x, y): (f64, f64), table_value: f64, stat
     })
 }
 
+/// The described pulse of a written pulse-width table.
+fn described_pulse<'a>(cell: &'a CellDescription, id: &str, pin: &str, table: &Table) -> Result<&'a crate::cell::PulseArc> {
+    cell.pulses
+        .iter()
+        .find(|p| p.pin == pin && p.table_kind() == table.kind)
+        .ok_or_else(|| anyhow!("{id}: the written {} table has no described pulse", table.kind))
+}
+
 /// Direct runs at every point of the written pulse-width tables of one cell:
 /// 2 ps wider must work in every state, and 2 ps narrower must fail in some state.
 fn pulse_widths(session: &Session, bench: &Bench, written: &ShippedCell) -> Result<Vec<GridResult>> {
@@ -476,12 +484,7 @@ fn pulse_widths(session: &Session, bench: &Bench, written: &ShippedCell) -> Resu
     for arc in written.arcs.iter().filter(|a| a.timing_type == MIN_PULSE_WIDTH) {
         let id = format!("{cell}/{}/{}/{MIN_PULSE_WIDTH}", arc.pin, arc.related_pin);
         for table in &arc.tables {
-            let described = bench
-                .cell
-                .pulses
-                .iter()
-                .find(|p| p.pin == arc.pin && p.table_kind() == table.kind)
-                .ok_or_else(|| anyhow!("{id}: the written {} table has no described pulse", table.kind))?;
+            let described = described_pulse(bench.cell, &id, &arc.pin, table)?;
             for (slew, row) in table.index_1.iter().zip(&table.values) {
                 let value = *row.first().ok_or_else(|| anyhow!("{id}: an empty row in {}", table.kind))?;
                 let index = points.len();
@@ -549,12 +552,7 @@ fn pulse_between(session: &Session, bench: &Bench, written: &ShippedCell, kit_ce
         let id = format!("{cell}/{}/{}/{MIN_PULSE_WIDTH}", arc.pin, arc.related_pin);
         let kit = pulse::kit_slews(kit_cell, &arc.pin)?;
         for table in &arc.tables {
-            let described = bench
-                .cell
-                .pulses
-                .iter()
-                .find(|p| p.pin == arc.pin && p.table_kind() == table.kind)
-                .ok_or_else(|| anyhow!("{id}: the written {} table has no described pulse", table.kind))?;
+            let described = described_pulse(bench.cell, &id, &arc.pin, table)?;
             for slew in line_third_points(&kit, &table.index_1) {
                 let estimate = lookup(table, slew, 0.0)?;
                 let index = points.len();
