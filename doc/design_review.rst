@@ -142,6 +142,11 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - The base seed is limited to 21474, so the seed of sample 1000, the largest number of samples, stays within 2^31 - 1; ``codrift chain``, whose depth-1 check samples the next base seed, to 21473. src/ngspice.rs counts the warning as an error, so a deck whose seed was skipped fails.
      - ``limits::tests::the_last_seed_of_the_largest_base_fits_ngspice``, ``cli::a_count_past_its_limit_is_refused_and_one_on_it_is_taken``
+   * - B5
+     - Pulse widths kept the kit's four slews: at 0.25 ns sg13g2_dfrbp_2 RESET_B read 36.4 ps (16 percent) low, and check never looked between points.
+     - high
+     - Pulse grids are refined; check searches every interval's one-third point.
+     - ``pulse_between`` tests; run release17
    * - E1
      - The plan's two-core figures after the last repair added to about 75 minutes, ci11 measured 61.5 before the clock chain, and the diff proofs, the timed designs and a second patched fault build were in no table: about 91 minutes against 60.
      - high

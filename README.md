@@ -377,7 +377,7 @@ liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file 
 
 ## Releases
 
-The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells from an empty cache on 8 workers, those steps took 2 h 18 min, the characterisation 1 h 34 min and 44630 s of ngspice, 62 percent of it for sg13g2_sdfbbp_1 (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md.
+The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells from an empty cache on 8 workers, those steps took 2 h 18 min, the characterisation 1 h 34 min and 44630 s of ngspice, 62 percent of it for sg13g2_sdfbbp_1 (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md. The pulse-width refinement, which came after release14, adds 367 characterisation decks and 389 check decks to those figures (run release17, doc/results.md, Pulse widths).
 
 ```
 bash release/run

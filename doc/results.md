@@ -88,6 +88,12 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci32 | 63ca24c | as ci31, pinned to cores 0 and 1, with runs prof_two and prof_two_cost on cores 2 to 7 in its first 6 minutes | empty |
 | samples14 | 3385ac4's binary | `codrift diff` of a0847ed's doc/samples (release10's tables) against release14's | none; a diff simulates nothing |
 | cost_old, cost_new | 5c32ef2 and 3385ac4 | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together on an otherwise idle machine | empty, one each |
+| fill16 | e438f10 | `codrift run` over all seven described cells, `--jobs 6`, pinned to cores 2 to 7 in a worktree, stopped by Ctrl-C after 14776 decks and before its check, so that release16 had the machine | empty, through CODRIFT_CACHE outside the tree |
+| between15, between17 | 9ed3603 on release15's samples, and b92a27c on release17's | `cargo test --release --locked --test pulse_between`, pinned to cores 0 and 1, between15 beside fill16 | none, the tests simulate directly |
+| try_lgcp | the work tree of f884707, first with midpoints started from predicted brackets | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1 --jobs 2`, then `codrift check`, pinned to cores 0 and 1 beside fill16 | fill16's |
+| release16 | f884707 | `bash release/run` in a clone, 8 workers; its check failed one pulse-width one-third point, so it stopped there | fill16's |
+| release17 | b92a27c | `bash release/run` in the same clone, 8 workers, stopped at its Monte Carlo step | release16's, so only 92 characterisation and 57 check decks were simulated |
+| samples17 | b92a27c's binary | `codrift diff` of e438f10's doc/samples (release14's tables) against release17's | none; a diff simulates nothing |
 
 ## CI sample
 
@@ -571,7 +577,7 @@ The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, a
 
 ## Release job
 
-Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples hold release14's tables; run release15 stamped them again after a test moved out of src/run.rs, a stamp input, taking all 17529 characterisation and 9985 check decks from the cache (signoff SIGNOFF PASS, drop-in 23 of 23, 85 s up to the stamps). Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
+Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples hold release17's tables: release14's, with the pulse-width tables refined (Pulse widths). Release17 took 17896 characterisation decks and 10374 check decks, all but 92 and 57 from the cache of runs fill16 and release16, and passed 6113 of 6113 written constraint points, 884 of 884 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points, signoff with SIGNOFF PASS (lock, liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check with 23 of 23, in 153 s up to the stamps. Run samples17 found every one of the 10313 points that both hold stable, to the last printed digit; the 55 points on one side only are the new pulse-width slews. Run release15 had stamped release14's tables again after a test moved out of src/run.rs. Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
 
 | figure | target | release14 |
 |---|---|---|
@@ -1118,6 +1124,42 @@ ngspice time of one sample deck in chain_release, cores 0 and 1:
 Run chain_ci2 is the CI step's command, `codrift chain --depth 1,2,4,10 --samples 8 --seed 11 --jobs 2`, from an empty cache and pinned to cores 0 and 1 while the other six cores ran Monte Carlo samples. It took 37.2 s of wall time for 66 decks and 67.8 s of ngspice, with a peak of 33228 kB. With 8 samples the depth-1 check printed as a score: 1.333 on the rising edge, outside the bound, and 0.706 on the falling edge.
 
 ## Pulse widths
+
+Each pulse-width table is refined from the kit's four slews until no midpoint is kept, every point searched from its full window (README, Pulse widths). In run release17 the ten pins' grids grew to 6 to 9 slews, 5 passes at most, and `codrift check` held every table at its written points and between them. The written values at the kit's four slews are the same as before to the last printed digit (run samples17, below), so the values table further down still holds.
+
+| pin | slews in release17 | worst one-third point: slew, table, direct, error, limit |
+|---|---|---|
+| sg13g2_lgcp_1 CLK | 8 | fall_constraint at 0.76524 ns: 301.08, 308.40, -7.32, 15.42 ps |
+| sg13g2_slgcp_1 CLK | 8 | fall_constraint at 0.76524 ns: 293.57, 300.60, -7.03, 15.03 ps |
+| sg13g2_dlhq_1 GATE | 7 | rise_constraint at 0.06008 ns: 91.75, 89.81, +1.94, 4.49 ps |
+| sg13g2_dllrq_1 GATE_N | 8 | fall_constraint at 0.76524 ns: 302.38, 309.70, -7.32, 15.48 ps |
+| sg13g2_dllrq_1 RESET_B | 9 | fall_constraint at 0.03934 ns: 90.80, 88.78, +2.02, 4.44 ps |
+| sg13g2_dfrbp_2 CLK | 8 | fall_constraint at 1.67780 ns: 382.85, 389.11, -6.25, 19.46 ps |
+| sg13g2_dfrbp_2 RESET_B | 6 | fall_constraint at 0.76524 ns: 429.50, 440.82, -11.32, 22.04 ps |
+| sg13g2_sdfbbp_1 CLK | 9 | fall_constraint at 0.10156 ns: 135.88, 133.17, +2.72, 6.66 ps |
+| sg13g2_sdfbbp_1 RESET_B | 8 | fall_constraint at 1.67780 ns: 478.75, 486.28, -7.53, 24.31 ps |
+| sg13g2_sdfbbp_1 SET_B | 7 | fall_constraint at 1.67780 ns: 482.68, 490.71, -8.02, 24.54 ps |
+
+The check passed 111 of 111 written pulse-width points and 106 of 106 one-third points. The pulse refinement added 367 characterisation decks to release14's 17529, and the pulse checks 389 decks to its 9985.
+
+tests/pulse_between.rs searches eight tables at 0.25 ns, between the kit's first two slews, and holds the stamped sample there. On release15's samples (run between15) all eight failed, every one optimistic. On release17's (run between17) all eight pass:
+
+| table | direct | release15's sample | error | release17's sample | error |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 RESET_B fall_constraint | 260.95 ps | 224.53 ps | -36.41 ps | 259.57 ps | -1.38 ps |
+| sg13g2_sdfbbp_1 SET_B fall_constraint | 230.06 ps | 196.07 ps | -33.99 ps | 228.90 ps | -1.16 ps |
+| sg13g2_dllrq_1 RESET_B fall_constraint | 196.94 ps | 165.05 ps | -31.89 ps | 195.86 ps | -1.08 ps |
+| sg13g2_lgcp_1 CLK rise_constraint | 172.55 ps | 146.58 ps | -25.97 ps | 171.61 ps | -0.93 ps |
+| sg13g2_slgcp_1 CLK rise_constraint | 172.55 ps | 146.58 ps | -25.97 ps | 171.61 ps | -0.93 ps |
+| sg13g2_dlhq_1 GATE rise_constraint | 165.83 ps | 143.00 ps | -22.83 ps | 164.90 ps | -0.93 ps |
+| sg13g2_dllrq_1 GATE_N fall_constraint | 191.12 ps | 172.17 ps | -18.95 ps | 190.09 ps | -1.03 ps |
+| sg13g2_sdfbbp_1 CLK rise_constraint | 188.66 ps | 171.34 ps | -17.32 ps | 187.78 ps | -0.88 ps |
+
+Run release16, the first release with refinement, stopped the grids after 3 passes as two-axis tables do. Its check failed one one-third point: sg13g2_dllrq_1 GATE_N fall_constraint at 0.03934 ns read 101.88 ps against a direct 94.31 ps (+7.57 ps, limit 4.72 ps). Between 0.0186 and 0.08082 ns the widths of its two states cross (D rises 94.64 to 107.69 ps, D falls 82.32 to 116.37 ps), and the third pass had made that interval, so nothing judged it. With passes until every interval is judged, release17 added 0.04971 ns to that grid.
+
+A pulse's pass and fail can alternate below the root. A try run of sg13g2_lgcp_1 (try_lgcp) started each midpoint from the bracket that constraint points take, and at CLK low with GATE falling, 0.14304 ns, the bracket of 132.5 to 136.7 ps had a failing pass end and a passing fail end. Direct runs in 2 ps steps there work at 132 to 136 ps, fail at 138 to 146 ps and work from 148 ps. The search from the full window gives 147.82 ps, above the failing stretch, and a test in tests/pulse_between.rs keeps the case. Every pulse search therefore starts from its full window. Note that a search from the full window could still close on the lower edge of such a stretch if one of its probes landed inside it; no check here looks for that.
+
+### Before refinement
 
 Run pw measured the pulse widths of sg13g2_lgcp_1 and sg13g2_dlhq_1 at the kit's four slews, without refinement, in 20 decks (327.9 s of ngspice), with 15 to 18 probes a search and none widened. `codrift check` found every one of the 12 points working 2 ps wider and failing 2 ps narrower.
 
