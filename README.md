@@ -31,7 +31,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | OpenSTA (`sta`) and Yosys | the writer's read-back tests |
 | `signoff` | the project's sign-off |
 
-On a machine with two cores, CI takes about 40 minutes from an empty cache: run ci24 took 35.7, before the corner-points step, which with its constraint and pulse-width corners took 4.4 alone on two cores (run corners3). Of ci24's minutes the fresh characterisation on the stamped grids took 15.5 (804 decks, 1847.8 s of ngspice), signoff with its three faults 6.8, the tests 6.1 and the check 5.8 (doc/results.md, CI on two cores). CI characterises its fresh cells on the grids of their stamped samples; the release job refines every cell.
+On a machine with two cores, CI takes about 40 minutes from an empty cache: run ci35 took 40.2. Of its minutes the fresh characterisation on the stamped grids took 13.5 (816 decks, 1600.4 s of ngspice), the tests 9.3, signoff with its three faults 6.7, the check 5.7 and the corner points 3.9 (doc/results.md, CI on two cores). CI characterises its fresh cells on the grids of their stamped samples; the release job refines every cell.
 
 `signoff` is the sign-off tool that this project needs. `.ci/run` runs `signoff run signoff/codrift.toml` whole on the libraries it has just written. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not met yet and every part of the specification not built yet.
 

@@ -88,6 +88,7 @@ Each figure below names the run that made it. The runs were made on the developm
 | ci32 | 63ca24c | as ci31, pinned to cores 0 and 1, with runs prof_two and prof_two_cost on cores 2 to 7 in its first 6 minutes | empty |
 | samples14 | 3385ac4's binary | `codrift diff` of a0847ed's doc/samples (release10's tables) against release14's | none; a diff simulates nothing |
 | cost_old, cost_new | 5c32ef2 and 3385ac4 | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1,sg13g2_dlhq_1 --name ci --jobs 4`, then `codrift check runs/ci --jobs 4`, in two clean clones started together on an otherwise idle machine | empty, one each |
+| ci35 | 41ab1df | `bash .ci/run` on a clean clone with HOME empty, pinned to cores 0 and 1 of an otherwise idle machine | empty |
 | fill16 | e438f10 | `codrift run` over all seven described cells, `--jobs 6`, pinned to cores 2 to 7 in a worktree, stopped by Ctrl-C after 14776 decks and before its check, so that release16 had the machine | empty, through CODRIFT_CACHE outside the tree |
 | between15, between17 | 9ed3603 on release15's samples, and b92a27c on release17's | `cargo test --release --locked --test pulse_between`, pinned to cores 0 and 1, between15 beside fill16 | none, the tests simulate directly |
 | try_lgcp | the work tree of f884707, first with midpoints started from predicted brackets | `codrift run --corner mos_tt --temp 27 --cells sg13g2_lgcp_1 --jobs 2`, then `codrift check`, pinned to cores 0 and 1 beside fill16 | fill16's |
@@ -165,6 +166,24 @@ Run ci32 is the same on 63ca24c, the decks of Deck cost with the release14 sampl
 | borrow | 7 s |
 | signoff | 471 s, of which the faults 424 s |
 | total | 2411 s (40.2 minutes) |
+
+Run ci35 is the same on 41ab1df, with the pulse-width tables refined in the stamped samples and held between points by the check, pinned to cores 0 and 1 of an otherwise idle machine. It was green with SIGNOFF PASS (rebuilt 2 of 2, liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212, faults 3 of 3) in 2413 s, 40.2 minutes:
+
+| step | ci35 (two cores) |
+|---|---|
+| tests, with the fetch of crates into an empty HOME and the build | 560 s |
+| characterise: 816 decks (1600.4 s of ngspice) | 808 s |
+| rerun, reproducible | 0 s |
+| corner-points | 234 s |
+| monte-carlo | 31 s |
+| clock-chain | 34 s |
+| check: 797 decks (674.1 s of ngspice); 650 written points, 76 one-third points, 16 pulse-width points and 14 pulse-width one-third points, no miss | 339 s |
+| mapping, drop-in, derate | 1 s |
+| borrow | 7 s |
+| signoff | 399 s, of which the faults 349 s |
+| total | 2413 s (40.2 minutes) |
+
+Against ci32 the tests grew by 53 s, with tests/pulse_between.rs and the pulse-width refinement test, and the fresh characterisation by 12 decks, the refined slews of sg13g2_lgcp_1 CLK; the other steps took about as long.
 
 With the corner-points step, added after ci24 and timed alone in run corners3 with its constraint and pulse-width corners, CI came to about 40.1 minutes on two cores before Deck cost; ci32 measured it whole at 40.2 minutes. The characterisation took less than half of ci11's: the stamped grids hold the refined points, so no refinement pass and no midpoint deck is simulated, and the constraint searches start in waves from measured neighbours. The tests took 207 s less than in ci11. The largest step is still the characterisation, then signoff, whose faults rebuild codrift twice and characterise sg13g2_dlhq_1's faulty copy.
 
