@@ -1,0 +1,89 @@
+// Latch and clock-gate constraints after one enable or clock cycle against the written values
+
+mod common;
+
+use codrift::liberty::read::read_library;
+use codrift::measure::constraint::{self, reference_slew, Start};
+use std::path::Path;
+
+/// Constraints must agree with direct runs within 2 ps (ns).
+const AGREE: f64 = 0.002;
+
+/// Run one deck in a folder of its cell and tag and return its figures.
+fn figures(setup: &common::CellSetup, tag: &str, job: &codrift::pool::Job) -> std::collections::BTreeMap<String, f64> {
+    let folder = common::folder(&format!("cycle-{}-{tag}", setup.cell.cell));
+    let outcome = common::environment(&setup.kit, 900).run(&folder, &job.deck, &job.required).unwrap_or_else(|e| panic!("{tag}: {e:#}"));
+    let _ = std::fs::remove_dir_all(&folder);
+    outcome.figures
+}
+
+/// The stamped sample's value of one constraint table at a grid point against a
+/// search from the full window after one cycle of the enable or clock. The search
+/// takes the edge that starts from DC, with `cycle` applied from its starting
+/// levels and the pins back at them before the measured edges. A transition
+/// check takes the reference delay of the edge from DC.
+fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, cycle: &str, (x, y): (f64, f64)) {
+    let samples = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/samples");
+    let text = std::fs::read_to_string(samples.join(format!("{cell}__mos_tt.lib"))).unwrap();
+    let (_, written) = read_library(&text, &[cell]).unwrap();
+    let kind = if data == "rise" { "rise_constraint" } else { "fall_constraint" };
+    let table = written[0]
+        .arcs
+        .iter()
+        .find(|a| a.pin == pin && a.timing_type == timing_type)
+        .and_then(|a| a.tables.iter().find(|t| t.kind == kind))
+        .unwrap_or_else(|| panic!("{cell} has no {pin} {timing_type} {kind} table"));
+    let i = table.index_1.iter().position(|v| (v - x).abs() < 1e-6).unwrap_or_else(|| panic!("{x} ns is not a point of the {cell} {pin} table"));
+    let j = table.index_2.iter().position(|v| (v - y).abs() < 1e-6).unwrap_or_else(|| panic!("{y} ns is not a point of the {cell} {pin} table"));
+    let written_value = table.values[i][j];
+
+    // the edge from DC, and the same edge after one cycle
+    let setup = common::cell_setup(cell);
+    let bench = setup.bench();
+    let arc = setup.cell.constraints.iter().find(|a| a.pin == pin && a.timing_type == timing_type).unwrap();
+    let from_dc = arc.edges.iter().find(|e| e.data == data && e.prelude.is_empty() && e.name.is_none()).unwrap_or_else(|| panic!("{cell} {pin} {timing_type} has no {data} edge from DC"));
+    let mut after_cycle = from_dc.clone();
+    after_cycle.prelude = vec![cycle.to_string()];
+    let label = format!("{cell} {pin} {timing_type} {data} at ({x}, {y}) after {cycle}");
+    let reference = (from_dc.check == "transition").then(|| {
+        let job = constraint::reference_job(&bench, arc, from_dc, reference_slew(from_dc, x, y), &label).unwrap();
+        constraint::parse_reference(bench.vdd, from_dc.target, &figures(&setup, "reference", &job)).unwrap()
+    });
+    let search = |edge, tag: &str| {
+        let job = constraint::job(&bench, arc, edge, x, y, Start::Window, reference, &label).unwrap();
+        constraint::parse(&figures(&setup, tag, &job)).unwrap_or_else(|e| panic!("{label} {tag}: {e:#}")).value
+    };
+    let dc = search(from_dc, "dc");
+    let cycled = search(&after_cycle, "cycle");
+    eprintln!(
+        "{label}: from DC {:.2} ps, after the cycle {:.2} ps, written {:.2} ps, error {:+.2} ps",
+        dc * 1e3,
+        cycled * 1e3,
+        written_value * 1e3,
+        (cycled - written_value) * 1e3
+    );
+    assert!(agrees(written_value, cycled), "{label}: written {written_value} ns, after the cycle {cycled} ns");
+}
+
+/// A written value agrees with a direct search within 2 ps either way.
+fn agrees(written: f64, direct: f64) -> bool {
+    (written - direct).abs() <= AGREE + 1e-12
+}
+
+#[test]
+fn agreement_holds_to_2_ps_either_way() {
+    assert!(agrees(0.1000, 0.1019));
+    assert!(agrees(0.1019, 0.1000));
+    assert!(!agrees(0.1000, 0.1021));
+    assert!(!agrees(-0.0200 - 0.0021, -0.0200));
+}
+
+#[test]
+fn dllrq_1_reset_recovery_after_a_gate_n_cycle() {
+    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186));
+}
+
+#[test]
+fn lgcp_1_gate_setup_fall_after_a_clock_pulse() {
+    holds_after_cycle("sg13g2_lgcp_1", "GATE", "setup_rising", "fall", "CLK=1", (1.8852, 0.0186));
+}
