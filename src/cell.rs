@@ -128,6 +128,11 @@ pub struct ConstraintEdge {
     /// stored value that the starting levels leave open (a flip-flop's Q)
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub prelude: Vec<String>,
+    /// events of one cycle of a latch's enable or a clock gate's clock, applied after
+    /// any prelude and before the search, from the search's starting levels; the
+    /// reference run takes no cycle
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub cycle: Vec<String>,
     /// the edge's name in results where its state alone does not tell it apart,
     /// such as the stored value that a prelude sets
     #[serde(default)]
@@ -138,6 +143,11 @@ impl ConstraintEdge {
     /// The state or name that results record for this edge.
     pub fn label(&self) -> &str {
         self.name.as_deref().unwrap_or(&self.state)
+    }
+
+    /// The events a search applies before its measured edges: the prelude, then the cycle.
+    pub fn history(&self) -> Vec<String> {
+        self.prelude.iter().chain(&self.cycle).cloned().collect()
     }
 }
 
@@ -360,10 +370,15 @@ impl CellDescription {
                     other => bail!("constraint {} edge: keep_until `{other}`", arc.pin),
                 }
                 self.check_inputs(&parse_levels(&edge.state)?)?;
-                for text in &edge.prelude {
-                    if !is_input(&parse_event(text)?.pin) || parse_event(text)?.measure.is_some() {
-                        bail!("constraint {} prelude event `{text}` must move an input and measure nothing", arc.pin);
+                for (kind, events) in [("prelude", &edge.prelude), ("cycle", &edge.cycle)] {
+                    for text in events {
+                        if !is_input(&parse_event(text)?.pin) || parse_event(text)?.measure.is_some() {
+                            bail!("constraint {} {kind} event `{text}` must move an input and measure nothing", arc.pin);
+                        }
                     }
+                }
+                if let Some(text) = edge.cycle.iter().find(|text| parse_event(text).map(|e| e.pin != arc.related_pin).unwrap_or(true)) {
+                    bail!("constraint {} cycle event `{text}` must move the related pin {}", arc.pin, arc.related_pin);
                 }
             }
 
@@ -381,6 +396,23 @@ impl CellDescription {
                 (false, 2) | (true, 1) => {}
                 (false, _) => bail!("constraint {} {} needs a rise and a fall edge", arc.pin, arc.timing_type),
                 (true, _) => bail!("constraint {} {} takes the release edge only, one data sense", arc.pin, arc.timing_type),
+            }
+
+            // a latch's or clock gate's edge is searched from DC and after one cycle, a flip-flop's after its prelude
+            let cycled = self.groups.iter().any(|g| matches!(g.kind.as_str(), "latch" | "statetable"));
+            for edge in &arc.edges {
+                if !cycled && !edge.cycle.is_empty() {
+                    bail!("constraint {} {} edge `{}` has a cycle, which only a latch or clock gate takes", arc.pin, arc.timing_type, edge.label());
+                }
+                let twin = |other: &ConstraintEdge| {
+                    other.cycle.is_empty() != edge.cycle.is_empty()
+                        && (&other.data, &other.state, &other.output, &other.check, other.target, &other.ref_edge, &other.keep_until, &other.prelude)
+                            == (&edge.data, &edge.state, &edge.output, &edge.check, edge.target, &edge.ref_edge, &edge.keep_until, &edge.prelude)
+                };
+                if cycled && !arc.edges.iter().any(twin) {
+                    let missing = if edge.cycle.is_empty() { "after a cycle" } else { "from DC" };
+                    bail!("constraint {} {} edge `{}` has no twin {missing}", arc.pin, arc.timing_type, edge.label());
+                }
             }
         }
 
@@ -808,6 +840,34 @@ mod tests {
             ("output = \"Q\"\nobserve = \"reach\"\ntarget = 1", "output = \"D\"\nobserve = \"reach\"\ntarget = 1", "observes D"),
         ] {
             eprintln!("replace `{from}` with `{to}`");
+            assert!(text.contains(from), "{from}");
+            std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+            let error = CellDescription::load(&path).unwrap_err();
+            assert!(format!("{error:#}").contains(expected), "{error:#}");
+        }
+        std::fs::remove_file(&path).unwrap();
+    }
+
+    #[test]
+    fn cycles_are_held_to_latches_and_clock_gates() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let path = std::env::temp_dir().join(format!("codrift-cycle-{}.toml", std::process::id()));
+        let latch = std::fs::read_to_string(root.join("cells/sg13g2_dllrq_1.toml")).unwrap();
+        let flop = std::fs::read_to_string(root.join("cells/sg13g2_dfrbp_2.toml")).unwrap();
+        let recovery = "name = \"D=1, after a GATE_N cycle\"\ncycle = [\"GATE_N=1\"]\n";
+        for (text, from, to, expected) in [
+            (&latch, recovery, "name = \"D=1, after a GATE_N cycle\"\n", "edge `D=1` has no twin after a cycle"),
+            (
+                &latch,
+                "keep_until = \"end\"\n\n[[constraint.edge]]\ndata = \"rise\"\nstate = \"D=1\"",
+                "keep_until = \"end\"\nname = \"D=1, twice\"\ncycle = [\"GATE_N=1\"]\n\n[[constraint.edge]]\ndata = \"rise\"\nstate = \"D=1\"",
+                "edge `D=1, twice` has no twin from DC",
+            ),
+            (&latch, recovery, "name = \"D=1, after a D cycle\"\ncycle = [\"D=0\"]\n", "must move the related pin GATE_N"),
+            (&latch, recovery, "name = \"D=1, after a GATE_N cycle\"\ncycle = [\"GATE_N=1 rise\"]\n", "must move an input and measure nothing"),
+            (&flop, "prelude = [\"CLK=1\"]\n", "prelude = [\"CLK=1\"]\ncycle = [\"CLK=1\"]\n", "only a latch or clock gate takes"),
+        ] {
+            eprintln!("replace `{}` with `{}`", from.trim(), to.trim());
             assert!(text.contains(from), "{from}");
             std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
             let error = CellDescription::load(&path).unwrap_err();

@@ -1,4 +1,4 @@
-// Searches from the prelude's state against the clocked prelude
+// Searches from the history's state against the clocked history
 
 mod common;
 
@@ -51,8 +51,9 @@ fn run(environment: &Environment, name: &str, deck: &str, required: &[String]) -
     outcome.figures
 }
 
-/// One edge of each arc kind that clocks a value in, at a sharp and a slow data slew:
-/// the search from the prelude's state must land within 0.05 ps of the clocked one.
+/// One edge of each arc kind that takes a history (a prelude or a cycle), at a sharp
+/// and a slow data slew: the search from the history's state must land within 0.05 ps
+/// of the one that applies the history.
 fn compare(cell: &str) -> Vec<String> {
     let setup = common::cell_setup(cell);
     let bench: Bench = setup.bench();
@@ -65,12 +66,12 @@ fn compare(cell: &str) -> Vec<String> {
         for (e, edge) in arc.edges.iter().enumerate() {
             let kind = (arc.timing_type.split('_').next().unwrap().to_string(), edge.check.clone());
             let seen = kinds.iter().any(|(b, f)| (arcs[*b].timing_type.split('_').next().unwrap().to_string(), arcs[*b].edges[*f].check.clone()) == kind);
-            if !edge.prelude.is_empty() && !seen {
+            if !edge.history().is_empty() && !seen {
                 kinds.push((a, e));
             }
         }
     }
-    assert!(kinds.len() >= 3, "{cell}: only {} arc kinds clock a value in", kinds.len());
+    assert!(kinds.len() >= 3, "{cell}: only {} arc kinds take a history", kinds.len());
 
     let cases: Vec<(usize, usize, f64, f64)> = kinds.iter().flat_map(|(a, e)| [(0.0186, 0.0186), (2.5074, 0.0186)].map(|(x, y)| (*a, *e, x, y))).collect();
     let misses = Mutex::new(Vec::new());
@@ -121,30 +122,46 @@ fn every_arc_kind_of_sg13g2_sdfbbp_1_starts_from_its_prelude_state() {
 }
 
 #[test]
-fn an_edge_without_a_prelude_renders_one_deck_either_way() {
+fn every_arc_kind_of_sg13g2_dllrq_1_starts_from_its_cycle_state() {
+    let misses = compare("sg13g2_dllrq_1");
+    assert!(misses.is_empty(), "{misses:#?}");
+}
+
+#[test]
+fn every_arc_kind_of_sg13g2_lgcp_1_starts_from_its_cycle_state() {
+    let misses = compare("sg13g2_lgcp_1");
+    assert!(misses.is_empty(), "{misses:#?}");
+}
+
+#[test]
+fn an_edge_without_a_history_renders_one_deck_either_way() {
     let empty = constraint::State::new();
     for cell in ["sg13g2_lgcp_1", "sg13g2_slgcp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_dfrbp_2"] {
         let setup = common::cell_setup(cell);
         let bench = setup.bench();
-        let mut preludes = 0;
+        let (mut preludes, mut cycles) = (0, 0);
         for arc in &bench.cell.constraints {
             for edge in &arc.edges {
                 let reference = (edge.check == "transition").then_some(0.1);
                 let attempt = |store| constraint::job_to(&bench, arc, edge, (0.0186, 0.0186), Start::Window, reference, RESOLUTION, store, "render");
                 let render = |store| attempt(store).unwrap().deck;
-                if edge.prelude.is_empty() {
+                if edge.history().is_empty() {
                     assert_eq!(render(Store::Initial(&empty)), render(Store::Clocked), "{cell} {} {}", arc.pin, arc.timing_type);
                 } else {
-                    preludes += 1;
+                    preludes += usize::from(!edge.prelude.is_empty());
+                    cycles += usize::from(!edge.cycle.is_empty());
                     let job = constraint::state_job(&bench, arc, edge, "state").unwrap();
                     let state: constraint::State = job.required.iter().filter_map(|n| n.strip_prefix("state_")).map(|n| (n.to_string(), 0.6)).collect();
-                    let initial = render(Store::Initial(&state));
-                    assert!(initial.contains("\n.ic v(x1.") && !initial.contains("vstatic_CLK CLK 0 pwl"), "{cell} {} {}", arc.pin, arc.timing_type);
+                    let (initial, clocked) = (render(Store::Initial(&state)), render(Store::Clocked));
+                    let lead = |deck: &str| deck.lines().find_map(|l| l.strip_prefix("let lead = ")?.parse::<f64>().ok()).unwrap();
+                    assert!(lead(&clocked) > 1.0e-9 && !clocked.contains("\n.ic "), "{cell} {} {}: the clocked deck has no history", arc.pin, arc.timing_type);
+                    assert!(initial.contains("\n.ic v(x1.") && lead(&initial) < 0.3e-9, "{cell} {} {}", arc.pin, arc.timing_type);
                     assert!(attempt(Store::Initial(&empty)).is_err(), "a state without the nets must fail");
                 }
             }
         }
-        println!("{cell}: {preludes} edges clock a value in");
-        assert_eq!(preludes > 0, matches!(cell, "sg13g2_sdfbbp_1" | "sg13g2_dfrbp_2"), "{cell}");
+        println!("{cell}: {preludes} edges clock a value in, {cycles} take a cycle");
+        let flop = matches!(cell, "sg13g2_sdfbbp_1" | "sg13g2_dfrbp_2");
+        assert_eq!((preludes > 0, cycles > 0), (flop, !flop), "{cell}");
     }
 }

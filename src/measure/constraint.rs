@@ -44,18 +44,18 @@ impl Start {
 /// How a search deck sets the value stored before its edges.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Store<'a> {
-    /// initial conditions on every internal net, from the edge's clocked prelude
+    /// initial conditions on every internal net, from the edge's history
     Initial(&'a State),
-    /// the edge's prelude, clocked in at the sharpest slew
+    /// the edge's history (prelude and cycle), applied at the sharpest slew
     Clocked,
 }
 
-/// Voltages of a cell's internal nets after an edge's clocked prelude (V).
+/// Voltages of a cell's internal nets after an edge's history (V).
 pub type State = BTreeMap<String, f64>;
 
 /// How long before the measured edges a state deck reads the nets (s). A search
 /// that starts from initial conditions leads its edges by the same time, so both
-/// decks see the same last stretch of the prelude's settling.
+/// decks see the same last stretch of the history's settling.
 pub const STATE_LEAD: f64 = 0.2 * NS;
 
 fn error_meaning(code: f64) -> &'static str {
@@ -156,8 +156,8 @@ pub fn window(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, data_sl
     Ok(1.0 * NS + 2.0 * (clock_ramp + data_ramp))
 }
 
-/// One search deck, or with `Start::Direct` one pass and one fail run, with the
-/// stored value clocked in by the edge's prelude. A transition check takes its
+/// One search deck, or with `Start::Direct` one pass and one fail run, after the
+/// edge's history: its prelude, then its cycle. A transition check takes its
 /// reference delay (ns) from a reference deck.
 #[allow(clippy::too_many_arguments)]
 pub fn job(
@@ -191,32 +191,34 @@ pub fn internal_nets(subckt: &str, ports: &[String]) -> Vec<String> {
     nets.into_iter().collect()
 }
 
-/// Initial conditions that put every internal net where the edge's prelude left it.
+/// Initial conditions that put every internal net where the edge's history left it.
 fn initial_conditions(bench: &Bench, state: &State) -> Result<String> {
     let mut list = Vec::new();
     for net in internal_nets(&bench.subckt, &bench.ports) {
-        let volts = state.get(&net).ok_or_else(|| anyhow!("{}: the prelude's state has no net {net}", bench.cell.cell))?;
+        let volts = state.get(&net).ok_or_else(|| anyhow!("{}: the history's state has no net {net}", bench.cell.cell))?;
         list.push(format!("v({}.{net})={volts}", super::INSTANCE));
     }
     Ok(list.join(" "))
 }
 
-/// One deck that clocks an edge's stored value in and reads every internal net
-/// `STATE_LEAD` before the search's edges would start.
+/// One deck that applies an edge's history (the prelude that stores a value, the
+/// cycle of an enable or clock) and reads every internal net `STATE_LEAD` before
+/// the search's edges would start.
 pub fn state_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, label: &str) -> Result<Job> {
-    if edge.prelude.is_empty() {
-        bail!("{label}: the edge has no prelude to take a state from");
+    let history = edge.history();
+    if history.is_empty() {
+        bail!("{label}: the edge has no prelude or cycle to take a state from");
     }
     let clock_rises = clock_edge_of(&arc.timing_type)? == "rise";
     let mut levels = side_levels(bench, arc, edge)?;
     levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
     levels.insert(arc.pin.clone(), if edge.data == "rise" { 0 } else { 1 });
-    let run = prelude(bench, &edge.prelude, &levels, &levels)?;
+    let run = prelude(bench, &history, &levels, &levels)?;
     let capture = run.end - STATE_LEAD;
     let tstep = bench.step.step(bench.small_load);
     let nets = internal_nets(&bench.subckt, &bench.ports);
     let held: Vec<String> = levels.iter().map(|(p, l)| format!("{p}={l}")).collect();
-    let title = format!("codrift state {} after {} from {}", bench.cell.cell, edge.prelude.join(" "), held.join(" "));
+    let title = format!("codrift state {} after {} from {}", bench.cell.cell, history.join(" "), held.join(" "));
     let deck = bench.render(
         "state.sp",
         &title,
@@ -301,15 +303,16 @@ pub fn job_to(
         }
     }
 
-    // stored value set by initial conditions, or clocked in with every pin back at its starting level
+    // the history's state set by initial conditions, or the history applied with every pin back at its starting level
+    let history = edge.history();
     let initial = match store {
-        Store::Initial(state) if !edge.prelude.is_empty() => Some(initial_conditions(bench, state).with_context(|| label.to_string())?),
+        Store::Initial(state) if !history.is_empty() => Some(initial_conditions(bench, state).with_context(|| label.to_string())?),
         _ => None,
     };
     let mut start_levels = levels.clone();
     start_levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
     start_levels.insert(arc.pin.clone(), if data_rises { 0 } else { 1 });
-    let prelude = if edge.prelude.is_empty() || initial.is_some() { None } else { Some(prelude(bench, &edge.prelude, &start_levels, &start_levels)?) };
+    let prelude = if history.is_empty() || initial.is_some() { None } else { Some(prelude(bench, &history, &start_levels, &start_levels)?) };
 
     // source points after the head, in the control block's vectors
     let level = |value: u8| bench.level(value);
@@ -391,7 +394,8 @@ pub fn reference_slew(edge: &ConstraintEdge, data_slew: f64, clock_slew: f64) ->
 /// With a clock reference the data pin is held from the start at the level that
 /// produces the transition (the new level for setup and recovery, the old one for
 /// hold and removal); with a data reference the clock is held open and the data
-/// pin moves once. Either way this is the condition of the cell's delay table.
+/// pin moves once. Either way this is the condition of the cell's delay table,
+/// so the run takes the edge's prelude and never its cycle.
 pub fn reference_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, slew: f64, label: &str) -> Result<Job> {
     if edge.check != "transition" {
         bail!("{label}: a steady check has no reference delay");
@@ -668,21 +672,21 @@ impl States {
         States { values: BTreeMap::new() }
     }
 
-    /// How a search of one edge stores its value: from its state where it has a prelude.
+    /// How a search of one edge starts: from its state where it has a prelude or cycle.
     pub fn store(&self, arcs: &[ConstraintArc], arc: usize, edge: usize) -> Result<Store<'_>> {
-        if arcs[arc].edges[edge].prelude.is_empty() {
+        if arcs[arc].edges[edge].history().is_empty() {
             return Ok(Store::Clocked);
         }
-        let state = self.values.get(&(arc, edge)).ok_or_else(|| anyhow!("{} {}: no state for the edge's prelude", arcs[arc].pin, arcs[arc].timing_type))?;
+        let state = self.values.get(&(arc, edge)).ok_or_else(|| anyhow!("{} {}: no state for the edge's history", arcs[arc].pin, arcs[arc].timing_type))?;
         Ok(Store::Initial(state))
     }
 
-    /// Measure the state of every edge of `arcs` listed in `wanted` that has a prelude and no state yet.
+    /// Measure the state of every edge of `arcs` listed in `wanted` that has a history and no state yet.
     pub fn fill(&mut self, session: &Session, bench: &Bench, arcs: &[ConstraintArc], wanted: &[(usize, usize)], stage: &str) -> Result<()> {
         let mut jobs = Vec::new();
         for &(a, e) in wanted {
             let edge = &arcs[a].edges[e];
-            if edge.prelude.is_empty() || self.values.contains_key(&(a, e)) || jobs.iter().any(|(s, _)| *s == (a, e)) {
+            if edge.history().is_empty() || self.values.contains_key(&(a, e)) || jobs.iter().any(|(s, _)| *s == (a, e)) {
                 continue;
             }
             let label = format!("{} {} {} data {} `{}` state", bench.cell.cell, arcs[a].pin, arcs[a].timing_type, edge.data, edge.label());
@@ -1281,6 +1285,7 @@ mod tests {
             ref_edge: None,
             keep_until: "end".into(),
             prelude: vec!["CLK=1".into()],
+            cycle: vec![],
             name: Some(name.into()),
         };
         ConstraintArc {

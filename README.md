@@ -125,6 +125,7 @@ The code that starts and stops ngspice (src/process.rs) is not an input of the s
 | clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written table by table from the largest |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
 | prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges. A search of `codrift run` starts from the state the prelude leaves instead of clocking it in (below) |
+| cycle | a latch's or clock gate's search is run from DC and after one cycle of its enable or clock, and the larger value is written. The cycle closes and opens the latch's enable, or pulses the clock gate's clock, once with sharp edges from the search's starting levels, and the pins settle before the measured edges. In use the enable and clock toggle, and a floating stack node keeps the charge that the cycle left: after one cycle sg13g2_dllrq_1 RESET_B recovery at the sharpest slews is 13 ps larger than from DC. The reference run takes no cycle. `codrift run` starts the search from the state the cycle leaves (below), and `codrift check` runs the cycle in its decks |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
 | pulse width | least width between the 50 percent crossings of the pin's two edges at which the cell still works, with both edges at the index slew (below one full ramp the two edges meet at a peak short of the rail) |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
@@ -153,7 +154,7 @@ The reference delay is the condition of the cell's own delay table, so it is mea
 
 A constraint is found by a bracketed search inside one deck. The deck's netlist is read once, and the control block moves the two measured edges before every run by altering the two sources, so a probe costs its transient and no netlist parse. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. Every other point starts from a predicted value: the straight line through two measured neighbours on its row or column, or else its nearest measured neighbour's value. The bracket reaches the larger of 2 ps and the miss that the same prediction made at those neighbours either side of it. For a line, that is the line's miss at each neighbour that lies between measured points itself, scaled by the square of the two spans, because a curve's miss grows with the square of the span. For a nearest neighbour, it is that neighbour's step from its own nearest neighbour, scaled by the two distances. Where no neighbour shows a miss, the bound between points (5 percent or 2 ps, whichever is larger) or 20 ps is taken. With `--grid-from`, the kit's points are measured first and every point starts from the earlier run's value, moved by the shift that its measured neighbours show against their own earlier values, plus and minus the bound.
 
-A flip-flop's search starts from the state its prelude leaves. One state deck per edge (decks/state.sp) clocks the value in as the prelude does and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the prelude's 1.9 to 3.6 ns. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the prelude's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` keeps the clocked prelude, so it stays a second simulation of every written point by another deck.
+A search with a history, a flip-flop's prelude or a latch's or clock gate's cycle, starts from the state that the history leaves. One state deck per edge (decks/state.sp) applies the history as the search would and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the history's 1.9 to 3.6 ns. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the history's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` applies the history in its decks, so it stays a second simulation of every written point by another deck.
 
 Where several side states constrain one data edge (a hold with either stored level, a select pin storing 1 or 0), every state is searched at the kit's grid points. At a refined point a state is left out only where it lies more than 2 ps below the winning state at every kit point of its table. report.md counts the states left out, and results/CELL.json lists them at each point. `codrift check` searches every state at the one-third points, so a state left out that would set a point there is found.
 
@@ -185,7 +186,7 @@ The check reads the written Liberty files back. At every point of every constrai
 target/release/codrift mc sg13g2_lgcp_1,sg13g2_buf_2 --samples 100 --seed 11 --jobs 2
 ```
 
-`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. A flip-flop's constraints are the exception: its sample decks clock the stored value in, because each sample's own mismatch sets the charge that the prelude leaves on its floating nodes, so its nominal searches clock it in too and are simulated once for `codrift mc`. It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
+`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. Constraint edges with a history (a flip-flop's prelude, a latch's or clock gate's cycle) are the exception: their sample decks apply the history, because each sample's own mismatch sets the charge that it leaves on the floating nodes, so their nominal searches apply it too and are simulated once for `codrift mc`. It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
 
 | figure | point | sampled in |
 |---|---|---|
