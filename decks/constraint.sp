@@ -169,6 +169,12 @@ while running gt 0
     meas tran win_lo min v({{ out_node }}) from=$&lead to=$&tkeep > /dev/null
     meas tran win_hi max v({{ out_node }}) from=$&lead to=$&tkeep > /dev/null
     let margin = 0.1 - max(win_hi - target, target - win_lo) / vsupply
+{%- for other in also %}
+    * {{ other.node }} shows the complement of the stored state and is held to the same rule
+    meas tran also_lo min v({{ other.node }}) from=$&lead to=$&tkeep > /dev/null
+    meas tran also_hi max v({{ other.node }}) from=$&lead to=$&tkeep > /dev/null
+    let margin = min(margin, 0.1 - max(also_hi - {{ other.level }}, {{ other.level }} - also_lo) / vsupply)
+{%- endfor %}
 {%- endif %}
   end
 

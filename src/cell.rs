@@ -265,6 +265,19 @@ impl CellDescription {
         self.pins.iter().filter(|pin| pin.direction == "output")
     }
 
+    /// The output that shows the complement of `output`'s stored state: the pin whose
+    /// function is the other variable of the ff or latch group (Q_N for Q, Q for Q_N).
+    pub fn complement(&self, output: &str) -> Option<&str> {
+        let function = self.pin(output)?.function.as_deref()?;
+        let group = self.groups.iter().find(|g| matches!(g.kind.as_str(), "ff" | "latch") && g.args.len() == 2)?;
+        let other = match function {
+            f if f == group.args[0] => &group.args[1],
+            f if f == group.args[1] => &group.args[0],
+            _ => return None,
+        };
+        self.outputs().find(|pin| pin.function.as_deref() == Some(other.as_str())).map(|pin| pin.name.as_str())
+    }
+
     fn validate(&self) -> Result<()> {
         // pins
         for pin in &self.pins {
@@ -846,6 +859,31 @@ mod tests {
             assert!(format!("{error:#}").contains(expected), "{error:#}");
         }
         std::fs::remove_file(&path).unwrap();
+    }
+
+    #[test]
+    fn complements_come_from_the_storage_group() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let names: Vec<String> = ["sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1"].map(String::from).to_vec();
+        let cells = load_cells(&root.join("cells"), &names).unwrap();
+        for flop in &cells[..2] {
+            assert_eq!(flop.complement("Q"), Some("Q_N"), "{}", flop.cell);
+            assert_eq!(flop.complement("Q_N"), Some("Q"), "{}", flop.cell);
+            assert_eq!(flop.complement("CLK"), None, "{}", flop.cell);
+        }
+        assert_eq!(cells[2].complement("Q"), None, "a latch with one output");
+        assert_eq!(cells[3].complement("GCLK"), None, "a clock gate");
+
+        eprintln!("swap the group's variables: Q_N is still the complement of Q");
+        let mut swapped = cells[0].clone();
+        swapped.groups[0].args.reverse();
+        assert_eq!(swapped.complement("Q"), Some("Q_N"));
+
+        eprintln!("give Q_N a function outside the group: no complement");
+        let mut garbled = cells[0].clone();
+        garbled.pins.iter_mut().find(|p| p.name == "Q_N").unwrap().function = Some("IQX".into());
+        assert_eq!(garbled.complement("Q"), None);
+        assert_eq!(garbled.complement("Q_N"), None);
     }
 
     #[test]

@@ -332,6 +332,12 @@ pub fn job_to(
     let mut data_wave = head(&arc.pin, data_v0);
     data_wave.extend(["tdat - dramp/2".to_string(), format!("{data_v0}"), "tdat + dramp/2".to_string(), format!("{data_v1}")]);
 
+    // a steady check holds the complementary output to the same rule, at the other level
+    let also: Vec<serde_json::Value> = match (edge.check.as_str(), bench.cell.complement(&edge.output)) {
+        ("steady", Some(other)) => vec![json!({ "node": other, "level": level(1 - edge.target) })],
+        _ => Vec::new(),
+    };
+
     let title = format!(
         "codrift constraint {} {} {} to {} data {} slews {data_slew} {clock_slew}",
         bench.cell.cell, arc.pin, arc.timing_type, arc.related_pin, edge.data
@@ -363,6 +369,7 @@ pub fn job_to(
             "check": edge.check,
             "step": if edge.check == "transition" { "illinois" } else { "midpoint" },
             "out_target": level(edge.target),
+            "also": also,
             "ref_edge": edge.ref_edge.clone().unwrap_or_else(|| "clock".into()),
             "ref_delay": ref_delay,
             "keep_until": edge.keep_until,
