@@ -448,7 +448,7 @@ fn hand_scan_deck(bench: &Bench, reset: &[(f64, f64)], set: &[(f64, f64)], from:
         .replace("@TFROM@", &number(from))
         .replace("@HALF@", &(bench.vdd / 2.0).to_string());
     assert!(!deck.contains('@'), "a placeholder of the hand deck is left");
-    (deck, ["q_end", "q_max", "q_min", "t_cross"].iter().map(|s| s.to_string()).collect())
+    (deck, ["q_end", "q_max", "q_min", "qn_max", "t_cross"].iter().map(|s| s.to_string()).collect())
 }
 
 /// A hand scan deck that releases SET_B at `t_set` and RESET_B at `t_reset`, or
@@ -511,8 +511,8 @@ fn non_seq_hold_agrees_with_a_hand_sweep() {
     // the product's search, whose value centres the hand sweep
     let product = product_searches(&environment, &[wanted(&bench, "non_seq_hold_rising", "rise", slews)])[0];
 
-    // SET_B released x after RESET_B: Q must stay above 90 percent
-    let passes = |_: f64, o: &Outcome| o.figures["q_min"] > 0.9 * vdd;
+    // SET_B released x after RESET_B: Q must stay above 90 percent and Q_N below 10 percent
+    let passes = |_: f64, o: &Outcome| o.figures["q_min"] > 0.9 * vdd && o.figures["qn_max"] < 0.1 * vdd;
     let hand = sweep(&environment, "hand-non-seq", product, &deck_at, &passes);
     eprintln!("non_seq_hold at {slews:?} ns: hand {:.2} ps, codrift {:.2} ps", hand * 1e3, product * 1e3);
     assert!(close(hand, product), "non_seq_hold: hand {hand} ns, codrift {product} ns");

@@ -29,6 +29,7 @@ tran 2.5e-12 @TSTOP@
 meas tran q_end find v(Q) at=@TEND@
 meas tran q_max max v(Q) from=@TFROM@ to=@TEND@
 meas tran q_min min v(Q) from=@TFROM@ to=@TEND@
+meas tran qn_max max v(Q_N) from=@TFROM@ to=@TEND@
 * Time Q's first fall, where it falls
 let t_cross = -1
 if q_min lt @HALF@
@@ -38,6 +39,7 @@ end
 echo "q_end = $&q_end"
 echo "q_max = $&q_max"
 echo "q_min = $&q_min"
+echo "qn_max = $&qn_max"
 echo "t_cross = $&t_cross"
 quit
 .endc
