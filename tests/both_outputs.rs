@@ -2,9 +2,7 @@
 
 mod common;
 
-use codrift::liberty::read::read_library;
 use codrift::measure::constraint::{self, Start};
-use std::path::Path;
 
 /// Constraints must agree with direct runs within 2 ps (ns).
 const AGREE: f64 = 0.002;
@@ -26,19 +24,7 @@ fn agreement_holds_to_2_ps_either_way() {
 /// from the full window of the same edge observed on Q_N, held to the same
 /// 10 percent rule at the complement of Q's level.
 fn holds_on_q_n(cell: &str, pin: &str, timing_type: &str, data: &str, (x, y): (f64, f64)) {
-    let samples = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/samples");
-    let text = std::fs::read_to_string(samples.join(format!("{cell}__mos_tt.lib"))).unwrap();
-    let (_, written) = read_library(&text, &[cell]).unwrap();
-    let kind = if data == "rise" { "rise_constraint" } else { "fall_constraint" };
-    let table = written[0]
-        .arcs
-        .iter()
-        .find(|a| a.pin == pin && a.timing_type == timing_type)
-        .and_then(|a| a.tables.iter().find(|t| t.kind == kind))
-        .unwrap_or_else(|| panic!("{cell} has no {pin} {timing_type} {kind} table"));
-    let i = table.index_1.iter().position(|v| (v - x).abs() < 1e-6).unwrap_or_else(|| panic!("{x} ns is not a point of the {cell} {pin} table"));
-    let j = table.index_2.iter().position(|v| (v - y).abs() < 1e-6).unwrap_or_else(|| panic!("{y} ns is not a point of the {cell} {pin} table"));
-    let written_value = table.values[i][j];
+    let written_value = common::written_point(cell, pin, timing_type, data, (x, y));
 
     // every steady edge of the sense, observed on Q_N
     let setup = common::cell_setup(cell);
@@ -60,7 +46,7 @@ fn holds_on_q_n(cell: &str, pin: &str, timing_type: &str, data: &str, (x, y): (f
     }
     let direct = codrift::check::largest(&values).unwrap();
     eprintln!(
-        "{cell} {pin} {timing_type} {kind} at ({x}, {y}): on Q_N {:.2} ps, written {:.2} ps, error {:+.2} ps",
+        "{cell} {pin} {timing_type} {data} at ({x}, {y}): on Q_N {:.2} ps, written {:.2} ps, error {:+.2} ps",
         direct * 1e3,
         written_value * 1e3,
         (direct - written_value) * 1e3

@@ -2,9 +2,7 @@
 
 mod common;
 
-use codrift::liberty::read::read_library;
 use codrift::measure::constraint::{self, reference_slew, Start};
-use std::path::Path;
 
 /// Constraints must agree with direct runs within 2 ps (ns).
 const AGREE: f64 = 0.002;
@@ -23,19 +21,7 @@ fn figures(setup: &common::CellSetup, tag: &str, job: &codrift::pool::Job) -> st
 /// levels and the pins back at them before the measured edges. A transition
 /// check takes the reference delay of the edge from DC.
 fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, cycle: &str, (x, y): (f64, f64)) {
-    let samples = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/samples");
-    let text = std::fs::read_to_string(samples.join(format!("{cell}__mos_tt.lib"))).unwrap();
-    let (_, written) = read_library(&text, &[cell]).unwrap();
-    let kind = if data == "rise" { "rise_constraint" } else { "fall_constraint" };
-    let table = written[0]
-        .arcs
-        .iter()
-        .find(|a| a.pin == pin && a.timing_type == timing_type)
-        .and_then(|a| a.tables.iter().find(|t| t.kind == kind))
-        .unwrap_or_else(|| panic!("{cell} has no {pin} {timing_type} {kind} table"));
-    let i = table.index_1.iter().position(|v| (v - x).abs() < 1e-6).unwrap_or_else(|| panic!("{x} ns is not a point of the {cell} {pin} table"));
-    let j = table.index_2.iter().position(|v| (v - y).abs() < 1e-6).unwrap_or_else(|| panic!("{y} ns is not a point of the {cell} {pin} table"));
-    let written_value = table.values[i][j];
+    let written_value = common::written_point(cell, pin, timing_type, data, (x, y));
 
     // the edge from DC, and the same edge after one cycle
     let setup = common::cell_setup(cell);

@@ -50,3 +50,21 @@ pub fn folder(name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&folder);
     folder
 }
+
+/// The stamped sample's value of a constraint table at one of its grid points (ns):
+/// the `data` edge's table of the arc from `pin` with `timing_type`.
+pub fn written_point(cell: &str, pin: &str, timing_type: &str, data: &str, (x, y): (f64, f64)) -> f64 {
+    let samples = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/samples");
+    let text = std::fs::read_to_string(samples.join(format!("{cell}__mos_tt.lib"))).unwrap();
+    let (_, written) = codrift::liberty::read::read_library(&text, &[cell]).unwrap();
+    let kind = if data == "rise" { "rise_constraint" } else { "fall_constraint" };
+    let table = written[0]
+        .arcs
+        .iter()
+        .find(|a| a.pin == pin && a.timing_type == timing_type)
+        .and_then(|a| a.tables.iter().find(|t| t.kind == kind))
+        .unwrap_or_else(|| panic!("{cell} has no {pin} {timing_type} {kind} table"));
+    let i = table.index_1.iter().position(|v| (v - x).abs() < 1e-6).unwrap_or_else(|| panic!("{x} ns is not a point of the {cell} {pin} table"));
+    let j = table.index_2.iter().position(|v| (v - y).abs() < 1e-6).unwrap_or_else(|| panic!("{y} ns is not a point of the {cell} {pin} table"));
+    table.values[i][j]
+}
