@@ -147,6 +147,16 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - Pulse grids are refined; check searches every interval's one-third point.
      - ``pulse_between`` tests; run release17
+   * - B6
+     - Latch and clock-gate constraints were searched from DC only; after one cycle sg13g2_dllrq_1 RESET_B recovery was 13 ps larger.
+     - high
+     - Each edge is also searched after one enable or clock cycle; the larger is written.
+     - ``cycle_history`` tests; run release18
+   * - B7
+     - Steady checks watched Q alone; sg13g2_sdfbbp_1 Q_N nearly flipped at the written SET_B non_seq_hold.
+     - high
+     - Steady checks of two-output cells hold Q and Q_N to the rule.
+     - ``both_outputs`` test; run release18
    * - E1
      - The plan's two-core figures after the last repair added to about 75 minutes, ci11 measured 61.5 before the clock chain, and the diff proofs, the timed designs and a second patched fault build were in no table: about 91 minutes against 60.
      - high

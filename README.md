@@ -31,7 +31,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | OpenSTA (`sta`) and Yosys | the writer's read-back tests |
 | `signoff` | the project's sign-off |
 
-On a machine with two cores, CI takes about 40 minutes from an empty cache: run ci35 took 40.2. Of its minutes the fresh characterisation on the stamped grids took 13.5 (816 decks, 1600.4 s of ngspice), the tests 9.3, signoff with its three faults 6.7, the check 5.7 and the corner points 3.9 (doc/results.md, CI on two cores). CI characterises its fresh cells on the grids of their stamped samples; the release job refines every cell.
+On a machine with two cores, CI takes longer than the specification's 60 minutes since every latch and clock-gate constraint edge is also searched after one cycle, which doubles sg13g2_lgcp_1's searches: run ci38, pinned to two cores beside a release check on the other six, took 80.3 minutes (signoff/pending, budget:ci_two_cores). Of its minutes the fresh characterisation on the stamped grids took 33.2 (1468 decks, 3974.6 s of ngspice), the tests 13.0, the check 14.5, signoff with its three faults 9.9 and the corner points 8.0 (doc/results.md, CI on two cores). Run ci35, before the cycle and on an idle machine, took 40.2. CI characterises its fresh cells on the grids of their stamped samples; the release job refines every cell.
 
 `signoff` is the sign-off tool that this project needs. `.ci/run` runs `signoff run signoff/codrift.toml` whole on the libraries it has just written. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not met yet and every part of the specification not built yet.
 
@@ -121,11 +121,12 @@ The code that starts and stops ngspice (src/process.rs) is not an input of the s
 | removal | least separation of the release after the clock edge at which the release no longer disturbs the value that the reset held: the output never moves more than 10 percent of the supply away from it (a steady check). The table is a single rise_constraint |
 | non_seq_setup | least separation of SET_B's release before RESET_B's release, both starting low (Q high), at which Q still falls to the cleared level no later than 1.1 times the reference delay and stays there. The reference delay is Q's fall after SET_B's release with RESET_B held low. The table is a single rise_constraint |
 | non_seq_hold | least separation of SET_B's release after RESET_B's release, both starting low, at which Q stays set: it never moves more than 10 percent of the supply toward ground (a steady check). The table is a single rise_constraint |
+| two outputs | a steady check (hold, removal, non_seq_hold) of a cell that shows its state on Q and Q_N watches both outputs in the same runs, each held to the 10 percent rule at its own level. Q_N is one inverter from the state node and Q two, so a near flip of the state can show on Q_N alone: sg13g2_sdfbbp_1 SET_B non_seq_hold at the sharpest slews moved from -77.38 ps on Q alone to -50.90 ps (run fault45). A transition check watches the output it names |
 | select pin | a pin that chooses between two data inputs (SCE). Each of its edges is searched twice, storing 1 and storing 0, and the larger value is written. results/CELL.json names the state that set each point |
 | clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written table by table from the largest |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
 | prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges. A search of `codrift run` starts from the state the prelude leaves instead of clocking it in (below) |
-| cycle | a latch's or clock gate's search is run from DC and after one cycle of its enable or clock, and the larger value is written. The cycle closes and opens the latch's enable, or pulses the clock gate's clock, once with sharp edges from the search's starting levels, and the pins settle before the measured edges. In use the enable and clock toggle, and a floating stack node keeps the charge that the cycle left: after one cycle sg13g2_dllrq_1 RESET_B recovery at the sharpest slews is 13 ps larger than from DC. The reference run takes no cycle. `codrift run` starts the search from the state the cycle leaves (below), and `codrift check` runs the cycle in its decks |
+| cycle | a latch's or clock gate's search is run from DC and after one cycle of its enable or clock, and the larger value is written. The cycle closes and opens the latch's enable, or pulses the clock gate's clock, once with sharp edges from the search's starting levels, and the pins settle before the measured edges. In use the enable and clock toggle, and a floating stack node keeps the charge that the cycle left: after one cycle sg13g2_dllrq_1 RESET_B recovery at the sharpest slews is 13 ps larger than from DC (run fault44, doc/results.md, Histories and outputs of constraint searches). The reference run takes no cycle. `codrift run` starts the search from the state the cycle leaves (below), and `codrift check` runs the cycle in its decks |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
 | pulse width | least width between the 50 percent crossings of the pin's two edges at which the cell still works, with both edges at the index slew (below one full ramp the two edges meet at a peak short of the rail) |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
@@ -378,7 +379,7 @@ liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file 
 
 ## Releases
 
-The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells from an empty cache on 8 workers, those steps took 2 h 18 min, the characterisation 1 h 34 min and 44630 s of ngspice, 62 percent of it for sg13g2_sdfbbp_1 (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md. The pulse-width refinement, which came after release14, adds 367 characterisation decks and 389 check decks to those figures (run release17, doc/results.md, Pulse widths).
+The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells on 8 workers, with 1906 of 22464 characterisation decks from the cache of a stopped run, those steps took 3 h 30 min, the characterisation 2 h 4 min and 59166 s of ngspice and the check, on six cores, 1 h 25 min (run release18, doc/results.md, Histories and outputs of constraint searches). Before the cycle of latch and clock-gate searches, from an empty cache, they took 2 h 18 min (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md. The pulse-width refinement, which came after release14, adds 367 characterisation decks and 389 check decks to those figures (run release17, doc/results.md, Pulse widths).
 
 ```
 bash release/run

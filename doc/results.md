@@ -95,6 +95,14 @@ Each figure below names the run that made it. The runs were made on the developm
 | release16 | f884707 | `bash release/run` in a clone, 8 workers; its check failed one pulse-width one-third point, so it stopped there | fill16's |
 | release17 | b92a27c | `bash release/run` in the same clone, 8 workers, stopped at its Monte Carlo step | release16's, so only 92 characterisation and 57 check decks were simulated |
 | samples17 | b92a27c's binary | `codrift diff` of e438f10's doc/samples (release14's tables) against release17's | none; a diff simulates nothing |
+| fault44 | 3c31bfe on release17's samples | `cargo test --release --locked --test cycle_history`, pinned to cores 0 and 1 | none, the test simulates directly |
+| initial44 | 6b5e730 | `cargo test --release --test initial_state cycle_state`, pinned to cores 2 and 3 beside a stopped warm-up of release18's cache | none |
+| fault45 | e347e7b on release17's samples | `cargo test --release --locked --test both_outputs`, pinned to cores 0 and 1 beside release18 | none |
+| scan45 | ba797c3 | `cargo test --release --locked --test async_decks non_seq`, pinned to cores 0 and 1 beside release18 | none |
+| release18 | fbb879c | `bash release/run` in a clone, 8 workers, stopped at its Monte Carlo step; its check pinned to cores 2 to 7 from its start, beside run ci38 on cores 0 and 1 | a stopped run of 6b5e730 over the five cells without Q_N, 1584 decks |
+| samples18 | fbb879c's binary | `codrift diff` of f58033d's doc/samples (release17's tables) against release18's | none; a diff simulates nothing |
+| test18 | 4bac88b on release18's samples | `cargo test --release --locked --test cycle_history --test both_outputs`, pinned to cores 0 and 1 beside release18's check | none |
+| ci38 | 4bac88b | `bash .ci/run` on a clean clone with HOME empty, pinned to cores 0 and 1 beside release18's check on cores 2 to 7 | empty |
 
 ## CI sample
 
@@ -182,6 +190,22 @@ Run ci35 is the same on 41ab1df, with the pulse-width tables refined in the stam
 | borrow | 7 s |
 | signoff | 399 s, of which the faults 349 s |
 | total | 2413 s (40.2 minutes) |
+
+Run ci38 is the same on 4bac88b, the first with latch and clock-gate constraints searched after one cycle as well as from DC, pinned to cores 0 and 1 while release18's check ran on the other six cores. It was green with SIGNOFF PASS in 4819 s, 80.3 minutes, over the specification's 60 (signoff/pending, budget:ci_two_cores). The load on the other cores stretches every step (ci17, below), so an idle machine would take less; that was not measured.
+
+| step | ci38 (two cores, beside other work) |
+|---|---|
+| tests, with the fetch of crates into an empty HOME and the build | 782 s |
+| characterise: 1468 decks (3974.6 s of ngspice), every sg13g2_lgcp_1 constraint edge searched from DC and after one clock cycle | 1994 s |
+| rerun, reproducible | 0 s |
+| corner-points | 480 s |
+| monte-carlo | 54 s |
+| clock-chain | 39 s |
+| check: 1523 decks (1733.6 s of ngspice) | 870 s |
+| mapping, drop-in, derate | 0 s |
+| borrow | 9 s |
+| signoff | 591 s |
+| total | 4819 s (80.3 minutes) |
 
 Against ci32 the tests grew by 53 s, with tests/pulse_between.rs and the pulse-width refinement test, and the fresh characterisation by 12 decks, the refined slews of sg13g2_lgcp_1 CLK; the other steps took about as long.
 
@@ -596,7 +620,7 @@ The characterisation of the CI run, also 2400 decks, took 4643.9 s of ngspice, a
 
 ## Release job
 
-Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples hold release17's tables: release14's, with the pulse-width tables refined (Pulse widths). Release17 took 17896 characterisation decks and 10374 check decks, all but 92 and 57 from the cache of runs fill16 and release16, and passed 6113 of 6113 written constraint points, 884 of 884 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points, signoff with SIGNOFF PASS (lock, liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check with 23 of 23, in 153 s up to the stamps. Run samples17 found every one of the 10313 points that both hold stable, to the last printed digit; the 55 points on one side only are the new pulse-width slews. Run release15 had stamped release14's tables again after a test moved out of src/run.rs. Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
+Run release14 is the release job on the decks of Deck cost: `bash release/run` over all seven described cells, from an empty cache, on 8 workers of an otherwise idle machine. The samples in doc/samples hold release18's tables (Histories and outputs of constraint searches); release17's were release14's with the pulse-width tables refined (Pulse widths). Release17 took 17896 characterisation decks and 10374 check decks, all but 92 and 57 from the cache of runs fill16 and release16, and passed 6113 of 6113 written constraint points, 884 of 884 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points, signoff with SIGNOFF PASS (lock, liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check with 23 of 23, in 153 s up to the stamps. Run samples17 found every one of the 10313 points that both hold stable, to the last printed digit; the 55 points on one side only are the new pulse-width slews. Run release15 had stamped release14's tables again after a test moved out of src/run.rs. Every figure below is from its runs/release/report.md, its check, its signoff and build/release-steps.md.
 
 | figure | target | release14 |
 |---|---|---|
@@ -1203,6 +1227,35 @@ From 0.516 ns up the kit's values are 1.65 times the slew, about one full ramp, 
 
 A first CI run of the pulse widths on a clean clone (a7a4c28) failed in signoff's faults: the dlhq_1 fault build stopped, because the GATE high pulse with D falling at 2.5074 ns found no failing width down to zero in the copy with the longer XN0, and the deck then stopped on a `meas ... when` with no crossing (the output had already reached its target when the measurement window began). The pulse deck now watches the output from the start of the pulse's first edge, takes an output already within 10 percent of its target as reached, and searches below zero width down to a pulse that peaks at 5 percent of the swing. On the faulty copy the search then converged at 47.1 ps, the fault build completed, and the kit netlist's values did not move.
 
+## Histories and outputs of constraint searches
+
+A latch's or clock gate's constraint is searched from DC and after one cycle of its enable or clock, and a steady check of a two-output flip-flop watches Q and Q_N (README, Measurement). Each of the two repairs began with a test that fails on the samples before it.
+
+tests/cycle_history.rs searches two tables at a grid point after one cycle, from the full window, and holds the stamped sample to 2 ps of it:
+
+| table | point | from DC | after one cycle | release17's sample | error | release18's sample | error |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dllrq_1 RESET_B recovery_rising | 0.0186 ns, 0.0186 ns | -20.84 ps | -7.76 ps | -20.84 ps | +13.08 ps | -7.76 ps | -0.00 ps |
+| sg13g2_lgcp_1 GATE setup_rising, fall | 1.8852 ns, 0.0186 ns | 274.40 ps | 279.56 ps | 274.29 ps | +5.26 ps | 279.52 ps | +0.03 ps |
+
+The first four columns are run fault44, the last two run test18. The reference delay of the transition check is the one from DC in both searches, as the README defines it.
+
+A search of `codrift run` starts from the state that the cycle leaves, by `.ic` on every internal net, while `codrift check` and `codrift mc` run the cycle in their decks. tests/initial_state.rs searches one edge of each arc kind both ways at 0.0186 and 2.5074 ns data slews, closed at 0.05 ps. In run initial44 the 16 searches of sg13g2_dllrq_1 and sg13g2_lgcp_1 agreed within 0.031 ps (sg13g2_lgcp_1 GATE setup fall at 2.5074 ns: 313.008 ps run through, 312.977 ps from the state).
+
+tests/both_outputs.rs searches sg13g2_sdfbbp_1 SET_B non_seq_hold_rising at (0.0186, 0.0186) ns with Q_N observed. On release17's sample (run fault45) it found -50.90 ps against -77.38 ps written, an error of +26.48 ps: at the written separation Q_N rose to 92 percent of the supply and returned while Q stayed inside the rule. On release18's sample (run test18) the sample reads -50.90 ps and the search on Q_N -50.90 ps.
+
+Run release18 wrote the samples in doc/samples. Its check passed 6087 of 6087 written constraint points, 878 of 878 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points; signoff gave SIGNOFF PASS (liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check 23 of 23.
+
+| step | wall time | decks | ngspice time |
+|---|---|---|---|
+| characterisation | 7455 s | 22464 (20558 simulated, 1906 from the cache) | 59165.8 s, and 3951.4 s recorded with the cached decks |
+| check, on 6 cores | 5102 s | 13932 (13606 simulated) | 40442.1 s |
+| mapping, signoff, stamps | 24 s | | |
+
+Characterisation by cell, ngspice time counting the time recorded with cached decks: sg13g2_lgcp_1 2059 decks and 4767 s (release14: 1110 and 2207 s), sg13g2_slgcp_1 3577 and 9301 s, sg13g2_dlhq_1 2244 and 4066 s, sg13g2_dllrq_1 3521 and 6569 s, sg13g2_sdfbbp_1 8178 and 31976 s, sg13g2_dfrbp_2 2723 and 6397 s. The latches and clock gates search every constraint edge twice, so their cost about doubled.
+
+Run samples18 (`codrift diff` of release17's samples against release18's) found 9575 of 10320 points stable and 740 moved, every move upward: sg13g2_dllrq_1 RESET_B recovery by up to +13.09 ps (median +5.69 ps), the setup fall tables of sg13g2_lgcp_1 and sg13g2_slgcp_1 GATE and SCE by up to +5.98 ps, sg13g2_dllrq_1 and sg13g2_dlhq_1 D setup by up to +4.57 ps, sg13g2_dllrq_1 RESET_B removal by up to +1.94 ps, and sg13g2_sdfbbp_1 SET_B non_seq_hold by up to +98.96 ps at (2.5074, 0.0186) ns (median +40.34 ps), where Q_N now sets the table. Every point of every other table is stable, the largest delta +0.47 ps (sg13g2_lgcp_1 GATE setup rise); every delay, slew and pulse width is the same to the last printed digit. 70 points stand on one side only, where refinement of sg13g2_dllrq_1 RESET_B recovery and a few other tables chose other midpoints on the moved values. Where the cycle gives a smaller value, the one from DC is written: in report.md, sg13g2_lgcp_1 GATE hold fall is set from DC at all 169 points, 8.68 ps above the cycle's at (2.5074, 0.0186) ns.
+
 ## Flop and latch with reset, at one point
 
 Run async measured sg13g2_dfrbp_2 at one point, against a plain deck of its own (tests/cases/decks/hand_flop.sp) swept over fixed separations in 50, 5 and 0.5 ps steps, or run once for the clear delay. Run values, with the sweeps on a window around the searched value (CI on two cores), gave the same hand values.
@@ -1217,11 +1270,12 @@ Design review R4 holds at the same point: RESET_B to Q takes 352.79 ps with CLK 
 
 ## Scan flop at one point
 
-Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and SET_B at fixed separations, in 50, 5 and 0.5 ps steps. Run values, with the sweep on a window around the searched value, gave the same figures. Run non-seq (`cargo test --release --test async_decks -- non_seq`) added the setup: SET_B is released before RESET_B, and a separation passes where Q crosses half the supply, falling, within 1.1 times the hand reference after SET_B's 50 percent point and ends below 10 percent. The hand reference, SET_B to Q with RESET_B held low, was 294.56 ps, against the product's 294.56 ps.
+Run scan (`cargo test --release --test async_decks -- non_seq_hold scan_levels`) measured sg13g2_sdfbbp_1 at one point. The hand deck (tests/cases/decks/hand_scan_flop.sp) holds CLK, D, SCD and SCE low and releases RESET_B and SET_B at fixed separations, in 50, 5 and 0.5 ps steps. Run values, with the sweep on a window around the searched value, gave the same figures. Run non-seq (`cargo test --release --test async_decks -- non_seq`) added the setup: SET_B is released before RESET_B, and a separation passes where Q crosses half the supply, falling, within 1.1 times the hand reference after SET_B's 50 percent point and ends below 10 percent. The hand reference, SET_B to Q with RESET_B held low, was 294.56 ps, against the product's 294.56 ps. Run scan45 (`cargo test --release --test async_decks -- non_seq`, at the commit that holds steady checks to both outputs) ran the hold again with a separation passing only where Q stays above 90 percent and Q_N below 10 percent, as the product's steady checks now judge (README, Measurement).
 
 | figure | point | hand deck | codrift | target |
 |---|---|---|---|---|
-| SET_B non_seq_hold_rising against RESET_B | 0.516 ns SET_B slew, 0.0186 ns RESET_B slew | -215.00 ps | -214.89 ps | within 2 ps or 5 percent |
+| SET_B non_seq_hold_rising against RESET_B, Q alone (run scan) | 0.516 ns SET_B slew, 0.0186 ns RESET_B slew | -215.00 ps | -214.89 ps | within 2 ps or 5 percent |
+| SET_B non_seq_hold_rising against RESET_B, Q and Q_N (run scan45) | the same | -172.00 ps | -171.91 ps | within 2 ps or 5 percent |
 | SET_B non_seq_setup_rising against RESET_B (run non-seq) | the same | 251.50 ps | 251.52 ps | within 2 ps or 5 percent |
 
 The stored levels of design review R4, at 0.0186 ns on both pins:
