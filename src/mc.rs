@@ -267,6 +267,7 @@ pub fn sampled<'a>(bench: &Bench<'a>, models: &str, seed: u64) -> Bench<'a> {
         header: bench.header,
         fast_slew: bench.fast_slew,
         small_load: bench.small_load,
+        holds: bench.holds,
     }
 }
 

@@ -1,8 +1,8 @@
-// Latch and clock-gate constraints after one enable or clock cycle against the written values
+// Latch and clock-gate constraints after one enable or clock cycle of several closed times against the written values
 
 mod common;
 
-use codrift::measure::constraint::{self, reference_slew, Start};
+use codrift::measure::constraint::{self, reference_slew, Holds, Start};
 
 /// Constraints must agree with direct runs within 2 ps (ns).
 const AGREE: f64 = 0.002;
@@ -15,29 +15,51 @@ fn figures(setup: &common::CellSetup, tag: &str, job: &codrift::pool::Job) -> st
     outcome.figures
 }
 
+/// How long a cycle holds the enable or clock closed, then open again before the measured edges (ns).
+#[derive(Clone, Copy)]
+struct Cycle {
+    closed: f64,
+    open: f64,
+}
+
+/// The cycle that the short tests apply: closed and open for the settling time of a delay deck.
+fn short(setup: &common::CellSetup) -> Cycle {
+    let bench = setup.bench();
+    let holds = Holds::settled(bench.fast_slew, bench.small_load);
+    Cycle { closed: holds.closed * 1e9, open: holds.settle * 1e9 }
+}
+
+/// Cases whose written value is further than 2 ps from the search after their cycle, with the reason.
+const LISTED: &[(&str, &str)] = &[];
+
 /// The stamped sample's value of one constraint table at a grid point against a
 /// search from the full window after one cycle of the enable or clock. The search
-/// takes the edge that starts from DC, with `cycle` applied from its starting
-/// levels and the pins back at them before the measured edges. A transition
-/// check takes the reference delay of the edge from DC.
-fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, cycle: &str, (x, y): (f64, f64)) {
+/// takes the edge that starts from DC, with `event` applied from its starting
+/// levels and held for `cycle.closed`, and the pins back at them for `cycle.open`
+/// before the measured edges. A transition check takes the reference delay of
+/// the edge from DC. The written value must hold after the cycle: the search may
+/// need at most 2 ps more. It must also agree within 2 ps either way, or stand in
+/// `LISTED`.
+fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, event: &str, (x, y): (f64, f64), cycle: Option<Cycle>) {
     let written_value = common::written_point(cell, pin, timing_type, data, (x, y));
 
     // the edge from DC, and the same edge after one cycle
     let setup = common::cell_setup(cell);
-    let bench = setup.bench();
+    let cycle = cycle.unwrap_or_else(|| short(&setup));
+    let mut bench = setup.bench();
     let arc = setup.cell.constraints.iter().find(|a| a.pin == pin && a.timing_type == timing_type).unwrap();
     let from_dc = arc.edges.iter().find(|e| e.data == data && e.prelude.is_empty() && e.name.is_none()).unwrap_or_else(|| panic!("{cell} {pin} {timing_type} has no {data} edge from DC"));
     let mut after_cycle = from_dc.clone();
-    after_cycle.prelude = vec![cycle.to_string()];
-    let label = format!("{cell} {pin} {timing_type} {data} at ({x}, {y}) after {cycle}");
+    after_cycle.cycle = vec![event.to_string()];
+    let label = format!("{cell} {pin} {timing_type} {data} at ({x}, {y}) after {event} for {} ns, open {} ns", cycle.closed, cycle.open);
     let reference = (from_dc.check == "transition").then(|| {
         let job = constraint::reference_job(&bench, arc, from_dc, reference_slew(from_dc, x, y), &label).unwrap();
-        constraint::parse_reference(bench.vdd, from_dc.target, &figures(&setup, "reference", &job)).unwrap()
+        constraint::parse_reference(bench.vdd, from_dc.target, &figures(&setup, &format!("reference-{}", cycle.closed), &job)).unwrap()
     });
+    bench.holds = Holds { settle: cycle.open * 1e-9, closed: cycle.closed * 1e-9 };
     let search = |edge, tag: &str| {
         let job = constraint::job(&bench, arc, edge, x, y, Start::Window, reference, &label).unwrap();
-        constraint::parse(&figures(&setup, tag, &job)).unwrap_or_else(|e| panic!("{label} {tag}: {e:#}")).value
+        constraint::parse(&figures(&setup, &format!("{tag}-{}", cycle.closed), &job)).unwrap_or_else(|e| panic!("{label} {tag}: {e:#}")).value
     };
     let dc = search(from_dc, "dc");
     let cycled = search(&after_cycle, "cycle");
@@ -48,7 +70,19 @@ fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, cycle
         written_value * 1e3,
         (cycled - written_value) * 1e3
     );
-    assert!(agrees(written_value, cycled), "{label}: written {written_value} ns, after the cycle {cycled} ns");
+    assert!(holds(written_value, cycled), "{label}: written {written_value} ns, after the cycle {cycled} ns, which needs more");
+    let listed = LISTED.iter().find(|(name, _)| label.starts_with(name));
+    match (agrees(written_value, cycled), listed) {
+        (true, None) => {}
+        (true, Some((name, _))) => panic!("{name} agrees now: take it off the listed cases"),
+        (false, Some((_, reason))) => eprintln!("listed miss, {label}: {reason}"),
+        (false, None) => panic!("{label}: written {written_value} ns, after the cycle {cycled} ns"),
+    }
+}
+
+/// A written value holds after a cycle that needs at most 2 ps more.
+fn holds(written: f64, direct: f64) -> bool {
+    direct <= written + AGREE + 1e-12
 }
 
 /// A written value agrees with a direct search within 2 ps either way.
@@ -65,11 +99,26 @@ fn agreement_holds_to_2_ps_either_way() {
 }
 
 #[test]
+fn holding_allows_2_ps_more_and_any_less() {
+    assert!(holds(0.1000, 0.1019));
+    assert!(holds(0.1019, 0.1000));
+    assert!(holds(0.1000, 0.0500));
+    assert!(!holds(0.1000, 0.1021));
+    assert!(!holds(-0.0200 - 0.0021, -0.0200));
+}
+
+#[test]
 fn dllrq_1_reset_recovery_after_a_gate_n_cycle() {
-    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186));
+    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186), None);
+}
+
+#[test]
+fn dllrq_1_reset_recovery_after_gate_n_closed_40_ns() {
+    let cycle = Cycle { closed: 40.0, open: 40.0 };
+    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186), Some(cycle));
 }
 
 #[test]
 fn lgcp_1_gate_setup_fall_after_a_clock_pulse() {
-    holds_after_cycle("sg13g2_lgcp_1", "GATE", "setup_rising", "fall", "CLK=1", (1.8852, 0.0186));
+    holds_after_cycle("sg13g2_lgcp_1", "GATE", "setup_rising", "fall", "CLK=1", (1.8852, 0.0186), None);
 }

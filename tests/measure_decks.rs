@@ -55,6 +55,7 @@ fn bench<'a>(templates: &'a Templates, cell: &'a CellDescription, header: &'a He
         header,
         fast_slew: 0.0186,
         small_load: 0.001,
+        holds: codrift::measure::constraint::Holds::standard(0.0186, 0.001),
     }
 }
 

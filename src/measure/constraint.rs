@@ -109,14 +109,38 @@ impl Prelude {
     }
 }
 
-/// Apply prelude events from the `start` levels with sharp edges, each followed by
-/// the settling time of a delay deck, then move every pin to its `end` level.
-pub fn prelude(bench: &Bench, events: &[String], start: &BTreeMap<String, u8>, end: &BTreeMap<String, u8>) -> Result<Prelude> {
-    let gap = (0.8 + 12.0 * bench.small_load + 0.5 * bench.fast_slew) * NS;
+/// How long the pins stay put after the events of a constraint edge's history (s).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Holds {
+    /// after each prelude event and after each pin goes back to its starting level
+    pub settle: f64,
+    /// after each cycle event, with the enable or clock closed
+    pub closed: f64,
+}
+
+impl Holds {
+    /// The settling time of a delay deck at the sharpest slew `fast_slew` (ns) and
+    /// the smallest load `small_load` (pF) after every event, a cycle's too.
+    pub fn settled(fast_slew: f64, small_load: f64) -> Holds {
+        let settle = (0.8 + 12.0 * small_load + 0.5 * fast_slew) * NS;
+        Holds { settle, closed: settle }
+    }
+
+    /// The holds of a run and a check.
+    pub fn standard(fast_slew: f64, small_load: f64) -> Holds {
+        Holds::settled(fast_slew, small_load)
+    }
+}
+
+/// Apply an edge's history from the `start` levels with sharp edges: each prelude
+/// event followed by the bench's settling hold, each cycle event by its closed
+/// hold, then move every pin to its `end` level, each followed by the settling hold.
+pub fn prelude(bench: &Bench, prelude: &[String], cycle: &[String], start: &BTreeMap<String, u8>, end: &BTreeMap<String, u8>) -> Result<Prelude> {
+    let holds = bench.holds;
     let mut levels = start.clone();
     let mut waves: BTreeMap<String, Vec<(f64, f64)>> = start.iter().map(|(pin, level)| (pin.clone(), vec![(0.0, bench.level(*level))])).collect();
     let mut time = 0.2 * NS;
-    let mut step = |pin: &str, level: u8, time: &mut f64, levels: &mut BTreeMap<String, u8>| -> Result<()> {
+    let mut step = |pin: &str, level: u8, hold: f64, time: &mut f64, levels: &mut BTreeMap<String, u8>| -> Result<()> {
         let before = *levels.get(pin).ok_or_else(|| anyhow!("prelude pin {pin} has no starting level"))?;
         if before == level {
             bail!("prelude event {pin}={level} does not change {pin}");
@@ -126,23 +150,24 @@ pub fn prelude(bench: &Bench, events: &[String], start: &BTreeMap<String, u8>, e
         wave.push((*time, bench.level(before)));
         wave.push((*time + ramp, bench.level(level)));
         levels.insert(pin.to_string(), level);
-        *time += ramp + gap;
+        *time += ramp + hold;
         Ok(())
     };
 
     // events in turn
-    for text in events {
+    let timed = prelude.iter().map(|text| (text, holds.settle)).chain(cycle.iter().map(|text| (text, holds.closed)));
+    for (text, hold) in timed {
         let event = parse_event(text)?;
         if event.measure.is_some() {
             bail!("prelude event `{text}` measures an edge");
         }
-        step(&event.pin, event.level, &mut time, &mut levels)?;
+        step(&event.pin, event.level, hold, &mut time, &mut levels)?;
     }
 
     // every pin to its end level
     for (pin, level) in end {
         if levels.get(pin) != Some(level) {
-            step(pin, *level, &mut time, &mut levels)?;
+            step(pin, *level, holds.settle, &mut time, &mut levels)?;
         }
     }
     Ok(Prelude { waves, end: time })
@@ -213,7 +238,7 @@ pub fn state_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, labe
     let mut levels = side_levels(bench, arc, edge)?;
     levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
     levels.insert(arc.pin.clone(), if edge.data == "rise" { 0 } else { 1 });
-    let run = prelude(bench, &history, &levels, &levels)?;
+    let run = prelude(bench, &edge.prelude, &edge.cycle, &levels, &levels)?;
     let capture = run.end - STATE_LEAD;
     let tstep = bench.step.step(bench.small_load);
     let nets = internal_nets(&bench.subckt, &bench.ports);
@@ -312,7 +337,7 @@ pub fn job_to(
     let mut start_levels = levels.clone();
     start_levels.insert(arc.related_pin.clone(), if clock_rises { 0 } else { 1 });
     start_levels.insert(arc.pin.clone(), if data_rises { 0 } else { 1 });
-    let prelude = if history.is_empty() || initial.is_some() { None } else { Some(prelude(bench, &history, &start_levels, &start_levels)?) };
+    let prelude = if history.is_empty() || initial.is_some() { None } else { Some(prelude(bench, &edge.prelude, &edge.cycle, &start_levels, &start_levels)?) };
 
     // source points after the head, in the control block's vectors
     let level = |value: u8| bench.level(value);
@@ -429,7 +454,7 @@ pub fn reference_job(bench: &Bench, arc: &ConstraintArc, edge: &ConstraintEdge, 
         start.insert(arc.pin.clone(), if data_rises { 0 } else { 1 });
         let mut end = levels.clone();
         end.insert(pin.clone(), if rising { 0 } else { 1 });
-        prelude_run = Some(prelude(bench, &edge.prelude, &start, &end)?);
+        prelude_run = Some(prelude(bench, &edge.prelude, &[], &start, &end)?);
     }
     let lead = prelude_run.as_ref().map_or(0.2 * NS, |p| p.end);
     let tstep = bench.step.step(bench.small_load);

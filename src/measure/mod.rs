@@ -41,6 +41,8 @@ pub struct Bench<'a> {
     pub fast_slew: f64,
     /// load on outputs that are not observed (pF)
     pub small_load: f64,
+    /// how long the pins stay put after each event of a constraint edge's history
+    pub holds: constraint::Holds,
 }
 
 #[derive(Serialize)]
@@ -147,6 +149,7 @@ impl<'a> Bench<'a> {
             header,
             fast_slew: delay_table.index_1[0],
             small_load: delay_table.index_2[0],
+            holds: constraint::Holds::standard(delay_table.index_1[0], delay_table.index_2[0]),
         })
     }
 
