@@ -5,7 +5,7 @@ use crate::cell::{load_cells, CellDescription, MIN_PULSE_WIDTH};
 use crate::deck::{Templates, STEP};
 use crate::kit::Kit;
 use crate::liberty::{lookup::lookup, read::read_library, ShippedArc, ShippedCell, Table};
-use crate::measure::constraint::{self, reference_slew, References, Start};
+use crate::measure::constraint::{self, reference_slew, References, Start, States, Store, RESOLUTION};
 use crate::measure::{pulse, Bench, Conditions, Session};
 use crate::ngspice::Environment;
 use crate::pool::{Job, Pool, Tally};
@@ -234,14 +234,20 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
         references.fill(&session, &bench, &cell.constraints, &wanted, &format!("{} references", cell.cell))?;
         let references = &references;
 
+        // the state that each edge's cycle leaves, as the run takes it
+        let mut states = States::new();
+        let cycled: Vec<(usize, usize)> = tasks.iter().flat_map(|t| t.edges.iter().map(|e| (t.arc, *e))).filter(|(a, e)| !cell.constraints[*a].edges[*e].cycle.is_empty()).collect();
+        states.fill(&session, &bench, &cell.constraints, &cycled, &format!("{} states", cell.cell))?;
+        let states = &states;
+
         // with --fail-fast, one table at a time, stopping at the first miss
         if options.fail_fast {
             for task in &tasks {
-                grid_results.extend(on_grid(&session, &bench, references, task, Some(options.jobs.max(4)))?);
+                grid_results.extend(on_grid(&session, &bench, references, states, task, Some(options.jobs.max(4)))?);
                 if grid_results.iter().any(|g| !(g.passes_above && g.fails_below)) {
                     break;
                 }
-                unseen_results.extend(between(&session, &bench, references, task)?);
+                unseen_results.extend(between(&session, &bench, references, states, task)?);
                 if unseen_results.iter().any(|u| !u.passes()) {
                     break;
                 }
@@ -257,8 +263,8 @@ pub fn check(options: &CheckOptions) -> Result<bool> {
                 .iter()
                 .map(|task| {
                     let (session, bench) = (&session, &bench);
-                    let grid = scope.spawn(move || on_grid(session, bench, references, task, None));
-                    let unseen = scope.spawn(move || between(session, bench, references, task));
+                    let grid = scope.spawn(move || on_grid(session, bench, references, states, task, None));
+                    let unseen = scope.spawn(move || between(session, bench, references, states, task));
                     (grid, unseen)
                 })
                 .collect();
@@ -371,9 +377,19 @@ fn reference_at(bench: &Bench, references: &References, arc: usize, edge: usize,
     references.get(arc, edge, reference_slew(described, x, y)).map(Some).ok_or_else(|| anyhow!("no reference delay at ({x}, {y})"))
 }
 
+/// How a direct run of one edge starts: a cycle's edge from the state that its
+/// cycle leaves, since the cycle holds the enable or clock closed far longer than
+/// the measured edges take; a prelude is applied in the deck itself.
+fn store_of<'a>(bench: &Bench, states: &'a States, arc: usize, edge: usize) -> Result<Store<'a>> {
+    if bench.cell.constraints[arc].edges[edge].cycle.is_empty() {
+        return Ok(Store::Clocked);
+    }
+    states.store(&bench.cell.constraints, arc, edge)
+}
+
 /// Direct pairs at every written point. With `chunk`, points go in chunks of that
 /// many, sharpest slews first, and the table stops at the first chunk with a miss.
-fn on_grid(session: &Session, bench: &Bench, references: &References, task: &Task, chunk: Option<usize>) -> Result<Vec<GridResult>> {
+fn on_grid(session: &Session, bench: &Bench, references: &References, states: &States, task: &Task, chunk: Option<usize>) -> Result<Vec<GridResult>> {
     let (arc, table, id) = (&bench.cell.constraints[task.arc], task.table, &task.id);
     let mut points = Vec::new();
     for (i, x) in table.index_1.iter().enumerate() {
@@ -392,7 +408,8 @@ fn on_grid(session: &Session, bench: &Bench, references: &References, task: &Tas
             for e in &task.edges {
                 let label = format!("{id} {} at ({x}, {y}) value {value}", table.kind);
                 let reference = reference_at(bench, references, task.arc, *e, *x, *y)?;
-                jobs.push(constraint::job(bench, arc, &arc.edges[*e], *x, *y, Start::Direct(value + STEP_NS, value - STEP_NS), reference, &label)?);
+                let store = store_of(bench, states, task.arc, *e)?;
+                jobs.push(constraint::job_to(bench, arc, &arc.edges[*e], (*x, *y), Start::Direct(value + STEP_NS, value - STEP_NS), reference, RESOLUTION, store, &label)?);
             }
         }
         let done = session.pool.run(&format!("{id} {} direct", table.kind), jobs);
@@ -424,7 +441,7 @@ fn on_grid(session: &Session, bench: &Bench, references: &References, task: &Tas
 /// Direct searches at one-third points of grid cells, each bracketed by the
 /// bound between points around the table's value. Refinement only ever
 /// measures midpoints, so none of these points was measured by the run.
-fn between(session: &Session, bench: &Bench, references: &References, task: &Task) -> Result<Vec<UnseenResult>> {
+fn between(session: &Session, bench: &Bench, references: &References, states: &States, task: &Task) -> Result<Vec<UnseenResult>> {
     let (arc, table, id) = (&bench.cell.constraints[task.arc], task.table, &task.id);
     let mut jobs = Vec::new();
     for (x, y) in &task.points {
@@ -433,7 +450,8 @@ fn between(session: &Session, bench: &Bench, references: &References, task: &Tas
             let label = format!("{id} {} one-third point ({x:.5}, {y:.5})", table.kind);
             let reference = reference_at(bench, references, task.arc, *e, *x, *y)?;
             let start = Start::around(estimate, constraint::bound(estimate));
-            jobs.push(constraint::job(bench, arc, &arc.edges[*e], *x, *y, start, reference, &label)?);
+            let store = store_of(bench, states, task.arc, *e)?;
+            jobs.push(constraint::job_to(bench, arc, &arc.edges[*e], (*x, *y), start, reference, RESOLUTION, store, &label)?);
         }
     }
     let done = session.pool.run(&format!("{id} {} between points", table.kind), jobs);

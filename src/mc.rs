@@ -850,7 +850,10 @@ pub fn mc(options: &McOptions) -> Result<McSummary> {
                 let (session, conditions, kit, header, templates) = (&session, &conditions, &kit, &header, &templates);
                 let (mismatch_line, mismatch_models) = (&mismatch_line, &mismatch_models);
                 scope.spawn(move || -> Result<McCell> {
-                    let bench = Bench::new(templates, cell, kit, &kit.netlist, kit_cell, header, conditions)?;
+                    // a cycle held closed for the settling time only: every probe of every
+                    // sample applies the history, and a run's closed time costs 110 s a probe
+                    let mut bench = Bench::new(templates, cell, kit, &kit.netlist, kit_cell, header, conditions)?;
+                    bench.holds = constraint::Holds::settled(bench.fast_slew, bench.small_load);
                     sample_cell(session, &bench, kit_cell, options, mismatch_line, mismatch_models)
                 })
             })

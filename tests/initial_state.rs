@@ -2,7 +2,7 @@
 
 mod common;
 
-use codrift::measure::constraint::{self, reference_slew, Start, Store};
+use codrift::measure::constraint::{self, reference_slew, Holds, Start, Store};
 use codrift::measure::Bench;
 use codrift::ngspice::Environment;
 use std::collections::BTreeMap;
@@ -53,10 +53,15 @@ fn run(environment: &Environment, name: &str, deck: &str, required: &[String]) -
 
 /// One edge of each arc kind that takes a history (a prelude or a cycle), at a sharp
 /// and a slow data slew: the search from the history's state must land within 0.05 ps
-/// of the one that applies the history.
+/// of the one that applies the history. A cycle holds the enable or clock closed
+/// for the settling time of a delay deck here, not for the run's closed time.
 fn compare(cell: &str) -> Vec<String> {
     let setup = common::cell_setup(cell);
-    let bench: Bench = setup.bench();
+    let mut bench: Bench = setup.bench();
+    // a cycle held closed for the settling time: with the run's closed time, every
+    // probe of a clocked search would simulate it
+    bench.holds = Holds::settled(bench.fast_slew, bench.small_load);
+    let bench = bench;
     let environment = common::environment(&setup.kit, 900);
     let arcs = &bench.cell.constraints;
 

@@ -109,6 +109,13 @@ impl Prelude {
     }
 }
 
+/// How long a cycle holds a latch's enable or a clock gate's clock closed (s). A
+/// floating stack node drifts by subthreshold leakage while it is closed, and the
+/// searched value with it, for microseconds: sg13g2_dllrq_1 RESET_B recovery at
+/// the sharpest slews is largest after about 1.5 us and 0.16 ps below that after
+/// 1 us (Results, Closed time of a cycle).
+pub const CYCLE_CLOSED: f64 = 1000.0 * NS;
+
 /// How long the pins stay put after the events of a constraint edge's history (s).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Holds {
@@ -126,9 +133,9 @@ impl Holds {
         Holds { settle, closed: settle }
     }
 
-    /// The holds of a run and a check.
+    /// The holds of a run and a check: `settled`, with each cycle event held for `CYCLE_CLOSED`.
     pub fn standard(fast_slew: f64, small_load: f64) -> Holds {
-        Holds::settled(fast_slew, small_load)
+        Holds { closed: CYCLE_CLOSED, ..Holds::settled(fast_slew, small_load) }
     }
 }
 
