@@ -29,8 +29,9 @@ fn short(setup: &common::CellSetup) -> Cycle {
     Cycle { closed: holds.closed * 1e9, open: holds.settle * 1e9 }
 }
 
-/// Cases whose written value is further than 2 ps from the search after their cycle, with the reason.
-const LISTED: &[(&str, &str)] = &[];
+/// Why a written value that covers the run's 1 us closed time lies more than 2 ps
+/// above a search after a shorter one, for the cases listed as misses.
+const SHORTER: &str = "the written value is the one after the enable has been closed for 1 us; a shorter closed time needs less (signoff/pending, figure:shorter_closed_times)";
 
 /// The stamped sample's value of one constraint table at a grid point against a
 /// search from the full window after one cycle of the enable or clock. The search
@@ -38,9 +39,10 @@ const LISTED: &[(&str, &str)] = &[];
 /// levels and held for `cycle.closed`, and the pins back at them for `cycle.open`
 /// before the measured edges. A transition check takes the reference delay of
 /// the edge from DC. The written value must hold after the cycle: the search may
-/// need at most 2 ps more. It must also agree within 2 ps either way, or stand in
-/// `LISTED`.
-fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, event: &str, (x, y): (f64, f64), cycle: Option<Cycle>) {
+/// need at most 2 ps more. It must also agree within 2 ps either way, or be a
+/// listed miss with its reason.
+#[allow(clippy::too_many_arguments)]
+fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, event: &str, (x, y): (f64, f64), cycle: Option<Cycle>, miss: Option<&str>) {
     let written_value = common::written_point(cell, pin, timing_type, data, (x, y));
 
     // the edge from DC, and the same edge after one cycle
@@ -71,11 +73,10 @@ fn holds_after_cycle(cell: &str, pin: &str, timing_type: &str, data: &str, event
         (cycled - written_value) * 1e3
     );
     assert!(holds(written_value, cycled), "{label}: written {written_value} ns, after the cycle {cycled} ns, which needs more");
-    let listed = LISTED.iter().find(|(name, _)| label.starts_with(name));
-    match (agrees(written_value, cycled), listed) {
+    match (agrees(written_value, cycled), miss) {
         (true, None) => {}
-        (true, Some((name, _))) => panic!("{name} agrees now: take it off the listed cases"),
-        (false, Some((_, reason))) => eprintln!("listed miss, {label}: {reason}"),
+        (true, Some(_)) => panic!("{label} agrees now: it is no longer a miss"),
+        (false, Some(reason)) => eprintln!("listed miss, {label}: written {:.2} ps, {:+.2} ps from the search: {reason}", written_value * 1e3, (written_value - cycled) * 1e3),
         (false, None) => panic!("{label}: written {written_value} ns, after the cycle {cycled} ns"),
     }
 }
@@ -109,16 +110,66 @@ fn holding_allows_2_ps_more_and_any_less() {
 
 #[test]
 fn dllrq_1_reset_recovery_after_a_gate_n_cycle() {
-    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186), None);
+    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186), None, Some(SHORTER));
 }
 
 #[test]
 fn dllrq_1_reset_recovery_after_gate_n_closed_40_ns() {
     let cycle = Cycle { closed: 40.0, open: 40.0 };
-    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186), Some(cycle));
+    holds_after_cycle("sg13g2_dllrq_1", "RESET_B", "recovery_rising", "rise", "GATE_N=1", (0.0186, 0.0186), Some(cycle), Some(SHORTER));
 }
 
 #[test]
 fn lgcp_1_gate_setup_fall_after_a_clock_pulse() {
-    holds_after_cycle("sg13g2_lgcp_1", "GATE", "setup_rising", "fall", "CLK=1", (1.8852, 0.0186), None);
+    holds_after_cycle("sg13g2_lgcp_1", "GATE", "setup_rising", "fall", "CLK=1", (1.8852, 0.0186), None, None);
+}
+
+/// Every constraint table of a latch or clock gate at its sharpest point, each edge
+/// that takes a cycle searched from the full window after the short cycle, with the
+/// enable or clock closed and open for the settling time of a delay deck: the
+/// written value must hold after it, needing at most 2 ps more.
+#[test]
+fn every_cycle_table_holds_after_the_short_cycle() {
+    let (x, y) = (0.0186, 0.0186);
+    let mut cases = Vec::new();
+    for cell in ["sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1"] {
+        let setup = common::cell_setup(cell);
+        for (a, arc) in setup.cell.constraints.iter().enumerate() {
+            for (e, edge) in arc.edges.iter().enumerate() {
+                if !edge.cycle.is_empty() {
+                    cases.push((cell, a, e));
+                }
+            }
+        }
+    }
+    assert!(cases.len() >= 20, "only {} edges take a cycle", cases.len());
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let misses = std::sync::Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..2 {
+            let (cases, next, misses) = (&cases, &next, &misses);
+            scope.spawn(move || loop {
+                let Some(&(cell, a, e)) = cases.get(next.fetch_add(1, std::sync::atomic::Ordering::SeqCst)) else { break };
+                let setup = common::cell_setup(cell);
+                let mut bench = setup.bench();
+                bench.holds = Holds::settled(bench.fast_slew, bench.small_load);
+                let (arc, edge) = (&setup.cell.constraints[a], &setup.cell.constraints[a].edges[e]);
+                let label = format!("{cell} {} {} {} `{}` at ({x}, {y}) after the short cycle", arc.pin, arc.timing_type, edge.data, edge.label());
+                let tag = format!("short-{a}-{e}");
+                let reference = (edge.check == "transition").then(|| {
+                    let job = constraint::reference_job(&bench, arc, edge, reference_slew(edge, x, y), &label).unwrap();
+                    constraint::parse_reference(bench.vdd, edge.target, &figures(&setup, &format!("{tag}-reference"), &job)).unwrap()
+                });
+                let job = constraint::job(&bench, arc, edge, x, y, Start::Window, reference, &label).unwrap();
+                let value = constraint::parse(&figures(&setup, &tag, &job)).unwrap_or_else(|error| panic!("{label}: {error:#}")).value;
+                let written = common::written_point(cell, &arc.pin, &arc.timing_type, &edge.data, (x, y));
+                eprintln!("{label}: {:.2} ps, written {:.2} ps, {:+.2} ps", value * 1e3, written * 1e3, (written - value) * 1e3);
+                if !holds(written, value) {
+                    misses.lock().unwrap().push(format!("{label}: needs {:.2} ps, written {:.2} ps", value * 1e3, written * 1e3));
+                }
+            });
+        }
+    });
+    let misses = misses.into_inner().unwrap();
+    assert!(misses.is_empty(), "{misses:#?}");
 }
