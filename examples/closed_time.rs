@@ -40,7 +40,7 @@ fn main() -> Result<()> {
     let templates = Templates::load(&project.join("decks"))?;
     let environment = Environment::new(&kit.pdk_root, &kit.pdk_env, kit.spiceinit_text()?, Duration::from_secs(3600))?;
     let conditions = Conditions { temp: 27.0, reltol: 1e-3, method: "trap", step: STEP };
-    let pool = Pool::new(environment, &project, kit.model_closure(&kit.corner.section)?, codrift::kit::ngspice_version()?, jobs, project.join("build/closed_time/work"))?;
+    let pool = Pool::new(environment, &project, kit.model_closure(&kit.corner.section)?, codrift::kit::ngspice_version()?, jobs, project.join(format!("build/closed_time/work-{}", std::process::id())))?;
     let session = Session::new(&pool, 0);
     let description = &descriptions[0];
     let base = Bench::new(&templates, description, &kit, &kit.netlist, &shipped[0], &header, &conditions)?;
