@@ -157,6 +157,11 @@ Before design work, the plan went to reviewers who had no part in it and saw onl
      - high
      - Steady checks of two-output cells hold Q and Q_N to the rule.
      - ``both_outputs`` test; run release18
+   * - B8
+     - A cycle held the enable closed 0.82 ns; after 40 ns closed, sg13g2_dllrq_1 RESET_B recovery needed 6.08 ps more than written.
+     - high
+     - A cycle holds it closed 1 µs, near the value's peak.
+     - ``cycle_history`` tests; run release19
    * - E1
      - The plan's two-core figures after the last repair added to about 75 minutes, ci11 measured 61.5 before the clock chain, and the diff proofs, the timed designs and a second patched fault build were in no table: about 91 minutes against 60.
      - high

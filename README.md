@@ -31,7 +31,7 @@ The measured arcs are clock to output (with and without a when condition), setup
 | OpenSTA (`sta`) and Yosys | the writer's read-back tests |
 | `signoff` | the project's sign-off |
 
-On a machine with two cores, CI takes longer than the specification's 60 minutes since every latch and clock-gate constraint edge is also searched after one cycle, which doubles sg13g2_lgcp_1's searches: run ci38, pinned to two cores beside a release check on the other six, took 80.3 minutes (signoff/pending, budget:ci_two_cores). Of its minutes the fresh characterisation on the stamped grids took 33.2 (1468 decks, 3974.6 s of ngspice), the tests 13.0, the check 14.5, signoff with its three faults 9.9 and the corner points 8.0 (doc/results.md, CI on two cores). Run ci35, before the cycle and on an idle machine, took 40.2. CI characterises its fresh cells on the grids of their stamped samples; the release job refines every cell.
+On a machine with two cores, CI takes longer than the specification's 60 minutes since every latch and clock-gate constraint edge is also searched after one cycle, which doubles sg13g2_lgcp_1's searches: run ci39, pinned to two cores beside a release check on the other six, took 75.0 minutes (signoff/pending, budget:ci_two_cores). Of its minutes the fresh characterisation on the stamped grids took 27.7 (1468 decks, 3316.0 s of ngspice, with the 1 µs state decks of the cycle), the tests 12.4, the check 12.7, signoff with its three faults 11.5 and the corner points 8.9 (doc/results.md, Closed time of a cycle). Run ci35, before the cycle and on an idle machine, took 40.2. CI characterises its fresh cells on the grids of their stamped samples; the release job refines every cell.
 
 `signoff` is the sign-off tool that this project needs. `.ci/run` runs `signoff run signoff/codrift.toml` whole on the libraries it has just written. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not met yet and every part of the specification not built yet.
 
@@ -126,7 +126,7 @@ The code that starts and stops ngspice (src/process.rs) is not an input of the s
 | clear, preset | asynchronous pin edge to the output edge that it forces, 50 percent to 50 percent. A clear arc has only cell_fall and fall_transition, a preset arc only cell_rise and rise_transition, and each is measured with every legal clock and data level and written table by table from the largest |
 | reference delay | the settled delay of the output transition that a setup or hold check expects, with the data pin held from the start at the level that produces it (the new level for setup and recovery, the old one for hold and removal); for a latch's data setup and recovery, the latch is held open and the data or reset pin moves once |
 | prelude | sharp edges that store a value before a flip-flop's search or reference run, because its starting levels leave Q open. The pins then return to their starting levels, or in a reference run move to their held levels, and settle before the measured edges. A search of `codrift run` starts from the state the prelude leaves instead of clocking it in (below) |
-| cycle | a latch's or clock gate's search is run from DC and after one cycle of its enable or clock, and the larger value is written. The cycle closes and opens the latch's enable, or pulses the clock gate's clock, once with sharp edges from the search's starting levels, and the pins settle before the measured edges. In use the enable and clock toggle, and a floating stack node keeps the charge that the cycle left: after one cycle sg13g2_dllrq_1 RESET_B recovery at the sharpest slews is 13 ps larger than from DC (run fault44, doc/results.md, Histories and outputs of constraint searches). The reference run takes no cycle. `codrift run` starts the search from the state the cycle leaves (below), and `codrift check` runs the cycle in its decks |
+| cycle | a latch's or clock gate's search is run from DC and after one cycle of its enable or clock, and the larger value is written. The cycle closes the latch's enable, or raises the clock gate's clock, with a sharp edge from the search's starting levels and holds it closed for 1 µs; it then opens again, and the pins settle for the settling time of a delay deck (0.82 ns at 1 fF) before the measured edges. While the enable is closed, a floating stack node drifts by subthreshold leakage, and the searched value with it, for microseconds: sg13g2_dllrq_1 RESET_B recovery at the sharpest slews needs -20.84 ps from DC, -7.76 ps after 0.82 ns closed, -1.58 ps after 40 ns, +1.32 ps after 1 µs, +1.48 ps after 1.5 µs and +0.98 ps after 3 µs (run closed51, doc/results.md, Closed time of a cycle). So the written values hold after every closed time measured, from 0.82 ns to 10 µs, at most 0.42 ps short of what it needs, and can be larger than a shorter closed time needs, by up to 9.08 ps after 0.82 ns (runs closed51 and test19, signoff/pending, figure:shorter_closed_times). The reference run takes no cycle. `codrift run` and `codrift check` start the search from the state that the cycle leaves (below); `codrift mc` holds the enable or clock closed for the settling time only (signoff/pending, mc:cycle_closed_time) |
 | clock gate | GCLK is observed, and a missed, shortened or extra pulse fails |
 | pulse width | least width between the 50 percent crossings of the pin's two edges at which the cell still works, with both edges at the index slew (below one full ramp the two edges meet at a peak short of the rail) |
 | capacitance | charge drawn from the input source over a full-swing ramp at the sharpest slew and the 1 ns after it, divided by the swing, rise and fall |
@@ -155,7 +155,7 @@ The reference delay is the condition of the cell's own delay table, so it is mea
 
 A constraint is found by a bracketed search inside one deck. The deck's netlist is read once, and the control block moves the two measured edges before every run by altering the two sources, so a probe costs its transient and no netlist parse. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. Every other point starts from a predicted value: the straight line through two measured neighbours on its row or column, or else its nearest measured neighbour's value. The bracket reaches the larger of 2 ps and the miss that the same prediction made at those neighbours either side of it. For a line, that is the line's miss at each neighbour that lies between measured points itself, scaled by the square of the two spans, because a curve's miss grows with the square of the span. For a nearest neighbour, it is that neighbour's step from its own nearest neighbour, scaled by the two distances. Where no neighbour shows a miss, the bound between points (5 percent or 2 ps, whichever is larger) or 20 ps is taken. With `--grid-from`, the kit's points are measured first and every point starts from the earlier run's value, moved by the shift that its measured neighbours show against their own earlier values, plus and minus the bound.
 
-A search with a history, a flip-flop's prelude or a latch's or clock gate's cycle, starts from the state that the history leaves. One state deck per edge (decks/state.sp) applies the history as the search would and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the history's 1.9 to 3.6 ns. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the history's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` applies the history in its decks, so it stays a second simulation of every written point by another deck.
+A search with a history, a flip-flop's prelude or a latch's or clock gate's cycle, starts from the state that the history leaves. One state deck per edge (decks/state.sp) applies the history as the search would and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the history: 1.9 to 3.6 ns for a prelude, 1 µs for a cycle, whose state deck takes about 110 s of ngspice. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the history's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` applies a prelude in its decks, so for a flip-flop it stays a second simulation of every written point by another deck. For a cycle's edges it starts from the same state decks as the run, since a run through the 1 µs cycle costs about 110 s of ngspice; tests/initial_state.rs compares the two starts with a cycle held closed for the settling time.
 
 Where several side states constrain one data edge (a hold with either stored level, a select pin storing 1 or 0), every state is searched at the kit's grid points. At a refined point a state is left out only where it lies more than 2 ps below the winning state at every kit point of its table. report.md counts the states left out, and results/CELL.json lists them at each point. `codrift check` searches every state at the one-third points, so a state left out that would set a point there is found.
 
@@ -173,7 +173,7 @@ The print step, which is also the largest time step, is 0.2 ps for each fF of lo
 target/release/codrift check runs/ci --jobs 2
 ```
 
-The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state. Between points the widest of direct searches in every state, each from its full window as the run's are, must agree with the linear table value within the same 5 percent or 2 ps, at the one-third point of every interval of the kit's slews and of the written slews. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
+The check reads the written Liberty files back. At every point of every constraint table a direct run at the value plus 2 ps must pass and one at the value minus 2 ps must fail. Between points a direct search, started from the table's value plus and minus the bound, must agree with the bilinear table value within 5 percent or 2 ps, whichever is larger. It is run at the one-third point of every cell of the kit's grid and of every cell on the written grid's diagonal, so every interval of either axis is tested once. Refinement only measures midpoints, so none of these points was measured by the run. A direct run of an edge with a cycle starts from the state deck of its cycle, as the run's searches do. At every point of a written pulse-width table a direct run 2 ps wider must work in every described state and one 2 ps narrower must fail in some state. Between points the widest of direct searches in every state, each from its full window as the run's are, must agree with the linear table value within the same 5 percent or 2 ps, at the one-third point of every interval of the kit's slews and of the written slews. The result goes to runs/NAME/check.md, and the command fails on any miss. `--fail-fast` stops at the first miss and takes the sharpest slews first.
 
 | option | meaning | default |
 |---|---|---|
@@ -187,7 +187,7 @@ The check reads the written Liberty files back. At every point of every constrai
 target/release/codrift mc sg13g2_lgcp_1,sg13g2_buf_2 --samples 100 --seed 11 --jobs 2
 ```
 
-`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. Constraint edges with a history (a flip-flop's prelude, a latch's or clock gate's cycle) are the exception: their sample decks apply the history, because each sample's own mismatch sets the charge that it leaves on the floating nodes, so their nominal searches apply it too and are simulated once for `codrift mc`. It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
+`codrift mc` measures the sigma of every arc of each cell under the kit's local mismatch. First it measures every figure nominally, with the ordinary decks of `codrift run` at the sampled points, so after a run of the same cells these come from the cache. Constraint edges with a history (a flip-flop's prelude, a latch's or clock gate's cycle) are the exception: their sample decks apply the history, because each sample's own mismatch sets the charge that it leaves on the floating nodes, so their nominal searches apply it too and are simulated once for `codrift mc`. There a cycle holds the enable or clock closed for the settling time of a delay deck, not the run's 1 µs, since every probe of every sample runs it; the sigma of such an edge is the sigma after that short cycle (signoff/pending, mc:cycle_closed_time). It then writes one deck for each sample (decks/sample.sp). The deck loads the corner's `_mismatch` section and holds one section for each figure: the figure's ordinary circuit in a file of its own, loaded with ngspice's `source`, and its control block. Every section sets the sample's seed, base seed × 100000 + sample, and holds one copy of the cell, so every section of one sample draws the same mismatch.
 
 | figure | point | sampled in |
 |---|---|---|
@@ -379,7 +379,7 @@ liberty-db 0.17.5 is used for reading Liberty only. Its formatter starts a file 
 
 ## Releases
 
-The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells on 8 workers, with 1906 of 22464 characterisation decks from the cache of a stopped run, those steps took 3 h 30 min, the characterisation 2 h 4 min and 59166 s of ngspice and the check, on six cores, 1 h 25 min (run release18, doc/results.md, Histories and outputs of constraint searches). Before the cycle of latch and clock-gate searches, from an empty cache, they took 2 h 18 min (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md. The pulse-width refinement, which came after release14, adds 367 characterisation decks and 389 check decks to those figures (run release17, doc/results.md, Pulse widths).
+The release job characterises every cell that has a description in cells/ at mos_tt and 27 °C, checks it with `codrift check`, maps and times it (designs/map.sh, tests/dropin.sh), signs it off with signoff/codrift-release.toml, and writes the stamped samples in doc/samples. It stops at the first failure. Over all seven cells on 8 workers from an empty cache, the characterisation took 2 h 18 min and 66139 s of ngspice, with each cycle's state deck held closed for 1 µs (run release19, doc/results.md, Closed time of a cycle); the check, on six cores, took 1 h 13 min and mapping, signoff and stamps 26 s, 3 h 32 min in all with the build. With 1906 of 22464 characterisation decks from the cache of a stopped run, and the short cycle, the steps took 3 h 30 min, the check, on six cores, 1 h 25 min (run release18, doc/results.md, Histories and outputs of constraint searches). Before the cycle of latch and clock-gate searches, from an empty cache, they took 2 h 18 min (run release14, doc/results.md, Release job). It writes the wall time of each step to build/release-steps.md. The pulse-width refinement, which came after release14, adds 367 characterisation decks and 389 check decks to those figures (run release17, doc/results.md, Pulse widths).
 
 ```
 bash release/run

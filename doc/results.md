@@ -103,6 +103,13 @@ Each figure below names the run that made it. The runs were made on the developm
 | samples18 | fbb879c's binary | `codrift diff` of f58033d's doc/samples (release17's tables) against release18's | none; a diff simulates nothing |
 | test18 | 4bac88b on release18's samples | `cargo test --release --locked --test cycle_history --test both_outputs`, pinned to cores 0 and 1 beside release18's check | none |
 | ci38 | 4bac88b | `bash .ci/run` on a clean clone with HOME empty, pinned to cores 0 and 1 beside release18's check on cores 2 to 7 | empty |
+| fault51 | afd4359 on release18's samples | `cargo test --release --test cycle_history`, pinned to cores 2 to 7 | none, the test simulates directly |
+| closed51 | 5db03bf with examples/closed_time.rs of 7152590, which the first commands ran before its nets column and `clocked` were added; the nets at 0.0186 ns come from a rerun from the cache | `cargo run --release --example closed_time -- sg13g2_dllrq_1 RESET_B recovery_rising rise X 0.0186 CLOSED 2`, at X of 0.0186 and 2.5074 ns, pinned to cores 0 and 1 beside release19 | empty, through CODRIFT_CACHE outside the tree |
+| through51 | 7152590, with a work folder of its own from 78dad22 | the same at 0.0186 ns with `clocked`, one closed time of 40, 100 and 1000 ns a command, one worker; 1000 ns again alone after a first try shared its work folder with another command | closed51's, and for the second 1000 ns an empty one |
+| release19 | 5db03bf | `bash release/run` in a clone, 8 workers, stopped at its Monte Carlo step; its check re-pinned to cores 2 to 7 beside run ci39 | empty, through CODRIFT_CACHE outside the tree |
+| samples19 | 5db03bf's binary | `codrift diff` of 4be9b83's doc/samples (release18's tables) against release19's | none; a diff simulates nothing |
+| test19 | 78dad22 on release19's samples | `cargo test --release --test cycle_history`, pinned to cores 2 to 7 beside release19's check | none |
+| ci39 | 78dad22 | `bash .ci/run` on a clean clone with HOME empty, pinned to cores 0 and 1 beside release19's check on cores 2 to 7 | empty |
 
 ## CI sample
 
@@ -1238,9 +1245,9 @@ tests/cycle_history.rs searches two tables at a grid point after one cycle, from
 | sg13g2_dllrq_1 RESET_B recovery_rising | 0.0186 ns, 0.0186 ns | -20.84 ps | -7.76 ps | -20.84 ps | +13.08 ps | -7.76 ps | -0.00 ps |
 | sg13g2_lgcp_1 GATE setup_rising, fall | 1.8852 ns, 0.0186 ns | 274.40 ps | 279.56 ps | 274.29 ps | +5.26 ps | 279.52 ps | +0.03 ps |
 
-The first four columns are run fault44, the last two run test18. The reference delay of the transition check is the one from DC in both searches, as the README defines it.
+The first four columns are run fault44, the last two run test18; the cycle then held the enable closed for the settling time of a delay deck, 0.82 ns. The reference delay of the transition check is the one from DC in both searches, as the README defines it.
 
-A search of `codrift run` starts from the state that the cycle leaves, by `.ic` on every internal net, while `codrift check` and `codrift mc` run the cycle in their decks. tests/initial_state.rs searches one edge of each arc kind both ways at 0.0186 and 2.5074 ns data slews, closed at 0.05 ps. In run initial44 the 16 searches of sg13g2_dllrq_1 and sg13g2_lgcp_1 agreed within 0.031 ps (sg13g2_lgcp_1 GATE setup fall at 2.5074 ns: 313.008 ps run through, 312.977 ps from the state).
+A search of `codrift run` starts from the state that the cycle leaves, by `.ic` on every internal net; so does `codrift check`, while `codrift mc` runs a cycle with the settling time as its closed time in its decks (below, Closed time of a cycle). tests/initial_state.rs searches one edge of each arc kind both ways at 0.0186 and 2.5074 ns data slews, closed at 0.05 ps. In run initial44 the 16 searches of sg13g2_dllrq_1 and sg13g2_lgcp_1 agreed within 0.031 ps (sg13g2_lgcp_1 GATE setup fall at 2.5074 ns: 313.008 ps run through, 312.977 ps from the state).
 
 tests/both_outputs.rs searches sg13g2_sdfbbp_1 SET_B non_seq_hold_rising at (0.0186, 0.0186) ns with Q_N observed. On release17's sample (run fault45) it found -50.90 ps against -77.38 ps written, an error of +26.48 ps: at the written separation Q_N rose to 92 percent of the supply and returned while Q stayed inside the rule. On release18's sample (run test18) the sample reads -50.90 ps and the search on Q_N -50.90 ps.
 
@@ -1255,6 +1262,42 @@ Run release18 wrote the samples in doc/samples. Its check passed 6087 of 6087 wr
 Characterisation by cell, ngspice time counting the time recorded with cached decks: sg13g2_lgcp_1 2059 decks and 4767 s (release14: 1110 and 2207 s), sg13g2_slgcp_1 3577 and 9301 s, sg13g2_dlhq_1 2244 and 4066 s, sg13g2_dllrq_1 3521 and 6569 s, sg13g2_sdfbbp_1 8178 and 31976 s, sg13g2_dfrbp_2 2723 and 6397 s. The latches and clock gates search every constraint edge twice, so their cost about doubled.
 
 Run samples18 (`codrift diff` of release17's samples against release18's) found 9575 of 10320 points stable and 740 moved, every move upward: sg13g2_dllrq_1 RESET_B recovery by up to +13.09 ps (median +5.69 ps), the setup fall tables of sg13g2_lgcp_1 and sg13g2_slgcp_1 GATE and SCE by up to +5.98 ps, sg13g2_dllrq_1 and sg13g2_dlhq_1 D setup by up to +4.57 ps, sg13g2_dllrq_1 RESET_B removal by up to +1.94 ps, and sg13g2_sdfbbp_1 SET_B non_seq_hold by up to +98.96 ps at (2.5074, 0.0186) ns (median +40.34 ps), where Q_N now sets the table. Every point of every other table is stable, the largest delta +0.47 ps (sg13g2_lgcp_1 GATE setup rise); every delay, slew and pulse width is the same to the last printed digit. 70 points stand on one side only, where refinement of sg13g2_dllrq_1 RESET_B recovery and a few other tables chose other midpoints on the moved values. Where the cycle gives a smaller value, the one from DC is written: in report.md, sg13g2_lgcp_1 GATE hold fall is set from DC at all 169 points, 8.68 ps above the cycle's at (2.5074, 0.0186) ns.
+
+## Closed time of a cycle
+
+The cycle of a latch's or clock gate's search holds the enable or clock closed for 1 µs (README, Measurement). Before, it held it for the settling time of a delay deck, 0.82 ns, and tests/cycle_history.rs showed the fault: sg13g2_dllrq_1 RESET_B recovery_rising at (0.0186, 0.0186) ns, searched from the full window after GATE_N high for 40 ns and low for 40 ns, needed -1.68 ps where release18's sample writes -7.76 ps, 6.08 ps more (run fault51).
+
+Run closed51 (examples/closed_time.rs) searched the same table after cycles of several closed times, each from the state of a state deck as `codrift run` does, with GATE_N open for the settling time before the measured edges. The nets are the state deck's readings at the first point, 0.2 ns before the measured edges; no other net moved by 10 mV.
+
+| GATE_N closed | at (0.0186, 0.0186) ns | net92 | net116 | at (2.5074, 0.0186) ns |
+|---|---|---|---|---|
+| never (from DC) | -20.84 ps | | | 139.42 ps |
+| 0.82 ns | -7.76 ps | 0.790 V | 1.031 V | 150.22 ps |
+| 10 ns | -3.43 ps | 0.703 V | 1.031 V | |
+| 40 ns | -1.58 ps | 0.659 V | 1.030 V | 153.80 ps |
+| 100 ns | -0.47 ps | 0.630 V | 1.030 V | 154.51 ps |
+| 200 ns | +0.26 ps | 0.609 V | 1.029 V | |
+| 400 ns | +0.91 ps | 0.590 V | 1.027 V | |
+| 1 µs | +1.32 ps | 0.568 V | 1.022 V | 156.19 ps |
+| 1.5 µs | +1.48 ps | 0.561 V | 1.018 V | 156.39 ps |
+| 2 µs | +1.32 ps | 0.558 V | 1.014 V | |
+| 3 µs | +0.98 ps | 0.554 V | 1.006 V | 156.56 ps |
+| 6 µs | | | | 156.60 ps |
+| 10 µs | | | | 156.61 ps |
+
+While GATE_N is closed in reset, XP6 joins net92, floating between XP5 and XP6, to qint, which is low, and net92 discharges through that PMOS in a subthreshold tail, 60 to 90 mV for each tenfold of the closed time up to 1 µs. The report of the fault gives the cause that these voltages show: when GATE_N closes after the release, charge sharing from net92 pulls qint down, so the release has to come earlier the longer GATE_N was closed. Past about 1 µs net116, between XN7 and XN8, starts to fall as well, and the value at the sharpest slews turns down. It does not settle by 40 ns.
+
+So a cycle holds the enable closed for 1 µs: at the sharpest slews the value is then 0.16 ps below its largest, after 1.5 µs, and at (2.5074, 0.0186) ns 0.42 ps below its value after 10 µs, which it reaches within 0.01 ps by 6 µs. A written value is larger than a shorter closed time needs: 9.08 ps after 0.82 ns and 2.90 ps after 40 ns at the sharpest slews, past the 2 ps agreement (signoff/pending, figure:shorter_closed_times).
+
+Run through51 searched the same point with the cycle run through in every probe, as a second simulation: after 40 ns closed it found -1.581 ps, as from the state, and after 100 ns -0.337 ps against -0.467 ps from the state. After 1 µs the search failed: its seventh run stopped before its stop time, and so did the retry at 0.9 times the step, after probes that passed at +434.15 ps and failed at -5.18 ps. So the value after the run's closed time, +1.32 ps, has no second simulation by another deck; it lies inside that last bracket.
+
+Run release19 (5db03bf) characterised all seven cells from an empty cache on 8 workers in 8305 s: 22510 decks (22188 simulated, 322 shared within the run), 66139.1 s of ngspice. By cell: sg13g2_lgcp_1 2059 decks and 5544 s, sg13g2_slgcp_1 3605 and 9903 s, sg13g2_dlhq_1 2244 and 4644 s, sg13g2_dllrq_1 3539 and 7286 s, sg13g2_sdfbbp_1 8178 and 31428 s, sg13g2_dfrbp_2 2723 and 7284 s, sg13g2_buf_2 162 and 49 s. The edges with a cycle share 10 state decks of 1 µs over the four latches and clock gates, at about 110 s of ngspice each in run closed51 about 4 percent of those cells' 27377 s. The samples in doc/samples were stamped from this characterisation while its check ran on. Its check, re-pinned to cores 2 to 7 a minute after its start and run beside run ci39, took 4357 s (14022 decks, 13685 simulated, 34543.3 s of ngspice) and passed 6122 of 6122 written constraint points, 882 of 882 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points; signoff gave SIGNOFF PASS (liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check 23 of 23. The samples that it then stamped are the same, byte for byte, as those committed from its characterisation.
+
+Run samples19 (`codrift diff` of release18's samples against release19's) found 9999 of 10342 points stable, 341 moved and 2 sign-flipped, all in tables with a cycle: sg13g2_dllrq_1 RESET_B recovery by up to +9.08 ps at (0.0186, 0.0186) ns (median +3.41 ps), sg13g2_dllrq_1 D setup rise by up to +2.08 ps, sg13g2_lgcp_1 GATE setup fall, sg13g2_slgcp_1 GATE and SCE setup fall by up to +1.90 ps at slow data slews, sg13g2_dlhq_1 D hold rise by up to +0.95 ps, and sg13g2_dlhq_1 D setup rise by down to -1.27 ps at (0.0186, 2.5074) ns, where the long cycle needs less than the short one did. Every table without a cycle, every delay, slew and pulse width is unchanged to the last printed digit. 35 points stand on one side only, where refinement chose other midpoints.
+
+Run ci39 on 78dad22, pinned to cores 0 and 1 beside release19's check, was green with SIGNOFF PASS in 4497 s, 75.0 minutes: tests 744 s, fresh characterisation 1663 s (1468 decks, 3316.0 s of ngspice), corner points 535 s, Monte Carlo 55 s, clock chain 44 s, check 759 s (1525 decks, 76 of 76 one-third points), signoff 688 s.
+
+Run test19 (`cargo test --release --test cycle_history` on release19's samples, pinned to cores 2 to 7 beside its check) passed. sg13g2_dllrq_1 RESET_B recovery at the sharpest slews, written +1.32 ps, needs -1.68 ps after 40 ns closed and 40 ns open and -7.76 ps after the short cycle: the written value holds after both, and lies 3.00 and 9.08 ps above them, two listed misses of the 2 ps agreement. sg13g2_lgcp_1 GATE setup fall at (1.8852, 0.0186) ns needs 279.56 ps after the short cycle against 281.08 ps written. Every one of the 22 edges with a cycle, searched at (0.0186, 0.0186) ns after the short cycle, is held by its written value: the written value is at most 0.14 ps below it (sg13g2_dlhq_1 D setup rise) and above it by up to 9.08 ps; 7 of the 22 lie more than 2 ps above.
 
 ## Flop and latch with reset, at one point
 
