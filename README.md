@@ -155,7 +155,7 @@ The reference delay is the condition of the cell's own delay table, so it is mea
 
 A constraint is found by a bracketed search inside one deck. The deck's netlist is read once, and the control block moves the two measured edges before every run by altering the two sources, so a probe costs its transient and no netlist parse. The first point of a table starts from the arc's full window, which reaches 1 ns plus twice both ramps either side of zero. Every other point starts from a predicted value: the straight line through two measured neighbours on its row or column, or else its nearest measured neighbour's value. The bracket reaches the larger of 2 ps and the miss that the same prediction made at those neighbours either side of it. For a line, that is the line's miss at each neighbour that lies between measured points itself, scaled by the square of the two spans, because a curve's miss grows with the square of the span. For a nearest neighbour, it is that neighbour's step from its own nearest neighbour, scaled by the two distances. Where no neighbour shows a miss, the bound between points (5 percent or 2 ps, whichever is larger) or 20 ps is taken. With `--grid-from`, the kit's points are measured first and every point starts from the earlier run's value, moved by the shift that its measured neighbours show against their own earlier values, plus and minus the bound.
 
-A search with a history, a flip-flop's prelude or a latch's or clock gate's cycle, starts from the state that the history leaves. One state deck per edge (decks/state.sp) applies the history as the search would and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the history: 1.9 to 3.6 ns for a prelude, 1 µs for a cycle, whose state deck takes about 110 s of ngspice. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the history's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` applies a prelude in its decks, so for a flip-flop it stays a second simulation of every written point by another deck. For a cycle's edges it starts from the same state decks as the run, since a run through the 1 µs cycle costs about 110 s of ngspice; tests/initial_state.rs compares the two starts with a cycle held closed for the settling time.
+A search with a history, a flip-flop's prelude or a latch's or clock gate's cycle, starts from the state that the history leaves. One state deck per edge (decks/state.sp) applies the history as the search would and reads every internal net of the cell 0.2 ns before the measured edges would start. The search deck sets those voltages with `.ic` and starts its edges 0.2 ns later, so it simulates what it measures and skips the history: 1.9 to 3.6 ns for a prelude, 1 µs for a cycle, whose state deck took 104 to 138 s of ngspice in run release19. Every internal net is taken, not only the latch nodes: a floating stack node keeps the charge that the history's clock edges coupled in (sg13g2_dfrbp_2 net9 sits at -0.21 V), and with only the latch nodes set to the rails, holds at a 2.5 ns data slew moved by up to 25 ps. `codrift check` applies a prelude in its decks, so for a flip-flop it stays a second simulation of every written point by another deck. For a cycle's edges it starts from the same state decks as the run, since a run through the 1 µs cycle costs as much as its state deck, 104 to 138 s of ngspice in run release19; tests/initial_state.rs compares the two starts with a cycle held closed for the settling time.
 
 Where several side states constrain one data edge (a hold with either stored level, a select pin storing 1 or 0), every state is searched at the kit's grid points. At a refined point a state is left out only where it lies more than 2 ps below the winning state at every kit point of its table. report.md counts the states left out, and results/CELL.json lists them at each point. `codrift check` searches every state at the one-third points, so a state left out that would set a point there is found.
 

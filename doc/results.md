@@ -1291,7 +1291,7 @@ So a cycle holds the enable closed for 1 µs: at the sharpest slews the value is
 
 Run through51 searched the same point with the cycle run through in every probe, as a second simulation: after 40 ns closed it found -1.581 ps, as from the state, and after 100 ns -0.337 ps against -0.467 ps from the state. After 1 µs the search failed: its seventh run stopped before its stop time, and so did the retry at 0.9 times the step, after probes that passed at +434.15 ps and failed at -5.18 ps. So the value after the run's closed time, +1.32 ps, has no second simulation by another deck; it lies inside that last bracket.
 
-Run release19 (5db03bf) characterised all seven cells from an empty cache on 8 workers in 8305 s: 22510 decks (22188 simulated, 322 shared within the run), 66139.1 s of ngspice. By cell: sg13g2_lgcp_1 2059 decks and 5544 s, sg13g2_slgcp_1 3605 and 9903 s, sg13g2_dlhq_1 2244 and 4644 s, sg13g2_dllrq_1 3539 and 7286 s, sg13g2_sdfbbp_1 8178 and 31428 s, sg13g2_dfrbp_2 2723 and 7284 s, sg13g2_buf_2 162 and 49 s. The edges with a cycle share 10 state decks of 1 µs over the four latches and clock gates, at about 110 s of ngspice each in run closed51 about 4 percent of those cells' 27377 s. The samples in doc/samples were stamped from this characterisation while its check ran on. Its check, re-pinned to cores 2 to 7 a minute after its start and run beside run ci39, took 4357 s (14022 decks, 13685 simulated, 34543.3 s of ngspice) and passed 6122 of 6122 written constraint points, 882 of 882 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points; signoff gave SIGNOFF PASS (liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check 23 of 23. The samples that it then stamped are the same, byte for byte, as those committed from its characterisation.
+Run release19 (5db03bf) characterised all seven cells from an empty cache on 8 workers in 8305 s: 22510 decks (22188 simulated, 322 shared within the run), 66139.1 s of ngspice. By cell: sg13g2_lgcp_1 2059 decks and 5544 s, sg13g2_slgcp_1 3605 and 9903 s, sg13g2_dlhq_1 2244 and 4644 s, sg13g2_dllrq_1 3539 and 7286 s, sg13g2_sdfbbp_1 8178 and 31428 s, sg13g2_dfrbp_2 2723 and 7284 s, sg13g2_buf_2 162 and 49 s. The edges with a cycle share 10 state decks of 1 µs over the four latches and clock gates. The 8 of them found in release19's cache by their nets took 104 to 138 s of ngspice each, about 4 percent of those cells' 27377 s together. The samples in doc/samples were stamped from this characterisation while its check ran on. Its check, re-pinned to cores 2 to 7 a minute after its start and run beside run ci39, took 4357 s (14022 decks, 13685 simulated, 34543.3 s of ngspice) and passed 6122 of 6122 written constraint points, 882 of 882 one-third points, 111 of 111 pulse-width points and 106 of 106 pulse-width one-third points; signoff gave SIGNOFF PASS (liberty 25 of 25, reference, logic 9 of 9, arcs 212 of 212) and the drop-in check 23 of 23. The samples that it then stamped are the same, byte for byte, as those committed from its characterisation.
 
 Run samples19 (`codrift diff` of release18's samples against release19's) found 9999 of 10342 points stable, 341 moved and 2 sign-flipped, all in tables with a cycle: sg13g2_dllrq_1 RESET_B recovery by up to +9.08 ps at (0.0186, 0.0186) ns (median +3.41 ps), sg13g2_dllrq_1 D setup rise by up to +2.08 ps, sg13g2_lgcp_1 GATE setup fall, sg13g2_slgcp_1 GATE and SCE setup fall by up to +1.90 ps at slow data slews, sg13g2_dlhq_1 D hold rise by up to +0.95 ps, and sg13g2_dlhq_1 D setup rise by down to -1.27 ps at (0.0186, 2.5074) ns, where the long cycle needs less than the short one did. Every table without a cycle, every delay, slew and pulse width is unchanged to the last printed digit. 35 points stand on one side only, where refinement chose other midpoints.
 
